@@ -1,0 +1,81 @@
+# Idivex: `make` builds every cell and view and writes reports/;
+# `make test` is the CI check (ends with "N passed, N failed").
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+FLOW  := tclsh lib/flow.tcl
+B     := build
+
+# Row cells, in dependency order (lib/sizes.tcl says which cell uses which).
+CELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail
+# Steps every cell passes; a step's stamp exists only if it passed.
+STEPS := layout gds drc ext lvs lef bench
+
+LIBTCL := lib/flow.tcl lib/pitch.tcl lib/sizes.tcl lib/layout.tcl
+TECH   := $(B)/tech/magic/.stamp
+FIX    := tech/fix_gds.py $(wildcard tech/gdsfix/*.py)
+
+.PHONY: all test tech views reports clean
+.DELETE_ON_ERROR:
+
+all: views reports
+
+tech: $(TECH)
+$(TECH): tech/magic/mktech.sh $(wildcard tech/magic/patches/*.patch)
+	@command -v patch >/dev/null || { echo "make: the 'patch' tool is missing (apt-get install patch)"; exit 1; }
+	tech/magic/mktech.sh $(B)/tech/magic
+	@touch $@
+
+# uses CELL -> the cells it instantiates (from lib/sizes.tcl)
+uses = $(shell tclsh lib/uses.tcl $(1))
+
+define CELL_RULES
+$(B)/$(1)/layout.ok: cells/$(1)/layout.tcl $(LIBTCL) $(TECH) $(foreach u,$(call uses,$(1)),$(B)/$(u)/layout.ok)
+	$(FLOW) layout $(1) && touch $$@
+$(B)/$(1)/gds.ok: $(B)/$(1)/layout.ok $(FIX)
+	$(FLOW) gds $(1) && touch $$@
+$(B)/$(1)/drc.ok: $(B)/$(1)/gds.ok
+	$(FLOW) drc $(1) && touch $$@
+$(B)/$(1)/ext.ok: $(B)/$(1)/layout.ok
+	$(FLOW) ext $(1) && touch $$@
+$(B)/$(1)/lvs.ok: $(B)/$(1)/ext.ok $(B)/$(1)/gds.ok cells/$(1)/$(1).spice
+	$(FLOW) lvs $(1) && touch $$@
+$(B)/$(1)/lef.ok: $(B)/$(1)/layout.ok
+	$(FLOW) lef $(1) && touch $$@
+$(B)/$(1)/bench.ok: $(B)/$(1)/ext.ok $(wildcard cells/$(1)/bench.tcl) cells/$(1)/$(1).spice
+	$(FLOW) bench $(1) && touch $$@
+$(B)/$(1)/magcheck.ok: $(B)/$(1)/layout.ok $(wildcard cells/$(1)/mag/*.mag)
+	$(FLOW) magcheck $(1) && touch $$@
+$(B)/$(1)/store.ok: $(B)/$(1)/layout.ok $(B)/$(1)/lef.ok
+	$(FLOW) store $(1) && touch $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+STAMPS := $(foreach c,$(CELLS),$(foreach s,$(STEPS),$(B)/$(c)/$(s).ok))
+
+# make: every view, the committed .mag and LEF refreshed, the reports written.
+views: $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/store.ok)
+
+reports: views
+	tclsh lib/report.tcl $(CELLS)
+
+# make test: rebuild from source, check every step, the committed .mag,
+# the device XOR, the abutment array and the damaged copies; count them.
+TESTS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok)
+test:
+	@rm -rf $(B)/tests; mkdir -p $(B)/tests
+	@start=$$(date +%s); \
+	$(MAKE) -k --no-print-directory $(TESTS) $(B)/tests/xor.ok $(B)/tests/array.ok $(B)/tests/damage_drc.ok $(B)/tests/damage_lvs.ok 2>&1 | tee $(B)/tests/make.log; \
+	echo "make test: $$(( $$(date +%s) - start )) s"; \
+	tclsh lib/summary.tcl $(TESTS) $(B)/tests/xor.ok $(B)/tests/array.ok $(B)/tests/damage_drc.ok $(B)/tests/damage_lvs.ok
+
+$(B)/tests/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/xor.tcl
+	tclsh tests/xor.tcl && touch $@
+$(B)/tests/array.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/array.tcl
+	tclsh tests/array.tcl && touch $@
+$(B)/tests/damage_drc.ok: $(B)/idx_tail/drc.ok tests/damage.tcl
+	tclsh tests/damage.tcl drc && touch $@
+$(B)/tests/damage_lvs.ok: $(B)/idx_tail/lvs.ok tests/damage.tcl
+	tclsh tests/damage.tcl lvs && touch $@
+
+clean:
+	rm -rf $(B)

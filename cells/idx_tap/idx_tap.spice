@@ -1,0 +1,3 @@
+* Tap cell, hand-written: the substrate is VEE; no device.
+.subckt idx_tap VCC VEE BIAS
+.ends idx_tap

@@ -1,0 +1,520 @@
+# The Idivex tool chain: one Tcl library used for every cell.
+#   tclsh lib/flow.tcl STEP CELL [ARGS]
+# Steps: layout gds drc lvs ext lef bench (see idx::step_* below).
+# Every step writes its result into build/CELL/ through a temporary file that
+# is moved into place, and prints a one-line verdict. Exit status is non-zero
+# on any failure: a step's exit code is its verdict, never a tool's.
+
+namespace eval idx {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable t0 [clock milliseconds]
+}
+source [file join $idx::root lib pitch.tcl]
+source [file join $idx::root lib sizes.tcl]
+
+# ---------------------------------------------------------------- basics
+
+proc idx::die {msg} {
+    puts stderr $msg
+    exit 1
+}
+
+proc idx::say {msg} {
+    variable t0
+    puts [format {[%6.1fs] %s} [expr {([clock milliseconds] - $t0) / 1000.0}] $msg]
+    flush stdout
+}
+
+# need TOOL: a missing tool is a one-line error, not a Tcl trace.
+proc idx::need {tool} {
+    if {[auto_execok $tool] eq ""} {
+        die "flow: required tool '$tool' is not on PATH (install it or fix PATH)"
+    }
+}
+
+proc idx::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        die "flow: PDK_ROOT is not set (it must point at the folder holding ihp-sg13g2)"
+    }
+    set k [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $k]} {
+        die "flow: PDK_ROOT=$::env(PDK_ROOT) holds no ihp-sg13g2 kit"
+    }
+    # The machine may set PDK to another kit; ngspice's .spiceinit reads it.
+    set ::env(PDK) ihp-sg13g2
+    return $k
+}
+
+proc idx::python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
+    die "flow: PYTHON_EXE is not set (the Python that has the klayout module, for the kit's run_drc.py/run_lvs.py)"
+}
+
+proc idx::bdir {cell args} {
+    variable root
+    set d [file join $root build $cell {*}$args]
+    file mkdir $d
+    return $d
+}
+
+proc idx::cdir {cell} {
+    variable root
+    set d [file join $root cells $cell]
+    if {![file isdirectory $d]} { die "flow: unknown cell '$cell' (no folder cells/$cell)" }
+    return $d
+}
+
+proc idx::slurp {f} {
+    set h [open $f r]; set s [read $h]; close $h; return $s
+}
+
+# spit FILE TEXT: write through a temporary file, then move into place, so a
+# failed run never leaves a half-written view.
+proc idx::spit {f text} {
+    set tmp $f.tmp[pid]
+    set h [open $tmp w]; puts -nonewline $h $text; close $h
+    file rename -force $tmp $f
+}
+
+# run CMD...: run a tool, log its output to LOG, return its exit code.
+proc idx::run {log args} {
+    set rc [catch {exec {*}$args >& $log} err opts]
+    if {$rc == 0} { return 0 }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
+    if {[lindex $ec 0] eq "CHILDKILLED"} { return 128 }
+    return 1
+}
+
+# result CELL KEY VALUE...: record figures for the reports.
+proc idx::result {cell step args} {
+    set f [file join [bdir $cell] result.$step]
+    spit $f "$args\n"
+}
+
+proc idx::results {cell} {
+    set d [dict create]
+    foreach f [lsort [glob -nocomplain [file join [bdir $cell] result.*]]] {
+        set d [dict merge $d [string trim [slurp $f]]]
+    }
+    return $d
+}
+
+# ---------------------------------------------------------------- Magic
+
+proc idx::magicrc {} {
+    variable root
+    set rc [file join $root build tech magic ihp-sg13g2.magicrc]
+    if {![file exists $rc]} { die "flow: $rc missing: run 'make tech' first" }
+    return $rc
+}
+
+# magic CELL LOG SCRIPT: run Tcl SCRIPT in batch Magic with the project's
+# patched copy of the kit's set-up, in build/CELL/mag.
+proc idx::magic {cell log script} {
+    variable root
+    need magic
+    kit
+    set d [bdir $cell mag]
+    set f [file join $d [file rootname [file tail $log]].tcl]
+    spit $f "set ::idx_root [list $root]\nset ::idx_cell [list $cell]\n$script\nquit -noprompt\n"
+    set here [pwd]
+    cd $d
+    set rc [run $log magic -dnull -noconsole -rcfile [magicrc] $f]
+    cd $here
+    # Magic's Tcl errors do not set the exit code: look for our own marker.
+    set out [slurp $log]
+    if {$rc != 0 || ![string match "*IDX-OK*" $out]} {
+        set why [lsearch -inline -regexp [split $out \n] {IDX-ERR|^Error|error:}]
+        die "flow: magic step for $cell failed ([string trim $why]); see $log"
+    }
+    return $out
+}
+
+# The paths Magic searches for the cells a hierarchical cell uses.
+proc idx::magic_paths {cell} {
+    variable root
+    set s ""
+    foreach c [idx::uses $cell] {
+        append s "addpath [list [file join $root build $c mag]]\n"
+    }
+    return $s
+}
+
+# ---------------------------------------------------------------- steps
+
+# layout: run cells/CELL/layout.tcl in Magic, write build/CELL/mag/*.mag.
+proc idx::step_layout {cell} {
+    variable root
+    cdir $cell
+    set d [bdir $cell mag]
+    foreach f [glob -nocomplain -directory $d *.mag] { file delete $f }
+    magic $cell [file join [bdir $cell] layout.log] [string cat [magic_paths $cell] {
+        if {[catch {
+            source [file join $::idx_root lib pitch.tcl]
+            source [file join $::idx_root lib sizes.tcl]
+            source [file join $::idx_root lib layout.tcl]
+            source [file join $::idx_root cells $::idx_cell layout.tcl]
+            idx::lay::end {*}[idx::lefclass $::idx_cell]
+            select top cell
+            writeall force $::idx_cell
+            foreach c [cellname list children $::idx_cell] { writeall force $c }
+        } err]} { puts "IDX-ERR $err"; puts $::errorInfo } else { puts IDX-OK }
+    }]
+    say "layout $cell: [llength [glob -directory $d *.mag]] .mag files in build/$cell/mag"
+}
+
+# mag_equal: the committed cells/CELL/mag/*.mag must equal the regenerated
+# ones (Magic's timestamps aside).
+proc idx::mag_norm {f} {
+    regsub -all -line {^timestamp [0-9]+$} [slurp $f] {timestamp 0} s
+    regsub -all -line {^(use .*)$} $s {\1} s
+    return $s
+}
+
+proc idx::step_magcheck {cell} {
+    set c [file join [cdir $cell] mag]
+    set b [bdir $cell mag]
+    set bad {}
+    set cf [lsort [lmap f [glob -nocomplain -directory $c *.mag] {file tail $f}]]
+    set bf [lsort [lmap f [glob -nocomplain -directory $b *.mag] {file tail $f}]]
+    if {$cf ne $bf} { lappend bad "file sets differ: committed {$cf} built {$bf}" }
+    foreach f $cf {
+        if {$f in $bf && [mag_norm [file join $c $f]] ne [mag_norm [file join $b $f]]} {
+            lappend bad "$f differs"
+        }
+    }
+    if {[llength $bad]} {
+        die "magcheck $cell: FAIL: cells/$cell/mag is not what layout.tcl makes: [join $bad {; }] (run make)"
+    }
+    say "magcheck $cell: PASS"
+}
+
+# store: copy regenerated .mag files into the cell folder (done by make).
+proc idx::step_store {cell} {
+    set c [file join [cdir $cell] mag]
+    file mkdir $c
+    foreach f [glob -nocomplain -directory $c *.mag] { file delete $f }
+    foreach f [glob -directory [bdir $cell mag] *.mag] { file copy -force $f $c }
+}
+
+# gds: write GDS in a fresh Magic session (GDS after DRC drops layers), then
+# apply the project's device fix-ups in KLayout.
+proc idx::write_gds {cell magdir top outdir} {
+    variable root
+    set raw [file join $outdir $top.raw.gds]
+    magic $cell [file join $outdir gds.log] [string cat [magic_paths $cell] "addpath [list $magdir]\n" [format {
+        if {[catch {
+            load %s
+            gds write %s
+        } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
+    } $top $raw.tmp]]
+    file rename -force $raw.tmp $raw
+    set log [file join $outdir gdsfix.log]
+    if {[run $log [python] [file join $root tech fix_gds.py] $raw $outdir/$top.gds.tmp]} {
+        die "gds $top: device fix-up failed; see $log"
+    }
+    file rename -force $outdir/$top.gds.tmp $outdir/$top.gds
+    return [string trim [slurp $log]]
+}
+
+proc idx::step_gds {cell} {
+    set b [bdir $cell]
+    set log [write_gds $cell [file join $b mag] $cell $b]
+    say "gds $cell: build/$cell/$cell.gds ($log)"
+}
+
+# drc: the kit's run_drc.py without density; count items in the lyrdb.
+proc idx::klayout_drc {gds top rundir log} {
+    set k [kit]
+    file delete -force $rundir
+    file mkdir $rundir
+    set rc [run $log [python] $k/libs.tech/klayout/tech/drc/run_drc.py \
+                --path=$gds --topcell=$top --run_dir=$rundir --no_density]
+    set db [glob -nocomplain -directory $rundir *_full.lyrdb]
+    if {[llength $db] != 1} {
+        return [list -1 "run_drc.py gave no report (exit $rc, crash?)"]
+    }
+    set txt [slurp [lindex $db 0]]
+    set n [regexp -all {<item>} $txt]
+    set items [regexp -all -inline {<item>\s*<tags\s*/?>(?:[^<]*</tags>)?\s*<category>'?([^<']+)'?</category>} $txt]
+    set names {}
+    foreach {- r} $items { lappend names $r }
+    set names [lsort -unique $names]
+    if {$n == 0 && $rc != 0} { return [list -1 "run_drc.py exit $rc with an empty report"] }
+    return [list $n $names]
+}
+
+proc idx::magic_drc {cell src log} {
+    set out [magic $cell $log [string cat [magic_paths $cell] "addpath [list $src]\n" [format {
+        if {[catch {
+            load %s
+            select top cell
+            drc style drc(full)
+            drc check
+            drc catchup
+            set n 0
+            foreach {why boxes} [drc listall why] { incr n [llength $boxes] ; puts "IDX-DRC $why" }
+            puts "IDX-COUNT $n"
+        } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
+    } $cell]]]
+    regexp {IDX-COUNT (\d+)} $out -> n
+    return $n
+}
+
+proc idx::step_drc {cell} {
+    set b [bdir $cell]
+    set m [magic_drc $cell [file join $b mag] [file join $b drc_magic.log]]
+    lassign [klayout_drc $b/$cell.gds $cell $b/drc [file join $b drc_klayout.log]] k rules
+    result $cell drc drc_magic $m drc_klayout $k
+    if {$m != 0 || $k != 0} {
+        die "drc $cell: FAIL: Magic DRC $m, run_drc.py $k items $rules (see build/$cell/drc)"
+    }
+    say "drc $cell: PASS (Magic 0, run_drc.py --no_density 0 items)"
+}
+
+# ext: Magic extraction, one netlist for LVS and one RC netlist for ngspice.
+proc idx::extract {cell magdir top outdir} {
+    set e [file join $outdir ext]
+    file delete -force $e
+    file mkdir $e
+    magic $cell [file join $outdir ext.log] [string cat [magic_paths $cell] [format {
+        if {[catch {
+            addpath %1$s
+            cd %2$s
+            load %3$s
+            select top cell
+            extract path %2$s
+            extract all
+            ext2spice lvs
+            ext2spice -o %3$s.lvs.spice
+            extract do resistance
+            extract all
+            extresist tolerance 1
+            extresist all
+            ext2spice lvs
+            ext2spice cthresh 0
+            ext2spice rthresh 0
+            ext2spice extresist on
+            ext2spice -o %3$s.rc.spice
+        } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
+    } $magdir $e $top]]]
+    foreach v {lvs rc} {
+        if {![file exists $e/$top.$v.spice]} { die "ext $top: no $v netlist written" }
+        file copy -force $e/$top.$v.spice $outdir/$top.$v.spice
+    }
+}
+
+proc idx::step_ext {cell} {
+    set b [bdir $cell]
+    extract $cell [file join $b mag] $cell $b
+    say "ext $cell: build/$cell/$cell.lvs.spice and $cell.rc.spice"
+}
+
+# schematic CELL: the hand-written schematic, cells/CELL/CELL.spice.
+proc idx::schematic {cell} {
+    set f [file join [cdir $cell] $cell.spice]
+    if {![file exists $f]} { die "flow: cells/$cell/$cell.spice missing (the hand-written schematic)" }
+    return $f
+}
+
+# netgen LVS of Magic's netlist against the schematic; verdict from netgen's
+# own words, "Netlists match uniquely".
+proc idx::netgen_lvs {layout schem cell out} {
+    need netgen
+    set k [kit]
+    set log $out.log
+    run $log netgen -batch lvs [list $layout $cell] [list $schem $cell] \
+        $k/libs.tech/netgen/ihp-sg13g2_setup.tcl $out
+    if {![file exists $out]} { return "netgen wrote no report" }
+    set txt [slurp $out]
+    if {[regexp {Final result: Circuits match uniquely\.} $txt] && ![regexp {Netlists do not match} $txt]} {
+        return PASS
+    }
+    # A cell with no device (tap, fill): netgen compares only the pin lists.
+    if {[regexp {Cell pin lists are equivalent} $txt] && [regexp {has no elements and/or nodes} $txt]
+        && ![regexp {Netlists do not match|[Mm]ismatch} $txt]} {
+        return PASS
+    }
+    return FAIL
+}
+
+# cdl SCHEM: the schematic rewritten for the kit's KLayout LVS, which wants
+# Q/R/C element letters: an X line calling npn13G2 becomes Q, rppd/rsil R.
+proc idx::cdl {schem out} {
+    set o {}
+    foreach line [split [string map {"\n+" " "} [slurp $schem]] \n] {
+        if {[regexp -nocase {^\s*x(\S+)\s+(.*)$} $line -> name rest]} {
+            set w [regexp -all -inline {\S+} $rest]
+            set pins {}; set model ""; set params {}
+            foreach t $w {
+                if {[string first = $t] >= 0} { lappend params $t } elseif {$model eq "" } { lappend pins $t }
+            }
+            set model [lindex $pins end]; set pins [lrange $pins 0 end-1]
+            switch -glob -- $model {
+                npn13G2* { set line "Q$name [join $pins] $model [join $params]" }
+                rppd - rsil - rhigh { set line "R$name [join $pins] $model [join $params]" }
+                cap_cmim { set line "C$name [join [lrange $pins 0 1]] $model [join $params]" }
+                default {}
+            }
+        }
+        lappend o $line
+    }
+    spit $out [join $o \n]
+}
+
+# devices NETLIST: how many element lines (not comments, dot-cards or
+# continuations) a SPICE netlist holds.
+proc idx::devices {f} {
+    set n 0
+    foreach line [split [slurp $f] \n] {
+        if {[regexp {^\s*[A-Za-z]} $line] && ![regexp {^\s*[.*+]} $line]} { incr n }
+    }
+    return $n
+}
+
+proc idx::klayout_lvs {gds top schem rundir log} {
+    set k [kit]
+    file delete -force $rundir
+    file mkdir $rundir
+    set cdl [file join $rundir $top.cdl]
+    cdl $schem $cdl
+    set rc [run $log [python] $k/libs.tech/klayout/tech/lvs/run_lvs.py \
+                --layout=$gds --netlist=$cdl --topcell=$top --run_dir=$rundir --run_mode=deep --top_lvl_pins]
+    # --top_lvl_pins: pins from the labelled top-level nets, so a cell with no
+    # device (tap, fill) still has its pin list compared.
+    # run_lvs.py exits 0 on a mismatch: read its printed verdict.
+    set txt [slurp $log]
+    if {[regexp {Comparison mode: PASS} $txt]} { return PASS }
+    # A cell with no device (tap, fill) extracts to no circuit at all, which
+    # KLayout reports as a mismatch; it is empty only if both sides are.
+    set ext [glob -nocomplain -directory $rundir *_extracted.cir]
+    if {[llength $ext] == 1 && [devices [lindex $ext 0]] == 0 && [devices $cdl] == 0} { return EMPTY }
+    return FAIL
+}
+
+proc idx::step_lvs {cell} {
+    set b [bdir $cell]
+    set s [schematic $cell]
+    set n [netgen_lvs $b/$cell.lvs.spice $s $cell $b/lvs_netgen.txt]
+    set k [klayout_lvs $b/$cell.gds $cell $s $b/lvs [file join $b lvs_klayout.log]]
+    result $cell lvs lvs_netgen $n lvs_klayout $k
+    if {$n ne "PASS" || $k ni {PASS EMPTY}} {
+        die "lvs $cell: FAIL: netgen $n, KLayout $k (see build/$cell/lvs_netgen.txt, lvs_klayout.log)"
+    }
+    say "lvs $cell: PASS (netgen match, KLayout $k)"
+}
+
+# lef: the abstract view, written by Magic from the layout.
+proc idx::step_lef {cell} {
+    set b [bdir $cell]
+    magic $cell [file join $b lef.log] [string cat [magic_paths $cell] [format {
+        if {[catch {
+            addpath %s
+            load %s
+            lef write %s -hide
+        } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
+    } [file join $b mag] $cell [file join $b $cell.lef.tmp]]]
+    set txt [slurp $b/$cell.lef.tmp]
+    file delete $b/$cell.lef.tmp
+    if {![regexp {MACRO} $txt]} { die "lef $cell: Magic wrote no MACRO" }
+    spit $b/$cell.lef $txt
+    lassign [idx::size $cell] w h
+    result $cell lef width $w height $h area [format %.2f [expr {$w * $h}]]
+    say "lef $cell: build/$cell/$cell.lef ($w x $h um)"
+}
+
+proc idx::size {cell} {
+    set txt [slurp [file join [bdir $cell] $cell.lef]]
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $txt -> w h]} { die "lef $cell: no SIZE" }
+    return [list $w $h]
+}
+
+# ---------------------------------------------------------------- ngspice
+
+# corner NAME -> the kit library sections for it.
+proc idx::corner {name} {
+    switch -- $name {
+        typ  { return {hbt_typ res_typ cap_typ} }
+        slow { return {hbt_wcs res_wcs cap_wcs} }
+        fast { return {hbt_bcs res_bcs cap_bcs} }
+        default { die "flow: corner=$name unknown (allowed: typ slow fast)" }
+    }
+}
+
+# spice DIR NAME CORNER BODY: run an ngspice deck whose model lines are set
+# for CORNER; return a dict of every .meas result (name -> value).
+proc idx::spice {dir name corner body} {
+    need ngspice
+    set k [kit]
+    lassign [corner $corner] h r c
+    file copy -force $k/libs.tech/ngspice/.spiceinit [file join $dir .spiceinit]
+    set deck [file join $dir $name.cir]
+    spit $deck "* $name at $corner\n.lib cornerHBT.lib $h\n.lib cornerRES.lib $r\n.lib cornerCAP.lib $c\n$body\n.end\n"
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set rc [run $log ngspice -b $deck]
+    cd $here
+    set txt [slurp $log]
+    if {$rc != 0 || [regexp -line {^(Error|ERROR).*$} $txt err]} {
+        die "spice $name ($corner): ngspice failed: [string trim [lindex [split [expr {[info exists err] ? $err : "exit $rc"}] \n] 0]] (see $log)"
+    }
+    set m [dict create]
+    foreach {- k v} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)} $txt] {
+        dict set m $k $v
+    }
+    return $m
+}
+
+# The netlist a bench simulates: the RC-extracted layout ("ext") or the
+# hand-written schematic ("sch"), wrapped so both present the same subckt.
+proc idx::dut {cell view} {
+    set b [bdir $cell]
+    switch -- $view {
+        sch { return ".include [schematic $cell]" }
+        ext {
+            set f $b/$cell.rc.spice
+            if {![file exists $f]} { die "bench $cell: $f missing: run the ext step" }
+            return ".include $f"
+        }
+        default { die "flow: view=$view unknown (allowed: sch ext)" }
+    }
+}
+
+# bench CELL: run cells/CELL/bench.tcl, which defines idx::bench::run
+# returning a dict {figure value ...} and calls idx::check for each limit.
+namespace eval idx::bench {}
+proc idx::check {what value lo hi unit} {
+    variable failures
+    set ok [expr {$value >= $lo && $value <= $hi}]
+    set line [format "%-40s %10.4g %s  (allowed %g..%g) %s" $what $value $unit $lo $hi [expr {$ok ? "ok" : "FAIL"}]]
+    lappend ::idx::benchlog $line
+    if {!$ok} { incr ::idx::benchfail }
+    return $ok
+}
+
+proc idx::step_bench {cell} {
+    set f [file join [cdir $cell] bench.tcl]
+    if {![file exists $f]} { say "bench $cell: none (no logic, no DC figure)"; return }
+    set ::idx::benchlog {}
+    set ::idx::benchfail 0
+    namespace eval :: [list source $f]
+    set d [bdir $cell bench]
+    set figs [idx::bench::run $cell $d]
+    result $cell bench {*}$figs
+    spit [file join [bdir $cell] bench.txt] "[join $::idx::benchlog \n]\n"
+    puts [join $::idx::benchlog \n]
+    if {$::idx::benchfail} { die "bench $cell: FAIL ($::idx::benchfail figures out of range)" }
+    say "bench $cell: PASS"
+}
+
+# ---------------------------------------------------------------- main
+
+if {![info exists ::idx_library] && [info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv step cell
+    if {$step eq "" || $cell eq ""} { die "usage: tclsh lib/flow.tcl STEP CELL (STEP: layout magcheck store gds drc ext lvs lef bench)" }
+    if {[info procs idx::step_$step] eq ""} { die "flow: step=$step unknown (allowed: layout magcheck store gds drc ext lvs lef bench)" }
+    idx::check_sizes $cell
+    idx::step_$step $cell {*}[lrange $argv 2 end]
+}

@@ -1,0 +1,49 @@
+# The row pitch of the Idivex library, stated once. Every layout script, the
+# LEF writer, the place-and-route script and the README table read this file.
+# Lengths in um, currents in mA, voltages in V.
+namespace eval idx {
+    variable pitch [dict create \
+        grid        0.005 \
+        track_h     0.42 \
+        track_v     0.48 \
+        row_h       15.12 \
+        site        IdivexSite \
+        vcc         3.0 \
+        vee         0.0 \
+        vtol        0.10 \
+        rail_layer  metal1 \
+        rail_w      1.68 \
+        rail_jmax   1.0 \
+        strap_pitch 20.16 \
+        bias_layer  metal3 \
+        bias_y      3.36 \
+        bias_w      0.84 \
+        tap_w       2.88 \
+        tap_max     40.32 \
+        jrow_max    0.075 \
+    ]
+    # row_h = 36 x 0.42: one npn13G2 guard ring (6.21 tall for le=0.9) with the
+    #   1.21 um keep-out each side, a resistor band, the bias track and two
+    #   rails; the same height OpenROAD placed and routed in the kit flow check.
+    # vcc/vee: VCC-VEE = 3.0 V. A two-level CML stack (load, pass pair, clock
+    #   pair, tail) splits 3.3 V (+10 %) into VCE of about 1 V per device:
+    #   under BVCEO 1.4 V min. Substrate ties to VEE.
+    # rail_w = 4 tracks of Metal1, centred on the row edge and shared by the
+    #   normal and the flipped row. Worst rail current at a strap:
+    #   2 rows x jrow_max x strap_pitch/2 = 2 x 0.075 x 10.08 = 1.51 mA
+    #   against 1.68 um x 1 mA/um = 1.68 mA (lib/pitch_report.tcl recomputes
+    #   it from the cells' measured supply current).
+    # bias track: Metal3 (thicker than the Metal1 rails), centred at bias_y
+    #   from the row's VEE edge, in every row cell; never shared with a rail.
+    # taps: a tap cell (tap_w wide) at each row end and at most tap_max apart.
+    namespace export pitch
+}
+
+# p NAME -> value of one pitch entry; an unknown name is an error, not a default.
+proc idx::p {name} {
+    variable pitch
+    if {![dict exists $pitch $name]} {
+        error "lib/pitch.tcl: no pitch entry '$name' (known: [dict keys $pitch])"
+    }
+    return [dict get $pitch $name]
+}

@@ -1,0 +1,76 @@
+# Device sizes of every cell, in one place: change a value here and `make`
+# rebuilds that cell, everything that uses it, and re-runs their checks.
+# Units: um. Nx = emitter count of npn13G2 (the kit allows 1..10).
+namespace eval idx {
+    variable sizes [dict create \
+        idx_tap    {} \
+        idx_fill_1 {} \
+        idx_fill_4 {} \
+        idx_rload  {rl_w 2.0 rl_l 1.24 rl_target 200.0} \
+        idx_tail   {nx 1 re_w 1.0 re_l 7.0} \
+    ]
+    # cell -> {LEF class, symmetry} and the leaf cells it instantiates
+    variable meta [dict create \
+        idx_tap    {class {CORE WELLTAP} uses {}} \
+        idx_fill_1 {class {CORE SPACER} uses {}} \
+        idx_fill_4 {class {CORE SPACER} uses {}} \
+        idx_rload  {class CORE uses {}} \
+        idx_tail   {class CORE uses {}} \
+    ]
+    # kit limits the sizes are checked against (layout rules Rppd.a, Rsil.a,
+    # Rsil.f; npn13G2 Nx range of the kit's device)
+    variable limits [dict create \
+        nx   {1 10 "npn13G2 emitter count"} \
+        rl_w {0.5 100 "rppd width"} \
+        rl_l {0.5 100 "rppd length"} \
+        re_w {0.5 100 "rsil width"} \
+        re_l {0.5 100 "rsil length"} \
+    ]
+}
+
+# s CELL NAME -> one size of a cell.
+proc idx::s {cell name} {
+    variable sizes
+    if {![dict exists $sizes $cell $name]} { error "lib/sizes.tcl: cell $cell has no size '$name'" }
+    return [dict get $sizes $cell $name]
+}
+
+proc idx::uses {cell} {
+    variable meta
+    if {![dict exists $meta $cell]} { return {} }
+    return [dict get $meta $cell uses]
+}
+
+proc idx::lefclass {cell} {
+    variable meta
+    if {![dict exists $meta $cell]} { return {CORE {X}} }
+    return [list [dict get $meta $cell class] {X}]
+}
+
+# check_sizes CELL [FILE]: every size inside the kit's range, else one line
+# naming file, parameter, value and range.
+proc idx::check_sizes {cell {file lib/sizes.tcl}} {
+    variable sizes
+    variable limits
+    if {![dict exists $sizes $cell]} { return }
+    dict for {k v} [dict get $sizes $cell] {
+        if {![dict exists $limits $k]} continue
+        lassign [dict get $limits $k] lo hi what
+        if {![string is double -strict $v] || $v < $lo || $v > $hi
+            || ($k eq "nx" && ![string is integer -strict $v])} {
+            puts stderr "$file: $cell $k=$v out of range ($what allowed $lo..$hi)"
+            exit 1
+        }
+    }
+}
+
+# devname GEN PARAMS: a stable cell name such as npn13g2_nx2 or rppd_w2p0_l1p4.
+proc idx::devname {gen params} {
+    set s $gen
+    foreach {k v} $params {
+        if {$k in {guard bar doports}} continue
+        append s _$k[string map {. p - m} [format %g $v]]
+    }
+    return $s
+}
+
