@@ -2,15 +2,15 @@
 # `make test` is the CI check (ends with "N passed, N failed").
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
-FLOW  := tclsh lib/flow.tcl
+FLOW  := tclsh tcl/flow.tcl
 B     := build
 
-# Row cells, in dependency order (lib/sizes.tcl says which cell uses which).
+# Row cells, in dependency order (tcl/sizes.tcl says which cell uses which).
 CELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail
 # Steps every cell passes; a step's stamp exists only if it passed.
 STEPS := layout gds drc ext lvs lef bench
 
-LIBTCL := lib/flow.tcl lib/pitch.tcl lib/sizes.tcl lib/layout.tcl
+LIBTCL := tcl/flow.tcl tcl/pitch.tcl tcl/sizes.tcl tcl/layout.tcl
 TECH   := $(B)/tech/magic/.stamp
 FIX    := tech/fix_gds.py $(wildcard tech/gdsfix/*.py)
 
@@ -25,8 +25,8 @@ $(TECH): tech/magic/mktech.sh $(wildcard tech/magic/patches/*.patch)
 	tech/magic/mktech.sh $(B)/tech/magic
 	@touch $@
 
-# uses CELL -> the cells it instantiates (from lib/sizes.tcl)
-uses = $(shell tclsh lib/uses.tcl $(1))
+# uses CELL -> the cells it instantiates (from tcl/sizes.tcl)
+uses = $(shell tclsh tcl/uses.tcl $(1))
 
 define CELL_RULES
 $(B)/$(1)/layout.ok: cells/$(1)/layout.tcl $(LIBTCL) $(TECH) $(foreach u,$(call uses,$(1)),$(B)/$(u)/layout.ok)
@@ -43,7 +43,7 @@ $(B)/$(1)/lef.ok: $(B)/$(1)/layout.ok
 	$(FLOW) lef $(1) && touch $$@
 $(B)/$(1)/bench.ok: $(B)/$(1)/ext.ok $(wildcard cells/$(1)/bench.tcl) cells/$(1)/$(1).spice
 	$(FLOW) bench $(1) && touch $$@
-$(B)/$(1)/magcheck.ok: $(B)/$(1)/layout.ok $(wildcard cells/$(1)/mag/*.mag)
+$(B)/$(1)/magcheck.ok: $(B)/$(1)/layout.ok $(B)/$(1)/lef.ok $(wildcard cells/$(1)/mag/*.mag)
 	$(FLOW) magcheck $(1) && touch $$@
 $(B)/$(1)/store.ok: $(B)/$(1)/layout.ok $(B)/$(1)/lef.ok
 	$(FLOW) store $(1) && touch $$@
@@ -56,25 +56,34 @@ STAMPS := $(foreach c,$(CELLS),$(foreach s,$(STEPS),$(B)/$(c)/$(s).ok))
 views: $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/store.ok)
 
 reports: views
-	tclsh lib/report.tcl $(CELLS)
+	tclsh tcl/report.tcl $(CELLS)
 
-# make test: rebuild from source, check every step, the committed .mag,
-# the device XOR, the abutment array and the damaged copies; count them.
-TESTS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok)
+# make test: rebuild from source, check every step, the committed .mag and
+# LEF, the device XOR, the abutment array, the pitch and the damaged copies.
+CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
+          $(B)/tests/xor.ok $(B)/tests/array.ok $(B)/tests/pitch.ok \
+          $(B)/tests/damage_drc.ok $(B)/tests/damage_lvs.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
-	$(MAKE) -k --no-print-directory $(TESTS) $(B)/tests/xor.ok $(B)/tests/array.ok $(B)/tests/damage_drc.ok $(B)/tests/damage_lvs.ok 2>&1 | tee $(B)/tests/make.log; \
+	$(MAKE) -k --no-print-directory $(CHECKS) 2>&1 | tee $(B)/tests/make.log; \
 	echo "make test: $$(( $$(date +%s) - start )) s"; \
-	tclsh lib/summary.tcl $(TESTS) $(B)/tests/xor.ok $(B)/tests/array.ok $(B)/tests/damage_drc.ok $(B)/tests/damage_lvs.ok
+	tclsh tcl/summary.tcl $(CHECKS)
 
-$(B)/tests/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/xor.tcl
-	tclsh tests/xor.tcl && touch $@
-$(B)/tests/array.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/array.tcl
+$(B)/tests/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/xor.tcl tech/device_xor.py
+	@mkdir -p $(@D)
+	tclsh tests/xor.tcl $(CELLS) && touch $@
+$(B)/tests/array.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok $(B)/$(c)/lef.ok) tests/array.tcl tests/cases/array.py
+	@mkdir -p $(@D)
 	tclsh tests/array.tcl && touch $@
-$(B)/tests/damage_drc.ok: $(B)/idx_tail/drc.ok tests/damage.tcl
+$(B)/tests/pitch.ok: $(foreach c,$(CELLS),$(B)/$(c)/bench.ok $(B)/$(c)/lef.ok) tests/pitch.tcl
+	@mkdir -p $(@D)
+	tclsh tests/pitch.tcl $(CELLS) && touch $@
+$(B)/tests/damage_drc.ok: $(B)/idx_rload/drc.ok tests/damage.tcl tests/cases/damage_m1_space.py
+	@mkdir -p $(@D)
 	tclsh tests/damage.tcl drc && touch $@
-$(B)/tests/damage_lvs.ok: $(B)/idx_tail/lvs.ok tests/damage.tcl
+$(B)/tests/damage_lvs.ok: $(B)/idx_rload/lvs.ok tests/damage.tcl
+	@mkdir -p $(@D)
 	tclsh tests/damage.tcl lvs && touch $@
 
 clean:

@@ -1,6 +1,6 @@
 # Abutment: tapless cells between tap cells, a normal and a flipped row,
 # every row cell abutted left and right; run_drc.py --no_density must give 0.
-source [file join [file dirname [info script]] .. lib flow.tcl]
+source [file join [file dirname [info script]] .. tcl flow.tcl]
 set cells [lrange $argv 0 end]
 if {![llength $cells]} { set cells {idx_rload idx_fill_1 idx_tail idx_fill_4 idx_rload} }
 set d [idx::bdir array]

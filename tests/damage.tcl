@@ -5,7 +5,7 @@
 #                                R1's lower head) erased in a copy of idx_rload:
 #                                netgen and KLayout LVS must both fail
 # Exit 0 only if the damage was caught.
-source [file join [file dirname [info script]] .. lib flow.tcl]
+source [file join [file dirname [info script]] .. tcl flow.tcl]
 
 proc damage_drc {} {
     set src [file join [idx::bdir idx_rload] idx_rload.gds]

@@ -1,11 +1,11 @@
 # rppd load pair: two equal load resistors from VCC to the outputs OP/ON of a
-# CML stage. Sizes: lib/sizes.tcl (rl_w, rl_l).
+# CML stage. Sizes: tcl/sizes.tcl (rl_w, rl_l).
 set w  [idx::s idx_rload rl_w]
 set l  [idx::s idx_rload rl_l]
 set cw [expr {[idx::p track_v] * ceil((2 * $w + 2.8) / [idx::p track_v])}]
 idx::lay::begin idx_rload $cw
 idx::lay::subtap 0.36 [expr {$cw - 0.36}]
-set rp [list w $w l $l guard 0 bar 0]
+set rp [list w $w l $l guard 0 bar 1 vias 0]
 set ytop [expr {[idx::p row_h] - [idx::p rail_w] / 2 - 2.5}]
 set y0   [expr {$ytop - ($l + 0.86)}]
 set x1 [expr {$cw / 2 - 0.7 - $w}]

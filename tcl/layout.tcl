@@ -1,4 +1,4 @@
-# Drawing procs for Magic (sourced inside Magic by lib/magic_layout.tcl).
+# Drawing procs for Magic (sourced inside Magic by the layout step of tcl/flow.tcl).
 # Every row cell is drawn with these, so rails, bias track, pins and device
 # placement come out the same in every cell. Coordinates in um, cell origin
 # at the VEE edge, lower left.
@@ -59,6 +59,18 @@ proc idx::lay::begin {name w} {
     pin BIAS [idx::p bias_layer] 0 [expr {$by - $bw}] $w [expr {$by + $bw}] power
 }
 
+# via VIA x1 y1 x2 y2: a via (via1..via4) on a box, with both metals
+# enclosing it by 0.06 um (Magic wants 0.045 and 0.005; KLayout V*.c1).
+proc idx::lay::via {v x1 y1 x2 y2} {
+    set n [string index $v end]
+    set lo metal$n
+    set hi metal[expr {$n + 1}]
+    foreach m [list $lo $hi] {
+        rect $m [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    }
+    rect $v $x1 $y1 $x2 $y2
+}
+
 # subtap x1 x2: a p+ substrate contact row under the VEE rail from x1 to x2,
 # so the substrate under every cell's devices is tied to VEE.
 proc idx::lay::subtap {x1 x2} {
@@ -76,6 +88,12 @@ proc idx::lay::dev {gen inst x y params} {
         magic::getcell $defname child 0 0
         magic::identify $inst
     } else {
+        if {$gen eq "npn13g2"} {
+            # the generator returns to the wrong cell unless its base cell exists
+            sg13g2::npn13g2_base_generate
+            magic::load $idx::lay::cell
+            box $x $y $x $y
+        }
         magic::gencell sg13g2::$gen $inst {*}$params
         set made [magic::instance list celldef $inst]
         magic::cellname rename $made $defname

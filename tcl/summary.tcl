@@ -1,4 +1,4 @@
-# tclsh lib/summary.tcl STAMP...: one line per check, then "N passed, N failed".
+# tclsh tcl/summary.tcl STAMP...: one line per check, then "N passed, N failed".
 # A check passed only if its stamp file exists (make creates it on success).
 set pass 0
 set fail 0

@@ -7,7 +7,7 @@ namespace eval idx {
         idx_fill_1 {} \
         idx_fill_4 {} \
         idx_rload  {rl_w 2.0 rl_l 1.24 rl_target 200.0} \
-        idx_tail   {nx 1 re_w 1.0 re_l 7.0} \
+        idx_tail   {nx 1 re_w 1.0 re_l 5.0 itail 1.5} \
     ]
     # cell -> {LEF class, symmetry} and the leaf cells it instantiates
     variable meta [dict create \
@@ -31,7 +31,7 @@ namespace eval idx {
 # s CELL NAME -> one size of a cell.
 proc idx::s {cell name} {
     variable sizes
-    if {![dict exists $sizes $cell $name]} { error "lib/sizes.tcl: cell $cell has no size '$name'" }
+    if {![dict exists $sizes $cell $name]} { error "tcl/sizes.tcl: cell $cell has no size '$name'" }
     return [dict get $sizes $cell $name]
 }
 
@@ -49,7 +49,7 @@ proc idx::lefclass {cell} {
 
 # check_sizes CELL [FILE]: every size inside the kit's range, else one line
 # naming file, parameter, value and range.
-proc idx::check_sizes {cell {file lib/sizes.tcl}} {
+proc idx::check_sizes {cell {file tcl/sizes.tcl}} {
     variable sizes
     variable limits
     if {![dict exists $sizes $cell]} { return }
@@ -68,7 +68,7 @@ proc idx::check_sizes {cell {file lib/sizes.tcl}} {
 proc idx::devname {gen params} {
     set s $gen
     foreach {k v} $params {
-        if {$k in {guard bar doports}} continue
+        if {$k in {guard bar vias doports}} continue
         append s _$k[string map {. p - m} [format %g $v]]
     }
     return $s

@@ -1,4 +1,4 @@
-# tclsh lib/report.tcl CELL...: write reports/cells.md from the figures each
+# tclsh tcl/report.tcl CELL...: write reports/cells.md from the figures each
 # step recorded in build/CELL/result.* (nothing here is typed by hand).
 source [file join [file dirname [info script]] flow.tcl]
 
@@ -17,7 +17,7 @@ foreach c $argv {
         regsub {\s+\(allowed.*$} [regsub -all {\s+} [string trim $l] " "] ""}] "; "] : "none (no device)"}]
     lappend rows "| $c | $w x $h | $a | $dm | $dk | $ln | $lk | $dc |"
 }
-set txt "# Cells\n\nWritten by `make` (lib/report.tcl) from the last build. DRC: Magic full\
+set txt "# Cells\n\nWritten by `make` (tcl/report.tcl) from the last build. DRC: Magic full\
 DRC count and the kit's run_drc.py --no_density items; LVS: netgen against the\
 hand-written schematic and the kit's run_lvs.py (deep); EMPTY = no device on\
 either side. DC figures are ngspice on the Magic RC-extracted netlist; typ =\
@@ -25,3 +25,16 @@ hbt_typ/res_typ/cap_typ, slow = hbt_wcs/res_wcs/cap_wcs.\n\n[join $rows \n]\n"
 file mkdir [file join $idx::root reports]
 idx::spit [file join $idx::root reports cells.md] $txt
 puts "reports/cells.md: [llength $argv] cells"
+
+# The pitch table: reports/pitch.md and the block between the markers in README.md.
+source [file join $idx::root tcl pitch_table.tcl]
+lassign [idx::pitch_table $argv] table ok
+idx::spit [file join $idx::root reports pitch.md] "# Row pitch\n\nFrom tcl/pitch.tcl; the measured figure from the last `make`.\n\n$table\n"
+set readme [file join $idx::root README.md]
+if {[file exists $readme]} {
+    set txt [idx::slurp $readme]
+    if {[regsub {<!-- pitch:begin -->.*<!-- pitch:end -->} $txt "<!-- pitch:begin -->\n$table\n<!-- pitch:end -->" txt]} {
+        idx::spit $readme $txt
+    }
+}
+if {!$ok} { idx::die "report: the rail current exceeds its limit (reports/pitch.md)" }

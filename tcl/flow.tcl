@@ -1,5 +1,5 @@
 # The Idivex tool chain: one Tcl library used for every cell.
-#   tclsh lib/flow.tcl STEP CELL [ARGS]
+#   tclsh tcl/flow.tcl STEP CELL [ARGS]
 # Steps: layout gds drc lvs ext lef bench (see idx::step_* below).
 # Every step writes its result into build/CELL/ through a temporary file that
 # is moved into place, and prints a one-line verdict. Exit status is non-zero
@@ -9,8 +9,8 @@ namespace eval idx {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable t0 [clock milliseconds]
 }
-source [file join $idx::root lib pitch.tcl]
-source [file join $idx::root lib sizes.tcl]
+source [file join $idx::root tcl pitch.tcl]
+source [file join $idx::root tcl sizes.tcl]
 
 # ---------------------------------------------------------------- basics
 
@@ -151,17 +151,45 @@ proc idx::step_layout {cell} {
     foreach f [glob -nocomplain -directory $d *.mag] { file delete $f }
     magic $cell [file join [bdir $cell] layout.log] [string cat [magic_paths $cell] {
         if {[catch {
-            source [file join $::idx_root lib pitch.tcl]
-            source [file join $::idx_root lib sizes.tcl]
-            source [file join $::idx_root lib layout.tcl]
+            source [file join $::idx_root tcl pitch.tcl]
+            source [file join $::idx_root tcl sizes.tcl]
+            source [file join $::idx_root tcl layout.tcl]
             source [file join $::idx_root cells $::idx_cell layout.tcl]
             idx::lay::end {*}[idx::lefclass $::idx_cell]
             select top cell
-            writeall force $::idx_cell
-            foreach c [cellname list children $::idx_cell] { writeall force $c }
+            # write the cell and every device cell below it (not the
+            # leaf cells of other folders, which their own layout step made)
+            proc ::idx_walk {c} {
+                set l [list $c]
+                foreach k [cellname list children $c] { lappend l {*}[::idx_walk $k] }
+                return $l
+            }
+            foreach c [lsort -unique [::idx_walk $::idx_cell]] {
+                if {$c eq $::idx_cell || [string match {npn13g2*} $c] || [string match {rppd*} $c]
+                    || [string match {rsil*} $c] || [string match {cap_cmim*} $c]} { writeall force $c }
+            }
         } err]} { puts "IDX-ERR $err"; puts $::errorInfo } else { puts IDX-OK }
     }]
+    foreach f [glob -directory $d *.mag] { mag_hints $f }
     say "layout $cell: [llength [glob -directory $d *.mag]] .mag files in build/$cell/mag"
+}
+
+# mag_hints FILE: Magic 8.3.629 saves the generators' MASKHINTS_CONTBAR
+# property empty, so a fresh session (where we write GDS) turns the kit's
+# bar contacts of rppd/rsil into square cuts, unlike the kit's PCell. The
+# generator means the hint to cover the whole device: write its extent.
+proc idx::mag_hints {f} {
+    set txt [slurp $f]
+    if {![regexp -line {^string MASKHINTS_CONTBAR\s*$} $txt]} return
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    set body [lindex [split $txt "\x01"] 0]
+    regsub {<< checkpaint >>\n[^<]*} $body {} body
+    foreach {- a b c d} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $body] {
+        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+    }
+    regsub -line {^string MASKHINTS_CONTBAR\s*$} $txt "string MASKHINTS_CONTBAR $x0 $y0 $x1 $y1" txt
+    spit $f $txt
 }
 
 # mag_equal: the committed cells/CELL/mag/*.mag must equal the regenerated
@@ -184,18 +212,29 @@ proc idx::step_magcheck {cell} {
             lappend bad "$f differs"
         }
     }
-    if {[llength $bad]} {
-        die "magcheck $cell: FAIL: cells/$cell/mag is not what layout.tcl makes: [join $bad {; }] (run make)"
+    variable root
+    set lef [file join $root lef $cell.lef]
+    if {![file exists $lef]} {
+        lappend bad "lef/$cell.lef missing"
+    } elseif {[slurp $lef] ne [slurp [file join [bdir $cell] $cell.lef]]} {
+        lappend bad "lef/$cell.lef differs from the LEF Magic writes"
     }
-    say "magcheck $cell: PASS"
+    if {[llength $bad]} {
+        die "magcheck $cell: FAIL: committed views are not what the sources make: [join $bad {; }] (run make)"
+    }
+    say "magcheck $cell: PASS (cells/$cell/mag and lef/$cell.lef equal the rebuilt ones)"
 }
 
-# store: copy regenerated .mag files into the cell folder (done by make).
+# store: copy the regenerated .mag files into the cell folder and the LEF
+# into lef/ (done by make; make test checks they are equal).
 proc idx::step_store {cell} {
     set c [file join [cdir $cell] mag]
     file mkdir $c
     foreach f [glob -nocomplain -directory $c *.mag] { file delete $f }
     foreach f [glob -directory [bdir $cell mag] *.mag] { file copy -force $f $c }
+    variable root
+    file mkdir [file join $root lef]
+    spit [file join $root lef $cell.lef] [slurp [file join [bdir $cell] $cell.lef]]
 }
 
 # gds: write GDS in a fresh Magic session (GDS after DRC drops layers), then
@@ -301,8 +340,29 @@ proc idx::extract {cell magdir top outdir} {
     } $magdir $e $top]]]
     foreach v {lvs rc} {
         if {![file exists $e/$top.$v.spice]} { die "ext $top: no $v netlist written" }
-        file copy -force $e/$top.$v.spice $outdir/$top.$v.spice
+        set t [slurp $e/$top.$v.spice]
+        if {$v eq "rc"} { set t [rc_clean $t] }
+        spit $outdir/$top.$v.spice $t
     }
+}
+
+# rc_clean TEXT: inside the resistor device cells, drop the resistance that
+# extresist puts on the contact heads: the kit's rppd/rsil models already
+# include the head (lhead), so keeping it counts it twice (it cut the tail
+# current by 10 %).
+proc idx::rc_clean {txt} {
+    set out {}
+    set inres 0
+    foreach line [split $txt \n] {
+        if {[regexp {^\.subckt\s+(rppd|rsil|rhigh)_} $line]} { set inres 1 }
+        if {[regexp {^\.ends} $line]} { set inres 0 }
+        if {$inres} {
+            if {[regexp {^R\S*\s+(\S+)\s+(\S+)\s} $line -> a b] && ($b eq "$a.t0" || $a eq "$b.t0")} continue
+            regsub -all {(\S+)\.t0\M} $line {\1} line
+        }
+        lappend out $line
+    }
+    return [join $out \n]
 }
 
 proc idx::step_ext {cell} {
@@ -513,7 +573,7 @@ proc idx::step_bench {cell} {
 
 if {![info exists ::idx_library] && [info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv step cell
-    if {$step eq "" || $cell eq ""} { die "usage: tclsh lib/flow.tcl STEP CELL (STEP: layout magcheck store gds drc ext lvs lef bench)" }
+    if {$step eq "" || $cell eq ""} { die "usage: tclsh tcl/flow.tcl STEP CELL (STEP: layout magcheck store gds drc ext lvs lef bench)" }
     if {[info procs idx::step_$step] eq ""} { die "flow: step=$step unknown (allowed: layout magcheck store gds drc ext lvs lef bench)" }
     idx::check_sizes $cell
     idx::step_$step $cell {*}[lrange $argv 2 end]

@@ -12,15 +12,15 @@ namespace eval idx {
         vee         0.0 \
         vtol        0.10 \
         rail_layer  metal1 \
-        rail_w      1.68 \
+        rail_w      2.52 \
         rail_jmax   1.0 \
-        strap_pitch 20.16 \
+        strap_pitch 15.36 \
         bias_layer  metal3 \
         bias_y      3.36 \
         bias_w      0.84 \
         tap_w       2.88 \
         tap_max     40.32 \
-        jrow_max    0.075 \
+        jrow_max    0.16 \
     ]
     # row_h = 36 x 0.42: one npn13G2 guard ring (6.21 tall for le=0.9) with the
     #   1.21 um keep-out each side, a resistor band, the bias track and two
@@ -28,11 +28,12 @@ namespace eval idx {
     # vcc/vee: VCC-VEE = 3.0 V. A two-level CML stack (load, pass pair, clock
     #   pair, tail) splits 3.3 V (+10 %) into VCE of about 1 V per device:
     #   under BVCEO 1.4 V min. Substrate ties to VEE.
-    # rail_w = 4 tracks of Metal1, centred on the row edge and shared by the
+    # rail_w = 6 tracks of Metal1, centred on the row edge and shared by the
     #   normal and the flipped row. Worst rail current at a strap:
-    #   2 rows x jrow_max x strap_pitch/2 = 2 x 0.075 x 10.08 = 1.51 mA
-    #   against 1.68 um x 1 mA/um = 1.68 mA (lib/pitch_report.tcl recomputes
-    #   it from the cells' measured supply current).
+    #   2 rows x jrow_max x strap_pitch/2 = 2 x 0.16 x 7.68 = 2.46 mA
+    #   against 2.52 um x 1 mA/um = 2.52 mA. jrow_max is the densest cell's
+    #   current per um of row (the tail source, 1.6 mA in 10.08 um);
+    #   tcl/pitch_table.tcl recomputes it from the measured supply currents.
     # bias track: Metal3 (thicker than the Metal1 rails), centred at bias_y
     #   from the row's VEE edge, in every row cell; never shared with a rail.
     # taps: a tap cell (tap_w wide) at each row end and at most tap_max apart.
@@ -43,7 +44,7 @@ namespace eval idx {
 proc idx::p {name} {
     variable pitch
     if {![dict exists $pitch $name]} {
-        error "lib/pitch.tcl: no pitch entry '$name' (known: [dict keys $pitch])"
+        error "tcl/pitch.tcl: no pitch entry '$name' (known: [dict keys $pitch])"
     }
     return [dict get $pitch $name]
 }

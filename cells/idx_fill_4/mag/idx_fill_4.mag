@@ -1,0 +1,23 @@
+magic
+tech ihp-sg13g2
+timestamp 1797386977
+<< checkpaint >>
+rect -1000 -1126 1192 2638
+<< metal1 >>
+rect 0 1386 192 1638
+rect 0 -126 192 126
+<< metal3 >>
+rect 0 294 192 378
+<< labels >>
+rlabel metal1 0 1386 192 1638 0 VCC
+port 1 nsew power default
+rlabel metal1 0 -126 192 126 0 VEE
+port 2 nsew ground default
+rlabel metal3 0 294 192 378 0 BIAS
+port 3 nsew power default
+<< properties >>
+string FIXED_BBOX 0 0 192 1512
+string LEFclass CORE SPACER
+string LEFsite IdivexSite
+string LEFsymmetry X
+<< end >>

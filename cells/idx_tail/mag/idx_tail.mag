@@ -1,0 +1,83 @@
+magic
+tech ihp-sg13g2
+timestamp 1797387009
+<< checkpaint >>
+rect -1000 -1126 2008 2638
+<< psubdiff >>
+rect 36 66 972 78
+rect 36 18 48 66
+rect 960 18 972 66
+rect 36 6 972 18
+<< psubdiffcont >>
+rect 57 530 89 1031
+rect 637 530 669 1031
+rect 48 18 960 66
+<< metal1 >>
+rect 0 1386 1008 1638
+rect 52 1031 94 1036
+rect 52 530 57 1031
+rect 89 530 94 1031
+rect 333 838 393 1233
+rect 632 1031 674 1036
+rect 52 126 94 530
+rect 333 367 393 623
+rect 632 530 637 1031
+rect 669 530 674 1031
+rect 778 709 878 715
+rect 778 685 803 709
+rect 853 685 878 709
+rect 778 675 878 685
+rect 332 361 394 367
+rect 332 311 338 361
+rect 388 311 394 361
+rect 332 305 394 311
+rect 632 126 674 530
+rect 778 126 878 165
+rect 0 66 1008 126
+rect 0 18 48 66
+rect 960 18 1008 66
+rect 0 -126 1008 18
+<< via1 >>
+rect 803 685 853 709
+rect 338 311 388 361
+<< metal2 >>
+rect 413 709 859 763
+rect 413 703 803 709
+rect 797 685 803 703
+rect 853 685 859 709
+rect 797 679 859 685
+rect 332 361 489 367
+rect 332 311 338 361
+rect 388 311 433 361
+rect 483 311 489 361
+rect 332 305 489 311
+<< via2 >>
+rect 433 311 483 361
+<< metal3 >>
+rect 0 361 1008 378
+rect 0 311 433 361
+rect 483 311 1008 361
+rect 0 294 1008 311
+use npn13g2_nx1  Q1
+timestamp 0
+transform 1 0 363 0 1 733
+box -315 -313 315 358
+use rsil_w1_l5  RE
+timestamp 0
+transform 1 0 828 0 1 420
+box -50 -285 50 285
+<< labels >>
+rlabel metal1 0 1386 1008 1638 0 VCC
+port 1 nsew power default
+rlabel metal1 0 -126 1008 126 0 VEE
+port 2 nsew ground default
+rlabel metal3 0 294 1008 378 0 BIAS
+port 3 nsew power default
+rlabel metal1 333 838 393 1233 0 T
+port 4 nsew signal default
+<< properties >>
+string FIXED_BBOX 0 0 1008 1512
+string LEFclass CORE
+string LEFsite IdivexSite
+string LEFsymmetry X
+<< end >>

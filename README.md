@@ -1,0 +1,61 @@
+# Idivex
+
+A bipolar current-mode-logic (CML) cell library for the IHP SG13G2 kit, built
+from npn13G2, rppd, rsil and cap_cmim. Its purpose: an extracted, side-by-side
+comparison of rival master-slave CML divide-by-2 cells for single-event upset
+tolerance per unit of silicon, rerunnable whenever a device size changes.
+
+Every cell is a hand-placed Magic layout made by a Tcl script, checked in the
+kit's own DRC and LVS, extracted with parasitics and simulated in ngspice at
+typical and slow corners.
+
+## Set-up
+
+The tools (magic, netgen, klayout, ngspice, tclsh, patch) are on PATH, the kit
+is in `$PDK_ROOT/ihp-sg13g2`, and `$PYTHON_EXE` is the Python with the klayout
+module that the kit's run_drc.py and run_lvs.py need. Then:
+
+    make          # builds every cell and view, runs the benches, writes reports/
+    make test     # the CI check: rebuilds from source, ends with "N passed, N failed"
+
+## The row pitch
+
+Stated once in `tcl/pitch.tcl`; `make` rewrites this table from it and from
+the cells' measured supply current.
+
+<!-- pitch:begin -->
+| item | value | why |
+|---|---|---|
+| supply | VCC - VEE = 3.0 V, +-10 %; substrate on VEE | two-level CML stack: at 3.3 V each npn13G2 sees about 1 V VCE, under BVCEO 1.4 V min |
+| row height | 15.12 um = 36 x 0.42 um | one npn13G2 guard ring (6.21 um) with its 1.21 um keep-out, a resistor band, the bias track and two rails |
+| cell width | multiple of 0.48 um (site IdivexSite) | Metal2 vertical routing pitch |
+| VCC / VEE rails | metal1 (Metal1), 2.52 um wide, centred on the row edges, shared with the flipped row | see rail current below |
+| straps | vertical, every 15.36 um | sets the rail current |
+| rail current | 2 rows x 0.16 mA/um x 15.36/2 um = 2.46 mA at a strap, limit 2.52 um x 1.0 mA/um = 2.52 mA | design limit 0.16 mA per um of row; worst measured cell 0.158 mA/um (idx_tail, typ, RC-extracted) |
+| bias track | metal3 (Metal3, thicker than Metal1), 0.84 um wide, centred at y = 3.36 um in every row cell | own track, never a rail |
+| taps | idx_tap (2.88 um) at each row end, at most 40.32 um apart; every cell with devices also ties the substrate to VEE under its VEE rail | substrate at VEE next to every device |
+<!-- pitch:end -->
+
+## Layout of the repository
+
+| where | what |
+|---|---|
+| `tcl/pitch.tcl` | the pitch: row height, rails, bias track, taps, supply |
+| `tcl/sizes.tcl` | every device size of every cell, with the kit's limits |
+| `tcl/flow.tcl` | the tool chain: Magic batch, GDS out and fix-up, Magic and KLayout DRC, extraction, netgen and KLayout LVS, LEF, ngspice at a corner |
+| `tcl/layout.tcl` | drawing procs for Magic: rails, bias track, pins, device placement |
+| `cells/CELL/` | `layout.tcl` (Magic), `CELL.spice` (hand-written schematic), `bench.tcl` (DC test), `mag/` (the .mag the script makes) |
+| `tech/` | the project's fixes to the kit's Magic set-up (patches) and to Magic's GDS (`gdsfix/`), the device XOR against the kit's PCells; see `tech/DEVICES.md` |
+| `tests/` | damaged copies and the abutment array |
+| `reports/` | tables written by `make` |
+
+## Results
+
+`reports/cells.md` (written by `make`) lists each cell's size, DRC items, LVS
+verdicts and DC test figures at typ and slow from the RC-extracted netlist.
+
+## Changing a size
+
+Edit the value in `tcl/sizes.tcl` (and the matching line of the cell's
+hand-written schematic) and run `make`: the cell's layout, views and checks,
+and those of every cell that uses it, are rebuilt.
