@@ -230,8 +230,17 @@ proc idx::step_magcheck {cell} {
 proc idx::step_store {cell} {
     set c [file join [cdir $cell] mag]
     file mkdir $c
-    foreach f [glob -nocomplain -directory $c *.mag] { file delete $f }
-    foreach f [glob -directory [bdir $cell mag] *.mag] { file copy -force $f $c }
+    set built [lmap f [glob -directory [bdir $cell mag] *.mag] {file tail $f}]
+    foreach f [glob -nocomplain -directory $c *.mag] {
+        if {[file tail $f] ni $built} { file delete $f }
+    }
+    # copy only what changed beyond Magic's timestamps, so a rebuild leaves
+    # the committed files alone
+    foreach t $built {
+        set f [file join [bdir $cell mag] $t]
+        set g [file join $c $t]
+        if {![file exists $g] || [mag_norm $f] ne [mag_norm $g]} { file copy -force $f $g }
+    }
     variable root
     file mkdir [file join $root lef]
     spit [file join $root lef $cell.lef] [slurp [file join [bdir $cell] $cell.lef]]
@@ -477,8 +486,10 @@ proc idx::step_lef {cell} {
     } [file join $b mag] $cell [file join $b $cell.lef.tmp]]]
     set txt [slurp $b/$cell.lef.tmp]
     file delete $b/$cell.lef.tmp
-    if {![regexp {MACRO} $txt]} { die "lef $cell: Magic wrote no MACRO" }
-    spit $b/$cell.lef $txt
+    # Magic writes the VERSION/DIVIDERCHAR header only some of the time: keep
+    # the MACRO and put one fixed header on it.
+    if {![regexp {(?s)(MACRO .*END LIBRARY)} $txt -> body]} { die "lef $cell: Magic wrote no MACRO" }
+    spit $b/$cell.lef "VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"\[\]\" ;\n$body\n"
     lassign [idx::size $cell] w h
     result $cell lef width $w height $h area [format %.2f [expr {$w * $h}]]
     say "lef $cell: build/$cell/$cell.lef ($w x $h um)"
