@@ -62,7 +62,7 @@ reports: views
 # LEF, the device XOR, the abutment array, the pitch and the damaged copies.
 CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/xor.ok $(B)/tests/array.ok $(B)/tests/pitch.ok \
-          $(B)/tests/damage_drc.ok $(B)/tests/damage_lvs.ok
+          $(B)/tests/damage_drc.ok $(B)/tests/damage_lvs.ok $(B)/tests/badinput.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -85,6 +85,10 @@ $(B)/tests/damage_drc.ok: $(B)/idx_rload/drc.ok tests/damage.tcl tests/cases/dam
 $(B)/tests/damage_lvs.ok: $(B)/idx_rload/lvs.ok tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl lvs && touch $@
+
+$(B)/tests/badinput.ok: $(foreach c,$(CELLS),$(B)/$(c)/layout.ok) tests/badinput.tcl $(LIBTCL)
+	@mkdir -p $(@D)
+	tclsh tests/badinput.tcl && touch $@
 
 clean:
 	rm -rf $(B)

@@ -585,7 +585,12 @@ proc idx::step_bench {cell} {
 if {![info exists ::idx_library] && [info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv step cell
     if {$step eq "" || $cell eq ""} { die "usage: tclsh tcl/flow.tcl STEP CELL (STEP: layout magcheck store gds drc ext lvs lef bench)" }
-    if {[info procs idx::step_$step] eq ""} { die "flow: step=$step unknown (allowed: layout magcheck store gds drc ext lvs lef bench)" }
+    if {[info procs idx::step_$step] eq ""} { idx::die "flow: step=$step unknown (allowed: layout magcheck store gds drc ext lvs lef bench)" }
+    # every input checked before any view is touched
     idx::check_sizes $cell
+    idx::cdir $cell
+    idx::kit
+    idx::python
+    foreach t {magic netgen ngspice patch} { idx::need $t }
     idx::step_$step $cell {*}[lrange $argv 2 end]
 }

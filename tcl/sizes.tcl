@@ -28,6 +28,26 @@ namespace eval idx {
     ]
 }
 
+# IDX_SIZES="CELL NAME VALUE ..." overrides sizes for one run (a sweep, or
+# a test of bad input) without editing this file.
+namespace eval idx {
+    variable sizes_src tcl/sizes.tcl
+    if {[info exists ::env(IDX_SIZES)] && [string trim $::env(IDX_SIZES)] ne ""} {
+        set sizes_src "IDX_SIZES (environment)"
+        if {[llength $::env(IDX_SIZES)] % 3} {
+            puts stderr "IDX_SIZES: '$::env(IDX_SIZES)' is not a list of CELL NAME VALUE triples"
+            exit 1
+        }
+        foreach {c k v} $::env(IDX_SIZES) {
+            if {![dict exists $sizes $c $k]} {
+                puts stderr "IDX_SIZES: cell $c has no size '$k' (known: [expr {[dict exists $sizes $c] ? [dict keys [dict get $sizes $c]] : "no such cell"}])"
+                exit 1
+            }
+            dict set sizes $c $k $v
+        }
+    }
+}
+
 # s CELL NAME -> one size of a cell.
 proc idx::s {cell name} {
     variable sizes
@@ -49,9 +69,11 @@ proc idx::lefclass {cell} {
 
 # check_sizes CELL [FILE]: every size inside the kit's range, else one line
 # naming file, parameter, value and range.
-proc idx::check_sizes {cell {file tcl/sizes.tcl}} {
+proc idx::check_sizes {cell} {
     variable sizes
     variable limits
+    variable sizes_src
+    set file $sizes_src
     if {![dict exists $sizes $cell]} { return }
     dict for {k v} [dict get $sizes $cell] {
         if {![dict exists $limits $k]} continue

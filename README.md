@@ -49,10 +49,52 @@ the cells' measured supply current.
 | `tests/` | damaged copies and the abutment array |
 | `reports/` | tables written by `make` |
 
+## What `make test` checks
+
+For every cell: the layout script runs (Magic), GDS is written and fixed up,
+Magic DRC is 0 and the kit's `run_drc.py --no_density` reports 0 items, Magic
+extraction matches the hand-written schematic in netgen and the GDS passes the
+kit's `run_lvs.py --run_mode=deep` (verdict read from its printed
+`Comparison mode`, never its exit code), the LEF is written, the DC test runs
+in ngspice on the RC-extracted netlist at typ and slow, and the committed
+`cells/CELL/mag/*.mag` and `lef/CELL.lef` equal the regenerated ones. Then:
+
+| check | what must hold |
+|---|---|
+| `tests/xor.tcl` | every device cell (npn13G2, rppd, rsil) as our flow writes it equals the kit's KLayout PCell of the same parameters on every mask layer |
+| `tests/array.tcl` | tap, load, fill and tail cells abutted in a normal and a flipped row: `run_drc.py` 0 items |
+| `tests/pitch.tcl` | the rail current at the strap pitch, with the measured cell currents, stays in the Metal1 limit; README shows the current table |
+| `tests/damage.tcl drc` | a copy with a 0.10 um Metal1 gap must be reported by `run_drc.py` (M1.b) |
+| `tests/damage.tcl lvs` | a copy of the load pair with its only output contact erased must fail netgen and KLayout LVS |
+| `tests/badinput.tcl` | Nx=11, Nx=0, a too narrow rppd or rsil, a negative length, PDK_ROOT unset, a missing tool, an unknown cell: one line naming the value and range, exit 1, no view touched |
+
+`IDX_SIZES="CELL NAME VALUE ..."` overrides sizes for one run, e.g.
+`IDX_SIZES="idx_tail nx 2" make` (a size sweep without editing the file).
+
+## DC tests (stated pass bands)
+
+| cell | test | pass |
+|---|---|---|
+| idx_rload | 1 mA drawn from each output at VCC = 3.0 V; R = (VCC - Vout)/1 mA | R within 10 % of 200 ohm at typ, 20 % at slow; the two loads within 1 % |
+| idx_tail | base from a replica reference (ideal 1.5 mA into a diode-connected npn13G2 with the same rsil, kit models), T held at VCC - 1.7 V, VCC = 2.7 / 3.0 / 3.3 V | I(T) within 10 % of 1.5 mA at typ and slow |
+
 ## Results
 
 `reports/cells.md` (written by `make`) lists each cell's size, DRC items, LVS
 verdicts and DC test figures at typ and slow from the RC-extracted netlist.
+
+## Kit defects we work around
+
+Found on this machine and listed in `tech/DEVICES.md` and
+`tech/DEVICES-passives.md`, each with its fix and proof: the kit's Magic
+npn13G2 is mirrored against its PCell (B and C swapped), floats its emitter in
+extraction and misses layers the kit's DRC and LVS need; Magic's rppd had no
+EXTBlock; bar contacts of rppd/rsil are lost when Magic reloads a saved cell
+(its MASKHINTS property is saved empty; `tcl/flow.tcl` restores it); Magic's
+`extresist` adds the resistor heads that the kit's models already include
+(removed in the RC netlist). We rely on `../shared/notes/sg13g2-facts.md` for:
+GDS written in a fresh Magic session, `PDK=ihp-sg13g2` for ngspice's
+`.spiceinit`, the netgen `npn13G2` spelling and `run_lvs.py`'s exit code.
 
 ## Changing a size
 
