@@ -71,6 +71,27 @@ proc idx::lay::via {v x1 y1 x2 y2} {
     rect $v $x1 $y1 $x2 $y2
 }
 
+# stub NAME x y0 [use]: a pin as a Metal2 stub centred on x from y0 up
+# through the pin band (tcl/pitch.tcl), reachable from every track.
+proc idx::lay::stub {name x y0 {use signal}} {
+    set w [expr {[idx::p stub_w] / 2.0}]
+    set top [expr {[lindex [idx::p trk_y] end] + [idx::p trk_w] / 2.0}]
+    pin $name metal2 [expr {$x - $w}] [expr {min($y0, [idx::p band_y0])}] [expr {$x + $w}] $top $use
+}
+
+# track K x0 x1: a Metal3 wire on pin-band track K from x0 to x1.
+proc idx::lay::track {k x0 x1} {
+    set y [lindex [idx::p trk_y] $k]
+    set w [expr {[idx::p trk_w] / 2.0}]
+    rect [idx::p trk_layer] $x0 [expr {$y - $w}] $x1 [expr {$y + $w}]
+}
+
+# tap_stub K x: connect the stub at x to track K (via2 and its metals).
+proc idx::lay::tap_stub {k x} {
+    set y [lindex [idx::p trk_y] $k]
+    via via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
 # subtap x1 x2: a p+ substrate contact row under the VEE rail from x1 to x2,
 # so the substrate under every cell's devices is tied to VEE.
 proc idx::lay::subtap {x1 x2} {
@@ -103,6 +124,36 @@ proc idx::lay::dev {gen inst x y params} {
     set bb [magic::box values]
     magic::select clear
     return $bb
+}
+
+# npn INST x y NX: an npn13G2 with the lower left of its guard ring at
+# (x, y), its ring contacted to VEE on both sides. Returns a dict: x0 y0 x1
+# y1 (ring), ox oy (emitter centre), csy (collector strip, above), bsy (base
+# strip, below), ew (half width of the emitter's Metal2 strip).
+proc idx::lay::npn {inst x y nx} {
+    lassign [dev npn13g2 $inst $x $y [list nx $nx]] x0 y0 x1 y1
+    set ox [expr {($x0 + $x1) / 2.0}]
+    set oy [expr {$y0 + 3.13}]
+    # The ring is the npn's substrate tie (the kit's PCell draws no contact
+    # on it): contact both sides to VEE so all of it lies within 6 um of a
+    # contact (LU.d1); the metal1 runs straight down to the VEE rail.
+    foreach sx [list $x0 [expr {$x1 - 0.5}]] {
+        rect psc [expr {$sx + 0.09}] [expr {$y0 + 1.1}] [expr {$sx + 0.41}] [expr {$y1 - 0.6}]
+        rect metal1 [expr {$sx + 0.04}] 0 [expr {$sx + 0.46}] [expr {$y1 - 0.55}]
+    }
+    return [dict create x0 $x0 y0 $y0 x1 $x1 y1 $y1 ox $ox oy $oy \
+                csy [expr {$oy + 1.13}] bsy [expr {$oy - 1.14}] ew [expr {0.925 + 0.925 * ($nx - 1)}]]
+}
+
+# collector_stub NAME Q x: collector of device dict Q up to a pin stub at x
+# (Metal1 up from the collector strip, via1 above the ring, Metal2 stub).
+proc idx::lay::collector_stub {name q x} {
+    set ox [dict get $q ox]
+    set yt [expr {[dict get $q y1] + 0.45}]
+    rect metal1 [expr {$ox - 0.30}] [expr {[dict get $q csy] - 0.08}] [expr {$ox + 0.30}] [expr {$yt + 0.30}]
+    rect metal1 [expr {min($ox, $x) - 0.30}] [expr {$yt - 0.30}] [expr {max($ox, $x) + 0.30}] [expr {$yt + 0.30}]
+    via via1 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+    stub $name $x [expr {$yt - 0.21}]
 }
 
 # end: fix the abutment box and the LEF properties, then save.

@@ -21,6 +21,11 @@ namespace eval idx {
         tap_w       2.88 \
         tap_max     40.32 \
         jrow_max    0.16 \
+        band_y0     11.0 \
+        stub_w      0.42 \
+        trk_layer   metal3 \
+        trk_w       0.42 \
+        trk_y       {11.34 12.18 13.02 13.86 14.70} \
     ]
     # row_h = 36 x 0.42: one npn13G2 guard ring (6.21 tall for le=0.9) with the
     #   1.21 um keep-out each side, a resistor band, the bias track and two
@@ -36,6 +41,11 @@ namespace eval idx {
     #   tcl/pitch_table.tcl recomputes it from the measured supply currents.
     # bias track: Metal3 (thicker than the Metal1 rails), centred at bias_y
     #   from the row's VEE edge, in every row cell; never shared with a rail.
+    # pin band: every signal pin of a row cell is a vertical Metal2 stub
+    #   (stub_w wide, on the 0.48 grid) from band_y0 to the top of the
+    #   highest track; a cell that wires leaf cells together runs its nets
+    #   on the Metal3 tracks trk_y (0.84 pitch) and drops a via2 on each stub.
+    #   The band lies above every npn13G2's TRANS, so no wire crosses one.
     # taps: a tap cell (tap_w wide) at each row end and at most tap_max apart.
     namespace export pitch
 }

@@ -8,6 +8,7 @@ namespace eval idx {
         idx_fill_4 {} \
         idx_rload  {rl_w 2.0 rl_l 1.24 rl_target 200.0} \
         idx_tail   {nx 1 re_w 1.0 re_l 5.0 itail 1.5} \
+        idx_pair   {nx 1} \
     ]
     # cell -> {LEF class, symmetry} and the leaf cells it instantiates
     variable meta [dict create \
@@ -16,6 +17,7 @@ namespace eval idx {
         idx_fill_4 {class {CORE SPACER} uses {}} \
         idx_rload  {class CORE uses {}} \
         idx_tail   {class CORE uses {}} \
+        idx_pair   {class CORE uses {}} \
     ]
     # kit limits the sizes are checked against (layout rules Rppd.a, Rsil.a,
     # Rsil.f; npn13G2 Nx range of the kit's device)

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797387009
+timestamp 1797387477
 << checkpaint >>
 rect -1000 -1126 2008 2638
 << psubdiff >>
@@ -14,10 +14,14 @@ rect 637 530 669 1031
 rect 48 18 960 66
 << metal1 >>
 rect 0 1386 1008 1638
+rect 333 1151 414 1166
+rect 333 1121 369 1151
+rect 399 1121 414 1151
+rect 333 1106 414 1121
 rect 52 1031 94 1036
 rect 52 530 57 1031
 rect 89 530 94 1031
-rect 333 838 393 1233
+rect 333 838 393 1106
 rect 632 1031 674 1036
 rect 52 126 94 530
 rect 333 367 393 623
@@ -38,9 +42,14 @@ rect 0 18 48 66
 rect 960 18 1008 66
 rect 0 -126 1008 18
 << via1 >>
+rect 369 1121 399 1151
 rect 803 685 853 709
 rect 338 311 388 361
 << metal2 >>
+rect 363 1151 405 1491
+rect 363 1121 369 1151
+rect 399 1121 405 1151
+rect 363 1100 405 1121
 rect 413 709 859 763
 rect 413 703 803 709
 rect 797 685 803 703
@@ -73,7 +82,7 @@ rlabel metal1 0 -126 1008 126 0 VEE
 port 2 nsew ground default
 rlabel metal3 0 294 1008 378 0 BIAS
 port 3 nsew power default
-rlabel metal1 333 838 393 1233 0 T
+rlabel metal2 363 1100 405 1491 0 T
 port 4 nsew signal default
 << properties >>
 string FIXED_BBOX 0 0 1008 1512
