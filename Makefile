@@ -6,7 +6,7 @@ FLOW  := tclsh tcl/flow.tcl
 B     := build
 
 # Row cells, in dependency order (tcl/sizes.tcl says which cell uses which).
-CELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair
+CELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_bias
 # Steps every cell passes; a step's stamp exists only if it passed.
 STEPS := layout gds drc ext lvs lef bench
 
@@ -29,7 +29,9 @@ $(TECH): tech/magic/mktech.sh $(wildcard tech/magic/patches/*.patch)
 uses = $(shell tclsh tcl/uses.tcl $(1))
 
 define CELL_RULES
-$(B)/$(1)/layout.ok: cells/$(1)/layout.tcl $(LIBTCL) $(TECH) $(foreach u,$(call uses,$(1)),$(B)/$(u)/layout.ok)
+# A cell that places leaf cells waits until no Magic run touches them any
+# more (a parallel leaf run once spoilt the parent's GDS).
+$(B)/$(1)/layout.ok: cells/$(1)/layout.tcl $(LIBTCL) $(TECH) $(foreach u,$(call uses,$(1)),$(B)/$(u)/layout.ok $(B)/$(u)/gds.ok $(B)/$(u)/ext.ok $(B)/$(u)/lef.ok)
 	$(FLOW) layout $(1) && touch $$@
 $(B)/$(1)/gds.ok: $(B)/$(1)/layout.ok $(FIX)
 	$(FLOW) gds $(1) && touch $$@
@@ -62,7 +64,9 @@ reports: views
 # LEF, the device XOR, the abutment array, the pitch and the damaged copies.
 CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/xor.ok $(B)/tests/array.ok $(B)/tests/pitch.ok \
-          $(B)/tests/damage_drc.ok $(B)/tests/damage_lvs.ok $(B)/tests/badinput.ok
+          $(B)/tests/damage_drc.ok $(B)/tests/damage_lvs.ok $(B)/tests/badinput.ok \
+          $(B)/tests/damage_swap.ok $(B)/tests/damage_cut.ok $(B)/tests/damage_control.ok \
+          $(B)/tests/nokit.ok $(B)/tests/nokit_self.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -86,9 +90,21 @@ $(B)/tests/damage_lvs.ok: $(B)/idx_rload/lvs.ok tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl lvs && touch $@
 
+$(B)/tests/damage_%.ok: $(B)/idx_latch/lvs.ok tests/damage.tcl
+	@mkdir -p $(@D)
+	tclsh tests/damage.tcl $* && touch $@
+$(B)/tests/nokit.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/nokit.tcl tests/cases/nokit.py
+	@mkdir -p $(@D)
+	tclsh tests/nokit.tcl $(CELLS) && touch $@
+$(B)/tests/nokit_self.ok: tests/nokit.tcl tests/cases/nokit.py
+	@mkdir -p $(@D)
+	tclsh tests/nokit.tcl --selftest && touch $@
 $(B)/tests/badinput.ok: $(foreach c,$(CELLS),$(B)/$(c)/layout.ok) tests/badinput.tcl $(LIBTCL)
 	@mkdir -p $(@D)
 	tclsh tests/badinput.tcl && touch $@
 
 clean:
 	rm -rf $(B)
+
+# the bias cell's bench drives an extracted tail source
+$(B)/idx_bias/bench.ok: $(B)/idx_tail/ext.ok

@@ -131,9 +131,13 @@ proc idx::magic {cell log script} {
     return $out
 }
 
-# The paths Magic searches for the cells a hierarchical cell uses.
+# The paths Magic searches for the cells a hierarchical cell uses. A damaged
+# copy (tests/damage.tcl) registers the cell it copies in idx::copy_of.
+namespace eval idx { variable copy_of [dict create] }
 proc idx::magic_paths {cell} {
     variable root
+    variable copy_of
+    if {[dict exists $copy_of $cell]} { set cell [dict get $copy_of $cell] }
     set s ""
     foreach c [idx::uses $cell] {
         append s "addpath [list [file join $root build $c mag]]\n"
@@ -157,16 +161,31 @@ proc idx::step_layout {cell} {
             source [file join $::idx_root cells $::idx_cell layout.tcl]
             idx::lay::end {*}[idx::lefclass $::idx_cell]
             select top cell
-            # write the cell and every device cell below it (not the
-            # leaf cells of other folders, which their own layout step made)
+            # The cell owns the device cells it generated: they get its name
+            # as prefix (two leaf cells may both hold an npn13g2_nx1 and
+            # Magic cannot load two cells of one name from two folders). Cells of the leaf
+            # cells it places belong to their own folders and are not written.
             proc ::idx_walk {c} {
                 set l [list $c]
                 foreach k [cellname list children $c] { lappend l {*}[::idx_walk $k] }
                 return $l
             }
+            set theirs {}
+            foreach u [idx::uses $::idx_cell] {
+                foreach f [glob -nocomplain -directory [file join $::idx_root build $u mag] *.mag] {
+                    lappend theirs [file rootname [file tail $f]]
+                }
+            }
             foreach c [lsort -unique [::idx_walk $::idx_cell]] {
-                if {$c eq $::idx_cell || [string match {npn13g2*} $c] || [string match {rppd*} $c]
-                    || [string match {rsil*} $c] || [string match {cap_cmim*} $c]} { writeall force $c }
+                if {$c eq $::idx_cell || $c in $theirs} continue
+                # npn13g2_base is the generator's fixed emitter cell, the
+                # same everywhere (renaming it empties it in Magic 8.3.629)
+                if {$c eq "npn13g2_base"} continue
+                if {![string match ${::idx_cell}_* $c]} { cellname rename $c ${::idx_cell}_$c }
+            }
+            foreach c [lsort -unique [::idx_walk $::idx_cell]] {
+                if {$c in $theirs} continue
+                writeall force $c
             }
         } err]} { puts "IDX-ERR $err"; puts $::errorInfo } else { puts IDX-OK }
     }]
@@ -296,7 +315,7 @@ proc idx::klayout_drc {gds top rundir log} {
 proc idx::magic_drc {cell src log} {
     set out [magic $cell $log [string cat [magic_paths $cell] "addpath [list $src]\n" [format {
         if {[catch {
-            load %s
+            load %1$s
             select top cell
             drc style drc(full)
             drc check
@@ -363,7 +382,7 @@ proc idx::rc_clean {txt} {
     set out {}
     set inres 0
     foreach line [split $txt \n] {
-        if {[regexp {^\.subckt\s+(rppd|rsil|rhigh)_} $line]} { set inres 1 }
+        if {[regexp {^\.subckt\s+(\S+_)?(rppd|rsil|rhigh)_w} $line]} { set inres 1 }
         if {[regexp {^\.ends} $line]} { set inres 0 }
         if {$inres} {
             if {[regexp {^R\S*\s+(\S+)\s+(\S+)\s} $line -> a b] && ($b eq "$a.t0" || $a eq "$b.t0")} continue
@@ -551,6 +570,17 @@ proc idx::dut {cell view} {
         }
         default { die "flow: view=$view unknown (allowed: sch ext)" }
     }
+}
+
+# replica NODE: SPICE lines of the bench bias: an ideal itail current into a
+# diode-connected npn13G2 with the tail's Nx and rsil (kit models), so NODE
+# sits where the bias cell puts the bias line (sizes from idx_tail).
+proc idx::replica {node} {
+    set it [idx::s idx_tail itail]
+    return "IREF vcc $node ${it}m
+XQREF $node $node ${node}_e 0 npn13G2 Nx=[idx::s idx_tail nx]
+XRREF ${node}_e 0 0 rsil w=[idx::s idx_tail re_w]u l=[idx::s idx_tail re_l]u
+"
 }
 
 # bench CELL: run cells/CELL/bench.tcl, which defines idx::bench::run

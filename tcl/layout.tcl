@@ -156,6 +156,42 @@ proc idx::lay::collector_stub {name q x} {
     stub $name $x [expr {$yt - 0.21}]
 }
 
+# leaf CELL: a leaf row cell's width and pins {NAME {x1 y1 x2 y2}} (um,
+# its own coordinates), read from the .mag its layout step wrote.
+proc idx::lay::leaf {cell} {
+    set f [file join $::idx_root build $cell mag $cell.mag]
+    if {![file exists $f]} { error "leaf: $f missing (build $cell first)" }
+    set h [open $f]; set txt [read $h]; close $h
+    regexp -line {^string FIXED_BBOX 0 0 (\d+) (\d+)$} $txt -> bw bh
+    set u [expr {[idx::p row_h] / double($bh)}]
+    set pins [dict create]
+    foreach {- x1 y1 x2 y2 name} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $txt] {
+        dict set pins $name [list [expr {$x1 * $u}] [expr {$y1 * $u}] [expr {$x2 * $u}] [expr {$y2 * $u}]]
+    }
+    return [dict create width [expr {$bw * $u}] pins $pins]
+}
+
+# place CELL INST x: the leaf cell with its origin at (x, 0) in the current
+# cell. Returns leaf's dict with the pins moved to this cell's coordinates.
+proc idx::lay::place {cell inst x} {
+    set c [leaf $cell]
+    set pins [dict create]
+    dict for {n r} [dict get $c pins] {
+        lassign $r x1 y1 x2 y2
+        dict set pins $n [list [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2]
+    }
+    box $x 0 $x 0
+    magic::getcell $cell child 0 0
+    magic::identify $inst
+    return [dict replace $c pins $pins]
+}
+
+# xof PLACED PIN: the centre x of a placed cell's pin.
+proc idx::lay::xof {placed pin} {
+    lassign [dict get $placed pins $pin] x1 - x2 -
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
 # end: fix the abutment box and the LEF properties, then save.
 proc idx::lay::end {{class CORE} {symmetry {X}}} {
     variable cell

@@ -9,6 +9,9 @@ namespace eval idx {
         idx_rload  {rl_w 2.0 rl_l 1.24 rl_target 200.0} \
         idx_tail   {nx 1 re_w 1.0 re_l 5.0 itail 1.5} \
         idx_pair   {nx 1} \
+        idx_latch  {} \
+        idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
+        idx_bias   {rb_w 2.0 rb_l 10.2 ibias 1.5} \
     ]
     # cell -> {LEF class, symmetry} and the leaf cells it instantiates
     variable meta [dict create \
@@ -18,6 +21,9 @@ namespace eval idx {
         idx_rload  {class CORE uses {}} \
         idx_tail   {class CORE uses {}} \
         idx_pair   {class CORE uses {}} \
+        idx_latch  {class CORE uses {idx_rload idx_pair idx_tail}} \
+        idx_efbuf  {class CORE uses {}} \
+        idx_bias   {class CORE uses {}} \
     ]
     # kit limits the sizes are checked against (layout rules Rppd.a, Rsil.a,
     # Rsil.f; npn13G2 Nx range of the kit's device)
@@ -27,6 +33,10 @@ namespace eval idx {
         rl_l {0.5 100 "rppd length"} \
         re_w {0.5 100 "rsil width"} \
         re_l {0.5 100 "rsil length"} \
+        rs_w {0.5 100 "rppd width"} \
+        rs_l {0.5 100 "rppd length"} \
+        rb_w {0.5 100 "rppd width"} \
+        rb_l {0.5 100 "rppd length"} \
     ]
 }
 

@@ -4,6 +4,10 @@
 #   tclsh tests/damage.tcl lvs   the only contact of node OP (the polycont of
 #                                R1's lower head) erased in a copy of idx_rload:
 #                                netgen and KLayout LVS must both fail
+#   tclsh tests/damage.tcl swap  idx_latch with the D and CK pins swapped
+#   tclsh tests/damage.tcl cut   idx_latch with its SP track cut
+#                                (both: netgen and KLayout LVS must fail)
+#   tclsh tests/damage.tcl control  an undamaged latch copy must pass
 # Exit 0 only if the damage was caught.
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
@@ -28,7 +32,7 @@ proc damage_lvs {} {
     set m [idx::bdir damage_lvs mag]
     foreach f [glob -nocomplain -directory $m *.mag] { file delete $f }
     foreach f [glob -directory [idx::bdir idx_rload mag] *.mag] { file copy -force $f $m }
-    set dev [idx::devname rppd [list w [idx::s idx_rload rl_w] l [idx::s idx_rload rl_l]]]
+    set dev idx_rload_[idx::devname rppd [list w [idx::s idx_rload rl_w] l [idx::s idx_rload rl_l]]]
     # erase the lower head's contact row of the resistor cell (R1 and R2 share
     # the cell, so both outputs lose their only contact)
     idx::magic damage_lvs [file join $d cut.log] [format {
@@ -53,8 +57,73 @@ proc damage_lvs {} {
     idx::die "damage lvs: NOT caught: netgen $n, KLayout $k on a copy with the OP contact removed"
 }
 
+# copy_latch NAME: a copy of idx_latch's .mag in build/NAME/mag that still
+# finds its leaf cells; returns the folder.
+proc copy_latch {name} {
+    dict set idx::copy_of $name idx_latch
+    set m [idx::bdir $name mag]
+    foreach f [glob -nocomplain -directory $m *.mag] { file delete $f }
+    file copy -force [file join [idx::bdir idx_latch mag] idx_latch.mag] $m
+    return $m
+}
+
+# lvs_of NAME MAGDIR: GDS, extraction and both LVS of a damaged latch copy;
+# both verdicts must be FAIL.
+proc lvs_of {name m what {want FAIL}} {
+    set d [idx::bdir $name]
+    idx::write_gds $name $m idx_latch $d
+    idx::extract $name $m idx_latch $d
+    set s [idx::schematic idx_latch]
+    set n [idx::netgen_lvs $d/idx_latch.lvs.spice $s idx_latch $d/lvs_netgen.txt]
+    set k [idx::klayout_lvs $d/idx_latch.gds idx_latch $s $d/lvs $d/lvs_klayout.log]
+    if {$n eq $want && $k eq $want} {
+        idx::say "damage $name: [expr {$want eq "FAIL" ? "caught" : "control passes"}] (netgen $n, KLayout $k)"
+        return
+    }
+    idx::die "damage $name: netgen $n, KLayout $k on a latch with $what (wanted $want)"
+}
+
+# the data and clock inputs swapped: the pin labels D and CK trade places
+proc damage_swap {} {
+    set m [copy_latch damage_swap]
+    set f [file join $m idx_latch.mag]
+    set txt [idx::slurp $f]
+    set n [regsub -all -line {^(rlabel \S+ [-0-9 ]+ 0) D$} $txt {\1 IDX_TMP} txt]
+    incr n [regsub -all -line {^(rlabel \S+ [-0-9 ]+ 0) CK$} $txt {\1 D} txt]
+    regsub -all -line {^(rlabel \S+ [-0-9 ]+ 0) IDX_TMP$} $txt {\1 CK} txt
+    if {$n != 2} { idx::die "damage swap: expected one D and one CK label in idx_latch.mag, found $n" }
+    idx::spit $f $txt
+    lvs_of damage_swap $m "D and CK swapped"
+}
+
+# an inner node cut: the Metal3 track of SP (pass-pair emitters to the
+# clock pair) broken above the storage pair
+proc damage_cut {} {
+    set m [copy_latch damage_cut]
+    set y [lindex [idx::p trk_y] 2]
+    set x [expr {(7.2 + 17.28) + 17.28 / 2.0}]
+    idx::magic damage_cut [file join [idx::bdir damage_cut] cut.log] [string cat [idx::magic_paths damage_cut] [format {
+        if {[catch {
+            load idx_latch
+            box values %.3fum %.3fum %.3fum %.3fum
+            erase metal3
+            save idx_latch
+        } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
+    } [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]]]
+    lvs_of damage_cut $m "the SP track cut"
+}
+
+# control: an undamaged copy through the same steps must pass, so a caught
+# damage is the damage and not the copying
+proc damage_control {} {
+    lvs_of damage_control [copy_latch damage_control] "no damage" PASS
+}
+
 switch -- [lindex $argv 0] {
+    control { damage_control }
     drc { damage_drc }
     lvs { damage_lvs }
-    default { idx::die "usage: tclsh tests/damage.tcl drc|lvs" }
+    swap { damage_swap }
+    cut { damage_cut }
+    default { idx::die "usage: tclsh tests/damage.tcl drc|lvs|swap|cut|control" }
 }

@@ -11,11 +11,11 @@ foreach c $argv {
         set dev [file rootname [file tail $f]]
         if {$dev in $done} continue
         set um [list apply {{v} {string cat [string map {p .} $v] u}}]
-        if {[regexp {^npn13g2_nx(\d+)$} $dev -> nx]} {
+        if {[regexp {npn13g2_nx(\d+)$} $dev -> nx]} {
             set args [list npn13G2 --align=33/0 Nx=$nx]
-        } elseif {[regexp {^(rppd|rsil)_w([0-9p]+)_l([0-9p]+)$} $dev -> pc w l]} {
+        } elseif {[regexp {(rppd|rsil)_w([0-9p]+)_l([0-9p]+)$} $dev -> pc w l]} {
             set args [list $pc --align=5/0 w=[{*}$um $w] l=[{*}$um $l]]
-        } elseif {[regexp {^cap_cmim_w([0-9p]+)_l([0-9p]+)$} $dev -> w l]} {
+        } elseif {[regexp {cap_cmim_w([0-9p]+)_l([0-9p]+)$} $dev -> w l]} {
             set args [list cmim --align=36/0 w=[{*}$um $w] l=[{*}$um $l]]
         } else continue
         lappend done $dev

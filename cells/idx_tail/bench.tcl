@@ -5,9 +5,6 @@
 # Pass: I(T) within 10 % of itail at typ and slow, VCC nominal and +-10 %.
 proc idx::bench::run {cell dir} {
     set it [idx::s $cell itail]
-    set nx [idx::s $cell nx]
-    set w  [idx::s $cell re_w]
-    set l  [idx::s $cell re_l]
     set figs {}
     foreach corner {typ slow} {
         set lo 1e9; set hi 0
@@ -17,10 +14,7 @@ proc idx::bench::run {cell dir} {
 X1 vcc 0 vb t $cell
 V1 vcc 0 $vcc
 VT vcc t 1.7
-IREF vcc vb ${it}m
-XQR vb vb er 0 npn13G2 Nx=$nx
-XRR er 0 0 rsil w=${w}u l=${l}u
-.option rshunt=1e12
+[idx::replica vb].option rshunt=1e12
 .control
 op
 let it = i(vt)*1000

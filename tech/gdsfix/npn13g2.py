@@ -25,9 +25,15 @@ def _layer(layout, ld):
 
 def fix(layout):
     log = []
-    base = layout.cell(BASE)
-    if base is None:
-        return log
+    # each library cell owns its device cells, named CELL_npn13g2_base etc.
+    bases = [c for c in layout.each_cell() if c.name == BASE or c.name.endswith("_" + BASE)]
+    for base in bases:
+        log += _fix_base(layout, base)
+    return log
+
+
+def _fix_base(layout, base):
+    log = []
     um = int(round(1 / layout.dbu / 1000))  # database units per nm
     li_activ, li_trans, li_psd, li_nsdb = (_layer(layout, x) for x in (ACTIV, TRANS, PSD, NSDB))
 
@@ -35,7 +41,7 @@ def fix(layout):
     n = base.shapes(li_trans).size()
     if n:
         base.shapes(li_trans).clear()
-        log.append(f"npn13g2: {BASE}: removed {n} partial TRANS shape(s) (device TRANS is drawn whole)")
+        log.append(f"npn13g2: {base.name}: removed {n} partial TRANS shape(s) (device TRANS is drawn whole)")
 
     for ci in base.caller_cells():
         dev = layout.cell(ci)

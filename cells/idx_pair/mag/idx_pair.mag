@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797387477
+timestamp 1797387708
 << checkpaint >>
 rect -1000 -1126 2728 2638
 << psubdiff >>
@@ -82,11 +82,11 @@ rect 1248 385 1701 415
 rect 1212 379 1701 385
 << metal3 >>
 rect 0 294 1728 378
-use npn13g2_nx1  Q1
+use idx_pair_npn13g2_nx1  Q1
 timestamp 0
 transform 1 0 459 0 1 733
 box -315 -313 315 358
-use npn13g2_nx1  Q2
+use idx_pair_npn13g2_nx1  Q2
 timestamp 0
 transform 1 0 1233 0 1 733
 box -315 -313 315 358

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797387477
+timestamp 1797387708
 << checkpaint >>
 rect -1000 -1126 1720 2638
 << psubdiff >>
@@ -40,11 +40,11 @@ rect 687 1146 693 1176
 rect 651 1100 693 1146
 << metal3 >>
 rect 0 294 720 378
-use rppd_w2_l1p24  R1
+use idx_rload_rppd_w2_l1p24  R1
 timestamp 0
 transform 1 0 220 0 1 1251
 box -100 -105 100 105
-use rppd_w2_l1p24  R2
+use idx_rload_rppd_w2_l1p24  R2
 timestamp 0
 transform 1 0 500 0 1 1251
 box -100 -105 100 105

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797387477
+timestamp 1797387708
 << checkpaint >>
 rect -1000 -1126 2008 2638
 << psubdiff >>
@@ -67,11 +67,11 @@ rect 0 361 1008 378
 rect 0 311 433 361
 rect 483 311 1008 361
 rect 0 294 1008 311
-use npn13g2_nx1  Q1
+use idx_tail_npn13g2_nx1  Q1
 timestamp 0
 transform 1 0 363 0 1 733
 box -315 -313 315 358
-use rsil_w1_l5  RE
+use idx_tail_rsil_w1_l5  RE
 timestamp 0
 transform 1 0 828 0 1 420
 box -50 -285 50 285

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797387009
+timestamp 1797387708
 << checkpaint >>
 rect -1050 -1285 1050 1285
 << poly >>

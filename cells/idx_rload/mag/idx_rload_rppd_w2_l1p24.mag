@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797386977
+timestamp 1797387708
 << checkpaint >>
 rect -1100 -1105 1100 1105
 << poly >>

@@ -1,0 +1,128 @@
+magic
+tech ihp-sg13g2
+timestamp 1797388239
+<< checkpaint >>
+rect -1000 -1126 3160 2638
+rect 64 -1433 2204 -1126
+<< psubdiff >>
+rect 36 66 2124 78
+rect 36 18 48 66
+rect 2112 18 2124 66
+rect 36 6 2124 18
+<< psubdiffcont >>
+rect 153 530 185 1031
+rect 733 530 765 1031
+rect 1383 530 1415 1031
+rect 1963 530 1995 1031
+rect 48 18 2112 66
+<< metal1 >>
+rect 0 1386 2160 1638
+rect 148 1031 190 1036
+rect 148 530 153 1031
+rect 185 530 190 1031
+rect 379 838 539 1386
+rect 874 1341 1014 1351
+rect 874 1261 884 1341
+rect 1004 1261 1014 1341
+rect 874 1241 1014 1261
+rect 1134 1341 1274 1351
+rect 1134 1261 1144 1341
+rect 1264 1261 1274 1341
+rect 1134 1241 1274 1261
+rect 728 1031 770 1036
+rect 148 126 190 530
+rect 429 415 489 627
+rect 429 385 444 415
+rect 474 385 489 415
+rect 429 375 489 385
+rect 728 530 733 1031
+rect 765 530 770 1031
+rect 728 126 770 530
+rect 1378 1031 1420 1036
+rect 1378 530 1383 1031
+rect 1415 530 1420 1031
+rect 1609 838 1769 1386
+rect 1958 1031 2000 1036
+rect 874 126 1014 165
+rect 1134 126 1274 165
+rect 1378 126 1420 530
+rect 1659 415 1719 627
+rect 1659 385 1674 415
+rect 1704 385 1719 415
+rect 1659 375 1719 385
+rect 1958 530 1963 1031
+rect 1995 530 2000 1031
+rect 1958 126 2000 530
+rect 0 66 2160 126
+rect 0 18 48 66
+rect 2112 18 2160 66
+rect 0 -126 2160 18
+<< via1 >>
+rect 884 1261 1004 1341
+rect 1144 1261 1264 1341
+rect 444 385 474 415
+rect 1674 385 1704 415
+<< metal2 >>
+rect 75 421 117 1491
+rect 939 1347 981 1491
+rect 1179 1347 1221 1491
+rect 878 1341 1010 1347
+rect 878 1261 884 1341
+rect 1004 1261 1010 1341
+rect 878 1255 1010 1261
+rect 1138 1341 1270 1347
+rect 1138 1261 1144 1341
+rect 1264 1261 1270 1341
+rect 1138 1255 1270 1261
+rect 939 763 981 1255
+rect 1179 763 1221 1255
+rect 429 703 990 763
+rect 1170 703 1719 763
+rect 2091 421 2133 1491
+rect 75 415 480 421
+rect 75 385 444 415
+rect 474 385 480 415
+rect 75 379 480 385
+rect 1668 415 2133 421
+rect 1668 385 1674 415
+rect 1704 385 2133 415
+rect 1668 379 2133 385
+<< metal3 >>
+rect 0 294 2160 378
+use idx_efbuf_npn13g2_nx1  Q1
+timestamp 0
+transform 1 0 459 0 1 733
+box -315 -313 315 358
+use idx_efbuf_npn13g2_nx1  Q2
+timestamp 0
+transform 1 0 1689 0 1 733
+box -315 -313 315 358
+use idx_efbuf_rppd_w1p4_l10p5  R1
+timestamp 0
+transform 1 0 944 0 1 703
+box -70 -568 70 568
+use idx_efbuf_rppd_w1p4_l10p5  R2
+timestamp 0
+transform 1 0 1204 0 1 703
+box -70 -568 70 568
+<< labels >>
+rlabel metal1 0 1386 2160 1638 0 VCC
+port 1 nsew power default
+rlabel metal1 0 -126 2160 126 0 VEE
+port 2 nsew ground default
+rlabel metal3 0 294 2160 378 0 BIAS
+port 3 nsew power default
+rlabel metal2 939 703 981 1491 0 OUTP
+port 4 nsew signal default
+rlabel metal2 75 379 117 1491 0 INP
+port 5 nsew signal default
+rlabel metal2 1179 703 1221 1491 0 OUTN
+port 6 nsew signal default
+rlabel metal2 2091 379 2133 1491 0 INN
+port 7 nsew signal default
+<< properties >>
+string FIXED_BBOX 0 0 2160 1512
+string LEFclass CORE
+string LEFsite IdivexSite
+string LEFsymmetry X
+<< end >>

@@ -1,0 +1,54 @@
+# Transient test of the latch on its RC-extracted netlist, typ and slow,
+# VCC = 3.0 V, bias from the replica reference (tcl/flow.tcl idx::replica).
+# D/DN at the latch output levels (VCC, VCC - 0.3 V); CK/CKN one VBE lower
+# (VCC - 0.8 / VCC - 1.1 V), 10 ps edges, 5 GHz; 10 fF on Q and QN.
+#   0-100 ps CK high, D = 1: transparent, Q must go high
+#   100-200 ps CK low, D falls to 0 at 140 ps: Q must hold high
+#   200-300 ps CK high: Q must follow D to low
+# Figures: swing = V(Q) high - V(Q) low; clock-to-output delay = CK/CKN
+# crossing at 200 ps to Q/QN crossing. Pass: holds and tracks with
+# |Q - QN| > 0.2 V, swing 0.26..0.34 V (300 mV stated), delay < 30 ps.
+proc idx::bench::run {cell dir} {
+    set v [idx::p vcc]
+    set figs {}
+    foreach corner {typ slow} {
+        set m [idx::spice $dir tran_$corner $corner [string cat [idx::dut $cell ext] "
+X1 vcc 0 vb d dn ck ckn q qn $cell
+V1 vcc 0 $v
+[idx::replica vb]
+VD  d  0 PWL(0 $v 140p $v 150p [expr {$v - 0.3}])
+VDN dn 0 PWL(0 [expr {$v - 0.3}] 140p [expr {$v - 0.3}] 150p $v)
+VCK  ck  0 PULSE([expr {$v - 0.8}] [expr {$v - 1.1}] 95p 10p 10p 90p 200p)
+VCKN ckn 0 PULSE([expr {$v - 1.1}] [expr {$v - 0.8}] 95p 10p 10p 90p 200p)
+CQ  q  0 10f
+CQN qn 0 10f
+.option rshunt=1e12
+.control
+tran 0.5p 300p
+let dq = v(q) - v(qn)
+let dck = v(ck) - v(ckn)
+meas tran qhi find v(q) at=95p
+meas tran dq_track find dq at=95p
+meas tran dq_hold find dq at=195p
+meas tran dq_new find dq at=295p
+meas tran qlo find v(q) at=295p
+meas tran tck when dck=0 rise=1
+meas tran tq when dq=0 fall=1
+let swing = qhi - qlo
+let tcq = (tq - tck) * 1e12
+echo swing = \$&swing
+echo tcq = \$&tcq
+.endc
+"]]
+        foreach k {dq_track dq_hold dq_new swing tcq} {
+            if {![dict exists $m $k]} { idx::die "bench $cell: $corner: no figure $k (Q never switched?)" }
+        }
+        idx::check "Q-QN tracking D=1 $corner ext" [dict get $m dq_track] 0.2 1.0 V
+        idx::check "Q-QN holding with D=0 $corner ext" [dict get $m dq_hold] 0.2 1.0 V
+        idx::check "Q-QN tracking D=0 $corner ext" [dict get $m dq_new] -1.0 -0.2 V
+        idx::check "swing V(Q) $corner ext" [dict get $m swing] 0.26 0.34 V
+        idx::check "CK->Q delay $corner ext" [dict get $m tcq] 0 30 ps
+        lappend figs swing_$corner [format %.3f [dict get $m swing]] tcq_$corner [format %.1f [dict get $m tcq]]
+    }
+    return $figs
+}
