@@ -86,10 +86,10 @@ proc idx::lay::track {k x0 x1} {
     rect [idx::p trk_layer] $x0 [expr {$y - $w}] $x1 [expr {$y + $w}]
 }
 
-# tap_stub K x: connect the stub at x to track K (via2 and its metals).
+# tap_stub K x: connect the stub at x to track K (a 2 x 2 via2 array).
 proc idx::lay::tap_stub {k x} {
     set y [lindex [idx::p trk_y] $k]
-    via via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via via2 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
 # subtap x1 x2: a p+ substrate contact row under the VEE rail from x1 to x2,
@@ -146,14 +146,15 @@ proc idx::lay::npn {inst x y nx} {
 }
 
 # collector_stub NAME Q x: collector of device dict Q up to a pin stub at x
-# (Metal1 up from the collector strip, via1 above the ring, Metal2 stub).
+# (Metal1 1.6 um wide up from the collector strip, a 2 x 2 via1 array above
+# the ring, the Metal2 stub): sized for a whole tail current.
 proc idx::lay::collector_stub {name q x} {
     set ox [dict get $q ox]
-    set yt [expr {[dict get $q y1] + 0.45}]
-    rect metal1 [expr {$ox - 0.30}] [expr {[dict get $q csy] - 0.08}] [expr {$ox + 0.30}] [expr {$yt + 0.30}]
-    rect metal1 [expr {min($ox, $x) - 0.30}] [expr {$yt - 0.30}] [expr {max($ox, $x) + 0.30}] [expr {$yt + 0.30}]
-    via via1 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
-    stub $name $x [expr {$yt - 0.21}]
+    set yt [expr {[dict get $q y1] + 0.80}]
+    rect metal1 [expr {$ox - 0.80}] [expr {[dict get $q csy] - 0.08}] [expr {$ox + 0.80}] [expr {$yt + 0.40}]
+    rect metal1 [expr {min($ox - 0.80, $x - 0.42)}] [expr {$yt - 0.40}] [expr {max($ox + 0.80, $x + 0.42)}] [expr {$yt + 0.40}]
+    via via1 [expr {$x - 0.31}] [expr {$yt - 0.31}] [expr {$x + 0.31}] [expr {$yt + 0.31}]
+    stub $name $x [expr {$yt - 0.42}]
 }
 
 # leaf CELL: a leaf row cell's width and pins {NAME {x1 y1 x2 y2}} (um,

@@ -6,7 +6,7 @@ namespace eval idx {
         grid        0.005 \
         track_h     0.42 \
         track_v     0.48 \
-        row_h       15.12 \
+        row_h       18.48 \
         site        IdivexSite \
         vcc         3.0 \
         vee         0.0 \
@@ -22,14 +22,16 @@ namespace eval idx {
         tap_max     40.32 \
         jrow_max    0.16 \
         band_y0     11.0 \
-        stub_w      0.42 \
+        stub_w      0.84 \
         trk_layer   metal3 \
-        trk_w       0.42 \
-        trk_y       {11.34 12.18 13.02 13.86 14.70} \
+        trk_w       0.84 \
+        trk_y       {12.18 13.44 14.70 15.96 17.22} \
+        jwire       2.0 \
     ]
-    # row_h = 36 x 0.42: one npn13G2 guard ring (6.21 tall for le=0.9) with the
-    #   1.21 um keep-out each side, a resistor band, the bias track and two
-    #   rails; the same height OpenROAD placed and routed in the kit flow check.
+    # row_h = 44 x 0.42: the bias track and the npn13G2 guard ring (6.71 tall
+    #   with its contacts, 1.21 um keep-out) low in the row, then a pin band
+    #   of five Metal3 tracks wide enough for a whole tail current, and the
+    #   two rails.
     # vcc/vee: VCC-VEE = 3.0 V. A two-level CML stack (load, pass pair, clock
     #   pair, tail) splits 3.3 V (+10 %) into VCE of about 1 V per device:
     #   under BVCEO 1.4 V min. Substrate ties to VEE.
@@ -42,10 +44,14 @@ namespace eval idx {
     # bias track: Metal3 (thicker than the Metal1 rails), centred at bias_y
     #   from the row's VEE edge, in every row cell; never shared with a rail.
     # pin band: every signal pin of a row cell is a vertical Metal2 stub
-    #   (stub_w wide, on the 0.48 grid) from band_y0 to the top of the
-    #   highest track; a cell that wires leaf cells together runs its nets
-    #   on the Metal3 tracks trk_y (0.84 pitch) and drops a via2 on each stub.
-    #   The band lies above every npn13G2's TRANS, so no wire crosses one.
+    #   (stub_w wide, on the 0.48 grid, >= 1.44 apart) from band_y0 to the
+    #   top of the highest track; a cell that wires leaf cells together runs
+    #   its nets on the Metal3 tracks trk_y (1.26 pitch) and drops a via2
+    #   array on each stub. The band lies above every npn13G2's TRANS.
+    #   Widths: a stub, a track or a device wire may carry a whole tail
+    #   current (1.5 mA DC: a held latch keeps it in one branch), so 0.84 um
+    #   of Metal2/3 at jwire = 2 mA/um carries 1.68 mA; vias are 2 x 2 cuts
+    #   (4 x 0.4 mA), Metal1 device wires 1.6 um (1 mA/um).
     # taps: a tap cell (tap_w wide) at each row end and at most tap_max apart.
     namespace export pitch
 }

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] flow.tcl]
 
 set rows {}
-lappend rows "| cell | size (um) | area (um2) | Magic DRC | run_drc.py items | netgen LVS | KLayout LVS | DC test (RC-extracted) |"
+lappend rows "| cell | size (um) | area (um2) | Magic DRC | run_drc.py items | netgen LVS | KLayout LVS | bench figures (RC-extracted; V, mA, ohm, ps) |"
 lappend rows "|---|---|---|---|---|---|---|---|"
 foreach c $argv {
     set r [idx::results $c]
@@ -12,16 +12,26 @@ foreach c $argv {
         lappend g [expr {[dict exists $r $k] ? [dict get $r $k] : "-"}]
     }
     lassign $g w h a dm dk ln lk
+    # the figures the bench returned (units: V, mA, ohm, ps), and the whole
+    # list of checks in reports/bench/CELL.txt
+    set figs {}
+    foreach k {drc_magic drc_klayout lvs_netgen lvs_klayout width height area} { dict unset r $k }
+    dict for {k v} $r { lappend figs "$k $v" }
     set bench [file join [idx::bdir $c] bench.txt]
-    set dc [expr {[file exists $bench] ? [join [lmap l [split [string trim [idx::slurp $bench]] \n] {
-        regsub {\s+\(allowed.*$} [regsub -all {\s+} [string trim $l] " "] ""}] "; "] : "none (no device)"}]
+    if {[file exists $bench]} {
+        file mkdir [file join $idx::root reports bench]
+        idx::spit [file join $idx::root reports bench $c.txt] [idx::slurp $bench]
+    }
+    set dc [expr {[llength $figs] ? [join $figs "; "] : "-"}]
     lappend rows "| $c | $w x $h | $a | $dm | $dk | $ln | $lk | $dc |"
 }
 set txt "# Cells\n\nWritten by `make` (tcl/report.tcl) from the last build. DRC: Magic full\
 DRC count and the kit's run_drc.py --no_density items; LVS: netgen against the\
 hand-written schematic and the kit's run_lvs.py (deep); EMPTY = no device on\
-either side. DC figures are ngspice on the Magic RC-extracted netlist; typ =\
-hbt_typ/res_typ/cap_typ, slow = hbt_wcs/res_wcs/cap_wcs.\n\n[join $rows \n]\n"
+either side. Bench figures are ngspice on the Magic RC-extracted netlist; typ =\
+hbt_typ/res_typ/cap_typ, slow = hbt_wcs/res_wcs/cap_wcs; a range a-b spans\
+VCC 2.7..3.3 V; every check with its band is in reports/bench/CELL.txt.\
+Cells without figures are tested inside the cells that use them.\n\n[join $rows \n]\n"
 file mkdir [file join $idx::root reports]
 idx::spit [file join $idx::root reports cells.md] $txt
 puts "reports/cells.md: [llength $argv] cells"

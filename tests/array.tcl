@@ -2,7 +2,7 @@
 # every row cell abutted left and right; run_drc.py --no_density must give 0.
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 set cells [lrange $argv 0 end]
-if {![llength $cells]} { set cells {idx_rload idx_fill_1 idx_tail idx_fill_4 idx_rload} }
+if {![llength $cells]} { set cells {idx_rload idx_fill_1 idx_tail idx_pair idx_fill_4 idx_efbuf idx_bias idx_latch idx_rload} }
 set d [idx::bdir array]
 set g {}
 foreach c [concat idx_tap $cells idx_tap] {

@@ -16,7 +16,8 @@ proc damage_drc {} {
     set d [idx::bdir damage_drc]
     set gds [file join $d idx_rload.gds]
     set log [file join $d damage.log]
-    if {[idx::run $log [idx::python] [file join $idx::root tests cases damage_m1_space.py] $src $gds]} {
+    set ybot [expr {[idx::p row_h] - [idx::p rail_w] / 2.0}]
+    if {[idx::run $log [idx::python] [file join $idx::root tests cases damage_m1_space.py] $src $gds $ybot]} {
         idx::die "damage drc: could not make the damaged copy (see $log)"
     }
     lassign [idx::klayout_drc $gds idx_rload [file join $d drc] [file join $d drc.log]] n rules

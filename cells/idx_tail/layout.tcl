@@ -20,12 +20,13 @@ dict with q {}
 set ry 1.35
 lassign [idx::lay::dev rsil RE $rx $ry [list w $rw l $rl guard 0 bar 1 vias 0]] r0 s0 r1 s1
 idx::lay::rect metal1 $r0 0 $r1 [expr {$s0 + 0.30}]
-# upper head: Metal1 up past the resistor end, via1, Metal2 to the emitter strip
+# upper head: Metal1 up past the resistor end, a 2 x 2 via1 array, Metal2
+# (0.8-0.9 um, for the whole tail current) to the emitter strip
 set cx [expr {($r0 + $r1) / 2.0}]
-idx::lay::rect metal1 $r0 [expr {$s1 - 0.30}] $r1 [expr {$s1 + 0.10}]
-idx::lay::via via1 [expr {$cx - 0.25}] [expr {$s1 - 0.20}] [expr {$cx + 0.25}] [expr {$s1 + 0.04}]
-idx::lay::rect metal2 [expr {$cx - 0.31}] [expr {$oy - 0.30}] [expr {$cx + 0.31}] [expr {$s1 + 0.10}]
-idx::lay::rect metal2 [expr {$ox + 0.5}] [expr {$oy - 0.30}] [expr {$cx + 0.31}] [expr {$oy + 0.30}]
+idx::lay::rect metal1 $r0 [expr {$s1 - 0.30}] $r1 [expr {$s1 + 0.90}]
+idx::lay::via via1 [expr {$cx - 0.31}] [expr {$s1 + 0.10}] [expr {$cx + 0.31}] [expr {$s1 + 0.72}]
+idx::lay::rect metal2 [expr {$cx - 0.45}] [expr {$oy - 0.40}] [expr {$cx + 0.45}] [expr {$s1 + 0.78}]
+idx::lay::rect metal2 [expr {$ox + 0.5}] [expr {$oy - 0.40}] [expr {$cx + 0.45}] [expr {$oy + 0.40}]
 
 # base strip (Metal1, below the emitter) down to the bias track on Metal3:
 # via1 and via2 side by side (Magic does not stack them)

@@ -1,8 +1,8 @@
 magic
 tech ihp-sg13g2
-timestamp 1797388239
+timestamp 1797388497
 << checkpaint >>
-rect -1000 -1126 2296 2638
+rect -1000 -1126 2296 2974
 << psubdiff >>
 rect 36 66 1260 78
 rect 36 18 48 66
@@ -13,8 +13,8 @@ rect 357 530 389 1031
 rect 937 530 969 1031
 rect 48 18 1248 66
 << metal1 >>
-rect 0 1386 1296 1638
-rect 48 1256 248 1386
+rect 0 1722 1296 1974
+rect 48 1256 248 1722
 rect 583 1185 743 1191
 rect 583 1117 593 1185
 rect 733 1117 743 1185
@@ -91,14 +91,14 @@ timestamp 0
 transform 1 0 1128 0 1 420
 box -50 -285 50 285
 << labels >>
-rlabel metal1 0 1386 1296 1638 0 VCC
+rlabel metal1 0 1722 1296 1974 0 VCC
 port 1 nsew power default
 rlabel metal1 0 -126 1296 126 0 VEE
 port 2 nsew ground default
 rlabel metal3 0 294 1296 378 0 BIAS
 port 3 nsew power default
 << properties >>
-string FIXED_BBOX 0 0 1296 1512
+string FIXED_BBOX 0 0 1296 1848
 string LEFclass CORE
 string LEFsite IdivexSite
 string LEFsymmetry X

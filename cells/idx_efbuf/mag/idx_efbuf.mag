@@ -1,8 +1,8 @@
 magic
 tech ihp-sg13g2
-timestamp 1797388239
+timestamp 1797388497
 << checkpaint >>
-rect -1000 -1126 3160 2638
+rect -1000 -1126 3160 2974
 rect 64 -1433 2204 -1126
 << psubdiff >>
 rect 36 66 2124 78
@@ -16,11 +16,11 @@ rect 1383 530 1415 1031
 rect 1963 530 1995 1031
 rect 48 18 2112 66
 << metal1 >>
-rect 0 1386 2160 1638
+rect 0 1722 2160 1974
 rect 148 1031 190 1036
 rect 148 530 153 1031
 rect 185 530 190 1031
-rect 379 838 539 1386
+rect 379 838 539 1722
 rect 874 1341 1014 1351
 rect 874 1261 884 1341
 rect 1004 1261 1014 1341
@@ -41,7 +41,7 @@ rect 728 126 770 530
 rect 1378 1031 1420 1036
 rect 1378 530 1383 1031
 rect 1415 530 1420 1031
-rect 1609 838 1769 1386
+rect 1609 838 1769 1722
 rect 1958 1031 2000 1036
 rect 874 126 1014 165
 rect 1134 126 1274 165
@@ -63,9 +63,9 @@ rect 1144 1261 1264 1341
 rect 444 385 474 415
 rect 1674 385 1704 415
 << metal2 >>
-rect 75 421 117 1491
-rect 939 1347 981 1491
-rect 1179 1347 1221 1491
+rect 54 421 138 1764
+rect 918 1347 1002 1764
+rect 1158 1347 1242 1764
 rect 878 1341 1010 1347
 rect 878 1261 884 1341
 rect 1004 1261 1010 1341
@@ -74,19 +74,19 @@ rect 1138 1341 1270 1347
 rect 1138 1261 1144 1341
 rect 1264 1261 1270 1341
 rect 1138 1255 1270 1261
-rect 939 763 981 1255
-rect 1179 763 1221 1255
-rect 429 703 990 763
-rect 1170 703 1719 763
-rect 2091 421 2133 1491
-rect 75 415 480 421
-rect 75 385 444 415
+rect 918 763 1002 1255
+rect 429 703 1002 763
+rect 1158 763 1242 1255
+rect 1158 703 1719 763
+rect 2070 421 2154 1764
+rect 54 415 480 421
+rect 54 385 444 415
 rect 474 385 480 415
-rect 75 379 480 385
-rect 1668 415 2133 421
+rect 54 379 480 385
+rect 1668 415 2154 421
 rect 1668 385 1674 415
-rect 1704 385 2133 415
-rect 1668 379 2133 385
+rect 1704 385 2154 415
+rect 1668 379 2154 385
 << metal3 >>
 rect 0 294 2160 378
 use idx_efbuf_npn13g2_nx1  Q1
@@ -106,22 +106,22 @@ timestamp 0
 transform 1 0 1204 0 1 703
 box -70 -568 70 568
 << labels >>
-rlabel metal1 0 1386 2160 1638 0 VCC
+rlabel metal1 0 1722 2160 1974 0 VCC
 port 1 nsew power default
 rlabel metal1 0 -126 2160 126 0 VEE
 port 2 nsew ground default
 rlabel metal3 0 294 2160 378 0 BIAS
 port 3 nsew power default
-rlabel metal2 939 703 981 1491 0 OUTP
+rlabel metal2 918 703 1002 1764 0 OUTP
 port 4 nsew signal default
-rlabel metal2 75 379 117 1491 0 INP
+rlabel metal2 54 379 138 1764 0 INP
 port 5 nsew signal default
-rlabel metal2 1179 703 1221 1491 0 OUTN
+rlabel metal2 1158 703 1242 1764 0 OUTN
 port 6 nsew signal default
-rlabel metal2 2091 379 2133 1491 0 INN
+rlabel metal2 2070 379 2154 1764 0 INN
 port 7 nsew signal default
 << properties >>
-string FIXED_BBOX 0 0 2160 1512
+string FIXED_BBOX 0 0 2160 1848
 string LEFclass CORE
 string LEFsite IdivexSite
 string LEFsymmetry X

@@ -1,22 +1,22 @@
 magic
 tech ihp-sg13g2
-timestamp 1797386977
+timestamp 1797388497
 << checkpaint >>
-rect -1000 -1126 1192 2638
+rect -1000 -1126 1192 2974
 << metal1 >>
-rect 0 1386 192 1638
+rect 0 1722 192 1974
 rect 0 -126 192 126
 << metal3 >>
 rect 0 294 192 378
 << labels >>
-rlabel metal1 0 1386 192 1638 0 VCC
+rlabel metal1 0 1722 192 1974 0 VCC
 port 1 nsew power default
 rlabel metal1 0 -126 192 126 0 VEE
 port 2 nsew ground default
 rlabel metal3 0 294 192 378 0 BIAS
 port 3 nsew power default
 << properties >>
-string FIXED_BBOX 0 0 192 1512
+string FIXED_BBOX 0 0 192 1848
 string LEFclass CORE SPACER
 string LEFsite IdivexSite
 string LEFsymmetry X

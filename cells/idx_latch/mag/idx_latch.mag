@@ -1,159 +1,169 @@
 magic
 tech ihp-sg13g2
-timestamp 1797387710
+timestamp 1797388505
 << checkpaint >>
-rect -1000 -1126 7912 2638
+rect -1000 -1126 8056 2974
 << metal1 >>
-rect 0 1386 6912 1638
-rect 0 -126 6912 126
+rect 0 1722 7056 1974
+rect 0 -126 7056 126
 << metal2 >>
-rect 27 1485 69 1491
-rect 27 1455 33 1485
-rect 63 1455 69 1485
-rect 27 1100 69 1455
-rect 651 1401 693 1491
-rect 651 1371 657 1401
-rect 687 1371 693 1401
-rect 651 1100 693 1371
-rect 795 379 837 1491
-rect 1947 1485 1989 1491
-rect 1947 1455 1953 1485
-rect 1983 1455 1989 1485
-rect 1947 1449 1989 1455
-rect 1179 1401 1221 1407
-rect 1179 1371 1185 1401
-rect 1215 1371 1221 1401
-rect 1179 1365 1221 1371
-rect 1563 1317 1605 1323
-rect 1563 1287 1569 1317
-rect 1599 1287 1605 1317
-rect 1563 1281 1605 1287
-rect 2379 379 2421 1491
-rect 2523 1485 2565 1491
-rect 2523 1455 2529 1485
-rect 2559 1455 2565 1485
-rect 2523 1449 2565 1455
-rect 3675 1485 3717 1491
-rect 3675 1455 3681 1485
-rect 3711 1455 3717 1485
-rect 3675 1449 3717 1455
-rect 2907 1401 2949 1407
-rect 2907 1371 2913 1401
-rect 2943 1371 2949 1401
-rect 2907 1365 2949 1371
-rect 4107 1401 4149 1407
-rect 4107 1371 4113 1401
-rect 4143 1371 4149 1401
-rect 4107 1365 4149 1371
-rect 3291 1233 3333 1239
-rect 3291 1203 3297 1233
-rect 3327 1203 3333 1233
-rect 3291 1197 3333 1203
-rect 4251 379 4293 1491
-rect 4635 1317 4677 1323
-rect 4635 1287 4641 1317
-rect 4671 1287 4677 1317
-rect 4635 1281 4677 1287
-rect 5403 1233 5445 1239
-rect 5403 1203 5409 1233
-rect 5439 1203 5445 1233
-rect 5403 1197 5445 1203
-rect 5019 1149 5061 1155
-rect 5019 1119 5025 1149
-rect 5055 1119 5061 1149
-rect 5019 1113 5061 1119
-rect 5835 379 5877 1491
-rect 6267 1149 6309 1155
-rect 6267 1119 6273 1149
-rect 6303 1119 6309 1149
-rect 6267 1113 6309 1119
+rect 54 1753 138 1764
+rect 54 1691 65 1753
+rect 127 1691 138 1753
+rect 54 1100 138 1691
+rect 726 1627 810 1764
+rect 726 1565 737 1627
+rect 799 1565 810 1627
+rect 726 1100 810 1565
+rect 918 379 1002 1764
+rect 2075 1753 2149 1759
+rect 2075 1691 2081 1753
+rect 2143 1691 2149 1753
+rect 2075 1685 2149 1691
+rect 1307 1627 1381 1633
+rect 1307 1565 1313 1627
+rect 1375 1565 1381 1627
+rect 1307 1559 1381 1565
+rect 1691 1501 1765 1507
+rect 1691 1439 1697 1501
+rect 1759 1439 1765 1501
+rect 1691 1433 1765 1439
+rect 2454 379 2538 1764
+rect 2651 1753 2725 1759
+rect 2651 1691 2657 1753
+rect 2719 1691 2725 1753
+rect 2651 1685 2725 1691
+rect 3803 1753 3877 1759
+rect 3803 1691 3809 1753
+rect 3871 1691 3877 1753
+rect 3803 1685 3877 1691
+rect 3035 1627 3109 1633
+rect 3035 1565 3041 1627
+rect 3103 1565 3109 1627
+rect 3035 1559 3109 1565
+rect 4187 1627 4261 1633
+rect 4187 1565 4193 1627
+rect 4255 1565 4261 1627
+rect 4187 1559 4261 1565
+rect 3419 1375 3493 1381
+rect 3419 1313 3425 1375
+rect 3487 1313 3493 1375
+rect 3419 1307 3493 1313
+rect 4374 379 4458 1764
+rect 4763 1501 4837 1507
+rect 4763 1439 4769 1501
+rect 4831 1439 4837 1501
+rect 4763 1433 4837 1439
+rect 5531 1375 5605 1381
+rect 5531 1313 5537 1375
+rect 5599 1313 5605 1375
+rect 5531 1307 5605 1313
+rect 5147 1249 5221 1255
+rect 5147 1187 5153 1249
+rect 5215 1187 5221 1249
+rect 5147 1181 5221 1187
+rect 5910 379 5994 1764
+rect 6395 1249 6469 1255
+rect 6395 1187 6401 1249
+rect 6463 1187 6469 1249
+rect 6395 1181 6469 1187
 << via2 >>
-rect 33 1455 63 1485
-rect 657 1371 687 1401
-rect 1953 1455 1983 1485
-rect 1185 1371 1215 1401
-rect 1569 1287 1599 1317
-rect 2529 1455 2559 1485
-rect 3681 1455 3711 1485
-rect 2913 1371 2943 1401
-rect 4113 1371 4143 1401
-rect 3297 1203 3327 1233
-rect 4641 1287 4671 1317
-rect 5409 1203 5439 1233
-rect 5025 1119 5055 1149
-rect 6273 1119 6303 1149
+rect 65 1691 127 1753
+rect 737 1565 799 1627
+rect 2081 1691 2143 1753
+rect 1313 1565 1375 1627
+rect 1697 1439 1759 1501
+rect 2657 1691 2719 1753
+rect 3809 1691 3871 1753
+rect 3041 1565 3103 1627
+rect 4193 1565 4255 1627
+rect 3425 1313 3487 1375
+rect 4769 1439 4831 1501
+rect 5537 1313 5599 1375
+rect 5153 1187 5215 1249
+rect 6401 1187 6463 1249
 << metal3 >>
-rect 27 1485 3717 1491
-rect 27 1455 33 1485
-rect 63 1455 1953 1485
-rect 1983 1455 2529 1485
-rect 2559 1455 3681 1485
-rect 3711 1455 3717 1485
-rect 27 1449 3717 1455
-rect 651 1401 4149 1407
-rect 651 1371 657 1401
-rect 687 1371 1185 1401
-rect 1215 1371 2913 1401
-rect 2943 1371 4113 1401
-rect 4143 1371 4149 1401
-rect 651 1365 4149 1371
-rect 1563 1317 4677 1323
-rect 1563 1287 1569 1317
-rect 1599 1287 4641 1317
-rect 4671 1287 4677 1317
-rect 1563 1281 4677 1287
-rect 3291 1233 5445 1239
-rect 3291 1203 3297 1233
-rect 3327 1203 5409 1233
-rect 5439 1203 5445 1233
-rect 3291 1197 5445 1203
-rect 5019 1149 6309 1155
-rect 5019 1119 5025 1149
-rect 5055 1119 6273 1149
-rect 6303 1119 6309 1149
-rect 5019 1113 6309 1119
-rect 0 294 6912 378
+rect 75 1759 3861 1764
+rect 59 1753 3877 1759
+rect 59 1691 65 1753
+rect 127 1691 2081 1753
+rect 2143 1691 2657 1753
+rect 2719 1691 3809 1753
+rect 3871 1691 3877 1753
+rect 59 1685 3877 1691
+rect 75 1680 3861 1685
+rect 747 1633 4245 1638
+rect 731 1627 4261 1633
+rect 731 1565 737 1627
+rect 799 1565 1313 1627
+rect 1375 1565 3041 1627
+rect 3103 1565 4193 1627
+rect 4255 1565 4261 1627
+rect 731 1559 4261 1565
+rect 747 1554 4245 1559
+rect 1707 1507 4821 1512
+rect 1691 1501 4837 1507
+rect 1691 1439 1697 1501
+rect 1759 1439 4769 1501
+rect 4831 1439 4837 1501
+rect 1691 1433 4837 1439
+rect 1707 1428 4821 1433
+rect 3435 1381 5589 1386
+rect 3419 1375 5605 1381
+rect 3419 1313 3425 1375
+rect 3487 1313 5537 1375
+rect 5599 1313 5605 1375
+rect 3419 1307 5605 1313
+rect 3435 1302 5589 1307
+rect 5163 1255 6453 1260
+rect 5147 1249 6469 1255
+rect 5147 1187 5153 1249
+rect 5215 1187 6401 1249
+rect 6463 1187 6469 1249
+rect 5147 1181 6469 1187
+rect 5163 1176 6453 1181
+rect 0 294 7056 378
 use idx_pair  CLK
-timestamp 1797387708
-transform 1 0 4176 0 1 0
-box 0 -126 1728 1638
+timestamp 1797388497
+transform 1 0 4320 0 1 0
+box 0 -126 1728 1974
 use idx_pair  PASS
-timestamp 1797387708
-transform 1 0 720 0 1 0
-box 0 -126 1728 1638
+timestamp 1797388497
+transform 1 0 864 0 1 0
+box 0 -126 1728 1974
 use idx_rload  RL
-timestamp 1797387708
+timestamp 1797388497
 transform 1 0 0 0 1 0
-box 0 -126 720 1638
+box 0 -126 864 1974
 use idx_pair  STORE
-timestamp 1797387708
-transform 1 0 2448 0 1 0
-box 0 -126 1728 1638
+timestamp 1797388497
+transform 1 0 2592 0 1 0
+box 0 -126 1728 1974
 use idx_tail  TAIL
-timestamp 1797387708
-transform 1 0 5904 0 1 0
-box 0 -126 1008 1638
+timestamp 1797388497
+transform 1 0 6048 0 1 0
+box 0 -126 1008 1974
 << labels >>
-rlabel metal1 0 1386 6912 1638 0 VCC
+rlabel metal1 0 1722 7056 1974 0 VCC
 port 1 nsew power default
-rlabel metal1 0 -126 6912 126 0 VEE
+rlabel metal1 0 -126 7056 126 0 VEE
 port 2 nsew ground default
-rlabel metal3 0 294 6912 378 0 BIAS
+rlabel metal3 0 294 7056 378 0 BIAS
 port 3 nsew power default
-rlabel metal2 795 379 837 1491 0 D
+rlabel metal2 918 379 1002 1764 0 D
 port 4 nsew signal default
-rlabel metal2 2379 379 2421 1491 0 DN
+rlabel metal2 2454 379 2538 1764 0 DN
 port 5 nsew signal default
-rlabel metal2 4251 379 4293 1491 0 CK
+rlabel metal2 4374 379 4458 1764 0 CK
 port 6 nsew signal default
-rlabel metal2 5835 379 5877 1491 0 CKN
+rlabel metal2 5910 379 5994 1764 0 CKN
 port 7 nsew signal default
-rlabel metal2 27 1100 69 1491 0 Q
+rlabel metal2 54 1100 138 1764 0 Q
 port 8 nsew signal default
-rlabel metal2 651 1100 693 1491 0 QN
+rlabel metal2 726 1100 810 1764 0 QN
 port 9 nsew signal default
 << properties >>
-string FIXED_BBOX 0 0 6912 1512
+string FIXED_BBOX 0 0 7056 1848
 string LEFclass CORE
 string LEFsite IdivexSite
 string LEFsymmetry X

@@ -1,8 +1,8 @@
 magic
 tech ihp-sg13g2
-timestamp 1797387708
+timestamp 1797388497
 << checkpaint >>
-rect -1000 -1126 2728 2638
+rect -1000 -1126 2728 2974
 << psubdiff >>
 rect 36 66 1692 78
 rect 36 18 48 66
@@ -15,19 +15,17 @@ rect 927 530 959 1031
 rect 1507 530 1539 1031
 rect 48 18 1680 66
 << metal1 >>
-rect 0 1386 1728 1638
-rect 429 1151 510 1166
-rect 429 1121 465 1151
-rect 495 1121 510 1151
-rect 429 1106 510 1121
-rect 1203 1151 1278 1166
-rect 1203 1121 1233 1151
-rect 1263 1121 1278 1151
-rect 1203 1106 1278 1121
+rect 0 1722 1728 1974
+rect 379 1202 539 1211
+rect 379 1140 449 1202
+rect 511 1140 539 1202
 rect 148 1031 190 1036
 rect 148 530 153 1031
 rect 185 530 190 1031
-rect 429 838 489 1106
+rect 379 838 539 1140
+rect 1153 1202 1313 1211
+rect 1153 1140 1217 1202
+rect 1279 1140 1313 1202
 rect 728 1031 770 1036
 rect 148 126 190 530
 rect 429 415 489 627
@@ -40,7 +38,7 @@ rect 728 126 770 530
 rect 922 1031 964 1036
 rect 922 530 927 1031
 rect 959 530 964 1031
-rect 1203 838 1263 1106
+rect 1153 838 1313 1140
 rect 1502 1031 1544 1036
 rect 922 126 964 530
 rect 1203 415 1263 627
@@ -55,31 +53,31 @@ rect 0 18 48 66
 rect 1680 18 1728 66
 rect 0 -126 1728 18
 << via1 >>
-rect 465 1121 495 1151
-rect 1233 1121 1263 1151
+rect 449 1140 511 1202
+rect 1217 1140 1279 1202
 rect 444 385 474 415
 rect 1218 385 1248 415
 << metal2 >>
-rect 75 421 117 1491
-rect 459 1151 501 1491
-rect 459 1121 465 1151
-rect 495 1121 501 1151
-rect 459 1100 501 1121
-rect 843 763 885 1491
-rect 1227 1151 1269 1491
-rect 1227 1121 1233 1151
-rect 1263 1121 1269 1151
-rect 1227 1100 1269 1121
-rect 459 703 1233 763
-rect 1659 421 1701 1491
-rect 75 415 480 421
-rect 75 385 444 415
+rect 54 421 138 1764
+rect 438 1202 522 1764
+rect 438 1140 449 1202
+rect 511 1140 522 1202
+rect 438 1100 522 1140
+rect 822 773 906 1764
+rect 1206 1202 1290 1764
+rect 1206 1140 1217 1202
+rect 1279 1140 1290 1202
+rect 1206 1100 1290 1140
+rect 459 693 1233 773
+rect 1590 421 1674 1764
+rect 54 415 480 421
+rect 54 385 444 415
 rect 474 385 480 415
-rect 75 379 480 385
-rect 1212 415 1701 421
+rect 54 379 480 385
+rect 1212 415 1674 421
 rect 1212 385 1218 415
-rect 1248 385 1701 415
-rect 1212 379 1701 385
+rect 1248 385 1674 415
+rect 1212 379 1674 385
 << metal3 >>
 rect 0 294 1728 378
 use idx_pair_npn13g2_nx1  Q1
@@ -91,24 +89,24 @@ timestamp 0
 transform 1 0 1233 0 1 733
 box -315 -313 315 358
 << labels >>
-rlabel metal1 0 1386 1728 1638 0 VCC
+rlabel metal1 0 1722 1728 1974 0 VCC
 port 1 nsew power default
 rlabel metal1 0 -126 1728 126 0 VEE
 port 2 nsew ground default
 rlabel metal3 0 294 1728 378 0 BIAS
 port 3 nsew power default
-rlabel metal2 843 703 885 1491 0 E
+rlabel metal2 822 693 906 1764 0 E
 port 4 nsew signal default
-rlabel metal2 459 1100 501 1491 0 C1
+rlabel metal2 438 1100 522 1764 0 C1
 port 5 nsew signal default
-rlabel metal2 1227 1100 1269 1491 0 C2
+rlabel metal2 1206 1100 1290 1764 0 C2
 port 6 nsew signal default
-rlabel metal2 75 379 117 1491 0 B1
+rlabel metal2 54 379 138 1764 0 B1
 port 7 nsew signal default
-rlabel metal2 1659 379 1701 1491 0 B2
+rlabel metal2 1590 379 1674 1764 0 B2
 port 8 nsew signal default
 << properties >>
-string FIXED_BBOX 0 0 1728 1512
+string FIXED_BBOX 0 0 1728 1848
 string LEFclass CORE
 string LEFsite IdivexSite
 string LEFsymmetry X

@@ -1,8 +1,8 @@
 magic
 tech ihp-sg13g2
-timestamp 1797386977
+timestamp 1797388497
 << checkpaint >>
-rect -1000 -1126 1288 2638
+rect -1000 -1126 1288 2974
 << psubdiff >>
 rect 36 66 252 78
 rect 36 18 48 66
@@ -11,7 +11,7 @@ rect 36 6 252 18
 << psubdiffcont >>
 rect 48 18 240 66
 << metal1 >>
-rect 0 1386 288 1638
+rect 0 1722 288 1974
 rect 0 66 288 126
 rect 0 18 48 66
 rect 240 18 288 66
@@ -19,14 +19,14 @@ rect 0 -126 288 18
 << metal3 >>
 rect 0 294 288 378
 << labels >>
-rlabel metal1 0 1386 288 1638 0 VCC
+rlabel metal1 0 1722 288 1974 0 VCC
 port 1 nsew power default
 rlabel metal1 0 -126 288 126 0 VEE
 port 2 nsew ground default
 rlabel metal3 0 294 288 378 0 BIAS
 port 3 nsew power default
 << properties >>
-string FIXED_BBOX 0 0 288 1512
+string FIXED_BBOX 0 0 288 1848
 string LEFclass CORE WELLTAP
 string LEFsite IdivexSite
 string LEFsymmetry X

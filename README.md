@@ -27,7 +27,7 @@ the cells' measured supply current.
 | item | value | why |
 |---|---|---|
 | supply | VCC - VEE = 3.0 V, +-10 %; substrate on VEE | two-level CML stack: at 3.3 V each npn13G2 sees about 1 V VCE, under BVCEO 1.4 V min |
-| row height | 15.12 um = 36 x 0.42 um | one npn13G2 guard ring (6.21 um) with its 1.21 um keep-out, a resistor band, the bias track and two rails |
+| row height | 18.48 um = 44 x 0.42 um | one npn13G2 guard ring (6.21 um) with its 1.21 um keep-out, a resistor band, the bias track and two rails |
 | cell width | multiple of 0.48 um (site IdivexSite) | Metal2 vertical routing pitch |
 | VCC / VEE rails | metal1 (Metal1), 2.52 um wide, centred on the row edges, shared with the flipped row | see rail current below |
 | straps | vertical, every 15.36 um | sets the rail current |
@@ -62,21 +62,34 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | check | what must hold |
 |---|---|
 | `tests/xor.tcl` | every device cell (npn13G2, rppd, rsil) as our flow writes it equals the kit's KLayout PCell of the same parameters on every mask layer |
-| `tests/array.tcl` | tap, load, fill and tail cells abutted in a normal and a flipped row: `run_drc.py` 0 items |
+| `tests/array.tcl` | every row cell abutted between tap cells in a normal and a flipped row: `run_drc.py` 0 items |
 | `tests/pitch.tcl` | the rail current at the strap pitch, with the measured cell currents, stays in the Metal1 limit; README shows the current table |
 | `tests/damage.tcl drc` | a copy with a 0.10 um Metal1 gap must be reported by `run_drc.py` (M1.b) |
 | `tests/damage.tcl lvs` | a copy of the load pair with its only output contact erased must fail netgen and KLayout LVS |
+| `tests/damage.tcl swap`, `cut` | a latch with D and CK swapped, and a latch with its SP node cut, must each fail netgen and KLayout LVS; `control`: an undamaged copy through the same steps passes |
+| `tests/nokit.tcl` | no library cell equals any cell of the kit's standard-cell or IO library on Activ, GatPoly and Metal1 (XOR); `--selftest` plants a copy of sg13g2_inv_1 and must be caught |
 | `tests/badinput.tcl` | Nx=11, Nx=0, a too narrow rppd or rsil, a negative length, PDK_ROOT unset, a missing tool, an unknown cell: one line naming the value and range, exit 1, no view touched |
 
 `IDX_SIZES="CELL NAME VALUE ..."` overrides sizes for one run, e.g.
 `IDX_SIZES="idx_tail nx 2" make` (a size sweep without editing the file).
 
-## DC tests (stated pass bands)
+## Cells
 
-| cell | test | pass |
+| cell | what | bench (ngspice on the RC-extracted netlist, typ and slow) |
 |---|---|---|
-| idx_rload | 1 mA drawn from each output at VCC = 3.0 V; R = (VCC - Vout)/1 mA | R within 10 % of 200 ohm at typ, 20 % at slow; the two loads within 1 % |
-| idx_tail | base from a replica reference (ideal 1.5 mA into a diode-connected npn13G2 with the same rsil, kit models), T held at VCC - 1.7 V, VCC = 2.7 / 3.0 / 3.3 V | I(T) within 10 % of 1.5 mA at typ and slow |
+| idx_tap | substrate tie to VEE under the VEE rail | - |
+| idx_fill_1, idx_fill_4 | fill, 1 and 4 tracks: rails and bias track | - |
+| idx_rload | rppd load pair (VCC to OP/ON) | 1 mA drawn from each output at 3.0 V: R within 10 % of 200 ohm (typ), 20 % (slow); the two within 1 % |
+| idx_tail | npn13G2 tail source, rsil degeneration, base on the bias track | base from a replica reference (ideal 1.5 mA into a diode-connected npn13G2 with the same rsil, kit models), T at VCC - 1.7 V, VCC 2.7/3.0/3.3 V: I(T) within 10 % of 1.5 mA |
+| idx_pair | differential pair with joined emitters: the latch's pass, storage and clock pairs | tested inside idx_latch |
+| idx_latch | CML latch: the first paper's master stage (Fig. 8) from idx_rload, three idx_pair and idx_tail, wired on the pin-band tracks | 5 GHz clock, 10 fF loads: tracks D while CK is high, holds while CK is low (Q - QN beyond 0.2 V), swing 0.26..0.34 V (300 mV stated), CK to Q under 30 ps |
+| idx_efbuf | emitter-follower pair with rppd sinks: shifts a CML pair down one VBE | levels, shift 0.75..1.00 V, swing >= 0.28 V at VCC 2.7/3.0/3.3 V, follower VCE < 1.4 V at 3.3 V, delay with 20 fF |
+| idx_bias | bias reference: diode-connected npn13G2 with the tail's rsil, fed from VCC by rppd, on the bias track | drives an extracted idx_tail: I(T) within 5 % of 1.5 mA at typ 3.0 V and within 25 % over typ/slow and VCC 2.7..3.3 V (a resistor-fed reference follows the supply: +-15 % from +-10 % VCC alone); V(BIAS) reported |
+
+All signal pins are Metal2 stubs in the pin band; a cell that wires leaf
+cells together (idx_latch) runs its nets on the Metal3 tracks of the band.
+Stubs, tracks and device wires carry a whole tail current (1.5 mA DC in a
+held latch): 0.84 um of Metal2/3, 2 x 2 via arrays, 1.6 um Metal1.
 
 ## Results
 

@@ -5,7 +5,7 @@ From tcl/pitch.tcl; the measured figure from the last `make`.
 | item | value | why |
 |---|---|---|
 | supply | VCC - VEE = 3.0 V, +-10 %; substrate on VEE | two-level CML stack: at 3.3 V each npn13G2 sees about 1 V VCE, under BVCEO 1.4 V min |
-| row height | 15.12 um = 36 x 0.42 um | one npn13G2 guard ring (6.21 um) with its 1.21 um keep-out, a resistor band, the bias track and two rails |
+| row height | 18.48 um = 44 x 0.42 um | one npn13G2 guard ring (6.21 um) with its 1.21 um keep-out, a resistor band, the bias track and two rails |
 | cell width | multiple of 0.48 um (site IdivexSite) | Metal2 vertical routing pitch |
 | VCC / VEE rails | metal1 (Metal1), 2.52 um wide, centred on the row edges, shared with the flipped row | see rail current below |
 | straps | vertical, every 15.36 um | sets the rail current |
