@@ -189,8 +189,16 @@ proc idx::step_layout {cell} {
             }
         } err]} { puts "IDX-ERR $err"; puts $::errorInfo } else { puts IDX-OK }
     }]
-    foreach f [glob -directory $d *.mag] { mag_hints $f }
+    foreach f [glob -directory $d *.mag] { mag_hints $f; mag_nopath $f }
     say "layout $cell: [llength [glob -directory $d *.mag]] .mag files in build/$cell/mag"
+}
+
+# mag_nopath FILE: Magic writes the folder a placed leaf cell came from into
+# the "use" line; drop it (the build finds leaf cells by addpath), so no
+# machine path lands in a committed .mag.
+proc idx::mag_nopath {f} {
+    set txt [slurp $f]
+    if {[regsub -all -line {^(use \S+ +\S+) +\S+$} $txt {\1} txt]} { spit $f $txt }
 }
 
 # mag_hints FILE: Magic 8.3.629 saves the generators' MASKHINTS_CONTBAR

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797388505
+timestamp 1797388711
 << checkpaint >>
 rect -1000 -1126 8056 2974
 << metal1 >>
@@ -124,23 +124,23 @@ rect 5147 1181 6469 1187
 rect 5163 1176 6453 1181
 rect 0 294 7056 378
 use idx_pair  CLK
-timestamp 1797388497
+timestamp 1797388693
 transform 1 0 4320 0 1 0
 box 0 -126 1728 1974
 use idx_pair  PASS
-timestamp 1797388497
+timestamp 1797388693
 transform 1 0 864 0 1 0
 box 0 -126 1728 1974
 use idx_rload  RL
-timestamp 1797388497
+timestamp 1797388693
 transform 1 0 0 0 1 0
 box 0 -126 864 1974
 use idx_pair  STORE
-timestamp 1797388497
+timestamp 1797388693
 transform 1 0 2592 0 1 0
 box 0 -126 1728 1974
 use idx_tail  TAIL
-timestamp 1797388497
+timestamp 1797388693
 transform 1 0 6048 0 1 0
 box 0 -126 1008 1974
 << labels >>
