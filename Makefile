@@ -6,7 +6,7 @@ FLOW  := tclsh tcl/flow.tcl
 B     := build
 
 # Row cells, in dependency order (tcl/sizes.tcl says which cell uses which).
-CELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_bias
+CELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_bias idx_div2
 # Steps every cell passes; a step's stamp exists only if it passed.
 STEPS := layout gds drc ext lvs lef bench
 

@@ -124,6 +124,10 @@ proc idx::magic {cell log script} {
     cd $here
     # Magic's Tcl errors do not set the exit code: look for our own marker.
     set out [slurp $log]
+    # a cell Magic could not read would leave an empty instance behind
+    if {[regexp -line {^(File .* couldn't be read|Failed on cell .*)$} $out -> why]} {
+        die "flow: magic step for $cell: $why; see $log"
+    }
     if {$rc != 0 || ![string match "*IDX-OK*" $out]} {
         set why [lsearch -inline -regexp [split $out \n] {IDX-ERR|^Error|error:}]
         die "flow: magic step for $cell failed ([string trim $why]); see $log"
@@ -139,7 +143,7 @@ proc idx::magic_paths {cell} {
     variable copy_of
     if {[dict exists $copy_of $cell]} { set cell [dict get $copy_of $cell] }
     set s ""
-    foreach c [idx::uses $cell] {
+    foreach c [idx::all_uses $cell] {
         append s "addpath [list [file join $root build $c mag]]\n"
     }
     return $s
@@ -171,7 +175,7 @@ proc idx::step_layout {cell} {
                 return $l
             }
             set theirs {}
-            foreach u [idx::uses $::idx_cell] {
+            foreach u [idx::all_uses $::idx_cell] {
                 foreach f [glob -nocomplain -directory [file join $::idx_root build $u mag] *.mag] {
                     lappend theirs [file rootname [file tail $f]]
                 }

@@ -193,6 +193,62 @@ proc idx::lay::xof {placed pin} {
     return [expr {($x1 + $x2) / 2.0}]
 }
 
+# free_slot CELL X: the pin-band track indices (trk_y) where CELL has no
+# Metal3 of its own within 0.6 um of x (its own coordinates).
+proc idx::lay::free_slot {cell x} {
+    set f [file join $::idx_root build $cell mag $cell.mag]
+    set h [open $f]; set txt [read $h]; close $h
+    regexp -line {^string FIXED_BBOX 0 0 (\d+) (\d+)$} $txt -> bw bh
+    set u [expr {[idx::p row_h] / double($bh)}]
+    set m3 {}
+    if {[regexp {<< metal3 >>\n((?:rect[^\n]*\n)*)} $txt -> body]} {
+        foreach {- a b c d} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $body] {
+            lappend m3 [list [expr {$a * $u}] [expr {$b * $u}] [expr {$c * $u}] [expr {$d * $u}]]
+        }
+    }
+    set free {}
+    set k 0
+    foreach y [idx::p trk_y] {
+        set hit 0
+        foreach r $m3 {
+            lassign $r a b c d
+            if {$a < $x + 0.6 && $c > $x - 0.6 && $b < $y + 0.6 && $d > $y - 0.6} { set hit 1; break }
+        }
+        if {!$hit} { lappend free $k }
+        incr k
+    }
+    return $free
+}
+
+# route K PINS: net on block-routing track K (rt_y); PINS is a list of
+# {cell x} (the pin stub's cell and its x here, xl its x in the cell).
+# Each pin: via2/via3 stack at a free Metal3 slot, a Metal4 jog to the
+# track, via4 onto the Metal5 track.
+proc idx::lay::route {k pins} {
+    set yt [lindex [idx::p rt_y] $k]
+    set w [expr {[idx::p rt_w] / 2.0}]
+    set xs {}
+    foreach p $pins {
+        lassign $p cell x xl
+        set free [free_slot $cell $xl]
+        if {![llength $free]} { error "route: no free Metal3 slot at the $cell pin at x=$xl" }
+        # the free slot nearest the track
+        set best {}
+        foreach s $free {
+            set ys [lindex [idx::p trk_y] $s]
+            if {$best eq "" || abs($ys - $yt) < abs($best - $yt)} { set best $ys }
+        }
+        set ys $best
+        via via2 [expr {$x - 0.15}] [expr {$ys - 0.15}] [expr {$x + 0.15}] [expr {$ys + 0.15}]
+        via via3 [expr {$x - 0.15}] [expr {$ys - 0.15}] [expr {$x + 0.15}] [expr {$ys + 0.15}]
+        rect metal4 [expr {$x - $w}] [expr {min($ys, $yt) - $w}] [expr {$x + $w}] [expr {max($ys, $yt) + $w}]
+        via via4 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    rect metal5 [expr {[lindex $xs 0] - $w}] [expr {$yt - $w}] [expr {[lindex $xs end] + $w}] [expr {$yt + $w}]
+}
+
 # end: fix the abutment box and the LEF properties, then save.
 proc idx::lay::end {{class CORE} {symmetry {X}}} {
     variable cell

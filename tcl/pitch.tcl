@@ -27,6 +27,8 @@ namespace eval idx {
         trk_w       0.84 \
         trk_y       {12.18 13.44 14.70 15.96 17.22} \
         jwire       2.0 \
+        rt_y        {11.55 12.60 13.65 14.70 15.75 16.80} \
+        rt_w        0.50 \
     ]
     # row_h = 44 x 0.42: the bias track and the npn13G2 guard ring (6.71 tall
     #   with its contacts, 1.21 um keep-out) low in the row, then a pin band
@@ -52,6 +54,10 @@ namespace eval idx {
     #   current (1.5 mA DC: a held latch keeps it in one branch), so 0.84 um
     #   of Metal2/3 at jwire = 2 mA/um carries 1.68 mA; vias are 2 x 2 cuts
     #   (4 x 0.4 mA), Metal1 device wires 1.6 um (1 mA/um).
+    # block routing: a cell that wires cells which already use the Metal3
+    #   tracks (a divider of latches) drops a via2/via3 stack on each pin
+    #   stub where its cell has no Metal3, a Metal4 jog, and runs the net on
+    #   a Metal5 track rt_y (1.05 pitch, rt_w wide; base currents only).
     # taps: a tap cell (tap_w wide) at each row end and at most tap_max apart.
     namespace export pitch
 }

@@ -12,6 +12,7 @@ namespace eval idx {
         idx_latch  {} \
         idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
         idx_bias   {rb_w 2.0 rb_l 10.2 ibias 1.5} \
+        idx_div2   {} \
     ]
     # cell -> {LEF class, symmetry} and the leaf cells it instantiates
     variable meta [dict create \
@@ -24,6 +25,7 @@ namespace eval idx {
         idx_latch  {class CORE uses {idx_rload idx_pair idx_tail}} \
         idx_efbuf  {class CORE uses {}} \
         idx_bias   {class CORE uses {}} \
+        idx_div2   {class BLOCK uses {idx_tap idx_bias idx_latch idx_efbuf}} \
     ]
     # kit limits the sizes are checked against (layout rules Rppd.a, Rsil.a,
     # Rsil.f; npn13G2 Nx range of the kit's device)
@@ -71,6 +73,13 @@ proc idx::uses {cell} {
     variable meta
     if {![dict exists $meta $cell]} { return {} }
     return [dict get $meta $cell uses]
+}
+
+# all_uses CELL: every cell below CELL, leaves included.
+proc idx::all_uses {cell} {
+    set l {}
+    foreach c [idx::uses $cell] { lappend l $c {*}[idx::all_uses $c] }
+    return [lsort -unique $l]
 }
 
 proc idx::lefclass {cell} {

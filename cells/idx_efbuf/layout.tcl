@@ -2,7 +2,8 @@
 # tcl/sizes.tcl), bases INP/INN, collectors on the VCC rail, emitters
 # OUTP/OUTN, each pulled down to VEE by an rppd resistor (rs_w x rs_l) as its
 # current sink. Order from the left: Q1, R1, R2, Q2; pins INP (outer left
-# gap), OUTP (over R1), OUTN (over R2), INN (outer right gap).
+# gap), OUTP (over R1), OUTN (over R2), INN (outer right gap); the outer
+# stubs 0.96 from the cell edges like every cell's.
 set nx [idx::s idx_efbuf nx]
 set rw [idx::s idx_efbuf rs_w]
 set rl [idx::s idx_efbuf rs_l]
@@ -24,7 +25,7 @@ set vccb [expr {[idx::p row_h] - [idx::p rail_w] / 2.0}]
 set ry 1.35
 set yb 4.00
 foreach q [list $q1 $q2] xr [list $xr1 $xr2] inst {R1 R2} out {OUTP OUTN} in {INP INN} \
-        xi [list [{*}$snap [expr {$g / 2.0}]] [{*}$snap [expr {$cw - $g / 2.0}]]] {
+        xi [list 0.96 [expr {$cw - 0.96}]] {
     set ox [dict get $q ox]
     # collector: a wide Metal1 strip (1 mA/um: up to 1.2 mA at VCC + 10 %) straight up to the VCC rail
     idx::lay::rect metal1 [expr {$ox - 0.80}] [expr {[dict get $q csy] - 0.08}] [expr {$ox + 0.80}] [expr {$vccb + 0.20}]

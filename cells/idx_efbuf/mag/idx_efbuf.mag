@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797388497
+timestamp 1797388786
 << checkpaint >>
 rect -1000 -1126 3160 2974
 rect 64 -1433 2204 -1126
@@ -78,15 +78,15 @@ rect 918 763 1002 1255
 rect 429 703 1002 763
 rect 1158 763 1242 1255
 rect 1158 703 1719 763
-rect 2070 421 2154 1764
+rect 2022 421 2106 1764
 rect 54 415 480 421
 rect 54 385 444 415
 rect 474 385 480 415
 rect 54 379 480 385
-rect 1668 415 2154 421
+rect 1668 415 2106 421
 rect 1668 385 1674 415
-rect 1704 385 2154 415
-rect 1668 379 2154 385
+rect 1704 385 2106 415
+rect 1668 379 2106 385
 << metal3 >>
 rect 0 294 2160 378
 use idx_efbuf_npn13g2_nx1  Q1
@@ -118,7 +118,7 @@ rlabel metal2 54 379 138 1764 0 INP
 port 5 nsew signal default
 rlabel metal2 1158 703 1242 1764 0 OUTN
 port 6 nsew signal default
-rlabel metal2 2070 379 2154 1764 0 INN
+rlabel metal2 2022 379 2106 1764 0 INN
 port 7 nsew signal default
 << properties >>
 string FIXED_BBOX 0 0 2160 1848
