@@ -11,6 +11,7 @@ namespace eval idx {
 }
 source [file join $idx::root tcl pitch.tcl]
 source [file join $idx::root tcl sizes.tcl]
+source [file join $idx::root tcl spiceflat.tcl]
 
 # ---------------------------------------------------------------- basics
 

@@ -1,0 +1,251 @@
+# Divider measurements on ngspice, for the divide-by-2 cells (idx_div2 and
+# its hardened rivals): division check, maximum toggle rate by bisection,
+# self-oscillation, delay, power, and the operating-point VCE check.
+#   tclsh tcl/divider.tcl toggle CELL CORNER VIEW   (VIEW: ext or sch)
+#   tclsh tcl/divider.tcl opcheck CELL
+#   tclsh tcl/divider.tcl figures CELL CORNER VIEW
+# Results land in build/CELL/div/*.result as "key value" lines.
+#
+# Stimulus: CK/CKN sine, common mode VCC - 1.25 V (one VBE and 0.3 V below
+# the latch outputs: with one VBE only, the tail npn13G2 sees 1.55 V VCE at
+# VCC + 10 %, over BVCEO), 0.2 V amplitude each (0.8 V differential peak to peak); 20 fF
+# on OUTP and OUTN. Pass criterion for a toggle rate fin: after 10 settling
+# output cycles, 30 output periods each within 10 % of 2/fin, and every one
+# of those cycles swings OUTP by at least 0.2 V (the stated swing is 0.3 V).
+
+source [file join [file dirname [info script]] flow.tcl]
+namespace eval idx::div {
+    variable ports {VCC VEE BIAS CK CKN OUTP OUTN}
+    variable settle 10
+    variable cycles 30
+    variable minswing 0.2
+    variable vcm_off 1.25
+    variable amp 0.2
+}
+
+# dut CELL VIEW -> the netlist line to include.
+proc idx::div::dut {cell view} { return [idx::dut $cell $view] }
+
+# tran DIR NAME CORNER VIEW CELL FIN [VCC] [CKMODE]: one transient; returns
+# {time vd voutp} samples. CKMODE sine (default) or dc (both clock inputs at
+# the common mode: the divider oscillates by itself).
+proc idx::div::tran {dir name corner view cell fin {vcc ""} {ckmode sine}} {
+    variable settle; variable cycles; variable vcm_off; variable amp
+    if {$vcc eq ""} { set vcc [idx::p vcc] }
+    set vcm [expr {$vcc - $vcm_off}]
+    if {$ckmode eq "sine"} {
+        set tstop [expr {2.0 * ($settle + $cycles + 2) / $fin}]
+        set ck "VCK ck 0 SIN($vcm $amp $fin 0 0 0)\nVCKN ckn 0 SIN($vcm $amp $fin 0 0 180)"
+    } else {
+        # self-oscillation: at most 40 GHz expected; 0.05 V kick to start it
+        set tstop 2.5e-9
+        set ck "VCK ck 0 PWL(0 [expr {$vcm + 0.05}] 5p $vcm)\nVCKN ckn 0 $vcm"
+    }
+    set step [expr {min(0.5e-12, 1.0 / $fin / 40)}]
+    set data [file join $dir $name.dat]
+    file delete $data
+    idx::spice $dir $name $corner [string cat [dut $cell $view] "
+X1 vcc 0 bias ck ckn outp outn $cell
+V1 vcc 0 $vcc
+$ck
+CP outp 0 20f
+CN outn 0 20f
+.option rshunt=1e12
+.control
+tran $step $tstop
+let vd = v(outp) - v(outn)
+wrdata $data vd v(outp)
+.endc
+"]
+    set s {}
+    foreach {t vd - vo} [regexp -all -inline {\S+} [idx::slurp $data]] { lappend s $t $vd $vo }
+    return $s
+}
+
+# analyse SAMPLES: rising crossings of vd and, per output cycle, the period
+# and OUTP's swing. Returns {periods swings}.
+proc idx::div::analyse {s} {
+    set cross {}
+    set pv ""; set pt ""
+    foreach {t vd vo} $s {
+        if {$pv ne "" && $pv < 0 && $vd >= 0} {
+            lappend cross [expr {$pt + ($t - $pt) * (0 - $pv) / ($vd - $pv)}]
+        }
+        set pv $vd; set pt $t
+    }
+    set periods {}; set swings {}
+    for {set i 1} {$i < [llength $cross]} {incr i} {
+        set a [lindex $cross [expr {$i - 1}]]; set b [lindex $cross $i]
+        lappend periods [expr {$b - $a}]
+        set lo 1e9; set hi -1e9
+        foreach {t vd vo} $s {
+            if {$t < $a} continue
+            if {$t > $b} break
+            if {$vo < $lo} { set lo $vo }
+            if {$vo > $hi} { set hi $vo }
+        }
+        lappend swings [expr {$hi - $lo}]
+    }
+    return [list $periods $swings]
+}
+
+# divides S FIN -> {ok why}: the pass criterion above.
+proc idx::div::divides {s fin} {
+    variable settle; variable cycles; variable minswing
+    lassign [analyse $s] periods swings
+    set want [expr {2.0 / $fin}]
+    if {[llength $periods] < $settle + $cycles} {
+        return [list 0 "[llength $periods] output periods, want [expr {$settle + $cycles}]"]
+    }
+    foreach p [lrange $periods $settle [expr {$settle + $cycles - 1}]] w [lrange $swings $settle [expr {$settle + $cycles - 1}]] {
+        if {abs($p - $want) > 0.1 * $want} { return [list 0 [format "period %.2f ps, want %.2f" [expr {$p * 1e12}] [expr {$want * 1e12}]]] }
+        if {$w < $minswing} { return [list 0 [format "swing %.3f V < %.2f" $w $minswing]] }
+    }
+    return [list 1 "30 periods within 10 %, swing >= $minswing V"]
+}
+
+# toggle CELL CORNER VIEW: the highest fin (GHz) that divides, by
+# bisection between 10 and 200 GHz to 1 GHz.
+proc idx::div::toggle {cell corner view} {
+    set d [idx::bdir $cell div]
+    set lo 10.0; set hi 200.0
+    set t0 [clock milliseconds]
+    lassign [divides [tran $d tg_${corner}_${view}_lo $corner $view $cell [expr {$lo * 1e9}]] [expr {$lo * 1e9}]] ok why
+    if {!$ok} { idx::die "toggle $cell $corner $view: does not divide even at $lo GHz ($why)" }
+    set n 0; set total [expr {int(ceil(log(($hi - $lo) / 1.0) / log(2)))}]
+    while {$hi - $lo > 1.0} {
+        set f [expr {round(($lo + $hi) / 2.0)}]
+        incr n
+        lassign [divides [tran $d tg_${corner}_${view} $corner $view $cell [expr {$f * 1e9}]] [expr {$f * 1e9}]] ok why
+        idx::say [format "toggle %s %s %s: step %d of about %d, %3d GHz %s (%s), %.0f s" $cell $corner $view $n $total $f \
+            [expr {$ok ? "divides" : "fails"}] $why [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        if {$ok} { set lo $f } else { set hi $f }
+    }
+    idx::spit [file join $d toggle_${corner}_${view}.result] "fmax_${corner}_${view} [format %.0f $lo]\n"
+    return $lo
+}
+
+# selfosc: output frequency (GHz) with no clock swing.
+proc idx::div::selfosc {cell corner view} {
+    set d [idx::bdir $cell div]
+    lassign [analyse [tran $d so_${corner}_${view} $corner $view $cell 40e9 "" dc]] periods
+    set p [lrange $periods end-9 end]
+    if {[llength $p] < 5} { return 0 }
+    set sum 0; foreach x $p { set sum [expr {$sum + $x}] }
+    return [expr {[llength $p] / $sum / 1e9}]
+}
+
+# figures CELL CORNER VIEW: swing, delay, supply current and power at 20 GHz.
+proc idx::div::figures {cell corner view} {
+    variable vcm_off; variable amp
+    set d [idx::bdir $cell div]
+    set v [idx::p vcc]
+    set m [idx::spice $d fig_${corner}_${view} $corner [string cat [dut $cell $view] "
+X1 vcc 0 bias ck ckn outp outn $cell
+V1 vcc 0 $v
+VCK ck 0 SIN([expr {$v - $vcm_off}] $amp 20G 0 0 0)
+VCKN ckn 0 SIN([expr {$v - $vcm_off}] $amp 20G 0 0 180)
+CP outp 0 20f
+CN outn 0 20f
+.option rshunt=1e12
+.control
+tran 0.25p 1n
+let vd = v(outp) - v(outn)
+let dck = v(ck) - v(ckn)
+meas tran ohi max v(outp) from=500p to=1n
+meas tran olo min v(outp) from=500p to=1n
+meas tran isup avg i(v1) from=500p to=1n
+meas tran tck when dck=0 rise=12
+meas tran tout when vd=0 cross=1 from=\$&tck
+let tcq = (tout - tck) * 1e12
+let pwr = -isup * $v * 1000
+let swing = ohi - olo
+echo tcq = \$&tcq
+echo pwr = \$&pwr
+echo swing = \$&swing
+.endc
+"]]
+    set so [selfosc $cell $corner $view]
+    set r [dict create swing_${corner}_$view [format %.3f [dict get $m swing]] \
+              tcq_${corner}_$view [format %.1f [dict get $m tcq]] \
+              power_${corner}_$view [format %.2f [dict get $m pwr]] \
+              fself_${corner}_$view [format %.1f $so]]
+    idx::spit [file join $d figures_${corner}_${view}.result] "[join [lmap {k val} $r {string cat $k " " $val}] \n]\n"
+    return $r
+}
+
+# opcheck CELL: every npn13G2's terminal VCE = v(c) - v(e) in the
+# RC-extracted netlist at VCC nominal and +10 %, hbt/res typ, wcs and bcs;
+# fails above the BVCEO minimum (1.4 V) or on any ngspice SOA warning.
+proc idx::div::opcheck {cell} {
+    variable ports; variable vcm_off; variable amp
+    set d [idx::bdir $cell div]
+    set b [idx::bdir $cell]
+    set els [idx::flatten $b/$cell.rc.spice $cell]
+    set flat [file join $d $cell.flat.spice]
+    idx::write_flat $els $flat $cell $ports
+    # a node's name seen from the bench: ports by the bench's own nets
+    set outer [dict create VCC v(vcc) VEE 0 BIAS v(bias) CK v(ck) CKN v(ckn) OUTP v(outp) OUTN v(outn)]
+    set vname [list apply {{outer n} {
+        if {[dict exists $outer $n]} { return [dict get $outer $n] }
+        return "v(x1.[string tolower [string map {/ _ # _h} $n]])"
+    }} $outer]
+    set devs {}
+    foreach e $els {
+        lassign $e name type nodes
+        if {$type eq "npn13G2"} {
+            lappend devs [list $name [{*}$vname [lindex $nodes 0]] [{*}$vname [lindex $nodes 2]]]
+        }
+    }
+    set worst {"" 0 ""}
+    set lines {}
+    set bad 0
+    foreach corner {typ slow fast} {
+        foreach k {0 1} {
+            set vcc [expr {[idx::p vcc] * (1 + $k * [idx::p vtol])}]
+            set name op_${corner}_$k
+            set m [idx::spice $d $name $corner ".include $flat
+X1 vcc 0 bias ck ckn outp outn $cell
+V1 vcc 0 $vcc
+VCK ck 0 [expr {$vcc - $vcm_off + $amp}]
+VCKN ckn 0 [expr {$vcc - $vcm_off - $amp}]
+.option warn=1 rshunt=1e12
+.control
+op
+[join [lmap x $devs { set i [lsearch -exact $devs $x]; string cat "let vce$i = " [lindex $x 1] " - " [lindex $x 2] "\necho vce$i = \$&vce$i" }] \n]
+.endc
+"]
+            set log [idx::slurp [file join $d $name.log]]
+            if {[regexp -nocase -line {^.*(soa|vce.*exceed|exceeds).*$} $log w]} {
+                incr bad; lappend lines "SOA warning at $corner VCC=$vcc: [string trim $w]"
+            }
+            set i 0
+            foreach x $devs {
+                set v [dict get $m vce$i]
+                if {$v > [lindex $worst 1]} { set worst [list [lindex $x 0] $v "$corner VCC=[format %.2f $vcc]"] }
+                if {$v > 1.4} { incr bad }
+                lappend lines [format "%-5s VCC=%.2f %-34s VCE %.3f V%s" $corner $vcc [lindex $x 0] $v [expr {$v > 1.4 ? "  OVER BVCEO" : ""}]]
+                incr i
+            }
+        }
+    }
+    lassign $worst wn wv wc
+    lappend lines [format "worst: %s, VCE %.3f V at %s: margin %.3f V to BVCEO 1.4 V" $wn $wv $wc [expr {1.4 - $wv}]]
+    idx::spit [file join $d opcheck.txt] "[join $lines \n]\n"
+    idx::spit [file join $d opcheck.result] "vce_worst [format %.3f $wv]\nvce_worst_dev $wn\nvce_worst_at {$wc}\n"
+    puts [lindex $lines end]
+    if {$bad} { idx::die "opcheck $cell: FAIL: $bad VCE over 1.4 V or SOA warnings (build/$cell/div/opcheck.txt)" }
+    idx::say "opcheck $cell: PASS ([llength $devs] npn13G2 x 6 operating points)"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv what cell corner view
+    idx::kit
+    idx::cdir $cell
+    switch -- $what {
+        toggle  { idx::div::toggle $cell $corner $view }
+        opcheck { idx::div::opcheck $cell }
+        figures { puts [idx::div::figures $cell $corner $view] }
+        default { idx::die "usage: tclsh tcl/divider.tcl toggle|figures CELL CORNER VIEW | opcheck CELL" }
+    }
+}
