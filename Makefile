@@ -57,8 +57,22 @@ STAMPS := $(foreach c,$(CELLS),$(foreach s,$(STEPS),$(B)/$(c)/$(s).ok))
 # make: every view, the committed .mag and LEF refreshed, the reports written.
 views: $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/store.ok)
 
-reports: views
+DIV := $(foreach c,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(c)_$(v).ok $(B)/idx_div2/div/figures_$(c)_$(v).ok)) \
+       $(B)/sg13g2_dfrbp_1/typ.ok $(B)/sg13g2_dfrbp_1/slow.ok
+reports: views $(DIV)
 	tclsh tcl/report.tcl $(CELLS)
+	tclsh tcl/divtable.tcl idx_div2
+
+# divider measurements: one make target per corner and netlist, run in parallel
+$(B)/idx_div2/div/toggle_%.ok: $(B)/idx_div2/ext.ok tcl/divider.tcl cells/idx_div2/idx_div2.spice
+	@mkdir -p $(@D)
+	tclsh tcl/divider.tcl toggle idx_div2 $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) && touch $@
+$(B)/idx_div2/div/figures_%.ok: $(B)/idx_div2/ext.ok tcl/divider.tcl cells/idx_div2/idx_div2.spice
+	@mkdir -p $(@D)
+	tclsh tcl/divider.tcl figures idx_div2 $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) && touch $@
+$(B)/sg13g2_dfrbp_1/%.ok: tcl/dfrbp.tcl tcl/divider.tcl
+	@mkdir -p $(@D)
+	tclsh tcl/dfrbp.tcl $* && touch $@
 
 # make test: rebuild from source, check every step, the committed .mag and
 # LEF, the device XOR, the abutment array, the pitch and the damaged copies.
@@ -66,7 +80,8 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/xor.ok $(B)/tests/array.ok $(B)/tests/pitch.ok \
           $(B)/tests/damage_drc.ok $(B)/tests/damage_lvs.ok $(B)/tests/badinput.ok \
           $(B)/tests/damage_swap.ok $(B)/tests/damage_cut.ok $(B)/tests/damage_control.ok \
-          $(B)/tests/nokit.ok $(B)/tests/nokit_self.ok
+          $(B)/tests/nokit.ok $(B)/tests/nokit_self.ok \
+          $(B)/tests/damage_crosscut.ok $(B)/tests/lefcheck.ok $(B)/tests/lefcheck_damage.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -90,6 +105,15 @@ $(B)/tests/damage_lvs.ok: $(B)/idx_rload/lvs.ok tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl lvs && touch $@
 
+$(B)/tests/damage_crosscut.ok: $(B)/idx_div2/lvs.ok $(B)/idx_div2/ext.ok tests/damage.tcl tcl/divider.tcl
+	@mkdir -p $(@D)
+	tclsh tests/damage.tcl crosscut && touch $@
+$(B)/tests/lefcheck.ok: $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) tests/lefcheck.tcl
+	@mkdir -p $(@D)
+	tclsh tests/lefcheck.tcl $(CELLS) && touch $@
+$(B)/tests/lefcheck_damage.ok: $(B)/idx_div2/magcheck.ok tests/lefcheck.tcl
+	@mkdir -p $(@D)
+	tclsh tests/lefcheck.tcl --damage idx_div2 && touch $@
 $(B)/tests/damage_%.ok: $(B)/idx_latch/lvs.ok tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl $* && touch $@

@@ -13,7 +13,7 @@
 # output cycles, 30 output periods each within 10 % of 2/fin, and every one
 # of those cycles swings OUTP by at least 0.2 V (the stated swing is 0.3 V).
 
-source [file join [file dirname [info script]] flow.tcl]
+if {[info procs ::idx::step_bench] eq ""} { source [file join [file dirname [info script]] flow.tcl] }
 namespace eval idx::div {
     variable ports {VCC VEE BIAS CK CKN OUTP OUTN}
     variable settle 10
@@ -23,13 +23,18 @@ namespace eval idx::div {
     variable amp 0.2
 }
 
-# dut CELL VIEW -> the netlist line to include.
-proc idx::div::dut {cell view} { return [idx::dut $cell $view] }
+# dut CELL VIEW -> the netlist line to include; VIEW is ext, sch or the
+# path of a netlist (a damaged copy's).
+proc idx::div::dut {cell view} {
+    if {[file exists $view]} { return ".include $view" }
+    return [idx::dut $cell $view]
+}
 
-# tran DIR NAME CORNER VIEW CELL FIN [VCC] [CKMODE]: one transient; returns
-# {time vd voutp} samples. CKMODE sine (default) or dc (both clock inputs at
-# the common mode: the divider oscillates by itself).
-proc idx::div::tran {dir name corner view cell fin {vcc ""} {ckmode sine}} {
+# tran_run NAME CORNER VIEW CELL FIN [VCC] [CKMODE]: the deck of one
+# transient (for idx::spice_par); its samples are read by tran_data. CKMODE
+# sine (default) or dc (both clock inputs at the common mode with a small
+# kick: the divider oscillates by itself).
+proc idx::div::tran_run {dir name corner view cell fin {vcc ""} {ckmode sine}} {
     variable settle; variable cycles; variable vcm_off; variable amp
     if {$vcc eq ""} { set vcc [idx::p vcc] }
     set vcm [expr {$vcc - $vcm_off}]
@@ -37,14 +42,14 @@ proc idx::div::tran {dir name corner view cell fin {vcc ""} {ckmode sine}} {
         set tstop [expr {2.0 * ($settle + $cycles + 2) / $fin}]
         set ck "VCK ck 0 SIN($vcm $amp $fin 0 0 0)\nVCKN ckn 0 SIN($vcm $amp $fin 0 0 180)"
     } else {
-        # self-oscillation: at most 40 GHz expected; 0.05 V kick to start it
         set tstop 2.5e-9
         set ck "VCK ck 0 PWL(0 [expr {$vcm + 0.05}] 5p $vcm)\nVCKN ckn 0 $vcm"
     }
-    set step [expr {min(0.5e-12, 1.0 / $fin / 40)}]
+    # 100 steps an input period, kept within 0.2..2 ps
+    set step [expr {max(0.2e-12, min(2e-12, 1.0 / $fin / 100))}]
     set data [file join $dir $name.dat]
     file delete $data
-    idx::spice $dir $name $corner [string cat [dut $cell $view] "
+    return [list $name $corner [string cat [dut $cell $view] "
 X1 vcc 0 bias ck ckn outp outn $cell
 V1 vcc 0 $vcc
 $ck
@@ -54,12 +59,21 @@ CN outn 0 20f
 .control
 tran $step $tstop
 let vd = v(outp) - v(outn)
-wrdata $data vd v(outp)
+wrdata $name.dat vd v(outp)
 .endc
-"]
+"]]
+}
+
+proc idx::div::tran_data {dir name} {
     set s {}
-    foreach {t vd - vo} [regexp -all -inline {\S+} [idx::slurp $data]] { lappend s $t $vd $vo }
+    foreach {t vd - vo} [regexp -all -inline {\S+} [idx::slurp [file join $dir $name.dat]]] { lappend s $t $vd $vo }
     return $s
+}
+
+# tran: one transient, run now; returns its samples.
+proc idx::div::tran {dir name corner view cell fin {vcc ""} {ckmode sine}} {
+    idx::spice_par $dir [list [tran_run $dir $name $corner $view $cell $fin $vcc $ckmode]]
+    return [tran_data $dir $name]
 }
 
 # analyse SAMPLES: rising crossings of vd and, per output cycle, the period
@@ -90,8 +104,9 @@ proc idx::div::analyse {s} {
 }
 
 # divides S FIN -> {ok why}: the pass criterion above.
-proc idx::div::divides {s fin} {
-    variable settle; variable cycles; variable minswing
+proc idx::div::divides {s fin {minswing ""}} {
+    variable settle; variable cycles
+    if {$minswing eq ""} { set minswing $::idx::div::minswing }
     lassign [analyse $s] periods swings
     set want [expr {2.0 / $fin}]
     if {[llength $periods] < $settle + $cycles} {
@@ -104,25 +119,33 @@ proc idx::div::divides {s fin} {
     return [list 1 "30 periods within 10 %, swing >= $minswing V"]
 }
 
+# bisect LABEL LO HI STEP TEST: the highest frequency (GHz) in LO..HI for
+# which {*}TEST F_HZ returns {ok why}, to STEP GHz; prints progress.
+proc idx::div::bisect {label lo hi res test} {
+    set t0 [clock milliseconds]
+    lassign [{*}$test [expr {$lo * 1e9}]] ok why
+    if {!$ok} { idx::die "$label: fails even at $lo GHz ($why)" }
+    set n 0; set total [expr {int(ceil(log(($hi - $lo) / $res) / log(2)))}]
+    while {$hi - $lo > $res + 1e-9} {
+        set f [expr {round(($lo + $hi) / 2.0 / $res) * $res}]
+        incr n
+        lassign [{*}$test [expr {$f * 1e9}]] ok why
+        idx::say [format "%s: step %d of about %d, %g GHz %s (%s), %.0f s" $label $n $total $f \
+            [expr {$ok ? "passes" : "fails"}] $why [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        if {$ok} { set lo $f } else { set hi $f }
+    }
+    return $lo
+}
+
 # toggle CELL CORNER VIEW: the highest fin (GHz) that divides, by
 # bisection between 10 and 200 GHz to 1 GHz.
 proc idx::div::toggle {cell corner view} {
     set d [idx::bdir $cell div]
-    set lo 10.0; set hi 200.0
-    set t0 [clock milliseconds]
-    lassign [divides [tran $d tg_${corner}_${view}_lo $corner $view $cell [expr {$lo * 1e9}]] [expr {$lo * 1e9}]] ok why
-    if {!$ok} { idx::die "toggle $cell $corner $view: does not divide even at $lo GHz ($why)" }
-    set n 0; set total [expr {int(ceil(log(($hi - $lo) / 1.0) / log(2)))}]
-    while {$hi - $lo > 1.0} {
-        set f [expr {round(($lo + $hi) / 2.0)}]
-        incr n
-        lassign [divides [tran $d tg_${corner}_${view} $corner $view $cell [expr {$f * 1e9}]] [expr {$f * 1e9}]] ok why
-        idx::say [format "toggle %s %s %s: step %d of about %d, %3d GHz %s (%s), %.0f s" $cell $corner $view $n $total $f \
-            [expr {$ok ? "divides" : "fails"}] $why [expr {([clock milliseconds] - $t0) / 1000.0}]]
-        if {$ok} { set lo $f } else { set hi $f }
-    }
-    idx::spit [file join $d toggle_${corner}_${view}.result] "fmax_${corner}_${view} [format %.0f $lo]\n"
-    return $lo
+    set f [bisect "toggle $cell $corner $view" 10 200 1 [list apply {{d cell corner view f} {
+        idx::div::divides [idx::div::tran $d tg_${corner}_${view} $corner $view $cell $f] $f
+    }} $d $cell $corner $view]]
+    idx::spit [file join $d toggle_${corner}_${view}.result] "fmax_${corner}_${view} [format %.0f $f]\n"
+    return $f
 }
 
 # selfosc: output frequency (GHz) with no clock swing.

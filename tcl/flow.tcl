@@ -546,28 +546,55 @@ proc idx::corner {name} {
 }
 
 # spice DIR NAME CORNER BODY: run an ngspice deck whose model lines are set
-# for CORNER; return a dict of every .meas result (name -> value).
+# for CORNER; return a dict of every .meas/echo "name = value" result.
 proc idx::spice {dir name corner body} {
+    return [lindex [spice_par $dir [list [list $name $corner $body]]] 0]
+}
+
+# spice_par DIR RUNS: RUNS is a list of {NAME CORNER BODY}; the decks run
+# in parallel (as many at a time as the machine has cores); returns one
+# result dict per run, in order.
+proc idx::spice_par {dir runs} {
     need ngspice
     set k [kit]
-    lassign [corner $corner] h r c
     file copy -force $k/libs.tech/ngspice/.spiceinit [file join $dir .spiceinit]
-    set deck [file join $dir $name.cir]
-    spit $deck "* $name at $corner\n.lib cornerHBT.lib $h\n.lib cornerRES.lib $r\n.lib cornerCAP.lib $c\n$body\n.end\n"
-    set log [file join $dir $name.log]
+    set jobs {}
+    foreach r $runs {
+        lassign $r name corner body
+        lassign [corner $corner] h rr c
+        set deck [file join $dir $name.cir]
+        spit $deck "* $name at $corner\n.lib cornerHBT.lib $h\n.lib cornerRES.lib $rr\n.lib cornerCAP.lib $c\n$body\n.end\n"
+        lappend jobs "ngspice -b [list [file tail $deck]] > [list $name.log] 2>&1; echo \$? > [list $name.rc]"
+    }
+    set n [cores]
     set here [pwd]
     cd $dir
-    set rc [run $log ngspice -b $deck]
+    for {set i 0} {$i < [llength $jobs]} {incr i $n} {
+        set batch [lrange $jobs $i [expr {$i + $n - 1}]]
+        exec sh -c "[join [lmap j $batch {string cat "( $j ) &"}] " "] wait"
+    }
     cd $here
-    set txt [slurp $log]
-    if {$rc != 0 || [regexp -line {^(Error|ERROR).*$} $txt err]} {
-        die "spice $name ($corner): ngspice failed: [string trim [lindex [split [expr {[info exists err] ? $err : "exit $rc"}] \n] 0]] (see $log)"
+    set out {}
+    foreach r $runs {
+        lassign $r name corner
+        set log [file join $dir $name.log]
+        set txt [slurp $log]
+        set rc [string trim [slurp [file join $dir $name.rc]]]
+        if {$rc != 0 || [regexp -line {^(Error|ERROR).*$} $txt err]} {
+            die "spice $name ($corner): ngspice failed: [string trim [expr {[info exists err] ? $err : "exit $rc"}]] (see $log)"
+        }
+        set m [dict create]
+        foreach {- kk v} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)} $txt] {
+            dict set m $kk $v
+        }
+        lappend out $m
     }
-    set m [dict create]
-    foreach {- k v} [regexp -all -inline -line {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)} $txt] {
-        dict set m $k $v
-    }
-    return $m
+    return $out
+}
+
+proc idx::cores {} {
+    if {[catch {exec nproc} n]} { set n 2 }
+    return $n
 }
 
 # The netlist a bench simulates: the RC-extracted layout ("ext") or the

@@ -8,6 +8,8 @@
 #   tclsh tests/damage.tcl cut   idx_latch with its SP track cut
 #                                (both: netgen and KLayout LVS must fail)
 #   tclsh tests/damage.tcl control  an undamaged latch copy must pass
+#   tclsh tests/damage.tcl crosscut the divider with the storage pairs'
+#                                cross-couple cut: LVS fails, no division
 # Exit 0 only if the damage was caught.
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
@@ -114,6 +116,56 @@ proc damage_cut {} {
     lvs_of damage_cut $m "the SP track cut"
 }
 
+# crosscut: the divider with both latches' storage-pair cross-couple cut
+# (the via2 arrays joining STORE's bases to the Q and QN tracks erased in a
+# copy of idx_latch): netgen and KLayout LVS must fail, and the extracted
+# copy must stop dividing at 2 GHz, where the intact divider divides.
+proc damage_crosscut {} {
+    set name damage_crosscut
+    dict set idx::copy_of $name idx_div2
+    set d [idx::bdir $name]
+    set m [idx::bdir $name mag]
+    foreach f [glob -nocomplain -directory $m *.mag] { file delete $f }
+    file copy -force [file join [idx::bdir idx_div2 mag] idx_div2.mag] $m
+    file copy -force [file join [idx::bdir idx_latch mag] idx_latch.mag] $m
+    set ::idx_root $idx::root
+    source [file join $idx::root tcl layout.tcl]
+    set x0 [expr {[dict get [idx::lay::leaf idx_rload] width] + [dict get [idx::lay::leaf idx_pair] width]}]
+    set pins [dict get [idx::lay::leaf idx_pair] pins]
+    set cuts {}
+    foreach {pin k} {B1 4 B2 3} {
+        lassign [dict get $pins $pin] a - b -
+        set x [expr {$x0 + ($a + $b) / 2.0}]
+        set y [lindex [idx::p trk_y] $k]
+        append cuts [format "box values %.3fum %.3fum %.3fum %.3fum\nerase via2\n" [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]]
+    }
+    idx::magic $name [file join $d cut.log] [string cat [idx::magic_paths $name] "
+        if {\[catch {
+            load idx_latch
+            $cuts
+            save idx_latch
+        } err\]} { puts \"IDX-ERR \$err\" } else { puts IDX-OK }
+    "]
+    idx::write_gds $name $m idx_div2 $d
+    idx::extract $name $m idx_div2 $d
+    set s [idx::schematic idx_div2]
+    set n [idx::netgen_lvs $d/idx_div2.lvs.spice $s idx_div2 $d/lvs_netgen.txt]
+    set k [idx::klayout_lvs $d/idx_div2.gds idx_div2 $s $d/lvs $d/lvs_klayout.log]
+    source [file join $idx::root tcl divider.tcl]
+    set runs {}
+    foreach v [list $d/idx_div2.rc.spice ext] tag {cut intact} {
+        lappend runs [idx::div::tran_run $d div_$tag typ $v idx_div2 2e9]
+    }
+    idx::spice_par $d $runs
+    lassign [idx::div::divides [idx::div::tran_data $d div_cut] 2e9] cut why
+    lassign [idx::div::divides [idx::div::tran_data $d div_intact] 2e9] intact
+    if {$n eq "FAIL" && $k eq "FAIL" && !$cut && $intact} {
+        idx::say "damage crosscut: caught (netgen $n, KLayout $k; extracted copy stops dividing at 2 GHz: $why; intact divides)"
+        return
+    }
+    idx::die "damage crosscut: NOT caught: netgen $n, KLayout $k, cut copy divides=$cut, intact divides=$intact"
+}
+
 # control: an undamaged copy through the same steps must pass, so a caught
 # damage is the damage and not the copying
 proc damage_control {} {
@@ -122,6 +174,7 @@ proc damage_control {} {
 
 switch -- [lindex $argv 0] {
     control { damage_control }
+    crosscut { damage_crosscut }
     drc { damage_drc }
     lvs { damage_lvs }
     swap { damage_swap }

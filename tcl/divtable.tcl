@@ -1,0 +1,56 @@
+# tclsh tcl/divtable.tcl CELL: reports/divider.md (and the block between the
+# divider markers in README.md) from the measurement results of the divider
+# (tcl/divider.tcl), its tail current (idx_bias bench) and the kit's
+# sg13g2_dfrbp_1 (tcl/dfrbp.tcl). Every figure is read from a result file.
+source [file join [file dirname [info script]] flow.tcl]
+set cell [lindex $argv 0]
+proc res {dir} {
+    set r [dict create]
+    foreach f [glob -nocomplain -directory $dir *.result] { set r [dict merge $r [string trim [idx::slurp $f]]] }
+    return $r
+}
+set r [res [idx::bdir $cell div]]
+set b [idx::results idx_bias]
+set k [res [idx::bdir sg13g2_dfrbp_1]]
+set area [dict get [idx::results $cell] area]
+proc g {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "-"} }
+set t {}
+lappend t "| $cell | netlist | corner | OUTP swing (V) | tail current (mA) | CK to OUT delay (ps) | max toggle (GHz) | self-oscillation (GHz) | power (mW) | energy per output cycle at max toggle (fJ) | area (um2) |"
+lappend t "|---|---|---|---|---|---|---|---|---|---|---|"
+foreach view {ext sch} vn {"RC-extracted" "schematic"} {
+    foreach corner {typ slow} {
+        set fm [g $r fmax_${corner}_$view]
+        set p [g $r power_${corner}_$view]
+        set e [expr {$fm ne "-" && $p ne "-" ? [format %.0f [expr {$p * 1e-3 * 2 / ($fm * 1e9) * 1e15}]] : "-"}]
+        set it [expr {$view eq "ext" ? [g $b itail_${corner}] : "-"}]
+        lappend t "| | $vn | $corner | [g $r swing_${corner}_$view] | $it | [g $r tcq_${corner}_$view] | $fm | [g $r fself_${corner}_$view] | $p | $e | $area |"
+    }
+}
+set t2 {}
+lappend t2 "| cell | corner | area (um2) | max toggle (GHz) | power (mW) | energy per output cycle (fJ) |"
+lappend t2 "|---|---|---|---|---|---|"
+foreach corner {typ slow} {
+    set fm [g $r fmax_${corner}_ext]; set p [g $r power_${corner}_ext]
+    set e [expr {$fm ne "-" && $p ne "-" ? [format %.0f [expr {$p * 1e-3 * 2 / ($fm * 1e9) * 1e15}]] : "-"}]
+    lappend t2 "| $cell (RC-extracted, 3.0 V) | $corner | $area | $fm | $p | $e |"
+    lappend t2 "| sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | $corner | 52.62 | [g $k fmax_$corner] | [g $k power_$corner] | [g $k energy_$corner] |"
+}
+set op [res [idx::bdir $cell div]]
+# where the time goes: the nodes with the most capacitance in the extracted
+# netlist (resistive pieces of one net summed under the net's name)
+set caps [idx::node_caps [idx::flatten [file join [idx::bdir $cell] $cell.rc.spice] $cell]]
+set net [dict create]
+dict for {n c} $caps {
+    regsub {\.n[0-9]+$} $n {} n
+    dict set net $n [expr {([dict exists $net $n] ? [dict get $net $n] : 0.0) + $c}]
+}
+set l {}
+dict for {n c} $net { if {$n ni {VCC VEE}} { lappend l [list $n $c] } }
+set t3 [list "| node (RC-extracted) | capacitance (fF) |" "|---|---|"]
+foreach x [lrange [lsort -real -decreasing -index 1 $l] 0 9] { lappend t3 [format "| %s | %.1f |" {*}$x] }
+set txt "[join $t \n]\n\nAgainst the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):\n\n[join $t2 \n]\n\nWhere the time goes: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):\n\n[join $t3 \n]\n\nOperating point: worst terminal VCE [g $op vce_worst] V ([g $op vce_worst_dev], [g $op vce_worst_at]) against BVCEO 1.4 V; every device and corner in build/$cell/div/opcheck.txt.\n"
+idx::spit [file join $idx::root reports divider.md] "# Divide-by-2: measured\n\nWritten by `make` (tcl/divtable.tcl). typ = hbt_typ/res_typ/cap_typ, slow =\nhbt_wcs/res_wcs/cap_wcs, VCC = 3.0 V; clock: sine, common mode VCC - 1.25 V,\n0.2 V amplitude each side; 20 fF on each output. Max toggle: the highest\ninput frequency (bisection, 1 GHz) at which 30 output periods after 10\nsettling ones are each within 10 % of 2/fin and OUTP swings at least 0.2 V.\nSwing, delay (CK/CKN crossing to OUTP/OUTN crossing) and power at 20 GHz;\nself-oscillation with both clock inputs at the common mode. Tail current:\nthe idx_bias cell driving an RC-extracted idx_tail (its bench), 3.0 V.\n\n$txt"
+set readme [file join $idx::root README.md]
+set rt [idx::slurp $readme]
+if {[regsub {<!-- divider:begin -->.*<!-- divider:end -->} $rt "<!-- divider:begin -->\n$txt<!-- divider:end -->" rt]} { idx::spit $readme $rt }
+puts "reports/divider.md written"
