@@ -71,10 +71,14 @@ proc idx::lay::via {v x1 y1 x2 y2} {
     rect $v $x1 $y1 $x2 $y2
 }
 
-# stub NAME x y0 [use]: a pin as a Metal2 stub centred on x from y0 up
-# through the pin band (tcl/pitch.tcl), reachable from every track.
-proc idx::lay::stub {name x y0 {use signal}} {
-    set w [expr {[idx::p stub_w] / 2.0}]
+# stub NAME x y0 [use] [w]: a pin as a Metal2 stub centred on x from y0 up
+# through the pin band (tcl/pitch.tcl), reachable from every track. w is
+# stub_w for a pin that carries DC (a collector, an emitter, a load) and
+# stub_w_base for one that carries only a base current (narrower: less
+# capacitance on the fast nodes it joins).
+proc idx::lay::stub {name x y0 {use signal} {w ""}} {
+    if {$w eq ""} { set w [idx::p stub_w] }
+    set w [expr {$w / 2.0}]
     set top [expr {[lindex [idx::p trk_y] end] + [idx::p trk_w] / 2.0}]
     pin $name metal2 [expr {$x - $w}] [expr {min($y0, [idx::p band_y0])}] [expr {$x + $w}] $top $use
 }
@@ -172,18 +176,29 @@ proc idx::lay::leaf {cell} {
     return [dict create width [expr {$bw * $u}] pins $pins]
 }
 
-# place CELL INST x: the leaf cell with its origin at (x, 0) in the current
-# cell. Returns leaf's dict with the pins moved to this cell's coordinates.
-proc idx::lay::place {cell inst x} {
+# place CELL INST x [MIRROR]: the leaf cell with its origin at (x, 0) in
+# the current cell, mirrored left-right if MIRROR is 1 (it then spans the
+# same x..x+width). Returns leaf's dict with the pins in this cell's
+# coordinates.
+proc idx::lay::place {cell inst x {mirror 0}} {
     set c [leaf $cell]
+    set w [dict get $c width]
     set pins [dict create]
     dict for {n r} [dict get $c pins] {
         lassign $r x1 y1 x2 y2
+        if {$mirror} { lassign [list [expr {$w - $x2}] [expr {$w - $x1}]] x1 x2 }
         dict set pins $n [list [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2]
     }
     box $x 0 $x 0
     magic::getcell $cell child 0 0
     magic::identify $inst
+    if {$mirror} {
+        # flip about the cell's own abutment box, not its paint
+        magic::select cell $inst
+        box $x 0 [expr {$x + $w}] [idx::p row_h]
+        magic::sideways
+        magic::select clear
+    }
     return [dict replace $c pins $pins]
 }
 

@@ -23,6 +23,7 @@ namespace eval idx {
         jrow_max    0.16 \
         band_y0     11.0 \
         stub_w      0.84 \
+        stub_w_base 0.42 \
         trk_layer   metal3 \
         trk_w       0.84 \
         trk_y       {12.18 13.44 14.70 15.96 17.22} \
@@ -53,7 +54,9 @@ namespace eval idx {
     #   Widths: a stub, a track or a device wire may carry a whole tail
     #   current (1.5 mA DC: a held latch keeps it in one branch), so 0.84 um
     #   of Metal2/3 at jwire = 2 mA/um carries 1.68 mA; vias are 2 x 2 cuts
-    #   (4 x 0.4 mA), Metal1 device wires 1.6 um (1 mA/um).
+    #   (4 x 0.4 mA), Metal1 device wires 1.6 um (1 mA/um). A pin that
+    #   carries only a base current (a pair's B pins, a follower's input) is
+    #   a stub_w_base stub: less capacitance on the fast nodes.
     # block routing: a cell that wires cells which already use the Metal3
     #   tracks (a divider of latches) drops a via2/via3 stack on each pin
     #   stub where its cell has no Metal3, a Metal4 jog, and runs the net on

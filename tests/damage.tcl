@@ -133,7 +133,7 @@ proc damage_crosscut {} {
     set x0 [expr {[dict get [idx::lay::leaf idx_rload] width] + [dict get [idx::lay::leaf idx_pair] width]}]
     set pins [dict get [idx::lay::leaf idx_pair] pins]
     set cuts {}
-    foreach {pin k} {B1 4 B2 3} {
+    foreach {pin k} {B1 1 B2 3} {
         lassign [dict get $pins $pin] a - b -
         set x [expr {$x0 + ($a + $b) / 2.0}]
         set y [lindex [idx::p trk_y] $k]

@@ -3,7 +3,7 @@
 * unhardened master stage (Fig. 8): rppd loads, pass pair, cross-coupled
 * storage pair, clock pair, tail with rsil. The slave's output goes back
 * inverted to the master's input (D = SQN, DN = SQ); emitter followers with
-* rppd sinks buffer SQ/SQN to OUTP/OUTN; a diode-connected npn13G2 fed by
+* rppd sinks buffer the master's MQ/MQN to OUTP/OUTN; a diode-connected npn13G2 fed by
 * rppd makes BIAS. Substrate (bn) on VEE.
 .subckt idx_div2 VCC VEE BIAS CK CKN OUTP OUTN
 * bias reference
@@ -33,8 +33,8 @@ XSQC2 SSS CK ST VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSQT ST BIAS STE VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSRE STE VEE VEE rsil w=1u l=5u
 * output emitter followers
-XQF1 VCC SQ OUTP VEE npn13G2 Nx=1 we=0.07u le=0.9u
-XQF2 VCC SQN OUTN VEE npn13G2 Nx=1 we=0.07u le=0.9u
+XQF1 VCC MQ OUTP VEE npn13G2 Nx=1 we=0.07u le=0.9u
+XQF2 VCC MQN OUTN VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XRF1 OUTP VEE VEE rppd w=1.4u l=10.5u
 XRF2 OUTN VEE VEE rppd w=1.4u l=10.5u
 .ends idx_div2

@@ -1,35 +1,42 @@
 # Static divide-by-2: master and slave idx_latch (the first paper's
 # unhardened master stage, Fig. 8, twice), the slave's output fed back
-# inverted to the master's input, an idx_efbuf output buffer and the
-# idx_bias reference, between two taps. The master is transparent while
-# CK > CKN, the slave while CKN > CK. Pins: CK CKN (the master's clock
-# stubs), OUTP OUTN (the buffer's outputs), VCC VEE BIAS.
-set row {idx_tap TL idx_bias BIAS idx_latch M idx_latch S idx_efbuf EF idx_tap TR}
+# inverted to the master's input, an idx_efbuf output buffer on the
+# master's output and the idx_bias reference, between two taps. The master
+# is transparent while CK > CKN, the slave while CKN > CK. The master is
+# mirrored so that both latches' load ends face the buffer between them:
+# the four cross nets stay short (they set the speed). Pins: CK CKN (the
+# master's clock stubs), OUTP OUTN (the buffer's outputs), VCC VEE BIAS.
+set row {idx_tap TL 0 idx_bias BIAS 0 idx_latch M 1 idx_efbuf EF 0 idx_latch S 0 idx_tap TR 0}
 set cw 0
-foreach {cell inst} $row { set cw [expr {$cw + [dict get [idx::lay::leaf $cell] width]}] }
+foreach {cell inst mir} $row { set cw [expr {$cw + [dict get [idx::lay::leaf $cell] width]}] }
 idx::lay::begin idx_div2 $cw
 set x 0
-foreach {cell inst} $row {
-    set P($inst) [idx::lay::place $cell $inst $x]
+foreach {cell inst mir} $row {
+    set P($inst) [idx::lay::place $cell $inst $x $mir]
     set X($inst) $x
+    set MIR($inst) $mir
     set C($inst) $cell
     set x [expr {$x + [dict get $P($inst) width]}]
 }
 
-# nets on the Metal5 block tracks: {track {inst pin ...}}
+# nets on the Metal5 block tracks: {track {inst pin ...}}; no two
+# complementary nets on neighbouring tracks (their coupling counts twice)
 set nets {
-    CK   0 {M CK   S CKN}
-    CKN  1 {M CKN  S CK}
-    MQ   2 {M Q    S D}
-    MQN  3 {M QN   S DN}
-    SQ   4 {S Q    M DN  EF INP}
-    SQN  5 {S QN   M D   EF INN}
+    MQ   0 {M Q    S D   EF INP}
+    CK   1 {M CK   S CKN}
+    SQ   2 {S Q    M DN}
+    MQN  3 {M QN   S DN  EF INN}
+    CKN  4 {M CKN  S CK}
+    SQN  5 {S QN   M D}
 }
 foreach {net k stubs} $nets {
     set pins {}
     foreach {inst pin} $stubs {
         set xp [idx::lay::xof $P($inst) $pin]
-        lappend pins [list $C($inst) $xp [expr {$xp - $X($inst)}]]
+        # the pin's x in its own cell (for its free Metal3 slots)
+        set xl [expr {$xp - $X($inst)}]
+        if {$MIR($inst)} { set xl [expr {[dict get $P($inst) width] - $xl}] }
+        lappend pins [list $C($inst) $xp $xl]
     }
     idx::lay::route $k $pins
 }

@@ -45,5 +45,5 @@ foreach q [list $q1 $q2] xr [list $xr1 $xr2] inst {R1 R2} out {OUTP OUTN} in {IN
     idx::lay::rect metal1 [expr {$ox - 0.30}] [expr {$yb - 0.25}] [expr {$ox + 0.30}] [expr {[dict get $q bsy] + 0.08}]
     idx::lay::via via1 [expr {$ox - 0.15}] [expr {$yb - 0.15}] [expr {$ox + 0.15}] [expr {$yb + 0.15}]
     idx::lay::rect metal2 [expr {min($ox, $xi) - 0.21}] [expr {$yb - 0.21}] [expr {max($ox, $xi) + 0.21}] [expr {$yb + 0.21}]
-    idx::lay::stub $in $xi [expr {$yb - 0.21}]
+    idx::lay::stub $in $xi [expr {$yb - 0.21}] signal [idx::p stub_w_base]
 }

@@ -14,12 +14,14 @@ foreach {cell inst} $row {
 }
 
 # net -> track and the placed stubs on it
+# (Q and QN are kept two tracks apart: their coupling counts twice in a
+# differential swing)
 set nets {
     T    0 {CLK E  TAIL T}
-    SS   1 {STORE E  CLK C2}
+    Q    1 {RL OP  PASS C2  STORE C2  STORE B1}
     SP   2 {PASS E  CLK C1}
     QN   3 {RL ON  PASS C1  STORE C1  STORE B2}
-    Q    4 {RL OP  PASS C2  STORE C2  STORE B1}
+    SS   4 {STORE E  CLK C2}
 }
 foreach {net k stubs} $nets {
     set xs {}

@@ -32,5 +32,5 @@ foreach q [list $q1 $q2] name {B1 B2} xs [list 0.96 [expr {$cw - 0.96}]] {
     idx::lay::rect metal1 [expr {$ox - 0.30}] [expr {$yb - 0.25}] [expr {$ox + 0.30}] [expr {[dict get $q bsy] + 0.08}]
     idx::lay::via via1 [expr {$ox - 0.15}] [expr {$yb - 0.15}] [expr {$ox + 0.15}] [expr {$yb + 0.15}]
     idx::lay::rect metal2 [expr {min($ox, $xs) - 0.21}] [expr {$yb - 0.21}] [expr {max($ox, $xs) + 0.21}] [expr {$yb + 0.21}]
-    idx::lay::stub $name $xs [expr {$yb - 0.21}]
+    idx::lay::stub $name $xs [expr {$yb - 0.21}] signal [idx::p stub_w_base]
 }

@@ -1,316 +1,317 @@
 magic
 tech ihp-sg13g2
-timestamp 1797389253
+timestamp 1797390139
 << checkpaint >>
 rect -1000 -1126 19144 2974
 << metal1 >>
 rect 0 1722 18144 1974
 rect 0 -126 18144 126
 << metal2 >>
-rect 2331 1485 2373 1491
-rect 2331 1455 2337 1485
-rect 2367 1455 2373 1485
-rect 2331 1449 2373 1455
-rect 2523 1485 2565 1491
-rect 2523 1455 2529 1485
-rect 2559 1455 2565 1485
-rect 2523 1449 2565 1455
-rect 1659 1359 1701 1365
-rect 1659 1329 1665 1359
-rect 1695 1329 1701 1359
-rect 1659 1323 1701 1329
-rect 4059 1359 4101 1365
-rect 4059 1329 4065 1359
-rect 4095 1329 4101 1359
-rect 4059 1323 4101 1329
-rect 5958 1233 6042 1764
-rect 5958 1203 5985 1233
-rect 6015 1203 6042 1233
-rect 5958 379 6042 1203
-rect 7494 1359 7578 1764
-rect 8715 1611 8757 1617
-rect 8715 1581 8721 1611
-rect 8751 1581 8757 1611
-rect 8715 1575 8757 1581
-rect 15771 1611 15813 1617
-rect 15771 1581 15777 1611
-rect 15807 1581 15813 1611
-rect 15771 1575 15813 1581
-rect 9387 1485 9429 1491
-rect 9387 1455 9393 1485
-rect 9423 1455 9429 1485
-rect 9387 1449 9429 1455
-rect 7494 1329 7521 1359
-rect 7551 1329 7578 1359
-rect 7494 379 7578 1329
-rect 9579 1359 9621 1365
-rect 9579 1329 9585 1359
-rect 9615 1329 9621 1359
-rect 9579 1323 9621 1329
-rect 11115 1359 11157 1365
-rect 11115 1329 11121 1359
-rect 11151 1329 11157 1359
-rect 11115 1323 11157 1329
-rect 14571 1359 14613 1365
-rect 14571 1329 14577 1359
-rect 14607 1329 14613 1359
-rect 14571 1323 14613 1329
-rect 13035 1233 13077 1239
-rect 13035 1203 13041 1233
-rect 13071 1203 13077 1233
-rect 13035 1197 13077 1203
-rect 16614 703 16698 1764
-rect 16854 703 16938 1764
-rect 17739 1737 17781 1743
-rect 17739 1707 17745 1737
-rect 17775 1707 17781 1737
-rect 17739 1701 17781 1707
+rect 2667 1611 2709 1764
+rect 2667 1581 2673 1611
+rect 2703 1581 2709 1611
+rect 2667 379 2709 1581
+rect 4203 1233 4245 1764
+rect 7659 1737 7701 1743
+rect 7659 1707 7665 1737
+rect 7695 1707 7701 1737
+rect 7659 1701 7701 1707
+rect 7851 1485 7893 1491
+rect 7851 1455 7857 1485
+rect 7887 1455 7893 1485
+rect 7851 1449 7893 1455
+rect 4203 1203 4209 1233
+rect 4239 1203 4245 1233
+rect 4203 379 4245 1203
+rect 6123 1233 6165 1239
+rect 6123 1203 6129 1233
+rect 6159 1203 6165 1233
+rect 6123 1197 6165 1203
+rect 8523 1233 8565 1239
+rect 8523 1203 8529 1233
+rect 8559 1203 8565 1233
+rect 8523 1197 8565 1203
+rect 8715 1233 8757 1239
+rect 8715 1203 8721 1233
+rect 8751 1203 8757 1233
+rect 8715 1197 8757 1203
+rect 9558 703 9642 1764
+rect 9798 703 9882 1764
+rect 11547 1737 11589 1743
+rect 11547 1707 11553 1737
+rect 11583 1707 11589 1737
+rect 11547 1701 11589 1707
+rect 15195 1611 15237 1617
+rect 15195 1581 15201 1611
+rect 15231 1581 15237 1611
+rect 15195 1575 15237 1581
+rect 10683 1485 10725 1491
+rect 10683 1455 10689 1485
+rect 10719 1455 10725 1485
+rect 10683 1449 10725 1455
+rect 10875 1485 10917 1491
+rect 10875 1455 10881 1485
+rect 10911 1455 10917 1485
+rect 10875 1449 10917 1455
+rect 16731 1359 16773 1365
+rect 16731 1329 16737 1359
+rect 16767 1329 16773 1359
+rect 16731 1323 16773 1329
+rect 11739 1233 11781 1239
+rect 11739 1203 11745 1233
+rect 11775 1203 11781 1233
+rect 11739 1197 11781 1203
+rect 13275 1233 13317 1239
+rect 13275 1203 13281 1233
+rect 13311 1203 13317 1233
+rect 13275 1197 13317 1203
 << via2 >>
-rect 2337 1455 2367 1485
-rect 2529 1455 2559 1485
-rect 1665 1329 1695 1359
-rect 4065 1329 4095 1359
-rect 5985 1203 6015 1233
-rect 8721 1581 8751 1611
-rect 15777 1581 15807 1611
-rect 9393 1455 9423 1485
-rect 7521 1329 7551 1359
-rect 9585 1329 9615 1359
-rect 11121 1329 11151 1359
-rect 14577 1329 14607 1359
-rect 13041 1203 13071 1233
-rect 17745 1707 17775 1737
+rect 2673 1581 2703 1611
+rect 7665 1707 7695 1737
+rect 7857 1455 7887 1485
+rect 4209 1203 4239 1233
+rect 6129 1203 6159 1233
+rect 8529 1203 8559 1233
+rect 8721 1203 8751 1233
+rect 11553 1707 11583 1737
+rect 15201 1581 15231 1611
+rect 10689 1455 10719 1485
+rect 10881 1455 10911 1485
+rect 16737 1329 16767 1359
+rect 11745 1203 11775 1233
+rect 13281 1203 13311 1233
 << metal3 >>
-rect 17739 1737 17781 1743
-rect 17739 1707 17745 1737
-rect 17775 1707 17781 1737
-rect 17739 1701 17781 1707
-rect 8715 1611 8757 1617
-rect 8715 1581 8721 1611
-rect 8751 1581 8757 1611
-rect 8715 1575 8757 1581
-rect 15771 1611 15813 1617
-rect 15771 1581 15777 1611
-rect 15807 1581 15813 1611
-rect 15771 1575 15813 1581
-rect 2331 1485 2373 1491
-rect 2331 1455 2337 1485
-rect 2367 1455 2373 1485
-rect 2331 1449 2373 1455
-rect 2523 1485 2565 1491
-rect 2523 1455 2529 1485
-rect 2559 1455 2565 1485
-rect 2523 1449 2565 1455
-rect 9387 1485 9429 1491
-rect 9387 1455 9393 1485
-rect 9423 1455 9429 1485
-rect 9387 1449 9429 1455
-rect 1659 1359 1701 1365
-rect 1659 1329 1665 1359
-rect 1695 1329 1701 1359
-rect 1659 1323 1701 1329
-rect 4059 1359 4101 1365
-rect 4059 1329 4065 1359
-rect 4095 1329 4101 1359
-rect 4059 1323 4101 1329
-rect 7515 1359 7557 1365
-rect 7515 1329 7521 1359
-rect 7551 1329 7557 1359
-rect 7515 1323 7557 1329
-rect 9579 1359 9621 1365
-rect 9579 1329 9585 1359
-rect 9615 1329 9621 1359
-rect 9579 1323 9621 1329
-rect 11115 1359 11157 1365
-rect 11115 1329 11121 1359
-rect 11151 1329 11157 1359
-rect 11115 1323 11157 1329
-rect 14571 1359 14613 1365
-rect 14571 1329 14577 1359
-rect 14607 1329 14613 1359
-rect 14571 1323 14613 1329
-rect 5979 1233 6021 1239
-rect 5979 1203 5985 1233
-rect 6015 1203 6021 1233
-rect 5979 1197 6021 1203
-rect 13035 1233 13077 1239
-rect 13035 1203 13041 1233
-rect 13071 1203 13077 1233
-rect 13035 1197 13077 1203
+rect 7659 1737 7701 1743
+rect 7659 1707 7665 1737
+rect 7695 1707 7701 1737
+rect 7659 1701 7701 1707
+rect 11547 1737 11589 1743
+rect 11547 1707 11553 1737
+rect 11583 1707 11589 1737
+rect 11547 1701 11589 1707
+rect 2667 1611 2709 1617
+rect 2667 1581 2673 1611
+rect 2703 1581 2709 1611
+rect 2667 1575 2709 1581
+rect 15195 1611 15237 1617
+rect 15195 1581 15201 1611
+rect 15231 1581 15237 1611
+rect 15195 1575 15237 1581
+rect 7851 1485 7893 1491
+rect 7851 1455 7857 1485
+rect 7887 1455 7893 1485
+rect 7851 1449 7893 1455
+rect 10683 1485 10725 1491
+rect 10683 1455 10689 1485
+rect 10719 1455 10725 1485
+rect 10683 1449 10725 1455
+rect 10875 1485 10917 1491
+rect 10875 1455 10881 1485
+rect 10911 1455 10917 1485
+rect 10875 1449 10917 1455
+rect 16731 1359 16773 1365
+rect 16731 1329 16737 1359
+rect 16767 1329 16773 1359
+rect 16731 1323 16773 1329
+rect 4203 1233 4245 1239
+rect 4203 1203 4209 1233
+rect 4239 1203 4245 1233
+rect 4203 1197 4245 1203
+rect 6123 1233 6165 1239
+rect 6123 1203 6129 1233
+rect 6159 1203 6165 1233
+rect 6123 1197 6165 1203
+rect 8523 1233 8565 1239
+rect 8523 1203 8529 1233
+rect 8559 1203 8565 1233
+rect 8523 1197 8565 1203
+rect 8715 1233 8757 1239
+rect 8715 1203 8721 1233
+rect 8751 1203 8757 1233
+rect 8715 1197 8757 1203
+rect 11739 1233 11781 1239
+rect 11739 1203 11745 1233
+rect 11775 1203 11781 1233
+rect 11739 1197 11781 1203
+rect 13275 1233 13317 1239
+rect 13275 1203 13281 1233
+rect 13311 1203 13317 1233
+rect 13275 1197 13317 1203
 rect 0 294 18144 378
 << via3 >>
-rect 17745 1707 17775 1737
-rect 8721 1581 8751 1611
-rect 15777 1581 15807 1611
-rect 2337 1455 2367 1485
-rect 2529 1455 2559 1485
-rect 9393 1455 9423 1485
-rect 1665 1329 1695 1359
-rect 4065 1329 4095 1359
-rect 7521 1329 7551 1359
-rect 9585 1329 9615 1359
-rect 11121 1329 11151 1359
-rect 14577 1329 14607 1359
-rect 5985 1203 6015 1233
-rect 13041 1203 13071 1233
+rect 7665 1707 7695 1737
+rect 11553 1707 11583 1737
+rect 2673 1581 2703 1611
+rect 15201 1581 15231 1611
+rect 7857 1455 7887 1485
+rect 10689 1455 10719 1485
+rect 10881 1455 10911 1485
+rect 16737 1329 16767 1359
+rect 4209 1203 4239 1233
+rect 6129 1203 6159 1233
+rect 8529 1203 8559 1233
+rect 8721 1203 8751 1233
+rect 11745 1203 11775 1233
+rect 13281 1203 13311 1233
 << metal4 >>
-rect 17735 1737 17785 1747
-rect 17735 1707 17745 1737
-rect 17775 1707 17785 1737
-rect 2519 1695 2569 1705
-rect 2519 1665 2529 1695
-rect 2559 1665 2569 1695
-rect 2327 1485 2377 1495
-rect 2327 1455 2337 1485
-rect 2367 1455 2377 1485
-rect 2327 1445 2377 1455
-rect 2519 1485 2569 1665
-rect 9383 1695 9433 1705
-rect 9383 1665 9393 1695
-rect 9423 1665 9433 1695
-rect 8711 1611 8761 1621
-rect 2519 1455 2529 1485
-rect 2559 1455 2569 1485
-rect 2519 1445 2569 1455
-rect 4055 1590 4105 1600
-rect 4055 1560 4065 1590
-rect 4095 1560 4105 1590
-rect 1655 1380 1705 1390
-rect 1655 1329 1665 1380
-rect 1695 1329 1705 1380
-rect 1655 1319 1705 1329
-rect 4055 1359 4105 1560
-rect 8711 1560 8721 1611
-rect 8751 1560 8761 1611
-rect 8711 1550 8761 1560
-rect 9383 1485 9433 1665
-rect 17735 1695 17785 1707
-rect 17735 1665 17745 1695
-rect 17775 1665 17785 1695
-rect 17735 1655 17785 1665
-rect 15767 1611 15817 1621
-rect 15767 1560 15777 1611
-rect 15807 1560 15817 1611
-rect 15767 1550 15817 1560
-rect 9383 1455 9393 1485
-rect 9423 1455 9433 1485
-rect 9383 1445 9433 1455
-rect 11111 1485 11161 1495
-rect 11111 1455 11121 1485
-rect 11151 1455 11161 1485
-rect 9575 1380 9625 1390
-rect 4055 1329 4065 1359
-rect 4095 1329 4105 1359
-rect 4055 1319 4105 1329
-rect 7511 1359 7561 1369
-rect 7511 1329 7521 1359
-rect 7551 1329 7561 1359
-rect 7511 1275 7561 1329
-rect 9575 1329 9585 1380
-rect 9615 1329 9625 1380
-rect 9575 1319 9625 1329
-rect 11111 1359 11161 1455
-rect 11111 1329 11121 1359
-rect 11151 1329 11161 1359
-rect 11111 1319 11161 1329
-rect 14567 1359 14617 1369
-rect 14567 1329 14577 1359
-rect 14607 1329 14617 1359
-rect 7511 1245 7521 1275
-rect 7551 1245 7561 1275
-rect 5975 1233 6025 1243
-rect 7511 1235 7561 1245
-rect 13031 1275 13081 1285
-rect 13031 1245 13041 1275
-rect 13071 1245 13081 1275
-rect 5975 1203 5985 1233
-rect 6015 1203 6025 1233
-rect 5975 1170 6025 1203
-rect 13031 1233 13081 1245
-rect 13031 1203 13041 1233
-rect 13071 1203 13081 1233
-rect 13031 1193 13081 1203
-rect 5975 1140 5985 1170
-rect 6015 1140 6025 1170
-rect 5975 1130 6025 1140
-rect 14567 1170 14617 1329
-rect 14567 1140 14577 1170
-rect 14607 1140 14617 1170
-rect 14567 1130 14617 1140
+rect 7655 1737 7705 1747
+rect 7655 1707 7665 1737
+rect 7695 1707 7705 1737
+rect 7655 1695 7705 1707
+rect 7655 1665 7665 1695
+rect 7695 1665 7705 1695
+rect 7655 1655 7705 1665
+rect 11543 1737 11593 1747
+rect 11543 1707 11553 1737
+rect 11583 1707 11593 1737
+rect 11543 1695 11593 1707
+rect 11543 1665 11553 1695
+rect 11583 1665 11593 1695
+rect 11543 1655 11593 1665
+rect 2663 1611 2713 1621
+rect 2663 1560 2673 1611
+rect 2703 1560 2713 1611
+rect 2663 1550 2713 1560
+rect 15191 1611 15241 1621
+rect 15191 1560 15201 1611
+rect 15231 1560 15241 1611
+rect 15191 1550 15241 1560
+rect 7847 1485 7897 1495
+rect 7847 1455 7857 1485
+rect 7887 1455 7897 1485
+rect 7847 1445 7897 1455
+rect 10679 1485 10729 1495
+rect 10679 1455 10689 1485
+rect 10719 1455 10729 1485
+rect 10679 1445 10729 1455
+rect 10871 1485 10921 1495
+rect 10871 1455 10881 1485
+rect 10911 1455 10921 1485
+rect 6119 1380 6169 1390
+rect 6119 1350 6129 1380
+rect 6159 1350 6169 1380
+rect 4199 1275 4249 1285
+rect 4199 1245 4209 1275
+rect 4239 1245 4249 1275
+rect 4199 1233 4249 1245
+rect 4199 1203 4209 1233
+rect 4239 1203 4249 1233
+rect 4199 1193 4249 1203
+rect 6119 1233 6169 1350
+rect 10871 1380 10921 1455
+rect 10871 1350 10881 1380
+rect 10911 1350 10921 1380
+rect 10871 1340 10921 1350
+rect 13271 1485 13321 1495
+rect 13271 1455 13281 1485
+rect 13311 1455 13321 1485
+rect 6119 1203 6129 1233
+rect 6159 1203 6169 1233
+rect 6119 1193 6169 1203
+rect 8519 1233 8569 1243
+rect 8519 1203 8529 1233
+rect 8559 1203 8569 1233
+rect 8519 1170 8569 1203
+rect 8519 1140 8529 1170
+rect 8559 1140 8569 1170
+rect 8519 1130 8569 1140
+rect 8711 1233 8761 1243
+rect 8711 1203 8721 1233
+rect 8751 1203 8761 1233
+rect 8711 1170 8761 1203
+rect 8711 1140 8721 1170
+rect 8751 1140 8761 1170
+rect 8711 1130 8761 1140
+rect 11735 1233 11785 1243
+rect 11735 1203 11745 1233
+rect 11775 1203 11785 1233
+rect 11735 1170 11785 1203
+rect 13271 1233 13321 1455
+rect 16727 1359 16777 1369
+rect 16727 1329 16737 1359
+rect 16767 1329 16777 1359
+rect 16727 1275 16777 1329
+rect 16727 1245 16737 1275
+rect 16767 1245 16777 1275
+rect 16727 1235 16777 1245
+rect 13271 1203 13281 1233
+rect 13311 1203 13321 1233
+rect 13271 1193 13321 1203
+rect 11735 1140 11745 1170
+rect 11775 1140 11785 1170
+rect 11735 1130 11785 1140
 << via4 >>
-rect 2529 1665 2559 1695
-rect 2337 1455 2367 1485
-rect 9393 1665 9423 1695
-rect 4065 1560 4095 1590
-rect 1665 1359 1695 1380
-rect 1665 1350 1695 1359
-rect 8721 1581 8751 1590
-rect 8721 1560 8751 1581
-rect 17745 1665 17775 1695
-rect 15777 1581 15807 1590
-rect 15777 1560 15807 1581
-rect 11121 1455 11151 1485
-rect 9585 1359 9615 1380
-rect 9585 1350 9615 1359
-rect 7521 1245 7551 1275
-rect 13041 1245 13071 1275
-rect 5985 1140 6015 1170
-rect 14577 1140 14607 1170
+rect 7665 1665 7695 1695
+rect 11553 1665 11583 1695
+rect 2673 1581 2703 1590
+rect 2673 1560 2703 1581
+rect 15201 1581 15231 1590
+rect 15201 1560 15231 1581
+rect 7857 1455 7887 1485
+rect 10689 1455 10719 1485
+rect 6129 1350 6159 1380
+rect 4209 1245 4239 1275
+rect 10881 1350 10911 1380
+rect 13281 1455 13311 1485
+rect 8529 1140 8559 1170
+rect 8721 1140 8751 1170
+rect 16737 1245 16767 1275
+rect 11745 1140 11775 1170
 << metal5 >>
-rect 2519 1695 17785 1705
-rect 2519 1665 2529 1695
-rect 2559 1665 9393 1695
-rect 9423 1665 17745 1695
-rect 17775 1665 17785 1695
-rect 2519 1655 17785 1665
-rect 4055 1590 15817 1600
-rect 4055 1560 4065 1590
-rect 4095 1560 8721 1590
-rect 8751 1560 15777 1590
-rect 15807 1560 15817 1590
-rect 4055 1550 15817 1560
-rect 2327 1485 11161 1495
-rect 2327 1455 2337 1485
-rect 2367 1455 11121 1485
-rect 11151 1455 11161 1485
-rect 2327 1445 11161 1455
-rect 1655 1380 9625 1390
-rect 1655 1350 1665 1380
-rect 1695 1350 9585 1380
-rect 9615 1350 9625 1380
-rect 1655 1340 9625 1350
-rect 7511 1275 13081 1285
-rect 7511 1245 7521 1275
-rect 7551 1245 13041 1275
-rect 13071 1245 13081 1275
-rect 7511 1235 13081 1245
-rect 5975 1170 14617 1180
-rect 5975 1140 5985 1170
-rect 6015 1140 14577 1170
-rect 14607 1140 14617 1170
-rect 5975 1130 14617 1140
+rect 7655 1695 11593 1705
+rect 7655 1665 7665 1695
+rect 7695 1665 11553 1695
+rect 11583 1665 11593 1695
+rect 7655 1655 11593 1665
+rect 2663 1590 15241 1600
+rect 2663 1560 2673 1590
+rect 2703 1560 15201 1590
+rect 15231 1560 15241 1590
+rect 2663 1550 15241 1560
+rect 7847 1485 13321 1495
+rect 7847 1455 7857 1485
+rect 7887 1455 10689 1485
+rect 10719 1455 13281 1485
+rect 13311 1455 13321 1485
+rect 7847 1445 13321 1455
+rect 6119 1380 10921 1390
+rect 6119 1350 6129 1380
+rect 6159 1350 10881 1380
+rect 10911 1350 10921 1380
+rect 6119 1340 10921 1350
+rect 4199 1275 16777 1285
+rect 4199 1245 4209 1275
+rect 4239 1245 16737 1275
+rect 16767 1245 16777 1275
+rect 4199 1235 16777 1245
+rect 8519 1170 11785 1180
+rect 8519 1140 8529 1170
+rect 8559 1140 8721 1170
+rect 8751 1140 11745 1170
+rect 11775 1140 11785 1170
+rect 8519 1130 11785 1140
 use idx_bias  BIAS
-timestamp 1797389236
+timestamp 1797389903
 transform 1 0 288 0 1 0
 box 0 -126 1296 1974
 use idx_efbuf  EF
-timestamp 1797389236
-transform 1 0 15696 0 1 0
+timestamp 1797389903
+transform 1 0 8640 0 1 0
 box 0 -126 2160 1974
 use idx_latch  M
-timestamp 1797389251
-transform 1 0 1584 0 1 0
+timestamp 1797389909
+transform -1 0 8640 0 1 0
 box 0 -126 7056 1974
 use idx_latch  S
-timestamp 1797389251
-transform 1 0 8640 0 1 0
+timestamp 1797389909
+transform 1 0 10800 0 1 0
 box 0 -126 7056 1974
 use idx_tap  TL
-timestamp 1797389236
+timestamp 1797389903
 transform 1 0 0 0 1 0
 box 0 -126 288 1974
 use idx_tap  TR
-timestamp 1797389236
+timestamp 1797389903
 transform 1 0 17856 0 1 0
 box 0 -126 288 1974
 << labels >>
@@ -320,13 +321,13 @@ rlabel metal1 0 -126 18144 126 0 VEE
 port 2 nsew ground default
 rlabel metal3 0 294 18144 378 0 BIAS
 port 3 nsew power default
-rlabel metal2 5958 379 6042 1764 0 CK
+rlabel metal2 4203 379 4245 1764 0 CK
 port 4 nsew signal default
-rlabel metal2 7494 379 7578 1764 0 CKN
+rlabel metal2 2667 379 2709 1764 0 CKN
 port 5 nsew signal default
-rlabel metal2 16614 703 16698 1764 0 OUTP
+rlabel metal2 9558 703 9642 1764 0 OUTP
 port 6 nsew signal default
-rlabel metal2 16854 703 16938 1764 0 OUTN
+rlabel metal2 9798 703 9882 1764 0 OUTN
 port 7 nsew signal default
 << properties >>
 string FIXED_BBOX 0 0 18144 1848

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797388786
+timestamp 1797389903
 << checkpaint >>
 rect -1000 -1126 3160 2974
 rect 64 -1433 2204 -1126
@@ -63,7 +63,7 @@ rect 1144 1261 1264 1341
 rect 444 385 474 415
 rect 1674 385 1704 415
 << metal2 >>
-rect 54 421 138 1764
+rect 75 421 117 1764
 rect 918 1347 1002 1764
 rect 1158 1347 1242 1764
 rect 878 1341 1010 1347
@@ -78,15 +78,15 @@ rect 918 763 1002 1255
 rect 429 703 1002 763
 rect 1158 763 1242 1255
 rect 1158 703 1719 763
-rect 2022 421 2106 1764
-rect 54 415 480 421
-rect 54 385 444 415
+rect 2043 421 2085 1764
+rect 75 415 480 421
+rect 75 385 444 415
 rect 474 385 480 415
-rect 54 379 480 385
-rect 1668 415 2106 421
+rect 75 379 480 385
+rect 1668 415 2085 421
 rect 1668 385 1674 415
-rect 1704 385 2106 415
-rect 1668 379 2106 385
+rect 1704 385 2085 415
+rect 1668 379 2085 385
 << metal3 >>
 rect 0 294 2160 378
 use idx_efbuf_npn13g2_nx1  Q1
@@ -114,11 +114,11 @@ rlabel metal3 0 294 2160 378 0 BIAS
 port 3 nsew power default
 rlabel metal2 918 703 1002 1764 0 OUTP
 port 4 nsew signal default
-rlabel metal2 54 379 138 1764 0 INP
+rlabel metal2 75 379 117 1764 0 INP
 port 5 nsew signal default
 rlabel metal2 1158 703 1242 1764 0 OUTN
 port 6 nsew signal default
-rlabel metal2 2022 379 2106 1764 0 INN
+rlabel metal2 2043 379 2085 1764 0 INN
 port 7 nsew signal default
 << properties >>
 string FIXED_BBOX 0 0 2160 1848

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797388497
+timestamp 1797389903
 << checkpaint >>
 rect -1000 -1126 2728 2974
 << psubdiff >>
@@ -58,7 +58,7 @@ rect 1217 1140 1279 1202
 rect 444 385 474 415
 rect 1218 385 1248 415
 << metal2 >>
-rect 54 421 138 1764
+rect 75 421 117 1764
 rect 438 1202 522 1764
 rect 438 1140 449 1202
 rect 511 1140 522 1202
@@ -69,15 +69,15 @@ rect 1206 1140 1217 1202
 rect 1279 1140 1290 1202
 rect 1206 1100 1290 1140
 rect 459 693 1233 773
-rect 1590 421 1674 1764
-rect 54 415 480 421
-rect 54 385 444 415
+rect 1611 421 1653 1764
+rect 75 415 480 421
+rect 75 385 444 415
 rect 474 385 480 415
-rect 54 379 480 385
-rect 1212 415 1674 421
+rect 75 379 480 385
+rect 1212 415 1653 421
 rect 1212 385 1218 415
-rect 1248 385 1674 415
-rect 1212 379 1674 385
+rect 1248 385 1653 415
+rect 1212 379 1653 385
 << metal3 >>
 rect 0 294 1728 378
 use idx_pair_npn13g2_nx1  Q1
@@ -101,9 +101,9 @@ rlabel metal2 438 1100 522 1764 0 C1
 port 5 nsew signal default
 rlabel metal2 1206 1100 1290 1764 0 C2
 port 6 nsew signal default
-rlabel metal2 54 379 138 1764 0 B1
+rlabel metal2 75 379 117 1764 0 B1
 port 7 nsew signal default
-rlabel metal2 1590 379 1674 1764 0 B2
+rlabel metal2 1611 379 1653 1764 0 B2
 port 8 nsew signal default
 << properties >>
 string FIXED_BBOX 0 0 1728 1848
