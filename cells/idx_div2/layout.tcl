@@ -20,14 +20,15 @@ foreach {cell inst mir} $row {
 }
 
 # nets on the Metal5 block tracks: {track {inst pin ...}}; no two
-# complementary nets on neighbouring tracks (their coupling counts twice)
+# complementary nets on neighbouring tracks (their coupling counts twice),
+# the clocks (they run the whole block) on the outer tracks
 set nets {
-    MQ   0 {M Q    S D   EF INP}
-    CK   1 {M CK   S CKN}
+    CK   0 {M CK   S CKN}
+    MQ   1 {M Q    S D   EF INP}
     SQ   2 {S Q    M DN}
     MQN  3 {M QN   S DN  EF INN}
-    CKN  4 {M CKN  S CK}
-    SQN  5 {S QN   M D}
+    SQN  4 {S QN   M D}
+    CKN  5 {M CKN  S CK}
 }
 foreach {net k stubs} $nets {
     set pins {}
