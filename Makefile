@@ -55,7 +55,14 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 STAMPS := $(foreach c,$(CELLS),$(foreach s,$(STEPS),$(B)/$(c)/$(s).ok))
 
 # make: every view, the committed .mag and LEF refreshed, the reports written.
-views: $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/store.ok)
+LIBERTY := lib/idivex_typ_3p00V_27C.lib lib/idivex_slow_3p00V_27C.lib
+views: $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/store.ok) $(LIBERTY) verilog/idivex.v
+
+# timing views, characterised from the RC-extracted netlists (tcl/liberty.tcl)
+lib/idivex_%_3p00V_27C.lib: $(foreach c,$(CELLS),$(B)/$(c)/ext.ok $(B)/$(c)/lef.ok) tcl/liberty.tcl $(LIBTCL)
+	tclsh tcl/liberty.tcl $*
+verilog/idivex.v: $(LIBERTY) tcl/verilog.tcl
+	tclsh tcl/verilog.tcl
 
 DIV := $(foreach c,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(c)_$(v).ok $(B)/idx_div2/div/figures_$(c)_$(v).ok)) \
        $(B)/sg13g2_dfrbp_1/typ.ok $(B)/sg13g2_dfrbp_1/slow.ok
@@ -81,7 +88,8 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/damage_drc.ok $(B)/tests/damage_lvs.ok $(B)/tests/badinput.ok \
           $(B)/tests/damage_swap.ok $(B)/tests/damage_cut.ok $(B)/tests/damage_control.ok \
           $(B)/tests/nokit.ok $(B)/tests/nokit_self.ok \
-          $(B)/tests/damage_crosscut.ok $(B)/tests/lefcheck.ok $(B)/tests/lefcheck_damage.ok
+          $(B)/tests/damage_crosscut.ok $(B)/tests/lefcheck.ok $(B)/tests/lefcheck_damage.ok \
+          $(B)/tests/verilog.ok $(B)/tests/sta.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -123,6 +131,13 @@ $(B)/tests/nokit.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/nokit.tcl test
 $(B)/tests/nokit_self.ok: tests/nokit.tcl tests/cases/nokit.py
 	@mkdir -p $(@D)
 	tclsh tests/nokit.tcl --selftest && touch $@
+# the committed timing views (make rewrites them; the test reads them as committed)
+$(B)/tests/verilog.ok: tests/verilog.tcl
+	@mkdir -p $(@D)
+	tclsh tests/verilog.tcl && touch $@
+$(B)/tests/sta.ok: tests/sta.tcl
+	@mkdir -p $(@D)
+	tclsh tests/sta.tcl && touch $@
 $(B)/tests/badinput.ok: $(foreach c,$(CELLS),$(B)/$(c)/layout.ok) tests/badinput.tcl $(LIBTCL)
 	@mkdir -p $(@D)
 	tclsh tests/badinput.tcl && touch $@

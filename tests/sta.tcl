@@ -1,0 +1,59 @@
+# OpenSTA on both Liberty files with a small structural netlist: idx_div2
+# clocked by ck (and ckn), its outputs buffered by an idx_efbuf to the ports.
+# Reports the clock-to-output path (CK -> OUTP -> outp) of each corner into
+# reports/sta.txt. Fails on any warning or error while reading the Liberty
+# or the netlist, and when the path is missing.
+#   tclsh tests/sta.tcl
+set ::idx_library 1
+source [file join [file dirname [info script]] .. tcl flow.tcl]
+
+proc fail {msg} { puts stderr "sta test: FAIL: $msg"; exit 1 }
+idx::need sta
+set d [idx::bdir tests sta]
+set v [file join $d top.v]
+idx::spit $v {// idx_div2 with an idx_efbuf on its outputs (tests/sta.tcl)
+module idx_sta_top (ck, ckn, outp, outn);
+  input ck, ckn;
+  output outp, outn;
+  wire dp, dn;
+  idx_div2  u_div (.CK(ck), .CKN(ckn), .OUTP(dp), .OUTN(dn));
+  idx_efbuf u_buf (.INP(dp), .INN(dn), .OUTP(outp), .OUTN(outn));
+endmodule
+}
+set report ""
+foreach corner {typ slow} {
+    set lib [file join $idx::root lib idivex_${corner}_3p00V_27C.lib]
+    if {![file exists $lib]} { fail "lib/[file tail $lib] missing (run tclsh tcl/liberty.tcl $corner)" }
+    set s [file join $d sta_$corner.tcl]
+    idx::spit $s "read_liberty [list $lib]
+read_verilog [list $v]
+link_design idx_sta_top
+create_clock -name ck -period 100 -waveform {0 50} \[get_ports ck\]
+create_clock -name ckn -period 100 -waveform {50 100} \[get_ports ckn\]
+set_input_transition 20 \[get_ports {ck ckn}\]
+set_load 20 \[get_ports {outp outn}\]
+set_output_delay 0 -clock ck \[get_ports {outp outn}\]
+puts \"IDX-PATHS-BEGIN\"
+report_checks -from \[get_pins u_div/CK\] -to \[get_ports outp\] -path_delay max -fields {slew cap input_pins} -digits 2
+report_checks -from \[get_pins u_div/CK\] -to \[get_ports outn\] -path_delay max -digits 2
+puts \"IDX-PATHS-END\"
+"
+    set t0 [clock milliseconds]
+    set rc [catch {exec sta -no_init -no_splash -exit $s 2>@1} out]
+    set ms [expr {[clock milliseconds] - $t0}]
+    if {$rc} { fail "sta exited non-zero at $corner:\n$out" }
+    set pre [lindex [split $out \uffff] 0]
+    if {![regexp {(?s)^(.*)IDX-PATHS-BEGIN(.*)IDX-PATHS-END} $out -> pre paths]} { fail "$corner: sta gave no report:\n$out" }
+    foreach line [split $out \n] {
+        if {[regexp -nocase {warning|error} $line]} { fail "$corner: sta: [string trim $line]" }
+    }
+    if {[string match "*No paths found*" $paths] || ![string match "*u_div/OUTP*" $paths] || ![string match "*outp (out)*" $paths]} {
+        fail "$corner: no CK -> OUTP -> outp path in the report:\n$paths"
+    }
+    if {![regexp {([-0-9.]+)\s+data arrival time} $paths -> arr]} { fail "$corner: no arrival time in the report" }
+    append report "=== corner $corner: lib/[file tail $lib], OpenSTA [exec sta -version], [format %.1f [expr {$ms / 1000.0}]] s ===\n[string trim $paths]\n\n"
+    puts "sta test $corner: PASS (CK -> outp arrival $arr ps, no warnings)"
+}
+file mkdir [file join $idx::root reports]
+idx::spit [file join $idx::root reports sta.txt] "OpenSTA on tests/sta.tcl's netlist (idx_div2 -> idx_efbuf), clock ck 100 ps period, 20 ps input transition, 20 fF on the outputs; written by tests/sta.tcl.\n\n$report"
+puts "sta test: PASS (reports/sta.txt)"
