@@ -1,21 +1,21 @@
 magic
 tech ihp-sg13g2
-timestamp 1797390139
+timestamp 1797391707
 << checkpaint >>
 rect -1000 -1126 19144 2974
 << metal1 >>
 rect 0 1722 18144 1974
 rect 0 -126 18144 126
 << metal2 >>
-rect 2667 1611 2709 1764
-rect 2667 1581 2673 1611
-rect 2703 1581 2709 1611
-rect 2667 379 2709 1581
+rect 2667 1737 2709 1764
+rect 2667 1707 2673 1737
+rect 2703 1707 2709 1737
+rect 2667 379 2709 1707
 rect 4203 1233 4245 1764
-rect 7659 1737 7701 1743
-rect 7659 1707 7665 1737
-rect 7695 1707 7701 1737
-rect 7659 1701 7701 1707
+rect 7659 1485 7701 1491
+rect 7659 1455 7665 1485
+rect 7695 1455 7701 1485
+rect 7659 1449 7701 1455
 rect 7851 1485 7893 1491
 rect 7851 1455 7857 1485
 rect 7887 1455 7893 1485
@@ -37,10 +37,6 @@ rect 8751 1203 8757 1233
 rect 8715 1197 8757 1203
 rect 9558 703 9642 1764
 rect 9798 703 9882 1764
-rect 11547 1737 11589 1743
-rect 11547 1707 11553 1737
-rect 11583 1707 11589 1737
-rect 11547 1701 11589 1707
 rect 15195 1611 15237 1617
 rect 15195 1581 15201 1611
 rect 15231 1581 15237 1611
@@ -53,6 +49,10 @@ rect 10875 1485 10917 1491
 rect 10875 1455 10881 1485
 rect 10911 1455 10917 1485
 rect 10875 1449 10917 1455
+rect 11547 1485 11589 1491
+rect 11547 1455 11553 1485
+rect 11583 1455 11589 1485
+rect 11547 1449 11589 1455
 rect 16731 1359 16773 1365
 rect 16731 1329 16737 1359
 rect 16767 1329 16773 1359
@@ -66,37 +66,33 @@ rect 13275 1203 13281 1233
 rect 13311 1203 13317 1233
 rect 13275 1197 13317 1203
 << via2 >>
-rect 2673 1581 2703 1611
-rect 7665 1707 7695 1737
+rect 2673 1707 2703 1737
+rect 7665 1455 7695 1485
 rect 7857 1455 7887 1485
 rect 4209 1203 4239 1233
 rect 6129 1203 6159 1233
 rect 8529 1203 8559 1233
 rect 8721 1203 8751 1233
-rect 11553 1707 11583 1737
 rect 15201 1581 15231 1611
 rect 10689 1455 10719 1485
 rect 10881 1455 10911 1485
+rect 11553 1455 11583 1485
 rect 16737 1329 16767 1359
 rect 11745 1203 11775 1233
 rect 13281 1203 13311 1233
 << metal3 >>
-rect 7659 1737 7701 1743
-rect 7659 1707 7665 1737
-rect 7695 1707 7701 1737
-rect 7659 1701 7701 1707
-rect 11547 1737 11589 1743
-rect 11547 1707 11553 1737
-rect 11583 1707 11589 1737
-rect 11547 1701 11589 1707
-rect 2667 1611 2709 1617
-rect 2667 1581 2673 1611
-rect 2703 1581 2709 1611
-rect 2667 1575 2709 1581
+rect 2667 1737 2709 1743
+rect 2667 1707 2673 1737
+rect 2703 1707 2709 1737
+rect 2667 1701 2709 1707
 rect 15195 1611 15237 1617
 rect 15195 1581 15201 1611
 rect 15231 1581 15237 1611
 rect 15195 1575 15237 1581
+rect 7659 1485 7701 1491
+rect 7659 1455 7665 1485
+rect 7695 1455 7701 1485
+rect 7659 1449 7701 1455
 rect 7851 1485 7893 1491
 rect 7851 1455 7857 1485
 rect 7887 1455 7893 1485
@@ -109,6 +105,10 @@ rect 10875 1485 10917 1491
 rect 10875 1455 10881 1485
 rect 10911 1455 10917 1485
 rect 10875 1449 10917 1455
+rect 11547 1485 11589 1491
+rect 11547 1455 11553 1485
+rect 11583 1455 11589 1485
+rect 11547 1449 11589 1455
 rect 16731 1359 16773 1365
 rect 16731 1329 16737 1359
 rect 16767 1329 16773 1359
@@ -139,13 +139,13 @@ rect 13311 1203 13317 1233
 rect 13275 1197 13317 1203
 rect 0 294 18144 378
 << via3 >>
-rect 7665 1707 7695 1737
-rect 11553 1707 11583 1737
-rect 2673 1581 2703 1611
+rect 2673 1707 2703 1737
 rect 15201 1581 15231 1611
+rect 7665 1455 7695 1485
 rect 7857 1455 7887 1485
 rect 10689 1455 10719 1485
 rect 10881 1455 10911 1485
+rect 11553 1455 11583 1485
 rect 16737 1329 16767 1359
 rect 4209 1203 4239 1233
 rect 6129 1203 6159 1233
@@ -154,28 +154,30 @@ rect 8721 1203 8751 1233
 rect 11745 1203 11775 1233
 rect 13281 1203 13311 1233
 << metal4 >>
-rect 7655 1737 7705 1747
-rect 7655 1707 7665 1737
-rect 7695 1707 7705 1737
-rect 7655 1695 7705 1707
-rect 7655 1665 7665 1695
-rect 7695 1665 7705 1695
-rect 7655 1655 7705 1665
-rect 11543 1737 11593 1747
-rect 11543 1707 11553 1737
-rect 11583 1707 11593 1737
-rect 11543 1695 11593 1707
-rect 11543 1665 11553 1695
-rect 11583 1665 11593 1695
-rect 11543 1655 11593 1665
-rect 2663 1611 2713 1621
-rect 2663 1560 2673 1611
-rect 2703 1560 2713 1611
-rect 2663 1550 2713 1560
-rect 15191 1611 15241 1621
-rect 15191 1560 15201 1611
-rect 15231 1560 15241 1611
-rect 15191 1550 15241 1560
+rect 2663 1737 2713 1747
+rect 2663 1707 2673 1737
+rect 2703 1707 2713 1737
+rect 2663 1695 2713 1707
+rect 2663 1665 2673 1695
+rect 2703 1665 2713 1695
+rect 2663 1655 2713 1665
+rect 15191 1695 15241 1705
+rect 15191 1665 15201 1695
+rect 15231 1665 15241 1695
+rect 15191 1611 15241 1665
+rect 7655 1590 7705 1600
+rect 7655 1560 7665 1590
+rect 7695 1560 7705 1590
+rect 7655 1485 7705 1560
+rect 11543 1590 11593 1600
+rect 11543 1560 11553 1590
+rect 11583 1560 11593 1590
+rect 15191 1581 15201 1611
+rect 15231 1581 15241 1611
+rect 15191 1571 15241 1581
+rect 7655 1455 7665 1485
+rect 7695 1455 7705 1485
+rect 7655 1445 7705 1455
 rect 7847 1485 7897 1495
 rect 7847 1455 7857 1485
 rect 7887 1455 7897 1485
@@ -190,84 +192,86 @@ rect 10911 1455 10921 1485
 rect 6119 1380 6169 1390
 rect 6119 1350 6129 1380
 rect 6159 1350 6169 1380
-rect 4199 1275 4249 1285
-rect 4199 1245 4209 1275
-rect 4239 1245 4249 1275
-rect 4199 1233 4249 1245
+rect 4199 1233 4249 1243
 rect 4199 1203 4209 1233
 rect 4239 1203 4249 1233
-rect 4199 1193 4249 1203
+rect 4199 1170 4249 1203
 rect 6119 1233 6169 1350
 rect 10871 1380 10921 1455
-rect 10871 1350 10881 1380
-rect 10911 1350 10921 1380
-rect 10871 1340 10921 1350
+rect 11543 1485 11593 1560
+rect 11543 1455 11553 1485
+rect 11583 1455 11593 1485
+rect 11543 1445 11593 1455
 rect 13271 1485 13321 1495
 rect 13271 1455 13281 1485
 rect 13311 1455 13321 1485
+rect 10871 1350 10881 1380
+rect 10911 1350 10921 1380
+rect 10871 1340 10921 1350
 rect 6119 1203 6129 1233
 rect 6159 1203 6169 1233
 rect 6119 1193 6169 1203
-rect 8519 1233 8569 1243
+rect 8519 1275 8569 1285
+rect 8519 1245 8529 1275
+rect 8559 1245 8569 1275
+rect 8519 1233 8569 1245
 rect 8519 1203 8529 1233
 rect 8559 1203 8569 1233
-rect 8519 1170 8569 1203
-rect 8519 1140 8529 1170
-rect 8559 1140 8569 1170
-rect 8519 1130 8569 1140
-rect 8711 1233 8761 1243
+rect 8519 1193 8569 1203
+rect 8711 1275 8761 1285
+rect 8711 1245 8721 1275
+rect 8751 1245 8761 1275
+rect 8711 1233 8761 1245
 rect 8711 1203 8721 1233
 rect 8751 1203 8761 1233
-rect 8711 1170 8761 1203
-rect 8711 1140 8721 1170
-rect 8751 1140 8761 1170
-rect 8711 1130 8761 1140
-rect 11735 1233 11785 1243
+rect 8711 1193 8761 1203
+rect 11735 1275 11785 1285
+rect 11735 1245 11745 1275
+rect 11775 1245 11785 1275
+rect 11735 1233 11785 1245
 rect 11735 1203 11745 1233
 rect 11775 1203 11785 1233
-rect 11735 1170 11785 1203
+rect 11735 1193 11785 1203
 rect 13271 1233 13321 1455
-rect 16727 1359 16777 1369
-rect 16727 1329 16737 1359
-rect 16767 1329 16777 1359
-rect 16727 1275 16777 1329
-rect 16727 1245 16737 1275
-rect 16767 1245 16777 1275
-rect 16727 1235 16777 1245
 rect 13271 1203 13281 1233
 rect 13311 1203 13321 1233
 rect 13271 1193 13321 1203
-rect 11735 1140 11745 1170
-rect 11775 1140 11785 1170
-rect 11735 1130 11785 1140
+rect 16727 1359 16777 1369
+rect 16727 1329 16737 1359
+rect 16767 1329 16777 1359
+rect 4199 1140 4209 1170
+rect 4239 1140 4249 1170
+rect 4199 1130 4249 1140
+rect 16727 1170 16777 1329
+rect 16727 1140 16737 1170
+rect 16767 1140 16777 1170
+rect 16727 1130 16777 1140
 << via4 >>
-rect 7665 1665 7695 1695
-rect 11553 1665 11583 1695
-rect 2673 1581 2703 1590
-rect 2673 1560 2703 1581
-rect 15201 1581 15231 1590
-rect 15201 1560 15231 1581
+rect 2673 1665 2703 1695
+rect 15201 1665 15231 1695
+rect 7665 1560 7695 1590
+rect 11553 1560 11583 1590
 rect 7857 1455 7887 1485
 rect 10689 1455 10719 1485
 rect 6129 1350 6159 1380
-rect 4209 1245 4239 1275
-rect 10881 1350 10911 1380
 rect 13281 1455 13311 1485
-rect 8529 1140 8559 1170
-rect 8721 1140 8751 1170
-rect 16737 1245 16767 1275
-rect 11745 1140 11775 1170
+rect 10881 1350 10911 1380
+rect 8529 1245 8559 1275
+rect 8721 1245 8751 1275
+rect 11745 1245 11775 1275
+rect 4209 1140 4239 1170
+rect 16737 1140 16767 1170
 << metal5 >>
-rect 7655 1695 11593 1705
-rect 7655 1665 7665 1695
-rect 7695 1665 11553 1695
-rect 11583 1665 11593 1695
-rect 7655 1655 11593 1665
-rect 2663 1590 15241 1600
-rect 2663 1560 2673 1590
-rect 2703 1560 15201 1590
-rect 15231 1560 15241 1590
-rect 2663 1550 15241 1560
+rect 2663 1695 15241 1705
+rect 2663 1665 2673 1695
+rect 2703 1665 15201 1695
+rect 15231 1665 15241 1695
+rect 2663 1655 15241 1665
+rect 7655 1590 11593 1600
+rect 7655 1560 7665 1590
+rect 7695 1560 11553 1590
+rect 11583 1560 11593 1590
+rect 7655 1550 11593 1560
 rect 7847 1485 13321 1495
 rect 7847 1455 7857 1485
 rect 7887 1455 10689 1485
@@ -279,17 +283,17 @@ rect 6119 1350 6129 1380
 rect 6159 1350 10881 1380
 rect 10911 1350 10921 1380
 rect 6119 1340 10921 1350
-rect 4199 1275 16777 1285
-rect 4199 1245 4209 1275
-rect 4239 1245 16737 1275
-rect 16767 1245 16777 1275
-rect 4199 1235 16777 1245
-rect 8519 1170 11785 1180
-rect 8519 1140 8529 1170
-rect 8559 1140 8721 1170
-rect 8751 1140 11745 1170
-rect 11775 1140 11785 1170
-rect 8519 1130 11785 1140
+rect 8519 1275 11785 1285
+rect 8519 1245 8529 1275
+rect 8559 1245 8721 1275
+rect 8751 1245 11745 1275
+rect 11775 1245 11785 1275
+rect 8519 1235 11785 1245
+rect 4199 1170 16777 1180
+rect 4199 1140 4209 1170
+rect 4239 1140 16737 1170
+rect 16767 1140 16777 1170
+rect 4199 1130 16777 1140
 use idx_bias  BIAS
 timestamp 1797389903
 transform 1 0 288 0 1 0
