@@ -6,7 +6,7 @@
 #   tclsh tcl/divider.tcl figures CELL CORNER VIEW
 # Results land in build/CELL/div/*.result as "key value" lines.
 #
-# Stimulus: CK/CKN sine, common mode VCC - 1.25 V (one VBE and 0.3 V below
+# Stimulus: CK/CKN sine (a square wave with 20 ps edges below 10 GHz), common mode VCC - 1.25 V (one VBE and 0.3 V below
 # the latch outputs: with one VBE only, the tail npn13G2 sees 1.55 V VCE at
 # VCC + 10 %, over BVCEO), 0.2 V amplitude each (0.8 V differential peak to peak); 20 fF
 # on OUTP and OUTN. Pass criterion for a toggle rate fin: after 10 settling
@@ -34,12 +34,30 @@ proc idx::div::dut {cell view} {
 # transient (for idx::spice_par); its samples are read by tran_data. CKMODE
 # sine (default) or dc (both clock inputs at the common mode with a small
 # kick: the divider oscillates by itself).
-proc idx::div::tran_run {dir name corner view cell fin {vcc ""} {ckmode sine}} {
+proc idx::div::tran_run {dir name corner view cell fin {vcc ""} {ckmode sine} {ncyc ""}} {
     variable settle; variable cycles; variable vcm_off; variable amp
+    # ncyc: output cycles to simulate (default: settling + counted + 2)
+    if {$ncyc eq ""} { set ncyc [expr {$settle + $cycles + 2}] }
     if {$vcc eq ""} { set vcc [idx::p vcc] }
     set vcm [expr {$vcc - $vcm_off}]
-    if {$ckmode eq "sine"} {
-        set tstop [expr {2.0 * ($settle + $cycles + 2) / $fin}]
+    if {$ckmode eq "sine" && $fin < 10e9} {
+        # below 10 GHz a square clock (20 ps edges): a slow sine crossing
+        # makes ngspice crawl through thousands of fine steps
+        set tstop [expr {2.0 * $ncyc / $fin}]
+        set per [expr {1.0 / $fin}]
+        set hi [expr {$vcm + $amp}]; set lo [expr {$vcm - $amp}]
+        # both inputs start at the common mode (a balanced start, as a
+        # sine's, lets a damaged copy find its operating point)
+        set a [list 0 $vcm [expr {$per / 4}] $vcm]; set b $a
+        for {set t [expr {$per / 4}]} {$t < $tstop} {set t [expr {$t + $per}]} {
+            foreach {t1 v} [list $t $hi [expr {$t + $per / 2}] $lo] {
+                lappend a [expr {$t1 + 20e-12}] $v [expr {$t1 + $per / 2}] $v
+                lappend b [expr {$t1 + 20e-12}] [expr {2 * $vcm - $v}] [expr {$t1 + $per / 2}] [expr {2 * $vcm - $v}]
+            }
+        }
+        set ck "VCK ck 0 PWL([join $a])\nVCKN ckn 0 PWL([join $b])"
+    } elseif {$ckmode eq "sine"} {
+        set tstop [expr {2.0 * $ncyc / $fin}]
         set ck "VCK ck 0 SIN($vcm $amp $fin 0 0 0)\nVCKN ckn 0 SIN($vcm $amp $fin 0 0 180)"
     } else {
         set tstop 2.5e-9
@@ -55,7 +73,7 @@ V1 vcc 0 $vcc
 $ck
 CP outp 0 20f
 CN outn 0 20f
-.option rshunt=1e12
+.option rshunt=1e9
 .control
 tran $step $tstop
 let vd = v(outp) - v(outn)
@@ -104,9 +122,10 @@ proc idx::div::analyse {s} {
 }
 
 # divides S FIN -> {ok why}: the pass criterion above.
-proc idx::div::divides {s fin {minswing ""}} {
-    variable settle; variable cycles
+proc idx::div::divides {s fin {minswing ""} {settle ""} {cycles ""}} {
     if {$minswing eq ""} { set minswing $::idx::div::minswing }
+    if {$settle eq ""} { set settle $::idx::div::settle }
+    if {$cycles eq ""} { set cycles $::idx::div::cycles }
     lassign [analyse $s] periods swings
     set want [expr {2.0 / $fin}]
     if {[llength $periods] < $settle + $cycles} {
@@ -170,7 +189,7 @@ VCK ck 0 SIN([expr {$v - $vcm_off}] $amp 20G 0 0 0)
 VCKN ckn 0 SIN([expr {$v - $vcm_off}] $amp 20G 0 0 180)
 CP outp 0 20f
 CN outn 0 20f
-.option rshunt=1e12
+.option rshunt=1e9
 .control
 tran 0.25p 1n
 let vd = v(outp) - v(outn)

@@ -152,13 +152,15 @@ proc damage_crosscut {} {
     set n [idx::netgen_lvs $d/idx_div2.lvs.spice $s idx_div2 $d/lvs_netgen.txt]
     set k [idx::klayout_lvs $d/idx_div2.gds idx_div2 $s $d/lvs $d/lvs_klayout.log]
     source [file join $idx::root tcl divider.tcl]
+    # 8 output cycles at 2 GHz are enough to tell (2 settling, 5 counted):
+    # the cut copy oscillates near 30 GHz, which is slow to simulate for long
     set runs {}
     foreach v [list $d/idx_div2.rc.spice ext] tag {cut intact} {
-        lappend runs [idx::div::tran_run $d div_$tag typ $v idx_div2 2e9]
+        lappend runs [idx::div::tran_run $d div_$tag typ $v idx_div2 2e9 "" sine 8]
     }
     idx::spice_par $d $runs
-    lassign [idx::div::divides [idx::div::tran_data $d div_cut] 2e9] cut why
-    lassign [idx::div::divides [idx::div::tran_data $d div_intact] 2e9] intact
+    lassign [idx::div::divides [idx::div::tran_data $d div_cut] 2e9 "" 2 5] cut why
+    lassign [idx::div::divides [idx::div::tran_data $d div_intact] 2e9 "" 2 5] intact
     if {$n eq "FAIL" && $k eq "FAIL" && !$cut && $intact} {
         idx::say "damage crosscut: caught (netgen $n, KLayout $k; extracted copy stops dividing at 2 GHz: $why; intact divides)"
         return
