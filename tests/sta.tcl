@@ -51,7 +51,7 @@ puts \"IDX-PATHS-END\"
         fail "$corner: no CK -> OUTP -> outp path in the report:\n$paths"
     }
     if {![regexp {([-0-9.]+)\s+data arrival time} $paths -> arr]} { fail "$corner: no arrival time in the report" }
-    append report "=== corner $corner: lib/[file tail $lib], OpenSTA [exec sta -version], [format %.1f [expr {$ms / 1000.0}]] s ===\n[string trim $paths]\n\n"
+    append report "=== corner $corner: lib/[file tail $lib], OpenSTA [exec sta -version] ===\n[string trim $paths]\n\n"
     puts "sta test $corner: PASS (CK -> outp arrival $arr ps, no warnings)"
 }
 file mkdir [file join $idx::root reports]
