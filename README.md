@@ -149,6 +149,19 @@ Where the time goes: total capacitance on the busiest nodes of the extracted div
 Operating point: worst terminal VCE 1.325 V (XM/XCLK/XQ2/Xnpn13g2_base_0/X0, slow VCC=3.00) against BVCEO 1.4 V; every device and corner in build/idx_div2/div/opcheck.txt.
 <!-- divider:end -->
 
+## Timing views
+
+`lib/idivex_typ_3p00V_27C.lib` and `lib/idivex_slow_3p00V_27C.lib` are
+characterised by `tcl/liberty.tcl` from ngspice runs of the RC-extracted
+netlists (each file's header says how every table was measured);
+`verilog/idivex.v` carries specify delays from the typical Liberty
+(`tcl/verilog.tcl`; compile with `-DIDX_SLOW` for the slow values). After a
+size change, `make` rebuilds the cells, re-extracts them and rewrites both
+Liberty files and the Verilog. `make test` runs the Verilog models in Icarus
+(`tests/verilog.tcl`: the divider model divides, the latch tracks and holds)
+and OpenSTA on both Liberty files (`tests/sta.tcl`, report in
+`reports/sta.txt`).
+
 ## Kit defects we work around
 
 Found on this machine and listed in `tech/DEVICES.md` and
