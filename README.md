@@ -107,7 +107,7 @@ the slow corner (hbt_wcs) clear of the high-current fT roll-off; swing
 hold a margin against the next stage's offset); load: the next latch's pass
 pair and the buffer's follower bases, carried on narrow base-current stubs.
 Supply 3.0 V and the clock common mode at VCC - 1.25 V keep every terminal
-VCE at most 1.326 V (slow, 3.0 V; RC-extracted) under BVCEO 1.4 V at all
+VCE at most 1.325 V (slow, 3.0 V; RC-extracted) under BVCEO 1.4 V at all
 corners and +10 % supply (`tclsh tcl/divider.tcl opcheck idx_div2`).
 
 Measured by `make` (`reports/divider.md` says how; each figure is rerun by
