@@ -67,6 +67,7 @@ verilog/idivex.v: $(LIBERTY) tcl/verilog.tcl
 DIV := $(foreach c,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(c)_$(v).ok $(B)/idx_div2/div/figures_$(c)_$(v).ok)) \
        $(B)/sg13g2_dfrbp_1/typ.ok $(B)/sg13g2_dfrbp_1/slow.ok
 reports: views $(DIV)
+	tclsh tcl/liblef.tcl $(CELLS)
 	tclsh tcl/report.tcl $(CELLS)
 	tclsh tcl/divtable.tcl idx_div2
 
@@ -89,7 +90,7 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/damage_swap.ok $(B)/tests/damage_cut.ok $(B)/tests/damage_control.ok \
           $(B)/tests/nokit.ok $(B)/tests/nokit_self.ok \
           $(B)/tests/damage_crosscut.ok $(B)/tests/lefcheck.ok $(B)/tests/lefcheck_damage.ok \
-          $(B)/tests/verilog.ok $(B)/tests/sta.ok
+          $(B)/tests/verilog.ok $(B)/tests/sta.ok $(B)/tests/liblef.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -138,6 +139,9 @@ $(B)/tests/verilog.ok: tests/verilog.tcl
 $(B)/tests/sta.ok: tests/sta.tcl
 	@mkdir -p $(@D)
 	tclsh tests/sta.tcl && touch $@
+$(B)/tests/liblef.ok: $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) tcl/liblef.tcl
+	@mkdir -p $(@D)
+	tclsh tcl/liblef.tcl --check $(CELLS) && touch $@
 $(B)/tests/badinput.ok: $(foreach c,$(CELLS),$(B)/$(c)/layout.ok) tests/badinput.tcl $(LIBTCL)
 	@mkdir -p $(@D)
 	tclsh tests/badinput.tcl && touch $@

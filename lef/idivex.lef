@@ -1,0 +1,551 @@
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+SITE IdivexSite
+  CLASS CORE ;
+  SYMMETRY X ;
+  SIZE 0.480 BY 18.480 ;
+END IdivexSite
+MACRO idx_tap
+  CLASS CORE WELLTAP ;
+  FOREIGN idx_tap ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.880 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 2.880 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 2.880 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 2.880 3.780 ;
+    END
+  END BIAS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.060 2.520 0.780 ;
+  END
+END idx_tap
+MACRO idx_fill_1
+  CLASS CORE SPACER ;
+  FOREIGN idx_fill_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.480 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 0.480 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 0.480 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 0.480 3.780 ;
+    END
+  END BIAS
+END idx_fill_1
+MACRO idx_fill_4
+  CLASS CORE SPACER ;
+  FOREIGN idx_fill_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.920 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 1.920 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 1.920 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 1.920 3.780 ;
+    END
+  END BIAS
+END idx_fill_4
+MACRO idx_rload
+  CLASS CORE ;
+  FOREIGN idx_rload ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 8.640 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 8.640 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 8.640 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 8.640 3.780 ;
+    END
+  END BIAS
+  PIN OP
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.540 11.000 1.380 17.640 ;
+    END
+  END OP
+  PIN ON
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 7.260 11.000 8.100 17.640 ;
+    END
+  END ON
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.060 8.280 16.920 ;
+      LAYER Metal1 ;
+        RECT 0.540 14.170 8.100 17.040 ;
+  END
+END idx_rload
+MACRO idx_tail
+  CLASS CORE ;
+  FOREIGN idx_tail ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 10.080 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 10.080 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 10.080 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 10.080 3.780 ;
+    END
+  END BIAS
+  PIN T
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.555000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 3.420 11.000 4.260 17.640 ;
+    END
+  END T
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.060 9.720 10.910 ;
+      LAYER Metal1 ;
+        RECT 0.520 1.440 8.780 12.110 ;
+      LAYER Metal2 ;
+        RECT 2.705 3.050 8.730 8.100 ;
+  END
+END idx_tail
+MACRO idx_pair
+  CLASS CORE ;
+  FOREIGN idx_pair ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 17.280 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 17.280 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 17.280 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 17.280 3.780 ;
+    END
+  END BIAS
+  PIN E
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 8.220 6.930 9.060 17.640 ;
+    END
+  END E
+  PIN C1
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.555000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.380 11.000 5.220 17.640 ;
+    END
+  END C1
+  PIN C2
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.555000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 12.060 11.000 12.900 17.640 ;
+    END
+  END C2
+  PIN B1
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.750 3.790 1.170 17.640 ;
+    END
+  END B1
+  PIN B2
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 16.110 3.790 16.530 17.640 ;
+    END
+  END B2
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.060 16.920 10.910 ;
+      LAYER Metal1 ;
+        RECT 1.480 1.440 15.440 12.110 ;
+      LAYER Metal2 ;
+        RECT 1.380 6.720 8.010 8.100 ;
+        RECT 9.270 6.720 15.900 8.100 ;
+        RECT 1.380 3.790 15.900 6.720 ;
+  END
+END idx_pair
+MACRO idx_latch
+  CLASS CORE ;
+  FOREIGN idx_latch ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 70.560 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 70.560 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 70.560 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 70.560 3.780 ;
+    END
+  END BIAS
+  PIN D
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 9.390 3.790 9.810 17.640 ;
+    END
+  END D
+  PIN DN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 24.750 3.790 25.170 17.640 ;
+    END
+  END DN
+  PIN CK
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 43.950 3.790 44.370 17.640 ;
+    END
+  END CK
+  PIN CKN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 59.310 3.790 59.730 17.640 ;
+    END
+  END CKN
+  PIN Q
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    ANTENNADIFFAREA 1.110000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.540 11.000 1.380 17.640 ;
+    END
+  END Q
+  PIN QN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    ANTENNADIFFAREA 1.110000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 7.260 11.000 8.100 17.640 ;
+    END
+  END QN
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.060 70.200 16.920 ;
+      LAYER Metal1 ;
+        RECT 0.540 1.440 69.260 17.040 ;
+      LAYER Metal2 ;
+        RECT 10.020 3.580 24.540 17.640 ;
+        RECT 25.380 3.580 43.740 17.640 ;
+        RECT 44.580 3.580 59.100 17.640 ;
+        RECT 59.940 3.580 69.210 17.640 ;
+        RECT 9.810 3.050 69.210 3.580 ;
+      LAYER Metal3 ;
+        RECT 0.590 11.760 64.690 17.640 ;
+  END
+END idx_latch
+MACRO idx_efbuf
+  CLASS CORE ;
+  FOREIGN idx_efbuf ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 21.600 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 21.600 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 21.600 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 21.600 3.780 ;
+    END
+  END BIAS
+  PIN OUTP
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 9.180 7.030 10.020 17.640 ;
+    END
+  END OUTP
+  PIN INP
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.750 3.790 1.170 17.640 ;
+    END
+  END INP
+  PIN OUTN
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 11.580 7.030 12.420 17.640 ;
+    END
+  END OUTN
+  PIN INN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 20.430 3.790 20.850 17.640 ;
+    END
+  END INN
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.060 21.240 12.710 ;
+      LAYER Metal1 ;
+        RECT 1.480 1.440 20.000 17.040 ;
+      LAYER Metal2 ;
+        RECT 1.380 6.820 8.970 13.470 ;
+        RECT 10.230 6.820 11.370 13.470 ;
+        RECT 12.630 6.820 20.220 13.470 ;
+        RECT 1.380 3.790 20.220 6.820 ;
+  END
+END idx_efbuf
+MACRO idx_bias
+  CLASS CORE ;
+  FOREIGN idx_bias ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 12.960 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 12.960 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 12.960 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 12.960 3.780 ;
+    END
+  END BIAS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.060 12.600 12.860 ;
+      LAYER Metal1 ;
+        RECT 0.480 1.440 11.780 17.040 ;
+      LAYER Metal2 ;
+        RECT 0.520 1.560 11.690 11.910 ;
+  END
+END idx_bias
+MACRO idx_div2
+  CLASS BLOCK ;
+  FOREIGN idx_div2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 181.440 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 181.440 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 181.440 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 181.440 3.780 ;
+    END
+  END BIAS
+  PIN CK
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 42.030 3.790 42.450 17.640 ;
+    END
+  END CK
+  PIN CKN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 26.670 3.790 27.090 17.640 ;
+    END
+  END CKN
+  PIN OUTP
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 95.580 7.030 96.420 17.640 ;
+    END
+  END OUTP
+  PIN OUTN
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 97.980 7.030 98.820 17.640 ;
+    END
+  END OUTN
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.060 181.080 16.920 ;
+      LAYER Metal1 ;
+        RECT 3.360 1.440 177.260 17.040 ;
+      LAYER Metal2 ;
+        RECT 3.400 3.580 26.460 17.640 ;
+        RECT 27.300 3.580 41.820 17.640 ;
+        RECT 42.660 6.820 95.370 17.640 ;
+        RECT 96.630 6.820 97.770 17.640 ;
+        RECT 99.030 6.820 177.210 17.640 ;
+        RECT 42.660 3.580 177.210 6.820 ;
+        RECT 3.400 1.560 177.210 3.580 ;
+      LAYER Metal3 ;
+        RECT 21.710 11.760 172.690 17.640 ;
+      LAYER Metal4 ;
+        RECT 26.630 11.300 167.770 17.470 ;
+      LAYER Metal5 ;
+        RECT 26.630 11.300 167.770 17.050 ;
+  END
+END idx_div2
+END LIBRARY
