@@ -101,7 +101,7 @@ verdicts and DC test figures at typ and slow from the RC-extracted netlist.
 Two idx_latch (master mirrored, slave), the output buffer idx_efbuf on the
 master's output between them, idx_bias and two taps: 181.44 x 18.48 um.
 Sizing for SG13G2: one emitter (Nx=1) per transistor at 1.5 mA, about 55 %
-of the current of peak fT (2.7 mA for Nx=1 in the kit's model), which keeps
+of the current of peak fT (2.7 mA for Nx=1, typ, in the kit model as measured in the shared kit notes), which keeps
 the slow corner (hbt_wcs) clear of the high-current fT roll-off; swing
 300 mV (R_L = 200 ohm rppd: about 12 kT/q, enough to switch a pair fully and
 hold a margin against the next stage's offset); load: the next latch's pass
