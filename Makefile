@@ -90,7 +90,8 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/damage_swap.ok $(B)/tests/damage_cut.ok $(B)/tests/damage_control.ok \
           $(B)/tests/nokit.ok $(B)/tests/nokit_self.ok \
           $(B)/tests/damage_crosscut.ok $(B)/tests/lefcheck.ok $(B)/tests/lefcheck_damage.ok \
-          $(B)/tests/verilog.ok $(B)/tests/sta.ok $(B)/tests/liblef.ok
+          $(B)/tests/verilog.ok $(B)/tests/sta.ok $(B)/tests/liblef.ok \
+          $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -139,6 +140,12 @@ $(B)/tests/verilog.ok: tests/verilog.tcl
 $(B)/tests/sta.ok: tests/sta.tcl
 	@mkdir -p $(@D)
 	tclsh tests/sta.tcl && touch $@
+$(B)/tests/libcheck.ok: $(B)/idx_latch/ext.ok tests/libcheck.tcl
+	@mkdir -p $(@D)
+	tclsh tests/libcheck.tcl && touch $@
+$(B)/tests/libcheck_damage.ok: $(B)/idx_latch/ext.ok tests/libcheck.tcl
+	@mkdir -p $(@D)
+	tclsh tests/libcheck.tcl --damage && touch $@
 $(B)/tests/liblef.ok: $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) tcl/liblef.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/liblef.tcl --check $(CELLS) && touch $@
