@@ -88,6 +88,13 @@ proc idx::lib::cache_index {dir} {
         if {![file exists $n.rc] || [string trim [idx::slurp $n.rc]] ne "0" || ![file exists $n.log]} continue
         if {[file mtime $n.log] < [file mtime $c]} continue
         set body [join [lrange [split [idx::slurp $c] \n] 1 end] \n]
+        # a result is reused only if it is newer than every netlist the
+        # deck includes (a re-extracted cell must be characterised again)
+        set stale 0
+        foreach {- f} [regexp -all -inline -line {^\.include\s+(\S+)} $body] {
+            if {[file exists $f] && [file mtime $f] > [file mtime $n.log]} { set stale 1 }
+        }
+        if {$stale} continue
         dict set cache $body $n.log
     }
 }

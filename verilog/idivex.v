@@ -25,11 +25,11 @@
 `define IDX_EF_P_F 1.853
 `define IDX_EF_N_R 1.703
 `define IDX_EF_N_F 1.850
-`define IDX_DIV_CK_P_R 10.565
+`define IDX_DIV_CK_P_R 10.564
 `define IDX_DIV_CK_P_F 15.127
 `define IDX_DIV_CK_N_R 12.508
 `define IDX_DIV_CK_N_F 15.131
-`define IDX_DIV_CKN_P_R 10.565
+`define IDX_DIV_CKN_P_R 10.564
 `define IDX_DIV_CKN_P_F 15.127
 `define IDX_DIV_CKN_N_R 12.508
 `define IDX_DIV_CKN_N_F 15.131
@@ -50,14 +50,14 @@
 `define IDX_EF_P_F 1.578
 `define IDX_EF_N_R 1.456
 `define IDX_EF_N_F 1.576
-`define IDX_DIV_CK_P_R 9.010
-`define IDX_DIV_CK_P_F 12.596
-`define IDX_DIV_CK_N_R 12.428
-`define IDX_DIV_CK_N_F 12.241
-`define IDX_DIV_CKN_P_R 9.010
-`define IDX_DIV_CKN_P_F 12.596
-`define IDX_DIV_CKN_N_R 12.428
-`define IDX_DIV_CKN_N_F 12.241
+`define IDX_DIV_CK_P_R 9.223
+`define IDX_DIV_CK_P_F 13.081
+`define IDX_DIV_CK_N_R 10.829
+`define IDX_DIV_CK_N_F 13.162
+`define IDX_DIV_CKN_P_R 9.223
+`define IDX_DIV_CKN_P_F 13.081
+`define IDX_DIV_CKN_N_R 10.829
+`define IDX_DIV_CKN_N_F 13.162
 `endif
 
 module idx_latch (
