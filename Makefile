@@ -140,7 +140,7 @@ $(B)/tests/verilog.ok: tests/verilog.tcl
 $(B)/tests/sta.ok: tests/sta.tcl
 	@mkdir -p $(@D)
 	tclsh tests/sta.tcl && touch $@
-$(B)/tests/libcheck.ok: $(B)/idx_latch/ext.ok tests/libcheck.tcl
+$(B)/tests/libcheck.ok: $(B)/idx_latch/ext.ok $(B)/idx_efbuf/ext.ok $(B)/idx_div2/ext.ok tests/libcheck.tcl tcl/liberty.tcl
 	@mkdir -p $(@D)
 	tclsh tests/libcheck.tcl && touch $@
 $(B)/tests/libcheck_damage.ok: $(B)/idx_latch/ext.ok tests/libcheck.tcl

@@ -160,9 +160,9 @@ size change, `make` rebuilds the cells, re-extracts them and rewrites both
 Liberty files and the Verilog. `make test` runs the Verilog models in Icarus
 (`tests/verilog.tcl`: the divider model divides, the latch tracks and holds)
 and OpenSTA on both Liberty files (`tests/sta.tcl`, report in
-`reports/sta.txt`), re-simulates the latch's CK->Q arc on the extracted
-netlist against both tables within 10 % (`tests/libcheck.tcl`; a copy with
-that delay halved must fail), and checks `lef/idivex.lef` (site and every
+`reports/sta.txt`), re-simulates one arc of each logic cell (latch CK->Q, buffer INP->OUTP,
+divider CK->OUTP) on the extracted netlist against both tables within 10 %
+(`tests/libcheck.tcl`; a copy with the latch delay halved must fail), and checks `lef/idivex.lef` (site and every
 macro) against a rewrite.
 
 ## Kit defects we work around
