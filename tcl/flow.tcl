@@ -564,7 +564,9 @@ proc idx::spice_par {dir runs} {
         lassign [corner $corner] h rr c
         set deck [file join $dir $name.cir]
         spit $deck "* $name at $corner\n.lib cornerHBT.lib $h\n.lib cornerRES.lib $rr\n.lib cornerCAP.lib $c\n$body\n.end\n"
-        lappend jobs "ngspice -b [list [file tail $deck]] > [list $name.log] 2>&1; echo \$? > [list $name.rc]"
+        # one thread an ngspice: the runs themselves are the parallelism, and
+        # OpenMP threads of several runs spinning on too few cores crawl
+        lappend jobs "OMP_NUM_THREADS=1 ngspice -b [list [file tail $deck]] > [list $name.log] 2>&1; echo \$? > [list $name.rc]"
     }
     set n [cores]
     set here [pwd]
