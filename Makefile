@@ -14,7 +14,7 @@ LIBTCL := tcl/flow.tcl tcl/pitch.tcl tcl/sizes.tcl tcl/layout.tcl
 TECH   := $(B)/tech/magic/.stamp
 FIX    := tech/fix_gds.py $(wildcard tech/gdsfix/*.py)
 
-.PHONY: all test tech views reports clean
+.PHONY: all test tech views reports clean see
 .DELETE_ON_ERROR:
 
 all: views reports
@@ -64,9 +64,17 @@ lib/idivex_%_3p00V_27C.lib: $(foreach c,$(CELLS),$(B)/$(c)/ext.ok $(B)/$(c)/lef.
 verilog/idivex.v: $(LIBERTY) tcl/verilog.tcl
 	tclsh tcl/verilog.tcl
 
+# make see: critical charge per HBT of the divider core, the map of the
+# most sensitive one and the time-step check (tcl/see.tcl)
+SEE := $(B)/idx_div2/see/all_typ.ok
+see: $(SEE)
+$(B)/idx_div2/see/all_typ.ok: $(B)/idx_div2/ext.ok tcl/see.tcl tcl/divider.tcl
+	@mkdir -p $(@D)
+	tclsh tcl/see.tcl all idx_div2 && touch $@
+
 DIV := $(foreach c,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(c)_$(v).ok $(B)/idx_div2/div/figures_$(c)_$(v).ok)) \
        $(B)/sg13g2_dfrbp_1/typ.ok $(B)/sg13g2_dfrbp_1/slow.ok
-reports: views $(DIV)
+reports: views $(DIV) $(SEE)
 	tclsh tcl/liblef.tcl $(CELLS)
 	tclsh tcl/report.tcl $(CELLS)
 	tclsh tcl/divtable.tcl idx_div2
@@ -91,7 +99,8 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/nokit.ok $(B)/tests/nokit_self.ok \
           $(B)/tests/damage_crosscut.ok $(B)/tests/lefcheck.ok $(B)/tests/lefcheck_damage.ok \
           $(B)/tests/verilog.ok $(B)/tests/sta.ok $(B)/tests/liblef.ok \
-          $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok
+          $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok \
+          $(B)/tests/see_bad.ok $(B)/tests/see_proofs.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -149,6 +158,9 @@ $(B)/tests/libcheck_damage.ok: $(B)/idx_latch/ext.ok tests/libcheck.tcl
 $(B)/tests/liblef.ok: $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) tcl/liblef.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/liblef.tcl --check $(CELLS) && touch $@
+$(B)/tests/see_%.ok: $(B)/idx_div2/ext.ok tests/see.tcl tcl/see.tcl tcl/divider.tcl
+	@mkdir -p $(@D)
+	tclsh tests/see.tcl $* && touch $@
 $(B)/tests/badinput.ok: $(foreach c,$(CELLS),$(B)/$(c)/layout.ok) tests/badinput.tcl $(LIBTCL)
 	@mkdir -p $(@D)
 	tclsh tests/badinput.tcl && touch $@

@@ -30,6 +30,29 @@ proc idx::div::dut {cell view} {
     return [idx::dut $cell $view]
 }
 
+# ckdrive VCC FIN TSTOP: the CK/CKN sources, rising CK-CKN crossings at
+# n/FIN. Below 10 GHz a square clock (20 ps edges): a slow sine crossing
+# makes ngspice crawl through thousands of fine steps.
+proc idx::div::ckdrive {vcc fin tstop} {
+    variable vcm_off; variable amp
+    set vcm [expr {$vcc - $vcm_off}]
+    if {$fin >= 10e9} {
+        return "VCK ck 0 SIN($vcm $amp $fin 0 0 0)\nVCKN ckn 0 SIN($vcm $amp $fin 0 0 180)"
+    }
+    set per [expr {1.0 / $fin}]
+    set hi [expr {$vcm + $amp}]; set lo [expr {$vcm - $amp}]
+    # both inputs start at the common mode (a balanced start, as a
+    # sine's, lets a damaged copy find its operating point)
+    set a [list 0 $vcm [expr {$per / 4}] $vcm]; set b $a
+    for {set t [expr {$per / 4}]} {$t < $tstop} {set t [expr {$t + $per}]} {
+        foreach {t1 v} [list $t $hi [expr {$t + $per / 2}] $lo] {
+            lappend a [expr {$t1 + 20e-12}] $v [expr {$t1 + $per / 2}] $v
+            lappend b [expr {$t1 + 20e-12}] [expr {2 * $vcm - $v}] [expr {$t1 + $per / 2}] [expr {2 * $vcm - $v}]
+        }
+    }
+    return "VCK ck 0 PWL([join $a])\nVCKN ckn 0 PWL([join $b])"
+}
+
 # tran_run NAME CORNER VIEW CELL FIN [VCC] [CKMODE]: the deck of one
 # transient (for idx::spice_par); its samples are read by tran_data. CKMODE
 # sine (default) or dc (both clock inputs at the common mode with a small
@@ -40,25 +63,9 @@ proc idx::div::tran_run {dir name corner view cell fin {vcc ""} {ckmode sine} {n
     if {$ncyc eq ""} { set ncyc [expr {$settle + $cycles + 2}] }
     if {$vcc eq ""} { set vcc [idx::p vcc] }
     set vcm [expr {$vcc - $vcm_off}]
-    if {$ckmode eq "sine" && $fin < 10e9} {
-        # below 10 GHz a square clock (20 ps edges): a slow sine crossing
-        # makes ngspice crawl through thousands of fine steps
+    if {$ckmode eq "sine"} {
         set tstop [expr {2.0 * $ncyc / $fin}]
-        set per [expr {1.0 / $fin}]
-        set hi [expr {$vcm + $amp}]; set lo [expr {$vcm - $amp}]
-        # both inputs start at the common mode (a balanced start, as a
-        # sine's, lets a damaged copy find its operating point)
-        set a [list 0 $vcm [expr {$per / 4}] $vcm]; set b $a
-        for {set t [expr {$per / 4}]} {$t < $tstop} {set t [expr {$t + $per}]} {
-            foreach {t1 v} [list $t $hi [expr {$t + $per / 2}] $lo] {
-                lappend a [expr {$t1 + 20e-12}] $v [expr {$t1 + $per / 2}] $v
-                lappend b [expr {$t1 + 20e-12}] [expr {2 * $vcm - $v}] [expr {$t1 + $per / 2}] [expr {2 * $vcm - $v}]
-            }
-        }
-        set ck "VCK ck 0 PWL([join $a])\nVCKN ckn 0 PWL([join $b])"
-    } elseif {$ckmode eq "sine"} {
-        set tstop [expr {2.0 * $ncyc / $fin}]
-        set ck "VCK ck 0 SIN($vcm $amp $fin 0 0 0)\nVCKN ckn 0 SIN($vcm $amp $fin 0 0 180)"
+        set ck [ckdrive $vcc $fin $tstop]
     } else {
         set tstop 2.5e-9
         set ck "VCK ck 0 PWL(0 [expr {$vcm + 0.05}] 5p $vcm)\nVCKN ckn 0 $vcm"

@@ -566,15 +566,15 @@ proc idx::spice_par {dir runs} {
         spit $deck "* $name at $corner\n.lib cornerHBT.lib $h\n.lib cornerRES.lib $rr\n.lib cornerCAP.lib $c\n$body\n.end\n"
         # one thread an ngspice: the runs themselves are the parallelism, and
         # OpenMP threads of several runs spinning on too few cores crawl
-        lappend jobs "OMP_NUM_THREADS=1 ngspice -b [list [file tail $deck]] > [list $name.log] 2>&1; echo \$? > [list $name.rc]"
+        set job [file join $dir $name.sh]
+        spit $job "OMP_NUM_THREADS=1 ngspice -b [list [file tail $deck]] > [list $name.log] 2>&1; echo \$? > [list $name.rc]\n"
+        lappend jobs [file tail $job]
     }
-    set n [cores]
+    # a pool of as many runs at a time as the machine has cores: a long run
+    # does not hold back the next ones
     set here [pwd]
     cd $dir
-    for {set i 0} {$i < [llength $jobs]} {incr i $n} {
-        set batch [lrange $jobs $i [expr {$i + $n - 1}]]
-        exec sh -c "[join [lmap j $batch {string cat "( $j ) &"}] " "] wait"
-    }
+    if {[llength $jobs]} { exec xargs -P [cores] -n 1 sh << [join $jobs \n] }
     cd $here
     set out {}
     foreach r $runs {
@@ -594,7 +594,9 @@ proc idx::spice_par {dir runs} {
     return $out
 }
 
+# cores: parallel runs; IDX_JOBS overrides (a shared machine)
 proc idx::cores {} {
+    if {[info exists ::env(IDX_JOBS)] && [string is integer -strict $::env(IDX_JOBS)] && $::env(IDX_JOBS) > 0} { return $::env(IDX_JOBS) }
     if {[catch {exec nproc} n]} { set n 2 }
     return $n
 }

@@ -1,0 +1,708 @@
+# The charge-injection (single-event) bench for the divide-by-2 cells.
+#
+# Strike model: the second paper's four-terminal equivalent of the ion-
+# induced currents (its Fig. 2 and Equation (1)) on one npn13G2 of the
+# flattened RC-extracted netlist: i_bp from C to B, i_sp from C to the
+# substrate, i_en from E to C, so that the collector takes
+# i_cn = -(i_bp + i_sp + i_en). Each is the third paper's double exponential
+# (its Equation (1)), I(t) = Q/(tauF - tauR) (exp(-t/tauF) - exp(-t/tauR)),
+# with its typical tauF = 0.10 ns and tauR = 0.05 ns. Q is the charge the
+# collector collects; it splits as `split` below. Mode "c" injects all of Q
+# at the collector alone (to the substrate), as the first paper does.
+#
+# Classification against a strike-free run: the differential output is
+# sampled once a clock period, 3/4 of a period after each CK rising edge
+# (the outputs have settled: CK->OUT is about 12 ps of the 50 ps period).
+# A sample is wrong when it is not on the strike-free side by at least
+# `vfrac` of the strike-free value. ok: no wrong sample; transient: wrong
+# samples, then the last `tail` samples right again (the outputs return to
+# the strike-free sequence); flip: the last `tail` samples all inverted (a
+# phase flip kept by the feedback loop); unsettled: neither by the end of
+# the run (counted as an error, not a flip).
+#
+#   tclsh tcl/see.tcl list CELL                     the HBT names a strike can name
+#   tclsh tcl/see.tcl qcrit CELL [opts] [HBT ...]   critical charge per HBT (default: the core)
+#   tclsh tcl/see.tcl map CELL HBT [opts]           strike time x charge map (PNG)
+#   tclsh tcl/see.tcl run CELL HBT -q C [-t S]      one strike: its class
+#   tclsh tcl/see.tcl all CELL                      make see: table, map, step check
+#   tclsh tcl/see.tcl proofs CELL HBT               the make-test proofs
+#   options: -corner typ|slow  -mode four|c  -fclk HZ  -tmax S  -view ext|sch
+# Results: build/CELL/see/*.result, reports/see_CELL.md, reports/see_CELL_map.png.
+
+if {[info procs ::idx::step_bench] eq ""} { source [file join [file dirname [info script]] flow.tcl] }
+if {[info procs ::idx::div::ckdrive] eq ""} { source [file join [file dirname [info script]] divider.tcl] }
+
+namespace eval idx::see {
+    variable self [file normalize [info script]]
+    # pulse: the third paper's typical time constants
+    variable taur 50e-12
+    variable tauf 100e-12
+    # share of the collector charge Q carried by each source (sums to 1).
+    # The papers give no numbers for this split; the second paper finds
+    # that i_sp dominates i_cn (the collector-substrate junction collects
+    # most, Sec. VI-A), so the substrate takes the largest share. Ours.
+    variable split {bp 0.30 sp 0.60 en 0.10}
+    variable fclk 20e9
+    variable qmin 1e-15
+    variable qmax 10e-12
+    variable res 0.02
+    variable ntimes 8
+    variable pre 3
+    # periods observed after the strike: until the pulse has fallen below
+    # `irest` (5 % of the tail current), plus 150 ps to settle, plus the
+    # `tail` readings that decide the class; at least `post`
+    variable post 8
+    variable irest 75e-6
+    variable tail 4
+    variable vfrac 0.33
+    variable tmax 2e-12
+    variable ports {VCC VEE BIAS CK CKN OUTP OUTN}
+}
+
+# hbts CELL VIEW -> dict NAME {c b e s} of every npn13G2, NAME the instance
+# path with the device cell's own levels dropped (M/STORE/Q1).
+proc idx::see::hbts {cell {view ext}} {
+    set f [expr {$view eq "ext" ? [file join [idx::bdir $cell] $cell.rc.spice] : [idx::schematic $cell]}]
+    if {![file exists $f]} { idx::die "see $cell: $f missing: run 'make build/$cell/ext.ok'" }
+    set d [dict create]
+    foreach e [idx::flatten $f $cell] {
+        lassign $e name type nodes
+        if {$type ne "npn13G2"} continue
+        set p {}
+        foreach c [split $name /] {
+            if {[regexp {^[Xx]?(npn13g2|0$)} $c]} break
+            lappend p [regsub {^[Xx]} $c ""]
+        }
+        dict set d [join $p /] [lmap n $nodes { string map {/ _ # _h} $n }]
+    }
+    return $d
+}
+
+# core CELL -> the HBTs of the divider core: all but those of the output
+# buffer and the bias reference (top instances of idx_efbuf or idx_bias).
+proc idx::see::core {cell} {
+    set skip {}
+    foreach l [idx::spice_lines [file join [idx::bdir $cell] $cell.rc.spice]] {
+        if {[regexp {^\.subckt\s+(\S+)} $l -> cur]} continue
+        if {[info exists cur] && $cur eq $cell && [regexp {^X(\S+)\s.*\s(idx_efbuf|idx_bias)$} $l -> inst]} { lappend skip $inst }
+    }
+    return [lsort [lmap n [dict keys [hbts $cell]] {
+        if {[lindex [split $n /] 0] in $skip} continue
+        set n
+    }]]
+}
+
+# strike file: the flat netlist of CELL with the strike sources on the
+# HBTs STRIKES = {NAME WEIGHT ...} (one HBT: weight 1), amplitudes from the
+# deck's .param see_i (peak-scaled charge) and see_t (onset).
+proc idx::see::netlist {cell tag strikes mode {view ext}} {
+    variable split; variable taur; variable tauf; variable ports
+    set d [idx::bdir $cell see]
+    set f [file join $d ${tag}_${mode}_$view.spice]
+    set src [expr {$view eq "ext" ? [file join [idx::bdir $cell] $cell.rc.spice] : [idx::schematic $cell]}]
+    # reused only if newer than the netlist and this script (the split)
+    if {[file exists $f] && [file mtime $f] >= max([file mtime $src], [file mtime $::idx::see::self])} { return $f }
+    set all [hbts $cell $view]
+    set lines {}
+    set i 0
+    foreach {dev w} $strikes {
+        if {![dict exists $all $dev]} {
+            idx::die "see $cell: no HBT named '$dev' in [file tail $src] (known: [join [lsort [dict keys $all]] {, }])"
+        }
+        if {![string is double -strict $w] || $w < 0} { idx::die "see $cell: weight $w of $dev must be >= 0" }
+        lassign [dict get $all $dev] c b e s
+        incr i
+        set ex [list apply {{taur tauf a} { format "EXP(0 {see_i*%s} {see_t} %g {see_t} %g)" $a $taur $tauf }} $taur $tauf]
+        if {$mode eq "c"} {
+            lappend lines "Icn_see$i $c $s [{*}$ex $w]"
+        } else {
+            lappend lines "Ibp_see$i $c $b [{*}$ex [expr {$w * [dict get $split bp]}]]"
+            lappend lines "Isp_see$i $c $s [{*}$ex [expr {$w * [dict get $split sp]}]]"
+            lappend lines "Ien_see$i $e $c [{*}$ex [expr {$w * [dict get $split en]}]]"
+        }
+    }
+    set tmp $f.flat[pid]
+    idx::write_flat [idx::flatten $src $cell] $tmp ${cell}_see $ports
+    set txt [idx::slurp $tmp]
+    file delete $tmp
+    regsub {\.ends} $txt "* strike sources ($mode)\n[join $lines \n]\n.ends" txt
+    idx::spit $f $txt
+    return $f
+}
+
+# periods CHARGE FCLK -> the periods observed after the strike one
+proc idx::see::periods {q fclk} {
+    variable taur; variable tauf; variable post; variable irest; variable tail
+    set ipk [expr {$q / ($tauf - $taur)}]
+    set td [expr {$ipk > $irest ? $tauf * log($ipk / $irest) : 0}]
+    return [expr {max($post, int(ceil(($td + 150e-12) * $fclk)) + $tail)}]
+}
+
+# sample_times FCLK N: the times the output is read, 3/4 of a period after
+# each CK rising edge, for N periods.
+proc idx::see::sample_times {fclk n} {
+    set t {}
+    for {set k 0} {$k < $n} {incr k} { lappend t [expr {($k + 0.75) / $fclk}] }
+    return $t
+}
+
+# deck NAME NETLIST Q TS ...: one transient, the samples measured (REFQ:
+# the charge whose run length it takes, for the strike-free reference).
+proc idx::see::deck {cell name netlist q ts corner fclk tmax {refq ""}} {
+    variable taur; variable tauf; variable pre
+    set vcc [idx::p vcc]
+    set n [expr {$pre + 1 + [periods [expr {$refq eq "" ? $q : $refq}] $fclk]}]
+    set tstop [expr {$n / $fclk}]
+    set meas {}
+    set k 0
+    foreach t [sample_times $fclk $n] { lappend meas "meas tran s$k find vd at=$t"; incr k }
+    return [list $name $corner ".include $netlist
+.param see_t=$ts see_i=[expr {$q / ($tauf - $taur)}]
+X1 vcc 0 bias ck ckn outp outn ${cell}_see
+V1 vcc 0 $vcc
+[idx::div::ckdrive $vcc $fclk $tstop]
+CP outp 0 20f
+CN outn 0 20f
+.option rshunt=1e9
+.control
+tran [expr {$tmax}] $tstop 0 [expr {$tmax}]
+let vd = v(outp) - v(outn)
+[join $meas \n]
+.endc
+"]
+}
+
+proc idx::see::vec {m} {
+    set v {}
+    for {set k 0} {[dict exists $m s$k]} {incr k} { lappend v [dict get $m s$k] }
+    return $v
+}
+
+# classify REF RUN -> ok | transient | flip | unsettled (see the top).
+proc idx::see::classify {ref run} {
+    variable pre; variable tail; variable vfrac
+    if {![llength $run]} { return unsettled }
+    set wrong 0; set states {}
+    if {[llength $run] > [llength $ref]} { return unsettled }
+    foreach r [lrange $ref $pre [expr {[llength $run] - 1}]] v [lrange $run $pre end] {
+        set s [expr {$r >= 0 ? 1 : -1}]
+        set m [expr {$vfrac * abs($r)}]
+        set st [expr {$v * $s >= $m ? "right" : ($v * $s <= -$m ? "inverted" : "lost")}]
+        if {$st ne "right"} { incr wrong }
+        lappend states $st
+    }
+    if {!$wrong} { return ok }
+    set last [lsort -unique [lrange $states end-[expr {$tail - 1}] end]]
+    if {$last eq "right"} { return transient }
+    if {$last eq "inverted"} { return flip }
+    return unsettled
+}
+
+proc idx::see::is_error {c} { expr {$c ne "ok"} }
+proc idx::see::is_flip {c} { expr {$c eq "flip"} }
+
+# opts ARGS -> dict of the options with defaults; bad values are one line.
+proc idx::see::opts {argl} {
+    variable fclk; variable tmax
+    set o [dict create corner typ mode four fclk $fclk tmax $tmax view ext q "" t 0]
+    set rest {}
+    for {set i 0} {$i < [llength $argl]} {incr i} {
+        set a [lindex $argl $i]
+        if {[string index $a 0] eq "-" && [dict exists $o [string range $a 1 end]]} {
+            dict set o [string range $a 1 end] [lindex $argl [incr i]]
+        } else { lappend rest $a }
+    }
+    idx::corner [dict get $o corner]
+    if {[dict get $o mode] ni {four c}} { idx::die "see: -mode [dict get $o mode] unknown (allowed: four, c)" }
+    foreach {k lo hi} {fclk 10e9 50e9 tmax 0.05e-12 2e-12} {
+        set v [dict get $o $k]
+        if {![string is double -strict $v] || $v < $lo || $v > $hi} { idx::die "see: -$k $v out of range ($lo..$hi)" }
+    }
+    set q [dict get $o q]
+    if {$q ne "" && (![string is double -strict $q] || $q < 0 || $q > $::idx::see::qmax)} {
+        idx::die "see: -q $q out of range (charge in coulomb, 0..$::idx::see::qmax)"
+    }
+    set t [dict get $o t]
+    if {![string is double -strict $t] || $t < 0 || $t >= 1.0 / [dict get $o fclk]} {
+        idx::die "see: -t $t out of range (strike onset after the CK rising edge, 0..[expr {1.0 / [dict get $o fclk]}] s)"
+    }
+    dict set o rest $rest
+    return $o
+}
+
+# reference CELL O: the strike-free samples (a netlist with no source).
+proc idx::see::reference {cell o} {
+    dict with o {}
+    set d [idx::bdir $cell see]
+    set f [netlist $cell ref_$view {} four $view]
+    set name ref_[tag $o]
+    lassign [idx::spice_par $d [list [deck $cell $name $f 0 0 $corner $fclk $tmax $::idx::see::qmax]]] m
+    set ref [vec $m]
+    if {![llength $ref]} { idx::die "see $cell: the strike-free run gave no samples (build/$cell/see/$name.log)" }
+    foreach r [lrange $ref $::idx::see::pre end] {
+        if {abs($r) < 0.1} { idx::die "see $cell: the strike-free output is not settled at a sample ($r V): the divider does not divide at [expr {$fclk / 1e9}] GHz, $corner" }
+    }
+    return $ref
+}
+
+proc idx::see::tag {o} {
+    return "[dict get $o corner]_[dict get $o mode]_[format %g [expr {[dict get $o fclk] / 1e9}]]G_[format %g [expr {[dict get $o tmax] * 1e12}]]ps"
+}
+
+# strike_times O -> onsets across one clock period from the CK rising edge
+# that opens period `pre`.
+proc idx::see::strike_times {fclk} {
+    variable pre; variable ntimes
+    set t {}
+    for {set j 0} {$j < $ntimes} {incr j} { lappend t [expr {($pre + double($j) / $ntimes) / $fclk}] }
+    return $t
+}
+
+# runs CELL O JOBS -> classes. JOBS: list of {NETLIST Q TS}. Runs them in
+# parallel, names by content so a repeat is read back, not re-run.
+proc idx::see::runs {cell o ref jobs} {
+    variable done
+    dict with o {}
+    set d [idx::bdir $cell see]
+    set decks {}; set names {}
+    foreach j $jobs {
+        lassign $j nl q ts
+        set name r_[string range [::md5hex "$nl $q $ts [tag $o] [periods $q $fclk]"] 0 11]
+        lappend names $name
+        if {![file exists [file join $d $name.cls]]} { lappend decks [deck $cell $name $nl $q $ts $corner $fclk $tmax] }
+    }
+    # in chunks of four runs a core, with progress between them
+    set chunk [expr {4 * [idx::cores]}]
+    set t0 [clock milliseconds]
+    for {set i 0} {$i < [llength $decks]} {incr i $chunk} {
+        set part [lrange $decks $i [expr {$i + $chunk - 1}]]
+        foreach dk $part m [idx::spice_par $d $part] { idx::spit [file join $d [lindex $dk 0].cls] "[classify $ref [vec $m]]\n" }
+        incr done [llength $part]
+        set n [expr {$i + [llength $part]}]
+        if {[llength $decks] > $chunk} {
+            set el [expr {([clock milliseconds] - $t0) / 1000.0}]
+            idx::say [format "see %s: %d of %d runs, %.0f s, about %.0f s left" $cell $n [llength $decks] $el [expr {$el / $n * ([llength $decks] - $n)}]]
+        }
+    }
+    return [lmap n $names { string trim [idx::slurp [file join $d $n.cls]] }]
+}
+
+# a short content hash for run names (Tcl has no md5 built in; crc32 of
+# the text and of its reverse)
+proc ::md5hex {s} {
+    format %08x%08x [zlib crc32 $s] [zlib crc32 [string reverse $s]]
+}
+
+# qcrit CELL O TARGETS: for each target (TAG STRIKES), the smallest charge
+# that gives an error and the smallest that gives a flip, worst over the
+# strike times, by bisection on a log scale to `res`. All targets advance
+# together, one round of parallel runs at a time; a strike time whose lower
+# bound already exceeds the worst upper bound is dropped.
+proc idx::see::qcrit {cell o targets} {
+    variable qmin; variable qmax; variable res; variable done
+    set t0 [clock milliseconds]
+    set done 0
+    set seen0 [dict create]
+    # the strike netlists first: an unknown HBT is an error before any run
+    set nl [dict create]
+    foreach {tag strikes} $targets { dict set nl $tag [netlist $cell $tag $strikes [dict get $o mode] [dict get $o view]] }
+    set ref [reference $cell $o]
+    set times [strike_times [dict get $o fclk]]
+    set js [lsort -integer [lmap x $times {lsearch $times $x}]]
+    # brackets B(tag,kind,j) = {lo hi}: lo gave no such class, hi did ("":
+    # none up to qmax). qmin is assumed clean and checked at the end only
+    # where a bracket reaches down to it.
+    foreach tag [dict keys $nl] { foreach kind {error flip} { foreach j $js { set B($tag,$kind,$j) [list $qmin ""] } } }
+    # every run narrows both kinds' brackets (a flip is an error; no error
+    # is no flip), assuming the class grows with the charge
+    set apply [list apply {{Bname tag j q c} {
+        upvar 1 $Bname B
+        foreach kind {error flip} {
+            lassign $B($tag,$kind,$j) lo hi
+            if {[idx::see::is_$kind $c]} {
+                if {$hi eq "" || $q < $hi} { set hi $q }
+            } elseif {$q > $lo && ($hi eq "" || $q < $hi)} { set lo $q }
+            set B($tag,$kind,$j) [list $lo $hi]
+        }
+    }}]
+    # round 0: one charge a decade up to qmax at every strike time (the
+    # phase flip need not grow with the charge: a grid finds its band)
+    set grid {}
+    for {set q $qmax} {$q > $qmin * 1.5} {set q [expr {$q / 10.0}]} { lappend grid $q }
+    # ascending: a bracket's hi is the smallest failing charge
+    set grid [lsort -real $grid]
+    set jobs {}; set keys {}
+    foreach tag [dict keys $nl] {
+        foreach ts $times j $js {
+            foreach q $grid { lappend jobs [list [dict get $nl $tag] $q $ts]; lappend keys [list $tag $j $q] }
+        }
+    }
+    idx::say "see $cell: round 0: [llength $jobs] runs ([dict size $nl] targets x [llength $grid] charges x [llength $times] strike times)"
+    foreach k $keys c [runs $cell $o $ref $jobs] { {*}$apply B {*}$k $c }
+    set round 0
+    while 1 {
+        incr round
+        set jobs {}; set keys {}; set seen {}
+        foreach tag [dict keys $nl] {
+            foreach kind {error flip} {
+                set best ""
+                foreach j $js {
+                    set hi [lindex $B($tag,$kind,$j) 1]
+                    if {$hi ne "" && ($best eq "" || $hi < $best)} { set best $hi }
+                }
+                if {$best eq ""} continue
+                foreach ts $times j $js {
+                    lassign $B($tag,$kind,$j) lo hi
+                    if {$hi eq "" || $lo >= $best} continue
+                    # above the worst bracket's top a run tells nothing
+                    set hi [expr {min($hi, $best)}]
+                    if {$hi / $lo <= 1 + $res} continue
+                    set q [expr {sqrt($lo * $hi)}]
+                    if {[dict exists $seen $tag,$j]} continue
+                    dict set seen $tag,$j 1
+                    lappend jobs [list [dict get $nl $tag] $q $ts]; lappend keys [list $tag $j $q]
+                }
+            }
+        }
+        if {![llength $jobs]} break
+        set el [expr {([clock milliseconds] - $t0) / 1000.0}]
+        idx::say [format "see %s: round %d: %d runs (%d done, %.0f s, %.2f runs/s)" $cell $round [llength $jobs] $done $el [expr {$done / max($el, 1)}]]
+        foreach k $keys c [runs $cell $o $ref $jobs] { {*}$apply B {*}$k $c }
+    }
+    # where a worst bracket reaches qmin, qmin itself is run: an error there
+    # means the critical charge is below the range
+    set jobs {}; set keys {}
+    foreach tag [dict keys $nl] {
+        foreach kind {error flip} {
+            foreach ts $times j $js {
+                lassign $B($tag,$kind,$j) lo hi
+                if {$hi ne "" && $lo == $qmin && ![dict exists $seen0 $tag,$j]} {
+                    dict set seen0 $tag,$j 1
+                    lappend jobs [list [dict get $nl $tag] $qmin $ts]; lappend keys [list $tag $j]
+                }
+            }
+        }
+    }
+    foreach k $keys c [runs $cell $o $ref $jobs] {
+        lassign $k tag j
+        foreach kind {error flip} { if {[is_$kind $c]} { set B($tag,$kind,$j) [list 0 $qmin] } }
+    }
+    set el [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set out [dict create]
+    foreach tag [dict keys $nl] {
+        foreach kind {error flip} {
+            set best ""; set bj ""
+            foreach j $js {
+                set hi [lindex $B($tag,$kind,$j) 1]
+                if {$hi ne "" && ($best eq "" || $hi < $best)} { set best $hi; set bj $j }
+            }
+            # the critical charge: the failing end of the worst bracket
+            if {$best ne "" && [lindex $B($tag,$kind,$bj) 0] == 0} { set best 0 }
+            dict set out $tag $kind [list $best $bj [lmap j $js { set B($tag,$kind,$j) }]]
+        }
+    }
+    idx::say [format "see %s: %d runs in %.0f s (%.2f runs/s)" $cell $done $el [expr {$done / max($el, 1)}]]
+    return [list $out $done $el]
+}
+
+# png FILE W H ROWS: an RGB PNG from ROWS (H lists of W {r g b} triples),
+# written with Tcl's own zlib (no image library on the machine).
+proc idx::png {file w h rows} {
+    set raw ""
+    foreach row $rows {
+        append raw \x00
+        foreach px $row { append raw [binary format ccc {*}$px] }
+    }
+    set chunk [list apply {{type data} {
+        set c [binary format I [string length $data]]
+        append c $type $data [binary format I [zlib crc32 $type$data]]
+    }}]
+    set png "\x89PNG\r\n\x1a\n"
+    append png [{*}$chunk IHDR [binary format IIccccc $w $h 8 2 0 0 0]]
+    append png [{*}$chunk IDAT [zlib compress $raw]]
+    append png [{*}$chunk IEND ""]
+    set tmp $file.tmp[pid]
+    set f [open $tmp wb]; puts -nonewline $f $png; close $f
+    file rename -force $tmp $file
+}
+
+# map CELL O HBT: class of every (strike time, charge) on a log grid of
+# `mapper` charges a decade; returns {charges times classes-by-row}.
+proc idx::see::map {cell o dev {perdec 3}} {
+    variable qmin; variable qmax; variable done
+    set t0 [clock milliseconds]
+    set done 0
+    set tag [string map {/ .} $dev]
+    set nl [netlist $cell $tag [list $dev 1.0] [dict get $o mode] [dict get $o view]]
+    set ref [reference $cell $o]
+    set times [strike_times [dict get $o fclk]]
+    set qs {}
+    set n [expr {int(round(log10($qmax / $qmin) * $perdec))}]
+    for {set i 0} {$i <= $n} {incr i} { lappend qs [expr {$qmin * pow(10, double($i) / $perdec)}] }
+    set jobs {}
+    foreach q $qs { foreach ts $times { lappend jobs [list $nl $q $ts] } }
+    idx::say "see $cell map $dev: [llength $jobs] runs ([llength $qs] charges x [llength $times] strike times)"
+    set cls [runs $cell $o $ref $jobs]
+    set el [expr {([clock milliseconds] - $t0) / 1000.0}]
+    idx::say [format "see %s map %s: %d runs in %.0f s" $cell $dev $done $el]
+    set rows {}
+    foreach q $qs { lappend rows [lrange $cls 0 [expr {[llength $times] - 1}]]; set cls [lrange $cls [llength $times] end] }
+    return [list $qs $times $rows]
+}
+
+namespace eval idx::see { variable colours {ok {46 139 87} transient {240 200 40} flip {200 30 30} unsettled {120 60 160}} }
+
+# map_png FILE MAP: one block per run, charge upwards, strike time to the
+# right, grey lines between blocks.
+proc idx::see::map_png {file m} {
+    variable colours
+    lassign $m qs times rows
+    set bw 24; set bh 12
+    set w [expr {[llength $times] * $bw + 1}]; set h [expr {[llength $qs] * $bh + 1}]
+    set img {}
+    for {set y 0} {$y < $h} {incr y} {
+        set line {}
+        set qi [expr {[llength $qs] - 1 - $y / $bh}]
+        for {set x 0} {$x < $w} {incr x} {
+            if {$y % $bh == 0 || $x % $bw == 0 || $qi < 0 || $x / $bw >= [llength $times]} { lappend line {160 160 160}; continue }
+            lappend line [dict get $colours [lindex $rows $qi [expr {$x / $bw}]]]
+        }
+        lappend img $line
+    }
+    idx::png $file $w $h $img
+}
+
+proc idx::see::fc {q} {
+    if {$q eq ""} { return ">[format %g [expr {$::idx::see::qmax * 1e15}]]" }
+    if {$q == 0} { return "<[format %g [expr {$::idx::see::qmin * 1e15}]]" }
+    return [format %.1f [expr {$q * 1e15}]]
+}
+
+# ---------------------------------------------------------------- layout
+
+# centres CELL -> dict HBT {x y}: each npn13G2's emitter centre (the origin
+# of its npn13g2_base cell) in um, from the .mag files the flow wrote,
+# named as in the extracted netlist (M/STORE/Q1).
+proc idx::see::centres {cell} {
+    set out [dict create]
+    _centres $cell {} {1 0 0 0 1 0} out
+    return $out
+}
+
+proc idx::see::magfile {cell} {
+    foreach f [list [file join [idx::bdir $cell] mag $cell.mag] {*}[glob -nocomplain [file join $::idx::root build * mag $cell.mag]]] {
+        if {[file exists $f]} { return $f }
+    }
+    idx::die "see: no layout $cell.mag under build/ (run make first)"
+}
+
+proc idx::see::_centres {cell path T outvar} {
+    upvar $outvar out
+    set lines [split [idx::slurp [magfile $cell]] \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {![regexp {^use\s+(\S+)\s+(\S+)} [lindex $lines $i] -> sub inst]} continue
+        set t {1 0 0 0 1 0}
+        for {set k [expr {$i + 1}]} {$k < [llength $lines] && ![string match use* [lindex $lines $k]] && ![string match <<* [lindex $lines $k]]} {incr k} {
+            if {[regexp {^transform\s+(.*)$} [lindex $lines $k] -> t]} break
+        }
+        # compose: parent T after child t (Magic: x' = a x + b y + c)
+        lassign $T A B C D E F
+        lassign $t a b c d e f
+        set TT [list [expr {$A*$a + $B*$d}] [expr {$A*$b + $B*$e}] [expr {$A*$c + $B*$f + $C}] \
+                     [expr {$D*$a + $E*$d}] [expr {$D*$b + $E*$e}] [expr {$D*$c + $E*$f + $F}]]
+        if {$sub eq "npn13g2_base"} {
+            # Magic units of 10 nm (0.005 um lambda x 2)
+            dict set out [join $path /] [list [expr {[lindex $TT 2] / 100.0}] [expr {[lindex $TT 5] / 100.0}]]
+        } else {
+            _centres $sub [concat $path [list $inst]] $TT out
+        }
+    }
+}
+
+# share CELL AT -> {HBT WEIGHT ...}: a strike at the centre of HBT AT
+# deposits on every HBT the weight of the first paper's position term of
+# its Equation (2), exp(-2 (d/w)^2), d the distance between centres. Read
+# with x in units of 10 nm, the fitted width 197 gives w = 1.97 um, and
+# Equation (2) then returns Table 1's 100 pJ peak at the stated 1.5 um
+# (our reading; the paper does not give the unit). Weights below 1e-3 are
+# dropped. REACH (um) overrides w (a stated alternative).
+proc idx::see::share {cell at {reach 1.97}} {
+    set c [centres $cell]
+    if {![dict exists $c $at]} { idx::die "see $cell: no HBT named '$at' in the layout (known: [join [lsort [dict keys $c]] {, }])" }
+    lassign [dict get $c $at] x0 y0
+    set out {}
+    dict for {n xy} $c {
+        lassign $xy x y
+        set w [expr {exp(-2.0 * (hypot($x - $x0, $y - $y0) / $reach) ** 2)}]
+        if {$w >= 1e-3} { lappend out $n [format %.4g $w] }
+    }
+    return $out
+}
+
+# onset TIME-INDEX -> "N ps" after the CK rising edge (and the pulse peak)
+proc idx::see::when {j fclk} {
+    variable ntimes; variable taur; variable tauf
+    if {$j eq ""} { return "-" }
+    set on [expr {double($j) / $ntimes / $fclk * 1e12}]
+    set pk [expr {$on + $taur * $tauf / ($tauf - $taur) * log($tauf / $taur) * 1e12}]
+    return [format "%.1f (peak %.1f)" $on $pk]
+}
+
+# all CELL O: the per-HBT table of the core, the map of the most sensitive
+# HBT, the time-step check on it; reports/see_CELL.md and the PNG.
+proc idx::see::all {cell o} {
+    variable tmax; variable split; variable taur; variable tauf; variable vfrac; variable tail; variable res
+    set t0 [clock milliseconds]
+    set devs [core $cell]
+    set targets {}
+    foreach dv $devs { lappend targets [string map {/ .} $dv] [list $dv 1.0] }
+    lassign [qcrit $cell $o $targets] r n el
+    set fclk [dict get $o fclk]
+    set rows {}; set worst ""; set wq ""
+    foreach dv $devs {
+        set t [string map {/ .} $dv]
+        lassign [dict get $r $t error] qe je
+        lassign [dict get $r $t flip] qf jf
+        if {$qe ne "" && ($wq eq "" || $qe < $wq)} { set wq $qe; set worst $dv }
+        lappend rows [list $dv $qe $je $qf $jf]
+    }
+    set res_lines [list "runs $n" "seconds [format %.0f $el]" "worst_hbt $worst" "qcrit_worst_fC [fc $wq]"]
+    # the time-step check: the worst HBT again at half the maximum step
+    set o2 $o; dict set o2 tmax [expr {[dict get $o tmax] / 2}]
+    set tag [string map {/ .} $worst]
+    lassign [qcrit $cell $o2 [list $tag [list $worst 1.0]]] r2
+    set q2 [lindex [dict get $r2 $tag error] 0]
+    set dq [expr {abs($q2 - $wq) / $wq * 100}]
+    lappend res_lines "qcrit_halfstep_fC [fc $q2]" "halfstep_change_pct [format %.1f $dq]"
+    # the map of the worst HBT
+    set m [map $cell $o $worst]
+    set png [file join $::idx::root reports see_${cell}_map.png]
+    map_png $png $m
+    lassign $m qs times mrows
+    set total [expr {([clock milliseconds] - $t0) / 1000.0}]
+    idx::spit [file join [idx::bdir $cell see] see_[dict get $o corner].result] "[join $res_lines \n]\n"
+
+    set c [dict get $o corner]
+    set md {}
+    lappend md "# Critical charge per HBT: $cell" ""
+    lappend md "Written by \`make see\` (tcl/see.tcl) from ngspice runs of the Magic RC-extracted netlist at the $c corner, VCC 3.0 V, clock [format %g [expr {$fclk/1e9}]] GHz (sine, 0.8 V differential peak to peak), 20 fF on each output. Reproduce: \`make see\`; one HBT: \`tclsh tcl/see.tcl qcrit $cell M/STORE/Q1\`."
+    lappend md ""
+    lappend md "Strike: [expr {[dict get $o mode] eq "c" ? "all charge at the collector (to the substrate), as the first paper" : "the second paper's four-terminal sources (i_bp C to B, i_sp C to substrate, i_en E to C; i_cn = -(i_bp + i_sp + i_en)), collector charge Q split [dict get $split bp] / [dict get $split sp] / [dict get $split en] (base / substrate / emitter; ours: the papers give no numbers, the second paper finds the substrate share dominant)"}"]; double exponential with tauR [format %g [expr {$taur*1e12}]] ps and tauF [format %g [expr {$tauf*1e12}]] ps (the third paper's typical values). npn13G2 as the kit sets it: sw_nqs = 0 (no excess-phase delay)."
+    lappend md ""
+    lappend md "Classes, against a strike-free run, from the differential output read 3/4 of a clock period after every CK rising edge; a reading is wrong when it is not on the strike-free side by [expr {int($vfrac*100)}] % of the strike-free value: **ok** none wrong; **transient** wrong readings, then the last $tail right again; **flip** the last $tail inverted (the feedback loop keeps the phase error); **unsettled** neither by the end (the run lasts until the pulse is below 5 % of the tail current, at least [expr {$::idx::see::post}] periods, then 150 ps and $tail readings more). An error is any class but ok."
+    lappend md ""
+    lappend md "Critical charge: the smallest collector charge Q giving an error (a flip), worst over [llength $times] strike times spread over one clock period, by bisection on a log scale from [fc $::idx::see::qmin] to [fc ""] fC to [expr {int($res*100)}] %. Strike time: the pulse onset after the CK rising edge, in ps (its peak follows 69.3 ps later)."
+    lappend md ""
+    lappend md "| HBT | Qcrit error (fC) | worst strike onset (ps after CK rise) | Qcrit flip (fC) | worst strike onset for a flip (ps) |"
+    lappend md "|---|---|---|---|---|"
+    foreach row $rows {
+        lassign $row dv qe je qf jf
+        lappend md "| $dv | [fc $qe] | [when $je $fclk] | [fc $qf] | [when $jf $fclk] |"
+    }
+    lappend md ""
+    lappend md "Most sensitive HBT: **$worst**, [fc $wq] fC. $n runs in [format %.0f $el] s on [idx::cores] cores ([format %.2f [expr {$n / max($el, 1)}]] runs/s)."
+    lappend md ""
+    lappend md "Time step: with the maximum step halved ([format %g [expr {[dict get $o tmax]*1e12}]] to [format %g [expr {[dict get $o tmax]*0.5e12}]] ps) the critical charge of $worst is [fc $q2] fC, a change of [format %.1f $dq] % (limit 3 %)."
+    lappend md ""
+    lappend md "## Strike time against the clock edge" ""
+    lappend md "The first paper finds a strike at the rising clock edge worst. Here, per HBT, the worst onset is listed above; over the core:"
+    set hist [dict create]
+    foreach row $rows { set j [lindex $row 2]; if {$j ne ""} { dict incr hist $j } }
+    lappend md ""
+    lappend md "| strike onset (ps after CK rise) | HBTs whose error is worst there |"
+    lappend md "|---|---|"
+    foreach j [lsort -integer [dict keys $hist]] { lappend md "| [when $j $fclk] | [dict get $hist $j] |" }
+    lappend md ""
+    lappend md "## Map of $worst" ""
+    lappend md "![map](see_${cell}_map.png)" ""
+    lappend md "Columns: strike onset, [join [lmap j [lsort -integer [lmap x $times {lsearch $times $x}]] {format %.1f [expr {double($j)/$::idx::see::ntimes/$fclk*1e12}]}] {, }] ps after CK rise (left to right). Rows: Q from [fc [lindex $qs end]] fC (top) down to [fc [lindex $qs 0]] fC, three a decade. Colours: green ok, yellow transient, red flip, purple unsettled. The same map as text:"
+    lappend md ""
+    lappend md "| Q (fC) | [join [lmap j [lsort -integer [lmap x $times {lsearch $times $x}]] {format %.1f [expr {double($j)/$::idx::see::ntimes/$fclk*1e12}]}] { | }] |"
+    lappend md "|---[string repeat |--- [llength $times]]|"
+    for {set i [expr {[llength $qs] - 1}]} {$i >= 0} {incr i -1} {
+        lappend md "| [format %.3g [expr {[lindex $qs $i]*1e15}]] | [join [lindex $mrows $i] { | }] |"
+    }
+    lappend md "" "Total time of \`make see\`: [format %.0f $total] s."
+    idx::spit [file join $::idx::root reports see_$cell.md] "[join $md \n]\n"
+    # README: the table and the headline figures between the see markers
+    set tbl [lrange $md [lsearch $md "| HBT *"] [expr {[lsearch $md "Most sensitive*"] - 1}]]
+    set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz clock, four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC; maximum time step halved: [format %.1f $dq] % change. Details: reports/see_$cell.md.\n"
+    set readme [file join $::idx::root README.md]
+    set rt [idx::slurp $readme]
+    if {$cell eq "idx_div2" && [regsub {<!-- see:begin -->.*<!-- see:end -->} $rt "<!-- see:begin -->\n$txt<!-- see:end -->" rt]} { idx::spit $readme $rt }
+    idx::say "see $cell: reports/see_$cell.md and reports/see_${cell}_map.png ([format %.0f $total] s)"
+}
+
+# proofs CELL: zero charge on every core HBT at once gives ok at every
+# strike time; ten times one HBT's critical charge, at its worst time, is
+# an error; an unknown HBT is refused with one line (tested by the caller).
+proc idx::see::proofs {cell o dev} {
+    set devs [core $cell]
+    set all {}
+    foreach dv $devs { lappend all $dv 1.0 }
+    set nl [netlist $cell zero_all $all [dict get $o mode] [dict get $o view]]
+    set ref [reference $cell $o]
+    set times [strike_times [dict get $o fclk]]
+    set cls [runs $cell $o $ref [lmap ts $times { list $nl 0 $ts }]]
+    set bad [lsearch -all -not -exact $cls ok]
+    if {[llength $bad]} { idx::die "see proof: zero charge on all [llength $devs] core HBTs gave [lsort -unique [lmap i $bad {lindex $cls $i}]] at [llength $bad] of [llength $times] strike times" }
+    idx::say "see proof: zero charge on all [llength $devs] core HBTs: ok at all [llength $times] strike times"
+    set tag [string map {/ .} $dev]
+    lassign [qcrit $cell $o [list $tag [list $dev 1.0]]] r
+    lassign [dict get $r $tag error] qc j
+    if {$qc eq "" || $qc == 0} { idx::die "see proof: $dev has no critical charge in range ([fc $qc] fC)" }
+    set nl1 [netlist $cell $tag [list $dev 1.0] [dict get $o mode] [dict get $o view]]
+    set c10 [runs $cell $o $ref [list [list $nl1 [expr {10 * $qc}] [lindex $times $j]]]]
+    if {![is_error $c10]} { idx::die "see proof: 10 x Qcrit ([fc [expr {10*$qc}]] fC) on $dev gave '$c10', not an error" }
+    idx::say "see proof: $dev Qcrit [fc $qc] fC; 10 x Qcrit at the same strike time: $c10 (an error)"
+    idx::spit [file join [idx::bdir $cell see] proof.result] "proof_hbt $dev\nproof_qcrit_fC [fc $qc]\nproof_10x $c10\n"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    idx::kit
+    set what [lindex $argv 0]
+    set cell [lindex $argv 1]
+    if {$cell eq ""} { idx::die "usage: tclsh tcl/see.tcl list|qcrit|map CELL [options] [HBT ...]" }
+    idx::cdir $cell
+    set o [idx::see::opts [lrange $argv 2 end]]
+    switch -- $what {
+        list {
+            set c [expr {[dict get $o view] eq "ext" ? [idx::see::centres $cell] : {}}]
+            foreach n [dict keys [idx::see::hbts $cell [dict get $o view]]] {
+                puts [expr {[dict exists $c $n] ? [format "%-14s x %7.2f um  y %6.2f um" $n {*}[dict get $c $n]] : $n}]
+            }
+        }
+        qcrit {
+            set devs [dict get $o rest]
+            if {![llength $devs]} { set devs [idx::see::core $cell] }
+            set targets {}
+            foreach dv $devs { lappend targets [string map {/ .} $dv] [list $dv 1.0] }
+            lassign [idx::see::qcrit $cell $o $targets] r n el
+            foreach dv $devs {
+                set t [string map {/ .} $dv]
+                puts [format "%-14s error %8s fC (time %s)  flip %8s fC (time %s)" $dv \
+                    [idx::see::fc [lindex [dict get $r $t error] 0]] [lindex [dict get $r $t error] 1] \
+                    [idx::see::fc [lindex [dict get $r $t flip] 0]] [lindex [dict get $r $t flip] 1]]
+            }
+        }
+        map {
+            set dv [lindex [dict get $o rest] 0]
+            if {$dv eq ""} { idx::die "usage: tclsh tcl/see.tcl map CELL HBT" }
+            set m [idx::see::map $cell $o $dv]
+            idx::see::map_png [file join [idx::bdir $cell see] map_[string map {/ .} $dv].png] $m
+            foreach q [lreverse [lindex $m 0]] row [lreverse [lindex $m 2]] { puts [format "%10.3g fC  %s" [expr {$q*1e15}] $row] }
+        }
+        all { idx::see::all $cell $o }
+        run {
+            # one strike: -q charge (C), -t onset after the CK rising edge (s)
+            set dv [lindex [dict get $o rest] 0]
+            if {$dv eq "" || [dict get $o q] eq ""} { idx::die "usage: tclsh tcl/see.tcl run CELL HBT -q CHARGE [-t ONSET]" }
+            set nl [idx::see::netlist $cell [string map {/ .} $dv] [list $dv 1.0] [dict get $o mode] [dict get $o view]]
+            set ref [idx::see::reference $cell $o]
+            set ts [expr {$::idx::see::pre / [dict get $o fclk] + [dict get $o t]}]
+            puts [idx::see::runs $cell $o $ref [list [list $nl [dict get $o q] $ts]]]
+        }
+        proofs { idx::see::proofs $cell $o [lindex [dict get $o rest] 0] }
+        default { idx::die "see: '$what' unknown (allowed: list, qcrit, map, run, all, proofs)" }
+    }
+}

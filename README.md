@@ -149,6 +149,31 @@ Where the time goes: total capacitance on the busiest nodes of the extracted div
 Operating point: worst terminal VCE 1.325 V (XM/XCLK/XQ2/Xnpn13g2_base_0/X0, slow VCC=3.00) against BVCEO 1.4 V; every device and corner in build/idx_div2/div/opcheck.txt.
 <!-- divider:end -->
 
+## Single-event bench (charge injection)
+
+`make see` runs `tcl/see.tcl all idx_div2`: a strike on each HBT of the
+divider core in the RC-extracted netlist (the second paper's four-terminal
+current sources with the third paper's double-exponential pulse), classified
+against a strike-free run, and the critical charge per HBT by bisection over
+eight strike times across a clock period. It writes `reports/see_idx_div2.md`
+(settings, thresholds, the table, the strike-time comparison with the first
+paper, the time-step check) and the map `reports/see_idx_div2_map.png`.
+
+<!-- see:begin -->
+<!-- see:end -->
+
+Pointing the bench elsewhere: `tclsh tcl/see.tcl list CELL` names every HBT
+of a cell's extracted netlist (`M/STORE/Q1` = master latch, storage pair,
+first device); `tclsh tcl/see.tcl qcrit CELL HBT...` gives their critical
+charge, `... map CELL HBT` the strike-time x charge map, `... run CELL HBT -q
+50e-15 -t 10e-12` one strike's class. Options: `-corner slow`, `-mode c`
+(all charge at the collector, as the first paper), `-fclk`, `-tmax` (maximum
+time step), `-view sch` (the hand-written schematic; its names differ).
+`make test` runs the proofs (`tests/see.tcl`): zero charge on every core HBT
+at every strike time gives no error, ten times M/STORE/Q1's critical charge
+is an error, and bad input (an unknown HBT, a negative charge, an onset or
+clock out of range) is refused with one line.
+
 ## Timing views
 
 `lib/idivex_typ_3p00V_27C.lib` and `lib/idivex_slow_3p00V_27C.lib` are
