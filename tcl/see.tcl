@@ -56,7 +56,9 @@ namespace eval idx::see {
     variable tail 4
     variable vfrac 0.33
     variable tmax 2e-12
-    variable ports {VCC VEE BIAS CK CKN OUTP OUTN}
+    # bench nets of the divider ports; any other port (a second output pair
+    # OUT2P/OUT2N of a redundant divider) gets a net of its own name
+    variable nets {VCC vcc VEE 0 BIAS bias CK ck CKN ckn OUTP outp OUTN outn}
 }
 
 # hbts CELL VIEW -> dict NAME {c b e s} of every npn13G2, NAME the instance
@@ -92,11 +94,18 @@ proc idx::see::core {cell} {
     }]]
 }
 
+# ports NETLIST CELL -> the pin names of its .subckt CELL, in order.
+proc idx::see::ports {f cell} {
+    set txt [string map {"\n+" " "} [idx::slurp $f]]
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $txt -> p]} { idx::die "see: no .subckt $cell in $f" }
+    return [regexp -all -inline {\S+} $p]
+}
+
 # strike file: the flat netlist of CELL with the strike sources on the
 # HBTs STRIKES = {NAME WEIGHT ...} (one HBT: weight 1), amplitudes from the
 # deck's .param see_i (peak-scaled charge) and see_t (onset).
 proc idx::see::netlist {cell tag strikes mode {view ext}} {
-    variable split; variable taur; variable tauf; variable ports
+    variable split; variable taur; variable tauf
     set d [idx::bdir $cell see]
     set f [file join $d ${tag}_${mode}_$view.spice]
     set src [expr {$view eq "ext" ? [file join [idx::bdir $cell] $cell.rc.spice] : [idx::schematic $cell]}]
@@ -122,7 +131,7 @@ proc idx::see::netlist {cell tag strikes mode {view ext}} {
         }
     }
     set tmp $f.flat[pid]
-    idx::write_flat [idx::flatten $src $cell] $tmp ${cell}_see $ports
+    idx::write_flat [idx::flatten $src $cell] $tmp ${cell}_see [ports $src $cell]
     set txt [idx::slurp $tmp]
     file delete $tmp
     regsub {\.ends} $txt "* strike sources ($mode)\n[join $lines \n]\n.ends" txt
@@ -153,33 +162,62 @@ proc idx::see::deck {cell name netlist q ts corner fclk tmax {refq ""}} {
     set vcc [idx::p vcc]
     set n [expr {$pre + 1 + [periods [expr {$refq eq "" ? $q : $refq}] $fclk]}]
     set tstop [expr {$n / $fclk}]
+    variable nets
+    set pins [ports $netlist ${cell}_see]
+    set two [expr {"OUT2P" in $pins && "OUT2N" in $pins}]
     set meas {}
     set k 0
-    foreach t [sample_times $fclk $n] { lappend meas "meas tran s$k find vd at=$t"; incr k }
+    foreach t [sample_times $fclk $n] {
+        lappend meas "meas tran s$k find vd at=$t"
+        if {$two} { lappend meas "meas tran u$k find vd2 at=$t" }
+        incr k
+    }
+    set x [lmap p $pins { expr {[dict exists $nets $p] ? [dict get $nets $p] : [string tolower $p]} }]
     return [list $name $corner ".include $netlist
 .param see_t=$ts see_i=[expr {$q / ($tauf - $taur)}]
-X1 vcc 0 bias ck ckn outp outn ${cell}_see
+X1 [join $x] ${cell}_see
 V1 vcc 0 $vcc
 [idx::div::ckdrive $vcc $fclk $tstop]
 CP outp 0 20f
 CN outn 0 20f
+[expr {$two ? "CP2 out2p 0 20f\nCN2 out2n 0 20f" : ""}]
 .option rshunt=1e9
 .control
 tran [expr {$tmax}] $tstop 0 [expr {$tmax}]
 let vd = v(outp) - v(outn)
+[expr {$two ? "let vd2 = v(out2p) - v(out2n)" : ""}]
 [join $meas \n]
 .endc
 "]
 }
 
+# vec RESULT -> the samples of OUTP-OUTN, and of OUT2P-OUT2N if measured:
+# {s0 s1 ...} or {{s0 s1 ...} {u0 u1 ...}}
 proc idx::see::vec {m} {
-    set v {}
-    for {set k 0} {[dict exists $m s$k]} {incr k} { lappend v [dict get $m s$k] }
-    return $v
+    set out {}
+    foreach p {s u} {
+        set v {}
+        for {set k 0} {[dict exists $m $p$k]} {incr k} { lappend v [dict get $m $p$k] }
+        if {[llength $v]} { lappend out $v }
+    }
+    if {[llength $out] == 1} { return [lindex $out 0] }
+    return $out
 }
 
-# classify REF RUN -> ok | transient | flip | unsettled (see the top).
+# classify REF RUN -> ok | transient | flip | unsettled (see the top). With
+# two output pairs (a redundant divider) the cell's class is the milder of
+# the two: its redundancy claim is that one pair stays right.
 proc idx::see::classify {ref run} {
+    if {[llength [lindex $ref 0]] > 1} {
+        set rank {ok transient unsettled flip}
+        set c1 [classify1 [lindex $ref 0] [lindex $run 0]]
+        set c2 [classify1 [lindex $ref 1] [lindex $run 1]]
+        return [lindex $rank [expr {min([lsearch $rank $c1], [lsearch $rank $c2])}]]
+    }
+    return [classify1 $ref $run]
+}
+
+proc idx::see::classify1 {ref run} {
     variable pre; variable tail; variable vfrac
     if {![llength $run]} { return unsettled }
     set wrong 0; set states {}
@@ -239,7 +277,7 @@ proc idx::see::reference {cell o} {
     lassign [idx::spice_par $d [list [deck $cell $name $f 0 0 $corner $fclk $tmax $::idx::see::qmax]]] m
     set ref [vec $m]
     if {![llength $ref]} { idx::die "see $cell: the strike-free run gave no samples (build/$cell/see/$name.log)" }
-    foreach r [lrange $ref $::idx::see::pre end] {
+    foreach r [lrange [join $ref] $::idx::see::pre end] {
         if {abs($r) < 0.1} { idx::die "see $cell: the strike-free output is not settled at a sample ($r V): the divider does not divide at [expr {$fclk / 1e9}] GHz, $corner" }
     }
     return $ref
@@ -567,6 +605,9 @@ proc idx::see::all {cell o} {
         lappend rows [list $dv $qe $je $qf $jf]
     }
     set res_lines [list "runs $n" "seconds [format %.0f $el]" "worst_hbt $worst" "qcrit_worst_fC [fc $wq]"]
+    # per HBT, for the comparison table: HBT error-fC flip-fC
+    idx::spit [file join [idx::bdir $cell see] qcrit_[dict get $o corner].txt] \
+        "[join [lmap row $rows { lassign $row dv qe je qf jf; list $dv [fc $qe] [fc $qf] }] \n]\n"
     # the time-step check: the worst HBT again at half the maximum step
     set o2 $o; dict set o2 tmax [expr {[dict get $o tmax] / 2}]
     set tag [string map {/ .} $worst]

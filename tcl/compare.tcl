@@ -1,0 +1,147 @@
+# The rivals compared: reports/compare.md (and the block between the compare
+# markers in README.md), from the extracted layouts' measurements.
+#   tclsh tcl/compare.tcl qcrit CELL   critical charge of every core HBT, struck
+#                                      alone and with charge sharing (build/CELL/see/)
+#   tclsh tcl/compare.tcl table        the table, from the result files
+# Charge sharing: a strike at an HBT's centre deposits on every HBT the
+# weight of a Gaussian fall-off with distance (tcl/see.tcl idx::see::share):
+# the first paper's Equation (2) width (1.97 um, our reading of its unit)
+# and, as the stated alternative, 10 um, the second paper's default charge-
+# track depth (it simulates 50-100 um of substrate to hold what is collected),
+# taken as the lateral reach of the substrate charge.
+source [file join [file dirname [info script]] see.tcl]
+
+namespace eval idx::cmp {
+    variable cells {idx_div2 idx_div2_sp idx_div2_cs idx_div2_rd}
+    variable what {
+        idx_div2    "plain (the first paper's unhardened master stage, twice)"
+        idx_div2_sp "plain, storage pair spaced apart"
+        idx_div2_cs "current sharing (the second paper's Fig. 3/4)"
+        idx_div2_rd "redundant, decoupled (the first paper's Fig. 10/12)"
+    }
+    variable reaches {1.97 10}
+}
+
+# storage CELL -> {distance HBT1 HBT2}: the closest cross-coupled pair (each
+# one's base on the other's collector) of the master latch, measured
+# between emitter centres in the layout.
+proc idx::cmp::storage {cell} {
+    set h [idx::see::hbts $cell]
+    set c [idx::see::centres $cell]
+    set best ""
+    dict for {a na} $h {
+        dict for {b nb} $h {
+            if {$a >= $b || ![string match M* $a] || ![string match M* $b]} continue
+            if {[lindex $na 0] eq [lindex $nb 1] && [lindex $nb 0] eq [lindex $na 1]} {
+                lassign [dict get $c $a] xa ya
+                lassign [dict get $c $b] xb yb
+                set d [expr {hypot($xa - $xb, $ya - $yb)}]
+                if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $a $b] }
+            }
+        }
+    }
+    if {$best eq ""} { idx::die "compare $cell: no cross-coupled storage pair found under M/" }
+    return $best
+}
+
+# qcrit CELL: every core HBT struck alone, and struck at its centre with
+# sharing at each reach; results in build/CELL/see/compare_typ.txt
+proc idx::cmp::qcrit {cell} {
+    variable reaches
+    set o [idx::see::opts {}]
+    set devs [idx::see::core $cell]
+    set targets {}
+    foreach dv $devs {
+        lappend targets [string map {/ .} $dv] [list $dv 1.0]
+        foreach r $reaches {
+            set sh [idx::see::share $cell $dv $r]
+            # no neighbour within reach: the same strike as alone
+            if {[llength $sh] > 2} { lappend targets [string map {/ .} $dv]@$r $sh }
+        }
+    }
+    idx::say "compare $cell: [llength $devs] core HBTs, [expr {[llength $targets] / 2}] strikes"
+    lassign [idx::see::qcrit $cell $o $targets] r n el
+    set lines {}
+    foreach dv $devs {
+        set t [string map {/ .} $dv]
+        set l [list $dv [idx::see::fc [lindex [dict get $r $t error] 0]] [idx::see::fc [lindex [dict get $r $t flip] 0]]]
+        foreach rr $reaches {
+            set k [expr {[dict exists $r $t@$rr] ? "$t@$rr" : $t}]
+            lappend l [idx::see::fc [lindex [dict get $r $k error] 0]]
+        }
+        lappend lines $l
+    }
+    idx::spit [file join [idx::bdir $cell see] compare_typ.txt] "[join $lines \n]\n"
+    idx::spit [file join [idx::bdir $cell see] compare_typ.result] "runs $n\nseconds [format %.0f $el]\n"
+}
+
+proc idx::cmp::res {dir} {
+    set r [dict create]
+    foreach f [glob -nocomplain -directory $dir *.result] { set r [dict merge $r [string trim [idx::slurp $f]]] }
+    return $r
+}
+
+# num "<1" / ">10000" / "12.3" -> a number for the minimum (bounds as is)
+proc idx::cmp::num {v} { string trim $v "<>" }
+
+proc idx::cmp::table {} {
+    variable cells; variable what; variable reaches
+    set rows {}
+    foreach cell $cells {
+        set d [res [idx::bdir $cell div]]
+        lassign [idx::size $cell] w h
+        set area [expr {$w * $h}]
+        set f [file join [idx::bdir $cell see] compare_typ.txt]
+        if {![file exists $f]} { idx::die "compare: $f missing (run make compare)" }
+        set per {}
+        foreach l [split [string trim [idx::slurp $f]] \n] { lappend per $l }
+        set worst [lindex [lsort -real -index 1 [lmap l $per { list [lindex $l 0] [num [lindex $l 1]] [lindex $l 1] }]] 0]
+        set ws {}
+        foreach k {3 4} {
+            lappend ws [lindex [lsort -real [lmap l $per { num [lindex $l $k] }]] 0]
+        }
+        lassign [storage $cell] sd s1 s2
+        set p [expr {[dict exists $d power_typ_ext] ? [dict get $d power_typ_ext] : "-"}]
+        lappend rows [list $cell $area $p \
+            [expr {[dict exists $d fmax_typ_ext] ? [dict get $d fmax_typ_ext] : "-"}] \
+            [expr {[dict exists $d fmax_slow_ext] ? [dict get $d fmax_slow_ext] : "-"}] \
+            [lindex $worst 0] [lindex $worst 2] [lindex $worst 1] $ws $sd $per]
+    }
+    set md {}
+    lappend md "| divider | topology | area (um2) | power typ (mW) | supply current (mA) | max toggle typ / slow (GHz) | storage pair spacing (um) | worst HBT | Qcrit worst HBT (fC) | area per fC (um2/fC) | Qcrit worst, sharing w = [join $reaches { / }] um (fC) |"
+    lappend md "|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach r $rows {
+        lassign $r cell area p ft fs wd wq wqn ws sd
+        set apf [expr {$wqn > 0 ? [format %.1f [expr {$area / $wqn}]] : "-"}]
+        set i [expr {$p ne "-" ? [format %.2f [expr {$p / [idx::p vcc]}]] : "-"}]
+        lappend md "| $cell | [dict get $what $cell] | [format %.0f $area] | $p | $i | $ft / $fs | [format %.2f $sd] | $wd | $wq | $apf | [join [lmap x $ws {format %.1f $x}] { / }] |"
+    }
+    # the winner: least area per fC
+    set ranked [lsort -real -index 1 [lmap r $rows { lassign $r cell area - - - - - wqn; list $cell [expr {$wqn > 0 ? $area / $wqn : 1e99}] }]]
+    lassign [lindex $ranked 0] win wv
+    lassign [lindex $ranked 1] sec sv
+    lappend md "" [format "Least area per femtocoulomb: **%s**, %.1f um2/fC, %.0f %% less than %s (%.1f um2/fC)." $win $wv [expr {(1 - $wv / $sv) * 100}] $sec $sv]
+    lappend md "" "Critical charge per HBT (fC; struck alone: error / flip):" ""
+    foreach r $rows {
+        lassign $r cell - - - - - - - - - per
+        lappend md "- $cell: [join [lmap l $per { format "%s %s / %s" [lindex $l 0] [lindex $l 1] [lindex $l 2] }] {; }]"
+    }
+    return [join $md \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    idx::kit
+    switch -- [lindex $argv 0] {
+        qcrit { idx::cdir [lindex $argv 1]; idx::cmp::qcrit [lindex $argv 1] }
+        table {
+            set t [idx::cmp::table]
+            set head "# The rivals compared\n\nWritten by `make compare` (tcl/compare.tcl) from the Magic RC-extracted layouts: typ corner (hbt_typ/res_typ/cap_typ), VCC 3.0 V, 20 fF on each output. Area from the LEF; power at a 20 GHz clock (tcl/divider.tcl figures); maximum toggle by bisection (tcl/divider.tcl toggle, typ and slow). Critical charge: tcl/see.tcl at a 20 GHz clock, the four-terminal strike, smallest collector charge giving an error, worst over eight strike times, 2 % (reports/see_idx_div2.md states the classes). A redundant divider counts as in error only when both of its output pairs are. Storage pair spacing: emitter centre to emitter centre of the master's cross-coupled pair, measured in the layout by tcl/compare.tcl. Area per fC: area / worst-HBT critical charge.\n\n"
+            idx::spit [file join $idx::root reports compare.md] "$head$t\n"
+            set readme [file join $idx::root README.md]
+            set rt [idx::slurp $readme]
+            if {[regsub {<!-- compare:begin -->.*<!-- compare:end -->} $rt "<!-- compare:begin -->\n$t\n<!-- compare:end -->" rt]} { idx::spit $readme $rt }
+            puts "reports/compare.md written"
+        }
+        default { idx::die "usage: tclsh tcl/compare.tcl qcrit CELL | table" }
+    }
+}
