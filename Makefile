@@ -82,6 +82,8 @@ $(B)/sg13g2_dfrbp_1/%.ok: tcl/dfrbp.tcl tcl/divider.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/dfrbp.tcl $* && touch $@
 
+include block/block.mk
+
 # make test: rebuild from source, check every step, the committed .mag and
 # LEF, the device XOR, the abutment array, the pitch and the damaged copies.
 CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
@@ -91,7 +93,8 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/nokit.ok $(B)/tests/nokit_self.ok \
           $(B)/tests/damage_crosscut.ok $(B)/tests/lefcheck.ok $(B)/tests/lefcheck_damage.ok \
           $(B)/tests/verilog.ok $(B)/tests/sta.ok $(B)/tests/liblef.ok \
-          $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok
+          $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok \
+          $(B)/block/block.ok $(B)/tests/block_swap.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \

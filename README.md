@@ -46,6 +46,7 @@ the cells' measured supply current.
 | `tcl/layout.tcl` | drawing procs for Magic: rails, bias track, pins, device placement |
 | `cells/CELL/` | `layout.tcl` (Magic), `CELL.spice` (hand-written schematic), `bench.tcl` (DC test), `mag/` (the .mag the script makes) |
 | `tech/` | the project's fixes to the kit's Magic set-up (patches) and to Magic's GDS (`gdsfix/`), the device XOR against the kit's PCells; see `tech/DEVICES.md` |
+| `block/` | the routed block: `idx_block.v` (netlist), `block.tcl` (OpenROAD), `merge.py` (KLayout DEF + GDS), `netlist.tcl` (netlist for LVS), `flow.tcl` (driver, report), `vias.lef` (four-cut vias), `block.mk` (make rules) |
 | `tests/` | damaged copies and the abutment array |
 | `reports/` | tables written by `make` |
 
@@ -68,6 +69,8 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `tests/damage.tcl lvs` | a copy of the load pair with its only output contact erased must fail netgen and KLayout LVS |
 | `tests/damage.tcl swap`, `cut` | a latch with D and CK swapped, and a latch with its SP node cut, must each fail netgen and KLayout LVS; `control`: an undamaged copy through the same steps passes |
 | `tests/nokit.tcl` | no library cell equals any cell of the kit's standard-cell or IO library on Activ, GatPoly and Metal1 (XOR); `--selftest` plants a copy of sg13g2_inv_1 and must be caught |
+| `block/flow.tcl run` | the block is placed and routed by OpenROAD from source (0 detailed-route violations), merged with the cells' GDS, `run_drc.py --no_density` 0 items, `run_lvs.py` deep PASS, BIAS only a special net, the whole step under 5 minutes |
+| `block/flow.tcl swap` | the block netlist with CK/CKN swapped at the slave latch's input must fail KLayout LVS |
 | `tests/badinput.tcl` | Nx=11, Nx=0, a too narrow rppd or rsil, a negative length, PDK_ROOT unset, a missing tool, an unknown cell: one line naming the value and range, exit 1, no view touched |
 
 `IDX_SIZES="CELL NAME VALUE ..."` overrides sizes for one run, e.g.
@@ -164,6 +167,37 @@ and OpenSTA on both Liberty files (`tests/sta.tcl`, report in
 divider CK->OUTP) on the extracted netlist against both tables within 10 %
 (`tests/libcheck.tcl`; a copy with the latch delay halved must fail), and checks `lef/idivex.lef` (site and every
 macro) against a rewrite.
+
+## The routed block
+
+    make block    # place and route, merge, DRC, LVS; writes reports/block.md
+
+`block/idx_block.v` is a static divide-by-2 whose master latch is built in the
+rows from idx_rload, three idx_pair and idx_tail (wired by the router as
+inside idx_latch), the slave an idx_latch, idx_efbuf on the master's output
+and idx_bias, with idx_tap and both fill cells. `block/block.tcl` is a plain
+OpenROAD script (not the ORFS make flow): floorplan of IdivexSite rows, idx_tap
+at the row ends and between cells (`tapcell`), VCC/VEE as the cells' Metal1
+rails with TopMetal1 straps every 15.36 um from `pdngen`, BIAS as a secondary
+power net on Metal3 stripes over the cells' bias track joined by Metal4
+straps (never in the signal nets), global and detailed routing on Metal2 to
+Metal5 (the cells use Metal1 to Metal3 and keep them out by their OBS); the
+nets that carry a tail current get 0.84 um wires and four-cut vias (a
+non-default rule). `block/merge.py` merges the DEF with the cells' GDS in
+KLayout through the kit's layer map; the merged GDS is checked with the kit's
+`run_drc.py --no_density` and `run_lvs.py --run_mode=deep` (verdict from its
+printed result) against the block netlist expanded with the hand-written
+schematics and flattened (`block/netlist.tcl`). `reports/block.md`: size,
+utilisation, wire length, per-pair length mismatch, time per step.
+
+Limits found: the block has two rows (a normal and a flipped one sharing
+VCC). A third row would share a VEE rail, and the cells' substrate ties under
+VEE lie 0.06 um from the row edge: two abutted VEE edges gave Act.b and
+pSD.b in `run_drc.py` (measured on a three-row try), so rows can't share VEE
+until the ties move in. idx_latch (70.56 um) is wider than the stated tap
+spacing (40.32 um) and ties its own substrate, so interior taps stand
+80.64 um apart. We rely on the shared kit notes for: the core origin on a
+whole row (IFP-0028) and BIAS kept as a pdngen special net.
 
 ## Kit defects we work around
 
