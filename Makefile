@@ -94,7 +94,7 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/damage_crosscut.ok $(B)/tests/lefcheck.ok $(B)/tests/lefcheck_damage.ok \
           $(B)/tests/verilog.ok $(B)/tests/sta.ok $(B)/tests/liblef.ok \
           $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok \
-          $(B)/block/block.ok $(B)/tests/block_swap.ok
+          $(B)/block/block.ok $(B)/tests/block_swap.ok $(B)/tests/block_gap.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \

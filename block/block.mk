@@ -16,3 +16,7 @@ $(B)/block/block.ok: $(foreach c,$(BLOCK_CELLS),$(B)/$(c)/gds.ok $(B)/$(c)/bench
 $(B)/tests/block_swap.ok: $(B)/block/block.ok
 	@mkdir -p $(@D)
 	tclsh block/flow.tcl swap && touch $@
+# a copy of the merged GDS with a 0.10 um Metal3 gap must fail run_drc.py (M3.b)
+$(B)/tests/block_gap.ok: $(B)/block/block.ok tests/cases/damage_block_space.py
+	@mkdir -p $(@D)
+	tclsh block/flow.tcl gap && touch $@

@@ -5,6 +5,8 @@
 #                               (deep, PASS), build/block/block.md
 #   tclsh block/flow.tcl swap   the block netlist with CK/CKN swapped at the
 #                               slave latch's input: run_lvs.py must FAIL
+#   tclsh block/flow.tcl gap    the merged GDS with a 0.10 um Metal3 gap
+#                               beside a routed wire: run_drc.py must say M3.b
 # Exit status 0 only if the step passed.
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 source [file join $idx::root block netlist.tcl]
@@ -353,8 +355,26 @@ proc idx::blk::swap {} {
     idx::say "block swap: PASS (CK/CKN swapped at sl: KLayout LVS $v)"
 }
 
+# gap: a copy of the merged GDS with a Metal3 bar 0.10 um beside a routed
+# wire (tests/cases/damage_block_space.py): run_drc.py must report M3.b.
+proc idx::blk::gap {} {
+    variable top
+    set o [out]
+    set g [file join $o $top.gds]
+    if {![file exists $g]} { idx::die "block gap: build/block/$top.gds missing (run the block flow first)" }
+    set d [idx::bdir block gap]
+    if {[idx::run $d/damage.log [idx::python] [file join $idx::root tests cases damage_block_space.py] $g $d/$top.gds]} {
+        idx::die "block gap: could not make the damaged copy: [string trim [idx::slurp $d/damage.log]]"
+    }
+    lassign [idx::klayout_drc $d/$top.gds $top $d/drc $d/drc.log] n rules
+    if {$n <= 0 || "M3.b" ni $rules} {
+        idx::die "block gap: FAIL: run_drc.py gave $n items ($rules) on a copy with a 0.10 um Metal3 gap"
+    }
+    idx::say "block gap: PASS (run_drc.py: $n items, rules $rules)"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set cmd [lindex $argv 0]
-    if {$cmd ni {run swap}} { idx::die "block: command '$cmd' unknown (allowed: run swap)" }
+    if {$cmd ni {run swap gap}} { idx::die "block: command '$cmd' unknown (allowed: run swap gap)" }
     idx::blk::$cmd
 }

@@ -71,6 +71,7 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `tests/nokit.tcl` | no library cell equals any cell of the kit's standard-cell or IO library on Activ, GatPoly and Metal1 (XOR); `--selftest` plants a copy of sg13g2_inv_1 and must be caught |
 | `block/flow.tcl run` | the block is placed and routed by OpenROAD from source (0 detailed-route violations), merged with the cells' GDS, `run_drc.py --no_density` 0 items, `run_lvs.py` deep PASS, BIAS only a special net, the whole step under 5 minutes |
 | `block/flow.tcl swap` | the block netlist with CK/CKN swapped at the slave latch's input must fail KLayout LVS |
+| `block/flow.tcl gap` | a copy of the merged block GDS with a Metal3 bar 0.10 um beside a routed wire must be reported by `run_drc.py` (M3.b) |
 | `tests/badinput.tcl` | Nx=11, Nx=0, a too narrow rppd or rsil, a negative length, PDK_ROOT unset, a missing tool, an unknown cell: one line naming the value and range, exit 1, no view touched |
 
 `IDX_SIZES="CELL NAME VALUE ..."` overrides sizes for one run, e.g.
