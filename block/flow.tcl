@@ -41,6 +41,12 @@ proc idx::blk::inputs {} {
     idx::python
     idx::need openroad
     if {![file exists $netlist]} { idx::die "block: netlist $netlist missing" }
+    # the block is a test of the whole row library: every row cell in it
+    variable top
+    set used [lsort -unique [lmap i [lindex [idx::verilog_read $netlist $top] 1] {lindex $i 0}]]
+    foreach c $cells {
+        if {$c ni $used} { idx::die "block: [file tail $netlist] uses no $c (every row cell must be in the block: $cells)" }
+    }
     foreach c $cells {
         set g [file join $idx::root build $c $c.gds]
         if {![file exists $g]} { idx::die "block: build/$c/$c.gds missing (build the cell first: make build/$c/gds.ok)" }
