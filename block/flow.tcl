@@ -260,18 +260,13 @@ proc idx::blk::report {drc lvs total} {
     lappend r "| run_lvs.py --run_mode=deep against the block netlist with the cells' schematics | $lvs |"
     lappend r "| BIAS | special net only (not in NETS): Metal3 stripes on the cells' bias track, Metal4 straps |"
     # power
-    set icell [dict create]
     set itot 0.0
     foreach c $comps {
         set res [idx::results [lindex $c 1]]
         if {[dict exists $res isupply_typ]} { set itot [expr {$itot + [dict get $res isupply_typ]}] }
     }
-    set nstrap 0
-    if {[dict exists $nets VCC]} {
-        set sv [dict get $nets VCC vias]
-        set minc ""
-        dict for {v k} $sv { if {[string match via1_* $v]} { set minc [cuts $v] } }
-    }
+    set minc ""
+    dict for {v k} [dict get $nets VCC vias] { if {[string match via1_* $v]} { set minc [cuts $v] } }
     set sp [idx::p strap_pitch]
     # straps as pdngen made them (it leaves out one whose via stack would
     # touch another net's shapes)
@@ -289,7 +284,7 @@ proc idx::blk::report {drc lvs total} {
     foreach t $tailnets {
         set d [dict get $nets $t]
         set vs [dict get $d vias]
-        set mc [expr {[dict size $vs] ? min(99, [tcl::mathfunc::min {*}[lmap {v k} $vs {cuts $v}]]) : "-"}]
+        set mc [expr {[dict size $vs] ? [tcl::mathfunc::min {*}[lmap {v k} $vs {cuts $v}]] : "-"}]
         lappend r "| $t | [format %.1f [sum [dict get $d length]]] | [join [lmap {v k} $vs {string cat $v " x" $k}] {, }] | $mc |"
     }
     lappend r ""

@@ -41,7 +41,6 @@ proc idx::block_spice {vfile top out {swap {}}} {
         set sch [schematic $cell]
         if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)$" [slurp $sch] -> pins]} { die "block: $sch has no .subckt $cell" }
         set nets {}
-        set k 0
         foreach p $pins {
             if {$p in $global} { lappend nets $p; continue }
             if {![dict exists $conns $p] || [dict get $conns $p] eq ""} {
