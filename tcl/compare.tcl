@@ -25,20 +25,31 @@ namespace eval idx::cmp {
 # storage CELL -> {distance HBT1 HBT2}: the closest cross-coupled pair (each
 # one's base on the other's collector) of the master latch, measured
 # between emitter centres in the layout.
-proc idx::cmp::storage {cell} {
+# pairs CELL -> the cross-coupled HBT pairs {a b ...} (each one's base on
+# the other's collector): the storage pairs of every latch.
+proc idx::cmp::pairs {cell} {
     set h [idx::see::hbts $cell]
-    set c [idx::see::centres $cell]
-    set best ""
+    set out {}
     dict for {a na} $h {
         dict for {b nb} $h {
-            if {$a >= $b || ![string match M* $a] || ![string match M* $b]} continue
-            if {[lindex $na 0] eq [lindex $nb 1] && [lindex $nb 0] eq [lindex $na 1]} {
+            if {[string compare $a $b] >= 0} continue
+            if {[lindex $na 0] eq [lindex $nb 1] && [lindex $nb 0] eq [lindex $na 1]} { lappend out $a $b }
+        }
+    }
+    return $out
+}
+
+proc idx::cmp::storage {cell} {
+    set c [idx::see::centres $cell]
+    set best ""
+    foreach {a b} [pairs $cell] {
+            if {![string match M/* $a] || ![string match M/* $b]} continue
+            if 1 {
                 lassign [dict get $c $a] xa ya
                 lassign [dict get $c $b] xb yb
                 set d [expr {hypot($xa - $xb, $ya - $yb)}]
                 if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $a $b] }
             }
-        }
     }
     if {$best eq ""} { idx::die "compare $cell: no cross-coupled storage pair found under M/" }
     return $best
@@ -50,9 +61,12 @@ proc idx::cmp::qcrit {cell} {
     variable reaches
     set o [idx::see::opts {}]
     set devs [idx::see::core $cell]
+    set stor [lsort -unique [pairs $cell]]
     set targets {}
     foreach dv $devs {
         lappend targets [string map {/ .} $dv] [list $dv 1.0]
+        # sharing: struck at a storage HBT, where the spacing acts
+        if {$dv ni $stor} continue
         foreach r $reaches {
             set sh [idx::see::share $cell $dv $r]
             # no neighbour within reach: the same strike as alone
@@ -60,12 +74,13 @@ proc idx::cmp::qcrit {cell} {
         }
     }
     idx::say "compare $cell: [llength $devs] core HBTs, [expr {[llength $targets] / 2}] strikes"
-    lassign [idx::see::qcrit $cell $o $targets] r n el
+    lassign [idx::see::qcrit $cell $o $targets error] r n el
     set lines {}
     foreach dv $devs {
         set t [string map {/ .} $dv]
-        set l [list $dv [idx::see::fc [lindex [dict get $r $t error] 0]] [idx::see::fc [lindex [dict get $r $t flip] 0]]]
+        set l [list $dv [idx::see::fc [lindex [dict get $r $t error] 0]]]
         foreach rr $reaches {
+            if {$dv ni $stor} { lappend l ""; continue }
             set k [expr {[dict exists $r $t@$rr] ? "$t@$rr" : $t}]
             lappend l [idx::see::fc [lindex [dict get $r $k error] 0]]
         }
@@ -97,8 +112,8 @@ proc idx::cmp::table {} {
         foreach l [split [string trim [idx::slurp $f]] \n] { lappend per $l }
         set worst [lindex [lsort -real -index 1 [lmap l $per { list [lindex $l 0] [num [lindex $l 1]] [lindex $l 1] }]] 0]
         set ws {}
-        foreach k {3 4} {
-            lappend ws [lindex [lsort -real [lmap l $per { num [lindex $l $k] }]] 0]
+        foreach k {2 3} {
+            lappend ws [lindex [lsort -real [lmap l $per { if {[lindex $l $k] eq ""} continue; num [lindex $l $k] }]] 0]
         }
         lassign [storage $cell] sd s1 s2
         set p [expr {[dict exists $d power_typ_ext] ? [dict get $d power_typ_ext] : "-"}]
@@ -121,10 +136,15 @@ proc idx::cmp::table {} {
     lassign [lindex $ranked 0] win wv
     lassign [lindex $ranked 1] sec sv
     lappend md "" [format "Least area per femtocoulomb: **%s**, %.1f um2/fC, %.0f %% less than %s (%.1f um2/fC)." $win $wv [expr {(1 - $wv / $sv) * 100}] $sec $sv]
-    lappend md "" "Critical charge per HBT (fC; struck alone: error / flip):" ""
+    lappend md "" "Critical charge per HBT, struck alone (fC):" ""
     foreach r $rows {
         lassign $r cell - - - - - - - - - per
-        lappend md "- $cell: [join [lmap l $per { format "%s %s / %s" [lindex $l 0] [lindex $l 1] [lindex $l 2] }] {; }]"
+        lappend md "- $cell: [join [lmap l $per { format "%s %s" [lindex $l 0] [lindex $l 1] }] {; }]"
+    }
+    lappend md "" "With charge sharing, a strike at a storage-pair HBT (fC; w = [join $reaches { / }] um):" ""
+    foreach r $rows {
+        lassign $r cell - - - - - - - - - per
+        lappend md "- $cell: [join [lmap l $per { if {[lindex $l 2] eq ""} continue; format "%s %s / %s" [lindex $l 0] [lindex $l 2] [lindex $l 3] }] {; }]"
     }
     return [join $md \n]
 }

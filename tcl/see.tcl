@@ -157,6 +157,7 @@ proc idx::see::sample_times {fclk n} {
 
 # deck NAME NETLIST Q TS ...: one transient, the samples measured (REFQ:
 # the charge whose run length it takes, for the strike-free reference).
+# KLU and saving only the outputs: the same samples in about half the time.
 proc idx::see::deck {cell name netlist q ts corner fclk tmax {refq ""}} {
     variable taur; variable tauf; variable pre
     set vcc [idx::p vcc]
@@ -181,8 +182,9 @@ V1 vcc 0 $vcc
 CP outp 0 20f
 CN outn 0 20f
 [expr {$two ? "CP2 out2p 0 20f\nCN2 out2n 0 20f" : ""}]
-.option rshunt=1e9
+.option rshunt=1e9 klu
 .control
+save v(outp) v(outn)[expr {$two ? " v(out2p) v(out2n)" : ""}]
 tran [expr {$tmax}] $tstop 0 [expr {$tmax}]
 let vd = v(outp) - v(outn)
 [expr {$two ? "let vd2 = v(out2p) - v(out2n)" : ""}]
@@ -336,7 +338,7 @@ proc ::md5hex {s} {
 # strike times, by bisection on a log scale to `res`. All targets advance
 # together, one round of parallel runs at a time; a strike time whose lower
 # bound already exceeds the worst upper bound is dropped.
-proc idx::see::qcrit {cell o targets} {
+proc idx::see::qcrit {cell o targets {kinds {error flip}}} {
     variable qmin; variable qmax; variable res; variable done
     set t0 [clock milliseconds]
     set done 0
@@ -350,12 +352,12 @@ proc idx::see::qcrit {cell o targets} {
     # brackets B(tag,kind,j) = {lo hi}: lo gave no such class, hi did ("":
     # none up to qmax). qmin is assumed clean and checked at the end only
     # where a bracket reaches down to it.
-    foreach tag [dict keys $nl] { foreach kind {error flip} { foreach j $js { set B($tag,$kind,$j) [list $qmin ""] } } }
+    foreach tag [dict keys $nl] { foreach kind $kinds { foreach j $js { set B($tag,$kind,$j) [list $qmin ""] } } }
     # every run narrows both kinds' brackets (a flip is an error; no error
     # is no flip), assuming the class grows with the charge
-    set apply [list apply {{Bname tag j q c} {
+    set apply [list apply {{kinds Bname tag j q c} {
         upvar 1 $Bname B
-        foreach kind {error flip} {
+        foreach kind $kinds {
             lassign $B($tag,$kind,$j) lo hi
             if {[idx::see::is_$kind $c]} {
                 if {$hi eq "" || $q < $hi} { set hi $q }
@@ -367,6 +369,9 @@ proc idx::see::qcrit {cell o targets} {
     # phase flip need not grow with the charge: a grid finds its band)
     set grid {}
     for {set q $qmax} {$q > $qmin * 1.5} {set q [expr {$q / 10.0}]} { lappend grid $q }
+    # errors alone grow with the charge: one charge in the middle of the
+    # range is enough to start the joint bisection
+    if {$kinds eq "error"} { set grid [list [expr {sqrt($qmin * $qmax)}]] }
     # ascending: a bracket's hi is the smallest failing charge
     set grid [lsort -real $grid]
     set jobs {}; set keys {}
@@ -376,24 +381,29 @@ proc idx::see::qcrit {cell o targets} {
         }
     }
     idx::say "see $cell: round 0: [llength $jobs] runs ([dict size $nl] targets x [llength $grid] charges x [llength $times] strike times)"
-    foreach k $keys c [runs $cell $o $ref $jobs] { {*}$apply B {*}$k $c }
+    foreach k $keys c [runs $cell $o $ref $jobs] { {*}$apply $kinds B {*}$k $c }
     set round 0
     while 1 {
         incr round
         set jobs {}; set keys {}; set seen {}
         foreach tag [dict keys $nl] {
-            foreach kind {error flip} {
+            foreach kind $kinds {
                 set best ""
                 foreach j $js {
                     set hi [lindex $B($tag,$kind,$j) 1]
                     if {$hi ne "" && ($best eq "" || $hi < $best)} { set best $hi }
                 }
-                if {$best eq ""} continue
+                # no error yet: search up to qmax (a flip not met on the
+                # grid is not searched for: it need not grow with charge)
+                if {$best eq ""} {
+                    if {$kind ne "error"} continue
+                    set best $qmax
+                }
                 foreach ts $times j $js {
                     lassign $B($tag,$kind,$j) lo hi
-                    if {$hi eq "" || $lo >= $best} continue
+                    if {$lo >= $best} continue
                     # above the worst bracket's top a run tells nothing
-                    set hi [expr {min($hi, $best)}]
+                    set hi [expr {$hi eq "" ? $best : min($hi, $best)}]
                     if {$hi / $lo <= 1 + $res} continue
                     set q [expr {sqrt($lo * $hi)}]
                     if {[dict exists $seen $tag,$j]} continue
@@ -405,13 +415,13 @@ proc idx::see::qcrit {cell o targets} {
         if {![llength $jobs]} break
         set el [expr {([clock milliseconds] - $t0) / 1000.0}]
         idx::say [format "see %s: round %d: %d runs (%d done, %.0f s, %.2f runs/s)" $cell $round [llength $jobs] $done $el [expr {$done / max($el, 1)}]]
-        foreach k $keys c [runs $cell $o $ref $jobs] { {*}$apply B {*}$k $c }
+        foreach k $keys c [runs $cell $o $ref $jobs] { {*}$apply $kinds B {*}$k $c }
     }
     # where a worst bracket reaches qmin, qmin itself is run: an error there
     # means the critical charge is below the range
     set jobs {}; set keys {}
     foreach tag [dict keys $nl] {
-        foreach kind {error flip} {
+        foreach kind $kinds {
             foreach ts $times j $js {
                 lassign $B($tag,$kind,$j) lo hi
                 if {$hi ne "" && $lo == $qmin && ![dict exists $seen0 $tag,$j]} {
@@ -423,12 +433,12 @@ proc idx::see::qcrit {cell o targets} {
     }
     foreach k $keys c [runs $cell $o $ref $jobs] {
         lassign $k tag j
-        foreach kind {error flip} { if {[is_$kind $c]} { set B($tag,$kind,$j) [list 0 $qmin] } }
+        foreach kind $kinds { if {[is_$kind $c]} { set B($tag,$kind,$j) [list 0 $qmin] } }
     }
     set el [expr {([clock milliseconds] - $t0) / 1000.0}]
     set out [dict create]
     foreach tag [dict keys $nl] {
-        foreach kind {error flip} {
+        foreach kind $kinds {
             set best ""; set bj ""
             foreach j $js {
                 set hi [lindex $B($tag,$kind,$j) 1]
