@@ -36,7 +36,7 @@ MACRO idx_tap
   END BIAS
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 2.520 0.780 ;
+        RECT 0.360 0.190 2.520 0.780 ;
   END
 END idx_tap
 MACRO idx_fill_1
@@ -141,7 +141,7 @@ MACRO idx_rload
   END ON
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 8.280 16.920 ;
+        RECT 0.360 0.190 8.280 16.920 ;
       LAYER Metal1 ;
         RECT 0.540 14.170 8.100 17.040 ;
   END
@@ -184,7 +184,7 @@ MACRO idx_tail
   END T
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 9.720 10.910 ;
+        RECT 0.360 0.190 9.720 10.910 ;
       LAYER Metal1 ;
         RECT 0.520 1.440 8.780 12.110 ;
       LAYER Metal2 ;
@@ -260,7 +260,7 @@ MACRO idx_pair
   END B2
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 16.920 10.910 ;
+        RECT 0.360 0.190 16.920 10.910 ;
       LAYER Metal1 ;
         RECT 1.480 1.440 15.440 12.110 ;
       LAYER Metal2 ;
@@ -349,7 +349,7 @@ MACRO idx_latch
   END QN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 70.200 16.920 ;
+        RECT 0.360 0.190 70.200 16.920 ;
       LAYER Metal1 ;
         RECT 0.540 1.440 69.260 17.040 ;
       LAYER Metal2 ;
@@ -422,7 +422,7 @@ MACRO idx_efbuf
   END INN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 21.240 12.710 ;
+        RECT 0.360 0.190 21.240 12.710 ;
       LAYER Metal1 ;
         RECT 1.480 1.440 20.000 17.040 ;
       LAYER Metal2 ;
@@ -462,7 +462,7 @@ MACRO idx_bias
   END BIAS
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 12.600 12.860 ;
+        RECT 0.360 0.190 12.600 12.860 ;
       LAYER Metal1 ;
         RECT 0.480 1.440 11.780 17.040 ;
       LAYER Metal2 ;
@@ -529,7 +529,7 @@ MACRO idx_div2
   END OUTN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 181.080 16.920 ;
+        RECT 0.360 0.190 181.080 16.920 ;
       LAYER Metal1 ;
         RECT 3.360 1.440 177.260 17.040 ;
       LAYER Metal2 ;

@@ -97,10 +97,13 @@ proc idx::lay::tap_stub {k x} {
 }
 
 # subtap x1 x2: a p+ substrate contact row under the VEE rail from x1 to x2,
-# so the substrate under every cell's devices is tied to VEE.
+# so the substrate under every cell's devices is tied to VEE. Its Activ
+# starts 0.19 um inside the VEE edge (its pSD, 0.03 larger, 0.16 um): a
+# flipped row abutting on VEE mirrors it to 0.32 um away (pSD.b 0.31); the
+# top stays at 0.78 (EXTB.c to the rsil above).
 proc idx::lay::subtap {x1 x2} {
-    rect psd $x1 0.06 $x2 0.78
-    rect psc [expr {$x1 + 0.12}] 0.18 [expr {$x2 - 0.12}] 0.66
+    rect psd $x1 0.19 $x2 0.78
+    rect psc [expr {$x1 + 0.12}] 0.31 [expr {$x2 - 0.12}] 0.66
 }
 
 # dev GEN INST x y PARAMS: place a kit device generator (sg13g2::GEN) with

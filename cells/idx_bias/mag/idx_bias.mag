@@ -1,17 +1,17 @@
 magic
 tech ihp-sg13g2
-timestamp 1797388497
+timestamp 1797400140
 << checkpaint >>
 rect -1000 -1126 2296 2974
 << psubdiff >>
 rect 36 66 1260 78
-rect 36 18 48 66
-rect 1248 18 1260 66
-rect 36 6 1260 18
+rect 36 31 48 66
+rect 1248 31 1260 66
+rect 36 19 1260 31
 << psubdiffcont >>
 rect 357 530 389 1031
 rect 937 530 969 1031
-rect 48 18 1248 66
+rect 48 31 1248 66
 << metal1 >>
 rect 0 1722 1296 1974
 rect 48 1256 248 1722
@@ -42,9 +42,9 @@ rect 632 305 694 311
 rect 932 126 974 530
 rect 1078 126 1178 165
 rect 0 66 1296 126
-rect 0 18 48 66
-rect 1248 18 1296 66
-rect 0 -126 1296 18
+rect 0 31 48 66
+rect 1248 31 1296 66
+rect 0 -126 1296 31
 << via1 >>
 rect 593 1117 733 1185
 rect 58 162 238 198

@@ -1,20 +1,20 @@
 magic
 tech ihp-sg13g2
-timestamp 1797389903
+timestamp 1797400140
 << checkpaint >>
 rect -1000 -1126 3160 2974
 rect 64 -1433 2204 -1126
 << psubdiff >>
 rect 36 66 2124 78
-rect 36 18 48 66
-rect 2112 18 2124 66
-rect 36 6 2124 18
+rect 36 31 48 66
+rect 2112 31 2124 66
+rect 36 19 2124 31
 << psubdiffcont >>
 rect 153 530 185 1031
 rect 733 530 765 1031
 rect 1383 530 1415 1031
 rect 1963 530 1995 1031
-rect 48 18 2112 66
+rect 48 31 2112 66
 << metal1 >>
 rect 0 1722 2160 1974
 rect 148 1031 190 1036
@@ -54,9 +54,9 @@ rect 1958 530 1963 1031
 rect 1995 530 2000 1031
 rect 1958 126 2000 530
 rect 0 66 2160 126
-rect 0 18 48 66
-rect 2112 18 2160 66
-rect 0 -126 2160 18
+rect 0 31 48 66
+rect 2112 31 2160 66
+rect 0 -126 2160 31
 << via1 >>
 rect 884 1261 1004 1341
 rect 1144 1261 1264 1341

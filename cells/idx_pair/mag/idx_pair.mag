@@ -1,19 +1,19 @@
 magic
 tech ihp-sg13g2
-timestamp 1797389903
+timestamp 1797400140
 << checkpaint >>
 rect -1000 -1126 2728 2974
 << psubdiff >>
 rect 36 66 1692 78
-rect 36 18 48 66
-rect 1680 18 1692 66
-rect 36 6 1692 18
+rect 36 31 48 66
+rect 1680 31 1692 66
+rect 36 19 1692 31
 << psubdiffcont >>
 rect 153 530 185 1031
 rect 733 530 765 1031
 rect 927 530 959 1031
 rect 1507 530 1539 1031
-rect 48 18 1680 66
+rect 48 31 1680 66
 << metal1 >>
 rect 0 1722 1728 1974
 rect 379 1202 539 1211
@@ -49,9 +49,9 @@ rect 1502 530 1507 1031
 rect 1539 530 1544 1031
 rect 1502 126 1544 530
 rect 0 66 1728 126
-rect 0 18 48 66
-rect 1680 18 1728 66
-rect 0 -126 1728 18
+rect 0 31 48 66
+rect 1680 31 1728 66
+rect 0 -126 1728 31
 << via1 >>
 rect 449 1140 511 1202
 rect 1217 1140 1279 1202

@@ -1,15 +1,15 @@
 magic
 tech ihp-sg13g2
-timestamp 1797388497
+timestamp 1797400139
 << checkpaint >>
 rect -1000 -1126 1864 2974
 << psubdiff >>
 rect 36 66 828 78
-rect 36 18 48 66
-rect 816 18 828 66
-rect 36 6 828 18
+rect 36 31 48 66
+rect 816 31 828 66
+rect 36 19 828 31
 << psubdiffcont >>
-rect 48 18 816 66
+rect 48 31 816 66
 << metal1 >>
 rect 0 1722 864 1974
 rect 192 1662 392 1722
@@ -23,9 +23,9 @@ rect 472 1426 737 1488
 rect 799 1426 810 1488
 rect 472 1417 810 1426
 rect 0 66 864 126
-rect 0 18 48 66
-rect 816 18 864 66
-rect 0 -126 864 18
+rect 0 31 48 66
+rect 816 31 864 66
+rect 0 -126 864 31
 << via1 >>
 rect 65 1426 127 1488
 rect 737 1426 799 1488

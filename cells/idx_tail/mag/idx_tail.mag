@@ -1,17 +1,17 @@
 magic
 tech ihp-sg13g2
-timestamp 1797388497
+timestamp 1797400140
 << checkpaint >>
 rect -1000 -1126 2008 2974
 << psubdiff >>
 rect 36 66 972 78
-rect 36 18 48 66
-rect 960 18 972 66
-rect 36 6 972 18
+rect 36 31 48 66
+rect 960 31 972 66
+rect 36 19 972 31
 << psubdiffcont >>
 rect 57 530 89 1031
 rect 637 530 669 1031
-rect 48 18 960 66
+rect 48 31 960 66
 << metal1 >>
 rect 0 1722 1008 1974
 rect 283 1202 443 1211
@@ -37,9 +37,9 @@ rect 332 305 394 311
 rect 632 126 674 530
 rect 778 126 878 165
 rect 0 66 1008 126
-rect 0 18 48 66
-rect 960 18 1008 66
-rect 0 -126 1008 18
+rect 0 31 48 66
+rect 960 31 1008 66
+rect 0 -126 1008 31
 << via1 >>
 rect 353 1140 415 1202
 rect 797 715 859 777

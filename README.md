@@ -63,7 +63,7 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | check | what must hold |
 |---|---|
 | `tests/xor.tcl` | every device cell (npn13G2, rppd, rsil) as our flow writes it equals the kit's KLayout PCell of the same parameters on every mask layer |
-| `tests/array.tcl` | every row cell abutted between tap cells in a normal and a flipped row: `run_drc.py` 0 items |
+| `tests/array.tcl` | every row cell abutted between tap cells in three rows (normal, flipped, normal: rows sharing a VCC rail and rows sharing a VEE rail): `run_drc.py` 0 items; a copy with a substrate tie 0.06 um inside the shared VEE edge (the old position) must be reported (pSD.b) |
 | `tests/pitch.tcl` | the rail current at the strap pitch, with the measured cell currents, stays in the Metal1 limit; README shows the current table |
 | `tests/damage.tcl drc` | a copy with a 0.10 um Metal1 gap must be reported by `run_drc.py` (M1.b) |
 | `tests/damage.tcl lvs` | a copy of the load pair with its only output contact erased must fail netgen and KLayout LVS |
