@@ -103,7 +103,7 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/verilog.ok $(B)/tests/sta.ok $(B)/tests/liblef.ok \
           $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok \
           $(B)/tests/see_bad.ok $(B)/tests/see_proofs.ok \
-          $(B)/block/block.ok $(B)/tests/block_swap.ok $(B)/tests/block_gap.ok
+          $(B)/block/block.ok $(B)/tests/block_swap.ok $(B)/tests/block_gap.ok $(B)/tests/block_rules.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \

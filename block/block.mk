@@ -20,3 +20,7 @@ $(B)/tests/block_swap.ok: $(B)/block/block.ok
 $(B)/tests/block_gap.ok: $(B)/block/block.ok tests/cases/damage_block_space.py
 	@mkdir -p $(@D)
 	tclsh block/flow.tcl gap && touch $@
+# a copy of the routed DEF without an interior tap and an inner VCC strap: the tap and strap rules must catch both
+$(B)/tests/block_rules.ok: $(B)/block/block.ok
+	@mkdir -p $(@D)
+	tclsh block/flow.tcl damrules && touch $@

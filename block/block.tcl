@@ -27,13 +27,14 @@ step "read netlist"
 # ---------------------------------------------------------------- floorplan
 # Rows of IdivexSite. The core origin is a whole number of rows up and of
 # sites right (a core origin off the row height loses a row, IFP-0028); the
-# margin holds the pins. Two rows, a normal and a flipped one sharing VCC:
-# the cells' substrate ties lie 0.06 um inside the VEE edge, so two rows
-# sharing a VEE rail break Act.b/pSD.b (a three-row block did).
+# margin holds the pins. Three rows: normal, flipped (sharing VCC with the
+# first), normal (sharing VEE with the second). The row is a whole number
+# of strap pitches and a half (see power), 208 sites = 6.5 x 15.36 um.
 set rh [idx::p row_h]
 set sw [idx::p track_v]
-set nrows 2
-set ncols 270                              ;# sites per row: 129.60 um
+set sp [idx::p strap_pitch]
+set nrows 3
+set ncols [expr {round(6.5 * $sp / $sw)}]  ;# sites per row: 99.84 um
 set cx [expr {20 * $sw}]
 set cy $rh
 set cw [expr {$ncols * $sw}]
@@ -45,19 +46,26 @@ make_tracks
 step "floorplan"
 
 # ---------------------------------------------------------------- taps
-# idx_tap at each row end (end caps) and between cells. The pitch states at
-# most tap_max between taps; idx_latch (70.56 um) ties its substrate under
-# its own VEE rail and is wider than that, so the interior taps stand
-# 2 x tap_max apart, the widest cell fits between them.
+# idx_tap at each row end (end caps) and between cells, at most tap_max
+# apart (tcl/pitch.tcl). tapcell staggers its taps from row to row (at
+# -distance tap_max a middle row of this core got none inside: 96.96 um),
+# so -distance is half of tap_max and a row's taps stand at most tap_max
+# apart; block/flow.tcl checks the placed taps.
 tapcell -tapcell_master idx_tap -endcap_master idx_tap \
-    -distance [expr {2 * [idx::p tap_max]}] -tap_prefix TAP_ -endcap_prefix END_
+    -distance [expr {[idx::p tap_max] / 2.0}] -tap_prefix TAP_ -endcap_prefix END_
 step "taps"
 
 # ---------------------------------------------------------------- power
 # VCC/VEE: Metal1 rails on the row edges (the cells' own), TopMetal1 straps
-# every strap_pitch with via stacks onto the rails. BIAS: a secondary power
-# net, never a signal: Metal3 stripes on the cells' bias track in every row,
-# Metal4 straps joining them, so the router never sees it.
+# every strap_pitch with via stacks onto the rails. VCC straps stand at
+# sp/8 + k sp, VEE straps sp/4 further: with a row of (n + 1/2) sp no rail
+# end is more than sp/2 from a strap of its net, as inside the row (the rail
+# current in tcl/pitch.tcl). BIAS: a secondary power net, never a signal:
+# Metal3 stripes on the cells' bias track in every row (pdngen's offset is
+# the stripe's centre), Metal4 straps joining them at 3 sp/4 + 4 k sp,
+# midway between a VEE strap and the next VCC strap, so that no strap's via
+# stack meets a BIAS strap (pdngen leaves such a stack out). The router never
+# sees BIAS.
 add_global_connection -net VCC -pin_pattern {^VCC$} -power
 add_global_connection -net VEE -pin_pattern {^VEE$} -ground
 add_global_connection -net BIAS -pin_pattern {^BIAS$} -power
@@ -65,18 +73,18 @@ global_connect
 set_voltage_domain -name CORE -power VCC -ground VEE -secondary_power BIAS
 define_pdn_grid -name grid -voltage_domains CORE -pins {TopMetal1 Metal4}
 add_pdn_stripe -grid grid -layer Metal1 -width [idx::p rail_w] -followpins -nets {VCC VEE}
-set sp [idx::p strap_pitch]
-add_pdn_stripe -grid grid -layer TopMetal1 -width $::env(IDX_STRAP_W) -pitch $sp \
-    -offset [expr {$sp / 4.0}] -nets {VCC VEE} -starts_with POWER
+set stw $::env(IDX_STRAP_W)
+add_pdn_stripe -grid grid -layer TopMetal1 -width $stw -pitch $sp \
+    -offset [expr {$sp / 8.0}] -spacing [expr {$sp / 4.0 - $stw}] -nets {VCC VEE} -starts_with POWER
 add_pdn_connect -grid grid -layers {Metal1 TopMetal1} -max_rows 2
 set by [idx::p bias_y]
 set bw [idx::p bias_w]
 add_pdn_stripe -grid grid -layer Metal3 -width $bw -pitch [expr {2 * $rh}] \
-    -offset [expr {$by - $bw / 2.0}] -nets BIAS
+    -offset $by -nets BIAS
 add_pdn_stripe -grid grid -layer Metal3 -width $bw -pitch [expr {2 * $rh}] \
-    -offset [expr {2 * $rh - $by - $bw / 2.0}] -nets BIAS
-add_pdn_stripe -grid grid -layer Metal4 -width $bw -pitch [expr {$cw / 2.0}] \
-    -offset [expr {$cw / 4.0}] -nets BIAS
+    -offset [expr {2 * $rh - $by}] -nets BIAS
+add_pdn_stripe -grid grid -layer Metal4 -width $bw -pitch [expr {4 * $sp}] \
+    -offset [expr {0.75 * $sp}] -nets BIAS
 add_pdn_connect -grid grid -layers {Metal3 Metal4}
 pdngen
 step "power grid"

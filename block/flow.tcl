@@ -7,6 +7,8 @@
 #                               slave latch's input: run_lvs.py must FAIL
 #   tclsh block/flow.tcl gap    the merged GDS with a 0.10 um Metal3 gap
 #                               beside a routed wire: run_drc.py must say M3.b
+#   tclsh block/flow.tcl damrules  the routed DEF without a tap and a VCC
+#                               strap: the tap and strap rules must say so
 # Exit status 0 only if the step passed.
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 source [file join $idx::root block netlist.tcl]
@@ -189,9 +191,70 @@ proc idx::blk::cuts {via} {
     return 1
 }
 
+# ---------------------------------------------------------------- rules
+
+# rules DEF -> dict: rows, taps (per row the tap x, um), tapgap (largest
+# distance between neighbouring taps), straps (net -> strap centres x),
+# bad (the list of broken rules). The pitch (tcl/pitch.tcl) says: idx_tap at
+# each row end and at most tap_max apart; VCC and VEE straps every
+# strap_pitch, so no point of a rail is more than strap_pitch/2 from a strap
+# of its net (the rail current).
+proc idx::blk::rules {def} {
+    set txt [idx::slurp $def]
+    regexp {UNITS DISTANCE MICRONS (\d+)} $txt -> dbu
+    set rows {}
+    foreach {- x y n step} [regexp -all -inline -line {^ROW \S+ \S+ (\d+) (\d+) \S+ DO (\d+) BY 1 STEP (\d+)} $txt] {
+        lappend rows [list [expr {$x / double($dbu)}] [expr {$y / double($dbu)}] [expr {$n * $step / double($dbu)}]]
+    }
+    set bad {}
+    set tw [idx::p tap_w]
+    set tmax [idx::p tap_max]
+    set tapgap 0.0
+    set taps [dict create]
+    set comps [def_comps $def]
+    foreach r $rows {
+        lassign $r x0 y0 w
+        set xs [lsort -real [lmap c $comps { expr {[lindex $c 1] eq "idx_tap" && abs([lindex $c 3] - $y0) < 1e-3 ? [lindex $c 2] : [continue]} }]]
+        dict set taps $y0 $xs
+        if {![llength $xs] || abs([lindex $xs 0] - $x0) > 1e-3 || abs([lindex $xs end] + $tw - $x0 - $w) > 1e-3} {
+            lappend bad "row at y=[format %.2f $y0]: no idx_tap at both row ends (taps at x = $xs)"
+            continue
+        }
+        for {set k 1} {$k < [llength $xs]} {incr k} {
+            set d [expr {[lindex $xs $k] - [lindex $xs $k-1]}]
+            if {$d > $tapgap} { set tapgap $d }
+            if {$d > $tmax + 1e-3} {
+                lappend bad "row at y=[format %.2f $y0]: taps at x=[lindex $xs $k-1] and [lindex $xs $k] are [format %.2f $d] um apart (tap_max $tmax)"
+            }
+        }
+    }
+    # straps: TopMetal1 stripes of each net
+    set sp [idx::p strap_pitch]
+    lassign [lindex $rows 0] cx0 - cw
+    set straps [dict create]
+    foreach net {VCC VEE} {
+        if {![regexp "\n    - $net \\( \[^;\]*" $txt body]} { set body "" }
+        set xs [lsort -real [lmap {- x} [regexp -all -inline {TopMetal1 \d+ \+ SHAPE STRIPE \( (\d+) } $body] { expr {$x / double($dbu)} }]]
+        dict set straps $net $xs
+        if {![llength $xs]} { lappend bad "$net: no TopMetal1 strap"; continue }
+        for {set k 1} {$k < [llength $xs]} {incr k} {
+            set d [expr {[lindex $xs $k] - [lindex $xs $k-1]}]
+            if {abs($d - $sp) > 1e-3} {
+                lappend bad "$net: straps at x=[lindex $xs $k-1] and [lindex $xs $k] are [format %.2f $d] um apart (strap_pitch $sp; a strap left out?)"
+            }
+        }
+        set e0 [expr {[lindex $xs 0] - $cx0}]
+        set e1 [expr {$cx0 + $cw - [lindex $xs end]}]
+        if {max($e0, $e1) > $sp / 2.0 + 1e-3} {
+            lappend bad "$net: a rail end is [format %.2f [expr {max($e0, $e1)}]] um from the nearest strap (at most strap_pitch/2 = [expr {$sp / 2.0}])"
+        }
+    }
+    return [dict create rows [llength $rows] taps $taps tapgap $tapgap straps $straps bad $bad]
+}
+
 # ---------------------------------------------------------------- report
 
-proc idx::blk::report {drc lvs total} {
+proc idx::blk::report {drc lvs total pr} {
     variable top
     variable cells
     variable tailnets
@@ -228,16 +291,6 @@ proc idx::blk::report {drc lvs total} {
         }
     }
     set core [expr {$cw * $ch}]
-    # taps: positions per row, the largest gap between neighbours
-    set gap 0.0
-    set rowy [lsort -real -unique [lmap c $comps {lindex $c 3}]]
-    foreach y $rowy {
-        set xs [lsort -real [lmap c $comps { expr {[lindex $c 1] eq "idx_tap" && [lindex $c 3] == $y ? [lindex $c 2] : [continue]} }]]
-        for {set k 1} {$k < [llength $xs]} {incr k} {
-            set g [expr {[lindex $xs $k] - [lindex $xs $k-1] - [idx::p tap_w]}]
-            if {$g > $gap} { set gap $g }
-        }
-    }
     # nets
     set nets [def_nets $def]
     set r {}
@@ -248,10 +301,10 @@ proc idx::blk::report {drc lvs total} {
     lappend r "OpenROAD. Figures measured on the routed DEF (build/block/idx_block.def) and merged GDS."
     lappend r "" "| item | value |" "|---|---|"
     lappend r "| die | [format %.2f $dw] x [format %.2f $dh] um = [format %.1f [expr {$dw * $dh}]] um2 |"
-    lappend r "| core | [format %.2f $cw] x [format %.2f $ch] um ($nrows rows of [idx::p site], normal and flipped sharing VCC) |"
+    lappend r "| core | [format %.2f $cw] x [format %.2f $ch] um ($nrows rows of [idx::p site], alternately normal and flipped: neighbouring rows share a VCC or a VEE rail) |"
     lappend r "| cells | [join [lmap m [lsort [dict keys $n]] {string cat $m " x" [dict get $n $m]}] {, }] |"
     lappend r "| utilisation (logic cells / core) | [format %.1f [expr {100.0 * $logic / $core}]] % ([format %.1f $logic] um2); taps [format %.1f [expr {100.0 * $taps / $core}]] %, fill [format %.1f [expr {100.0 * $fill / $core}]] % |"
-    lappend r "| taps | idx_tap at both row ends (end caps) and every [format %.2f [expr {2 * [idx::p tap_max]}]] um; largest gap between taps [format %.2f $gap] um |"
+    lappend r "| taps | idx_tap at both row ends (end caps) and between cells (tapcell, -distance [format %.2f [expr {[idx::p tap_max] / 2.0}]] um, staggered); neighbouring taps in a row at most [format %.2f [dict get $pr tapgap]] um apart (rule: tap_max [idx::p tap_max] um, checked) |"
     set tot 0.0
     foreach {nm d} $nets { if {![dict get $d special]} { set tot [expr {$tot + [sum [dict get $d length]]}] } }
     lappend r "| signal wire length (detailed route) | [format %.1f $tot] um |"
@@ -275,7 +328,12 @@ proc idx::blk::report {drc lvs total} {
         regexp "\n    - $net \\( \[^;\]*" $txt body
         dict set ns $net [regexp -all {TopMetal1 \d+ \+ SHAPE STRIPE} $body]
     }
-    lappend r "| VCC/VEE | Metal1 rails [idx::p rail_w] um (the cells'), TopMetal1 straps $strap_w um at a [idx::p strap_pitch] um pitch for each net ([dict get $ns VCC] VCC, [dict get $ns VEE] VEE); a via stack at every crossing with its rail, at most 2 rows of cuts (Via1 to Via4: [expr {$minc eq "" ? "-" : $minc}] cuts, [format %.1f [expr {0.4 * ($minc eq "" ? 0 : $minc)}]] mA) |"
+    set ends {}
+    foreach net {VCC VEE} {
+        set xs [dict get $pr straps $net]
+        lappend ends [expr {[lindex $xs 0] - $rx / double($dbu)}] [expr {$rx / double($dbu) + $cw - [lindex $xs end]}]
+    }
+    lappend r "| VCC/VEE | Metal1 rails [idx::p rail_w] um (the cells'), TopMetal1 straps $strap_w um at a [idx::p strap_pitch] um pitch for each net ([dict get $ns VCC] VCC, [dict get $ns VEE] VEE; checked: every neighbouring pair [idx::p strap_pitch] um apart, a rail end at most [format %.2f [tcl::mathfunc::max {*}$ends]] um from a strap of its net); a via stack at every crossing with its rail, at most 2 rows of cuts (Via1 to Via4: [expr {$minc eq "" ? "-" : $minc}] cuts, [format %.1f [expr {0.4 * ($minc eq "" ? 0 : $minc)}]] mA) |"
     lappend r "| worst rail current at a strap | 2 rows x [idx::p jrow_max] mA/um x [format %.2f [expr {$sp / 2.0}]] um = [format %.2f [expr {[idx::p jrow_max] * $sp}]] mA (limit [format %.2f [expr {[idx::p rail_w] * [idx::p rail_jmax]}]] mA); the whole block's [format %.2f $itot] mA against one TopMetal1 strap's [format %.1f [expr {$strap_w * 15.0}]] mA |"
     lappend r ""
     # tail-current nets
@@ -340,7 +398,9 @@ proc idx::blk::run {} {
     set v [lvs good {}]
     lap "run_lvs.py" $t0
     set total [expr {([clock milliseconds] - $t00) / 1000.0}]
-    report $ndrc $v $total
+    set pr [rules $o/$top.def]
+    report $ndrc $v $total $pr
+    if {[llength [dict get $pr bad]]} { idx::die "block: FAIL: the pitch's rules: [join [dict get $pr bad] {; }]" }
     if {$ndrc != 0} { idx::die "block: FAIL: run_drc.py --no_density gave $ndrc items ($rules) on build/block/$top.gds" }
     if {$v ne "PASS"} { idx::die "block: FAIL: KLayout LVS $v (see build/block/lvs_good.log)" }
     if {$total > $tmax} { idx::die "block: FAIL: the block step took [format %.0f $total] s (limit $tmax s)" }
@@ -374,8 +434,35 @@ proc idx::blk::gap {} {
     idx::say "block gap: PASS (run_drc.py: $n items, rules $rules)"
 }
 
+# damrules: a copy of the routed DEF with one row's interior taps and one inner
+# VCC strap left out (what pdngen once did): the rule check must report
+# both.
+proc idx::blk::damrules {} {
+    variable top
+    set def [file join [out] $top.def]
+    if {![file exists $def]} { idx::die "block rules: build/block/$top.def missing (run the block flow first)" }
+    set txt [idx::slurp $def]
+    if {![regexp -line {^\s+- (TAP_TAPCELL_ROW_\d+)_\S+ idx_tap } $txt -> t]} { idx::die "block rules: the DEF has no interior tap to leave out" }
+    regsub -all -line "^\\s+- ${t}_\\S+ idx_tap .*\n" $txt {} txt
+    if {![regexp -indices "\n    - VCC \\( \[^;\]*" $txt span]} { idx::die "block rules: no VCC net in the DEF" }
+    set body [string range $txt {*}$span]
+    set s [regexp -all -inline -indices -line {^\s+NEW TopMetal1 \d+ \+ SHAPE STRIPE .*$} $body]
+    if {[llength $s] < 2} { idx::die "block rules: fewer than three VCC straps, none inner to leave out" }
+    lassign [lindex $s 0] a b
+    set txt [string replace $txt [expr {[lindex $span 0] + $a}] [expr {[lindex $span 0] + $b + 1}] ""]
+    set d [idx::bdir block rules]
+    idx::spit $d/$top.def $txt
+    set bad [dict get [rules $d/$top.def] bad]
+    set tap [lsearch -all -inline $bad "row at *apart*"]
+    set strap [lsearch -all -inline $bad "VCC: straps*"]
+    if {![llength $tap] || ![llength $strap]} {
+        idx::die "block rules: FAIL: a DEF without the taps inside ${t} and an inner VCC strap was not caught (found: [join $bad {; }])"
+    }
+    idx::say "block rules: PASS (one row's interior taps and a VCC strap left out: [join $bad {; }])"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set cmd [lindex $argv 0]
-    if {$cmd ni {run swap gap}} { idx::die "block: command '$cmd' unknown (allowed: run swap gap)" }
+    if {$cmd ni {run swap gap damrules}} { idx::die "block: command '$cmd' unknown (allowed: run swap gap damrules)" }
     idx::blk::$cmd
 }

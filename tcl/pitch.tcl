@@ -19,7 +19,7 @@ namespace eval idx {
         bias_y      3.36 \
         bias_w      0.84 \
         tap_w       2.88 \
-        tap_max     40.32 \
+        tap_max     80.64 \
         jrow_max    0.16 \
         band_y0     11.0 \
         stub_w      0.84 \
@@ -61,7 +61,15 @@ namespace eval idx {
     #   tracks (a divider of latches) drops a via2/via3 stack on each pin
     #   stub where its cell has no Metal3, a Metal4 jog, and runs the net on
     #   a Metal5 track rt_y (1.05 pitch, rt_w wide; base currents only).
-    # taps: a tap cell (tap_w wide) at each row end and at most tap_max apart.
+    # taps: a tap cell (tap_w wide) at each row end and at most tap_max apart
+    #   (origin to origin; block/flow.tcl checks the placed block). The
+    #   substrate does not hang on the taps: every cell with devices ties it
+    #   to VEE under its own VEE rail (idx::lay::subtap, 0.36 um short of
+    #   each side) and contacts each npn13G2 ring, and the kit's run_drc.py
+    #   (LU.b: N+Activ at most 20 um from a pSD tie) passes on every cell.
+    #   The taps tie the stretches of fill. tap_max = 168 tracks: the widest
+    #   cell placed between taps, idx_latch (70.56 um), fits with room; a
+    #   40.32 um spacing (stated before) cannot hold with it.
     namespace export pitch
 }
 

@@ -23,6 +23,6 @@ proc idx::pitch_table {cells} {
     lappend t "| straps | vertical, every $sp um | sets the rail current |"
     lappend t "| rail current | 2 rows x $j mA/um x $sp/2 um = [format %.2f $irail] mA at a strap, limit $rw um x [idx::p rail_jmax] mA/um = [format %.2f $icap] mA | design limit $j mA per um of row; worst measured cell [format %.3f $worst] mA/um ($wc, typ, RC-extracted) |"
     lappend t "| bias track | [idx::p bias_layer] (Metal3, thicker than Metal1), [idx::p bias_w] um wide, centred at y = [idx::p bias_y] um in every row cell | own track, never a rail |"
-    lappend t "| taps | idx_tap ([idx::p tap_w] um) at each row end, at most [idx::p tap_max] um apart; every cell with devices also ties the substrate to VEE under its VEE rail | substrate at VEE next to every device |"
+    lappend t "| taps | idx_tap ([idx::p tap_w] um) at each row end and at most [idx::p tap_max] um apart (checked in the block); every cell with devices ties the substrate to VEE under its own VEE rail, 0.19 um inside the row edge so rows abut on VEE too | the substrate at VEE next to every device comes from the cell's own tie (the kit's LU.b holds in every cell); the taps tie fill; the widest cell between taps, idx_latch (70.56 um), fits |"
     return [list [join $t \n] [expr {$irail <= $icap && $worst <= $j}]]
 }

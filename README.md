@@ -33,7 +33,7 @@ the cells' measured supply current.
 | straps | vertical, every 15.36 um | sets the rail current |
 | rail current | 2 rows x 0.16 mA/um x 15.36/2 um = 2.46 mA at a strap, limit 2.52 um x 1.0 mA/um = 2.52 mA | design limit 0.16 mA per um of row; worst measured cell 0.158 mA/um (idx_tail, typ, RC-extracted) |
 | bias track | metal3 (Metal3, thicker than Metal1), 0.84 um wide, centred at y = 3.36 um in every row cell | own track, never a rail |
-| taps | idx_tap (2.88 um) at each row end, at most 40.32 um apart; every cell with devices also ties the substrate to VEE under its VEE rail | substrate at VEE next to every device |
+| taps | idx_tap (2.88 um) at each row end and at most 80.64 um apart (checked in the block); every cell with devices ties the substrate to VEE under its own VEE rail, 0.19 um inside the row edge so rows abut on VEE too | the substrate at VEE next to every device comes from the cell's own tie (the kit's LU.b holds in every cell); the taps tie fill; the widest cell between taps, idx_latch (70.56 um), fits |
 <!-- pitch:end -->
 
 ## Layout of the repository
@@ -69,8 +69,9 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `tests/damage.tcl lvs` | a copy of the load pair with its only output contact erased must fail netgen and KLayout LVS |
 | `tests/damage.tcl swap`, `cut` | a latch with D and CK swapped, and a latch with its SP node cut, must each fail netgen and KLayout LVS; `control`: an undamaged copy through the same steps passes |
 | `tests/nokit.tcl` | no library cell equals any cell of the kit's standard-cell or IO library on Activ, GatPoly and Metal1 (XOR); `--selftest` plants a copy of sg13g2_inv_1 and must be caught |
-| `block/flow.tcl run` | the block is placed and routed by OpenROAD from source (0 detailed-route violations), merged with the cells' GDS, `run_drc.py --no_density` 0 items, `run_lvs.py` deep PASS, BIAS only a special net, the whole step under 5 minutes |
+| `block/flow.tcl run` | the block (three rows, sharing VCC and VEE rails) is placed and routed by OpenROAD from source (0 detailed-route violations), merged with the cells' GDS, `run_drc.py --no_density` 0 items, `run_lvs.py` deep PASS, BIAS only a special net, taps at every row end and at most tap_max apart, VCC/VEE straps every strap_pitch with no rail end beyond half a pitch, the whole step under 5 minutes |
 | `block/flow.tcl swap` | the block netlist with CK/CKN swapped at the slave latch's input must fail KLayout LVS |
+| `block/flow.tcl damrules` | a copy of the routed DEF without one row's interior taps and without an inner VCC strap must be reported by the tap and the strap rule |
 | `block/flow.tcl gap` | a copy of the merged block GDS with a Metal3 bar 0.10 um beside a routed wire must be reported by `run_drc.py` (M3.b) |
 | `tests/badinput.tcl` | Nx=11, Nx=0, a too narrow rppd or rsil, a negative length, PDK_ROOT unset, a missing tool, an unknown cell: one line naming the value and range, exit 1, no view touched |
 
@@ -216,14 +217,17 @@ printed result) against the block netlist expanded with the hand-written
 schematics and flattened (`block/netlist.tcl`). `reports/block.md`: size,
 utilisation, wire length, per-pair length mismatch, time per step.
 
-Limits found: the block has two rows (a normal and a flipped one sharing
-VCC). A third row would share a VEE rail, and the cells' substrate ties under
-VEE lie 0.06 um from the row edge: two abutted VEE edges gave Act.b and
-pSD.b in `run_drc.py` (measured on a three-row try), so rows can't share VEE
-until the ties move in. idx_latch (70.56 um) is wider than the stated tap
-spacing (40.32 um) and ties its own substrate, so interior taps stand
-80.64 um apart. We rely on the shared kit notes for: the core origin on a
-whole row (IFP-0028) and BIAS kept as a pdngen special net.
+The block has three rows (normal, flipped, normal): neighbouring rows share a
+VCC or a VEE rail (the cells' substrate ties start 0.19 um inside the VEE
+edge, so two mirrored ties stand 0.32 um apart against pSD.b 0.31;
+`tests/array.tcl` checks both abutments). `block/flow.tcl run` also checks
+the pitch's rules on the routed DEF: idx_tap at both ends of every row and
+neighbouring taps at most tap_max (80.64 um) apart, and for VCC and VEE
+TopMetal1 straps exactly strap_pitch apart with no rail end more than half a
+pitch from a strap of its net (the rail current). The straps and the BIAS
+Metal4 straps are offset so that no strap's via stack meets BIAS (pdngen
+once left a VCC strap out for that). We rely on the shared kit notes for: the
+core origin on a whole row (IFP-0028) and BIAS kept as a pdngen special net.
 
 ## Kit defects we work around
 
