@@ -307,7 +307,7 @@ proc idx::see::runs {cell o ref jobs} {
     set decks {}; set names {}
     foreach j $jobs {
         lassign $j nl q ts
-        set name r_[string range [::md5hex "$nl $q $ts [tag $o] [periods $q $fclk]"] 0 11]
+        set name r_[string range [::md5hex "$nl [file mtime $nl] $q $ts [tag $o] [periods $q $fclk]"] 0 11]
         lappend names $name
         if {![file exists [file join $d $name.cls]]} { lappend decks [deck $cell $name $nl $q $ts $corner $fclk $tmax] }
     }
@@ -699,7 +699,7 @@ proc idx::see::proofs {cell o dev} {
     if {[llength $bad]} { idx::die "see proof: zero charge on all [llength $devs] core HBTs gave [lsort -unique [lmap i $bad {lindex $cls $i}]] at [llength $bad] of [llength $times] strike times" }
     idx::say "see proof: zero charge on all [llength $devs] core HBTs: ok at all [llength $times] strike times"
     set tag [string map {/ .} $dev]
-    lassign [qcrit $cell $o [list $tag [list $dev 1.0]]] r
+    lassign [qcrit $cell $o [list $tag [list $dev 1.0]] error] r
     lassign [dict get $r $tag error] qc j
     if {$qc eq "" || $qc == 0} { idx::die "see proof: $dev has no critical charge in range ([fc $qc] fC)" }
     set nl1 [netlist $cell $tag [list $dev 1.0] [dict get $o mode] [dict get $o view]]
