@@ -6,7 +6,10 @@ FLOW  := tclsh tcl/flow.tcl
 B     := build
 
 # Row cells, in dependency order (tcl/sizes.tcl says which cell uses which).
-CELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_bias idx_div2
+LIBCELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_bias idx_div2
+# the rival dividers of issue 8 and their own leaf cells (not in the Liberty views)
+RIVALS := idx_pair_sp idx_latch_sp idx_div2_sp idx_latch_cs idx_div2_cs
+CELLS := $(LIBCELLS) $(RIVALS)
 # Steps every cell passes; a step's stamp exists only if it passed.
 STEPS := layout gds drc ext lvs lef bench
 
@@ -59,7 +62,7 @@ LIBERTY := lib/idivex_typ_3p00V_27C.lib lib/idivex_slow_3p00V_27C.lib
 views: $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/store.ok) $(LIBERTY) verilog/idivex.v
 
 # timing views, characterised from the RC-extracted netlists (tcl/liberty.tcl)
-lib/idivex_%_3p00V_27C.lib: $(foreach c,$(CELLS),$(B)/$(c)/ext.ok $(B)/$(c)/lef.ok) tcl/liberty.tcl $(LIBTCL)
+lib/idivex_%_3p00V_27C.lib: $(foreach c,$(LIBCELLS),$(B)/$(c)/ext.ok $(B)/$(c)/lef.ok) tcl/liberty.tcl $(LIBTCL)
 	tclsh tcl/liberty.tcl $*
 verilog/idivex.v: $(LIBERTY) tcl/verilog.tcl
 	tclsh tcl/verilog.tcl
@@ -91,7 +94,8 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/nokit.ok $(B)/tests/nokit_self.ok \
           $(B)/tests/damage_crosscut.ok $(B)/tests/lefcheck.ok $(B)/tests/lefcheck_damage.ok \
           $(B)/tests/verilog.ok $(B)/tests/sta.ok $(B)/tests/liblef.ok \
-          $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok
+          $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok \
+          $(B)/tests/spacing.ok $(B)/tests/spacing_damage.ok $(B)/tests/damage_cspaths.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -124,6 +128,15 @@ $(B)/tests/lefcheck.ok: $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) tests/lefche
 $(B)/tests/lefcheck_damage.ok: $(B)/idx_div2/magcheck.ok tests/lefcheck.tcl
 	@mkdir -p $(@D)
 	tclsh tests/lefcheck.tcl --damage idx_div2 && touch $@
+$(B)/tests/spacing.ok: $(B)/idx_div2_sp/gds.ok tests/spacing.tcl tests/cases/spacing.py
+	@mkdir -p $(@D)
+	tclsh tests/spacing.tcl && touch $@
+$(B)/tests/spacing_damage.ok: $(B)/idx_div2/gds.ok tests/spacing.tcl tests/cases/spacing.py
+	@mkdir -p $(@D)
+	tclsh tests/spacing.tcl --damage && touch $@
+$(B)/tests/damage_cspaths.ok: $(B)/idx_latch_cs/lvs.ok tests/damage.tcl
+	@mkdir -p $(@D)
+	tclsh tests/damage.tcl cspaths && touch $@
 $(B)/tests/damage_%.ok: $(B)/idx_latch/lvs.ok tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl $* && touch $@

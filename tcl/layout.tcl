@@ -275,3 +275,114 @@ proc idx::lay::end {{class CORE} {symmetry {X}}} {
     magic::property LEFsymmetry $symmetry
     magic::select clear
 }
+
+# rowcell NAME ROW NETS PINS: a row cell of leaf cells abutted left to
+# right, its inner nets on the Metal3 pin-band tracks, its pins on leaf
+# stubs. ROW: {cell inst mirror ...}; NETS: {net track {inst pin ...} ...}
+# (a net's stubs joined by one track segment; two nets may share a track
+# where their segments do not overlap); PINS: {name inst pin ...}.
+# Returns the placed cells {inst placed-dict ...}.
+proc idx::lay::rowcell {name row nets pins} {
+    set cw 0
+    foreach {cell inst mir} $row { set cw [expr {$cw + [dict get [leaf $cell] width]}] }
+    begin $name $cw
+    set x 0
+    set P [dict create]
+    foreach {cell inst mir} $row {
+        set p [place $cell $inst $x $mir]
+        dict set P $inst $p
+        set x [expr {$x + [dict get $p width]}]
+    }
+    foreach {net k stubs} $nets {
+        set xs {}
+        foreach {inst pin} $stubs { lappend xs [xof [dict get $P $inst] $pin] }
+        set xs [lsort -real $xs]
+        track $k [expr {[lindex $xs 0] - 0.21}] [expr {[lindex $xs end] + 0.21}]
+        foreach xv $xs { tap_stub $k $xv }
+    }
+    foreach {pn inst pin} $pins {
+        lassign [dict get $P $inst pins $pin] x1 y1 x2 y2
+        pin $pn metal2 $x1 $y1 $x2 $y2
+    }
+    return $P
+}
+
+# diffpair NAME NX GAP: a differential pair cell (the drawing of
+# cells/idx_pair) with GAP um of clearance between the two npn13G2 guard
+# rings instead of the 1.44 um gap: two npn13G2 with joined emitters E,
+# pins B1 C1 E C2 B2 as Metal2 stubs in the pin band.
+proc idx::lay::diffpair {name nx gap} {
+    set tv [idx::p track_v]
+    set g  1.44
+    set wq [expr {6.30 + 1.85 * ($nx - 1)}]
+    set cw [expr {$tv * ceil((2 * $g + $gap + 2 * $wq) / $tv)}]
+    begin $name $cw
+    subtap 0.36 [expr {$cw - 0.36}]
+    set q1 [npn Q1 $g 4.20 $nx]
+    set q2 [npn Q2 [expr {$g + $wq + $gap}] 4.20 $nx]
+    set oy [dict get $q1 oy]
+    set snap [list apply {{tv x} {expr {$tv * round($x / $tv)}}} $tv]
+    set xm [{*}$snap [expr {([dict get $q1 x1] + [dict get $q2 x0]) / 2.0}]]
+    rect metal2 [dict get $q1 ox] [expr {$oy - 0.40}] [dict get $q2 ox] [expr {$oy + 0.40}]
+    stub E $xm [expr {$oy - 0.40}]
+    collector_stub C1 $q1 [{*}$snap [dict get $q1 ox]]
+    collector_stub C2 $q2 [{*}$snap [dict get $q2 ox]]
+    set yb 4.00
+    foreach q [list $q1 $q2] pn {B1 B2} xs [list 0.96 [expr {$cw - 0.96}]] {
+        set ox [dict get $q ox]
+        rect metal1 [expr {$ox - 0.30}] [expr {$yb - 0.25}] [expr {$ox + 0.30}] [expr {[dict get $q bsy] + 0.08}]
+        via via1 [expr {$ox - 0.15}] [expr {$yb - 0.15}] [expr {$ox + 0.15}] [expr {$yb + 0.15}]
+        rect metal2 [expr {min($ox, $xs) - 0.21}] [expr {$yb - 0.21}] [expr {max($ox, $xs) + 0.21}] [expr {$yb + 0.21}]
+        stub $pn $xs [expr {$yb - 0.21}] signal [idx::p stub_w_base]
+    }
+    return [list [dict get $q1 x0] [dict get $q1 x1] [dict get $q2 x0] [dict get $q2 x1] [dict get $q1 ox] [dict get $q2 ox]]
+}
+
+# div2 NAME LATCH: a static divide-by-2 from two LATCH cells (pins D DN CK
+# CKN Q QN): master mirrored and slave, the slave's output fed back
+# inverted to the master's input, an idx_efbuf output buffer on the
+# master's output between them and the idx_bias reference, between two
+# taps. The master is transparent while CK > CKN, the slave while CKN > CK;
+# both latches' load ends face the buffer, so the four cross nets stay
+# short (they set the speed). Pins: CK CKN (the master's clock stubs), OUTP
+# OUTN (the buffer's outputs), VCC VEE BIAS.
+proc idx::lay::div2 {name latch} {
+    set row [list idx_tap TL 0 idx_bias BIAS 0 $latch M 1 idx_efbuf EF 0 $latch S 0 idx_tap TR 0]
+    set cw 0
+    foreach {cell inst mir} $row { set cw [expr {$cw + [dict get [leaf $cell] width]}] }
+    begin $name $cw
+    set x 0
+    foreach {cell inst mir} $row {
+        set P($inst) [place $cell $inst $x $mir]
+        set X($inst) $x
+        set MIR($inst) $mir
+        set C($inst) $cell
+        set x [expr {$x + [dict get $P($inst) width]}]
+    }
+    # nets on the Metal5 block tracks: {track {inst pin ...}}; no two
+    # complementary nets on neighbouring tracks (their coupling counts
+    # twice), the clocks (they run the whole block) on the outer tracks
+    set nets {
+        CK   0 {M CK   S CKN}
+        MQ   1 {M Q    S D   EF INP}
+        SQ   2 {S Q    M DN}
+        MQN  3 {M QN   S DN  EF INN}
+        SQN  4 {S QN   M D}
+        CKN  5 {M CKN  S CK}
+    }
+    foreach {net k stubs} $nets {
+        set pins {}
+        foreach {inst pin} $stubs {
+            set xp [xof $P($inst) $pin]
+            # the pin's x in its own cell (for its free Metal3 slots)
+            set xl [expr {$xp - $X($inst)}]
+            if {$MIR($inst)} { set xl [expr {[dict get $P($inst) width] - $xl}] }
+            lappend pins [list $C($inst) $xp $xl]
+        }
+        route $k $pins
+    }
+    foreach {pn inst pin} {CK M CK  CKN M CKN  OUTP EF OUTP  OUTN EF OUTN} {
+        lassign [dict get $P($inst) pins $pin] x1 y1 x2 y2
+        pin $pn metal2 $x1 $y1 $x2 $y2
+    }
+}

@@ -13,7 +13,21 @@ namespace eval idx {
         idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
         idx_bias   {rb_w 2.0 rb_l 10.2 ibias 1.5} \
         idx_div2   {} \
+        idx_pair_sp  {nx 1 gap 3.94} \
+        idx_latch_sp {} \
+        idx_div2_sp  {} \
+        idx_latch_cs {paths 2} \
+        idx_div2_cs  {} \
     ]
+    # Rivals (issue 8): idx_pair_sp is the storage pair with its two
+    # npn13G2 guard rings gap um apart (1.44 in idx_pair): 3.94 = twice
+    # 1.97 um, the 1/e^2 radius of the first paper's position term (its
+    # Equation (2), exp(-2 (x/197)^2), the unit fixed by its Table 1 at
+    # 1.5 um), so no strike point lies within that radius of both rings.
+    # idx_latch_cs: paths = current paths of the second paper's
+    # current-sharing hardening (its Fig. 3/4), each with its own tail,
+    # clock, pass and storage pairs, all sharing the load (one idx_rload a
+    # path, in parallel).
     # cell -> {LEF class, symmetry} and the leaf cells it instantiates
     variable meta [dict create \
         idx_tap    {class {CORE WELLTAP} uses {}} \
@@ -26,6 +40,11 @@ namespace eval idx {
         idx_efbuf  {class CORE uses {}} \
         idx_bias   {class CORE uses {}} \
         idx_div2   {class BLOCK uses {idx_tap idx_bias idx_latch idx_efbuf}} \
+        idx_pair_sp  {class CORE uses {}} \
+        idx_latch_sp {class CORE uses {idx_rload idx_pair idx_pair_sp idx_tail}} \
+        idx_div2_sp  {class BLOCK uses {idx_tap idx_bias idx_latch_sp idx_efbuf}} \
+        idx_latch_cs {class CORE uses {idx_rload idx_pair idx_tail}} \
+        idx_div2_cs  {class BLOCK uses {idx_tap idx_bias idx_latch_cs idx_efbuf}} \
     ]
     # kit limits the sizes are checked against (layout rules Rppd.a, Rsil.a,
     # Rsil.f; npn13G2 Nx range of the kit's device)
@@ -39,6 +58,8 @@ namespace eval idx {
         rs_l {0.5 100 "rppd length"} \
         rb_w {0.5 100 "rppd width"} \
         rb_l {0.5 100 "rppd length"} \
+        gap  {1.44 100 "storage-pair guard-ring clearance"} \
+        paths {2 2 "current paths (the layout routes two)"} \
     ]
 }
 

@@ -8,6 +8,8 @@
 #   tclsh tests/damage.tcl cut   idx_latch with its SP track cut
 #                                (both: netgen and KLayout LVS must fail)
 #   tclsh tests/damage.tcl control  an undamaged latch copy must pass
+#   tclsh tests/damage.tcl cspaths  idx_latch_cs with its two tail nodes joined
+#                                (netgen and KLayout LVS must fail)
 #   tclsh tests/damage.tcl crosscut the divider with the storage pairs'
 #                                cross-couple cut: LVS fails, no division
 # Exit 0 only if the damage was caught.
@@ -70,20 +72,20 @@ proc copy_latch {name} {
     return $m
 }
 
-# lvs_of NAME MAGDIR: GDS, extraction and both LVS of a damaged latch copy;
-# both verdicts must be FAIL.
-proc lvs_of {name m what {want FAIL}} {
+# lvs_of NAME MAGDIR WHAT [WANT] [TOP]: GDS, extraction and both LVS of a
+# damaged copy of TOP (idx_latch unless named); both verdicts must be WANT.
+proc lvs_of {name m what {want FAIL} {top idx_latch}} {
     set d [idx::bdir $name]
-    idx::write_gds $name $m idx_latch $d
-    idx::extract $name $m idx_latch $d
-    set s [idx::schematic idx_latch]
-    set n [idx::netgen_lvs $d/idx_latch.lvs.spice $s idx_latch $d/lvs_netgen.txt]
-    set k [idx::klayout_lvs $d/idx_latch.gds idx_latch $s $d/lvs $d/lvs_klayout.log]
+    idx::write_gds $name $m $top $d
+    idx::extract $name $m $top $d
+    set s [idx::schematic $top]
+    set n [idx::netgen_lvs $d/$top.lvs.spice $s $top $d/lvs_netgen.txt]
+    set k [idx::klayout_lvs $d/$top.gds $top $s $d/lvs $d/lvs_klayout.log]
     if {$n eq $want && $k eq $want} {
         idx::say "damage $name: [expr {$want eq "FAIL" ? "caught" : "control passes"}] (netgen $n, KLayout $k)"
         return
     }
-    idx::die "damage $name: netgen $n, KLayout $k on a latch with $what (wanted $want)"
+    idx::die "damage $name: netgen $n, KLayout $k on a $top with $what (wanted $want)"
 }
 
 # the data and clock inputs swapped: the pin labels D and CK trade places
@@ -174,7 +176,36 @@ proc damage_control {} {
     lvs_of damage_control [copy_latch damage_control] "no damage" PASS
 }
 
+# cspaths: the current-sharing latch with its two paths' tail nodes T1 and
+# T2 joined (a Metal3 bridge on track 0 over both tail cells, in a copy of
+# idx_latch_cs): the paths are no longer separate; netgen and KLayout LVS
+# must both fail.
+proc damage_cspaths {} {
+    set name damage_cspaths
+    dict set idx::copy_of $name idx_latch_cs
+    set d [idx::bdir $name]
+    set m [idx::bdir $name mag]
+    foreach f [glob -nocomplain -directory $m *.mag] { file delete $f }
+    file copy -force [file join [idx::bdir idx_latch_cs mag] idx_latch_cs.mag] $m
+    set ::idx_root $idx::root
+    source [file join $idx::root tcl layout.tcl]
+    set x0 [expr {[dict get [idx::lay::leaf idx_rload] width] + 3 * [dict get [idx::lay::leaf idx_pair] width]}]
+    set x1 [expr {$x0 + 2 * [dict get [idx::lay::leaf idx_tail] width]}]
+    set y [lindex [idx::p trk_y] 0]
+    set w [expr {[idx::p trk_w] / 2.0}]
+    idx::magic $name [file join $d bridge.log] [string cat [idx::magic_paths $name] [format {
+        if {[catch {
+            load idx_latch_cs
+            box values %.3fum %.3fum %.3fum %.3fum
+            paint metal3
+            save idx_latch_cs
+        } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
+    } $x0 [expr {$y - $w}] $x1 [expr {$y + $w}]]]
+    lvs_of $name $m "T1 and T2 joined" FAIL idx_latch_cs
+}
+
 switch -- [lindex $argv 0] {
+    cspaths { damage_cspaths }
     control { damage_control }
     crosscut { damage_crosscut }
     drc { damage_drc }
