@@ -8,7 +8,7 @@ B     := build
 # Row cells, in dependency order (tcl/sizes.tcl says which cell uses which).
 LIBCELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_bias idx_div2
 # the rival dividers of issue 8 and their own leaf cells (not in the Liberty views)
-RIVALS := idx_pair_sp idx_latch_sp idx_div2_sp idx_latch_cs idx_div2_cs
+RIVALS := idx_pair_sp idx_latch_sp idx_div2_sp idx_latch_cs idx_div2_cs idx_latch_rd idx_div2_rd
 CELLS := $(LIBCELLS) $(RIVALS)
 # Steps every cell passes; a step's stamp exists only if it passed.
 STEPS := layout gds drc ext lvs lef bench
@@ -95,7 +95,8 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/damage_crosscut.ok $(B)/tests/lefcheck.ok $(B)/tests/lefcheck_damage.ok \
           $(B)/tests/verilog.ok $(B)/tests/sta.ok $(B)/tests/liblef.ok \
           $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok \
-          $(B)/tests/spacing.ok $(B)/tests/spacing_damage.ok $(B)/tests/damage_cspaths.ok
+          $(B)/tests/spacing.ok $(B)/tests/spacing_damage.ok $(B)/tests/damage_cspaths.ok \
+          $(B)/tests/damage_rdcouple.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -137,6 +138,9 @@ $(B)/tests/spacing_damage.ok: $(B)/idx_div2/gds.ok tests/spacing.tcl tests/cases
 $(B)/tests/damage_cspaths.ok: $(B)/idx_latch_cs/lvs.ok tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl cspaths && touch $@
+$(B)/tests/damage_rdcouple.ok: $(B)/idx_latch_rd/lvs.ok tests/damage.tcl
+	@mkdir -p $(@D)
+	tclsh tests/damage.tcl rdcouple && touch $@
 $(B)/tests/damage_%.ok: $(B)/idx_latch/lvs.ok tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl $* && touch $@

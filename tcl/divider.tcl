@@ -23,6 +23,27 @@ namespace eval idx::div {
     variable amp 0.2
 }
 
+# cellports CELL: the divider's ports from its schematic's .subckt line:
+# VCC VEE BIAS CK CKN OUTP OUTN, then any further outputs (a rival's second
+# output pair).
+proc idx::div::cellports {cell} {
+    variable ports
+    set txt [idx::slurp [idx::schematic $cell]]
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $txt -> p]} { return $ports }
+    return [regexp -all -inline {\S+} $p]
+}
+
+# xline CELL: the bench's instance line of the divider (its ports on the
+# bench nets: vcc, 0, bias, ck, ckn, outp, outn) and 20 fF on each further
+# output, as on OUTP/OUTN.
+proc idx::div::xline {cell} {
+    variable ports
+    set extra [lrange [cellports $cell] [llength $ports] end]
+    set l "X1 vcc 0 bias ck ckn outp outn[join [lmap p $extra {string cat " " [string tolower $p]}] {}] $cell"
+    foreach p $extra { append l "\nC[string tolower $p] [string tolower $p] 0 20f" }
+    return $l
+}
+
 # dut CELL VIEW -> the netlist line to include; VIEW is ext, sch or the
 # path of a netlist (a damaged copy's).
 proc idx::div::dut {cell view} {
@@ -68,7 +89,7 @@ proc idx::div::tran_run {dir name corner view cell fin {vcc ""} {ckmode sine} {n
     set data [file join $dir $name.dat]
     file delete $data
     return [list $name $corner [string cat [dut $cell $view] "
-X1 vcc 0 bias ck ckn outp outn $cell
+[xline $cell]
 V1 vcc 0 $vcc
 $ck
 CP outp 0 20f
@@ -183,7 +204,7 @@ proc idx::div::figures {cell corner view} {
     set d [idx::bdir $cell div]
     set v [idx::p vcc]
     set m [idx::spice $d fig_${corner}_${view} $corner [string cat [dut $cell $view] "
-X1 vcc 0 bias ck ckn outp outn $cell
+[xline $cell]
 V1 vcc 0 $v
 VCK ck 0 SIN([expr {$v - $vcm_off}] $amp 20G 0 0 0)
 VCKN ckn 0 SIN([expr {$v - $vcm_off}] $amp 20G 0 0 180)
@@ -225,9 +246,11 @@ proc idx::div::opcheck {cell} {
     set b [idx::bdir $cell]
     set els [idx::flatten $b/$cell.rc.spice $cell]
     set flat [file join $d $cell.flat.spice]
-    idx::write_flat $els $flat $cell $ports
+    set cp [cellports $cell]
+    idx::write_flat $els $flat $cell $cp
     # a node's name seen from the bench: ports by the bench's own nets
     set outer [dict create VCC v(vcc) VEE 0 BIAS v(bias) CK v(ck) CKN v(ckn) OUTP v(outp) OUTN v(outn)]
+    foreach p [lrange $cp [llength $ports] end] { dict set outer $p v([string tolower $p]) }
     set vname [list apply {{outer n} {
         if {[dict exists $outer $n]} { return [dict get $outer $n] }
         return "v(x1.[string tolower [string map {/ _ # _h} $n]])"
@@ -247,7 +270,7 @@ proc idx::div::opcheck {cell} {
             set vcc [expr {[idx::p vcc] * (1 + $k * [idx::p vtol])}]
             set name op_${corner}_$k
             set m [idx::spice $d $name $corner ".include $flat
-X1 vcc 0 bias ck ckn outp outn $cell
+[xline $cell]
 V1 vcc 0 $vcc
 VCK ck 0 [expr {$vcc - $vcm_off + $amp}]
 VCKN ckn 0 [expr {$vcc - $vcm_off - $amp}]

@@ -235,12 +235,13 @@ proc idx::lay::free_slot {cell x} {
     return $free
 }
 
-# route K PINS: net on block-routing track K (rt_y); PINS is a list of
+# route K PINS: net on block-routing track K (rt_y, then rt_y_low); PINS is a list of
 # {cell x} (the pin stub's cell and its x here, xl its x in the cell).
 # Each pin: via2/via3 stack at a free Metal3 slot, a Metal4 jog to the
 # track, via4 onto the Metal5 track.
 proc idx::lay::route {k pins} {
-    set yt [lindex [idx::p rt_y] $k]
+    # tracks 0..5: rt_y in the pin band; 6..: rt_y_low over the devices
+    set yt [lindex [concat [idx::p rt_y] [idx::p rt_y_low]] $k]
     set w [expr {[idx::p rt_w] / 2.0}]
     set xs {}
     foreach p $pins {
@@ -347,7 +348,24 @@ proc idx::lay::diffpair {name nx gap} {
 # short (they set the speed). Pins: CK CKN (the master's clock stubs), OUTP
 # OUTN (the buffer's outputs), VCC VEE BIAS.
 proc idx::lay::div2 {name latch} {
-    set row [list idx_tap TL 0 idx_bias BIAS 0 $latch M 1 idx_efbuf EF 0 $latch S 0 idx_tap TR 0]
+    # nets on the Metal5 block tracks: no two complementary nets on
+    # neighbouring tracks (their coupling counts twice), the clocks (they
+    # run the whole block) on the outer tracks
+    block $name [list idx_tap TL 0 idx_bias BIAS 0 $latch M 1 idx_efbuf EF 0 $latch S 0 idx_tap TR 0] {
+        CK   0 {M CK   S CKN}
+        MQ   1 {M Q    S D   EF INP}
+        SQ   2 {S Q    M DN}
+        MQN  3 {M QN   S DN  EF INN}
+        SQN  4 {S QN   M D}
+        CKN  5 {M CKN  S CK}
+    } {CK M CK  CKN M CKN  OUTP EF OUTP  OUTN EF OUTN}
+}
+
+# block NAME ROW NETS PINS: a block of row cells abutted left to right
+# (ROW: {cell inst mirror ...}), its nets on the Metal5 block tracks
+# (NETS: {net track {inst pin ...} ...}, see route), its pins on leaf
+# stubs (PINS: {name inst pin ...}).
+proc idx::lay::block {name row nets pins} {
     set cw 0
     foreach {cell inst mir} $row { set cw [expr {$cw + [dict get [leaf $cell] width]}] }
     begin $name $cw
@@ -359,29 +377,18 @@ proc idx::lay::div2 {name latch} {
         set C($inst) $cell
         set x [expr {$x + [dict get $P($inst) width]}]
     }
-    # nets on the Metal5 block tracks: {track {inst pin ...}}; no two
-    # complementary nets on neighbouring tracks (their coupling counts
-    # twice), the clocks (they run the whole block) on the outer tracks
-    set nets {
-        CK   0 {M CK   S CKN}
-        MQ   1 {M Q    S D   EF INP}
-        SQ   2 {S Q    M DN}
-        MQN  3 {M QN   S DN  EF INN}
-        SQN  4 {S QN   M D}
-        CKN  5 {M CKN  S CK}
-    }
     foreach {net k stubs} $nets {
-        set pins {}
+        set rp {}
         foreach {inst pin} $stubs {
             set xp [xof $P($inst) $pin]
             # the pin's x in its own cell (for its free Metal3 slots)
             set xl [expr {$xp - $X($inst)}]
             if {$MIR($inst)} { set xl [expr {[dict get $P($inst) width] - $xl}] }
-            lappend pins [list $C($inst) $xp $xl]
+            lappend rp [list $C($inst) $xp $xl]
         }
-        route $k $pins
+        route $k $rp
     }
-    foreach {pn inst pin} {CK M CK  CKN M CKN  OUTP EF OUTP  OUTN EF OUTN} {
+    foreach {pn inst pin} $pins {
         lassign [dict get $P($inst) pins $pin] x1 y1 x2 y2
         pin $pn metal2 $x1 $y1 $x2 $y2
     }

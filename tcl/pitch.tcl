@@ -30,6 +30,7 @@ namespace eval idx {
         jwire       2.0 \
         rt_y        {11.55 12.60 13.65 14.70 15.75 16.80} \
         rt_w        0.50 \
+        rt_y_low    {5.25 6.30 7.35 8.40 9.45 10.50} \
     ]
     # row_h = 44 x 0.42: the bias track and the npn13G2 guard ring (6.71 tall
     #   with its contacts, 1.21 um keep-out) low in the row, then a pin band
@@ -61,6 +62,9 @@ namespace eval idx {
     #   tracks (a divider of latches) drops a via2/via3 stack on each pin
     #   stub where its cell has no Metal3, a Metal4 jog, and runs the net on
     #   a Metal5 track rt_y (1.05 pitch, rt_w wide; base currents only).
+    #   A block with more nets than rt_y has also runs them on rt_y_low,
+    #   Metal5 tracks over the devices (the leaf cells have no Metal4/5),
+    #   its Metal4 jogs reaching down from the pin band.
     # taps: a tap cell (tap_w wide) at each row end and at most tap_max apart.
     namespace export pitch
 }

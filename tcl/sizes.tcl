@@ -18,6 +18,8 @@ namespace eval idx {
         idx_div2_sp  {} \
         idx_latch_cs {paths 2} \
         idx_div2_cs  {} \
+        idx_latch_rd {} \
+        idx_div2_rd  {} \
     ]
     # Rivals (issue 8): idx_pair_sp is the storage pair with its two
     # npn13G2 guard rings gap um apart (1.44 in idx_pair): 3.94 = twice
@@ -45,6 +47,8 @@ namespace eval idx {
         idx_div2_sp  {class BLOCK uses {idx_tap idx_bias idx_latch_sp idx_efbuf}} \
         idx_latch_cs {class CORE uses {idx_rload idx_pair idx_tail}} \
         idx_div2_cs  {class BLOCK uses {idx_tap idx_bias idx_latch_cs idx_efbuf}} \
+        idx_latch_rd {class CORE uses {idx_rload idx_pair idx_tail}} \
+        idx_div2_rd  {class BLOCK uses {idx_tap idx_bias idx_latch_rd idx_efbuf}} \
     ]
     # kit limits the sizes are checked against (layout rules Rppd.a, Rsil.a,
     # Rsil.f; npn13G2 Nx range of the kit's device)

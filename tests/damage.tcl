@@ -10,6 +10,8 @@
 #   tclsh tests/damage.tcl control  an undamaged latch copy must pass
 #   tclsh tests/damage.tcl cspaths  idx_latch_cs with its two tail nodes joined
 #                                (netgen and KLayout LVS must fail)
+#   tclsh tests/damage.tcl rdcouple idx_latch_rd with its storage-base pins
+#                                XB1/XB2 swapped (netgen and KLayout LVS must fail)
 #   tclsh tests/damage.tcl crosscut the divider with the storage pairs'
 #                                cross-couple cut: LVS fails, no division
 # Exit 0 only if the damage was caught.
@@ -88,16 +90,20 @@ proc lvs_of {name m what {want FAIL} {top idx_latch}} {
     idx::die "damage $name: netgen $n, KLayout $k on a $top with $what (wanted $want)"
 }
 
+# swap_labels FILE A B: the pin labels A and B of a .mag trade places.
+proc swap_labels {f a b} {
+    set txt [idx::slurp $f]
+    set n [regsub -all -line "^(rlabel \\S+ \[-0-9 \]+ 0) $a\$" $txt {\1 IDX_TMP} txt]
+    incr n [regsub -all -line "^(rlabel \\S+ \[-0-9 \]+ 0) $b\$" $txt "\\1 $a" txt]
+    regsub -all -line {^(rlabel \S+ [-0-9 ]+ 0) IDX_TMP$} $txt "\\1 $b" txt
+    if {$n != 2} { idx::die "damage: expected one $a and one $b label in [file tail $f], found $n" }
+    idx::spit $f $txt
+}
+
 # the data and clock inputs swapped: the pin labels D and CK trade places
 proc damage_swap {} {
     set m [copy_latch damage_swap]
-    set f [file join $m idx_latch.mag]
-    set txt [idx::slurp $f]
-    set n [regsub -all -line {^(rlabel \S+ [-0-9 ]+ 0) D$} $txt {\1 IDX_TMP} txt]
-    incr n [regsub -all -line {^(rlabel \S+ [-0-9 ]+ 0) CK$} $txt {\1 D} txt]
-    regsub -all -line {^(rlabel \S+ [-0-9 ]+ 0) IDX_TMP$} $txt {\1 CK} txt
-    if {$n != 2} { idx::die "damage swap: expected one D and one CK label in idx_latch.mag, found $n" }
-    idx::spit $f $txt
+    swap_labels [file join $m idx_latch.mag] D CK
     lvs_of damage_swap $m "D and CK swapped"
 }
 
@@ -176,36 +182,62 @@ proc damage_control {} {
     lvs_of damage_control [copy_latch damage_control] "no damage" PASS
 }
 
-# cspaths: the current-sharing latch with its two paths' tail nodes T1 and
-# T2 joined (a Metal3 bridge on track 0 over both tail cells, in a copy of
-# idx_latch_cs): the paths are no longer separate; netgen and KLayout LVS
-# must both fail.
-proc damage_cspaths {} {
-    set name damage_cspaths
-    dict set idx::copy_of $name idx_latch_cs
+# paint_copy NAME CELL LAYER BOXES WHAT: a copy of CELL's .mag with LAYER
+# painted on each box {x1 y1 x2 y2} (um); netgen and KLayout LVS must both
+# fail.
+proc paint_copy {name cell layer boxes what} {
+    dict set idx::copy_of $name $cell
     set d [idx::bdir $name]
     set m [idx::bdir $name mag]
     foreach f [glob -nocomplain -directory $m *.mag] { file delete $f }
-    file copy -force [file join [idx::bdir idx_latch_cs mag] idx_latch_cs.mag] $m
+    file copy -force [file join [idx::bdir $cell mag] $cell.mag] $m
+    set paint ""
+    foreach b $boxes { append paint [format "box values %.3fum %.3fum %.3fum %.3fum\npaint %s\n" {*}$b $layer] }
+    idx::magic $name [file join $d paint.log] [string cat [idx::magic_paths $name] "
+        if {\[catch {
+            load $cell
+            $paint
+            save $cell
+        } err\]} { puts \"IDX-ERR \$err\" } else { puts IDX-OK }
+    "]
+    lvs_of $name $m $what FAIL $cell
+}
+
+# leaf geometry for the damaged copies
+proc leafw {cell} {
     set ::idx_root $idx::root
-    source [file join $idx::root tcl layout.tcl]
-    set x0 [expr {[dict get [idx::lay::leaf idx_rload] width] + 3 * [dict get [idx::lay::leaf idx_pair] width]}]
-    set x1 [expr {$x0 + 2 * [dict get [idx::lay::leaf idx_tail] width]}]
+    if {[info procs idx::lay::leaf] eq ""} { source [file join $idx::root tcl layout.tcl] }
+    return [dict get [idx::lay::leaf $cell] width]
+}
+
+# cspaths: the current-sharing latch with its two paths' tail nodes T1 and
+# T2 joined (a Metal3 bridge on track 0 over both tail cells): the paths are
+# no longer separate.
+proc damage_cspaths {} {
+    set x0 [expr {[leafw idx_rload] + 3 * [leafw idx_pair]}]
+    set x1 [expr {$x0 + 2 * [leafw idx_tail]}]
     set y [lindex [idx::p trk_y] 0]
     set w [expr {[idx::p trk_w] / 2.0}]
-    idx::magic $name [file join $d bridge.log] [string cat [idx::magic_paths $name] [format {
-        if {[catch {
-            load idx_latch_cs
-            box values %.3fum %.3fum %.3fum %.3fum
-            paint metal3
-            save idx_latch_cs
-        } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
-    } $x0 [expr {$y - $w}] $x1 [expr {$y + $w}]]]
-    lvs_of $name $m "T1 and T2 joined" FAIL idx_latch_cs
+    paint_copy damage_cspaths idx_latch_cs metal3 [list [list $x0 [expr {$y - $w}] $x1 [expr {$y + $w}]]] "T1 and T2 joined"
+}
+
+# rdcouple: a unit of the redundant decoupled latch with its storage-base
+# pins XB1 and XB2 traded (the labels swapped in a copy): the other unit's
+# Q would drive the wrong storage transistor, and LVS must say so.
+proc damage_rdcouple {} {
+    set name damage_rdcouple
+    dict set idx::copy_of $name idx_latch_rd
+    set m [idx::bdir $name mag]
+    foreach f [glob -nocomplain -directory $m *.mag] { file delete $f }
+    set f [file join $m idx_latch_rd.mag]
+    file copy -force [file join [idx::bdir idx_latch_rd mag] idx_latch_rd.mag] $f
+    swap_labels $f XB1 XB2
+    lvs_of $name $m "XB1 and XB2 swapped" FAIL idx_latch_rd
 }
 
 switch -- [lindex $argv 0] {
     cspaths { damage_cspaths }
+    rdcouple { damage_rdcouple }
     control { damage_control }
     crosscut { damage_crosscut }
     drc { damage_drc }

@@ -69,6 +69,9 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `tests/damage.tcl swap`, `cut` | a latch with D and CK swapped, and a latch with its SP node cut, must each fail netgen and KLayout LVS; `control`: an undamaged copy through the same steps passes |
 | `tests/nokit.tcl` | no library cell equals any cell of the kit's standard-cell or IO library on Activ, GatPoly and Metal1 (XOR); `--selftest` plants a copy of sg13g2_inv_1 and must be caught |
 | `tests/badinput.tcl` | Nx=11, Nx=0, a too narrow rppd or rsil, a negative length, PDK_ROOT unset, a missing tool, an unknown cell: one line naming the value and range, exit 1, no view touched |
+| `tests/spacing.tcl` | the spaced rival's storage pair (idx_pair_sp) keeps its two npn13G2 guard rings at least `gap` (tcl/sizes.tcl) apart, measured on idx_div2_sp's GDS, twice in the divider; `--damage` runs it on idx_div2 (plain idx_pair, 1.44 um) and must fail |
+| `tests/damage.tcl cspaths` | a copy of idx_latch_cs with its two paths' tail nodes joined must fail netgen and KLayout LVS |
+| `tests/damage.tcl rdcouple` | a copy of idx_latch_rd with its storage-base pins XB1/XB2 swapped must fail netgen and KLayout LVS |
 
 `IDX_SIZES="CELL NAME VALUE ..."` overrides sizes for one run, e.g.
 `IDX_SIZES="idx_tail nx 2" make` (a size sweep without editing the file).
@@ -148,6 +151,34 @@ Where the time goes: total capacitance on the busiest nodes of the extracted div
 
 Operating point: worst terminal VCE 1.325 V (XM/XCLK/XQ2/Xnpn13g2_base_0/X0, slow VCC=3.00) against BVCEO 1.4 V; every device and corner in build/idx_div2/div/opcheck.txt.
 <!-- divider:end -->
+
+## The rival dividers (issue 8)
+
+Built from the same leaf cells and the same arrangement as idx_div2
+(`idx::lay::div2` in tcl/layout.tcl: master mirrored, buffer between the
+latches, bias and taps), each through every step of `make test`. The
+papers are in the shared references (see INDEX.md there).
+
+| cell | what | total nominal tail current |
+|---|---|---|
+| idx_div2_sp | idx_div2 with the storage pairs drawn as idx_pair_sp: guard rings 3.94 um apart instead of 1.44 um (emitter centres 10.24 instead of 7.74 um, measured on the GDS by tests/spacing.tcl) | 3.0 mA, as idx_div2 |
+| idx_div2_cs | current-sharing hardening after the second paper (its Fig. 3/4): every transistor element of each latch split into 2 sub-transistors on separate current paths (own tail, clock pair, pass and storage pairs), the paths joined only at the inputs, the loads and the storage bases; the loads shared (two idx_rload in parallel: 100 ohm) | 6.0 mA: each path a whole 1.5 mA tail, twice idx_div2 (the swing is kept 300 mV by the halved load) |
+| idx_div2_rd | redundant decoupled hardening after the first paper (its Fig. 10 and 12): master and slave each two idx_latch_rd units in parallel, each unit's storage bases on the other unit's outputs; dual differential outputs (Q of one unit with QN of the other), OUTP/OUTN and OUT2P/OUT2N through two idx_efbuf; ten nets, four of them on Metal5 tracks over the devices (`rt_y_low`) | 6.0 mA: four 1.5 mA tails, twice idx_div2 |
+
+Spacing (idx_pair_sp gap): the position term of the first paper's
+Equation (2), fitted against its own Table 1 (taken 1.5 um off the device
+centre), has a 1/e^2 radius of 1.97 um. The spaced pair keeps no point
+within that radius of both guard rings: 2 x 1.97 = 3.94 um between the
+rings (the plain pair: 1.44 um). The plain pair's emitter centres are
+already 7.74 um (3.9 radii) apart, so the gain is for strikes between the
+devices; the charge-injection bench (issue 8, part 2) is to weigh it.
+
+Paths (idx_latch_cs paths = 2): the least number that keeps separate
+paths, at the least area and current. The second paper's finding is that
+the number of active paths does not change the upset, so more paths would
+add area and current without a predicted gain; the comparison will tell.
+The layout routes two (its Metal3 tracks hold two paths' tail, pass and
+storage nodes; the inputs join on Metal2 lanes under the devices).
 
 ## Timing views
 
