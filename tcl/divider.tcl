@@ -1,7 +1,7 @@
 # Divider measurements on ngspice, for the divide-by-2 cells (idx_div2 and
 # its hardened rivals): division check, maximum toggle rate by bisection,
 # self-oscillation, delay, power, and the operating-point VCE check.
-#   tclsh tcl/divider.tcl toggle CELL CORNER VIEW   (VIEW: ext or sch)
+#   tclsh tcl/divider.tcl toggle CELL CORNER VIEW [LO HI]  (VIEW: ext or sch; GHz)
 #   tclsh tcl/divider.tcl opcheck CELL
 #   tclsh tcl/divider.tcl figures CELL CORNER VIEW
 # Results land in build/CELL/div/*.result as "key value" lines.
@@ -177,11 +177,11 @@ proc idx::div::bisect {label lo hi res test} {
     return $lo
 }
 
-# toggle CELL CORNER VIEW: the highest fin (GHz) that divides, by
-# bisection between 10 and 200 GHz to 1 GHz.
-proc idx::div::toggle {cell corner view} {
+# toggle CELL CORNER VIEW [LO HI]: the highest fin (GHz) that divides, by
+# bisection between LO and HI (default 10 and 200 GHz) to 1 GHz.
+proc idx::div::toggle {cell corner view {lo 10} {hi 200}} {
     set d [idx::bdir $cell div]
-    set f [bisect "toggle $cell $corner $view" 10 200 1 [list apply {{d cell corner view f} {
+    set f [bisect "toggle $cell $corner $view" $lo $hi 1 [list apply {{d cell corner view f} {
         idx::div::divides [idx::div::tran $d tg_${corner}_${view} $corner $view $cell $f] $f
     }} $d $cell $corner $view]]
     idx::spit [file join $d toggle_${corner}_${view}.result] "fmax_${corner}_${view} [format %.0f $f]\n"
@@ -304,11 +304,11 @@ op
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv what cell corner view
+    lassign $argv what cell corner view lo hi
     idx::kit
     idx::cdir $cell
     switch -- $what {
-        toggle  { idx::div::toggle $cell $corner $view }
+        toggle  { idx::div::toggle $cell $corner $view {*}[expr {$lo ne "" ? [list $lo $hi] : {}}] }
         opcheck { idx::div::opcheck $cell }
         figures { puts [idx::div::figures $cell $corner $view] }
         default { idx::die "usage: tclsh tcl/divider.tcl toggle|figures CELL CORNER VIEW | opcheck CELL" }
