@@ -165,6 +165,23 @@ papers are in the shared references (see INDEX.md there).
 | idx_div2_cs | current-sharing hardening after the second paper (its Fig. 3/4): every transistor element of each latch split into 2 sub-transistors on separate current paths (own tail, clock pair, pass and storage pairs), the paths joined only at the inputs, the loads and the storage bases; the loads shared (two idx_rload in parallel: 100 ohm) | 6.0 mA: each path a whole 1.5 mA tail, twice idx_div2 (the swing is kept 300 mV by the halved load) |
 | idx_div2_rd | redundant decoupled hardening after the first paper (its Fig. 10 and 12): master and slave each two idx_latch_rd units in parallel, each unit's storage bases on the other unit's outputs; dual differential outputs (Q of one unit with QN of the other), OUTP/OUTN and OUT2P/OUT2N through two idx_efbuf; ten nets, four of them on Metal5 tracks over the devices (`rt_y_low`) | 6.0 mA: four 1.5 mA tails, twice idx_div2 |
 
+Measured on the RC-extracted netlists (VCC 3.0 V; typ = hbt/res/cap typ,
+slow = wcs; the idx_div2 bench: 30 output periods within 10 % and OUTP
+swing >= 0.2 V at 2 and 20 GHz, then `tclsh tcl/divider.tcl opcheck`;
+max toggle by `tclsh tcl/divider.tcl toggle CELL CORNER ext [LO HI]`, 10..200 GHz;
+idx_div2_rd 20..60 GHz, its bench having shown division at 20 GHz):
+
+<!-- rivals:begin -->
+| cell | area (um2) | divides 2 and 20 GHz, typ and slow | worst terminal VCE (V, all corners, VCC +10 %) | max toggle typ (GHz) | max toggle slow (GHz) |
+|---|---|---|---|---|---|
+| idx_div2_sp | 3441.72 (186.24 x 18.48) | yes | 1.325 (slow, 3.0 V) | 49 | 42 |
+| idx_div2_cs | 5960.91 (322.56 x 18.48) | yes | 1.326 (slow, 3.0 V) | 29 | 25 |
+| idx_div2_rd | 6360.08 (344.16 x 18.48) | yes | 1.326 (slow, 3.0 V) | 32 | 27 |
+<!-- rivals:end -->
+
+OUTP/OUTN only are checked for division; idx_div2_rd's second pair
+(OUT2P/OUT2N) carries the same 20 fF but is not yet checked.
+
 Spacing (idx_pair_sp gap): the position term of the first paper's
 Equation (2), fitted against its own Table 1 (taken 1.5 um off the device
 centre), has a 1/e^2 radius of 1.97 um. The spaced pair keeps no point
