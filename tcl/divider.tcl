@@ -1,7 +1,7 @@
 # Divider measurements on ngspice, for the divide-by-2 cells (idx_div2 and
 # its hardened rivals): division check, maximum toggle rate by bisection,
 # self-oscillation, delay, power, and the operating-point VCE check.
-#   tclsh tcl/divider.tcl toggle CELL CORNER VIEW   (VIEW: ext or sch)
+#   tclsh tcl/divider.tcl toggle CELL CORNER VIEW [LO HI]  (VIEW: ext or sch; GHz)
 #   tclsh tcl/divider.tcl opcheck CELL
 #   tclsh tcl/divider.tcl figures CELL CORNER VIEW
 # Results land in build/CELL/div/*.result as "key value" lines.
@@ -21,6 +21,27 @@ namespace eval idx::div {
     variable minswing 0.2
     variable vcm_off 1.25
     variable amp 0.2
+}
+
+# cellports CELL: the divider's ports from its schematic's .subckt line:
+# VCC VEE BIAS CK CKN OUTP OUTN, then any further outputs (a rival's second
+# output pair).
+proc idx::div::cellports {cell} {
+    variable ports
+    set txt [idx::slurp [idx::schematic $cell]]
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $txt -> p]} { return $ports }
+    return [regexp -all -inline {\S+} $p]
+}
+
+# xline CELL: the bench's instance line of the divider (its ports on the
+# bench nets: vcc, 0, bias, ck, ckn, outp, outn) and 20 fF on each further
+# output, as on OUTP/OUTN.
+proc idx::div::xline {cell} {
+    variable ports
+    set extra [lrange [cellports $cell] [llength $ports] end]
+    set l "X1 vcc 0 bias ck ckn outp outn[join [lmap p $extra {string cat " " [string tolower $p]}] {}] $cell"
+    foreach p $extra { append l "\nC[string tolower $p] [string tolower $p] 0 20f" }
+    return $l
 }
 
 # dut CELL VIEW -> the netlist line to include; VIEW is ext, sch or the
@@ -75,7 +96,7 @@ proc idx::div::tran_run {dir name corner view cell fin {vcc ""} {ckmode sine} {n
     set data [file join $dir $name.dat]
     file delete $data
     return [list $name $corner [string cat [dut $cell $view] "
-X1 vcc 0 bias ck ckn outp outn $cell
+[xline $cell]
 V1 vcc 0 $vcc
 $ck
 CP outp 0 20f
@@ -163,11 +184,11 @@ proc idx::div::bisect {label lo hi res test} {
     return $lo
 }
 
-# toggle CELL CORNER VIEW: the highest fin (GHz) that divides, by
-# bisection between 10 and 200 GHz to 1 GHz.
-proc idx::div::toggle {cell corner view} {
+# toggle CELL CORNER VIEW [LO HI]: the highest fin (GHz) that divides, by
+# bisection between LO and HI (default 10 and 200 GHz) to 1 GHz.
+proc idx::div::toggle {cell corner view {lo 10} {hi 200}} {
     set d [idx::bdir $cell div]
-    set f [bisect "toggle $cell $corner $view" 10 200 1 [list apply {{d cell corner view f} {
+    set f [bisect "toggle $cell $corner $view" $lo $hi 1 [list apply {{d cell corner view f} {
         idx::div::divides [idx::div::tran $d tg_${corner}_${view} $corner $view $cell $f] $f
     }} $d $cell $corner $view]]
     idx::spit [file join $d toggle_${corner}_${view}.result] "fmax_${corner}_${view} [format %.0f $f]\n"
@@ -190,7 +211,7 @@ proc idx::div::figures {cell corner view} {
     set d [idx::bdir $cell div]
     set v [idx::p vcc]
     set m [idx::spice $d fig_${corner}_${view} $corner [string cat [dut $cell $view] "
-X1 vcc 0 bias ck ckn outp outn $cell
+[xline $cell]
 V1 vcc 0 $v
 VCK ck 0 SIN([expr {$v - $vcm_off}] $amp 20G 0 0 0)
 VCKN ckn 0 SIN([expr {$v - $vcm_off}] $amp 20G 0 0 180)
@@ -232,9 +253,11 @@ proc idx::div::opcheck {cell} {
     set b [idx::bdir $cell]
     set els [idx::flatten $b/$cell.rc.spice $cell]
     set flat [file join $d $cell.flat.spice]
-    idx::write_flat $els $flat $cell $ports
+    set cp [cellports $cell]
+    idx::write_flat $els $flat $cell $cp
     # a node's name seen from the bench: ports by the bench's own nets
     set outer [dict create VCC v(vcc) VEE 0 BIAS v(bias) CK v(ck) CKN v(ckn) OUTP v(outp) OUTN v(outn)]
+    foreach p [lrange $cp [llength $ports] end] { dict set outer $p v([string tolower $p]) }
     set vname [list apply {{outer n} {
         if {[dict exists $outer $n]} { return [dict get $outer $n] }
         return "v(x1.[string tolower [string map {/ _ # _h} $n]])"
@@ -254,7 +277,7 @@ proc idx::div::opcheck {cell} {
             set vcc [expr {[idx::p vcc] * (1 + $k * [idx::p vtol])}]
             set name op_${corner}_$k
             set m [idx::spice $d $name $corner ".include $flat
-X1 vcc 0 bias ck ckn outp outn $cell
+[xline $cell]
 V1 vcc 0 $vcc
 VCK ck 0 [expr {$vcc - $vcm_off + $amp}]
 VCKN ckn 0 [expr {$vcc - $vcm_off - $amp}]
@@ -288,11 +311,11 @@ op
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv what cell corner view
+    lassign $argv what cell corner view lo hi
     idx::kit
     idx::cdir $cell
     switch -- $what {
-        toggle  { idx::div::toggle $cell $corner $view }
+        toggle  { idx::div::toggle $cell $corner $view {*}[expr {$lo ne "" ? [list $lo $hi] : {}}] }
         opcheck { idx::div::opcheck $cell }
         figures { puts [idx::div::figures $cell $corner $view] }
         default { idx::die "usage: tclsh tcl/divider.tcl toggle|figures CELL CORNER VIEW | opcheck CELL" }

@@ -74,6 +74,9 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `block/flow.tcl damrules` | a copy of the routed DEF without one row's interior taps and without an inner VCC strap must be reported by the tap and the strap rule |
 | `block/flow.tcl gap` | a copy of the merged block GDS with a Metal3 bar 0.10 um beside a routed wire must be reported by `run_drc.py` (M3.b) |
 | `tests/badinput.tcl` | Nx=11, Nx=0, a too narrow rppd or rsil, a negative length, PDK_ROOT unset, a missing tool, an unknown cell: one line naming the value and range, exit 1, no view touched |
+| `tests/spacing.tcl` | the spaced rival's storage pair (idx_pair_sp) keeps its two npn13G2 guard rings at least `gap` (tcl/sizes.tcl) apart, measured on idx_div2_sp's GDS, twice in the divider; `--damage` runs it on idx_div2 (plain idx_pair, 1.44 um) and must fail |
+| `tests/damage.tcl cspaths` | a copy of idx_latch_cs with its two paths' tail nodes joined must fail netgen and KLayout LVS |
+| `tests/damage.tcl rdcouple` | a copy of idx_latch_rd with its storage-base pins XB1/XB2 swapped must fail netgen and KLayout LVS |
 
 `IDX_SIZES="CELL NAME VALUE ..."` overrides sizes for one run, e.g.
 `IDX_SIZES="idx_tail nx 2" make` (a size sweep without editing the file).
@@ -178,6 +181,51 @@ time step), `-view sch` (the hand-written schematic; its names differ).
 at every strike time gives no error, ten times M/STORE/Q1's critical charge
 is an error, and bad input (an unknown HBT, a negative charge, an onset or
 clock out of range) is refused with one line.
+
+## The rival dividers (issue 8)
+
+Built from the same leaf cells and the same arrangement as idx_div2
+(`idx::lay::div2` in tcl/layout.tcl: master mirrored, buffer between the
+latches, bias and taps), each through every step of `make test`. The
+papers are in the shared references (see INDEX.md there).
+
+| cell | what | total nominal tail current |
+|---|---|---|
+| idx_div2_sp | idx_div2 with the storage pairs drawn as idx_pair_sp: guard rings 3.94 um apart instead of 1.44 um (emitter centres 10.24 instead of 7.74 um, measured on the GDS by tests/spacing.tcl) | 3.0 mA, as idx_div2 |
+| idx_div2_cs | current-sharing hardening after the second paper (its Fig. 3/4): every transistor element of each latch split into 2 sub-transistors on separate current paths (own tail, clock pair, pass and storage pairs), the paths joined only at the inputs, the loads and the storage bases; the loads shared (two idx_rload in parallel: 100 ohm) | 6.0 mA: each path a whole 1.5 mA tail, twice idx_div2 (the swing is kept 300 mV by the halved load) |
+| idx_div2_rd | redundant decoupled hardening after the first paper (its Fig. 10 and 12): master and slave each two idx_latch_rd units in parallel, each unit's storage bases on the other unit's outputs; dual differential outputs (Q of one unit with QN of the other), OUTP/OUTN and OUT2P/OUT2N through two idx_efbuf; ten nets, four of them on Metal5 tracks over the devices (`rt_y_low`) | 6.0 mA: four 1.5 mA tails, twice idx_div2 |
+
+Measured on the RC-extracted netlists (VCC 3.0 V; typ = hbt/res/cap typ,
+slow = wcs; the idx_div2 bench: 30 output periods within 10 % and OUTP
+swing >= 0.2 V at 2 and 20 GHz, then `tclsh tcl/divider.tcl opcheck`;
+max toggle by `tclsh tcl/divider.tcl toggle CELL CORNER ext [LO HI]`, 10..200 GHz;
+idx_div2_rd 20..60 GHz, its bench having shown division at 20 GHz):
+
+<!-- rivals:begin -->
+| cell | area (um2) | divides 2 and 20 GHz, typ and slow | worst terminal VCE (V, all corners, VCC +10 %) | max toggle typ (GHz) | max toggle slow (GHz) |
+|---|---|---|---|---|---|
+| idx_div2_sp | 3441.72 (186.24 x 18.48) | yes | 1.325 (slow, 3.0 V) | 49 | 42 |
+| idx_div2_cs | 5960.91 (322.56 x 18.48) | yes | 1.326 (slow, 3.0 V) | 29 | 25 |
+| idx_div2_rd | 6360.08 (344.16 x 18.48) | yes | 1.326 (slow, 3.0 V) | 32 | 27 |
+<!-- rivals:end -->
+
+OUTP/OUTN only are checked for division; idx_div2_rd's second pair
+(OUT2P/OUT2N) carries the same 20 fF but is not yet checked.
+
+Spacing (idx_pair_sp gap): the position term of the first paper's
+Equation (2), fitted against its own Table 1 (taken 1.5 um off the device
+centre), has a 1/e^2 radius of 1.97 um. The spaced pair keeps no point
+within that radius of both guard rings: 2 x 1.97 = 3.94 um between the
+rings (the plain pair: 1.44 um). The plain pair's emitter centres are
+already 7.74 um (3.9 radii) apart, so the gain is for strikes between the
+devices; the charge-injection bench (issue 8, part 2) is to weigh it.
+
+Paths (idx_latch_cs paths = 2): the least number that keeps separate
+paths, at the least area and current. The second paper's finding is that
+the number of active paths does not change the upset, so more paths would
+add area and current without a predicted gain; the comparison will tell.
+The layout routes two (its Metal3 tracks hold two paths' tail, pass and
+storage nodes; the inputs join on Metal2 lanes under the devices).
 
 ## Timing views
 
