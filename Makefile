@@ -17,7 +17,7 @@ LIBTCL := tcl/flow.tcl tcl/pitch.tcl tcl/sizes.tcl tcl/layout.tcl
 TECH   := $(B)/tech/magic/.stamp
 FIX    := tech/fix_gds.py $(wildcard tech/gdsfix/*.py)
 
-.PHONY: all test tech views reports clean see
+.PHONY: all test tech views reports clean see compare
 .DELETE_ON_ERROR:
 
 all: views reports
@@ -40,11 +40,13 @@ $(B)/$(1)/gds.ok: $(B)/$(1)/layout.ok $(FIX)
 	$(FLOW) gds $(1) && touch $$@
 $(B)/$(1)/drc.ok: $(B)/$(1)/gds.ok
 	$(FLOW) drc $(1) && touch $$@
-$(B)/$(1)/ext.ok: $(B)/$(1)/layout.ok
+# gds, ext and lef of one cell run one after another (run together they
+# once spoilt a GDS)
+$(B)/$(1)/ext.ok: $(B)/$(1)/layout.ok | $(B)/$(1)/gds.ok
 	$(FLOW) ext $(1) && touch $$@
 $(B)/$(1)/lvs.ok: $(B)/$(1)/ext.ok $(B)/$(1)/gds.ok cells/$(1)/$(1).spice
 	$(FLOW) lvs $(1) && touch $$@
-$(B)/$(1)/lef.ok: $(B)/$(1)/layout.ok
+$(B)/$(1)/lef.ok: $(B)/$(1)/layout.ok | $(B)/$(1)/ext.ok
 	$(FLOW) lef $(1) && touch $$@
 $(B)/$(1)/bench.ok: $(B)/$(1)/ext.ok $(wildcard cells/$(1)/bench.tcl) cells/$(1)/$(1).spice
 	$(FLOW) bench $(1) && touch $$@
@@ -77,18 +79,38 @@ $(B)/idx_div2/see/all_typ.ok: $(B)/idx_div2/ext.ok tcl/see.tcl tcl/divider.tcl
 
 DIV := $(foreach c,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(c)_$(v).ok $(B)/idx_div2/div/figures_$(c)_$(v).ok)) \
        $(B)/sg13g2_dfrbp_1/typ.ok $(B)/sg13g2_dfrbp_1/slow.ok
-reports: views $(DIV) $(SEE)
+reports: views $(DIV) $(SEE) compare
 	tclsh tcl/liblef.tcl $(CELLS)
 	tclsh tcl/report.tcl $(CELLS)
 	tclsh tcl/divtable.tcl idx_div2
 
-# divider measurements: one make target per corner and netlist, run in parallel
-$(B)/idx_div2/div/toggle_%.ok: $(B)/idx_div2/ext.ok tcl/divider.tcl cells/idx_div2/idx_div2.spice
+# divider measurements: one make target per divider, corner and netlist,
+# run in parallel (TOGGLE_CELL: the search range when not 10..200 GHz)
+DIVIDERS := idx_div2 idx_div2_sp idx_div2_cs idx_div2_rd
+TOGGLE_idx_div2_rd := 20 60
+define DIV_RULES
+$(B)/$(1)/div/toggle_%.ok: $(B)/$(1)/ext.ok tcl/divider.tcl cells/$(1)/$(1).spice
+	@mkdir -p $$(@D)
+	tclsh tcl/divider.tcl toggle $(1) $$(word 1,$$(subst _, ,$$*)) $$(word 2,$$(subst _, ,$$*)) $(TOGGLE_$(1)) && touch $$@
+$(B)/$(1)/div/figures_%.ok: $(B)/$(1)/ext.ok tcl/divider.tcl cells/$(1)/$(1).spice
+	@mkdir -p $$(@D)
+	tclsh tcl/divider.tcl figures $(1) $$(word 1,$$(subst _, ,$$*)) $$(word 2,$$(subst _, ,$$*)) && touch $$@
+endef
+$(foreach c,$(DIVIDERS),$(eval $(call DIV_RULES,$(c))))
+
+# make compare: the rivals side by side (tcl/compare.tcl). The critical-
+# charge runs go one divider at a time: each fills every core with ngspice.
+CMPQ := $(foreach c,$(DIVIDERS),$(B)/$(c)/see/compare_typ.ok)
+$(B)/%/see/compare_typ.ok: $(B)/%/ext.ok $(B)/%/gds.ok tcl/see.tcl tcl/compare.tcl tcl/divider.tcl
 	@mkdir -p $(@D)
-	tclsh tcl/divider.tcl toggle idx_div2 $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) && touch $@
-$(B)/idx_div2/div/figures_%.ok: $(B)/idx_div2/ext.ok tcl/divider.tcl cells/idx_div2/idx_div2.spice
-	@mkdir -p $(@D)
-	tclsh tcl/divider.tcl figures idx_div2 $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) && touch $@
+	tclsh tcl/compare.tcl qcrit $* && touch $@
+$(B)/idx_div2_sp/see/compare_typ.ok: | $(B)/idx_div2/see/compare_typ.ok
+$(B)/idx_div2_cs/see/compare_typ.ok: | $(B)/idx_div2_sp/see/compare_typ.ok
+$(B)/idx_div2_rd/see/compare_typ.ok: | $(B)/idx_div2_cs/see/compare_typ.ok
+CMP := $(CMPQ) $(foreach c,$(DIVIDERS),$(B)/$(c)/div/toggle_typ_ext.ok $(B)/$(c)/div/toggle_slow_ext.ok $(B)/$(c)/div/figures_typ_ext.ok)
+compare: $(CMP)
+	tclsh tcl/compare.tcl table
+
 $(B)/sg13g2_dfrbp_1/%.ok: tcl/dfrbp.tcl tcl/divider.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/dfrbp.tcl $* && touch $@

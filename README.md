@@ -209,6 +209,17 @@ idx_div2_rd 20..60 GHz, its bench having shown division at 20 GHz):
 | idx_div2_rd | 6360.08 (344.16 x 18.48) | yes | 1.326 (slow, 3.0 V) | 32 | 27 |
 <!-- rivals:end -->
 
+### The comparison (`make compare`)
+
+`make compare` measures every divider's power and maximum toggle rate and,
+with `tcl/see.tcl`, the critical charge of every core HBT of each, struck
+alone and, at the storage-pair HBTs, with charge shared by distance
+(`tcl/compare.tcl` says how), and writes `reports/compare.md`:
+
+<!-- compare:begin -->
+<!-- compare:end -->
+
+
 OUTP/OUTN only are checked for division; idx_div2_rd's second pair
 (OUT2P/OUT2N) carries the same 20 fF but is not yet checked.
 
