@@ -92,7 +92,11 @@ proc idx::lay::track {k x0 x1} {
 
 # tap_stub K x: connect the stub at x to track K (a 2 x 2 via2 array).
 proc idx::lay::tap_stub {k x} {
-    set y [lindex [idx::p trk_y] $k]
+    tap_stub_at $x [lindex [idx::p trk_y] $k]
+}
+
+# tap_stub_at x y: a 2 x 2 via2 array centred on (x, y).
+proc idx::lay::tap_stub_at {x y} {
     via via2 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
@@ -208,9 +212,11 @@ proc idx::lay::xof {placed pin} {
     return [expr {($x1 + $x2) / 2.0}]
 }
 
-# free_slot CELL X: the pin-band track indices (trk_y) where CELL has no
-# Metal3 of its own within 0.6 um of x (its own coordinates).
-proc idx::lay::free_slot {cell x} {
+# free_slot CELL X [YS]: the indices of the heights YS (default: the pin-band
+# tracks trk_y) where CELL has no Metal3 of its own within 0.6 um of x (its
+# own coordinates).
+proc idx::lay::free_slot {cell x {ys ""}} {
+    if {$ys eq ""} { set ys [idx::p trk_y] }
     set f [file join $::idx_root build $cell mag $cell.mag]
     set h [open $f]; set txt [read $h]; close $h
     regexp -line {^string FIXED_BBOX 0 0 (\d+) (\d+)$} $txt -> bw bh
@@ -223,7 +229,7 @@ proc idx::lay::free_slot {cell x} {
     }
     set free {}
     set k 0
-    foreach y [idx::p trk_y] {
+    foreach y $ys {
         set hit 0
         foreach r $m3 {
             lassign $r a b c d
@@ -240,17 +246,24 @@ proc idx::lay::free_slot {cell x} {
 # Each pin: via2/via3 stack at a free Metal3 slot, a Metal4 jog to the
 # track, via4 onto the Metal5 track.
 proc idx::lay::route {k pins} {
-    set yt [lindex [idx::p rt_y] $k]
-    set w [expr {[idx::p rt_w] / 2.0}]
+    route_at [lindex [idx::p rt_y] $k] [idx::p rt_w] $pins
+}
+
+# route_at Y W PINS [YS]: the same on a Metal5 track W wide at height Y; the
+# via stack on each pin stub at the free height of YS (default: the pin-band
+# tracks) nearest Y. A pin stub must reach the height chosen.
+proc idx::lay::route_at {yt w pins {yl ""}} {
+    if {$yl eq ""} { set yl [idx::p trk_y] }
+    set w [expr {$w / 2.0}]
     set xs {}
     foreach p $pins {
         lassign $p cell x xl
-        set free [free_slot $cell $xl]
+        set free [free_slot $cell $xl $yl]
         if {![llength $free]} { error "route: no free Metal3 slot at the $cell pin at x=$xl" }
         # the free slot nearest the track
         set best {}
         foreach s $free {
-            set ys [lindex [idx::p trk_y] $s]
+            set ys [lindex $yl $s]
             if {$best eq "" || abs($ys - $yt) < abs($best - $yt)} { set best $ys }
         }
         set ys $best
@@ -274,4 +287,33 @@ proc idx::lay::end {{class CORE} {symmetry {X}}} {
     magic::property LEFsite [idx::p site]
     magic::property LEFsymmetry $symmetry
     magic::select clear
+}
+
+# base_out Q XS [YB]: the base of device dict Q down past its ring on
+# Metal1, a via1 at YB, and a 0.42 um Metal2 run at YB to x = XS (a base
+# current only).
+proc idx::lay::base_out {q xs {yb 4.00}} {
+    set ox [dict get $q ox]
+    rect metal1 [expr {$ox - 0.30}] [expr {$yb - 0.25}] [expr {$ox + 0.30}] [expr {[dict get $q bsy] + 0.08}]
+    via via1 [expr {$ox - 0.15}] [expr {$yb - 0.15}] [expr {$ox + 0.15}] [expr {$yb + 0.15}]
+    rect metal2 [expr {min($ox, $xs) - 0.21}] [expr {$yb - 0.21}] [expr {max($ox, $xs) + 0.21}] [expr {$yb + 0.21}]
+}
+
+# emitter_up Q: a 2 x 2 via2 array on the emitter of device dict Q (a
+# whole tail current onto Metal3); returns the emitter centre {x y}.
+proc idx::lay::emitter_up {q} {
+    set ox [dict get $q ox]
+    set oy [dict get $q oy]
+    tap_stub_at $ox $oy
+    return [list $ox $oy]
+}
+
+# wire LAYER W x0 y0 x1 y1 ...: a path of horizontal and vertical segments
+# W wide through the points, square ends extended by W/2.
+proc idx::lay::wire {layer w args} {
+    set h [expr {$w / 2.0}]
+    foreach {x0 y0} [lrange $args 0 end-2] {x1 y1} [lrange $args 2 end] {
+        if {$x1 eq ""} break
+        rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+    }
 }

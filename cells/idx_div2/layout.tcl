@@ -19,18 +19,22 @@ foreach {cell inst mir} $row {
     set x [expr {$x + [dict get $P($inst) width]}]
 }
 
-# nets on the Metal5 block tracks: {track {inst pin ...}}; no two
-# complementary nets on neighbouring tracks (their coupling counts twice),
-# the clocks (they run the whole block) on the outer tracks
-set nets {
-    CK   0 {M CK   S CKN}
-    MQ   1 {M Q    S D   EF INP}
-    SQ   2 {S Q    M DN}
-    MQN  3 {M QN   S DN  EF INN}
-    SQN  4 {S QN   M D}
-    CKN  5 {M CKN  S CK}
-}
-foreach {net k stubs} $nets {
+# nets on Metal5 tracks {height width candidate via heights {inst pin ...}}.
+# The four cross nets (base currents only: 0.3 um) over the pin band, 1.75
+# um apart (a quarter of the coupling of neighbours at 1.05), no two
+# complementary nets on neighbouring tracks; the clocks (they run the whole
+# block, and a clock source drives them) below, over the devices, away from
+# the cross nets, their via stacks on the long clock-pair base stubs.
+set band [idx::p trk_y]
+set nets [list \
+    MQ   11.55 0.30 $band {M Q    S D   EF INP} \
+    SQ   13.30 0.30 $band {S Q    M DN} \
+    MQN  15.05 0.30 $band {M QN   S DN  EF INN} \
+    SQN  16.80 0.30 $band {S QN   M D} \
+    CK   6.00  0.50 6.00  {M CK   S CKN} \
+    CKN  8.60  0.50 8.60  {M CKN  S CK} \
+]
+foreach {net yt w yl stubs} $nets {
     set pins {}
     foreach {inst pin} $stubs {
         set xp [idx::lay::xof $P($inst) $pin]
@@ -39,7 +43,7 @@ foreach {net k stubs} $nets {
         if {$MIR($inst)} { set xl [expr {[dict get $P($inst) width] - $xl}] }
         lappend pins [list $C($inst) $xp $xl]
     }
-    idx::lay::route $k $pins
+    idx::lay::route_at $yt $w $pins $yl
 }
 
 # the divider's own pins on the leaf stubs
