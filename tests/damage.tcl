@@ -5,7 +5,7 @@
 #                                R1's lower head) erased in a copy of idx_rload:
 #                                netgen and KLayout LVS must both fail
 #   tclsh tests/damage.tcl swap  idx_latch with the D and CK pins swapped
-#   tclsh tests/damage.tcl cut   idx_latch with its SP track cut
+#   tclsh tests/damage.tcl cut   idx_latch with its SP Metal3 cut
 #                                (both: netgen and KLayout LVS must fail)
 #   tclsh tests/damage.tcl control  an undamaged latch copy must pass
 #   tclsh tests/damage.tcl crosscut the divider with the storage pairs'
@@ -66,7 +66,8 @@ proc copy_latch {name} {
     dict set idx::copy_of $name idx_latch
     set m [idx::bdir $name mag]
     foreach f [glob -nocomplain -directory $m *.mag] { file delete $f }
-    file copy -force [file join [idx::bdir idx_latch mag] idx_latch.mag] $m
+    # the latch and the device cells it draws itself
+    foreach f [glob -directory [idx::bdir idx_latch mag] *.mag] { file copy -force $f $m }
     return $m
 }
 
@@ -99,12 +100,21 @@ proc damage_swap {} {
     lvs_of damage_swap $m "D and CK swapped"
 }
 
-# an inner node cut: the Metal3 track of SP (pass-pair emitters to the
-# clock pair) broken above the storage pair
+# latch_ox K: the x of the emitter of the latch's K-th upper npn13G2 (0 PQ1,
+# 1 SQ1, 2 SQ2, 3 PQ2), as cells/idx_latch/layout.tcl places them: rings
+# 1.44 um apart from x = 1.44.
+proc latch_ox {k} {
+    set wq [expr {6.30 + 1.85 * ([idx::s idx_pair nx] - 1)}]
+    return [expr {1.44 + $k * ($wq + 1.44) + $wq / 2.0}]
+}
+
+# an inner node cut: the Metal3 of SP (pass-pair emitters to the clock
+# pair), which runs above the rings at y = 11.40, broken over the middle
+# gap: PQ1's emitter is cut off
 proc damage_cut {} {
     set m [copy_latch damage_cut]
-    set y [lindex [idx::p trk_y] 2]
-    set x [expr {(7.2 + 17.28) + 17.28 / 2.0}]
+    set y 11.40
+    set x [expr {([latch_ox 1] + [latch_ox 2]) / 2.0}]
     idx::magic damage_cut [file join [idx::bdir damage_cut] cut.log] [string cat [idx::magic_paths damage_cut] [format {
         if {[catch {
             load idx_latch
@@ -117,8 +127,7 @@ proc damage_cut {} {
 }
 
 # crosscut: the divider with both latches' storage-pair cross-couple cut
-# (the via2 arrays joining STORE's bases to the Q and QN tracks erased in a
-# copy of idx_latch): netgen and KLayout LVS must fail, and the extracted
+# (the via1 under each storage base erased in a copy of idx_latch): netgen and KLayout LVS must fail, and the extracted
 # copy must stop dividing at 2 GHz, where the intact divider divides.
 proc damage_crosscut {} {
     set name damage_crosscut
@@ -128,16 +137,12 @@ proc damage_crosscut {} {
     foreach f [glob -nocomplain -directory $m *.mag] { file delete $f }
     file copy -force [file join [idx::bdir idx_div2 mag] idx_div2.mag] $m
     file copy -force [file join [idx::bdir idx_latch mag] idx_latch.mag] $m
-    set ::idx_root $idx::root
-    source [file join $idx::root tcl layout.tcl]
-    set x0 [expr {[dict get [idx::lay::leaf idx_rload] width] + [dict get [idx::lay::leaf idx_pair] width]}]
-    set pins [dict get [idx::lay::leaf idx_pair] pins]
+    # the via1 under each storage device's base (y = 4.00), which joins
+    # it to the other side's output
     set cuts {}
-    foreach {pin k} {B1 1 B2 3} {
-        lassign [dict get $pins $pin] a - b -
-        set x [expr {$x0 + ($a + $b) / 2.0}]
-        set y [lindex [idx::p trk_y] $k]
-        append cuts [format "box values %.3fum %.3fum %.3fum %.3fum\nerase via2\n" [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]]
+    foreach k {1 2} {
+        set x [latch_ox $k]
+        append cuts [format "box values %.3fum %.3fum %.3fum %.3fum\nerase via1\n" [expr {$x - 0.3}] 3.7 [expr {$x + 0.3}] 4.3]
     }
     idx::magic $name [file join $d cut.log] [string cat [idx::magic_paths $name] "
         if {\[catch {
@@ -152,15 +157,17 @@ proc damage_crosscut {} {
     set n [idx::netgen_lvs $d/idx_div2.lvs.spice $s idx_div2 $d/lvs_netgen.txt]
     set k [idx::klayout_lvs $d/idx_div2.gds idx_div2 $s $d/lvs $d/lvs_klayout.log]
     source [file join $idx::root tcl divider.tcl]
-    # 8 output cycles at 2 GHz are enough to tell (2 settling, 5 counted):
+    # 10 output cycles at 2 GHz are enough to tell (3 settling: from the
+    # balanced start the divider runs free for up to two short cycles before
+    # the clock takes over; 5 counted):
     # the cut copy oscillates near 30 GHz, which is slow to simulate for long
     set runs {}
     foreach v [list $d/idx_div2.rc.spice ext] tag {cut intact} {
-        lappend runs [idx::div::tran_run $d div_$tag typ $v idx_div2 2e9 "" sine 8]
+        lappend runs [idx::div::tran_run $d div_$tag typ $v idx_div2 2e9 "" sine 10]
     }
     idx::spice_par $d $runs
-    lassign [idx::div::divides [idx::div::tran_data $d div_cut] 2e9 "" 2 5] cut why
-    lassign [idx::div::divides [idx::div::tran_data $d div_intact] 2e9 "" 2 5] intact
+    lassign [idx::div::divides [idx::div::tran_data $d div_cut] 2e9 "" 3 5] cut why
+    lassign [idx::div::divides [idx::div::tran_data $d div_intact] 2e9 "" 3 5] intact
     if {$n eq "FAIL" && $k eq "FAIL" && !$cut && $intact} {
         idx::say "damage crosscut: caught (netgen $n, KLayout $k; extracted copy stops dividing at 2 GHz: $why; intact divides)"
         return
