@@ -102,10 +102,10 @@ proc damage_swap {} {
 
 # latch_ox K: the x of the emitter of the latch's K-th upper npn13G2 (0 PQ1,
 # 1 SQ1, 2 SQ2, 3 PQ2), as cells/idx_latch/layout.tcl places them: rings
-# 1.44 um apart from x = 1.44.
+# 0.24 um apart (its g) from x = 1.44 (its e0).
 proc latch_ox {k} {
     set wq [expr {6.30 + 1.85 * ([idx::s idx_pair nx] - 1)}]
-    return [expr {1.44 + $k * ($wq + 1.44) + $wq / 2.0}]
+    return [expr {1.44 + $k * ($wq + 0.24) + $wq / 2.0}]
 }
 
 # an inner node cut: the Metal3 of SP (pass-pair emitters to the clock

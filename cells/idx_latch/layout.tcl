@@ -8,13 +8,19 @@
 # load's lower head on it: the DC path (load, bar, collector) has no via
 # and no Metal2/3. Everything else on Q/QN carries a base current only and
 # is a 0.42 um Metal2 line: the cross-coupled bases, the Q and QN pin stubs.
-# SP and SS (a whole tail current) run on 0.84 um Metal3 with 2 x 2 via2
-# arrays: SS below the devices, SP above them.
+# SP and SS (a whole tail current) run on 0.84 um Metal3/Metal4 with 2 x 2
+# via arrays: SS below the devices, SP above them. The upper rings stand
+# 0.24 um apart (Magic DRC and run_drc.py pass; their VEE straps are 0.32 um
+# apart), which leaves 1.64 um outside TRANS in each gap for the stubs.
 # Transparent while CK is high, holding while CK is low.
 # Pins: D DN CK CKN Q QN (Metal2 stubs in the pin band), VCC VEE BIAS.
 set tv [idx::p track_v]
 set snap [list apply {{tv x} {expr {$tv * round($x / $tv)}}} $tv]
-set g  1.44
+# g: the gap between the rings of the upper devices (tests/damage.tcl
+# latch_ox places them the same way); e0: the quad's left
+# margin (the D stub, 0.96 from the edge, clear of PQ1's ring)
+set g  0.24
+set e0 1.44
 set wq [expr {6.30 + 1.85 * ([idx::s idx_pair nx] - 1)}]
 set rlw [idx::s idx_rload rl_w]
 set rll [idx::s idx_rload rl_l]
@@ -23,7 +29,7 @@ set rll [idx::s idx_rload rl_l]
 # divider puts its buffer there), then the clock pair and the tail source
 set wt [dict get [idx::lay::leaf idx_tail] width]
 set wp [dict get [idx::lay::leaf idx_pair] width]
-set p0 $g
+set p0 $e0
 set xd 0.96
 set xdn [{*}$snap [expr {$p0 + 4 * $wq + 3 * $g + 0.96}]]
 set x0 [expr {$tv * ceil(($xdn + 0.96) / $tv - 1e-9)}]
@@ -47,9 +53,9 @@ set gc3 [expr {($X(SQ2) + $X(PQ2)) / 2.0}]
 # Q / QN: collectors up on 1.6 um Metal1 into one bar over the ring tops
 set ybar0 10.62
 set ybar1 12.22
-set xq  [{*}$snap [expr {$gc2 - 0.90}]]
+set xq  [expr {$gc2 - 0.40}]
 set xqn [{*}$snap $gc1]
-set xb  [expr {$gc2 + 0.90}]
+set xb  [expr {$gc2 + 0.40}]
 foreach inst {PQ1 SQ1 SQ2 PQ2} {
     idx::lay::rect metal1 [expr {$X($inst) - 0.80}] [expr {[dict get $Q($inst) csy] - 0.08}] [expr {$X($inst) + 0.80}] $ybar1
 }
