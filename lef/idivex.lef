@@ -273,28 +273,28 @@ MACRO idx_latch
   CLASS CORE ;
   FOREIGN idx_latch ;
   ORIGIN 0.000 0.000 ;
-  SIZE 70.560 BY 18.480 ;
+  SIZE 56.640 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 70.560 19.740 ;
+        RECT 0.000 17.220 56.640 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 70.560 1.260 ;
+        RECT 0.000 -1.260 56.640 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 70.560 3.780 ;
+        RECT 0.000 2.940 56.640 3.780 ;
     END
   END BIAS
   PIN D
@@ -302,7 +302,7 @@ MACRO idx_latch
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 9.390 3.790 9.810 17.640 ;
+        RECT 0.750 3.790 1.170 17.640 ;
     END
   END D
   PIN DN
@@ -310,7 +310,7 @@ MACRO idx_latch
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 24.750 3.790 25.170 17.640 ;
+        RECT 28.110 3.790 28.530 17.640 ;
     END
   END DN
   PIN CK
@@ -318,7 +318,7 @@ MACRO idx_latch
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 43.950 3.790 44.370 17.640 ;
+        RECT 30.030 3.790 30.450 17.640 ;
     END
   END CK
   PIN CKN
@@ -326,7 +326,7 @@ MACRO idx_latch
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 59.310 3.790 59.730 17.640 ;
+        RECT 45.390 3.790 45.810 17.640 ;
     END
   END CKN
   PIN Q
@@ -335,7 +335,7 @@ MACRO idx_latch
     ANTENNADIFFAREA 1.110000 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.540 11.000 1.380 17.640 ;
+        RECT 13.790 3.790 14.210 17.640 ;
     END
   END Q
   PIN QN
@@ -344,22 +344,27 @@ MACRO idx_latch
     ANTENNADIFFAREA 1.110000 ;
     PORT
       LAYER Metal2 ;
-        RECT 7.260 11.000 8.100 17.640 ;
+        RECT 7.470 10.620 7.890 17.640 ;
     END
   END QN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 70.200 16.920 ;
+        RECT 0.360 0.060 56.280 14.020 ;
       LAYER Metal1 ;
-        RECT 0.540 1.440 69.260 17.040 ;
+        RECT 1.480 1.440 56.120 17.040 ;
       LAYER Metal2 ;
-        RECT 10.020 3.580 24.540 17.640 ;
-        RECT 25.380 3.580 43.740 17.640 ;
-        RECT 44.580 3.580 59.100 17.640 ;
-        RECT 59.940 3.580 69.210 17.640 ;
-        RECT 9.810 3.050 69.210 3.580 ;
+        RECT 1.380 10.410 7.260 17.640 ;
+        RECT 8.100 10.410 13.580 17.640 ;
+        RECT 1.380 3.580 13.580 10.410 ;
+        RECT 14.420 3.580 27.900 17.640 ;
+        RECT 28.740 3.580 29.820 17.640 ;
+        RECT 30.660 3.580 45.180 17.640 ;
+        RECT 46.020 3.580 53.935 17.640 ;
+        RECT 1.170 3.050 53.935 3.580 ;
       LAYER Metal3 ;
-        RECT 0.590 11.760 64.690 17.640 ;
+        RECT 4.170 4.030 53.170 13.860 ;
+      LAYER Metal4 ;
+        RECT 13.980 4.030 42.180 4.870 ;
   END
 END idx_latch
 MACRO idx_efbuf
@@ -473,28 +478,28 @@ MACRO idx_div2
   CLASS BLOCK ;
   FOREIGN idx_div2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 181.440 BY 18.480 ;
+  SIZE 153.600 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 181.440 19.740 ;
+        RECT 0.000 17.220 153.600 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 181.440 1.260 ;
+        RECT 0.000 -1.260 153.600 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 181.440 3.780 ;
+        RECT 0.000 2.940 153.600 3.780 ;
     END
   END BIAS
   PIN CK
@@ -517,35 +522,35 @@ MACRO idx_div2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 95.580 7.030 96.420 17.640 ;
+        RECT 81.660 7.030 82.500 17.640 ;
     END
   END OUTP
   PIN OUTN
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 97.980 7.030 98.820 17.640 ;
+        RECT 84.060 7.030 84.900 17.640 ;
     END
   END OUTN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 181.080 16.920 ;
+        RECT 0.360 0.060 153.240 14.020 ;
       LAYER Metal1 ;
-        RECT 3.360 1.440 177.260 17.040 ;
+        RECT 3.360 1.440 150.200 17.040 ;
       LAYER Metal2 ;
         RECT 3.400 3.580 26.460 17.640 ;
         RECT 27.300 3.580 41.820 17.640 ;
-        RECT 42.660 6.820 95.370 17.640 ;
-        RECT 96.630 6.820 97.770 17.640 ;
-        RECT 99.030 6.820 177.210 17.640 ;
-        RECT 42.660 3.580 177.210 6.820 ;
-        RECT 3.400 1.560 177.210 3.580 ;
+        RECT 42.660 6.820 81.450 17.640 ;
+        RECT 82.710 6.820 83.850 17.640 ;
+        RECT 85.110 6.820 148.015 17.640 ;
+        RECT 42.660 3.580 148.015 6.820 ;
+        RECT 3.400 1.560 148.015 3.580 ;
       LAYER Metal3 ;
-        RECT 21.710 11.760 172.690 17.640 ;
+        RECT 19.310 4.030 147.250 17.430 ;
       LAYER Metal4 ;
-        RECT 26.630 11.300 167.770 17.470 ;
+        RECT 26.630 4.030 139.930 17.430 ;
       LAYER Metal5 ;
-        RECT 26.630 11.300 167.770 17.050 ;
+        RECT 26.630 5.750 139.930 17.010 ;
   END
 END idx_div2
 END LIBRARY

@@ -82,14 +82,24 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | idx_rload | rppd load pair (VCC to OP/ON) | 1 mA drawn from each output at 3.0 V: R within 10 % of 200 ohm (typ), 20 % (slow); the two within 1 % |
 | idx_tail | npn13G2 tail source, rsil degeneration, base on the bias track | base from a replica reference (ideal 1.5 mA into a diode-connected npn13G2 with the same rsil, kit models), T at VCC - 1.7 V, VCC 2.7/3.0/3.3 V: I(T) within 10 % of 1.5 mA |
 | idx_pair | differential pair with joined emitters: the latch's pass, storage and clock pairs | tested inside idx_latch |
-| idx_latch | CML latch: the first paper's master stage (Fig. 8) from idx_rload, three idx_pair and idx_tail, wired on the pin-band tracks | 5 GHz clock, 10 fF loads: tracks D while CK is high, holds while CK is low (Q - QN beyond 0.2 V), swing 0.26..0.34 V (300 mV stated), CK to Q under 30 ps |
+| idx_latch | CML latch: the first paper's master stage (Fig. 8): idx_tail and an idx_pair (clock pair) placed, the pass and storage npn13G2 and the rppd loads (idx_rload's sizes) drawn in the cell for a small output capacitance (see below) | 5 GHz clock, 10 fF loads: tracks D while CK is high, holds while CK is low (Q - QN beyond 0.2 V), swing 0.26..0.34 V (300 mV stated), CK to Q under 30 ps |
 | idx_efbuf | emitter-follower pair with rppd sinks: shifts a CML pair down one VBE | levels, shift 0.75..1.00 V, swing >= 0.28 V at VCC 2.7/3.0/3.3 V, follower VCE < 1.4 V at 3.3 V, delay with 20 fF |
 | idx_bias | bias reference: diode-connected npn13G2 with the tail's rsil, fed from VCC by rppd, on the bias track | drives an extracted idx_tail: I(T) within 5 % of 1.5 mA at typ 3.0 V and within 25 % over typ/slow and VCC 2.7..3.3 V (a resistor-fed reference follows the supply: +-15 % from +-10 % VCC alone); V(BIAS) reported |
 
-All signal pins are Metal2 stubs in the pin band; a cell that wires leaf
-cells together (idx_latch) runs its nets on the Metal3 tracks of the band.
-Stubs, tracks and device wires carry a whole tail current (1.5 mA DC in a
-held latch): 0.84 um of Metal2/3, 2 x 2 via arrays, 1.6 um Metal1.
+All signal pins are Metal2 stubs in the pin band. Stubs, tracks and device
+wires that carry a whole tail current (1.5 mA DC in a held latch) are
+0.84 um of Metal2/3/4 (2 mA/um), 2 x 2 via arrays (0.4 mA a cut), 1.6 um
+Metal1 (1 mA/um); wires that carry only a base current are 0.3-0.42 um.
+
+The latch is drawn for its output capacitance, which sets the divider's
+speed: the four upper npn13G2 in a row, pass-storage-storage-pass (rings
+0.24 um apart), so that each output joins two neighbouring collectors; one
+1.6 um Metal1 bar over those two collectors, with the load rppd standing on
+it, is the whole DC path of Q (no via, no upper metal); the cross-coupled
+bases and the Q/QN pins are base-current Metal2 lines; SS runs on Metal4
+below the devices, clear of the bias track (on Metal3 beside it, it had
+5.5 fF to BIAS and cost the divider 8 GHz). The clock pair and tail source
+are the idx_pair and idx_tail cells, right of the drawn devices.
 
 ## Results
 
@@ -99,7 +109,10 @@ verdicts and DC test figures at typ and slow from the RC-extracted netlist.
 ## The divide-by-2 (idx_div2)
 
 Two idx_latch (master mirrored, slave), the output buffer idx_efbuf on the
-master's output between them, idx_bias and two taps: 181.44 x 18.48 um.
+master's output between them, idx_bias and two taps: 153.60 x 18.48 um. The
+four cross nets run on 0.3 um Metal5 tracks 1.75 um apart over the pin band
+(no complementary pair on neighbouring tracks); the clocks, which only the
+clock source drives, on Metal5 over the devices, away from them.
 Sizing for SG13G2: one emitter (Nx=1) per transistor at 1.5 mA, about 55 %
 of the current of peak fT (2.7 mA for Nx=1, typ, in the kit model as measured in the shared kit notes), which keeps
 the slow corner (hbt_wcs) clear of the high-current fT roll-off; swing
