@@ -1,19 +1,19 @@
 magic
 tech ihp-sg13g2
-timestamp 1797397166
+timestamp 1797402720
 << checkpaint >>
 rect -1000 -1126 2968 2974
 << psubdiff >>
 rect 36 66 1932 78
-rect 36 18 48 66
-rect 1920 18 1932 66
-rect 36 6 1932 18
+rect 36 31 48 66
+rect 1920 31 1932 66
+rect 36 19 1932 31
 << psubdiffcont >>
 rect 153 530 185 1031
 rect 733 530 765 1031
 rect 1177 530 1209 1031
 rect 1757 530 1789 1031
-rect 48 18 1920 66
+rect 48 31 1920 66
 << metal1 >>
 rect 0 1722 1968 1974
 rect 379 1202 539 1211
@@ -49,9 +49,9 @@ rect 1752 530 1757 1031
 rect 1789 530 1794 1031
 rect 1752 126 1794 530
 rect 0 66 1968 126
-rect 0 18 48 66
-rect 1920 18 1968 66
-rect 0 -126 1968 18
+rect 0 31 48 66
+rect 1920 31 1968 66
+rect 0 -126 1968 31
 << via1 >>
 rect 449 1140 511 1202
 rect 1457 1140 1519 1202
