@@ -104,6 +104,7 @@ CMPQ := $(foreach c,$(DIVIDERS),$(B)/$(c)/see/compare_typ.ok)
 $(B)/%/see/compare_typ.ok: $(B)/%/ext.ok $(B)/%/gds.ok tcl/see.tcl tcl/compare.tcl tcl/divider.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/compare.tcl qcrit $* && touch $@
+$(B)/idx_div2/see/compare_typ.ok: | $(SEE)
 $(B)/idx_div2_sp/see/compare_typ.ok: | $(B)/idx_div2/see/compare_typ.ok
 $(B)/idx_div2_cs/see/compare_typ.ok: | $(B)/idx_div2_sp/see/compare_typ.ok
 $(B)/idx_div2_rd/see/compare_typ.ok: | $(B)/idx_div2_cs/see/compare_typ.ok

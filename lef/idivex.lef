@@ -36,7 +36,7 @@ MACRO idx_tap
   END BIAS
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 2.520 0.780 ;
+        RECT 0.360 0.190 2.520 0.780 ;
   END
 END idx_tap
 MACRO idx_fill_1
@@ -141,7 +141,7 @@ MACRO idx_rload
   END ON
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 8.280 16.920 ;
+        RECT 0.360 0.190 8.280 16.920 ;
       LAYER Metal1 ;
         RECT 0.540 14.170 8.100 17.040 ;
   END
@@ -184,7 +184,7 @@ MACRO idx_tail
   END T
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 9.720 10.910 ;
+        RECT 0.360 0.190 9.720 10.910 ;
       LAYER Metal1 ;
         RECT 0.520 1.440 8.780 12.110 ;
       LAYER Metal2 ;
@@ -260,7 +260,7 @@ MACRO idx_pair
   END B2
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 16.920 10.910 ;
+        RECT 0.360 0.190 16.920 10.910 ;
       LAYER Metal1 ;
         RECT 1.480 1.440 15.440 12.110 ;
       LAYER Metal2 ;
@@ -349,7 +349,7 @@ MACRO idx_latch
   END QN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 56.280 14.020 ;
+        RECT 0.360 0.190 56.280 14.020 ;
       LAYER Metal1 ;
         RECT 1.480 1.440 56.120 17.040 ;
       LAYER Metal2 ;
@@ -427,7 +427,7 @@ MACRO idx_efbuf
   END INN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 21.240 12.710 ;
+        RECT 0.360 0.190 21.240 12.710 ;
       LAYER Metal1 ;
         RECT 1.480 1.440 20.000 17.040 ;
       LAYER Metal2 ;
@@ -467,7 +467,7 @@ MACRO idx_bias
   END BIAS
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 12.600 12.860 ;
+        RECT 0.360 0.190 12.600 12.860 ;
       LAYER Metal1 ;
         RECT 0.480 1.440 11.780 17.040 ;
       LAYER Metal2 ;
@@ -553,4 +553,630 @@ MACRO idx_div2
         RECT 26.630 5.750 139.930 17.010 ;
   END
 END idx_div2
+MACRO idx_pair_sp
+  CLASS CORE ;
+  FOREIGN idx_pair_sp ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 19.680 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 19.680 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 19.680 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 19.680 3.780 ;
+    END
+  END BIAS
+  PIN E
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 9.180 6.930 10.020 17.640 ;
+    END
+  END E
+  PIN C1
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.555000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.380 11.000 5.220 17.640 ;
+    END
+  END C1
+  PIN C2
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.555000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 14.460 11.000 15.300 17.640 ;
+    END
+  END C2
+  PIN B1
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.750 3.790 1.170 17.640 ;
+    END
+  END B1
+  PIN B2
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 18.510 3.790 18.930 17.640 ;
+    END
+  END B2
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.190 19.320 10.910 ;
+      LAYER Metal1 ;
+        RECT 1.480 1.440 17.940 12.110 ;
+      LAYER Metal2 ;
+        RECT 1.380 6.720 8.970 8.100 ;
+        RECT 10.230 6.720 18.300 8.100 ;
+        RECT 1.380 3.790 18.300 6.720 ;
+  END
+END idx_pair_sp
+MACRO idx_latch_sp
+  CLASS CORE ;
+  FOREIGN idx_latch_sp ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 72.960 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 72.960 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 72.960 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 72.960 3.780 ;
+    END
+  END BIAS
+  PIN D
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 9.390 3.790 9.810 17.640 ;
+    END
+  END D
+  PIN DN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 24.750 3.790 25.170 17.640 ;
+    END
+  END DN
+  PIN CK
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 46.350 3.790 46.770 17.640 ;
+    END
+  END CK
+  PIN CKN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 61.710 3.790 62.130 17.640 ;
+    END
+  END CKN
+  PIN Q
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    ANTENNADIFFAREA 1.110000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.540 11.000 1.380 17.640 ;
+    END
+  END Q
+  PIN QN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    ANTENNADIFFAREA 1.110000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 7.260 11.000 8.100 17.640 ;
+    END
+  END QN
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.190 72.600 16.920 ;
+      LAYER Metal1 ;
+        RECT 0.540 1.440 71.660 17.040 ;
+      LAYER Metal2 ;
+        RECT 10.020 3.580 24.540 17.640 ;
+        RECT 25.380 3.580 46.140 17.640 ;
+        RECT 46.980 3.580 61.500 17.640 ;
+        RECT 62.340 3.580 71.610 17.640 ;
+        RECT 9.810 3.050 71.610 3.580 ;
+      LAYER Metal3 ;
+        RECT 0.590 11.760 67.090 17.640 ;
+  END
+END idx_latch_sp
+MACRO idx_div2_sp
+  CLASS BLOCK ;
+  FOREIGN idx_div2_sp ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 186.240 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 186.240 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 186.240 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 186.240 3.780 ;
+    END
+  END BIAS
+  PIN CK
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 42.030 3.790 42.450 17.640 ;
+    END
+  END CK
+  PIN CKN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 26.670 3.790 27.090 17.640 ;
+    END
+  END CKN
+  PIN OUTP
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 97.980 7.030 98.820 17.640 ;
+    END
+  END OUTP
+  PIN OUTN
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 100.380 7.030 101.220 17.640 ;
+    END
+  END OUTN
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.060 185.880 16.920 ;
+      LAYER Metal1 ;
+        RECT 3.360 1.440 182.060 17.040 ;
+      LAYER Metal2 ;
+        RECT 3.400 3.580 26.460 17.640 ;
+        RECT 27.300 3.580 41.820 17.640 ;
+        RECT 42.660 6.820 97.770 17.640 ;
+        RECT 99.030 6.820 100.170 17.640 ;
+        RECT 101.430 6.820 182.010 17.640 ;
+        RECT 42.660 3.580 182.010 6.820 ;
+        RECT 3.400 1.560 182.010 3.580 ;
+      LAYER Metal3 ;
+        RECT 21.710 11.760 177.490 17.640 ;
+      LAYER Metal4 ;
+        RECT 26.630 11.300 172.570 17.470 ;
+      LAYER Metal5 ;
+        RECT 26.630 11.300 172.570 17.050 ;
+  END
+END idx_div2_sp
+MACRO idx_latch_cs
+  CLASS CORE ;
+  FOREIGN idx_latch_cs ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 141.120 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 141.120 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 141.120 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 141.120 3.780 ;
+    END
+  END BIAS
+  PIN D
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 9.390 3.790 9.810 17.640 ;
+    END
+  END D
+  PIN DN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 24.750 3.790 25.170 17.640 ;
+    END
+  END DN
+  PIN CK
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 43.950 3.790 44.370 17.640 ;
+    END
+  END CK
+  PIN CKN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 59.310 3.790 59.730 17.640 ;
+    END
+  END CKN
+  PIN Q
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    ANTENNADIFFAREA 2.220000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.540 11.000 1.380 17.640 ;
+    END
+  END Q
+  PIN QN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    ANTENNADIFFAREA 2.220000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 7.260 11.000 8.100 17.640 ;
+    END
+  END QN
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.190 140.760 16.920 ;
+      LAYER Metal1 ;
+        RECT 0.540 1.440 140.580 17.040 ;
+      LAYER Metal2 ;
+        RECT 10.020 3.580 24.540 17.640 ;
+        RECT 25.380 3.580 43.740 17.640 ;
+        RECT 44.580 3.580 59.100 17.640 ;
+        RECT 59.940 3.580 140.580 17.640 ;
+        RECT 9.410 0.330 140.580 3.580 ;
+      LAYER Metal3 ;
+        RECT 0.590 11.760 140.530 17.640 ;
+  END
+END idx_latch_cs
+MACRO idx_div2_cs
+  CLASS BLOCK ;
+  FOREIGN idx_div2_cs ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 322.560 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 322.560 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 322.560 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 322.560 3.780 ;
+    END
+  END BIAS
+  PIN CK
+    USE SIGNAL ;
+    ANTENNAGATEAREA 22.287199 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 112.590 3.790 113.010 17.640 ;
+    END
+  END CK
+  PIN CKN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 22.287199 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 97.230 3.790 97.650 17.640 ;
+    END
+  END CKN
+  PIN OUTP
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 166.140 7.030 166.980 17.640 ;
+    END
+  END OUTP
+  PIN OUTN
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 168.540 7.030 169.380 17.640 ;
+    END
+  END OUTN
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.060 322.200 16.920 ;
+      LAYER Metal1 ;
+        RECT 3.360 1.440 319.140 17.040 ;
+      LAYER Metal2 ;
+        RECT 3.400 3.580 97.020 17.640 ;
+        RECT 97.860 3.580 112.380 17.640 ;
+        RECT 113.220 6.820 165.930 17.640 ;
+        RECT 167.190 6.820 168.330 17.640 ;
+        RECT 169.590 6.820 319.140 17.640 ;
+        RECT 113.220 3.580 319.140 6.820 ;
+        RECT 3.400 0.330 319.140 3.580 ;
+      LAYER Metal3 ;
+        RECT 16.430 11.760 319.090 17.640 ;
+      LAYER Metal4 ;
+        RECT 97.190 11.300 238.330 17.470 ;
+      LAYER Metal5 ;
+        RECT 97.190 11.300 238.330 17.050 ;
+  END
+END idx_div2_cs
+MACRO idx_latch_rd
+  CLASS CORE ;
+  FOREIGN idx_latch_rd ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 70.560 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 70.560 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 70.560 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 70.560 3.780 ;
+    END
+  END BIAS
+  PIN D
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 9.390 3.790 9.810 17.640 ;
+    END
+  END D
+  PIN DN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 24.750 3.790 25.170 17.640 ;
+    END
+  END DN
+  PIN CK
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 43.950 3.790 44.370 17.640 ;
+    END
+  END CK
+  PIN CKN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 59.310 3.790 59.730 17.640 ;
+    END
+  END CKN
+  PIN Q
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.110000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.540 11.000 1.380 17.640 ;
+    END
+  END Q
+  PIN QN
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.110000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 7.260 11.000 8.100 17.640 ;
+    END
+  END QN
+  PIN XB1
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 26.670 3.790 27.090 17.640 ;
+    END
+  END XB1
+  PIN XB2
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 42.030 3.790 42.450 17.640 ;
+    END
+  END XB2
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.190 70.200 16.920 ;
+      LAYER Metal1 ;
+        RECT 0.540 1.440 69.260 17.040 ;
+      LAYER Metal2 ;
+        RECT 10.020 3.580 24.540 17.640 ;
+        RECT 25.380 3.580 26.460 17.640 ;
+        RECT 27.300 3.580 41.820 17.640 ;
+        RECT 42.660 3.580 43.740 17.640 ;
+        RECT 44.580 3.580 59.100 17.640 ;
+        RECT 59.940 3.580 69.210 17.640 ;
+        RECT 9.810 3.050 69.210 3.580 ;
+      LAYER Metal3 ;
+        RECT 0.590 11.760 64.690 17.640 ;
+  END
+END idx_latch_rd
+MACRO idx_div2_rd
+  CLASS BLOCK ;
+  FOREIGN idx_div2_rd ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 344.160 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 344.160 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 344.160 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 344.160 3.780 ;
+    END
+  END BIAS
+  PIN CK
+    USE SIGNAL ;
+    ANTENNAGATEAREA 22.287199 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 42.030 3.790 42.450 17.640 ;
+    END
+  END CK
+  PIN CKN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 22.287199 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 26.670 3.790 27.090 17.640 ;
+    END
+  END CKN
+  PIN OUTP
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 166.140 7.030 166.980 17.640 ;
+    END
+  END OUTP
+  PIN OUTN
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 168.540 7.030 169.380 17.640 ;
+    END
+  END OUTN
+  PIN OUT2P
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 187.740 7.030 188.580 17.640 ;
+    END
+  END OUT2P
+  PIN OUT2N
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 190.140 7.030 190.980 17.640 ;
+    END
+  END OUT2N
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.060 343.800 16.920 ;
+      LAYER Metal1 ;
+        RECT 3.360 1.440 339.980 17.040 ;
+      LAYER Metal2 ;
+        RECT 3.400 3.580 26.460 17.640 ;
+        RECT 27.300 3.580 41.820 17.640 ;
+        RECT 42.660 6.820 165.930 17.640 ;
+        RECT 167.190 6.820 168.330 17.640 ;
+        RECT 169.590 6.820 187.530 17.640 ;
+        RECT 188.790 6.820 189.930 17.640 ;
+        RECT 191.190 6.820 339.930 17.640 ;
+        RECT 42.660 3.580 339.930 6.820 ;
+        RECT 3.400 1.560 339.930 3.580 ;
+      LAYER Metal3 ;
+        RECT 21.710 11.760 335.410 17.640 ;
+      LAYER Metal4 ;
+        RECT 26.630 5.000 330.490 17.470 ;
+      LAYER Metal5 ;
+        RECT 26.630 5.000 330.490 17.050 ;
+  END
+END idx_div2_rd
 END LIBRARY

@@ -1,13 +1,13 @@
 magic
 tech ihp-sg13g2
-timestamp 1797399917
+timestamp 1797403024
 << checkpaint >>
 rect -1000 -1126 6664 2974
 << psubdiff >>
 rect 36 66 2892 78
-rect 36 18 48 66
-rect 2880 18 2892 66
-rect 36 6 2892 18
+rect 36 31 48 66
+rect 2880 31 2892 66
+rect 36 19 2892 31
 << psubdiffcont >>
 rect 153 530 185 1031
 rect 733 530 765 1031
@@ -17,7 +17,7 @@ rect 1461 530 1493 1031
 rect 2041 530 2073 1031
 rect 2115 530 2147 1031
 rect 2695 530 2727 1031
-rect 48 18 2880 66
+rect 48 31 2880 66
 << metal1 >>
 rect 0 1722 5664 1974
 rect 686 1372 886 1722
@@ -83,9 +83,9 @@ rect 2690 530 2695 1031
 rect 2727 530 2732 1031
 rect 2690 126 2732 530
 rect 0 66 5664 126
-rect 0 18 48 66
-rect 2880 18 5664 66
-rect 0 -126 5664 18
+rect 0 31 48 66
+rect 2880 31 5664 66
+rect 0 -126 5664 31
 << via1 >>
 rect 753 1127 783 1157
 rect 1385 1127 1415 1157
@@ -228,7 +228,7 @@ rect 1471 414 4145 476
 rect 4207 414 4218 476
 rect 1398 403 4218 414
 use idx_pair  CLK
-timestamp 1797397873
+timestamp 1797402996
 transform 1 0 2928 0 1 0
 box 0 -126 1728 1974
 use idx_latch_npn13g2_nx1  PQ1
@@ -256,7 +256,7 @@ timestamp 0
 transform 1 0 1767 0 1 733
 box -315 -313 315 358
 use idx_tail  TAIL
-timestamp 1797397874
+timestamp 1797402997
 transform -1 0 5664 0 1 0
 box 0 -126 1008 1974
 << labels >>
