@@ -534,7 +534,7 @@ MACRO idx_div2
   END OUTN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 153.240 14.020 ;
+        RECT 0.360 0.190 153.240 14.020 ;
       LAYER Metal1 ;
         RECT 3.360 1.440 150.200 17.040 ;
       LAYER Metal2 ;
@@ -784,7 +784,7 @@ MACRO idx_div2_sp
   END OUTN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 185.880 16.920 ;
+        RECT 0.360 0.190 185.880 16.920 ;
       LAYER Metal1 ;
         RECT 3.360 1.440 182.060 17.040 ;
       LAYER Metal2 ;
@@ -956,7 +956,7 @@ MACRO idx_div2_cs
   END OUTN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 322.200 16.920 ;
+        RECT 0.360 0.190 322.200 16.920 ;
       LAYER Metal1 ;
         RECT 3.360 1.440 319.140 17.040 ;
       LAYER Metal2 ;
@@ -1158,7 +1158,7 @@ MACRO idx_div2_rd
   END OUT2N
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.060 343.800 16.920 ;
+        RECT 0.360 0.190 343.800 16.920 ;
       LAYER Metal1 ;
         RECT 3.360 1.440 339.980 17.040 ;
       LAYER Metal2 ;

@@ -62,7 +62,7 @@ namespace eval idx::see {
 }
 
 # hbts CELL VIEW -> dict NAME {c b e s} of every npn13G2, NAME the instance
-# path with the device cell's own levels dropped (M/STORE/Q1).
+# path with the device cell's own levels dropped (M/SQ1).
 proc idx::see::hbts {cell {view ext}} {
     set f [expr {$view eq "ext" ? [file join [idx::bdir $cell] $cell.rc.spice] : [idx::schematic $cell]}]
     if {![file exists $f]} { idx::die "see $cell: $f missing: run 'make build/$cell/ext.ok'" }
@@ -530,7 +530,7 @@ proc idx::see::fc {q} {
 
 # centres CELL -> dict HBT {x y}: each npn13G2's emitter centre (the origin
 # of its npn13g2_base cell) in um, from the .mag files the flow wrote,
-# named as in the extracted netlist (M/STORE/Q1).
+# named as in the extracted netlist (M/SQ1).
 proc idx::see::centres {cell} {
     set out [dict create]
     _centres $cell {} {1 0 0 0 1 0} out
@@ -636,7 +636,7 @@ proc idx::see::all {cell o} {
     set c [dict get $o corner]
     set md {}
     lappend md "# Critical charge per HBT: $cell" ""
-    lappend md "Written by \`make see\` (tcl/see.tcl) from ngspice runs of the Magic RC-extracted netlist at the $c corner, VCC 3.0 V, clock [format %g [expr {$fclk/1e9}]] GHz (sine, 0.8 V differential peak to peak), 20 fF on each output. Reproduce: \`make see\`; one HBT: \`tclsh tcl/see.tcl qcrit $cell M/STORE/Q1\`."
+    lappend md "Written by \`make see\` (tcl/see.tcl) from ngspice runs of the Magic RC-extracted netlist at the $c corner, VCC 3.0 V, clock [format %g [expr {$fclk/1e9}]] GHz (sine, 0.8 V differential peak to peak), 20 fF on each output. Reproduce: \`make see\`; one HBT: \`tclsh tcl/see.tcl qcrit $cell M/SQ1\`."
     lappend md ""
     lappend md "Strike: [expr {[dict get $o mode] eq "c" ? "all charge at the collector (to the substrate), as the first paper" : "the second paper's four-terminal sources (i_bp C to B, i_sp C to substrate, i_en E to C; i_cn = -(i_bp + i_sp + i_en)), collector charge Q split [dict get $split bp] / [dict get $split sp] / [dict get $split en] (base / substrate / emitter; ours: the papers give no numbers, the second paper finds the substrate share dominant)"}"]; double exponential with tauR [format %g [expr {$taur*1e12}]] ps and tauF [format %g [expr {$tauf*1e12}]] ps (the third paper's typical values). npn13G2 as the kit sets it: sw_nqs = 0 (no excess-phase delay)."
     lappend md ""

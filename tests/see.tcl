@@ -12,10 +12,10 @@ switch -- [lindex $argv 0] {
     bad {
         set cases {
             {run M/NOPE -q 1e-15}        {no HBT named 'M/NOPE' in idx_div2.rc.spice}
-            {run M/STORE/Q1 -q -5e-15}   {-q -5e-15 out of range (charge in coulomb, 0..}
-            {run M/STORE/Q1 -q 1e-15 -t 1} {-t 1 out of range}
-            {qcrit M/STORE/Q1 -fclk 80e9} {-fclk 80e9 out of range (10e9..50e9)}
-            {qcrit M/STORE/Q1 -mode x}   {-mode x unknown (allowed: four, c)}
+            {run M/SQ1 -q -5e-15}   {-q -5e-15 out of range (charge in coulomb, 0..}
+            {run M/SQ1 -q 1e-15 -t 1} {-t 1 out of range}
+            {qcrit M/SQ1 -fclk 80e9} {-fclk 80e9 out of range (10e9..50e9)}
+            {qcrit M/SQ1 -mode x}   {-mode x unknown (allowed: four, c)}
         }
         set bad 0
         set d [idx::bdir $cell see]
@@ -32,7 +32,7 @@ switch -- [lindex $argv 0] {
         idx::say "see bad input: PASS ([expr {[llength $cases] / 2}] cases)"
     }
     proofs {
-        if {[catch {exec $tclsh $see proofs $cell M/STORE/Q1 >@ stdout 2>@ stderr}]} { idx::die "see proofs: FAIL" }
+        if {[catch {exec $tclsh $see proofs $cell M/SQ1 >@ stdout 2>@ stderr}]} { idx::die "see proofs: FAIL" }
         idx::say "see proofs: PASS"
     }
     default { idx::die "usage: tclsh tests/see.tcl bad|proofs" }

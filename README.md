@@ -184,14 +184,14 @@ paper, the time-step check) and the map `reports/see_idx_div2_map.png`.
 <!-- see:end -->
 
 Pointing the bench elsewhere: `tclsh tcl/see.tcl list CELL` names every HBT
-of a cell's extracted netlist (`M/STORE/Q1` = master latch, storage pair,
+of a cell's extracted netlist (`M/SQ1` = master latch, storage pair,
 first device); `tclsh tcl/see.tcl qcrit CELL HBT...` gives their critical
 charge, `... map CELL HBT` the strike-time x charge map, `... run CELL HBT -q
 50e-15 -t 10e-12` one strike's class. Options: `-corner slow`, `-mode c`
 (all charge at the collector, as the first paper), `-fclk`, `-tmax` (maximum
 time step), `-view sch` (the hand-written schematic; its names differ).
 `make test` runs the proofs (`tests/see.tcl`): zero charge on every core HBT
-at every strike time gives no error, ten times M/STORE/Q1's critical charge
+at every strike time gives no error, ten times M/SQ1's critical charge
 is an error, and bad input (an unknown HBT, a negative charge, an onset or
 clock out of range) is refused with one line.
 
