@@ -90,11 +90,7 @@ proc idx::cmp::qcrit {cell} {
     idx::spit [file join [idx::bdir $cell see] compare_typ.result] "runs $n\nseconds [format %.0f $el]\n"
 }
 
-proc idx::cmp::res {dir} {
-    set r [dict create]
-    foreach f [glob -nocomplain -directory $dir *.result] { set r [dict merge $r [string trim [idx::slurp $f]]] }
-    return $r
-}
+proc idx::cmp::res {dir} { idx::dir_results $dir }
 
 # num "<1" / ">10000" / "12.3" -> a number for the minimum (bounds as is)
 proc idx::cmp::num {v} { string trim $v "<>" }
@@ -157,9 +153,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set t [idx::cmp::table]
             set head "# The rivals compared\n\nWritten by `make compare` (tcl/compare.tcl) from the Magic RC-extracted layouts: typ corner (hbt_typ/res_typ/cap_typ), VCC 3.0 V, 20 fF on each output. Area from the LEF; power at a 20 GHz clock (tcl/divider.tcl figures); maximum toggle by bisection (tcl/divider.tcl toggle, typ and slow). Critical charge: tcl/see.tcl at a 20 GHz clock, the four-terminal strike, smallest collector charge giving an error, worst over eight strike times, 2 % (reports/see_idx_div2.md states the classes). A redundant divider counts as in error only when both of its output pairs are. Storage pair spacing: emitter centre to emitter centre of the master's cross-coupled pair, measured in the layout by tcl/compare.tcl. Area per fC: area / worst-HBT critical charge.\n\n"
             idx::spit [file join $idx::root reports compare.md] "$head$t\n"
-            set readme [file join $idx::root README.md]
-            set rt [idx::slurp $readme]
-            if {[regsub {<!-- compare:begin -->.*<!-- compare:end -->} $rt "<!-- compare:begin -->\n$t\n<!-- compare:end -->" rt]} { idx::spit $readme $rt }
+            idx::readme_block compare "$t\n"
             puts "reports/compare.md written"
         }
         default { idx::die "usage: tclsh tcl/compare.tcl qcrit CELL | table" }

@@ -4,11 +4,7 @@
 # sg13g2_dfrbp_1 (tcl/dfrbp.tcl). Every figure is read from a result file.
 source [file join [file dirname [info script]] flow.tcl]
 set cell [lindex $argv 0]
-proc res {dir} {
-    set r [dict create]
-    foreach f [glob -nocomplain -directory $dir *.result] { set r [dict merge $r [string trim [idx::slurp $f]]] }
-    return $r
-}
+proc res {dir} { idx::dir_results $dir }
 set r [res [idx::bdir $cell div]]
 set b [idx::results idx_bias]
 set k [res [idx::bdir sg13g2_dfrbp_1]]
@@ -50,7 +46,5 @@ set t3 [list "| node (RC-extracted) | capacitance (fF) |" "|---|---|"]
 foreach x [lrange [lsort -real -decreasing -index 1 $l] 0 9] { lappend t3 [format "| %s | %.1f |" {*}$x] }
 set txt "[join $t \n]\n\nAgainst the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):\n\n[join $t2 \n]\n\nWhere the time goes: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):\n\n[join $t3 \n]\n\nOperating point: worst terminal VCE [g $op vce_worst] V ([g $op vce_worst_dev], [g $op vce_worst_at]) against BVCEO 1.4 V; every device and corner in build/$cell/div/opcheck.txt.\n"
 idx::spit [file join $idx::root reports divider.md] "# Divide-by-2: measured\n\nWritten by `make` (tcl/divtable.tcl). typ = hbt_typ/res_typ/cap_typ, slow =\nhbt_wcs/res_wcs/cap_wcs, VCC = 3.0 V; clock: sine, common mode VCC - 1.25 V,\n0.2 V amplitude each side; 20 fF on each output. Max toggle: the highest\ninput frequency (bisection, 1 GHz) at which 30 output periods after 10\nsettling ones are each within 10 % of 2/fin and OUTP swings at least 0.2 V.\nSwing, delay (CK/CKN crossing to OUTP/OUTN crossing) and power at 20 GHz;\nself-oscillation with both clock inputs at the common mode. Tail current:\nthe idx_bias cell driving an RC-extracted idx_tail (its bench), 3.0 V.\n\n$txt"
-set readme [file join $idx::root README.md]
-set rt [idx::slurp $readme]
-if {[regsub {<!-- divider:begin -->.*<!-- divider:end -->} $rt "<!-- divider:begin -->\n$txt<!-- divider:end -->" rt]} { idx::spit $readme $rt }
+idx::readme_block divider $txt
 puts "reports/divider.md written"

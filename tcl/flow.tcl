@@ -87,6 +87,21 @@ proc idx::run {log args} {
     return 1
 }
 
+# dir_results DIR: the "key value" lines of every DIR/*.result, as a dict.
+proc idx::dir_results {dir} {
+    set r [dict create]
+    foreach f [glob -nocomplain -directory $dir *.result] { set r [dict merge $r [string trim [slurp $f]]] }
+    return $r
+}
+
+# readme_block NAME TEXT: TEXT between README.md's NAME markers.
+proc idx::readme_block {name text} {
+    variable root
+    set readme [file join $root README.md]
+    set rt [slurp $readme]
+    if {[regsub "<!-- $name:begin -->.*<!-- $name:end -->" $rt "<!-- $name:begin -->\n[string map {\\ \\\\ & \\&} $text]<!-- $name:end -->" rt]} { spit $readme $rt }
+}
+
 # result CELL KEY VALUE...: record figures for the reports.
 proc idx::result {cell step args} {
     set f [file join [bdir $cell] result.$step]

@@ -678,9 +678,7 @@ proc idx::see::all {cell o} {
     # README: the table and the headline figures between the see markers
     set tbl [lrange $md [lsearch $md "| HBT *"] [expr {[lsearch $md "Most sensitive*"] - 1}]]
     set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz clock, four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC; maximum time step halved: [format %.1f $dq] % change. Details: reports/see_$cell.md.\n"
-    set readme [file join $::idx::root README.md]
-    set rt [idx::slurp $readme]
-    if {$cell eq "idx_div2" && [regsub {<!-- see:begin -->.*<!-- see:end -->} $rt "<!-- see:begin -->\n$txt<!-- see:end -->" rt]} { idx::spit $readme $rt }
+    if {$cell eq "idx_div2"} { idx::readme_block see $txt }
     idx::say "see $cell: reports/see_$cell.md and reports/see_${cell}_map.png ([format %.0f $total] s)"
 }
 
