@@ -324,9 +324,18 @@ proc idx::klayout_drc {gds top rundir log} {
     set k [kit]
     file delete -force $rundir
     file mkdir $rundir
-    set rc [run $log [python] $k/libs.tech/klayout/tech/drc/run_drc.py \
-                --path=$gds --topcell=$top --run_dir=$rundir --no_density]
-    set db [glob -nocomplain -directory $rundir *_full.lyrdb]
+    # KLayout has crashed (signal 11, no report at all) when many DRC runs
+    # share the machine; such a run is repeated once. A run that ends with
+    # a report is never repeated: its items stand.
+    foreach try {1 2} {
+        set rc [run $log [python] $k/libs.tech/klayout/tech/drc/run_drc.py \
+                    --path=$gds --topcell=$top --run_dir=$rundir --no_density]
+        set db [glob -nocomplain -directory $rundir *_full.lyrdb]
+        if {[llength $db] || $try == 2} break
+        say "drc $top: run_drc.py gave no report (exit $rc), KLayout crashed? running it once more"
+        file delete -force $rundir
+        file mkdir $rundir
+    }
     if {[llength $db] != 1} {
         return [list -1 "run_drc.py gave no report (exit $rc, crash?)"]
     }
