@@ -8,7 +8,7 @@ B     := build
 # Row cells, in dependency order (tcl/sizes.tcl says which cell uses which).
 LIBCELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_bias idx_div2
 # the rival dividers of issue 8 and their own leaf cells (not in the Liberty views)
-RIVALS := idx_pair_sp idx_latch_sp idx_div2_sp idx_latch_cs idx_div2_cs idx_latch_rd idx_div2_rd
+RIVALS := idx_latch_row idx_div2_row idx_pair_sp idx_latch_sp idx_div2_sp idx_latch_cs idx_div2_cs idx_latch_rd idx_div2_rd
 CELLS := $(LIBCELLS) $(RIVALS)
 # Steps every cell passes; a step's stamp exists only if it passed.
 STEPS := layout gds drc ext lvs lef bench
@@ -86,7 +86,7 @@ reports: views $(DIV) $(SEE) compare
 
 # divider measurements: one make target per divider, corner and netlist,
 # run in parallel (TOGGLE_CELL: the search range when not 10..200 GHz)
-DIVIDERS := idx_div2 idx_div2_sp idx_div2_cs idx_div2_rd
+DIVIDERS := idx_div2 idx_div2_row idx_div2_sp idx_div2_cs idx_div2_rd
 TOGGLE_idx_div2_rd := 20 60
 define DIV_RULES
 $(B)/$(1)/div/toggle_%.ok: $(B)/$(1)/ext.ok tcl/divider.tcl cells/$(1)/$(1).spice
@@ -105,7 +105,8 @@ $(B)/%/see/compare_typ.ok: $(B)/%/ext.ok $(B)/%/gds.ok tcl/see.tcl tcl/compare.t
 	@mkdir -p $(@D)
 	tclsh tcl/compare.tcl qcrit $* && touch $@
 $(B)/idx_div2/see/compare_typ.ok: | $(SEE)
-$(B)/idx_div2_sp/see/compare_typ.ok: | $(B)/idx_div2/see/compare_typ.ok
+$(B)/idx_div2_row/see/compare_typ.ok: | $(B)/idx_div2/see/compare_typ.ok
+$(B)/idx_div2_sp/see/compare_typ.ok: | $(B)/idx_div2_row/see/compare_typ.ok
 $(B)/idx_div2_cs/see/compare_typ.ok: | $(B)/idx_div2_sp/see/compare_typ.ok
 $(B)/idx_div2_rd/see/compare_typ.ok: | $(B)/idx_div2_cs/see/compare_typ.ok
 CMP := $(CMPQ) $(foreach c,$(DIVIDERS),$(B)/$(c)/div/toggle_typ_ext.ok $(B)/$(c)/div/toggle_slow_ext.ok $(B)/$(c)/div/figures_typ_ext.ok)
@@ -131,7 +132,7 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/see_bad.ok $(B)/tests/see_proofs.ok \
           $(B)/block/block.ok $(B)/tests/block_swap.ok $(B)/tests/block_gap.ok $(B)/tests/block_rules.ok \
           $(B)/tests/spacing.ok $(B)/tests/spacing_damage.ok $(B)/tests/damage_cspaths.ok \
-          $(B)/tests/damage_rdcouple.ok
+          $(B)/tests/damage_rdcouple.ok $(B)/tests/damage_rdcut.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -176,6 +177,9 @@ $(B)/tests/damage_cspaths.ok: $(B)/idx_latch_cs/lvs.ok tests/damage.tcl
 $(B)/tests/damage_rdcouple.ok: $(B)/idx_latch_rd/lvs.ok tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl rdcouple && touch $@
+$(B)/tests/damage_rdcut.ok: $(B)/idx_div2_rd/lvs.ok $(B)/idx_div2_rd/ext.ok tests/damage.tcl tcl/divider.tcl
+	@mkdir -p $(@D)
+	tclsh tests/damage.tcl rdcut && touch $@
 $(B)/tests/damage_%.ok: $(B)/idx_latch/lvs.ok tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl $* && touch $@

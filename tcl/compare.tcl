@@ -12,10 +12,11 @@
 source [file join [file dirname [info script]] see.tcl]
 
 namespace eval idx::cmp {
-    variable cells {idx_div2 idx_div2_sp idx_div2_cs idx_div2_rd}
+    variable cells {idx_div2 idx_div2_row idx_div2_sp idx_div2_cs idx_div2_rd}
     variable what {
-        idx_div2    "plain (the first paper's unhardened master stage, twice)"
-        idx_div2_sp "plain, storage pair spaced apart"
+        idx_div2    "plain (the first paper's unhardened master stage), compact drawn latch"
+        idx_div2_row "plain, built from leaf-cell rows as the rivals are"
+        idx_div2_sp "plain from leaf-cell rows, storage pair spaced apart"
         idx_div2_cs "current sharing (the second paper's Fig. 3/4)"
         idx_div2_rd "redundant, decoupled (the first paper's Fig. 10/12)"
     }

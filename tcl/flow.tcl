@@ -575,10 +575,12 @@ proc idx::spice {dir name corner body} {
     return [lindex [spice_par $dir [list [list $name $corner $body]]] 0]
 }
 
-# spice_par DIR RUNS: RUNS is a list of {NAME CORNER BODY}; the decks run
-# in parallel (as many at a time as the machine has cores); returns one
-# result dict per run, in order.
-proc idx::spice_par {dir runs} {
+# spice_par DIR RUNS [LABEL]: RUNS is a list of {NAME CORNER BODY}; the
+# decks run in parallel (as many at a time as the machine has cores);
+# returns one result dict per run, in order. With LABEL, progress (runs
+# done of all, elapsed, estimate) is printed while they run.
+proc idx::spice_par {dir runs {label ""}} {
+    set dir [file normalize $dir]
     need ngspice
     set k [kit]
     file copy -force $k/libs.tech/ngspice/.spiceinit [file join $dir .spiceinit]
@@ -591,20 +593,23 @@ proc idx::spice_par {dir runs} {
         # one thread an ngspice: the runs themselves are the parallelism, and
         # OpenMP threads of several runs spinning on too few cores crawl
         set job [file join $dir $name.sh]
-        spit $job "OMP_NUM_THREADS=1 ngspice -b [list [file tail $deck]] > [list $name.log] 2>&1; echo \$? > [list $name.rc]\n"
+        spit $job "OMP_NUM_THREADS=1 ngspice -b [list [file tail $deck]] > [list $name.log] 2>&1; echo \$? > [list $name.rc.tmp]; mv [list $name.rc.tmp] [list $name.rc]\n"
         lappend jobs [file tail $job]
     }
     # a pool of as many runs at a time as the machine has cores: a long run
     # does not hold back the next ones
     set here [pwd]
     cd $dir
-    if {[llength $jobs]} { exec xargs -P [cores] -n 1 sh << [join $jobs \n] }
+    foreach r $runs { file delete [file join $dir [lindex $r 0].rc] }
+    if {[llength $jobs] && $label eq ""} { exec xargs -P [cores] -n 1 sh << [join $jobs \n] }
+    if {[llength $jobs] && $label ne ""} { pool_wait $dir $runs $label [exec xargs -P [cores] -n 1 sh << [join $jobs \n] &] }
     cd $here
     set out {}
     foreach r $runs {
         lassign $r name corner
         set log [file join $dir $name.log]
         set txt [slurp $log]
+        if {![file exists [file join $dir $name.rc]]} { die "spice $name ($corner): the run ended without a result (see $log)" }
         set rc [string trim [slurp [file join $dir $name.rc]]]
         if {$rc != 0 || [regexp -line {^(Error|ERROR).*$} $txt err]} {
             die "spice $name ($corner): ngspice failed: [string trim [expr {[info exists err] ? $err : "exit $rc"}]] (see $log)"
@@ -616,6 +621,28 @@ proc idx::spice_par {dir runs} {
         lappend out $m
     }
     return $out
+}
+
+# pool_wait DIR RUNS LABEL PID: until every run has its .rc (or the pool
+# has ended), print how many are done every 10 s when that changed.
+proc idx::pool_wait {dir runs label pid} {
+    set t0 [clock milliseconds]
+    set n [llength $runs]
+    set last -1; set tl 0
+    while 1 {
+        after 1000
+        set k 0
+        foreach r $runs { if {[file exists [file join $dir [lindex $r 0].rc]]} { incr k } }
+        set el [expr {([clock milliseconds] - $t0) / 1000.0}]
+        if {$k == $n} break
+        # the pool ended (gone or a zombie) with runs missing: the caller
+        # reports each missing result
+        if {![file exists /proc/$pid] || [regexp {\) Z } [slurp /proc/$pid/stat]]} break
+        if {$k != $last && $k > 0 && $el - $tl >= 10} {
+            say [format "%s: %d of %d runs, %.0f s, about %.0f s left" $label $k $n $el [expr {$el / $k * ($n - $k)}]]
+            set last $k; set tl $el
+        }
+    }
 }
 
 # cores: parallel runs; IDX_JOBS overrides (a shared machine)

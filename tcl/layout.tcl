@@ -438,3 +438,16 @@ proc idx::lay::wire {layer w args} {
         rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
     }
 }
+
+# row_latch NAME STORE: a CML latch as one row of leaf cells (load, pass
+# pair, storage pair STORE, clock pair, tail), its nets on the pin-band
+# tracks: the construction of the rivals' latches.
+proc idx::lay::row_latch {name store} {
+    rowcell $name [list idx_rload RL 0  idx_pair PASS 0  $store STORE 0  idx_pair CLK 0  idx_tail TAIL 0] {
+        T    0 {CLK E  TAIL T}
+        Q    1 {RL OP  PASS C2  STORE C2  STORE B1}
+        SP   2 {PASS E  CLK C1}
+        QN   3 {RL ON  PASS C1  STORE C1  STORE B2}
+        SS   4 {STORE E  CLK C2}
+    } {D PASS B1  DN PASS B2  CK CLK B1  CKN CLK B2  Q RL OP  QN RL ON}
+}

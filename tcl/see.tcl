@@ -109,8 +109,8 @@ proc idx::see::netlist {cell tag strikes mode {view ext}} {
     set d [idx::bdir $cell see]
     set f [file join $d ${tag}_${mode}_$view.spice]
     set src [expr {$view eq "ext" ? [file join [idx::bdir $cell] $cell.rc.spice] : [idx::schematic $cell]}]
-    # reused only if newer than the netlist and this script (the split)
-    if {[file exists $f] && [file mtime $f] >= max([file mtime $src], [file mtime $::idx::see::self])} { return $f }
+    # rewritten only when its text changes (a new extraction, split or
+    # pulse), so its time stamp, which names the runs, keeps their results
     set all [hbts $cell $view]
     set lines {}
     set i 0
@@ -135,7 +135,7 @@ proc idx::see::netlist {cell tag strikes mode {view ext}} {
     set txt [idx::slurp $tmp]
     file delete $tmp
     regsub {\.ends} $txt "* strike sources ($mode)\n[join $lines \n]\n.ends" txt
-    idx::spit $f $txt
+    if {![file exists $f] || [idx::slurp $f] ne $txt} { idx::spit $f $txt }
     return $f
 }
 
@@ -311,19 +311,9 @@ proc idx::see::runs {cell o ref jobs} {
         lappend names $name
         if {![file exists [file join $d $name.cls]]} { lappend decks [deck $cell $name $nl $q $ts $corner $fclk $tmax] }
     }
-    # in chunks of four runs a core, with progress between them
-    set chunk [expr {4 * [idx::cores]}]
-    set t0 [clock milliseconds]
-    for {set i 0} {$i < [llength $decks]} {incr i $chunk} {
-        set part [lrange $decks $i [expr {$i + $chunk - 1}]]
-        foreach dk $part m [idx::spice_par $d $part] { idx::spit [file join $d [lindex $dk 0].cls] "[classify $ref [vec $m]]\n" }
-        incr done [llength $part]
-        set n [expr {$i + [llength $part]}]
-        if {[llength $decks] > $chunk} {
-            set el [expr {([clock milliseconds] - $t0) / 1000.0}]
-            idx::say [format "see %s: %d of %d runs, %.0f s, about %.0f s left" $cell $n [llength $decks] $el [expr {$el / $n * ([llength $decks] - $n)}]]
-        }
-    }
+    # one pool for all (no wait for the slowest of a chunk), progress printed
+    foreach dk $decks m [idx::spice_par $d $decks "see $cell"] { idx::spit [file join $d [lindex $dk 0].cls] "[classify $ref [vec $m]]\n" }
+    incr done [llength $decks]
     return [lmap n $names { string trim [idx::slurp [file join $d $n.cls]] }]
 }
 
@@ -638,7 +628,7 @@ proc idx::see::all {cell o} {
     lappend md "# Critical charge per HBT: $cell" ""
     lappend md "Written by \`make see\` (tcl/see.tcl) from ngspice runs of the Magic RC-extracted netlist at the $c corner, VCC 3.0 V, clock [format %g [expr {$fclk/1e9}]] GHz (sine, 0.8 V differential peak to peak), 20 fF on each output. Reproduce: \`make see\`; one HBT: \`tclsh tcl/see.tcl qcrit $cell M/SQ1\`."
     lappend md ""
-    lappend md "Strike: [expr {[dict get $o mode] eq "c" ? "all charge at the collector (to the substrate), as the first paper" : "the second paper's four-terminal sources (i_bp C to B, i_sp C to substrate, i_en E to C; i_cn = -(i_bp + i_sp + i_en)), collector charge Q split [dict get $split bp] / [dict get $split sp] / [dict get $split en] (base / substrate / emitter; ours: the papers give no numbers, the second paper finds the substrate share dominant)"}"]; double exponential with tauR [format %g [expr {$taur*1e12}]] ps and tauF [format %g [expr {$tauf*1e12}]] ps (the third paper's typical values). npn13G2 as the kit sets it: sw_nqs = 0 (no excess-phase delay)."
+    lappend md "Strike: [expr {[dict get $o mode] eq "c" ? "all charge at the collector (to the substrate), as the first paper" : "the second paper's four-terminal sources (i_bp C to B, i_sp C to substrate, i_en E to C; i_cn = -(i_bp + i_sp + i_en)), collector charge Q split [dict get $split bp] / [dict get $split sp] / [dict get $split en] (base / substrate / emitter; ours: the papers give no numbers, the second paper finds the substrate share dominant)"}]; double exponential with tauR [format %g [expr {$taur*1e12}]] ps and tauF [format %g [expr {$tauf*1e12}]] ps (the third paper's typical values). npn13G2 as the kit sets it: sw_nqs = 0 (no excess-phase delay)."
     lappend md ""
     lappend md "Classes, against a strike-free run, from the differential output read 3/4 of a clock period after every CK rising edge; a reading is wrong when it is not on the strike-free side by [expr {int($vfrac*100)}] % of the strike-free value: **ok** none wrong; **transient** wrong readings, then the last $tail right again; **flip** the last $tail inverted (the feedback loop keeps the phase error); **unsettled** neither by the end (the run lasts until the pulse is below 5 % of the tail current, at least [expr {$::idx::see::post}] periods, then 150 ps and $tail readings more). An error is any class but ok."
     lappend md ""
@@ -665,7 +655,7 @@ proc idx::see::all {cell o} {
     foreach j [lsort -integer [dict keys $hist]] { lappend md "| [when $j $fclk] | [dict get $hist $j] |" }
     lappend md ""
     lappend md "## Map of $worst" ""
-    lappend md "![map](see_${cell}_map.png)" ""
+    lappend md "!\[map\](see_${cell}_map.png)" ""
     lappend md "Columns: strike onset, [join [lmap j [lsort -integer [lmap x $times {lsearch $times $x}]] {format %.1f [expr {double($j)/$::idx::see::ntimes/$fclk*1e12}]}] {, }] ps after CK rise (left to right). Rows: Q from [fc [lindex $qs end]] fC (top) down to [fc [lindex $qs 0]] fC, three a decade. Colours: green ok, yellow transient, red flip, purple unsettled. The same map as text:"
     lappend md ""
     lappend md "| Q (fC) | [join [lmap j [lsort -integer [lmap x $times {lsearch $times $x}]] {format %.1f [expr {double($j)/$::idx::see::ntimes/$fclk*1e12}]}] { | }] |"

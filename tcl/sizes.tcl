@@ -13,6 +13,8 @@ namespace eval idx {
         idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
         idx_bias   {rb_w 2.0 rb_l 10.2 ibias 1.5} \
         idx_div2   {} \
+        idx_latch_row {} \
+        idx_div2_row  {} \
         idx_pair_sp  {nx 1 gap 3.94} \
         idx_latch_sp {} \
         idx_div2_sp  {} \
@@ -21,7 +23,9 @@ namespace eval idx {
         idx_latch_rd {} \
         idx_div2_rd  {} \
     ]
-    # Rivals (issue 8): idx_pair_sp is the storage pair with its two
+    # Rivals (issue 8): idx_latch_row / idx_div2_row are the plain circuit
+    # built from leaf-cell rows as the rivals are (the like-for-like
+    # baseline; idx_latch is drawn compact). idx_pair_sp is the storage pair with its two
     # npn13G2 guard rings gap um apart (1.44 in idx_pair): 3.94 = twice
     # 1.97 um, the 1/e^2 radius of the first paper's position term (its
     # Equation (2), exp(-2 (x/197)^2), the unit fixed by its Table 1 at
@@ -42,6 +46,8 @@ namespace eval idx {
         idx_efbuf  {class CORE uses {}} \
         idx_bias   {class CORE uses {}} \
         idx_div2   {class BLOCK uses {idx_tap idx_bias idx_latch idx_efbuf}} \
+        idx_latch_row {class CORE uses {idx_rload idx_pair idx_tail}} \
+        idx_div2_row  {class BLOCK uses {idx_tap idx_bias idx_latch_row idx_efbuf}} \
         idx_pair_sp  {class CORE uses {}} \
         idx_latch_sp {class CORE uses {idx_rload idx_pair idx_pair_sp idx_tail}} \
         idx_div2_sp  {class BLOCK uses {idx_tap idx_bias idx_latch_sp idx_efbuf}} \

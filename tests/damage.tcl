@@ -77,13 +77,20 @@ proc copy_latch {name} {
 
 # lvs_of NAME MAGDIR WHAT [WANT] [TOP]: GDS, extraction and both LVS of a
 # damaged copy of TOP (idx_latch unless named); both verdicts must be WANT.
-proc lvs_of {name m what {want FAIL} {top idx_latch}} {
+# verdicts NAME MAGDIR TOP -> {netgen KLayout}: GDS, extraction and both
+# LVS of a copy of TOP.
+proc verdicts {name m top} {
     set d [idx::bdir $name]
     idx::write_gds $name $m $top $d
     idx::extract $name $m $top $d
     set s [idx::schematic $top]
     set n [idx::netgen_lvs $d/$top.lvs.spice $s $top $d/lvs_netgen.txt]
     set k [idx::klayout_lvs $d/$top.gds $top $s $d/lvs $d/lvs_klayout.log]
+    return [list $n $k]
+}
+
+proc lvs_of {name m what {want FAIL} {top idx_latch}} {
+    lassign [verdicts $name $m $top] n k
     if {$n eq $want && $k eq $want} {
         idx::say "damage $name: [expr {$want eq "FAIL" ? "caught" : "control passes"}] (netgen $n, KLayout $k)"
         return
@@ -134,6 +141,30 @@ proc damage_cut {} {
     lvs_of damage_cut $m "the SP track cut"
 }
 
+# cut_stops NAME MAGDIR TOP WHAT: a cut copy of divider TOP must fail
+# netgen and KLayout LVS, and its RC-extracted netlist must stop dividing
+# at 2 GHz (typ) where the intact divider divides. 10 output cycles are
+# enough to tell (3 settling: from the balanced start a divider runs free
+# for up to two short cycles before the clock takes over; 5 counted); a cut
+# copy may oscillate near 30 GHz, which is slow to simulate for long.
+proc cut_stops {name m top what} {
+    set d [idx::bdir $name]
+    lassign [verdicts $name $m $top] n k
+    source [file join $idx::root tcl divider.tcl]
+    set runs {}
+    foreach v [list $d/$top.rc.spice ext] tag {cut intact} {
+        lappend runs [idx::div::tran_run $d div_$tag typ $v $top 2e9 "" sine 10]
+    }
+    idx::spice_par $d $runs
+    lassign [idx::div::divides [idx::div::tran_data $d div_cut] 2e9 "" 3 5] cut why
+    lassign [idx::div::divides [idx::div::tran_data $d div_intact] 2e9 "" 3 5] intact
+    if {$n eq "FAIL" && $k eq "FAIL" && !$cut && $intact} {
+        idx::say "$name: caught (netgen $n, KLayout $k; $what: $why; intact divides)"
+        return
+    }
+    idx::die "$name: NOT caught: netgen $n, KLayout $k, cut copy divides=$cut, intact divides=$intact"
+}
+
 # crosscut: the divider with both latches' storage-pair cross-couple cut
 # (the via1 under each storage base erased in a copy of idx_latch): netgen and KLayout LVS must fail, and the extracted
 # copy must stop dividing at 2 GHz, where the intact divider divides.
@@ -159,28 +190,7 @@ proc damage_crosscut {} {
             save idx_latch
         } err\]} { puts \"IDX-ERR \$err\" } else { puts IDX-OK }
     "]
-    idx::write_gds $name $m idx_div2 $d
-    idx::extract $name $m idx_div2 $d
-    set s [idx::schematic idx_div2]
-    set n [idx::netgen_lvs $d/idx_div2.lvs.spice $s idx_div2 $d/lvs_netgen.txt]
-    set k [idx::klayout_lvs $d/idx_div2.gds idx_div2 $s $d/lvs $d/lvs_klayout.log]
-    source [file join $idx::root tcl divider.tcl]
-    # 10 output cycles at 2 GHz are enough to tell (3 settling: from the
-    # balanced start the divider runs free for up to two short cycles before
-    # the clock takes over; 5 counted):
-    # the cut copy oscillates near 30 GHz, which is slow to simulate for long
-    set runs {}
-    foreach v [list $d/idx_div2.rc.spice ext] tag {cut intact} {
-        lappend runs [idx::div::tran_run $d div_$tag typ $v idx_div2 2e9 "" sine 10]
-    }
-    idx::spice_par $d $runs
-    lassign [idx::div::divides [idx::div::tran_data $d div_cut] 2e9 "" 3 5] cut why
-    lassign [idx::div::divides [idx::div::tran_data $d div_intact] 2e9 "" 3 5] intact
-    if {$n eq "FAIL" && $k eq "FAIL" && !$cut && $intact} {
-        idx::say "damage crosscut: caught (netgen $n, KLayout $k; extracted copy stops dividing at 2 GHz: $why; intact divides)"
-        return
-    }
-    idx::die "damage crosscut: NOT caught: netgen $n, KLayout $k, cut copy divides=$cut, intact divides=$intact"
+    cut_stops $name $m idx_div2 "extracted copy stops dividing at 2 GHz"
 }
 
 # control: an undamaged copy through the same steps must pass, so a caught
@@ -242,7 +252,47 @@ proc damage_rdcouple {} {
     lvs_of $name $m "XB1 and XB2 swapped" FAIL idx_latch_rd
 }
 
+# rdcut: the redundant divider with one master unit's decoupling cut: the
+# Metal4 risers and vias that bring the other unit's outputs (MQA, MQNA) to
+# unit MB's storage bases XB1/XB2 erased in a copy of idx_div2_rd (the
+# routes are in the divider's own cell; the units are untouched). MB's
+# storage pair then floats, so MB cannot hold its state: netgen and KLayout
+# LVS must fail, and the extracted copy must stop dividing at 2 GHz (OUTP/
+# OUTN come from MB's Q), where the intact divider divides. The test
+# asserts the division, not a critical charge: a unit that cannot hold has
+# no critical charge to measure.
+proc damage_rdcut {} {
+    set name damage_rdcut
+    set top idx_div2_rd
+    dict set idx::copy_of $name $top
+    set d [idx::bdir $name]
+    set m [idx::bdir $name mag]
+    foreach f [glob -nocomplain -directory $m *.mag] { file delete $f }
+    set f [file join $m $top.mag]
+    file copy -force [file join [idx::bdir $top mag] $top.mag] $f
+    # MB's transform and its XB1/XB2 stubs, read from the .mag files
+    set txt [idx::slurp $f]
+    if {![regexp {use idx_latch_rd\s+MB\n[^\n]*\ntransform (-?\d+) 0 (-?\d+) } $txt -> a c]} { idx::die "damage rdcut: no unit MB in $top.mag" }
+    set cuts ""
+    foreach pin {XB1 XB2} {
+        if {![regexp -line "^rlabel metal2 (\\d+) \\d+ (\\d+) \\d+ 0 $pin\$" [idx::slurp [file join [idx::bdir idx_latch_rd mag] idx_latch_rd.mag]] -> x1 x2]} {
+            idx::die "damage rdcut: no $pin stub in idx_latch_rd.mag"
+        }
+        set x [expr {($a * ($x1 + $x2) / 2.0 + $c) / 100.0}]
+        append cuts [format "box values %.3fum 0um %.3fum %.3fum\nerase metal4\nerase via4\nerase via3\n" [expr {$x - 0.4}] [expr {$x + 0.4}] [idx::p row_h]]
+    }
+    idx::magic $name [file join $d cut.log] [string cat [idx::magic_paths $name] "
+        if {\[catch {
+            load $top
+            $cuts
+            save $top
+        } err\]} { puts \"IDX-ERR \$err\" } else { puts IDX-OK }
+    "]
+    cut_stops $name $m $top "extracted copy with MB's storage bases cut stops dividing at 2 GHz"
+}
+
 switch -- [lindex $argv 0] {
+    rdcut { damage_rdcut }
     cspaths { damage_cspaths }
     rdcouple { damage_rdcouple }
     control { damage_control }

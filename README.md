@@ -77,6 +77,7 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `tests/spacing.tcl` | the spaced rival's storage pair (idx_pair_sp) keeps its two npn13G2 guard rings at least `gap` (tcl/sizes.tcl) apart, measured on idx_div2_sp's GDS, twice in the divider; `--damage` runs it on idx_div2 (plain idx_pair, 1.44 um) and must fail |
 | `tests/damage.tcl cspaths` | a copy of idx_latch_cs with its two paths' tail nodes joined must fail netgen and KLayout LVS |
 | `tests/damage.tcl rdcouple` | a copy of idx_latch_rd with its storage-base pins XB1/XB2 swapped must fail netgen and KLayout LVS |
+| `tests/damage.tcl rdcut` | the inner-node proof of issue 8: a copy of idx_div2_rd with the Metal4/via risers that carry unit A's outputs to unit MB's storage bases (XB1/XB2) erased must fail netgen and KLayout LVS, and its RC-extracted netlist must stop dividing at 2 GHz (typ) where the intact divider divides (the assertion is on division: a unit whose storage bases float cannot hold, so it has no critical charge to measure) |
 
 `IDX_SIZES="CELL NAME VALUE ..."` overrides sizes for one run, e.g.
 `IDX_SIZES="idx_tail nx 2" make` (a size sweep without editing the file).
