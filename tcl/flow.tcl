@@ -581,7 +581,13 @@ proc idx::spice {dir name corner body} {
 proc idx::spice_par {dir runs} {
     need ngspice
     set k [kit]
-    file copy -force $k/libs.tech/ngspice/.spiceinit [file join $dir .spiceinit]
+    # the kit's .spiceinit, plus one OpenMP thread an ngspice: ngspice sets
+    # its own thread count (num_threads, default 2) and ignores
+    # OMP_NUM_THREADS; two threads a run, spinning on too few cores, made a
+    # 1 s deck take over a minute when runs shared cores (measured: three
+    # decks on 2 cores 3.6 min with the default, 5 s with num_threads=1;
+    # same results to the last printed digit)
+    spit [file join $dir .spiceinit] "[slurp $k/libs.tech/ngspice/.spiceinit]\nset num_threads=1\n"
     set jobs {}
     foreach r $runs {
         lassign $r name corner body
