@@ -406,7 +406,7 @@ proc idx::extract {cell magdir top outdir} {
     foreach v {lvs rc} {
         if {![file exists $e/$top.$v.spice]} { die "ext $top: no $v netlist written" }
         set t [slurp $e/$top.$v.spice]
-        if {$v eq "rc"} { set t [rc_clean $t] }
+        if {$v eq "rc"} { set t [rc_canon [rc_clean $t]] }
         spit $outdir/$top.$v.spice $t
     }
 }
@@ -424,6 +424,51 @@ proc idx::rc_clean {txt} {
         if {$inres} {
             if {[regexp {^R\S*\s+(\S+)\s+(\S+)\s} $line -> a b] && ($b eq "$a.t0" || $a eq "$b.t0")} continue
             regsub -all {(\S+)\.t0\M} $line {\1} line
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# rc_canon TEXT: the RC netlist in one order. Magic writes the parasitic R
+# and C of a cell in the order of its hash tables (which follows memory
+# addresses), so two extractions of the same layout list them, and the two
+# nodes of each, in a different order (seen on idx_div2: 235 lines); ngspice
+# then sums the same matrix in another order, and a measured time moved in
+# its 7th digit (8.776 against 8.777 ps in a Liberty table). Inside each
+# .subckt the elements are sorted (R and C with their two nodes in order,
+# then renumbered); X lines keep their names (the benches name devices by
+# them), a "**" line stays with the element before it.
+proc idx::rc_canon {txt} {
+    set out {}; set els {}; set insub 0
+    foreach line [split [string map {"\n+" " "} $txt] \n] {
+        if {[regexp {^\.subckt} $line]} { set insub 1; lappend out $line; continue }
+        if {$insub && [regexp {^\.ends} $line]} {
+            set n [dict create R 0 C 0]
+            foreach e [lsort -dictionary -index 0 $els] {
+                lassign $e key el extra
+                if {[regexp {^([RC])\S*\s+(\S+)\s+(\S+)\s+(.*)$} $el -> t a b rest]} {
+                    set el "$t[dict get $n $t] $a $b $rest"
+                    dict incr n $t
+                }
+                lappend out $el {*}$extra
+            }
+            set els {}; set insub 0
+            lappend out $line; continue
+        }
+        if {$insub} {
+            if {[string match {\*\**} $line] && [llength $els]} {
+                set last [lindex $els end]
+                lset els end [list [lindex $last 0] [lindex $last 1] [concat [lindex $last 2] [list $line]]]
+                continue
+            }
+            if {[regexp {^([RC])\S*\s+(\S+)\s+(\S+)\s+(.*)$} $line -> t a b rest]} {
+                lassign [lsort [list $a $b]] a b
+                lappend els [list "$t $a $b $rest" "$t $a $b $rest" {}]
+                continue
+            }
+            if {[regexp {^[Xx]} $line]} { lappend els [list "X $line" $line {}]; continue }
+            if {[string trim $line] ne ""} { lappend els [list "Z $line" $line {}]; continue }
         }
         lappend out $line
     }
