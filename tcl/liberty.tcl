@@ -1,10 +1,15 @@
 # Liberty views of the Idivex library, characterised from ngspice runs of the
 # RC-extracted netlists (build/CELL/CELL.rc.spice).
-#   tclsh tcl/liberty.tcl CORNER          (CORNER: typ or slow)
-# writes lib/idivex_CORNER_3p00V_27C.lib (library idivex_CORNER); decks and
-# logs land in build/lib/CORNER/. Pin order of every instance is read from
-# the .subckt line of the extracted netlist, area from lef/CELL.lef, so a
-# layout change needs only a rerun.
+#   tclsh tcl/liberty.tcl CORNER [-out FILE] [-dir DECKDIR] [-fine]
+# CORNER: typ or slow. Writes lib/idivex_CORNER_3p00V_27C.lib (library
+# idivex_CORNER), or FILE; decks and logs land in build/lib/CORNER/ (or
+# DECKDIR/CORNER). -fine: the accuracy reference (the former fixed small
+# time steps, see idx::lib::numerics), into build/lib/CORNER-fine/. Pin
+# order of every instance is read from the .subckt line of the extracted
+# netlist, area from build/CELL/CELL.lef (else lef/CELL.lef), so a layout
+# change needs only a rerun. IDX_JOBS: ngspice runs at a time;
+# IDX_LIB_FRESH=1: rerun every deck (else a deck run before on the same
+# netlists is read back).
 #
 # How each figure is measured (the same text goes into the file header):
 # see idx::lib::header below.
@@ -17,6 +22,21 @@ namespace eval idx::lib {
     variable trans {5 20 50}
     variable loads {5 20 50}
     variable swing 0.3
+    # maximum time step (ps) of every transient; fine 1: the old fixed steps
+    variable tmax 1
+    variable fine 0
+    # the accuracy of these settings, measured against -fine (header text)
+    variable accuracy " * - Accuracy of these settings, measured against the same decks at the
+ *   former fixed steps (-fine) on the same RC-extracted netlists, every
+ *   table of typ and slow: delays and transitions within 0.76 % (the
+ *   largest: idx_efbuf INN->OUTN cell_rise at 5 ps / 5 fF, 0.653 against
+ *   0.658 ps, slow); pin capacitance equal to 0.001 fF; leakage within
+ *   0.004 %; setup/hold equal but at one table point a corner (D falling,
+ *   D / CK transition typ 20/20 ps, slow 50/20 ps): one resolution step
+ *   (0.29 ps) apart.
+ *   Reproduce: tclsh tcl/liberty.tcl CORNER -fine -out F, then
+ *   tclsh tcl/libdiff.tcl F lib/idivex_CORNER_3p00V_27C.lib.
+"
     variable t0 [clock milliseconds]
     variable rowcells {idx_tap idx_fill_1 idx_fill_4}
     variable analog {idx_rload idx_pair idx_tail idx_bias}
@@ -68,6 +88,34 @@ proc idx::lib::pwl {v0 edges} {
 
 proc idx::lib::ramp {t} { return [expr {$t / 0.6}] }
 
+# The simulator settings of every deck. A transient takes steps of at most
+# tmax ps (ngspice's own step control takes smaller ones on the edges), with
+# the KLU solver, and keeps only the vectors it measures. -fine (the accuracy
+# reference) runs each deck as before: a fixed ceiling of FINE ps (0.1-0.5,
+# ngspice's default maximum step for `tran FINE TSTOP`), the default solver,
+# every vector kept.
+# ddir CORNER: where the decks and logs go (-dir, or build/lib/CORNER;
+# build/lib/CORNER-fine for -fine)
+namespace eval idx::lib { variable decks "" }
+proc idx::lib::ddir {corner} {
+    variable decks; variable fine
+    set c [expr {$fine ? "$corner-fine" : $corner}]
+    if {$decks eq ""} { return [idx::bdir lib $c] }
+    set d [file join $decks $c]
+    file mkdir $d
+    return $d
+}
+
+proc idx::lib::options {} {
+    variable fine
+    return [expr {$fine ? ".option rshunt=1e12" : ".option rshunt=1e12 klu"}]
+}
+proc idx::lib::tran {tstop finestep saves} {
+    variable fine; variable tmax
+    if {$fine} { return "tran ${finestep}p ${tstop}p" }
+    return "save $saves\ntran ${tmax}p ${tstop}p 0 ${tmax}p"
+}
+
 proc idx::lib::need {m keys what} {
     foreach k $keys {
         if {![dict exists $m $k]} { idx::die "liberty: $what: no figure $k (see the deck's log)" }
@@ -77,7 +125,7 @@ proc idx::lib::need {m keys what} {
 # run DIR LABEL RUNS: spice_par with progress.
 # A deck whose text (name line aside) equals one already run in DIR with
 # exit 0 is not run again: its log is read (set IDX_LIB_FRESH=1 to rerun all).
-namespace eval idx::lib { variable cache "" }
+namespace eval idx::lib { variable cache ""; variable ndecks 0 }
 proc idx::lib::cache_index {dir} {
     variable cache
     if {$cache ne ""} return
@@ -108,8 +156,14 @@ proc idx::lib::run {dir label runs} {
         set key ".lib cornerHBT.lib $h\n.lib cornerRES.lib $rr\n.lib cornerCAP.lib $c\n$body\n.end\n"
         if {[dict exists $cache $key]} { lappend from [dict get $cache $key] } else { lappend from ""; lappend todo $r }
     }
-    progress "$label: [llength $todo] ngspice decks on [idx::cores] cores ([expr {[llength $runs] - [llength $todo]}] unchanged, read back)"
+    variable ndecks
+    set nb [expr {[llength $runs] - [llength $todo]}]
+    if {![llength $todo]} { progress "$label: read back ($nb decks already run)"; set silent 1 } else {
+        progress "$label: [llength $todo] ngspice decks on [idx::cores] cores[expr {$nb ? " ($nb already run: read back)" : ""}]"
+        set silent 0
+    }
     set res [expr {[llength $todo] ? [idx::spice_par $dir $todo] : {}}]
+    incr ndecks [llength $todo]
     set out {}; set i 0
     foreach r $runs f $from {
         if {$f eq ""} {
@@ -123,7 +177,7 @@ proc idx::lib::run {dir label runs} {
             lappend out $m
         }
     }
-    progress "$label: done"
+    if {!$silent} { progress "$label: done ($ndecks decks run so far)" }
     return $out
 }
 
@@ -151,9 +205,9 @@ VCK ck 0 $ck
 VCKN ckn 0 $ckn
 CQ q 0 ${ld}f
 CQN qn 0 ${ld}f
-.option rshunt=1e12
+[options]
 .control
-tran 0.2p 1500p
+[tran 1500 0.2 {v(q) v(qn) i(v1)}]
 meas tran isup avg i(v1) from=0 to=1500p
 " [meas_edges q 540p 1140p 550p 1150p] [meas_edges qn 1140p 540p 1150p 550p] {
 .endc
@@ -189,21 +243,28 @@ proc idx::lib::sh_deck {cell tc td dir off} {
     set dh $v; set dl [expr {$v - $swing}]
     if {$dir eq "rise"} { set a $dl; set b $dh } else { set a $dh; set b $dl }
     set r [ramp $tc]; set rd [ramp $td]
-    set td50 [expr {300 + $off}]
+    # the CK fall at tck: the first input ramp starts 10 ps after the
+    # start (the circuit rests at its operating point until then), so a deck
+    # simulates no idle time (-fine: tck = 300 ps for every offset, as before)
+    variable fine
+    set tck [expr {$fine ? 300 : 10 + max($r / 2.0, $rd / 2.0 - $off)}]
+    set tck [format %.4f $tck]
+    set td50 [expr {$tck + $off}]
+    set tend [expr {$tck + 395}]; set tread [expr {$tck + 390}]
     return [string cat [idx::dut $cell ext] "\n" [inst $cell {VEE 0 BIAS vb}] "
 V1 vcc 0 $v
 [bias vb]
 VD d 0 [pwl $a [list $td50 $b $rd]]
 VDN dn 0 [pwl $b [list $td50 $a $rd]]
-VCK ck 0 [pwl $ckh [list 300 $ckl $r 700 $ckh $r]]
-VCKN ckn 0 [pwl $ckl [list 300 $ckh $r 700 $ckl $r]]
+VCK ck 0 [pwl $ckh [list $tck $ckl $r [expr {$tck + 400}] $ckh $r]]
+VCKN ckn 0 [pwl $ckl [list $tck $ckh $r [expr {$tck + 400}] $ckl $r]]
 CQ q 0 20f
 CQN qn 0 20f
-.option rshunt=1e12
+[options]
 .control
-tran 0.2p 695p
+[tran $tend 0.2 {v(q) v(qn)}]
 let dq = v(q) - v(qn)
-meas tran dqend find dq at=690p
+meas tran dqend find dq at=${tread}p
 .endc
 "]
 }
@@ -212,17 +273,20 @@ meas tran dqend find dq at=690p
 # table points in parallel. Setup: D must change at least this long before
 # CK falls for the new value to be held (|Q-QN| > 0.2 V with the right sign);
 # hold: D may change no earlier than this after CK falls for the old value to
-# be held. Resolution 0.5 ps.
-proc idx::lib::setup_hold {cell corner dir} {
+# be held. Bisection from -150..150 ps until the interval is 0.5 ps or less
+# (300/1024 = 0.29 ps: the resolution).
+proc idx::lib::setup_hold {cell corner} {
     variable trans
-    set d [idx::bdir lib $corner]
+    set d [ddir $corner]
     set st {}
-    foreach kind {setup hold} {
-        foreach tc $trans {
-            foreach td $trans { dict set st [list $kind $tc $td] {-150.0 150.0} }
+    foreach dir {rise fall} {
+        foreach kind {setup hold} {
+            foreach tc $trans {
+                foreach td $trans { dict set st [list $dir $kind $tc $td] {-150.0 150.0} }
+            }
         }
     }
-    set sign [expr {$dir eq "rise" ? 1 : -1}]
+    # both directions' searches run side by side: 18 decks a step
     set it 0
     while {1} {
         # setup and hold searches that ask for the same deck share one run
@@ -230,9 +294,9 @@ proc idx::lib::setup_hold {cell corner dir} {
         dict for {k lh} $st {
             lassign $lh lo hi
             if {$hi - $lo <= 0.5} continue
-            lassign $k kind tc td
+            lassign $k dir kind tc td
             set mid [expr {($lo + $hi) / 2.0}]
-            set sig [list $tc $td $mid]
+            set sig [list $dir $tc $td $mid]
             if {![dict exists $seen $sig]} {
                 dict set seen $sig [llength $runs]
                 set name [format "sh_%s_%s_%s_%d_%d" $dir $tc $td $it [llength $runs]]
@@ -242,13 +306,14 @@ proc idx::lib::setup_hold {cell corner dir} {
         }
         if {![llength $runs]} break
         incr it
-        set res [run $d "$cell $corner setup/hold D $dir, bisection step $it" $runs]
+        set res [run $d "$cell setup/hold (D rise and fall), bisection step $it of [expr {int(ceil(log(300 / 0.5) / log(2)))}]" $runs]
         foreach {k mid j} $keys {
             set m [lindex $res $j]
             need $m dqend "$cell setup/hold"
+            set sign [expr {[lindex $k 0] eq "rise" ? 1 : -1}]
             set dq [expr {$sign * [dict get $m dqend]}]
             lassign [dict get $st $k] lo hi
-            if {[lindex $k 0] eq "setup"} {
+            if {[lindex $k 1] eq "setup"} {
                 # true side (new value captured) is lo
                 if {$dq > 0.2} { set lo $mid } else { set hi $mid }
             } else {
@@ -258,16 +323,17 @@ proc idx::lib::setup_hold {cell corner dir} {
             dict set st $k [list $lo $hi]
         }
     }
-    # end points must have been genuine: check the outer bounds once
+    # a search that ended at a bound found no boundary
     set out {}
     dict for {k lh} $st {
         lassign $lh lo hi
-        if {[lindex $k 0] eq "setup"} {
-            if {$lo <= -149} { idx::die "liberty: $cell setup ($k) not found in -150..150 ps" }
-            dict set out $k [expr {-$lo}]
+        lassign $k dir kind tc td
+        if {$kind eq "setup"} {
+            if {$lo <= -149} { idx::die "liberty: $cell setup (D $dir, $tc/$td ps) not found in -150..150 ps" }
+            dict set out $dir [list $kind $tc $td] [expr {-$lo}]
         } else {
-            if {$hi >= 149} { idx::die "liberty: $cell hold ($k) not found in -150..150 ps" }
-            dict set out $k $hi
+            if {$hi >= 149} { idx::die "liberty: $cell hold (D $dir, $tc/$td ps) not found in -150..150 ps" }
+            dict set out $dir [list $kind $tc $td] $hi
         }
     }
     return $out
@@ -288,9 +354,9 @@ VP inp 0 [pwl $l [list 200 $h $r 600 $l $r]]
 VN inn 0 [pwl $h [list 200 $l $r 600 $h $r]]
 CP outp 0 ${ld}f
 CN outn 0 ${ld}f
-.option rshunt=1e12
+[options]
 .control
-tran 0.1p 1000p
+[tran 1000 0.1 {v(outp) v(outn) i(v1)}]
 meas tran isup avg i(v1) from=0 to=1000p
 " [meas_edges outp 120p 520p 150p 550p] [meas_edges outn 520p 120p 550p 150p] {
 .endc
@@ -300,14 +366,30 @@ meas tran isup avg i(v1) from=0 to=1000p
 # --------------------------------------------------------------- div2
 
 # CK/CKN trapezoids (VCC - 1.25 V +- 0.2 V, as tcl/divider.tcl), period
-# 400 ps: CK falls at 200 + 400k ps, rises at 400 + 400k ps; 3.2 ns.
+# 400 ps: CK falls at 200 + 400k ps, rises at 400 + 400k ps, up to the end
+# of the run. The divider settles from its operating point until div_t0;
+# levels (min and max) and supply current are read over the output period
+# from div_t0; edges are timed from div_from, 100 ps before a CK edge (an
+# output change, with an input ramp of up to 84 ps and its own transition,
+# never straddles it): the next rise and fall of each output, both within
+# the 900 ps to div_stop. A transition is searched from 100 ps before its
+# own 50 % crossing: the output dips by a fifth of its swing at the CK edge
+# it does not follow, which a search from a fixed time took for the edge's
+# start (the file before read 209 and -780 ps there).
+namespace eval idx::lib {
+    variable div_t0 1900
+    variable div_from 1900
+    variable div_stop 2800
+}
 proc idx::lib::div_edges {} {
+    variable div_stop
     set e {}
-    for {set k 0} {$k < 8} {incr k} { lappend e [expr {200 + 400 * $k}] fall [expr {400 + 400 * $k}] rise }
+    for {set k 0} {400 * $k + 200 < $div_stop} {incr k} { lappend e [expr {200 + 400 * $k}] fall [expr {400 + 400 * $k}] rise }
     return $e
 }
 
 proc idx::lib::div_deck {cell tr ld} {
+    variable div_t0; variable div_from; variable div_stop
     set v [idx::p vcc]
     set h [expr {$v - 1.05}]; set l [expr {$v - 1.45}]
     set r [ramp $tr]
@@ -315,23 +397,24 @@ proc idx::lib::div_deck {cell tr ld} {
     foreach {t k} [div_edges] {
         if {$k eq "fall"} { lappend ck $t $l $r; lappend ckn $t $h $r } else { lappend ck $t $h $r; lappend ckn $t $l $r }
     }
+    set w "from=${div_t0}p to=[expr {$div_t0 + 800}]p"
     return [string cat [idx::dut $cell ext] "\n" [inst $cell {VEE 0 BIAS bias}] "
 V1 vcc 0 $v
 VCK ck 0 [pwl $h $ck]
 VCKN ckn 0 [pwl $l $ckn]
 CP outp 0 ${ld}f
 CN outn 0 ${ld}f
-.option rshunt=1e12
+[options]
 .control
-tran 0.5p 3200p
-meas tran isup avg i(v1) from=1200p to=3200p
-" [string map {@N outp} {
-meas tran @N_lo min v(@N) from=1200p to=3200p
-meas tran @N_hi max v(@N) from=1200p to=3200p
-}] [string map {@N outn} {
-meas tran @N_lo min v(@N) from=1200p to=3200p
-meas tran @N_hi max v(@N) from=1200p to=3200p
-}] [string map {@N outp} $::idx::lib::divm] [string map {@N outn} $::idx::lib::divm] {
+[tran $div_stop 0.5 {v(outp) v(outn) i(v1)}]
+meas tran isup avg i(v1) $w
+" [string map [list @N outp @W $w] {
+meas tran @N_lo min v(@N) @W
+meas tran @N_hi max v(@N) @W
+}] [string map [list @N outn @W $w] {
+meas tran @N_lo min v(@N) @W
+meas tran @N_hi max v(@N) @W
+}] [string map [list @N outp @F ${div_from}p] $::idx::lib::divm] [string map [list @N outn @F ${div_from}p] $::idx::lib::divm] {
 .endc
 }]
 }
@@ -339,10 +422,12 @@ set idx::lib::divm {
 let @N_50 = (@N_lo + @N_hi) / 2
 let @N_20 = @N_lo + 0.2 * (@N_hi - @N_lo)
 let @N_80 = @N_lo + 0.8 * (@N_hi - @N_lo)
-meas tran @N_tr when v(@N)=$&@N_50 rise=1 from=2000p
-meas tran @N_tf when v(@N)=$&@N_50 fall=1 from=2000p
-meas tran @N_sr trig v(@N) val=$&@N_20 rise=1 from=2000p targ v(@N) val=$&@N_80 rise=1 from=2000p
-meas tran @N_sf trig v(@N) val=$&@N_80 fall=1 from=2000p targ v(@N) val=$&@N_20 fall=1 from=2000p
+meas tran @N_tr when v(@N)=$&@N_50 rise=1 from=@F
+meas tran @N_tf when v(@N)=$&@N_50 fall=1 from=@F
+let @N_ra = @N_tr - 100e-12
+let @N_fa = @N_tf - 100e-12
+meas tran @N_sr trig v(@N) val=$&@N_20 rise=1 from=$&@N_ra targ v(@N) val=$&@N_80 rise=1 from=$&@N_ra
+meas tran @N_sf trig v(@N) val=$&@N_80 fall=1 from=$&@N_fa targ v(@N) val=$&@N_20 fall=1 from=$&@N_fa
 }
 
 # div_delay T: the last clock edge before T (s) -> {delay_ps edge}
@@ -368,7 +453,7 @@ proc idx::lib::cap_deck {cell levels pin extra} {
     set pn [string tolower $pin]
     return [string cat [idx::dut $cell ext] "\n" [inst $cell $map] "
 $src$extra
-.option rshunt=1e12
+[options]
 .control
 ac lin 1 1e9 1e9
 let cpin = abs(imag(i(v_$pn))) / (2 * pi * 1e9) * 1e15
@@ -384,21 +469,102 @@ echo isup = \$&isup
 
 proc idx::lib::fmt {l} { return [join [lmap x $l {format %.3f $x}] ", "] }
 
+# group NAME CORNER -> the decks {name corner body} of one group of table
+# runs; analog_what: what each deck of the analog group measures.
+proc idx::lib::group {g corner} {
+    variable trans; variable loads; variable swing
+    set v [idx::p vcc]
+    set runs {}
+    switch -- $g {
+        latch { foreach tr $trans { foreach ld $loads { lappend runs [list lat_${tr}_$ld $corner [latch_deck idx_latch $corner $tr $ld]] } } }
+        ef    { foreach tr $trans { foreach ld $loads { lappend runs [list ef_${tr}_$ld $corner [efbuf_deck idx_efbuf $tr $ld]] } } }
+        div   { foreach tr $trans { foreach ld $loads { lappend runs [list div_${tr}_$ld $corner [div_deck idx_div2 $tr $ld]] } } }
+        latch_cap {
+            set lv [dict create VCC $v D $v DN [expr {$v - $swing}] CK [expr {$v - 0.8}] CKN [expr {$v - 1.1}]]
+            foreach p {D DN CK CKN} { lappend runs [list cap_latch_$p $corner [cap_deck idx_latch $lv $p "[bias bias]\nCQ q 0 1f\nCQN qn 0 1f"]] }
+        }
+        ef_cap {
+            set lv [dict create VCC $v INP $v INN [expr {$v - $swing}]]
+            foreach p {INP INN} { lappend runs [list cap_ef_$p $corner [cap_deck idx_efbuf $lv $p "[bias bias]\nCP outp 0 1f\nCN outn 0 1f"]] }
+        }
+        div_cap {
+            set lv [dict create VCC $v CK [expr {$v - 1.05}] CKN [expr {$v - 1.45}]]
+            foreach p {CK CKN} { lappend runs [list cap_div_$p $corner [cap_deck idx_div2 $lv $p "CP outp 0 1f\nCN outn 0 1f"]] }
+        }
+        analog {
+            set what {}
+            # rload: outputs at VCC - swing/2 (the load's mid level)
+            foreach p {OP ON} {
+                lappend runs [list cap_rload_$p $corner [cap_deck idx_rload [dict create VCC $v OP [expr {$v - $swing / 2}] ON [expr {$v - $swing / 2}]] $p ""]]
+                lappend what rload $p
+            }
+            # tail: T at VCC - 1.7 V, base from the replica
+            lappend runs [list cap_tail_T $corner [cap_deck idx_tail [dict create VCC $v T [expr {$v - 1.7}]] T [bias bias]]]
+            lappend what tail T
+            # pair: bases at the latch clock levels, collectors at VCC - swing/2,
+            # emitters sunk by an ideal 1.5 mA (the tail current)
+            set pl [dict create VCC $v B1 [expr {$v - 0.8}] B2 [expr {$v - 1.1}] C1 [expr {$v - $swing / 2}] C2 [expr {$v - $swing / 2}]]
+            foreach p {B1 B2 C1 C2} {
+                lappend runs [list cap_pair_$p $corner [cap_deck idx_pair $pl $p "IE e 0 [idx::s idx_tail itail]m"]]
+                lappend what pair $p
+            }
+            # bias: alone, BIAS open
+            lappend runs [list dc_bias $corner [string cat [idx::dut idx_bias ext] "\n" [inst idx_bias {VEE 0 VCC vcc BIAS bias}] "
+V_vcc vcc 0 $v
+[options]
+.control
+op
+let isup = -i(v_vcc)
+echo isup = \$&isup
+echo vbias = \$&v(bias)
+.endc
+"]]
+            lappend what bias -
+            # tail current
+            lappend runs [list dc_tail $corner [string cat [idx::dut idx_tail ext] "\n" [inst idx_tail {VEE 0 BIAS bias}] "
+V_vcc vcc 0 $v
+V_t t 0 [expr {$v - 1.7}]
+[bias bias]
+[options]
+.control
+op
+let it = -i(v_t)
+echo it = \$&it
+.endc
+"]]
+            lappend what tailI -
+            variable awhat $what
+        }
+        default { idx::die "liberty: no deck group $g" }
+    }
+    return $runs
+}
+proc idx::lib::analog_what {corner} {
+    variable awhat
+    group analog $corner
+    return $awhat
+}
+
 proc idx::lib::characterise {corner} {
     variable trans; variable loads; variable swing
-    set d [idx::bdir lib $corner]
+    set d [ddir $corner]
     set v [idx::p vcc]
     set C [dict create]
     set ncell 0
     set cells {idx_latch idx_efbuf idx_div2 idx_rload idx_pair idx_tail idx_bias}
     set N [llength $cells]
 
+    # every deck that does not wait on another's result runs in one pool
+    # first (the long divider decks at its head), so no core idles at the
+    # end of a small group; the groups below then read their results back
+    set all {}
+    foreach g {div latch ef latch_cap ef_cap div_cap analog} { lappend all {*}[group $g $corner] }
+    run $d "all table decks but setup/hold (idx_div2, idx_latch, idx_efbuf, pin capacitance, analog cells)" $all
+
     # latch delay tables
     set cell idx_latch
     progress "cell [incr ncell] of $N: $cell ($corner)"
-    set runs {}
-    foreach tr $trans { foreach ld $loads { lappend runs [list lat_${tr}_$ld $corner [latch_deck $cell $corner $tr $ld]] } }
-    set res [run $d "$cell CK->Q/QN" $runs]
+    set res [run $d "$cell CK->Q/QN" [group latch $corner]]
     set i 0
     foreach tr $trans {
         foreach ld $loads {
@@ -416,20 +582,15 @@ proc idx::lib::characterise {corner} {
             if {$tr == [lindex $trans 1] && $ld == [lindex $loads 1]} { dict set C latch isup [expr {-[dict get $m isup]}] }
         }
     }
-    foreach dir {rise fall} { dict set C latch sh $dir [setup_hold $cell $corner $dir] }
-    set lv [dict create VCC $v D $v DN [expr {$v - $swing}] CK [expr {$v - 0.8}] CKN [expr {$v - 1.1}]]
-    set runs {}
-    foreach p {D DN CK CKN} { lappend runs [list cap_latch_$p $corner [cap_deck $cell $lv $p "[bias bias]\nCQ q 0 1f\nCQN qn 0 1f"]] }
-    foreach p {D DN CK CKN} m [run $d "$cell pin capacitance" $runs] {
+    dict set C latch sh [setup_hold $cell $corner]
+    foreach p {D DN CK CKN} m [run $d "$cell pin capacitance" [group latch_cap $corner]] {
         dict set C latch cap $p [dict get $m cap_[string tolower $p]]
     }
 
     # efbuf
     set cell idx_efbuf
     progress "cell [incr ncell] of $N: $cell ($corner)"
-    set runs {}
-    foreach tr $trans { foreach ld $loads { lappend runs [list ef_${tr}_$ld $corner [efbuf_deck $cell $tr $ld]] } }
-    set res [run $d "$cell INP->OUTP, INN->OUTN" $runs]
+    set res [run $d "$cell INP->OUTP, INN->OUTN" [group ef $corner]]
     set i 0
     foreach tr $trans {
         foreach ld $loads {
@@ -447,17 +608,12 @@ proc idx::lib::characterise {corner} {
             if {$tr == [lindex $trans 1] && $ld == [lindex $loads 1]} { dict set C efbuf isup [expr {-[dict get $m isup]}] }
         }
     }
-    set lv [dict create VCC $v INP $v INN [expr {$v - $swing}]]
-    set runs {}
-    foreach p {INP INN} { lappend runs [list cap_ef_$p $corner [cap_deck $cell $lv $p "[bias bias]\nCP outp 0 1f\nCN outn 0 1f"]] }
-    foreach p {INP INN} m [run $d "$cell pin capacitance" $runs] { dict set C efbuf cap $p [dict get $m cap_[string tolower $p]] }
+    foreach p {INP INN} m [run $d "$cell pin capacitance" [group ef_cap $corner]] { dict set C efbuf cap $p [dict get $m cap_[string tolower $p]] }
 
     # div2
     set cell idx_div2
     progress "cell [incr ncell] of $N: $cell ($corner)"
-    set runs {}
-    foreach tr $trans { foreach ld $loads { lappend runs [list div_${tr}_$ld $corner [div_deck $cell $tr $ld]] } }
-    set res [run $d "$cell CK->OUTP/OUTN" $runs]
+    set res [run $d "$cell CK->OUTP/OUTN" [group div $corner]]
     set i 0
     foreach tr $trans {
         foreach ld $loads {
@@ -481,54 +637,11 @@ proc idx::lib::characterise {corner} {
             if {$tr == [lindex $trans 1] && $ld == [lindex $loads 1]} { dict set C div isup [expr {-[dict get $m isup]}] }
         }
     }
-    set lv [dict create VCC $v CK [expr {$v - 1.05}] CKN [expr {$v - 1.45}]]
-    set runs {}
-    foreach p {CK CKN} { lappend runs [list cap_div_$p $corner [cap_deck $cell $lv $p "CP outp 0 1f\nCN outn 0 1f"]] }
-    foreach p {CK CKN} m [run $d "$cell pin capacitance" $runs] { dict set C div cap $p [dict get $m cap_[string tolower $p]] }
+    foreach p {CK CKN} m [run $d "$cell pin capacitance" [group div_cap $corner]] { dict set C div cap $p [dict get $m cap_[string tolower $p]] }
 
     # analog row cells: supply current and pin capacitance at their operating point
-    set runs {}; set what {}
-    # rload: outputs at VCC - swing/2 (the load's mid level)
-    foreach p {OP ON} {
-        lappend runs [list cap_rload_$p $corner [cap_deck idx_rload [dict create VCC $v OP [expr {$v - $swing / 2}] ON [expr {$v - $swing / 2}]] $p ""]]
-        lappend what rload $p
-    }
-    # tail: T at VCC - 1.7 V, base from the replica
-    lappend runs [list cap_tail_T $corner [cap_deck idx_tail [dict create VCC $v T [expr {$v - 1.7}]] T [bias bias]]]
-    lappend what tail T
-    # pair: bases at the latch clock levels, collectors at VCC - swing/2,
-    # emitters sunk by an ideal 1.5 mA (the tail current)
-    set pl [dict create VCC $v B1 [expr {$v - 0.8}] B2 [expr {$v - 1.1}] C1 [expr {$v - $swing / 2}] C2 [expr {$v - $swing / 2}]]
-    foreach p {B1 B2 C1 C2} {
-        lappend runs [list cap_pair_$p $corner [cap_deck idx_pair $pl $p "IE e 0 [idx::s idx_tail itail]m"]]
-        lappend what pair $p
-    }
-    # bias: alone, BIAS open
-    lappend runs [list dc_bias $corner [string cat [idx::dut idx_bias ext] "\n" [inst idx_bias {VEE 0 VCC vcc BIAS bias}] "
-V_vcc vcc 0 $v
-.option rshunt=1e12
-.control
-op
-let isup = -i(v_vcc)
-echo isup = \$&isup
-echo vbias = \$&v(bias)
-.endc
-"]]
-    lappend what bias -
-    # tail current
-    lappend runs [list dc_tail $corner [string cat [idx::dut idx_tail ext] "\n" [inst idx_tail {VEE 0 BIAS bias}] "
-V_vcc vcc 0 $v
-V_t t 0 [expr {$v - 1.7}]
-[bias bias]
-.option rshunt=1e12
-.control
-op
-let it = -i(v_t)
-echo it = \$&it
-.endc
-"]]
-    lappend what tailI -
-    set res [run $d "analog row cells (idx_rload idx_pair idx_tail idx_bias)" $runs]
+    set what [analog_what $corner]
+    set res [run $d "analog row cells (idx_rload idx_pair idx_tail idx_bias)" [group analog $corner]]
     foreach {c p} $what m $res {
         switch -- $c {
             bias  { dict set C bias isup [dict get $m isup]; dict set C vbias [dict get $m vbias] }
@@ -547,8 +660,9 @@ echo it = \$&it
 # --------------------------------------------------------------- writing
 
 proc idx::lib::area {cell} {
-    set f [file join $idx::root lef $cell.lef]
-    if {![file exists $f]} { set f [file join $idx::root build $cell $cell.lef] }
+    # the LEF built from source (make's prerequisite), else the committed one
+    set f [file join $idx::root build $cell $cell.lef]
+    if {![file exists $f]} { set f [file join $idx::root lef $cell.lef] }
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [idx::slurp $f] -> w h]} { idx::die "liberty: no SIZE in $f" }
     return [format %.4f [expr {$w * $h}]]
 }
@@ -595,8 +709,22 @@ proc idx::lib::pg {{bias 1}} {
 
 proc idx::lib::uw {i} { return [format %.1f [expr {[idx::p vcc] * $i * 1e6}]] }
 
+# numerics: the header's lines on the simulator settings and their accuracy
+proc idx::lib::numerics {} {
+    variable fine; variable tmax; variable accuracy
+    if {$fine} {
+        return " * - ACCURACY REFERENCE (-fine): fixed maximum step 0.2 ps (idx_latch),
+ *   0.1 ps (idx_efbuf), 0.5 ps (idx_div2), default solver, every vector
+ *   saved; setup/hold decks with the CK fall at 300 ps. Not for use.
+"
+    }
+    return " * - Transients: maximum time step $tmax ps (ngspice's step control takes
+ *   smaller ones on the edges), KLU solver, only the measured vectors saved.
+$accuracy"
+}
+
 proc idx::lib::header {corner C} {
-    variable trans; variable loads; variable swing
+    variable trans; variable loads; variable swing; variable div_t0; variable div_from
     set v [idx::p vcc]
     return "/*
  * Idivex bipolar CML cell library, corner $corner, VCC - VEE = [format %.2f $v] V, 27 C
@@ -626,20 +754,24 @@ proc idx::lib::header {corner C} {
  *   Q/QN, Q - QN read 390 ps later: setup = least lead for which the new
  *   value is held with |Q - QN| > 0.2 V, hold = least lag for which the old
  *   value is held (negative = may change before the clock edge); bisection
- *   to 0.5 ps; index_1 = D transition, index_2 = CK transition.
+ *   over -150..150 ps in steps down to 300/1024 = 0.29 ps (the resolution);
+ *   index_1 = D transition, index_2 = CK transition.
  * - idx_efbuf: INP->OUTP and INN->OUTN (emitter followers, positive unate);
  *   a wire drives only its own follower, so no cross arcs.
  * - idx_div2: CK period 400 ps (edges 200 ps apart); each output change
  *   is timed from the last CK edge before it; every change follows a CK
- *   [string toupper [dict get $C div edge]] (CKN [expr {[dict get $C div edge] eq "rise" ? "fall" : "rise"}]) in these runs, checked in each; one rise and one fall
- *   of each output after 2 ns measured.
+ *   [string toupper [dict get $C div edge]] (CKN [expr {[dict get $C div edge] eq "rise" ? "fall" : "rise"}]) in these runs, checked in each; the first rise and
+ *   fall of each output after [expr {$div_from / 1000.0}] ns (100 ps before a CK edge) measured,
+ *   levels = min and max over [expr {$div_t0 / 1000.0}]..[expr {($div_t0 + 800) / 1000.0}] ns; a transition is searched from
+ *   100 ps before its 50 % crossing (the output dips by about a fifth of
+ *   its swing at the CK edge it does not follow).
  * - Pin capacitance: |Im I| / (2 pi f) at 1 GHz with the pin at its DC
  *   level (latch D high, CK high; efbuf INP high; divider CK high;
  *   rload outputs at VCC - [expr {$swing / 2}] V; tail T at VCC - 1.7 V; pair bases at
  *   VCC - 0.8 / - 1.1 V, collectors at VCC - [expr {$swing / 2}] V, emitters sunk by 1.5 mA).
  * - cell_leakage_power (uW) = VCC x current the cell draws from VCC (CML is
  *   static current): idx_latch, idx_efbuf averaged over the [lindex $trans 1] ps / [lindex $loads 1] fF
- *   run; idx_div2 averaged over 1.2..3.2 ns of the 2.5 GHz run at [lindex $trans 1] ps / [lindex $loads 1] fF
+ *   run; idx_div2 averaged over [expr {$div_t0 / 1000.0}]..[expr {($div_t0 + 800) / 1000.0}] ns of the 2.5 GHz run at [lindex $trans 1] ps / [lindex $loads 1] fF
  *   (includes its own bias reference); idx_tail: VCC x I(T) with T at
  *   VCC - 1.7 V (the current it sets in a stack); idx_bias: its own feed
  *   current, BIAS open; idx_rload: VCC x current through both loads with
@@ -648,11 +780,11 @@ proc idx::lib::header {corner C} {
  *   current from its VCC pin (none: its current is the tail's);
  *   idx_tap, idx_fill_*: no devices, 0.
  * - VBIAS = V(BIAS) of idx_bias alone, measured: [format %.4f [dict get $C vbias]] V.
- */
+[numerics] */
 "
 }
 
-proc idx::lib::write {corner C} {
+proc idx::lib::write {corner C {out ""}} {
     variable trans; variable loads; variable rowcells
     set v [idx::p vcc]
     set tag "${corner}_3p00V_27C"
@@ -771,17 +903,29 @@ proc idx::lib::write {corner C} {
         append L "    }\n"
     }
     append L "  }\n}\n"
-    file mkdir [file join $idx::root lib]
-    set f [file join $idx::root lib idivex_$tag.lib]
-    idx::spit $f $L
-    return $f
+    if {$out eq ""} { set out [file join $idx::root lib idivex_$tag.lib] }
+    file mkdir [file dirname $out]
+    idx::spit $out $L
+    return $out
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv corner
-    if {$corner ni {typ slow}} { idx::die "usage: tclsh tcl/liberty.tcl typ|slow (corner=$corner unknown)" }
+    set usage "usage: tclsh tcl/liberty.tcl typ|slow \[-out FILE\] \[-dir DECKDIR\] \[-fine\]"
+    set corner [lindex $argv 0]
+    if {$corner ni {typ slow}} { idx::die "liberty: corner '$corner' unknown (allowed: typ slow); $usage" }
+    set out ""
+    for {set i 1} {$i < [llength $argv]} {incr i} {
+        set a [lindex $argv $i]
+        switch -- $a {
+            -out  { set out [file normalize [lindex $argv [incr i]]] }
+            -dir  { set idx::lib::decks [file normalize [lindex $argv [incr i]]] }
+            -fine { set idx::lib::fine 1 }
+            default { idx::die "liberty: option '$a' unknown; $usage" }
+        }
+        if {$a in {-out -dir} && [lindex $argv $i] eq ""} { idx::die "liberty: $a needs a value; $usage" }
+    }
     idx::kit
     set C [idx::lib::characterise $corner]
-    set f [idx::lib::write $corner $C]
-    idx::lib::progress "wrote lib/[file tail $f]"
+    set f [idx::lib::write $corner $C $out]
+    idx::lib::progress "wrote [string map [list $idx::root/ ""] $f]"
 }

@@ -91,10 +91,11 @@ proc idx::vlog::defines {sp} {
     return $t
 }
 
-proc idx::vlog::write {} {
-    set typ [file join $idx::root lib idivex_typ_3p00V_27C.lib]
-    set slow [file join $idx::root lib idivex_slow_3p00V_27C.lib]
-    foreach f [list $typ $slow] { if {![file exists $f]} { idx::die "verilog: lib/[file tail $f] missing: run tclsh tcl/liberty.tcl" } }
+proc idx::vlog::write {{typ ""} {slow ""} {out ""}} {
+    if {$typ eq ""} { set typ [file join $idx::root lib idivex_typ_3p00V_27C.lib] }
+    if {$slow eq ""} { set slow [file join $idx::root lib idivex_slow_3p00V_27C.lib] }
+    if {$out eq ""} { set out [file join $idx::root verilog idivex.v] }
+    foreach f [list $typ $slow] { if {![file exists $f]} { idx::die "verilog: $f missing: run tclsh tcl/liberty.tcl" } }
     set Lt [libparse $typ]; set Ls [libparse $slow]
     lassign [dict get $Lt index] tr ld
     set pt [specparams $Lt]; set ps [specparams $Ls]
@@ -170,11 +171,14 @@ module idx_div2 (
   endspecify
 endmodule
 "
-    file mkdir [file join $idx::root verilog]
-    idx::spit [file join $idx::root verilog idivex.v] $V
-    puts "verilog: wrote verilog/idivex.v ([dict size $pt] delays from the typical Liberty, slow under -DIDX_SLOW)"
+    file mkdir [file dirname $out]
+    idx::spit $out $V
+    puts "verilog: wrote [string map [list $idx::root/ ""] $out] ([dict size $pt] delays from the typical Liberty, slow under -DIDX_SLOW)"
 }
 
+# tclsh tcl/verilog.tcl [TYP.lib SLOW.lib OUT.v]: by default from lib/ into
+# verilog/idivex.v (tests/libeq.tcl writes a copy from regenerated files)
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    idx::vlog::write
+    if {[llength $argv] ni {0 3}} { idx::die "usage: tclsh tcl/verilog.tcl \[TYP.lib SLOW.lib OUT.v\] (got [llength $argv] arguments)" }
+    idx::vlog::write {*}[lmap f $argv {file normalize $f}]
 }
