@@ -128,6 +128,7 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/damage_crosscut.ok $(B)/tests/lefcheck.ok $(B)/tests/lefcheck_damage.ok \
           $(B)/tests/verilog.ok $(B)/tests/sta.ok $(B)/tests/liblef.ok \
           $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok \
+          $(B)/tests/libeq.ok $(B)/tests/libeq_damage.ok \
           $(B)/tests/see_bad.ok $(B)/tests/see_proofs.ok \
           $(B)/block/block.ok $(B)/tests/block_swap.ok $(B)/tests/block_gap.ok $(B)/tests/block_rules.ok \
           $(B)/tests/spacing.ok $(B)/tests/spacing_damage.ok $(B)/tests/damage_cspaths.ok \
@@ -198,6 +199,19 @@ $(B)/tests/libcheck.ok: $(B)/idx_latch/ext.ok $(B)/idx_efbuf/ext.ok $(B)/idx_div
 $(B)/tests/libcheck_damage.ok: $(B)/idx_latch/ext.ok tests/libcheck.tcl
 	@mkdir -p $(@D)
 	tclsh tests/libcheck.tcl --damage && touch $@
+# the committed Liberty files and Verilog equal the ones characterised afresh
+# from this build's extracted netlists (into build/tests/libeq/, both
+# corners one after the other in one pool of ngspice runs)
+LIBEQ_DEPS := $(foreach c,$(LIBCELLS),$(B)/$(c)/ext.ok $(B)/$(c)/lef.ok) tcl/liberty.tcl tcl/verilog.tcl tcl/libdiff.tcl tests/libeq.tcl $(LIBTCL)
+$(B)/tests/libeq/gen.ok: $(LIBEQ_DEPS)
+	@mkdir -p $(@D)
+	tclsh tests/libeq.tcl --gen && touch $@
+# (the committed files are read as committed: never prerequisites here, or
+# make would rewrite them before the comparison)
+$(B)/tests/libeq.ok: $(B)/tests/libeq/gen.ok
+	tclsh tests/libeq.tcl && touch $@
+$(B)/tests/libeq_damage.ok: $(B)/tests/libeq/gen.ok
+	tclsh tests/libeq.tcl --damage && touch $@
 $(B)/tests/liblef.ok: $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) tcl/liblef.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/liblef.tcl --check $(CELLS) && touch $@

@@ -257,15 +257,75 @@ storage nodes; the inputs join on Metal2 lanes under the devices).
 characterised by `tcl/liberty.tcl` from ngspice runs of the RC-extracted
 netlists (each file's header says how every table was measured);
 `verilog/idivex.v` carries specify delays from the typical Liberty
-(`tcl/verilog.tcl`; compile with `-DIDX_SLOW` for the slow values). After a
-size change, `make` rebuilds the cells, re-extracts them and rewrites both
-Liberty files and the Verilog. `make test` runs the Verilog models in Icarus
-(`tests/verilog.tcl`: the divider model divides, the latch tracks and holds)
-and OpenSTA on both Liberty files (`tests/sta.tcl`, report in
-`reports/sta.txt`), re-simulates one arc of each logic cell (latch CK->Q, buffer INP->OUTP,
-divider CK->OUTP) on the extracted netlist against both tables within 10 %
-(`tests/libcheck.tcl`; a copy with the latch delay halved must fail), and checks `lef/idivex.lef` (site and every
-macro) against a rewrite.
+(`tcl/verilog.tcl`; compile with `-DIDX_SLOW` for the slow values).
+
+After a size change: `make` rebuilds the cells, re-extracts them and
+rewrites both Liberty files and the Verilog (`make lib/idivex_typ_3p00V_27C.lib
+lib/idivex_slow_3p00V_27C.lib verilog/idivex.v` for the views alone); commit
+`lib/` and `verilog/` with the change, or `make test` fails (`tests/libeq.tcl`
+below). One corner by hand: `tclsh tcl/liberty.tcl typ|slow` (`-out FILE`,
+`-dir DECKDIR`; `IDX_JOBS=N` ngspice runs at a time; a deck already run on
+the same netlists is read back unless `IDX_LIB_FRESH=1`).
+
+`make test` checks them:
+
+| check | what must hold |
+|---|---|
+| `tests/libeq.tcl` | both Liberty files and the Verilog characterised afresh (every deck rerun) from this build's extracted netlists into `build/tests/libeq/` equal the committed `lib/*.lib` and `verilog/idivex.v` text for text; a difference is named (cell, pin, arc, table entry, committed and regenerated value). The committed files are only read |
+| `tests/libeq.tcl --damage` | a copy of the typ file with one table value changed (idx_efbuf INP->OUTP cell_rise, 1.461 -> 1.961 ps) and a copy of the Verilog with one delay doubled must each be reported, naming the entry and the value |
+| `tests/libcheck.tcl` | one arc of each logic cell (latch CK->Q, buffer INP->OUTP, divider CK->OUTP) re-simulated on the extracted netlist lands within 10 % of both tables; a copy with the latch delay halved must fail |
+| `tests/sta.tcl` | OpenSTA reads both files without a warning and reports the divider's CK -> output path (`reports/sta.txt`) |
+| `tests/verilog.tcl` | the Verilog models in Icarus: the divider divides, the latch tracks and holds |
+
+`lef/idivex.lef` (site and every macro) is checked against a rewrite.
+
+Speed. Measured on this machine (other users' jobs on the other cores),
+RC-extracted netlists, every deck rerun (`IDX_LIB_FRESH=1`), 2 cores
+(`taskset -c 6,7`, `IDX_JOBS=2`):
+
+| run | typ | slow |
+|---|---|---|
+| `make lib/idivex_CORNER_3p00V_27C.lib` (tcl/liberty.tcl's own clock), 224 ngspice decks | 19.9 s | 19.5 s |
+| the decks as they were before (fixed 0.1-0.5 ps steps, every vector saved, no KLU), ngspice threads fixed as below (`tclsh tcl/liberty.tcl CORNER -fine`) | 90.5 s | 75.9 s |
+| the code before this change (its decks at the fixed steps, ngspice's default threads) | the first 9 decks took 541 s | - |
+| `tests/libeq.tcl --gen` (both corners and the Verilog) inside a clean `make -j2 test` | 57.2 s for both | |
+
+The whole clean `make -j2 test` took 674 s on those 2 cores (167 passed).
+Most of the gain is ngspice's own threading: it starts two OpenMP threads a
+run (its `num_threads`, default 2) whatever OMP_NUM_THREADS says, and two
+runs on two cores then spin against each other: a 1 s deck took over a
+minute. `idx::spice_par` (tcl/flow.tcl) now puts `set num_threads=1` into
+the `.spiceinit` beside the decks (same results to the last printed digit,
+measured on the latch decks); every bench that uses it gains. The rest: a
+maximum step of 1 ps with KLU and only the measured vectors saved (the
+settling time before the first edge of a setup/hold deck is not simulated),
+both directions' setup/hold bisections side by side, and every deck that does
+not wait on another's result in one pool. Reproduce a corner:
+`IDX_JOBS=2 IDX_LIB_FRESH=1 taskset -c 6,7 tclsh tcl/liberty.tcl typ`.
+
+Accuracy (measured, every table of both corners, same netlists; `tclsh
+tcl/libdiff.tcl A.lib B.lib` lists the largest differences): against the same
+decks at the former fixed steps (`-fine`), delays and transitions within
+0.76 % (the largest: idx_efbuf INN->OUTN cell_rise at 5 ps / 5 fF, 0.653
+against 0.658 ps, slow), pin capacitance equal, leakage within 0.004 %;
+setup and hold equal except one table point a corner (D falling; D / CK
+transition typ 20/20 ps, slow 50/20 ps) one bisection step (0.29 ps, the resolution) apart.
+Against the files committed before: the same, and for idx_div2 (re-extracted
+since the substrate-tie move, its edges now timed 100 ps before a CK edge)
+delays within 0.64 % and transitions within 0.58 %, except 18 entries that
+were wrong before: a divider transition searched from a fixed time read a
+dip of the output at the CK edge it does not follow (209 and -780 ps in the
+old files); it is now searched from 100 ps before its own 50 % crossing.
+
+Same text every time: ngspice gives the same digits for the same deck and
+netlist, but Magic wrote the parasitic R and C of a cell in the order of its
+hash tables (two extractions of idx_div2 differed in 235 lines), and that
+order moved a measured time in its 7th digit (one table entry 8.776 against
+8.777 ps). The RC netlist is now written in one order (`idx::rc_canon` in
+tcl/flow.tcl; 71 extractions of idx_div2 since gave the same file), and
+the committed files equal those of a clean build. Once, before that change,
+one extraction printed a capacitance one unit apart in its last digit
+(1.90663 against 1.90662 fF on idx_div2's CK); it was not seen again in those 71, and `tests/libeq.tcl` would name any entry it moved.
 
 ## The routed block
 
