@@ -324,15 +324,17 @@ proc idx::klayout_drc {gds top rundir log} {
     set k [kit]
     file delete -force $rundir
     file mkdir $rundir
-    # KLayout has crashed (signal 11, no report at all) when many DRC runs
-    # share the machine; such a run is repeated once. A run that ends with
-    # a report is never repeated: its items stand.
-    foreach try {1 2} {
+    # KLayout has crashed (signal 11 in free(), no report at all) in its
+    # multi-threaded deep mode when many DRC runs share the machine, twice
+    # in a row once; such a run is repeated, single-threaded (the same
+    # decks and rules; --density_thr sets the deck's thread count). A run
+    # that ends with a report is never repeated: its items stand.
+    foreach try {1 2 3} thr {{} --density_thr=1 --density_thr=1} {
         set rc [run $log [python] $k/libs.tech/klayout/tech/drc/run_drc.py \
-                    --path=$gds --topcell=$top --run_dir=$rundir --no_density]
+                    --path=$gds --topcell=$top --run_dir=$rundir --no_density {*}$thr]
         set db [glob -nocomplain -directory $rundir *_full.lyrdb]
-        if {[llength $db] || $try == 2} break
-        say "drc $top: run_drc.py gave no report (exit $rc), KLayout crashed? running it once more"
+        if {[llength $db] || $try == 3} break
+        say "drc $top: run_drc.py gave no report (exit $rc), KLayout crashed? running it again on one thread"
         file delete -force $rundir
         file mkdir $rundir
     }
