@@ -25,7 +25,8 @@ namespace eval idx::cmp {
 
 # storage CELL -> {distance HBT1 HBT2}: the closest cross-coupled pair (each
 # one's base on the other's collector) of the master latch, measured
-# between emitter centres in the layout.
+# between emitter centres in the layout (master: M/.., or MA/.. and MB/..
+# in the redundant divider, whose cross-coupled pairs span its two units).
 # pairs CELL -> the cross-coupled HBT pairs {a b ...} (each one's base on
 # the other's collector): the storage pairs of every latch.
 proc idx::cmp::pairs {cell} {
@@ -44,7 +45,7 @@ proc idx::cmp::storage {cell} {
     set c [idx::see::centres $cell]
     set best ""
     foreach {a b} [pairs $cell] {
-            if {![string match M/* $a] || ![string match M/* $b]} continue
+            if {![string match M* $a] || ![string match M* $b]} continue
             if 1 {
                 lassign [dict get $c $a] xa ya
                 lassign [dict get $c $b] xb yb
@@ -96,6 +97,29 @@ proc idx::cmp::res {dir} { idx::dir_results $dir }
 # num "<1" / ">10000" / "12.3" -> a number for the minimum (bounds as is)
 proc idx::cmp::num {v} { string trim $v "<>" }
 
+# checks -> the README's rivals block: every divider's size, its bench
+# verdicts (division at 2 and 20 GHz, typ and slow, RC-extracted), the
+# worst terminal VCE and the maximum toggle rates, from the result files.
+proc idx::cmp::checks {} {
+    variable cells
+    set md {}
+    lappend md "| cell | area (um2) | divides at 2 and 20 GHz, typ and slow | worst terminal VCE (V, all corners, VCC +10 %) | max toggle typ (GHz) | max toggle slow (GHz) |"
+    lappend md "|---|---|---|---|---|---|"
+    foreach cell $cells {
+        set d [res [idx::bdir $cell div]]
+        lassign [idx::size $cell] w h
+        set bt [file join [idx::bdir $cell] bench.txt]
+        set b [expr {[file exists $bt] ? [idx::slurp $bt] : ""}]
+        set nd [regexp -all -line {^divides at \S+ GHz, \S+ ext\s+1 .* ok$} $b]
+        set div [expr {$nd == 4 ? "yes" : "NO ($nd of 4)"}]
+        set v [expr {[dict exists $d vce_worst] ? "[dict get $d vce_worst] ([lindex [dict get $d vce_worst_at] 0], [string map {VCC= {}} [lindex [dict get $d vce_worst_at] 1]] V)" : "-"}]
+        set ft [expr {[dict exists $d fmax_typ_ext] ? [dict get $d fmax_typ_ext] : "-"}]
+        set fs [expr {[dict exists $d fmax_slow_ext] ? [dict get $d fmax_slow_ext] : "-"}]
+        lappend md [format "| %s | %.2f (%.2f x %.2f) | %s | %s | %s | %s |" $cell [expr {$w * $h}] $w $h $div $v $ft $fs]
+    }
+    return "[join $md \n]\n"
+}
+
 proc idx::cmp::table {} {
     variable cells; variable what; variable reaches
     set rows {}
@@ -108,9 +132,12 @@ proc idx::cmp::table {} {
         set per {}
         foreach l [split [string trim [idx::slurp $f]] \n] { lappend per $l }
         set worst [lindex [lsort -real -index 1 [lmap l $per { list [lindex $l 0] [num [lindex $l 1]] [lindex $l 1] }]] 0]
+        # the cell's worst with sharing at reach k: every HBT's shared
+        # strike where there is one (the storage pairs), else its strike
+        # alone
         set ws {}
         foreach k {2 3} {
-            lappend ws [lindex [lsort -real [lmap l $per { if {[lindex $l $k] eq ""} continue; num [lindex $l $k] }]] 0]
+            lappend ws [lindex [lsort -real [lmap l $per { num [expr {[lindex $l $k] eq "" ? [lindex $l 1] : [lindex $l $k]}] }]] 0]
         }
         lassign [storage $cell] sd s1 s2
         set p [expr {[dict exists $d power_typ_ext] ? [dict get $d power_typ_ext] : "-"}]
@@ -120,19 +147,49 @@ proc idx::cmp::table {} {
             [lindex $worst 0] [lindex $worst 2] [lindex $worst 1] $ws $sd $per]
     }
     set md {}
-    lappend md "| divider | topology | area (um2) | power typ (mW) | supply current (mA) | max toggle typ / slow (GHz) | storage pair spacing (um) | worst HBT | Qcrit worst HBT (fC) | area per fC (um2/fC) | Qcrit worst, sharing w = [join $reaches { / }] um (fC) |"
-    lappend md "|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend md "| divider | topology | area (um2) | power typ (mW) | supply current (mA) | max toggle typ / slow (GHz) | storage pair spacing (um) | worst HBT | Qcrit worst HBT (fC) | area per fC (um2/fC) | Qcrit worst, sharing w = [join $reaches { / }] um (fC) | area per fC, sharing w = [join $reaches { / }] um |"
+    lappend md "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach r $rows {
         lassign $r cell area p ft fs wd wq wqn ws sd
         set apf [expr {$wqn > 0 ? [format %.1f [expr {$area / $wqn}]] : "-"}]
         set i [expr {$p ne "-" ? [format %.2f [expr {$p / [idx::p vcc]}]] : "-"}]
-        lappend md "| $cell | [dict get $what $cell] | [format %.0f $area] | $p | $i | $ft / $fs | [format %.2f $sd] | $wd | $wq | $apf | [join [lmap x $ws {format %.1f $x}] { / }] |"
+        lappend md "| $cell | [dict get $what $cell] | [format %.0f $area] | $p | $i | $ft / $fs | [format %.2f $sd] | $wd | $wq | $apf | [join [lmap x $ws {format %.1f $x}] { / }] | [join [lmap x $ws {format %.1f [expr {$area / $x}]}] { / }] |"
     }
-    # the winner: least area per fC
+    # rankings by area per fC: struck alone, with each sharing reach, and
+    # like for like (the cells built from leaf-cell rows only)
+    set models [list "struck alone" {lindex $r 7}]
+    foreach rr $reaches k {0 1} { lappend models "sharing w = $rr um" "lindex \$r 8 $k" }
+    set lines {}
+    set winners {}
+    foreach {label get} $models {
+        foreach subset {all rows} {
+            set rk [lsort -real -index 1 [lmap r $rows {
+                if {$subset eq "rows" && [lindex $r 0] eq "idx_div2"} continue
+                set q [eval $get]
+                list [lindex $r 0] [expr {$q > 0 ? [lindex $r 1] / $q : 1e99}]
+            }]]
+            if {$subset eq "all"} { lappend winners [lindex $rk 0 0] }
+            lappend lines [format "- %s, %s: %s" $label [expr {$subset eq "all" ? "all five" : "like for like (leaf-cell rows, idx_div2 left out)"}] \
+                [join [lmap x $rk { format "%s %.1f" [lindex $x 0] [lindex $x 1] }] " < "]]
+        }
+    }
     set ranked [lsort -real -index 1 [lmap r $rows { lassign $r cell area - - - - - wqn; list $cell [expr {$wqn > 0 ? $area / $wqn : 1e99}] }]]
     lassign [lindex $ranked 0] win wv
     lassign [lindex $ranked 1] sec sv
-    lappend md "" [format "Least area per femtocoulomb: **%s**, %.1f um2/fC, %.0f %% less than %s (%.1f um2/fC)." $win $wv [expr {(1 - $wv / $sv) * 100}] $sec $sv]
+    lappend md "" [format "Least area per femtocoulomb (struck alone): **%s**, %.1f um2/fC, %.0f %% less than the next, %s (%.1f um2/fC)." $win $wv [expr {(1 - $wv / $sv) * 100}] $sec $sv]
+    lappend md "" "Area per fC (um2/fC) ranked, least first:" "" {*}$lines ""
+    lappend md [expr {[llength [lsort -unique $winners]] == 1 ? "The winner is the same under all three strike models." : "The winner changes with the strike model: [join [lsort -unique $winners] {, }]."}]
+    # each against the plain divider of the same construction
+    set base [lsearch -inline -index 0 $rows idx_div2_row]
+    if {$base ne ""} {
+        lassign $base - ba bp - - - - bq
+        lappend md "" "Against idx_div2_row (the plain circuit, same leaf-cell construction), struck alone:" ""
+        foreach r $rows {
+            lassign $r cell area p - - - - wqn
+            if {$cell eq "idx_div2_row"} continue
+            lappend md [format "- %s: area x %.2f, power x %.2f, worst-HBT critical charge x %.2f, area per fC x %.2f" $cell [expr {$area / $ba}] [expr {$p / $bp}] [expr {$wqn / $bq}] [expr {($area / $wqn) / ($ba / $bq)}]]
+        }
+    }
     lappend md "" "Critical charge per HBT, struck alone (fC):" ""
     foreach r $rows {
         lassign $r cell - - - - - - - - - per
@@ -155,6 +212,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set head "# The rivals compared\n\nWritten by `make compare` (tcl/compare.tcl) from the Magic RC-extracted layouts: typ corner (hbt_typ/res_typ/cap_typ), VCC 3.0 V, 20 fF on each output. Area from the LEF; power at a 20 GHz clock (tcl/divider.tcl figures); maximum toggle by bisection (tcl/divider.tcl toggle, typ and slow). Critical charge: tcl/see.tcl at a 20 GHz clock, the four-terminal strike, smallest collector charge giving an error, worst over eight strike times, 2 % (reports/see_idx_div2.md states the classes). A redundant divider counts as in error only when both of its output pairs are. Storage pair spacing: emitter centre to emitter centre of the master's cross-coupled pair, measured in the layout by tcl/compare.tcl. Area per fC: area / worst-HBT critical charge.\n\n"
             idx::spit [file join $idx::root reports compare.md] "$head$t\n"
             idx::readme_block compare "$t\n"
+            idx::readme_block rivals [idx::cmp::checks]
             puts "reports/compare.md written"
         }
         default { idx::die "usage: tclsh tcl/compare.tcl qcrit CELL | table" }

@@ -582,8 +582,19 @@ proc idx::see::when {j fclk} {
     variable ntimes; variable taur; variable tauf
     if {$j eq ""} { return "-" }
     set on [expr {double($j) / $ntimes / $fclk * 1e12}]
-    set pk [expr {$on + $taur * $tauf / ($tauf - $taur) * log($tauf / $taur) * 1e12}]
-    return [format "%.1f (peak %.1f)" $on $pk]
+    set pk [expr {$on + [peak] * 1e12}]
+    # the peak's place in the clock: after the nearest CK rise (negative:
+    # before it)
+    set per [expr {1e12 / $fclk}]
+    set ph [expr {fmod($pk, $per)}]
+    if {$ph > $per / 2} { set ph [expr {$ph - $per}] }
+    return [format "%.1f (peak %+.1f from a CK rise)" $on $ph]
+}
+
+# peak -> the time from the pulse onset to its peak (s)
+proc idx::see::peak {} {
+    variable taur; variable tauf
+    return [expr {$taur * $tauf / ($tauf - $taur) * log($tauf / $taur)}]
 }
 
 # all CELL O: the per-HBT table of the core, the map of the most sensitive
@@ -654,6 +665,19 @@ proc idx::see::all {cell o} {
     lappend md "|---|---|"
     foreach j [lsort -integer [dict keys $hist]] { lappend md "| [when $j $fclk] | [dict get $hist $j] |" }
     lappend md ""
+    # the worst HBT's error threshold at every strike time (the bisection
+    # brackets: a time dropped once its lower end passed the worst one's
+    # upper end shows that lower end)
+    lappend md "Error threshold of $worst at each strike time (fC; \">\" where the bisection stopped once this time could no longer be the worst):" ""
+    lappend md "| strike onset (ps after CK rise) | Qcrit error (fC) |" "|---|---|"
+    foreach br [lindex [dict get $r [string map {/ .} $worst] error] 2] ts $times {
+        lassign $br lo hi
+        set j [lsearch $times $ts]
+        lappend md "| [when $j $fclk] | [expr {$hi ne "" && $hi / $lo <= 1 + $res * 1.01 ? [fc $hi] : ">[fc $lo]"}] |"
+    }
+    set ppk [format %.1f [expr {[peak] * 1e12}]]
+    set pw [format %.0f [expr {($tauf * log(10) ) * 1e12}]]
+    lappend md "" "Reading: the first paper's pulse lasts about 44 ps, under one 50 ps output period, so the clock phase it lands on decides; the third paper's time constants used here (peak $ppk ps after onset, above a tenth of the peak for about $pw ps more) spread one strike over several clock periods, so the strike time can matter far less here: compare the thresholds above across the period; the worst onset of every HBT is in the first table. Set \`-fclk\` or the pulse constants in tcl/see.tcl to compare at another ratio." ""
     lappend md "## Map of $worst" ""
     lappend md "!\[map\](see_${cell}_map.png)" ""
     lappend md "Columns: strike onset, [join [lmap j [lsort -integer [lmap x $times {lsearch $times $x}]] {format %.1f [expr {double($j)/$::idx::see::ntimes/$fclk*1e12}]}] {, }] ps after CK rise (left to right). Rows: Q from [fc [lindex $qs end]] fC (top) down to [fc [lindex $qs 0]] fC, three a decade. Colours: green ok, yellow transient, red flip, purple unsettled. The same map as text:"

@@ -182,6 +182,26 @@ eight strike times across a clock period. It writes `reports/see_idx_div2.md`
 paper, the time-step check) and the map `reports/see_idx_div2_map.png`.
 
 <!-- see:begin -->
+Measured by `make see` (RC-extracted, typ, 20 GHz clock, four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):
+
+| HBT | Qcrit error (fC) | worst strike onset (ps after CK rise) | Qcrit flip (fC) | worst strike onset for a flip (ps) |
+|---|---|---|---|---|
+| M/CLK/Q1 | 478.3 | 0.0 (peak +19.3 from a CK rise) | 478.3 | 0.0 (peak +19.3 from a CK rise) |
+| M/CLK/Q2 | 514.0 | 25.0 (peak -5.7 from a CK rise) | 514.0 | 31.3 (peak +0.6 from a CK rise) |
+| M/PQ1 | 168.5 | 0.0 (peak +19.3 from a CK rise) | 177.8 | 0.0 (peak +19.3 from a CK rise) |
+| M/PQ2 | 168.5 | 43.8 (peak +13.1 from a CK rise) | 333.8 | 43.8 (peak +13.1 from a CK rise) |
+| M/SQ1 | 126.3 | 0.0 (peak +19.3 from a CK rise) | 133.4 | 0.0 (peak +19.3 from a CK rise) |
+| M/SQ2 | 126.3 | 43.8 (peak +13.1 from a CK rise) | 133.4 | 43.8 (peak +13.1 from a CK rise) |
+| M/TAIL/Q1 | 2371.4 | 25.0 (peak -5.7 from a CK rise) | 3959.6 | 31.3 (peak +0.6 from a CK rise) |
+| S/CLK/Q1 | 429.4 | 12.5 (peak -18.2 from a CK rise) | 487.0 | 12.5 (peak -18.2 from a CK rise) |
+| S/CLK/Q2 | 532.8 | 6.2 (peak -24.4 from a CK rise) | 532.8 | 6.2 (peak -24.4 from a CK rise) |
+| S/PQ1 | 171.5 | 25.0 (peak -5.7 from a CK rise) | 174.7 | 25.0 (peak -5.7 from a CK rise) |
+| S/PQ2 | 177.8 | 0.0 (peak +19.3 from a CK rise) | 316.2 | 0.0 (peak +19.3 from a CK rise) |
+| S/SQ1 | 128.6 | 25.0 (peak -5.7 from a CK rise) | 133.4 | 12.5 (peak -18.2 from a CK rise) |
+| S/SQ2 | 135.8 | 0.0 (peak +19.3 from a CK rise) | 138.2 | 0.0 (peak +19.3 from a CK rise) |
+| S/TAIL/Q1 | 2458.2 | 43.8 (peak +13.1 from a CK rise) | 2458.2 | 43.8 (peak +13.1 from a CK rise) |
+
+Most sensitive: M/SQ1, 126.3 fC; maximum time step halved: 0.0 % change. Details: reports/see_idx_div2.md.
 <!-- see:end -->
 
 Pointing the bench elsewhere: `tclsh tcl/see.tcl list CELL` names every HBT
@@ -198,13 +218,16 @@ clock out of range) is refused with one line.
 
 ## The rival dividers (issue 8)
 
-Built from the same leaf cells and the same arrangement as idx_div2
-(`idx::lay::div2` in tcl/layout.tcl: master mirrored, buffer between the
-latches, bias and taps), each through every step of `make test`. The
+Built in idx_div2's arrangement (`idx::lay::div2` in tcl/layout.tcl:
+master mirrored, buffer between the latches, bias and taps), with latches
+made as rows of the leaf cells (idx_div2's own latch is drawn compact, so
+idx_div2_row, the plain circuit built the rivals' way, is the like-for-like
+baseline), each through every step of `make test`. The
 papers are in the shared references (see INDEX.md there).
 
 | cell | what | total nominal tail current |
 |---|---|---|
+| idx_div2_row | the plain circuit built from leaf-cell rows (idx_latch_row: load, pass, storage, clock pair and tail in one row, as the rivals' latches are); the like-for-like baseline, since idx_div2's latch is drawn compact | 3.0 mA, as idx_div2 |
 | idx_div2_sp | idx_div2 with the storage pairs drawn as idx_pair_sp: guard rings 3.94 um apart instead of 1.44 um (emitter centres 10.24 instead of 7.74 um, measured on the GDS by tests/spacing.tcl) | 3.0 mA, as idx_div2 |
 | idx_div2_cs | current-sharing hardening after the second paper (its Fig. 3/4): every transistor element of each latch split into 2 sub-transistors on separate current paths (own tail, clock pair, pass and storage pairs), the paths joined only at the inputs, the loads and the storage bases; the loads shared (two idx_rload in parallel: 100 ohm) | 6.0 mA: each path a whole 1.5 mA tail, twice idx_div2 (the swing is kept 300 mV by the halved load) |
 | idx_div2_rd | redundant decoupled hardening after the first paper (its Fig. 10 and 12): master and slave each two idx_latch_rd units in parallel, each unit's storage bases on the other unit's outputs; dual differential outputs (Q of one unit with QN of the other), OUTP/OUTN and OUT2P/OUT2N through two idx_efbuf; ten nets, four of them on Metal5 tracks over the devices (`rt_y_low`) | 6.0 mA: four 1.5 mA tails, twice idx_div2 |
@@ -216,11 +239,13 @@ max toggle by `tclsh tcl/divider.tcl toggle CELL CORNER ext [LO HI]`, 10..200 GH
 idx_div2_rd 20..60 GHz, its bench having shown division at 20 GHz):
 
 <!-- rivals:begin -->
-| cell | area (um2) | divides 2 and 20 GHz, typ and slow | worst terminal VCE (V, all corners, VCC +10 %) | max toggle typ (GHz) | max toggle slow (GHz) |
+| cell | area (um2) | divides at 2 and 20 GHz, typ and slow | worst terminal VCE (V, all corners, VCC +10 %) | max toggle typ (GHz) | max toggle slow (GHz) |
 |---|---|---|---|---|---|
-| idx_div2_sp | 3441.72 (186.24 x 18.48) | yes | 1.325 (slow, 3.0 V) | 49 | 42 |
-| idx_div2_cs | 5960.91 (322.56 x 18.48) | yes | 1.326 (slow, 3.0 V) | 29 | 25 |
-| idx_div2_rd | 6360.08 (344.16 x 18.48) | yes | 1.326 (slow, 3.0 V) | 32 | 27 |
+| idx_div2 | 2838.53 (153.60 x 18.48) | yes | 1.325 (slow, 3.00 V) | 56 | 47 |
+| idx_div2_row | 3353.01 (181.44 x 18.48) | yes | 1.325 (slow, 3.00 V) | 50 | 42 |
+| idx_div2_sp | 3441.72 (186.24 x 18.48) | yes | 1.325 (slow, 3.00 V) | 49 | 42 |
+| idx_div2_cs | 5960.91 (322.56 x 18.48) | yes | 1.326 (slow, 3.00 V) | 29 | 25 |
+| idx_div2_rd | 6360.08 (344.16 x 18.48) | yes | 1.326 (slow, 3.00 V) | 32 | 27 |
 <!-- rivals:end -->
 
 ### The comparison (`make compare`)
@@ -231,7 +256,70 @@ alone and, at the storage-pair HBTs, with charge shared by distance
 (`tcl/compare.tcl` says how), and writes `reports/compare.md`:
 
 <!-- compare:begin -->
+| divider | topology | area (um2) | power typ (mW) | supply current (mA) | max toggle typ / slow (GHz) | storage pair spacing (um) | worst HBT | Qcrit worst HBT (fC) | area per fC (um2/fC) | Qcrit worst, sharing w = 1.97 / 10 um (fC) | area per fC, sharing w = 1.97 / 10 um |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| idx_div2 | plain (the first paper's unhardened master stage), compact drawn latch | 2839 | 19.39 | 6.46 | 56 / 47 | 6.54 | M/SQ1 | 126.3 | 22.5 | 126.3 / 165.5 | 22.5 / 17.2 |
+| idx_div2_row | plain, built from leaf-cell rows as the rivals are | 3353 | 19.39 | 6.46 | 50 / 42 | 7.74 | S/STORE/Q1 | 117.6 | 28.5 | 117.6 / 162.5 | 28.5 / 20.6 |
+| idx_div2_sp | plain from leaf-cell rows, storage pair spaced apart | 3442 | 19.39 | 6.46 | 49 / 42 | 10.24 | S/STORE/Q1 | 115.5 | 29.8 | 115.5 / 162.5 | 29.8 / 21.2 |
+| idx_div2_cs | current sharing (the second paper's Fig. 3/4) | 5961 | 28.22 | 9.41 | 29 / 25 | 7.74 | S/STORE1/Q1 | 151.2 | 39.4 | 151.2 / 212.9 | 39.4 / 28.0 |
+| idx_div2_rd | redundant, decoupled (the first paper's Fig. 10/12) | 6360 | 34.21 | 11.4 | 32 / 27 | 62.82 | SA/STORE/Q1 | 140.7 | 45.2 | 140.7 / 162.5 | 45.2 / 39.1 |
+
+Least area per femtocoulomb (struck alone): **idx_div2**, 22.5 um2/fC, 21 % less than the next, idx_div2_row (28.5 um2/fC).
+
+Area per fC (um2/fC) ranked, least first:
+
+- struck alone, all five: idx_div2 22.5 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
+- struck alone, like for like (leaf-cell rows, idx_div2 left out): idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
+- sharing w = 1.97 um, all five: idx_div2 22.5 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
+- sharing w = 1.97 um, like for like (leaf-cell rows, idx_div2 left out): idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
+- sharing w = 10 um, all five: idx_div2 17.2 < idx_div2_row 20.6 < idx_div2_sp 21.2 < idx_div2_cs 28.0 < idx_div2_rd 39.1
+- sharing w = 10 um, like for like (leaf-cell rows, idx_div2 left out): idx_div2_row 20.6 < idx_div2_sp 21.2 < idx_div2_cs 28.0 < idx_div2_rd 39.1
+
+The winner is the same under all three strike models.
+
+Against idx_div2_row (the plain circuit, same leaf-cell construction), struck alone:
+
+- idx_div2: area x 0.85, power x 1.00, worst-HBT critical charge x 1.07, area per fC x 0.79
+- idx_div2_sp: area x 1.03, power x 1.00, worst-HBT critical charge x 0.98, area per fC x 1.05
+- idx_div2_cs: area x 1.78, power x 1.46, worst-HBT critical charge x 1.29, area per fC x 1.38
+- idx_div2_rd: area x 1.90, power x 1.76, worst-HBT critical charge x 1.20, area per fC x 1.59
+
+Critical charge per HBT, struck alone (fC):
+
+- idx_div2: M/CLK/Q1 478.3; M/CLK/Q2 514.0; M/PQ1 168.5; M/PQ2 168.5; M/SQ1 126.3; M/SQ2 126.3; M/TAIL/Q1 2371.4; S/CLK/Q1 429.4; S/CLK/Q2 532.8; S/PQ1 171.5; S/PQ2 177.8; S/SQ1 128.6; S/SQ2 135.8; S/TAIL/Q1 2458.2
+- idx_div2_row: M/CLK/Q1 1715.4; M/CLK/Q2 453.2; M/PASS/Q1 181.1; M/PASS/Q2 168.5; M/STORE/Q1 131.0; M/STORE/Q2 121.9; M/TAIL/Q1 2287.6; S/CLK/Q1 1018.2; S/CLK/Q2 469.8; S/PASS/Q1 162.5; S/PASS/Q2 212.9; S/STORE/Q1 117.6; S/STORE/Q2 151.2; S/TAIL/Q1 2329.1
+- idx_div2_sp: M/CLK/Q1 1715.4; M/CLK/Q2 453.2; M/PASS/Q1 181.1; M/PASS/Q2 168.5; M/STORE/Q1 131.0; M/STORE/Q2 119.7; M/TAIL/Q1 2287.6; S/CLK/Q1 1055.4; S/CLK/Q2 469.8; S/PASS/Q1 162.5; S/PASS/Q2 212.9; S/STORE/Q1 115.5; S/STORE/Q2 151.2; S/TAIL/Q1 2329.1
+- idx_div2_cs: M/CLK1/Q1 2838.7; M/CLK1/Q2 542.5; M/CLK2/Q1 2838.7; M/CLK2/Q2 542.5; M/PASS1/Q1 264.2; M/PASS1/Q2 212.9; M/PASS2/Q1 264.2; M/PASS2/Q2 212.9; M/STORE1/Q1 184.3; M/STORE1/Q2 154.0; M/STORE2/Q1 184.3; M/STORE2/Q2 154.0; M/TAIL1/Q1 4141.8; M/TAIL2/Q1 4141.8; S/CLK1/Q1 3162.3; S/CLK1/Q2 593.5; S/CLK2/Q1 3162.3; S/CLK2/Q2 593.5; S/PASS1/Q1 228.8; S/PASS1/Q2 327.8; S/PASS2/Q1 228.8; S/PASS2/Q2 327.8; S/STORE1/Q1 151.2; S/STORE1/Q2 224.7; S/STORE2/Q1 151.2; S/STORE2/Q2 224.7; S/TAIL1/Q1 4613.8; S/TAIL2/Q1 4613.8
+- idx_div2_rd: MA/CLK/Q1 791.5; MA/CLK/Q2 604.3; MA/PASS/Q1 322.0; MA/PASS/Q2 216.7; MA/STORE/Q1 228.8; MA/STORE/Q2 156.8; MA/TAIL/Q1 1074.6; MB/CLK/Q1 835.4; MB/CLK/Q2 685.4; MB/PASS/Q1 378.6; MB/PASS/Q2 220.7; MB/STORE/Q1 254.8; MB/STORE/Q2 151.2; MB/TAIL/Q1 1263.5; SA/CLK/Q1 723.4; SA/CLK/Q2 604.3; SA/PASS/Q1 224.7; SA/PASS/Q2 273.8; SA/STORE/Q1 140.7; SA/STORE/Q2 194.6; SA/TAIL/Q1 1240.9; SB/CLK/Q1 582.9; SB/CLK/Q2 736.5; SB/PASS/Q1 201.7; SB/PASS/Q2 250.3; SB/STORE/Q1 145.9; SB/STORE/Q2 201.7; SB/TAIL/Q1 1433.0
+
+With charge sharing, a strike at a storage-pair HBT (fC; w = 1.97 / 10 um):
+
+- idx_div2: M/SQ1 126.3 / 165.5; M/SQ2 126.3 / 165.5; S/SQ1 128.6 / 165.5; S/SQ2 135.8 / 174.7
+- idx_div2_row: M/STORE/Q1 131.0 / 259.5; M/STORE/Q2 121.9 / 224.7; S/STORE/Q1 117.6 / 228.8; S/STORE/Q2 151.2 / 264.2
+- idx_div2_sp: M/STORE/Q1 131.0 / 184.3; M/STORE/Q2 119.7 / 165.5; S/STORE/Q1 115.5 / 162.5; S/STORE/Q2 151.2 / 198.1
+- idx_div2_cs: M/STORE1/Q1 184.3 / 333.8; M/STORE1/Q2 154.0 / 259.5; M/STORE2/Q1 184.3 / 333.8; M/STORE2/Q2 154.0 / 259.5; S/STORE1/Q1 151.2 / 273.8; S/STORE1/Q2 224.7 / 358.7; S/STORE2/Q1 151.2 / 273.8; S/STORE2/Q2 224.7 / 365.2
+- idx_div2_rd: MA/STORE/Q1 228.8 / 209.1; MA/STORE/Q2 156.8 / 216.7; MB/STORE/Q1 254.8 / 254.8; MB/STORE/Q2 151.2 / 220.7; SA/STORE/Q1 140.7 / 162.5; SA/STORE/Q2 194.6 / 264.2; SB/STORE/Q1 145.9 / 184.3; SB/STORE/Q2 201.7 / 269.0
 <!-- compare:end -->
+
+What the table says (typ, RC-extracted, 20 GHz clock; `make compare`
+rewrites the figures above, this reading is ours): no hardened rival buys
+critical charge as cheaply as it costs silicon. Against the plain circuit of
+the same construction (idx_div2_row), current sharing raised the worst
+node's critical charge by 29 % for 78 % more area and 46 % more power, the
+redundant decoupled divider by 20 % for 90 % more area, and spacing the
+storage pair changed nothing (no two HBT centres are within the first
+paper's 1.97 um reach, and with a 10 um reach the charge shared onto the
+pair's partner acts in common mode and raises the threshold, more for the
+closer pair). The least area per fC is the plain divider with the compact
+latch (idx_div2), 21 % less than the next. The ranking depends on: how the
+cells are drawn (the compact latch alone gains 15 % in area, more than any
+topology's change in charge); the strike model (the ranking held with
+the charge struck alone and shared at both reaches); what counts as an
+error (here any wrong output reading; a redundant divider only when both
+output pairs are wrong); and the clock rate, pulse constants and charge
+split of `tcl/see.tcl`, which were not swept. The hardened rivals are also
+slower (29-32 GHz typ against 50-56), which a user who trades speed for
+tolerance should weigh.
 
 
 OUTP/OUTN only are checked for division; idx_div2_rd's second pair
@@ -243,12 +331,12 @@ centre), has a 1/e^2 radius of 1.97 um. The spaced pair keeps no point
 within that radius of both guard rings: 2 x 1.97 = 3.94 um between the
 rings (the plain pair: 1.44 um). The plain pair's emitter centres are
 already 7.74 um (3.9 radii) apart, so the gain is for strikes between the
-devices; the charge-injection bench (issue 8, part 2) is to weigh it.
+devices; the comparison above found none.
 
 Paths (idx_latch_cs paths = 2): the least number that keeps separate
 paths, at the least area and current. The second paper's finding is that
 the number of active paths does not change the upset, so more paths would
-add area and current without a predicted gain; the comparison will tell.
+add area and current without a predicted gain.
 The layout routes two (its Metal3 tracks hold two paths' tail, pass and
 storage nodes; the inputs join on Metal2 lanes under the devices).
 
