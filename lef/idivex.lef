@@ -553,6 +553,178 @@ MACRO idx_div2
         RECT 26.630 5.750 139.930 17.010 ;
   END
 END idx_div2
+MACRO idx_latch_row
+  CLASS CORE ;
+  FOREIGN idx_latch_row ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 70.560 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 70.560 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 70.560 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 70.560 3.780 ;
+    END
+  END BIAS
+  PIN D
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 9.390 3.790 9.810 17.640 ;
+    END
+  END D
+  PIN DN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 24.750 3.790 25.170 17.640 ;
+    END
+  END DN
+  PIN CK
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 43.950 3.790 44.370 17.640 ;
+    END
+  END CK
+  PIN CKN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 59.310 3.790 59.730 17.640 ;
+    END
+  END CKN
+  PIN Q
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    ANTENNADIFFAREA 1.110000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.540 11.000 1.380 17.640 ;
+    END
+  END Q
+  PIN QN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    ANTENNADIFFAREA 1.110000 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 7.260 11.000 8.100 17.640 ;
+    END
+  END QN
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.190 70.200 16.920 ;
+      LAYER Metal1 ;
+        RECT 0.540 1.440 69.260 17.040 ;
+      LAYER Metal2 ;
+        RECT 10.020 3.580 24.540 17.640 ;
+        RECT 25.380 3.580 43.740 17.640 ;
+        RECT 44.580 3.580 59.100 17.640 ;
+        RECT 59.940 3.580 69.210 17.640 ;
+        RECT 9.810 3.050 69.210 3.580 ;
+      LAYER Metal3 ;
+        RECT 0.590 11.760 64.690 17.640 ;
+  END
+END idx_latch_row
+MACRO idx_div2_row
+  CLASS BLOCK ;
+  FOREIGN idx_div2_row ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 181.440 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 181.440 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 181.440 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 181.440 3.780 ;
+    END
+  END BIAS
+  PIN CK
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 42.030 3.790 42.450 17.640 ;
+    END
+  END CK
+  PIN CKN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.143600 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 26.670 3.790 27.090 17.640 ;
+    END
+  END CKN
+  PIN OUTP
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 95.580 7.030 96.420 17.640 ;
+    END
+  END OUTP
+  PIN OUTN
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 97.980 7.030 98.820 17.640 ;
+    END
+  END OUTN
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.190 181.080 16.920 ;
+      LAYER Metal1 ;
+        RECT 3.360 1.440 177.260 17.040 ;
+      LAYER Metal2 ;
+        RECT 3.400 3.580 26.460 17.640 ;
+        RECT 27.300 3.580 41.820 17.640 ;
+        RECT 42.660 6.820 95.370 17.640 ;
+        RECT 96.630 6.820 97.770 17.640 ;
+        RECT 99.030 6.820 177.210 17.640 ;
+        RECT 42.660 3.580 177.210 6.820 ;
+        RECT 3.400 1.560 177.210 3.580 ;
+      LAYER Metal3 ;
+        RECT 21.710 11.760 172.690 17.640 ;
+      LAYER Metal4 ;
+        RECT 26.630 11.300 167.770 17.470 ;
+      LAYER Metal5 ;
+        RECT 26.630 11.300 167.770 17.050 ;
+  END
+END idx_div2_row
 MACRO idx_pair_sp
   CLASS CORE ;
   FOREIGN idx_pair_sp ;

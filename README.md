@@ -139,34 +139,34 @@ Measured by `make` (`reports/divider.md` says how; each figure is rerun by
 <!-- divider:begin -->
 | idx_div2 | netlist | corner | OUTP swing (V) | tail current (mA) | CK to OUT delay (ps) | max toggle (GHz) | self-oscillation (GHz) | power (mW) | energy per output cycle at max toggle (fJ) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| | RC-extracted | typ | 0.323 | 1.296-1.813 | 11.5 | 50 | 15.3 | 19.39 | 776 | 3353.01 |
-| | RC-extracted | slow | 0.313 | 1.169-1.620 | 13.2 | 42 | 13.4 | 17.53 | 835 | 3353.01 |
-| | schematic | typ | 0.324 | - | 6.9 | 98 | 32.6 | 19.39 | 396 | 3353.01 |
-| | schematic | slow | 0.32 | - | 8.1 | 80 | 27.1 | 17.53 | 438 | 3353.01 |
+| | RC-extracted | typ | 0.299 | 1.296-1.813 | 9.7 | 56 | 19.4 | 19.39 | 692 | 2838.53 |
+| | RC-extracted | slow | 0.292 | 1.169-1.620 | 11.1 | 47 | 16.8 | 17.53 | 746 | 2838.53 |
+| | schematic | typ | 0.324 | - | 6.9 | 98 | 32.6 | 19.39 | 396 | 2838.53 |
+| | schematic | slow | 0.32 | - | 8.1 | 80 | 27.1 | 17.53 | 438 | 2838.53 |
 
 Against the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):
 
 | cell | corner | area (um2) | max toggle (GHz) | power (mW) | energy per output cycle (fJ) |
 |---|---|---|---|---|---|
-| idx_div2 (RC-extracted, 3.0 V) | typ | 3353.01 | 50 | 19.39 | 776 |
+| idx_div2 (RC-extracted, 3.0 V) | typ | 2838.53 | 56 | 19.39 | 692 |
 | sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | typ | 52.62 | 3.5 | 0.172 | 98.2 |
-| idx_div2 (RC-extracted, 3.0 V) | slow | 3353.01 | 42 | 17.53 | 835 |
+| idx_div2 (RC-extracted, 3.0 V) | slow | 2838.53 | 47 | 17.53 | 746 |
 | sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | slow | 52.62 | 2.7 | 0.131 | 97.0 |
 
 Where the time goes: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):
 
 | node (RC-extracted) | capacitance (fF) |
 |---|---|
-| BIAS | 35.8 |
-| S/DN | 27.5 |
-| M/D | 23.4 |
-| S/Q | 22.9 |
-| CKN | 22.9 |
-| S/D | 21.7 |
-| CK | 21.5 |
-| S/PASS/E | 10.1 |
-| M/PASS/E | 9.9 |
-| M/CLK/C2 | 6.5 |
+| BIAS | 36.5 |
+| S/DN | 18.1 |
+| CKN | 16.5 |
+| S/Q | 15.7 |
+| CK | 15.5 |
+| S/D | 14.5 |
+| M/D | 12.3 |
+| S/SQ2/E | 7.7 |
+| M/SQ2/E | 7.6 |
+| M/PQ2/E | 5.8 |
 
 Operating point: worst terminal VCE 1.325 V (XM/XCLK/XQ2/Xnpn13g2_base_0/X0, slow VCC=3.00) against BVCEO 1.4 V; every device and corner in build/idx_div2/div/opcheck.txt.
 <!-- divider:end -->
