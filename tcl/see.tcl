@@ -606,6 +606,13 @@ proc idx::see::all {cell o} {
     set targets {}
     foreach dv $devs { lappend targets [string map {/ .} $dv] [list $dv 1.0] }
     lassign [qcrit $cell $o $targets] r n el
+    # every run read back (nothing changed): the figures of the run that made them
+    set rf [file join [idx::bdir $cell see] see_[dict get $o corner].result]
+    if {$n == 0 && [file exists $rf]} {
+        set prev [string trim [idx::slurp $rf]]
+        if {[dict exists $prev runs] && [dict exists $prev cores]} { lassign [list [dict get $prev runs] [dict get $prev seconds] [dict get $prev cores]] n el ncores }
+    }
+    if {![info exists ncores]} { set ncores [idx::cores] }
     set fclk [dict get $o fclk]
     set rows {}; set worst ""; set wq ""
     foreach dv $devs {
@@ -615,7 +622,7 @@ proc idx::see::all {cell o} {
         if {$qe ne "" && ($wq eq "" || $qe < $wq)} { set wq $qe; set worst $dv }
         lappend rows [list $dv $qe $je $qf $jf]
     }
-    set res_lines [list "runs $n" "seconds [format %.0f $el]" "worst_hbt $worst" "qcrit_worst_fC [fc $wq]"]
+    set res_lines [list "runs $n" "seconds [format %.0f $el]" "cores $ncores" "worst_hbt $worst" "qcrit_worst_fC [fc $wq]"]
     # per HBT, for the comparison table: HBT error-fC flip-fC
     idx::spit [file join [idx::bdir $cell see] qcrit_[dict get $o corner].txt] \
         "[join [lmap row $rows { lassign $row dv qe je qf jf; list $dv [fc $qe] [fc $qf] }] \n]\n"
@@ -652,7 +659,7 @@ proc idx::see::all {cell o} {
         lappend md "| $dv | [fc $qe] | [when $je $fclk] | [fc $qf] | [when $jf $fclk] |"
     }
     lappend md ""
-    lappend md "Most sensitive HBT: **$worst**, [fc $wq] fC. $n runs in [format %.0f $el] s on [idx::cores] cores ([format %.2f [expr {$n / max($el, 1)}]] runs/s)."
+    lappend md "Most sensitive HBT: **$worst**, [fc $wq] fC. $n runs in [format %.0f $el] s on $ncores cores ([format %.2f [expr {$n / max($el, 1)}]] runs/s)."
     lappend md ""
     lappend md "Time step: with the maximum step halved ([format %g [expr {[dict get $o tmax]*1e12}]] to [format %g [expr {[dict get $o tmax]*0.5e12}]] ps) the critical charge of $worst is [fc $q2] fC, a change of [format %.1f $dq] % (limit 3 %)."
     lappend md ""
@@ -691,7 +698,7 @@ proc idx::see::all {cell o} {
     idx::spit [file join $::idx::root reports see_$cell.md] "[join $md \n]\n"
     # README: the table and the headline figures between the see markers
     set tbl [lrange $md [lsearch $md "| HBT *"] [expr {[lsearch $md "Most sensitive*"] - 1}]]
-    set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz clock, four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC; maximum time step halved: [format %.1f $dq] % change. Details: reports/see_$cell.md.\n"
+    set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz clock, four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC; maximum time step halved: [format %.1f $dq] % change. The table took $n ngspice runs in [format %.0f $el] s on $ncores cores ([format %.2f [expr {$n / max($el, 1)}]] runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_$cell.md.\n"
     if {$cell eq "idx_div2"} { idx::readme_block see $txt }
     idx::say "see $cell: reports/see_$cell.md and reports/see_${cell}_map.png ([format %.0f $total] s)"
 }

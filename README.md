@@ -201,7 +201,7 @@ Measured by `make see` (RC-extracted, typ, 20 GHz clock, four-terminal strike; c
 | S/SQ2 | 135.8 | 0.0 (peak +19.3 from a CK rise) | 138.2 | 0.0 (peak +19.3 from a CK rise) |
 | S/TAIL/Q1 | 2458.2 | 43.8 (peak +13.1 from a CK rise) | 2458.2 | 43.8 (peak +13.1 from a CK rise) |
 
-Most sensitive: M/SQ1, 126.3 fC; maximum time step halved: 0.0 % change. Details: reports/see_idx_div2.md.
+Most sensitive: M/SQ1, 126.3 fC; maximum time step halved: 0.0 % change. The table took 1067 ngspice runs in 220 s on 4 cores (4.85 runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_idx_div2.md.
 <!-- see:end -->
 
 Pointing the bench elsewhere: `tclsh tcl/see.tcl list CELL` names every HBT

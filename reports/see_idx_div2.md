@@ -25,7 +25,7 @@ Critical charge: the smallest collector charge Q giving an error (a flip), worst
 | S/SQ2 | 135.8 | 0.0 (peak +19.3 from a CK rise) | 138.2 | 0.0 (peak +19.3 from a CK rise) |
 | S/TAIL/Q1 | 2458.2 | 43.8 (peak +13.1 from a CK rise) | 2458.2 | 43.8 (peak +13.1 from a CK rise) |
 
-Most sensitive HBT: **M/SQ1**, 126.3 fC. 0 runs in 2 s on 6 cores (0.00 runs/s).
+Most sensitive HBT: **M/SQ1**, 126.3 fC. 1067 runs in 220 s on 4 cores (4.85 runs/s).
 
 Time step: with the maximum step halved (2 to 1 ps) the critical charge of M/SQ1 is 126.3 fC, a change of 0.0 % (limit 3 %).
 
@@ -78,4 +78,4 @@ Columns: strike onset, 0.0, 6.2, 12.5, 18.8, 25.0, 31.3, 37.5, 43.8 ps after CK 
 | 2.15 | ok | ok | ok | ok | ok | ok | ok | ok |
 | 1 | ok | ok | ok | ok | ok | ok | ok | ok |
 
-Total time of `make see`: 4 s.
+Total time of `make see`: 268 s.
