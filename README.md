@@ -287,7 +287,7 @@ RC-extracted netlists, every deck rerun (`IDX_LIB_FRESH=1`), 2 cores
 |---|---|---|
 | `make lib/idivex_CORNER_3p00V_27C.lib` (tcl/liberty.tcl's own clock), 224 ngspice decks | 19.9 s | 19.5 s |
 | the decks as they were before (fixed 0.1-0.5 ps steps, every vector saved, no KLU), ngspice threads fixed as below (`tclsh tcl/liberty.tcl CORNER -fine`) | 90.5 s | 75.9 s |
-| the code before this change (its decks at the fixed steps, ngspice's default threads) | the first 9 decks took 541 s | - |
+| the code before this change (its decks at the fixed steps, ngspice's default threads) | 6283 s (1 h 45 min) | not run |
 | `tests/libeq.tcl --gen` (both corners and the Verilog) inside a clean `make -j2 test` | 57.2 s for both | |
 
 The whole clean `make -j2 test` took 674 s on those 2 cores (167 passed).
