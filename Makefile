@@ -109,7 +109,8 @@ $(B)/idx_div2_row/see/compare_typ.ok: | $(B)/idx_div2/see/compare_typ.ok
 $(B)/idx_div2_sp/see/compare_typ.ok: | $(B)/idx_div2_row/see/compare_typ.ok
 $(B)/idx_div2_cs/see/compare_typ.ok: | $(B)/idx_div2_sp/see/compare_typ.ok
 $(B)/idx_div2_rd/see/compare_typ.ok: | $(B)/idx_div2_cs/see/compare_typ.ok
-CMP := $(CMPQ) $(foreach c,$(DIVIDERS),$(B)/$(c)/div/toggle_typ_ext.ok $(B)/$(c)/div/toggle_slow_ext.ok $(B)/$(c)/div/figures_typ_ext.ok)
+CMP := $(CMPQ) $(foreach c,$(DIVIDERS),$(B)/$(c)/div/toggle_typ_ext.ok $(B)/$(c)/div/toggle_slow_ext.ok $(B)/$(c)/div/figures_typ_ext.ok \
+       $(B)/$(c)/lef.ok $(B)/$(c)/bench.ok)
 compare: $(CMP)
 	tclsh tcl/compare.tcl table
 
