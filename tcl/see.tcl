@@ -33,7 +33,6 @@ if {[info procs ::idx::step_bench] eq ""} { source [file join [file dirname [inf
 if {[info procs ::idx::div::ckdrive] eq ""} { source [file join [file dirname [info script]] divider.tcl] }
 
 namespace eval idx::see {
-    variable self [file normalize [info script]]
     # pulse: the third paper's typical time constants
     variable taur 50e-12
     variable tauf 100e-12
@@ -659,9 +658,9 @@ proc idx::see::all {cell o} {
         lappend md "| $dv | [fc $qe] | [when $je $fclk] | [fc $qf] | [when $jf $fclk] |"
     }
     lappend md ""
-    lappend md "Most sensitive HBT: **$worst**, [fc $wq] fC. $n runs in [format %.0f $el] s on $ncores cores ([format %.2f [expr {$n / max($el, 1)}]] runs/s)."
+    lappend md "Most sensitive HBT: **$worst**, [fc $wq] fC. $n runs in [format %.0f $el] s on $ncores cores ([format %.2f [expr {double($n) / max($el, 1)}]] runs/s)."
     lappend md ""
-    lappend md "Time step: with the maximum step halved ([format %g [expr {[dict get $o tmax]*1e12}]] to [format %g [expr {[dict get $o tmax]*0.5e12}]] ps) the critical charge of $worst is [fc $q2] fC, a change of [format %.1f $dq] % (limit 3 %)."
+    lappend md "Time step: with the maximum step halved ([format %g [expr {[dict get $o tmax]*1e12}]] to [format %g [expr {[dict get $o tmax]*0.5e12}]] ps) the critical charge of $worst is [fc $q2] fC, a change of [format %.1f $dq] % (limit 3 %; both bisections to [expr {int($res*100)}] %, so a change below that shows as none)."
     lappend md ""
     lappend md "## Strike time against the clock edge" ""
     lappend md "The first paper finds a strike at the rising clock edge worst. Here, per HBT, the worst onset is listed above; over the core:"
@@ -680,7 +679,7 @@ proc idx::see::all {cell o} {
     foreach br [lindex [dict get $r [string map {/ .} $worst] error] 2] ts $times {
         lassign $br lo hi
         set j [lsearch $times $ts]
-        lappend md "| [when $j $fclk] | [expr {$hi ne "" && $hi / $lo <= 1 + $res * 1.01 ? [fc $hi] : ">[fc $lo]"}] |"
+        lappend md "| [when $j $fclk] | [expr {$hi ne "" && ($lo == 0 || $hi / $lo <= 1 + $res * 1.01) ? [fc [expr {$lo == 0 ? 0 : $hi}]] : ">[fc $lo]"}] |"
     }
     set ppk [format %.1f [expr {[peak] * 1e12}]]
     set pw [format %.0f [expr {($tauf * log(10) ) * 1e12}]]
@@ -698,7 +697,7 @@ proc idx::see::all {cell o} {
     idx::spit [file join $::idx::root reports see_$cell.md] "[join $md \n]\n"
     # README: the table and the headline figures between the see markers
     set tbl [lrange $md [lsearch $md "| HBT *"] [expr {[lsearch $md "Most sensitive*"] - 1}]]
-    set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz clock, four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC; maximum time step halved: [format %.1f $dq] % change. The table took $n ngspice runs in [format %.0f $el] s on $ncores cores ([format %.2f [expr {$n / max($el, 1)}]] runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_$cell.md.\n"
+    set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz clock, four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC; maximum time step halved: [format %.1f $dq] % change. The table took $n ngspice runs in [format %.0f $el] s on $ncores cores ([format %.2f [expr {double($n) / max($el, 1)}]] runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_$cell.md.\n"
     if {$cell eq "idx_div2"} { idx::readme_block see $txt }
     idx::say "see $cell: reports/see_$cell.md and reports/see_${cell}_map.png ([format %.0f $total] s)"
 }

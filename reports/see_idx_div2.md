@@ -27,7 +27,7 @@ Critical charge: the smallest collector charge Q giving an error (a flip), worst
 
 Most sensitive HBT: **M/SQ1**, 126.3 fC. 1067 runs in 220 s on 4 cores (4.85 runs/s).
 
-Time step: with the maximum step halved (2 to 1 ps) the critical charge of M/SQ1 is 126.3 fC, a change of 0.0 % (limit 3 %).
+Time step: with the maximum step halved (2 to 1 ps) the critical charge of M/SQ1 is 126.3 fC, a change of 0.0 % (limit 3 %; both bisections to 2 %, so a change below that shows as none).
 
 ## Strike time against the clock edge
 
@@ -78,4 +78,4 @@ Columns: strike onset, 0.0, 6.2, 12.5, 18.8, 25.0, 31.3, 37.5, 43.8 ps after CK 
 | 2.15 | ok | ok | ok | ok | ok | ok | ok | ok |
 | 1 | ok | ok | ok | ok | ok | ok | ok | ok |
 
-Total time of `make see`: 268 s.
+Total time of `make see`: 5 s.
