@@ -77,7 +77,10 @@ $(B)/idx_div2/see/all_typ.ok: $(B)/idx_div2/ext.ok tcl/see.tcl tcl/divider.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/see.tcl all idx_div2 && touch $@
 
+# ATTR: where the divider's time goes (tcl/divider.tcl attr)
+ATTR := cells idx_div2 idx_latch idx_efbuf idx_bias
 DIV := $(foreach c,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(c)_$(v).ok $(B)/idx_div2/div/figures_$(c)_$(v).ok)) \
+       $(foreach g,$(ATTR),$(B)/idx_div2/div/attr_$(g).ok) \
        $(B)/sg13g2_dfrbp_1/typ.ok $(B)/sg13g2_dfrbp_1/slow.ok
 reports: views $(DIV) $(SEE) compare
 	tclsh tcl/liblef.tcl $(CELLS)
@@ -97,6 +100,9 @@ $(B)/$(1)/div/figures_%.ok: $(B)/$(1)/ext.ok tcl/divider.tcl cells/$(1)/$(1).spi
 	tclsh tcl/divider.tcl figures $(1) $$(word 1,$$(subst _, ,$$*)) $$(word 2,$$(subst _, ,$$*)) && touch $$@
 endef
 $(foreach c,$(DIVIDERS),$(eval $(call DIV_RULES,$(c))))
+$(B)/idx_div2/div/attr_%.ok: $(B)/idx_div2/ext.ok tcl/divider.tcl
+	@mkdir -p $(@D)
+	tclsh tcl/divider.tcl attr idx_div2 $* && touch $@
 
 # make compare: the rivals side by side (tcl/compare.tcl). The critical-
 # charge runs go one divider at a time: each fills every core with ngspice.
@@ -170,7 +176,7 @@ $(B)/tests/lefcheck_damage.ok: $(B)/idx_div2/magcheck.ok tests/lefcheck.tcl
 $(B)/tests/spacing.ok: $(B)/idx_div2_sp/gds.ok tests/spacing.tcl tests/cases/spacing.py
 	@mkdir -p $(@D)
 	tclsh tests/spacing.tcl && touch $@
-$(B)/tests/spacing_damage.ok: $(B)/idx_div2/gds.ok tests/spacing.tcl tests/cases/spacing.py
+$(B)/tests/spacing_damage.ok: $(B)/idx_div2_row/gds.ok tests/spacing.tcl tests/cases/spacing.py
 	@mkdir -p $(@D)
 	tclsh tests/spacing.tcl --damage && touch $@
 $(B)/tests/damage_cspaths.ok: $(B)/idx_latch_cs/lvs.ok tests/damage.tcl
@@ -232,3 +238,4 @@ clean:
 
 # the bias cell's bench drives an extracted tail source
 $(B)/idx_bias/bench.ok: $(B)/idx_tail/ext.ok
+$(B)/idx_latch/bench.ok: $(B)/idx_bias/ext.ok

@@ -273,28 +273,28 @@ MACRO idx_latch
   CLASS CORE ;
   FOREIGN idx_latch ;
   ORIGIN 0.000 0.000 ;
-  SIZE 56.640 BY 18.480 ;
+  SIZE 52.320 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 56.640 19.740 ;
+        RECT 0.000 17.220 52.320 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 56.640 1.260 ;
+        RECT 0.000 -1.260 52.320 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 56.640 3.780 ;
+        RECT 0.000 2.940 52.320 3.780 ;
     END
   END BIAS
   PIN D
@@ -302,7 +302,7 @@ MACRO idx_latch
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.750 3.790 1.170 17.640 ;
+        RECT 2.670 5.980 3.090 15.120 ;
     END
   END D
   PIN DN
@@ -310,7 +310,7 @@ MACRO idx_latch
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 28.110 3.790 28.530 17.640 ;
+        RECT 25.710 5.980 26.130 15.120 ;
     END
   END DN
   PIN CK
@@ -318,7 +318,7 @@ MACRO idx_latch
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 30.030 3.790 30.450 17.640 ;
+        RECT 29.070 5.980 29.490 17.640 ;
     END
   END CK
   PIN CKN
@@ -326,7 +326,7 @@ MACRO idx_latch
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 45.390 3.790 45.810 17.640 ;
+        RECT 38.670 5.980 39.090 17.640 ;
     END
   END CKN
   PIN Q
@@ -335,7 +335,7 @@ MACRO idx_latch
     ANTENNADIFFAREA 1.110000 ;
     PORT
       LAYER Metal2 ;
-        RECT 13.790 3.790 14.210 17.640 ;
+        RECT 17.550 11.090 17.970 15.120 ;
     END
   END Q
   PIN QN
@@ -344,27 +344,26 @@ MACRO idx_latch
     ANTENNADIFFAREA 1.110000 ;
     PORT
       LAYER Metal2 ;
-        RECT 7.470 10.620 7.890 17.640 ;
+        RECT 10.830 11.090 11.250 15.120 ;
     END
   END QN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 56.280 14.020 ;
+        RECT 0.360 0.190 51.960 14.020 ;
       LAYER Metal1 ;
-        RECT 1.480 1.440 56.120 17.040 ;
+        RECT 1.480 1.440 50.980 17.040 ;
       LAYER Metal2 ;
-        RECT 1.380 10.410 7.260 17.640 ;
-        RECT 8.100 10.410 13.580 17.640 ;
-        RECT 1.380 3.580 13.580 10.410 ;
-        RECT 14.420 3.580 27.900 17.640 ;
-        RECT 28.740 3.580 29.820 17.640 ;
-        RECT 30.660 3.580 45.180 17.640 ;
-        RECT 46.020 3.580 53.935 17.640 ;
-        RECT 1.170 3.050 53.935 3.580 ;
+        RECT 3.665 5.770 25.500 10.550 ;
+        RECT 26.340 5.770 28.860 10.550 ;
+        RECT 29.700 5.770 38.460 10.550 ;
+        RECT 39.300 5.770 50.130 10.550 ;
+        RECT 3.665 3.050 50.130 5.770 ;
       LAYER Metal3 ;
-        RECT 4.170 4.030 53.170 13.860 ;
+        RECT 3.940 4.850 44.480 10.600 ;
       LAYER Metal4 ;
-        RECT 13.980 4.030 42.180 4.870 ;
+        RECT 3.940 4.850 37.875 10.600 ;
+      LAYER Metal5 ;
+        RECT 10.480 6.680 37.940 10.600 ;
   END
 END idx_latch
 MACRO idx_efbuf
@@ -407,7 +406,7 @@ MACRO idx_efbuf
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 0.750 3.790 1.170 17.640 ;
+        RECT 2.670 5.980 3.090 15.120 ;
     END
   END INP
   PIN OUTN
@@ -422,7 +421,7 @@ MACRO idx_efbuf
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 20.430 3.790 20.850 17.640 ;
+        RECT 18.510 5.980 18.930 15.120 ;
     END
   END INN
   OBS
@@ -431,10 +430,10 @@ MACRO idx_efbuf
       LAYER Metal1 ;
         RECT 1.480 1.440 20.000 17.040 ;
       LAYER Metal2 ;
-        RECT 1.380 6.820 8.970 13.470 ;
+        RECT 3.665 6.820 8.970 13.470 ;
         RECT 10.230 6.820 11.370 13.470 ;
-        RECT 12.630 6.820 20.220 13.470 ;
-        RECT 1.380 3.790 20.220 6.820 ;
+        RECT 12.630 6.820 17.815 13.470 ;
+        RECT 3.665 6.545 17.815 6.820 ;
   END
 END idx_efbuf
 MACRO idx_bias
@@ -478,28 +477,28 @@ MACRO idx_div2
   CLASS BLOCK ;
   FOREIGN idx_div2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 153.600 BY 18.480 ;
+  SIZE 144.960 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 153.600 19.740 ;
+        RECT 0.000 17.220 144.960 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 153.600 1.260 ;
+        RECT 0.000 -1.260 144.960 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 153.600 3.780 ;
+        RECT 0.000 2.940 144.960 3.780 ;
     END
   END BIAS
   PIN CK
@@ -507,7 +506,7 @@ MACRO idx_div2
     ANTENNAGATEAREA 11.143600 ;
     PORT
       LAYER Metal2 ;
-        RECT 42.030 3.790 42.450 17.640 ;
+        RECT 38.670 5.980 39.090 17.640 ;
     END
   END CK
   PIN CKN
@@ -515,42 +514,42 @@ MACRO idx_div2
     ANTENNAGATEAREA 11.143600 ;
     PORT
       LAYER Metal2 ;
-        RECT 26.670 3.790 27.090 17.640 ;
+        RECT 29.070 5.980 29.490 17.640 ;
     END
   END CKN
   PIN OUTP
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 81.660 7.030 82.500 17.640 ;
+        RECT 77.340 7.030 78.180 17.640 ;
     END
   END OUTP
   PIN OUTN
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 84.060 7.030 84.900 17.640 ;
+        RECT 79.740 7.030 80.580 17.640 ;
     END
   END OUTN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 153.240 14.020 ;
+        RECT 0.360 0.190 144.600 14.020 ;
       LAYER Metal1 ;
-        RECT 3.360 1.440 150.200 17.040 ;
+        RECT 3.360 1.440 140.740 17.040 ;
       LAYER Metal2 ;
-        RECT 3.400 3.580 26.460 17.640 ;
-        RECT 27.300 3.580 41.820 17.640 ;
-        RECT 42.660 6.820 81.450 17.640 ;
-        RECT 82.710 6.820 83.850 17.640 ;
-        RECT 85.110 6.820 148.015 17.640 ;
-        RECT 42.660 3.580 148.015 6.820 ;
-        RECT 3.400 1.560 148.015 3.580 ;
+        RECT 3.400 5.770 28.860 17.640 ;
+        RECT 29.700 5.770 38.460 17.640 ;
+        RECT 39.300 6.820 77.130 17.640 ;
+        RECT 78.390 6.820 79.530 17.640 ;
+        RECT 80.790 6.820 139.890 17.640 ;
+        RECT 39.300 5.770 139.890 6.820 ;
+        RECT 3.400 1.560 139.890 5.770 ;
       LAYER Metal3 ;
-        RECT 19.310 4.030 147.250 17.430 ;
+        RECT 23.680 4.850 134.240 17.470 ;
       LAYER Metal4 ;
-        RECT 26.630 4.030 139.930 17.430 ;
+        RECT 30.285 4.850 127.635 18.060 ;
       LAYER Metal5 ;
-        RECT 26.630 5.750 139.930 17.010 ;
+        RECT 30.220 6.680 127.700 18.060 ;
   END
 END idx_div2
 MACRO idx_latch_row

@@ -4,6 +4,7 @@
 #   tclsh tcl/divider.tcl toggle CELL CORNER VIEW [LO HI]  (VIEW: ext or sch; GHz)
 #   tclsh tcl/divider.tcl opcheck CELL
 #   tclsh tcl/divider.tcl figures CELL CORNER VIEW
+#   tclsh tcl/divider.tcl attr CELL GROUP       (where the time goes)
 # Results land in build/CELL/div/*.result as "key value" lines.
 #
 # Stimulus: CK/CKN sine (a square wave with 20 ps edges below 10 GHz), common mode VCC - 1.25 V (one VBE and 0.3 V below
@@ -195,6 +196,43 @@ proc idx::div::toggle {cell corner view {lo 10} {hi 200}} {
     return $f
 }
 
+# attr CELL GROUP: where the time goes. The maximum toggle rate (typ, the
+# RC-extracted netlist) with the capacitors drawn by one group of cells set
+# to zero: GROUP is a cell of the divider's hierarchy (its own capacitors:
+# for CELL itself the routing between its cells) or "cells" (every cell's;
+# the capacitors inside the kit's device cells stay). Writes
+# attr_GROUP.result: fmax_attr_GROUP.
+proc idx::div::attr {cell group} {
+    set d [idx::bdir $cell div]
+    set mine [concat $cell [idx::all_uses $cell]]
+    if {$group eq "cells"} {
+        set zero $mine
+    } elseif {$group in $mine} {
+        set zero [list $group]
+    } else {
+        idx::die "attr $cell: group '$group' unknown (allowed: cells [join $mine])"
+    }
+    set out {}
+    set sub ""
+    set n 0
+    foreach line [split [idx::slurp [file join [idx::bdir $cell] $cell.rc.spice]] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> sub]} {}
+        if {$sub in $zero && [regexp {^(C\S*\s+\S+\s+\S+)\s+\S+$} $line -> head]} {
+            set line "$head 0"
+            incr n
+        }
+        lappend out $line
+    }
+    set nl [file join $d attr_$group.spice]
+    idx::spit $nl.tmp "[join $out \n]\n"
+    file rename -force $nl.tmp $nl
+    set f [bisect "attr $cell $group ($n capacitors removed)" 10 200 1 [list apply {{d cell nl group f} {
+        idx::div::divides [idx::div::tran $d at_$group typ $nl $cell $f] $f
+    }} $d $cell $nl $group]]
+    idx::spit [file join $d attr_$group.result] "fmax_attr_$group [format %.0f $f]\n"
+    return $f
+}
+
 # selfosc: output frequency (GHz) with no clock swing.
 proc idx::div::selfosc {cell corner view} {
     set d [idx::bdir $cell div]
@@ -318,6 +356,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         toggle  { idx::div::toggle $cell $corner $view {*}[expr {$lo ne "" ? [list $lo $hi] : {}}] }
         opcheck { idx::div::opcheck $cell }
         figures { puts [idx::div::figures $cell $corner $view] }
-        default { idx::die "usage: tclsh tcl/divider.tcl toggle|figures CELL CORNER VIEW | opcheck CELL" }
+        attr    { idx::div::attr $cell $corner }
+        default { idx::die "usage: tclsh tcl/divider.tcl toggle|figures CELL CORNER VIEW | opcheck CELL | attr CELL GROUP" }
     }
 }

@@ -216,29 +216,38 @@ proc idx::lay::xof {placed pin} {
 }
 
 # free_slot CELL X [YS]: the indices of the heights YS (default: the pin-band
-# tracks trk_y) where CELL has no Metal3 of its own within 0.6 um of x (its
-# own coordinates).
+# tracks trk_y) that CELL's Metal2 pin stub at x reaches and where CELL has
+# no Metal3 of its own within 0.6 um of x (its own coordinates).
 proc idx::lay::free_slot {cell x {ys ""}} {
     if {$ys eq ""} { set ys [idx::p trk_y] }
     set f [file join $::idx_root build $cell mag $cell.mag]
     set h [open $f]; set txt [read $h]; close $h
     regexp -line {^string FIXED_BBOX 0 0 (\d+) (\d+)$} $txt -> bw bh
     set u [expr {[idx::p row_h] / double($bh)}]
-    set m3 {}
-    if {[regexp {<< metal3 >>\n((?:rect[^\n]*\n)*)} $txt -> body]} {
-        foreach {- a b c d} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $body] {
-            lappend m3 [list [expr {$a * $u}] [expr {$b * $u}] [expr {$c * $u}] [expr {$d * $u}]]
+    foreach l {metal2 metal3} {
+        set R($l) {}
+        if {[regexp "<< $l >>\n((?:rect\[^\n\]*\n)*)" $txt -> body]} {
+            foreach {- a b c d} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $body] {
+                lappend R($l) [list [expr {$a * $u}] [expr {$b * $u}] [expr {$c * $u}] [expr {$d * $u}]]
+            }
         }
     }
+    # a slot is free where the pin's Metal2 stub reaches it and no Metal3
+    # of the cell lies near
     set free {}
     set k 0
     foreach y $ys {
         set hit 0
-        foreach r $m3 {
+        foreach r $R(metal3) {
             lassign $r a b c d
             if {$a < $x + 0.6 && $c > $x - 0.6 && $b < $y + 0.6 && $d > $y - 0.6} { set hit 1; break }
         }
-        if {!$hit} { lappend free $k }
+        set on 0
+        foreach r $R(metal2) {
+            lassign $r a b c d
+            if {$a <= $x && $x <= $c && $b <= $y && $y <= $d} { set on 1; break }
+        }
+        if {!$hit && $on} { lappend free $k }
         incr k
     }
     return $free

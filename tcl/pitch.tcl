@@ -57,7 +57,10 @@ namespace eval idx {
     #   of Metal2/3 at jwire = 2 mA/um carries 1.68 mA; vias are 2 x 2 cuts
     #   (4 x 0.4 mA), Metal1 device wires 1.6 um (1 mA/um). A pin that
     #   carries only a base current (a pair's B pins, a follower's input) is
-    #   a stub_w_base stub: less capacitance on the fast nodes.
+    #   a stub_w_base stub: less capacitance on the fast nodes. The divider's
+    #   fast cells (idx_latch's D DN Q QN, idx_efbuf's INP INN) start their
+    #   stubs at the device and stop them at the third track: the divider
+    #   reaches them there, and the unused length was capacitance.
     # block routing: a cell that wires cells which already use the Metal3
     #   tracks (a divider of latches) drops a via2/via3 stack on each pin
     #   stub where its cell has no Metal3, a Metal4 jog, and runs the net on
@@ -72,7 +75,7 @@ namespace eval idx {
     #   each side) and contacts each npn13G2 ring, and the kit's run_drc.py
     #   (LU.b: N+Activ at most 20 um from a pSD tie) passes on every cell.
     #   The taps tie the stretches of fill. tap_max = 168 tracks: the widest
-    #   cell placed between taps, idx_latch (70.56 um), fits with room; a
+    #   cell placed between taps (idx_latch_row, 70.56 um) fits with room; a
     #   40.32 um spacing (stated before) cannot hold with it.
     namespace export pitch
 }

@@ -535,20 +535,26 @@ proc idx::see::magfile {cell} {
 
 proc idx::see::_centres {cell path T outvar} {
     upvar $outvar out
-    set lines [split [idx::slurp [magfile $cell]] \n]
+    set txt [idx::slurp [magfile $cell]]
+    # a file's coordinates are in 10 nm units, or 5 nm under "magscale 1 2"
+    set u 1.0
+    if {[regexp -line {^magscale (\d+) (\d+)$} $txt -> mn md]} { set u [expr {double($mn) / $md}] }
+    set lines [split $txt \n]
     for {set i 0} {$i < [llength $lines]} {incr i} {
         if {![regexp {^use\s+(\S+)\s+(\S+)} [lindex $lines $i] -> sub inst]} continue
         set t {1 0 0 0 1 0}
         for {set k [expr {$i + 1}]} {$k < [llength $lines] && ![string match use* [lindex $lines $k]] && ![string match <<* [lindex $lines $k]]} {incr k} {
             if {[regexp {^transform\s+(.*)$} [lindex $lines $k] -> t]} break
         }
+        lassign $t a b c d e f
+        set t [list $a $b [expr {$c * $u}] $d $e [expr {$f * $u}]]
         # compose: parent T after child t (Magic: x' = a x + b y + c)
         lassign $T A B C D E F
         lassign $t a b c d e f
         set TT [list [expr {$A*$a + $B*$d}] [expr {$A*$b + $B*$e}] [expr {$A*$c + $B*$f + $C}] \
                      [expr {$D*$a + $E*$d}] [expr {$D*$b + $E*$e}] [expr {$D*$c + $E*$f + $F}]]
         if {$sub eq "npn13g2_base"} {
-            # Magic units of 10 nm (0.005 um lambda x 2)
+            # in 10 nm units
             dict set out [join $path /] [list [expr {[lindex $TT 2] / 100.0}] [expr {[lindex $TT 5] / 100.0}]]
         } else {
             _centres $sub [concat $path [list $inst]] $TT out

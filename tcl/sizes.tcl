@@ -9,7 +9,7 @@ namespace eval idx {
         idx_rload  {rl_w 2.0 rl_l 1.24 rl_target 200.0} \
         idx_tail   {nx 1 re_w 1.0 re_l 5.0 itail 1.5} \
         idx_pair   {nx 1} \
-        idx_latch  {} \
+        idx_latch  {nx 1 rl_w 1.25 rl_l 1.24 re_w 3.0 re_l 5.0 itail 2.4} \
         idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
         idx_bias   {rb_w 2.0 rb_l 10.2 ibias 1.5} \
         idx_div2   {} \
@@ -42,7 +42,7 @@ namespace eval idx {
         idx_rload  {class CORE uses {}} \
         idx_tail   {class CORE uses {}} \
         idx_pair   {class CORE uses {}} \
-        idx_latch  {class CORE uses {idx_rload idx_pair idx_tail}} \
+        idx_latch  {class CORE uses {}} \
         idx_efbuf  {class CORE uses {}} \
         idx_bias   {class CORE uses {}} \
         idx_div2   {class BLOCK uses {idx_tap idx_bias idx_latch idx_efbuf}} \

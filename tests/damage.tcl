@@ -119,33 +119,32 @@ proc damage_swap {} {
 # 1 SQ1, 2 SQ2, 3 PQ2), as cells/idx_latch/layout.tcl places them: rings
 # 0.24 um apart (its g) from x = 1.44 (its e0).
 proc latch_ox {k} {
-    set wq [expr {6.30 + 1.85 * ([idx::s idx_pair nx] - 1)}]
+    set wq [expr {6.30 + 1.85 * ([idx::s idx_latch nx] - 1)}]
     return [expr {1.44 + $k * ($wq + 0.24) + $wq / 2.0}]
 }
 
-# an inner node cut: the Metal3 of SP (pass-pair emitters to the clock
-# pair), which runs above the rings at y = 11.40, broken over the middle
+# an inner node cut: the Metal4 of SP (pass-pair emitters to the clock
+# pair), which runs below the emitters at y = 5.50, broken over the middle
 # gap: PQ1's emitter is cut off
 proc damage_cut {} {
     set m [copy_latch damage_cut]
-    set y 11.40
+    set y 5.50
     set x [expr {([latch_ox 1] + [latch_ox 2]) / 2.0}]
     idx::magic damage_cut [file join [idx::bdir damage_cut] cut.log] [string cat [idx::magic_paths damage_cut] [format {
         if {[catch {
             load idx_latch
             box values %.3fum %.3fum %.3fum %.3fum
-            erase metal3
+            erase metal4
             save idx_latch
         } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
-    } [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]]]
+    } [expr {$x - 0.5}] [expr {$y - 0.9}] [expr {$x + 0.5}] [expr {$y + 0.9}]]]
     lvs_of damage_cut $m "the SP track cut"
 }
 
 # cut_stops NAME MAGDIR TOP WHAT: a cut copy of divider TOP must fail
 # netgen and KLayout LVS, and its RC-extracted netlist must stop dividing
 # at 2 GHz (typ) where the intact divider divides. 10 output cycles are
-# enough to tell (3 settling: from the balanced start a divider runs free
-# for up to two short cycles before the clock takes over; 5 counted); a cut
+# enough to tell (read from the clock's start, 2 settling, 5 counted); a cut
 # copy may oscillate near 30 GHz, which is slow to simulate for long.
 proc cut_stops {name m top what} {
     set d [idx::bdir $name]
@@ -156,8 +155,17 @@ proc cut_stops {name m top what} {
         lappend runs [idx::div::tran_run $d div_$tag typ $v $top 2e9 "" sine 10]
     }
     idx::spice_par $d $runs
-    lassign [idx::div::divides [idx::div::tran_data $d div_cut] 2e9 "" 3 5] cut why
-    lassign [idx::div::divides [idx::div::tran_data $d div_intact] 2e9 "" 3 5] intact
+    # the clock starts swinging a quarter period in (tcl/divider.tcl
+    # ckdrive); before that a divider oscillates freely (idx_div2 near
+    # 30 GHz): read from half a period on, 2 settling cycles, 5 counted
+    set from [expr {0.5 / 2e9}]
+    foreach tag {cut intact} {
+        set s {}
+        foreach {t vd vo} [idx::div::tran_data $d div_$tag] { if {$t >= $from} { lappend s $t $vd $vo } }
+        set S($tag) $s
+    }
+    lassign [idx::div::divides $S(cut) 2e9 "" 2 5] cut why
+    lassign [idx::div::divides $S(intact) 2e9 "" 2 5] intact
     if {$n eq "FAIL" && $k eq "FAIL" && !$cut && $intact} {
         idx::say "$name: caught (netgen $n, KLayout $k; $what: $why; intact divides)"
         return
@@ -176,12 +184,13 @@ proc damage_crosscut {} {
     foreach f [glob -nocomplain -directory $m *.mag] { file delete $f }
     file copy -force [file join [idx::bdir idx_div2 mag] idx_div2.mag] $m
     file copy -force [file join [idx::bdir idx_latch mag] idx_latch.mag] $m
-    # the via1 under each storage device's base (y = 4.00), which joins
-    # it to the other side's output
+    # the via1 beside each storage device's emitter that takes its base
+    # (strip at y = 7.33 - 1.14) to the other side's output: SQ1's 1.68 um
+    # right of its emitter, SQ2's 1.68 um left
     set cuts {}
-    foreach k {1 2} {
-        set x [latch_ox $k]
-        append cuts [format "box values %.3fum %.3fum %.3fum %.3fum\nerase via1\n" [expr {$x - 0.3}] 3.7 [expr {$x + 0.3}] 4.3]
+    foreach k {1 2} dx {1.68 -1.68} {
+        set x [expr {[latch_ox $k] + $dx}]
+        append cuts [format "box values %.3fum %.3fum %.3fum %.3fum\nerase via1\n" [expr {$x - 0.3}] 5.89 [expr {$x + 0.3}] 6.49]
     }
     idx::magic $name [file join $d cut.log] [string cat [idx::magic_paths $name] "
         if {\[catch {

@@ -3,11 +3,11 @@
 # (tcl/sizes.tcl idx_pair_sp gap), measured on the GDS; the divider must
 # hold two of them (master and slave).
 #   tclsh tests/spacing.tcl           the check
-#   tclsh tests/spacing.tcl --damage  the same check on idx_div2 with its
+#   tclsh tests/spacing.tcl --damage  the same check on idx_div2_row with its
 #                                     plain idx_pair must fail
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 set damage [expr {[lindex $argv 0] eq "--damage"}]
-lassign [expr {$damage ? {idx_div2 idx_pair} : {idx_div2_sp idx_pair_sp}}] top cell
+lassign [expr {$damage ? {idx_div2_row idx_pair} : {idx_div2_sp idx_pair_sp}}] top cell
 set gds [file join [idx::bdir $top] $top.gds]
 if {![file exists $gds]} { idx::die "spacing: $gds missing (build $top first)" }
 set log [file join [idx::bdir tests] spacing_$top.log]

@@ -19,22 +19,23 @@ foreach {cell inst mir} $row {
     set x [expr {$x + [dict get $P($inst) width]}]
 }
 
-# nets on Metal5 tracks {height width candidate via heights {inst pin ...}}.
-# The four cross nets (base currents only: 0.3 um) over the pin band, 1.75
-# um apart (a quarter of the coupling of neighbours at 1.05), no two
-# complementary nets on neighbouring tracks; the clocks (they run the whole
-# block, and a clock source drives them) below, over the devices, away from
-# the cross nets, their via stacks on the long clock-pair base stubs.
+# The four cross nets (base currents only) on Metal5 tracks 0.3 um wide
+# and 2.1 um apart over the pin band (coupling between these nets is the
+# largest part of their capacitance; it falls with the spacing), no two
+# complementary nets on neighbouring tracks. Each pin
+# stub takes its via stack at one of the three lower Metal3 slots; the
+# clocks (a clock source drives them) run on Metal3 along the two upper
+# slots, a via2 on each of their stubs.
 set band [idx::p trk_y]
+set slots [lrange $band 0 2]
 set nets [list \
-    MQ   11.55 0.30 $band {M Q    S D   EF INP} \
-    SQ   13.30 0.30 $band {S Q    M DN} \
-    MQN  15.05 0.30 $band {M QN   S DN  EF INN} \
-    SQN  16.80 0.30 $band {S QN   M D} \
-    CK   6.00  0.50 6.00  {M CK   S CKN} \
-    CKN  8.60  0.50 8.60  {M CKN  S CK} \
+    MQ   11.55 {M Q    S D   EF INP} \
+    SQ   13.65 {S Q    M DN} \
+    MQN  15.75 {M QN   S DN  EF INN} \
+    SQN  17.85 {S QN   M D} \
 ]
-foreach {net yt w yl stubs} $nets {
+proc pins_of {stubs} {
+    upvar P P X X MIR MIR C C
     set pins {}
     foreach {inst pin} $stubs {
         set xp [idx::lay::xof $P($inst) $pin]
@@ -43,7 +44,23 @@ foreach {net yt w yl stubs} $nets {
         if {$MIR($inst)} { set xl [expr {[dict get $P($inst) width] - $xl}] }
         lappend pins [list $C($inst) $xp $xl]
     }
-    idx::lay::route_at $yt $w $pins $yl
+    return $pins
+}
+foreach {net yt stubs} $nets {
+    idx::lay::route_at $yt 0.30 [pins_of $stubs] $slots
+}
+foreach net {CK CKN} y [lrange $band 3 4] stubs {{M CK S CKN} {M CKN S CK}} {
+    set xs {}
+    foreach p [pins_of $stubs] {
+        lassign $p cell x xl
+        if {[lsearch [idx::lay::free_slot $cell $xl] [lsearch $band $y]] < 0} {
+            error "idx_div2: $net: the $cell pin at x=$xl has Metal3 at y=$y"
+        }
+        idx::lay::via via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    idx::lay::rect metal3 [expr {[lindex $xs 0] - 0.21}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.21}] [expr {$y + 0.25}]
 }
 
 # the divider's own pins on the leaf stubs

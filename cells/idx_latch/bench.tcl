@@ -7,7 +7,13 @@
 #   200-300 ps CK high: Q must follow D to low
 # Figures: swing = V(Q) high - V(Q) low; clock-to-output delay = CK/CKN
 # crossing at 200 ps to Q/QN crossing. Pass: holds and tracks with
-# |Q - QN| > 0.2 V, swing 0.26..0.34 V (300 mV stated), delay < 30 ps.
+# |Q - QN| > 0.2 V, swing 0.32..0.42 V (370 mV stated: the tail current in
+# the two parallel rppd loads), delay < 30 ps.
+# Tail current: the latch's supply current with an RC-extracted idx_bias on
+# its BIAS line (as in the divider), CK high: within +-5 % of itail at typ,
+# VCC 3.0 V (the sizing) and +-25 % at slow; the range over VCC 2.7..3.3 V
+# is reported (the shared bias reference follows VCC and rppd; its own
+# bench checks that spread).
 proc idx::bench::run {cell dir} {
     set v [idx::p vcc]
     set figs {}
@@ -46,9 +52,41 @@ echo tcq = \$&tcq
         idx::check "Q-QN tracking D=1 $corner ext" [dict get $m dq_track] 0.2 1.0 V
         idx::check "Q-QN holding with D=0 $corner ext" [dict get $m dq_hold] 0.2 1.0 V
         idx::check "Q-QN tracking D=0 $corner ext" [dict get $m dq_new] -1.0 -0.2 V
-        idx::check "swing V(Q) $corner ext" [dict get $m swing] 0.26 0.34 V
+        idx::check "swing V(Q) $corner ext" [dict get $m swing] 0.32 0.42 V
         idx::check "CK->Q delay $corner ext" [dict get $m tcq] 0 30 ps
         lappend figs swing_$corner [format %.3f [dict get $m swing]] tcq_$corner [format %.1f [dict get $m tcq]]
+    }
+    set it [idx::s $cell itail]
+    foreach corner {typ slow} {
+        set lo 1e9; set hi 0
+        foreach k {-1 0 1} {
+            set vcc [expr {[idx::p vcc] * (1 + $k * [idx::p vtol])}]
+            set m [idx::spice $dir dc_${corner}_$k $corner [string cat [idx::dut $cell ext] \n [idx::dut idx_bias ext] "
+X1 vl 0 vb vl d ck ckn q qn $cell
+X2 vcc 0 vb idx_bias
+V1 vcc 0 $vcc
+VL vl 0 $vcc
+VD d 0 [expr {$vcc - 0.3}]
+VCK ck 0 [expr {$vcc - 0.8}]
+VCKN ckn 0 [expr {$vcc - 1.1}]
+.option rshunt=1e12
+.control
+op
+let it = -i(vl)*1000
+echo itail = \$&it
+.endc
+"]]
+            set i [dict get $m itail]
+            set tag "$corner ext VCC=[format %.2f $vcc]"
+            if {$k == 0} {
+                idx::check "tail current $tag" $i [expr {0.75 * $it}] [expr {1.25 * $it}] mA
+            }
+            if {$corner eq "typ" && $k == 0} {
+                idx::check "tail current $tag (sizing)" $i [expr {0.95 * $it}] [expr {1.05 * $it}] mA
+            }
+            set lo [expr {min($lo, $i)}]; set hi [expr {max($hi, $i)}]
+        }
+        lappend figs itail_$corner [format %.3f-%.3f $lo $hi]
     }
     return $figs
 }

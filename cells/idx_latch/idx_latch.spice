@@ -1,20 +1,24 @@
-* CML latch, hand-written (the first paper's master stage, Fig. 8, on npn13G2).
+* CML latch, hand-written (the first paper's master stage, Fig. 8, on npn13G2),
+* sized for speed: a 2.4 mA tail (npn13G2 peak fT is near 2.7 mA at Nx = 1)
+* and two rppd loads in parallel on each output (one over each collector).
 * Transparent while CK > CKN: the pass pair copies D to Q; holding while
 * CK < CKN: the cross-coupled storage pair keeps Q. Substrate (bn) on VEE.
 .subckt idx_latch VCC VEE BIAS D DN CK CKN Q QN
-* rppd loads
-XRL1 VCC Q VEE rppd w=2u l=1.24u
-XRL2 VCC QN VEE rppd w=2u l=1.24u
+* rppd loads, two per output
+XRL1 VCC QN VEE rppd w=1.25u l=1.24u
+XRL2 VCC QN VEE rppd w=1.25u l=1.24u
+XRL3 VCC Q VEE rppd w=1.25u l=1.24u
+XRL4 VCC Q VEE rppd w=1.25u l=1.24u
 * pass pair: D high pulls QN down
-XQP1 QN D SP VEE npn13G2 Nx=1 we=0.07u le=0.9u
-XQP2 Q DN SP VEE npn13G2 Nx=1 we=0.07u le=0.9u
+XPQ1 QN D SP VEE npn13G2 Nx=1 we=0.07u le=0.9u
+XPQ2 Q DN SP VEE npn13G2 Nx=1 we=0.07u le=0.9u
 * storage pair, cross-coupled: Q high pulls QN down
-XQS1 QN Q SS VEE npn13G2 Nx=1 we=0.07u le=0.9u
-XQS2 Q QN SS VEE npn13G2 Nx=1 we=0.07u le=0.9u
+XSQ1 QN Q SS VEE npn13G2 Nx=1 we=0.07u le=0.9u
+XSQ2 Q QN SS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 * clock pair steers the tail current to the pass (CK) or storage (CKN) pair
-XQC1 SP CK T VEE npn13G2 Nx=1 we=0.07u le=0.9u
-XQC2 SS CKN T VEE npn13G2 Nx=1 we=0.07u le=0.9u
-* tail source
-XQT T BIAS TE VEE npn13G2 Nx=1 we=0.07u le=0.9u
-XRE TE VEE VEE rsil w=1u l=5u
+XCQ1 SP CK T VEE npn13G2 Nx=1 we=0.07u le=0.9u
+XCQ2 SS CKN T VEE npn13G2 Nx=1 we=0.07u le=0.9u
+* tail source: the shared bias line, a wide rsil for 2.4 mA
+XTQ T BIAS TE VEE npn13G2 Nx=1 we=0.07u le=0.9u
+XRE TE VEE VEE rsil w=3u l=5u
 .ends idx_latch

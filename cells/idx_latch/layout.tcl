@@ -1,129 +1,178 @@
-# CML latch (the first paper's master stage, Fig. 8), drawn for a small
-# output capacitance. The tail source (idx_tail, mirrored, at the right end),
-# the clock pair (idx_pair: CK, SP collector, T, SS collector, CKN), right of
-# the four upper npn13G2 drawn here, nested: pass PQ1 (C = QN),
-# storage SQ1 (C = QN, B = Q), storage SQ2 (C = Q, B = QN), pass PQ2
-# (C = Q), each load rppd standing over the gap between its two collectors.
-# Q and QN are each one Metal1 bar over the two collectors it joins, the
-# load's lower head on it: the DC path (load, bar, collector) has no via
-# and no Metal2/3. Everything else on Q/QN carries a base current only and
-# is a 0.42 um Metal2 line: the cross-coupled bases, the Q and QN pin stubs.
-# SP and SS (a whole tail current) run on 0.84 um Metal3/Metal4 with 2 x 2
-# via arrays: SS below the devices, SP above them. The upper rings stand
-# 0.24 um apart (Magic DRC and run_drc.py pass; their VEE straps are 0.32 um
-# apart), which leaves 1.64 um outside TRANS in each gap for the stubs.
+# CML latch (the first paper's master stage, Fig. 8), drawn for speed at a
+# 2.4 mA tail (idx_latch sizes; near the npn13G2 peak-fT current): every
+# device drawn here, one row of rings 0.24 um apart: pass PQ1, storage
+# SQ1, storage SQ2, pass PQ2 (the quad,
+# at the load end the divider faces its neighbour), clock pair CQ1 CQ2,
+# tail TQ with its rsil RE.
+# Q and QN: each output has its two collectors, and each collector its own
+# rppd load (two in parallel = the load; rl_w is each one's width) straight
+# above it on a short Metal1 leg, 2.6 um wide (1 mA/um) up to the link and
+# 1.3 um above it. A 0.7 um Metal2 link joins the two legs: it carries at
+# most half the tail current. So no wide bar runs along the quad and the
+# fast nodes stay small.
+# The cross-couple: SQ1's base up beside its emitter on Metal2 into the Q
+# link; SQ2's base across it on Metal3 and over to SQ1's leg (QN). Every
+# base leaves its strip sideways, so no wire detours below the ring.
+# SP (pass emitters to CQ1) on Metal4 below the emitters, SS (storage
+# emitters to CQ2) on Metal5 at emitter height, T (clock emitters to TQ) on
+# Metal2/Metal3: 1.3 um (2 mA/um), via arrays of 3 x 3 cuts (0.4 mA a cut).
 # Transparent while CK is high, holding while CK is low.
-# Pins: D DN CK CKN Q QN (Metal2 stubs in the pin band), VCC VEE BIAS.
-set tv [idx::p track_v]
+# Pins (Metal2 stubs): CK CKN through the pin band; D DN Q QN up to its
+# third track (tcl/pitch.tcl); VCC VEE BIAS.
+set tv  [idx::p track_v]
+set nx  [idx::s idx_latch nx]
+set rlw [idx::s idx_latch rl_w]
+set rll [idx::s idx_latch rl_l]
+set rew [idx::s idx_latch re_w]
+set rel [idx::s idx_latch re_l]
+set wq  [expr {6.30 + 1.85 * ($nx - 1)}]
+# rings 0.24 um apart (their pSD merge; pSD.b forbids 0.02..0.31 of
+# space), the first 1.44 from the edge; pins snap to the 0.48 grid
+set pq  [expr {$wq + 0.24}]
+set e0  1.44
 set snap [list apply {{tv x} {expr {$tv * round($x / $tv)}}} $tv]
-# g: the gap between the rings of the upper devices (tests/damage.tcl
-# latch_ox places them the same way); e0: the quad's left
-# margin (the D stub, 0.96 from the edge, clear of PQ1's ring)
-set g  0.24
-set e0 1.44
-set wq [expr {6.30 + 1.85 * ([idx::s idx_pair nx] - 1)}]
-set rlw [idx::s idx_rload rl_w]
-set rll [idx::s idx_rload rl_l]
-
-# the drawn quad from the left edge (its load ends face a neighbour: the
-# divider puts its buffer there), then the clock pair and the tail source
-set wt [dict get [idx::lay::leaf idx_tail] width]
-set wp [dict get [idx::lay::leaf idx_pair] width]
-set p0 $e0
-set xd 0.96
-set xdn [{*}$snap [expr {$p0 + 4 * $wq + 3 * $g + 0.96}]]
-set x0 [expr {$tv * ceil(($xdn + 0.96) / $tv - 1e-9)}]
-set cw [expr {$x0 + $wp + $wt}]
+set names {PQ1 SQ1 SQ2 PQ2 CQ1 CQ2 TQ}
+set rx  [expr {$e0 + 6 * $pq + $wq + 1.0}]
+set cw  [expr {$tv * ceil(($rx + $rew + 0.9) / $tv - 1e-9)}]
 idx::lay::begin idx_latch $cw
-set P(CLK) [idx::lay::place idx_pair CLK $x0]
-set P(TAIL) [idx::lay::place idx_tail TAIL [expr {$x0 + $wp}] 1]
-idx::lay::subtap 0.36 [expr {$x0 - 0.36}]
-
-# the four upper devices
-foreach inst {PQ1 SQ1 SQ2 PQ2} k {0 1 2 3} {
-    set Q($inst) [idx::lay::npn $inst [expr {$p0 + $k * ($wq + $g)}] 4.20 [idx::s idx_pair nx]]
-    set X($inst) [dict get $Q($inst) ox]
+idx::lay::subtap 0.36 [expr {$cw - 0.36}]
+foreach n $names k {0 1 2 3 4 5 6} {
+    set Q($n) [idx::lay::npn $n [expr {$e0 + $k * $pq}] 4.20 $nx]
+    set X($n) [dict get $Q($n) ox]
 }
-set oy [dict get $Q(PQ1) oy]
-# gap centres between the rings
-set gc1 [expr {($X(PQ1) + $X(SQ1)) / 2.0}]
-set gc2 [expr {($X(SQ1) + $X(SQ2)) / 2.0}]
-set gc3 [expr {($X(SQ2) + $X(PQ2)) / 2.0}]
-
-# Q / QN: collectors up on 1.6 um Metal1 into one bar over the ring tops
-set ybar0 10.62
-set ybar1 12.22
-set xq  [expr {$gc2 - 0.40}]
-set xqn [{*}$snap $gc1]
-set xb  [expr {$gc2 + 0.40}]
-foreach inst {PQ1 SQ1 SQ2 PQ2} {
-    idx::lay::rect metal1 [expr {$X($inst) - 0.80}] [expr {[dict get $Q($inst) csy] - 0.08}] [expr {$X($inst) + 0.80}] $ybar1
-}
-idx::lay::rect metal1 [expr {$X(PQ1) - 0.80}] $ybar0 [expr {$X(SQ1) + 0.80}] $ybar1
-idx::lay::rect metal1 [expr {$xq - 0.35}] $ybar0 [expr {$X(PQ2) + 0.80}] $ybar1
-
-# loads: rppd over each collector gap, lower head on the bar, upper head
-# on Metal1 up to the VCC rail
+set oy  [dict get $Q(PQ1) oy]
+# collector legs start 0.08 below the strip centre: 0.28 above the
+# emitter Metal1 (M1.b)
+set cy  [dict get $Q(PQ1) csy]
+# widths: a whole tail current on Metal1 / Metal2-5; half of it on Metal2
+set w1 2.6
+set w2 1.3
+set wl 0.7
+# a via array for a whole tail current (3 x 3 cuts) centred on x y
+proc lat_via9 {v x y} { idx::lay::via $v [expr {$x - 0.525}] [expr {$y - 0.525}] [expr {$x + 0.525}] [expr {$y + 0.525}] }
+proc lat_via4 {v x y} { idx::lay::via $v [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}] }
 set vccb [expr {[idx::p row_h] - [idx::p rail_w] / 2.0}]
-foreach gc [list $gc1 $gc3] inst {RL2 RL1} {
-    lassign [idx::lay::dev rppd $inst [expr {$gc - $rlw / 2.0}] [expr {$ybar1 - 0.30}] [list w $rlw l $rll guard 0 bar 1 vias 0]] r0 s0 r1 s1
+
+# loads: one rppd over each quad collector on its Metal1 leg; upper head
+# on Metal1 up to the VCC rail
+set yr 11.92
+set yl 9.08
+foreach n {PQ1 SQ1 SQ2 PQ2} r {RL1 RL2 RL3 RL4} {
+    set x $X($n)
+    # the leg: a whole tail current up to the link, half of it above
+    idx::lay::rect metal1 [expr {$x - $w1 / 2}] [expr {$cy - 0.08}] [expr {$x + $w1 / 2}] [expr {$yl + $wl / 2}]
+    idx::lay::rect metal1 [expr {$x - $w2 / 2}] [expr {$cy - 0.08}] [expr {$x + $w2 / 2}] [expr {$yr + 0.38}]
+    lassign [idx::lay::dev rppd $r [expr {$x - $rlw / 2.0}] $yr [list w $rlw l $rll guard 0 bar 1 vias 0]] r0 s0 r1 s1
     idx::lay::rect metal1 $r0 [expr {$s1 - 0.30}] $r1 [expr {$vccb + 0.20}]
+    # the link's via1 (half a tail current: 2 x 2 cuts)
+    lat_via4 via1 $x $yl
+}
+# the links: QN PQ1-SQ1, Q SQ2-PQ2 (drawn on to SQ1's base below)
+idx::lay::rect metal2 [expr {$X(PQ1) - 0.37}] [expr {$yl - $wl / 2}] [expr {$X(SQ1) + 0.37}] [expr {$yl + $wl / 2}]
+idx::lay::rect metal2 [expr {$X(SQ2) - 0.37}] [expr {$yl - $wl / 2}] [expr {$X(PQ2) + 0.37}] [expr {$yl + $wl / 2}]
+
+# bases: the base strip's Metal1 out sideways to a via1 at XS beside the
+# emitter (no detour below the ring)
+proc lat_base {q xs} {
+    set ox [dict get $q ox]
+    set y [dict get $q bsy]
+    idx::lay::rect metal1 [expr {min($ox, $xs) - 0.12}] [expr {$y - 0.12}] [expr {max($ox, $xs) + 0.12}] [expr {$y + 0.12}]
+    idx::lay::via via1 [expr {$xs - 0.15}] [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y + 0.15}]
+}
+set wb  [idx::p stub_w_base]
+set ybs [dict get $Q(PQ1) bsy]
+# data pins reach the three lower pin-band tracks (the divider's slots),
+# the clock pins all five
+set ytop3 [expr {[lindex [idx::p trk_y] 2] + [idx::p trk_w] / 2.0}]
+proc lat_pin {name x y0 y1 w} { idx::lay::pin $name metal2 [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1 }
+# base stubs 1.44..1.92 beside the emitter (its Metal2 strip is 1.85 wide)
+set xd  [{*}$snap [expr {$X(PQ1) - 1.68}]]
+set xdn [{*}$snap [expr {$X(PQ2) + 1.68}]]
+set xck [{*}$snap [expr {$X(CQ1) - 1.68}]]
+set xckn [{*}$snap [expr {$X(CQ2) + 1.68}]]
+foreach n {PQ1 PQ2 CQ1 CQ2} pn {D DN CK CKN} xs [list $xd $xdn $xck $xckn] {
+    lat_base $Q($n) $xs
+    if {$pn in {D DN}} {
+        lat_pin $pn $xs [expr {$ybs - 0.21}] $ytop3 $wb
+    } else {
+        idx::lay::stub $pn $xs [expr {$ybs - 0.21}] signal $wb
+    }
+}
+# SQ1 (base on Q): up beside its emitter into the Q link
+set xgl [expr {$X(SQ1) + 1.68}]
+lat_base $Q(SQ1) $xgl
+idx::lay::wire metal2 0.30 $xgl $ybs $xgl $yl
+idx::lay::rect metal2 [expr {$xgl - 0.15}] [expr {$yl - $wl / 2}] [expr {$X(SQ2) + 0.37}] [expr {$yl + $wl / 2}]
+# SQ2 (base on QN): Metal3 up beside its emitter past the Q link (via1 and
+# via2 apart: Magic does not stack them), Metal2 over to SQ1's leg
+set yx 10.30
+set xgr [expr {$X(SQ2) - 1.68}]
+set yv2 [expr {$ybs + 0.60}]
+lat_base $Q(SQ2) $xgr
+idx::lay::wire metal2 0.30 $xgr $ybs $xgr $yv2
+foreach y [list $yv2 $yx] {
+    idx::lay::via via2 [expr {$xgr - 0.10}] [expr {$y - 0.10}] [expr {$xgr + 0.10}] [expr {$y + 0.10}]
+}
+idx::lay::wire metal3 0.30 $xgr $yv2 $xgr $yx
+set xs1 [expr {$X(SQ1) + $w2 / 2 - 0.25}]
+idx::lay::wire metal2 0.30 $xgr $yx $xs1 $yx
+idx::lay::via via1 [expr {$xs1 - 0.15}] [expr {$yx - 0.15}] [expr {$xs1 + 0.15}] [expr {$yx + 0.15}]
+
+# output pins on the storage legs
+set yq 11.30
+foreach n {SQ2 SQ1} pn {Q QN} {
+    set x [{*}$snap $X($n)]
+    idx::lay::via via1 [expr {$x - 0.15}] [expr {$yq - 0.15}] [expr {$x + 0.15}] [expr {$yq + 0.15}]
+    lat_pin $pn $x [expr {$yq - 0.21}] $ytop3 $wb
 }
 
-# bases: pass pair to the D / DN stubs at the quad's ends; the storage
-# pair crossed: SQ1's base up the Q stub (x = xq, it joins the Q bar),
-# SQ2's base up a line at xb, then on Metal3 over to the QN stub
-idx::lay::base_out $Q(PQ1) $xd
-idx::lay::base_out $Q(PQ2) $xdn
-idx::lay::base_out $Q(SQ1) $xq
-idx::lay::base_out $Q(SQ2) $xb
-set wb [idx::p stub_w_base]
-idx::lay::stub D  $xd 3.79 signal $wb
-idx::lay::stub DN $xdn 3.79 signal $wb
-# (pins in the schematic's order: D DN CK CKN Q QN)
-foreach {name pin} {CK B1 CKN B2} {
-    lassign [dict get $P(CLK) pins $pin] a b c d
-    idx::lay::pin $name metal2 $a $b $c $d
+# emitters of the quad: a 3 x 3 via2 array onto Metal3 pads
+foreach n {PQ1 SQ1 SQ2 PQ2} { lat_via9 via2 $X($n) $oy }
+# SP: pass emitters down to Metal4 at ysp, east to CQ1, up to its collector
+set ysp 5.50
+set yc  9.95
+foreach n {PQ1 PQ2} {
+    idx::lay::wire metal3 $w2 $X($n) $oy $X($n) $ysp
+    lat_via9 via3 $X($n) $ysp
 }
-idx::lay::stub Q  $xq 3.79 signal $wb
-idx::lay::stub QN $xqn $ybar0 signal $wb
-set yj 12.65
-idx::lay::wire metal2 0.30 $xb 3.85 $xb $yj
-foreach x [list $xq $xqn] {
-    idx::lay::via via1 [expr {$x - 0.15}] 11.27 [expr {$x + 0.15}] 11.57
+idx::lay::wire metal4 $w2 $X(PQ1) $ysp $X(CQ1) $ysp $X(CQ1) $yc
+# SS: storage emitters up to Metal5 at emitter height, east to CQ2, up to
+# its collector
+foreach n {SQ1 SQ2} { lat_via9 via3 $X($n) $oy; lat_via9 via4 $X($n) $oy }
+idx::lay::wire metal5 $w2 $X(SQ1) $oy $X(CQ2) $oy $X(CQ2) $yc
+# clock-pair and tail collectors: a short leg, via1 low, via2.. high (Magic
+# does not stack via1 and via2)
+set yv1 9.00
+foreach n {CQ1 CQ2 TQ} top {metal4 metal5 metal3} {
+    set x $X($n)
+    idx::lay::rect metal1 [expr {$x - $w1 / 2}] [expr {$cy - 0.08}] [expr {$x + $w1 / 2}] [expr {$yv1 + 0.60}]
+    lat_via9 via1 $x $yv1
+    idx::lay::rect metal2 [expr {$x - $w2 / 2}] [expr {$yv1 - 0.60}] [expr {$x + $w2 / 2}] [expr {$yc + 0.60}]
+    lat_via9 via2 $x $yc
+    if {$top ne "metal3"} { lat_via9 via3 $x $yc }
+    if {$top eq "metal5"} { lat_via9 via4 $x $yc }
 }
-foreach x [list $xb $xqn] {
-    idx::lay::via via2 [expr {$x - 0.10}] [expr {$yj - 0.10}] [expr {$x + 0.10}] [expr {$yj + 0.10}]
-}
-idx::lay::wire metal3 0.32 $xqn $yj $xb $yj
+# T: clock emitters joined on Metal2, up to Metal3 at CQ2, east to TQ's
+# collector
+idx::lay::rect metal2 $X(CQ1) [expr {$oy - $w2 / 2}] $X(CQ2) [expr {$oy + $w2 / 2}]
+lat_via9 via2 $X(CQ2) $oy
+idx::lay::wire metal3 $w2 $X(CQ2) $oy $X(TQ) $oy $X(TQ) $yc
 
-# SS: storage emitters joined on Metal3, down the middle gap, east below
-# the devices on Metal4 (Metal3 there would run beside the bias track) to the clock pair's SS collector stub
-set w3 [idx::p trk_w]
-set ylow 4.45
-set ycs 11.55
-idx::lay::emitter_up $Q(SQ1)
-idx::lay::emitter_up $Q(SQ2)
-set xss [idx::lay::xof $P(CLK) C2]
-set xsp [idx::lay::xof $P(CLK) C1]
-idx::lay::wire metal3 $w3 $X(SQ1) $oy $X(SQ2) $oy $gc2 $oy $gc2 $ylow
-idx::lay::wire metal4 $w3 $gc2 $ylow $xss $ylow
-idx::lay::wire metal3 $w3 $xss $ylow $xss $ycs
-foreach x [list $gc2 $xss] {
-    idx::lay::via via3 [expr {$x - 0.31}] [expr {$ylow - 0.31}] [expr {$x + 0.31}] [expr {$ylow + 0.31}]
-}
-idx::lay::tap_stub_at $xss $ycs
-
-# SP: pass emitters up over their own collectors, joined above the rings,
-# east to the clock pair's SP collector stub
-idx::lay::emitter_up $Q(PQ1)
-idx::lay::emitter_up $Q(PQ2)
-set ysp 11.40
-idx::lay::wire metal3 $w3 $X(PQ1) $oy $X(PQ1) $ysp $xsp $ysp
-idx::lay::wire metal3 $w3 $X(PQ2) $oy $X(PQ2) $ysp
-idx::lay::tap_stub_at $xsp $ycs
-
-# T: clock pair emitters to the tail source on a pin-band track
-set xs [lsort -real [list [idx::lay::xof $P(CLK) E] [idx::lay::xof $P(TAIL) T]]]
-idx::lay::track 1 [expr {[lindex $xs 0] - 0.21}] [expr {[lindex $xs end] + 0.21}]
-foreach xv $xs { idx::lay::tap_stub 1 $xv }
+# tail: rsil standing right of TQ, lower head on VEE, upper head by a via1
+# array and Metal2 to TQ's emitter
+set tq $Q(TQ)
+lassign [idx::lay::dev rsil RE $rx 1.35 [list w $rew l $rel guard 0 bar 1 vias 0]] r0 s0 r1 s1
+idx::lay::rect metal1 $r0 0 $r1 [expr {$s0 + 0.30}]
+set cx [expr {($r0 + $r1) / 2.0}]
+idx::lay::rect metal1 $r0 [expr {$s1 - 0.30}] $r1 [expr {$s1 + 1.20}]
+lat_via9 via1 $cx [expr {$s1 + 0.55}]
+idx::lay::rect metal2 [expr {$cx - $w2 / 2}] [expr {min($oy - $w2 / 2, $s1 - 0.10)}] [expr {$cx + $w2 / 2}] [expr {max($oy + $w2 / 2, $s1 + 1.20)}]
+idx::lay::rect metal2 [expr {$X(TQ) + 0.5}] [expr {$oy - $w2 / 2}] [expr {$cx + $w2 / 2}] [expr {$oy + $w2 / 2}]
+# TQ's base to the bias track (via1 and via2 side by side)
+set by [idx::p bias_y]
+set bx0 [expr {$X(TQ) - 0.30}]
+set bx1 [expr {$X(TQ) + 0.30}]
+idx::lay::rect metal1 $bx0 [expr {$by - 0.30}] $bx1 [expr {$oy - 1.10}]
+idx::lay::via via1 [expr {$bx0 + 0.05}] [expr {$by - 0.25}] [expr {$bx1 - 0.05}] [expr {$by + 0.25}]
+idx::lay::via via2 [expr {$bx1 + 0.40}] [expr {$by - 0.25}] [expr {$bx1 + 0.90}] [expr {$by + 0.25}]
+idx::lay::rect metal2 $bx0 [expr {$by - 0.31}] [expr {$bx1 + 0.96}] [expr {$by + 0.31}]

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797397382
+timestamp 1797423819
 << checkpaint >>
 rect -1000 -1126 33256 2974
 << metal1 >>
@@ -31,16 +31,16 @@ rect 15579 1233 15621 1239
 rect 15579 1203 15585 1233
 rect 15615 1203 15621 1233
 rect 15579 1197 15621 1203
-rect 15771 1233 15813 1239
-rect 15771 1203 15777 1233
-rect 15807 1203 15813 1233
-rect 15771 1197 15813 1203
+rect 15963 1233 16005 1239
+rect 15963 1203 15969 1233
+rect 15999 1203 16005 1233
+rect 15963 1197 16005 1203
 rect 16614 703 16698 1764
 rect 16854 703 16938 1764
-rect 17739 1485 17781 1491
-rect 17739 1455 17745 1485
-rect 17775 1455 17781 1485
-rect 17739 1449 17781 1455
+rect 17547 1485 17589 1491
+rect 17547 1455 17553 1485
+rect 17583 1455 17589 1485
+rect 17547 1449 17589 1455
 rect 17931 1485 17973 1491
 rect 17931 1455 17937 1485
 rect 17967 1455 17973 1485
@@ -72,8 +72,8 @@ rect 14913 1455 14943 1485
 rect 11265 1203 11295 1233
 rect 13185 1203 13215 1233
 rect 15585 1203 15615 1233
-rect 15777 1203 15807 1233
-rect 17745 1455 17775 1485
+rect 15969 1203 15999 1233
+rect 17553 1455 17583 1485
 rect 17937 1455 17967 1485
 rect 18609 1455 18639 1485
 rect 23793 1455 23823 1485
@@ -93,10 +93,10 @@ rect 14907 1485 14949 1491
 rect 14907 1455 14913 1485
 rect 14943 1455 14949 1485
 rect 14907 1449 14949 1455
-rect 17739 1485 17781 1491
-rect 17739 1455 17745 1485
-rect 17775 1455 17781 1485
-rect 17739 1449 17781 1455
+rect 17547 1485 17589 1491
+rect 17547 1455 17553 1485
+rect 17583 1455 17589 1485
+rect 17547 1449 17589 1455
 rect 17931 1485 17973 1491
 rect 17931 1455 17937 1485
 rect 17967 1455 17973 1485
@@ -121,10 +121,10 @@ rect 15579 1233 15621 1239
 rect 15579 1203 15585 1233
 rect 15615 1203 15621 1233
 rect 15579 1197 15621 1203
-rect 15771 1233 15813 1239
-rect 15771 1203 15777 1233
-rect 15807 1203 15813 1233
-rect 15771 1197 15813 1203
+rect 15963 1233 16005 1239
+rect 15963 1203 15969 1233
+rect 15999 1203 16005 1233
+rect 15963 1197 16005 1203
 rect 18795 1233 18837 1239
 rect 18795 1203 18801 1233
 rect 18831 1203 18837 1233
@@ -142,14 +142,14 @@ rect 0 294 32256 378
 rect 9729 1707 9759 1737
 rect 14721 1455 14751 1485
 rect 14913 1455 14943 1485
-rect 17745 1455 17775 1485
+rect 17553 1455 17583 1485
 rect 17937 1455 17967 1485
 rect 18609 1455 18639 1485
 rect 23793 1455 23823 1485
 rect 11265 1203 11295 1233
 rect 13185 1203 13215 1233
 rect 15585 1203 15615 1233
-rect 15777 1203 15807 1233
+rect 15969 1203 15999 1233
 rect 18801 1203 18831 1233
 rect 20337 1203 20367 1233
 rect 22257 1203 22287 1233
@@ -178,10 +178,10 @@ rect 14903 1485 14953 1495
 rect 14903 1455 14913 1485
 rect 14943 1455 14953 1485
 rect 14903 1445 14953 1455
-rect 17735 1485 17785 1495
-rect 17735 1455 17745 1485
-rect 17775 1455 17785 1485
-rect 17735 1445 17785 1455
+rect 17543 1485 17593 1495
+rect 17543 1455 17553 1485
+rect 17583 1455 17593 1485
+rect 17543 1445 17593 1455
 rect 17927 1485 17977 1495
 rect 17927 1455 17937 1485
 rect 17967 1455 17977 1485
@@ -214,13 +214,13 @@ rect 15575 1233 15625 1245
 rect 15575 1203 15585 1233
 rect 15615 1203 15625 1233
 rect 15575 1193 15625 1203
-rect 15767 1275 15817 1285
-rect 15767 1245 15777 1275
-rect 15807 1245 15817 1275
-rect 15767 1233 15817 1245
-rect 15767 1203 15777 1233
-rect 15807 1203 15817 1233
-rect 15767 1193 15817 1203
+rect 15959 1275 16009 1285
+rect 15959 1245 15969 1275
+rect 15999 1245 16009 1275
+rect 15959 1233 16009 1245
+rect 15959 1203 15969 1233
+rect 15999 1203 16009 1233
+rect 15959 1193 16009 1203
 rect 18791 1275 18841 1285
 rect 18791 1245 18801 1275
 rect 18831 1245 18841 1275
@@ -252,12 +252,12 @@ rect 22257 1665 22287 1695
 rect 14721 1560 14751 1590
 rect 18609 1560 18639 1590
 rect 14913 1455 14943 1485
-rect 17745 1455 17775 1485
+rect 17553 1455 17583 1485
 rect 13185 1350 13215 1380
 rect 20337 1455 20367 1485
 rect 17937 1350 17967 1380
 rect 15585 1245 15615 1275
-rect 15777 1245 15807 1275
+rect 15969 1245 15999 1275
 rect 18801 1245 18831 1275
 rect 11265 1140 11295 1170
 rect 23793 1140 23823 1170
@@ -274,8 +274,8 @@ rect 18639 1560 18649 1590
 rect 14711 1550 18649 1560
 rect 14903 1485 20377 1495
 rect 14903 1455 14913 1485
-rect 14943 1455 17745 1485
-rect 17775 1455 20337 1485
+rect 14943 1455 17553 1485
+rect 17583 1455 20337 1485
 rect 20367 1455 20377 1485
 rect 14903 1445 20377 1455
 rect 13175 1380 17977 1390
@@ -285,8 +285,8 @@ rect 17967 1350 17977 1380
 rect 13175 1340 17977 1350
 rect 15575 1275 18841 1285
 rect 15575 1245 15585 1275
-rect 15615 1245 15777 1275
-rect 15807 1245 18801 1275
+rect 15615 1245 15969 1275
+rect 15999 1245 18801 1275
 rect 18831 1245 18841 1275
 rect 15575 1235 18841 1245
 rect 11255 1170 23833 1180
@@ -295,27 +295,27 @@ rect 11295 1140 23793 1170
 rect 23823 1140 23833 1170
 rect 11255 1130 23833 1140
 use idx_bias  BIAS
-timestamp 1797397166
+timestamp 1797423719
 transform 1 0 288 0 1 0
 box 0 -126 1296 1974
 use idx_efbuf  EF
-timestamp 1797397166
+timestamp 1797423719
 transform 1 0 15696 0 1 0
 box 0 -126 2160 1974
 use idx_latch_cs  M
-timestamp 1797397191
+timestamp 1797423799
 transform -1 0 15696 0 1 0
 box 0 -126 14112 1974
 use idx_latch_cs  S
-timestamp 1797397191
+timestamp 1797423799
 transform 1 0 17856 0 1 0
 box 0 -126 14112 1974
 use idx_tap  TL
-timestamp 1797397165
+timestamp 1797423719
 transform 1 0 0 0 1 0
 box 0 -126 288 1974
 use idx_tap  TR
-timestamp 1797397165
+timestamp 1797423719
 transform 1 0 31968 0 1 0
 box 0 -126 288 1974
 << labels >>

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797398493
+timestamp 1797423820
 << checkpaint >>
 rect -1000 -1126 35416 2974
 << metal1 >>
@@ -36,10 +36,10 @@ rect 11451 1359 11493 1365
 rect 11451 1329 11457 1359
 rect 11487 1329 11493 1359
 rect 11451 1323 11493 1329
-rect 15771 1359 15813 1365
-rect 15771 1329 15777 1359
-rect 15807 1329 15813 1359
-rect 15771 1323 15813 1329
+rect 15963 1359 16005 1365
+rect 15963 1329 15969 1359
+rect 15999 1329 16005 1359
+rect 15963 1323 16005 1329
 rect 4203 1203 4209 1233
 rect 4239 1203 4245 1233
 rect 4203 379 4245 1203
@@ -77,24 +77,20 @@ rect 14751 1203 14757 1233
 rect 14715 1197 14757 1203
 rect 16614 703 16698 1764
 rect 16854 703 16938 1764
-rect 17739 1485 17781 1491
-rect 17739 1455 17745 1485
-rect 17775 1455 17781 1485
-rect 17739 1449 17781 1455
-rect 17931 1233 17973 1239
-rect 17931 1203 17937 1233
-rect 17967 1203 17973 1233
-rect 17931 1197 17973 1203
+rect 17547 1485 17589 1491
+rect 17547 1455 17553 1485
+rect 17583 1455 17589 1485
+rect 17547 1449 17589 1455
+rect 18123 1233 18165 1239
+rect 18123 1203 18129 1233
+rect 18159 1203 18165 1233
+rect 18123 1197 18165 1203
 rect 18774 703 18858 1764
 rect 19014 703 19098 1764
 rect 29547 1737 29589 1743
 rect 29547 1707 29553 1737
 rect 29583 1707 29589 1737
 rect 29547 1701 29589 1707
-rect 19899 1611 19941 1617
-rect 19899 1581 19905 1611
-rect 19935 1581 19941 1611
-rect 19899 1575 19941 1581
 rect 24411 1611 24453 1617
 rect 24411 1581 24417 1611
 rect 24447 1581 24453 1611
@@ -103,6 +99,10 @@ rect 31467 1611 31509 1617
 rect 31467 1581 31473 1611
 rect 31503 1581 31509 1611
 rect 31467 1575 31509 1581
+rect 19707 1485 19749 1491
+rect 19707 1455 19713 1485
+rect 19743 1455 19749 1485
+rect 19707 1449 19749 1455
 rect 20955 1485 20997 1491
 rect 20955 1455 20961 1485
 rect 20991 1455 20997 1485
@@ -163,7 +163,7 @@ rect 7857 1455 7887 1485
 rect 14913 1455 14943 1485
 rect 15585 1455 15615 1485
 rect 11457 1329 11487 1359
-rect 15777 1329 15807 1359
+rect 15969 1329 15999 1359
 rect 4209 1203 4239 1233
 rect 5937 1203 5967 1233
 rect 6129 1203 6159 1233
@@ -173,12 +173,12 @@ rect 11265 1203 11295 1233
 rect 12993 1203 13023 1233
 rect 13185 1203 13215 1233
 rect 14721 1203 14751 1233
-rect 17745 1455 17775 1485
-rect 17937 1203 17967 1233
+rect 17553 1455 17583 1485
+rect 18129 1203 18159 1233
 rect 29553 1707 29583 1737
-rect 19905 1581 19935 1611
 rect 24417 1581 24447 1611
 rect 31473 1581 31503 1611
+rect 19713 1455 19743 1485
 rect 20961 1455 20991 1485
 rect 25953 1329 25983 1359
 rect 33009 1329 33039 1359
@@ -209,10 +209,6 @@ rect 4395 1611 4437 1617
 rect 4395 1581 4401 1611
 rect 4431 1581 4437 1611
 rect 4395 1575 4437 1581
-rect 19899 1611 19941 1617
-rect 19899 1581 19905 1611
-rect 19935 1581 19941 1611
-rect 19899 1575 19941 1581
 rect 24411 1611 24453 1617
 rect 24411 1581 24417 1611
 rect 24447 1581 24453 1611
@@ -233,10 +229,14 @@ rect 15579 1485 15621 1491
 rect 15579 1455 15585 1485
 rect 15615 1455 15621 1485
 rect 15579 1449 15621 1455
-rect 17739 1485 17781 1491
-rect 17739 1455 17745 1485
-rect 17775 1455 17781 1485
-rect 17739 1449 17781 1455
+rect 17547 1485 17589 1491
+rect 17547 1455 17553 1485
+rect 17583 1455 17589 1485
+rect 17547 1449 17589 1455
+rect 19707 1485 19749 1491
+rect 19707 1455 19713 1485
+rect 19743 1455 19749 1485
+rect 19707 1449 19749 1455
 rect 20955 1485 20997 1491
 rect 20955 1455 20961 1485
 rect 20991 1455 20997 1485
@@ -245,10 +245,10 @@ rect 11451 1359 11493 1365
 rect 11451 1329 11457 1359
 rect 11487 1329 11493 1359
 rect 11451 1323 11493 1329
-rect 15771 1359 15813 1365
-rect 15771 1329 15777 1359
-rect 15807 1329 15813 1359
-rect 15771 1323 15813 1329
+rect 15963 1359 16005 1365
+rect 15963 1329 15969 1359
+rect 15999 1329 16005 1359
+rect 15963 1323 16005 1329
 rect 25947 1359 25989 1365
 rect 25947 1329 25953 1359
 rect 25983 1329 25989 1359
@@ -293,10 +293,10 @@ rect 14715 1233 14757 1239
 rect 14715 1203 14721 1233
 rect 14751 1203 14757 1233
 rect 14715 1197 14757 1203
-rect 17931 1233 17973 1239
-rect 17931 1203 17937 1233
-rect 17967 1203 17973 1233
-rect 17931 1197 17973 1203
+rect 18123 1233 18165 1239
+rect 18123 1203 18129 1233
+rect 18159 1203 18165 1233
+rect 18123 1197 18165 1203
 rect 20091 1233 20133 1239
 rect 20091 1203 20097 1233
 rect 20127 1203 20133 1233
@@ -343,16 +343,16 @@ rect 2673 1707 2703 1737
 rect 9729 1707 9759 1737
 rect 29553 1707 29583 1737
 rect 4401 1581 4431 1611
-rect 19905 1581 19935 1611
 rect 24417 1581 24447 1611
 rect 31473 1581 31503 1611
 rect 7857 1455 7887 1485
 rect 14913 1455 14943 1485
 rect 15585 1455 15615 1485
-rect 17745 1455 17775 1485
+rect 17553 1455 17583 1485
+rect 19713 1455 19743 1485
 rect 20961 1455 20991 1485
 rect 11457 1329 11487 1359
-rect 15777 1329 15807 1359
+rect 15969 1329 15999 1359
 rect 25953 1329 25983 1359
 rect 33009 1329 33039 1359
 rect 4209 1203 4239 1233
@@ -364,7 +364,7 @@ rect 11265 1203 11295 1233
 rect 12993 1203 13023 1233
 rect 13185 1203 13215 1233
 rect 14721 1203 14751 1233
-rect 17937 1203 17967 1233
+rect 18129 1203 18159 1233
 rect 20097 1203 20127 1233
 rect 20769 1203 20799 1233
 rect 22497 1203 22527 1233
@@ -399,7 +399,7 @@ rect 24447 1665 24457 1695
 rect 4391 1611 4441 1621
 rect 4391 1560 4401 1611
 rect 4431 1560 4441 1611
-rect 19895 1611 19945 1621
+rect 24407 1611 24457 1665
 rect 4391 1550 4441 1560
 rect 14903 1590 14953 1600
 rect 14903 1560 14913 1590
@@ -421,14 +421,27 @@ rect 4199 1170 4249 1203
 rect 5927 1233 5977 1350
 rect 11447 1359 11497 1455
 rect 14903 1485 14953 1560
-rect 19895 1560 19905 1611
-rect 19935 1560 19945 1611
-rect 24407 1611 24457 1665
+rect 19703 1590 19753 1600
+rect 19703 1560 19713 1590
+rect 19743 1560 19753 1590
 rect 24407 1581 24417 1611
 rect 24447 1581 24457 1611
 rect 24407 1571 24457 1581
 rect 29543 1590 29593 1707
-rect 19895 1550 19945 1560
+rect 14903 1455 14913 1485
+rect 14943 1455 14953 1485
+rect 14903 1445 14953 1455
+rect 15575 1485 15625 1495
+rect 15575 1455 15585 1485
+rect 15615 1455 15625 1485
+rect 11447 1329 11457 1359
+rect 11487 1329 11497 1359
+rect 15575 1380 15625 1455
+rect 17543 1485 17593 1495
+rect 17543 1455 17553 1485
+rect 17583 1455 17593 1485
+rect 17543 1445 17593 1455
+rect 19703 1485 19753 1560
 rect 29543 1560 29553 1590
 rect 29583 1560 29593 1590
 rect 31463 1695 31513 1705
@@ -439,29 +452,19 @@ rect 31463 1581 31473 1611
 rect 31503 1581 31513 1611
 rect 31463 1571 31513 1581
 rect 29543 1550 29593 1560
-rect 14903 1455 14913 1485
-rect 14943 1455 14953 1485
-rect 14903 1445 14953 1455
-rect 15575 1485 15625 1495
-rect 15575 1455 15585 1485
-rect 15615 1455 15625 1485
-rect 11447 1329 11457 1359
-rect 11487 1329 11497 1359
-rect 15575 1380 15625 1455
-rect 17735 1485 17785 1495
-rect 17735 1455 17745 1485
-rect 17775 1455 17785 1485
-rect 17735 1445 17785 1455
+rect 19703 1455 19713 1485
+rect 19743 1455 19753 1485
+rect 19703 1445 19753 1455
 rect 20951 1485 21001 1495
 rect 20951 1455 20961 1485
 rect 20991 1455 21001 1485
 rect 15575 1350 15585 1380
 rect 15615 1350 15625 1380
 rect 15575 1340 15625 1350
-rect 15767 1380 15817 1390
+rect 15959 1380 16009 1390
 rect 11447 1319 11497 1329
-rect 15767 1329 15777 1380
-rect 15807 1329 15817 1380
+rect 15959 1329 15969 1380
+rect 15999 1329 16009 1380
 rect 20951 1380 21001 1455
 rect 20951 1350 20961 1380
 rect 20991 1350 21001 1380
@@ -469,7 +472,7 @@ rect 20951 1340 21001 1350
 rect 22487 1485 22537 1495
 rect 22487 1455 22497 1485
 rect 22527 1455 22537 1485
-rect 15767 1319 15817 1329
+rect 15959 1319 16009 1329
 rect 8519 1275 8569 1285
 rect 8519 1245 8529 1275
 rect 8559 1245 8569 1275
@@ -502,9 +505,9 @@ rect 11255 1203 11265 1233
 rect 11295 1203 11305 1233
 rect 11255 1170 11305 1203
 rect 12983 1233 13033 1245
-rect 17927 1275 17977 1285
-rect 17927 1245 17937 1275
-rect 17967 1245 17977 1275
+rect 18119 1275 18169 1285
+rect 18119 1245 18129 1275
+rect 18159 1245 18169 1275
 rect 12983 1203 12993 1233
 rect 13023 1203 13033 1233
 rect 12983 1193 13033 1203
@@ -522,10 +525,10 @@ rect 14711 1233 14761 1243
 rect 14711 1203 14721 1233
 rect 14751 1203 14761 1233
 rect 14711 855 14761 1203
-rect 17927 1233 17977 1245
-rect 17927 1203 17937 1233
-rect 17967 1203 17977 1233
-rect 17927 1193 17977 1203
+rect 18119 1233 18169 1245
+rect 18119 1203 18129 1233
+rect 18159 1203 18169 1233
+rect 18119 1193 18169 1203
 rect 20087 1233 20137 1243
 rect 20087 1203 20097 1233
 rect 20127 1203 20137 1233
@@ -623,21 +626,20 @@ rect 14913 1560 14943 1590
 rect 7857 1455 7887 1485
 rect 11457 1455 11487 1485
 rect 5937 1350 5967 1380
-rect 19905 1581 19935 1590
-rect 19905 1560 19935 1581
+rect 19713 1560 19743 1590
+rect 17553 1455 17583 1485
 rect 29553 1560 29583 1590
 rect 31473 1665 31503 1695
-rect 17745 1455 17775 1485
 rect 15585 1350 15615 1380
-rect 15777 1359 15807 1380
-rect 15777 1350 15807 1359
+rect 15969 1359 15999 1380
+rect 15969 1350 15999 1359
 rect 20961 1350 20991 1380
 rect 22497 1455 22527 1485
 rect 8529 1245 8559 1275
 rect 4209 1140 4239 1170
 rect 6129 720 6159 750
 rect 12993 1245 13023 1275
-rect 17937 1245 17967 1275
+rect 18129 1245 18159 1275
 rect 11265 1140 11295 1170
 rect 7665 615 7695 645
 rect 14721 825 14751 855
@@ -664,29 +666,29 @@ rect 2663 1655 31513 1665
 rect 4391 1590 29593 1600
 rect 4391 1560 4401 1590
 rect 4431 1560 14913 1590
-rect 14943 1560 19905 1590
-rect 19935 1560 29553 1590
+rect 14943 1560 19713 1590
+rect 19743 1560 29553 1590
 rect 29583 1560 29593 1590
 rect 4391 1550 29593 1560
 rect 7847 1485 22537 1495
 rect 7847 1455 7857 1485
 rect 7887 1455 11457 1485
-rect 11487 1455 17745 1485
-rect 17775 1455 22497 1485
+rect 11487 1455 17553 1485
+rect 17583 1455 22497 1485
 rect 22527 1455 22537 1485
 rect 7847 1445 22537 1455
 rect 5927 1380 21001 1390
 rect 5927 1350 5937 1380
 rect 5967 1350 15585 1380
-rect 15615 1350 15777 1380
-rect 15807 1350 20961 1380
+rect 15615 1350 15969 1380
+rect 15999 1350 20961 1380
 rect 20991 1350 21001 1380
 rect 5927 1340 21001 1350
 rect 8519 1275 28057 1285
 rect 8519 1245 8529 1275
 rect 8559 1245 12993 1275
-rect 13023 1245 17937 1275
-rect 17967 1245 28017 1275
+rect 13023 1245 18129 1275
+rect 18159 1245 28017 1275
 rect 28047 1245 28057 1275
 rect 8519 1235 28057 1245
 rect 4199 1170 33049 1180
@@ -721,39 +723,39 @@ rect 20127 510 29745 540
 rect 29775 510 29785 540
 rect 13175 500 29785 510
 use idx_bias  BIAS
-timestamp 1797398461
+timestamp 1797423719
 transform 1 0 288 0 1 0
 box 0 -126 1296 1974
 use idx_efbuf  EF1
-timestamp 1797398461
+timestamp 1797423719
 transform 1 0 15696 0 1 0
 box 0 -126 2160 1974
 use idx_efbuf  EF2
-timestamp 1797398461
+timestamp 1797423719
 transform 1 0 17856 0 1 0
 box 0 -126 2160 1974
 use idx_latch_rd  MA
-timestamp 1797398482
+timestamp 1797423799
 transform -1 0 8640 0 1 0
 box 0 -126 7056 1974
 use idx_latch_rd  MB
-timestamp 1797398482
+timestamp 1797423799
 transform -1 0 15696 0 1 0
 box 0 -126 7056 1974
 use idx_latch_rd  SA
-timestamp 1797398482
+timestamp 1797423799
 transform 1 0 20016 0 1 0
 box 0 -126 7056 1974
 use idx_latch_rd  SB
-timestamp 1797398482
+timestamp 1797423799
 transform 1 0 27072 0 1 0
 box 0 -126 7056 1974
 use idx_tap  TL
-timestamp 1797398460
+timestamp 1797423719
 transform 1 0 0 0 1 0
 box 0 -126 288 1974
 use idx_tap  TR
-timestamp 1797398460
+timestamp 1797423719
 transform 1 0 34128 0 1 0
 box 0 -126 288 1974
 << labels >>

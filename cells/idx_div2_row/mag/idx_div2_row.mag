@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797411633
+timestamp 1797423830
 << checkpaint >>
 rect -1000 -1126 19144 2974
 << metal1 >>
@@ -31,20 +31,20 @@ rect 8523 1233 8565 1239
 rect 8523 1203 8529 1233
 rect 8559 1203 8565 1233
 rect 8523 1197 8565 1203
-rect 8715 1233 8757 1239
-rect 8715 1203 8721 1233
-rect 8751 1203 8757 1233
-rect 8715 1197 8757 1203
+rect 8907 1233 8949 1239
+rect 8907 1203 8913 1233
+rect 8943 1203 8949 1233
+rect 8907 1197 8949 1203
 rect 9558 703 9642 1764
 rect 9798 703 9882 1764
 rect 15195 1611 15237 1617
 rect 15195 1581 15201 1611
 rect 15231 1581 15237 1611
 rect 15195 1575 15237 1581
-rect 10683 1485 10725 1491
-rect 10683 1455 10689 1485
-rect 10719 1455 10725 1485
-rect 10683 1449 10725 1455
+rect 10491 1485 10533 1491
+rect 10491 1455 10497 1485
+rect 10527 1455 10533 1485
+rect 10491 1449 10533 1455
 rect 10875 1485 10917 1491
 rect 10875 1455 10881 1485
 rect 10911 1455 10917 1485
@@ -72,9 +72,9 @@ rect 7857 1455 7887 1485
 rect 4209 1203 4239 1233
 rect 6129 1203 6159 1233
 rect 8529 1203 8559 1233
-rect 8721 1203 8751 1233
+rect 8913 1203 8943 1233
 rect 15201 1581 15231 1611
-rect 10689 1455 10719 1485
+rect 10497 1455 10527 1485
 rect 10881 1455 10911 1485
 rect 11553 1455 11583 1485
 rect 16737 1329 16767 1359
@@ -97,10 +97,10 @@ rect 7851 1485 7893 1491
 rect 7851 1455 7857 1485
 rect 7887 1455 7893 1485
 rect 7851 1449 7893 1455
-rect 10683 1485 10725 1491
-rect 10683 1455 10689 1485
-rect 10719 1455 10725 1485
-rect 10683 1449 10725 1455
+rect 10491 1485 10533 1491
+rect 10491 1455 10497 1485
+rect 10527 1455 10533 1485
+rect 10491 1449 10533 1455
 rect 10875 1485 10917 1491
 rect 10875 1455 10881 1485
 rect 10911 1455 10917 1485
@@ -125,10 +125,10 @@ rect 8523 1233 8565 1239
 rect 8523 1203 8529 1233
 rect 8559 1203 8565 1233
 rect 8523 1197 8565 1203
-rect 8715 1233 8757 1239
-rect 8715 1203 8721 1233
-rect 8751 1203 8757 1233
-rect 8715 1197 8757 1203
+rect 8907 1233 8949 1239
+rect 8907 1203 8913 1233
+rect 8943 1203 8949 1233
+rect 8907 1197 8949 1203
 rect 11739 1233 11781 1239
 rect 11739 1203 11745 1233
 rect 11775 1203 11781 1233
@@ -143,14 +143,14 @@ rect 2673 1707 2703 1737
 rect 15201 1581 15231 1611
 rect 7665 1455 7695 1485
 rect 7857 1455 7887 1485
-rect 10689 1455 10719 1485
+rect 10497 1455 10527 1485
 rect 10881 1455 10911 1485
 rect 11553 1455 11583 1485
 rect 16737 1329 16767 1359
 rect 4209 1203 4239 1233
 rect 6129 1203 6159 1233
 rect 8529 1203 8559 1233
-rect 8721 1203 8751 1233
+rect 8913 1203 8943 1233
 rect 11745 1203 11775 1233
 rect 13281 1203 13311 1233
 << metal4 >>
@@ -182,10 +182,10 @@ rect 7847 1485 7897 1495
 rect 7847 1455 7857 1485
 rect 7887 1455 7897 1485
 rect 7847 1445 7897 1455
-rect 10679 1485 10729 1495
-rect 10679 1455 10689 1485
-rect 10719 1455 10729 1485
-rect 10679 1445 10729 1455
+rect 10487 1485 10537 1495
+rect 10487 1455 10497 1485
+rect 10527 1455 10537 1485
+rect 10487 1445 10537 1455
 rect 10871 1485 10921 1495
 rect 10871 1455 10881 1485
 rect 10911 1455 10921 1485
@@ -218,13 +218,13 @@ rect 8519 1233 8569 1245
 rect 8519 1203 8529 1233
 rect 8559 1203 8569 1233
 rect 8519 1193 8569 1203
-rect 8711 1275 8761 1285
-rect 8711 1245 8721 1275
-rect 8751 1245 8761 1275
-rect 8711 1233 8761 1245
-rect 8711 1203 8721 1233
-rect 8751 1203 8761 1233
-rect 8711 1193 8761 1203
+rect 8903 1275 8953 1285
+rect 8903 1245 8913 1275
+rect 8943 1245 8953 1275
+rect 8903 1233 8953 1245
+rect 8903 1203 8913 1233
+rect 8943 1203 8953 1233
+rect 8903 1193 8953 1203
 rect 11735 1275 11785 1285
 rect 11735 1245 11745 1275
 rect 11775 1245 11785 1275
@@ -252,12 +252,12 @@ rect 15201 1665 15231 1695
 rect 7665 1560 7695 1590
 rect 11553 1560 11583 1590
 rect 7857 1455 7887 1485
-rect 10689 1455 10719 1485
+rect 10497 1455 10527 1485
 rect 6129 1350 6159 1380
 rect 13281 1455 13311 1485
 rect 10881 1350 10911 1380
 rect 8529 1245 8559 1275
-rect 8721 1245 8751 1275
+rect 8913 1245 8943 1275
 rect 11745 1245 11775 1275
 rect 4209 1140 4239 1170
 rect 16737 1140 16767 1170
@@ -274,8 +274,8 @@ rect 11583 1560 11593 1590
 rect 7655 1550 11593 1560
 rect 7847 1485 13321 1495
 rect 7847 1455 7857 1485
-rect 7887 1455 10689 1485
-rect 10719 1455 13281 1485
+rect 7887 1455 10497 1485
+rect 10527 1455 13281 1485
 rect 13311 1455 13321 1485
 rect 7847 1445 13321 1455
 rect 6119 1380 10921 1390
@@ -285,8 +285,8 @@ rect 10911 1350 10921 1380
 rect 6119 1340 10921 1350
 rect 8519 1275 11785 1285
 rect 8519 1245 8529 1275
-rect 8559 1245 8721 1275
-rect 8751 1245 11745 1275
+rect 8559 1245 8913 1275
+rect 8943 1245 11745 1275
 rect 11775 1245 11785 1275
 rect 8519 1235 11785 1245
 rect 4199 1170 16777 1180
@@ -295,27 +295,27 @@ rect 4239 1140 16737 1170
 rect 16767 1140 16777 1170
 rect 4199 1130 16777 1140
 use idx_bias  BIAS
-timestamp 1797411623
+timestamp 1797423719
 transform 1 0 288 0 1 0
 box 0 -126 1296 1974
 use idx_efbuf  EF
-timestamp 1797411623
+timestamp 1797423719
 transform 1 0 8640 0 1 0
 box 0 -126 2160 1974
 use idx_latch_row  M
-timestamp 1797411629
+timestamp 1797423798
 transform -1 0 8640 0 1 0
 box 0 -126 7056 1974
 use idx_latch_row  S
-timestamp 1797411629
+timestamp 1797423798
 transform 1 0 10800 0 1 0
 box 0 -126 7056 1974
 use idx_tap  TL
-timestamp 1797411623
+timestamp 1797423719
 transform 1 0 0 0 1 0
 box 0 -126 288 1974
 use idx_tap  TR
-timestamp 1797411623
+timestamp 1797423719
 transform 1 0 17856 0 1 0
 box 0 -126 288 1974
 << labels >>

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797397379
+timestamp 1797423842
 << checkpaint >>
 rect -1000 -1126 19624 2974
 << metal1 >>
@@ -31,20 +31,20 @@ rect 8763 1233 8805 1239
 rect 8763 1203 8769 1233
 rect 8799 1203 8805 1233
 rect 8763 1197 8805 1203
-rect 8955 1233 8997 1239
-rect 8955 1203 8961 1233
-rect 8991 1203 8997 1233
-rect 8955 1197 8997 1203
+rect 9147 1233 9189 1239
+rect 9147 1203 9153 1233
+rect 9183 1203 9189 1233
+rect 9147 1197 9189 1203
 rect 9798 703 9882 1764
 rect 10038 703 10122 1764
 rect 15675 1611 15717 1617
 rect 15675 1581 15681 1611
 rect 15711 1581 15717 1611
 rect 15675 1575 15717 1581
-rect 10923 1485 10965 1491
-rect 10923 1455 10929 1485
-rect 10959 1455 10965 1485
-rect 10923 1449 10965 1455
+rect 10731 1485 10773 1491
+rect 10731 1455 10737 1485
+rect 10767 1455 10773 1485
+rect 10731 1449 10773 1455
 rect 11115 1485 11157 1491
 rect 11115 1455 11121 1485
 rect 11151 1455 11157 1485
@@ -72,9 +72,9 @@ rect 8097 1455 8127 1485
 rect 4209 1203 4239 1233
 rect 6369 1203 6399 1233
 rect 8769 1203 8799 1233
-rect 8961 1203 8991 1233
+rect 9153 1203 9183 1233
 rect 15681 1581 15711 1611
-rect 10929 1455 10959 1485
+rect 10737 1455 10767 1485
 rect 11121 1455 11151 1485
 rect 11793 1455 11823 1485
 rect 17217 1329 17247 1359
@@ -97,10 +97,10 @@ rect 8091 1485 8133 1491
 rect 8091 1455 8097 1485
 rect 8127 1455 8133 1485
 rect 8091 1449 8133 1455
-rect 10923 1485 10965 1491
-rect 10923 1455 10929 1485
-rect 10959 1455 10965 1485
-rect 10923 1449 10965 1455
+rect 10731 1485 10773 1491
+rect 10731 1455 10737 1485
+rect 10767 1455 10773 1485
+rect 10731 1449 10773 1455
 rect 11115 1485 11157 1491
 rect 11115 1455 11121 1485
 rect 11151 1455 11157 1485
@@ -125,10 +125,10 @@ rect 8763 1233 8805 1239
 rect 8763 1203 8769 1233
 rect 8799 1203 8805 1233
 rect 8763 1197 8805 1203
-rect 8955 1233 8997 1239
-rect 8955 1203 8961 1233
-rect 8991 1203 8997 1233
-rect 8955 1197 8997 1203
+rect 9147 1233 9189 1239
+rect 9147 1203 9153 1233
+rect 9183 1203 9189 1233
+rect 9147 1197 9189 1203
 rect 11979 1233 12021 1239
 rect 11979 1203 11985 1233
 rect 12015 1203 12021 1233
@@ -143,14 +143,14 @@ rect 2673 1707 2703 1737
 rect 15681 1581 15711 1611
 rect 7905 1455 7935 1485
 rect 8097 1455 8127 1485
-rect 10929 1455 10959 1485
+rect 10737 1455 10767 1485
 rect 11121 1455 11151 1485
 rect 11793 1455 11823 1485
 rect 17217 1329 17247 1359
 rect 4209 1203 4239 1233
 rect 6369 1203 6399 1233
 rect 8769 1203 8799 1233
-rect 8961 1203 8991 1233
+rect 9153 1203 9183 1233
 rect 11985 1203 12015 1233
 rect 13521 1203 13551 1233
 << metal4 >>
@@ -182,10 +182,10 @@ rect 8087 1485 8137 1495
 rect 8087 1455 8097 1485
 rect 8127 1455 8137 1485
 rect 8087 1445 8137 1455
-rect 10919 1485 10969 1495
-rect 10919 1455 10929 1485
-rect 10959 1455 10969 1485
-rect 10919 1445 10969 1455
+rect 10727 1485 10777 1495
+rect 10727 1455 10737 1485
+rect 10767 1455 10777 1485
+rect 10727 1445 10777 1455
 rect 11111 1485 11161 1495
 rect 11111 1455 11121 1485
 rect 11151 1455 11161 1485
@@ -218,13 +218,13 @@ rect 8759 1233 8809 1245
 rect 8759 1203 8769 1233
 rect 8799 1203 8809 1233
 rect 8759 1193 8809 1203
-rect 8951 1275 9001 1285
-rect 8951 1245 8961 1275
-rect 8991 1245 9001 1275
-rect 8951 1233 9001 1245
-rect 8951 1203 8961 1233
-rect 8991 1203 9001 1233
-rect 8951 1193 9001 1203
+rect 9143 1275 9193 1285
+rect 9143 1245 9153 1275
+rect 9183 1245 9193 1275
+rect 9143 1233 9193 1245
+rect 9143 1203 9153 1233
+rect 9183 1203 9193 1233
+rect 9143 1193 9193 1203
 rect 11975 1275 12025 1285
 rect 11975 1245 11985 1275
 rect 12015 1245 12025 1275
@@ -252,12 +252,12 @@ rect 15681 1665 15711 1695
 rect 7905 1560 7935 1590
 rect 11793 1560 11823 1590
 rect 8097 1455 8127 1485
-rect 10929 1455 10959 1485
+rect 10737 1455 10767 1485
 rect 6369 1350 6399 1380
 rect 13521 1455 13551 1485
 rect 11121 1350 11151 1380
 rect 8769 1245 8799 1275
-rect 8961 1245 8991 1275
+rect 9153 1245 9183 1275
 rect 11985 1245 12015 1275
 rect 4209 1140 4239 1170
 rect 17217 1140 17247 1170
@@ -274,8 +274,8 @@ rect 11823 1560 11833 1590
 rect 7895 1550 11833 1560
 rect 8087 1485 13561 1495
 rect 8087 1455 8097 1485
-rect 8127 1455 10929 1485
-rect 10959 1455 13521 1485
+rect 8127 1455 10737 1485
+rect 10767 1455 13521 1485
 rect 13551 1455 13561 1485
 rect 8087 1445 13561 1455
 rect 6359 1380 11161 1390
@@ -285,8 +285,8 @@ rect 11151 1350 11161 1380
 rect 6359 1340 11161 1350
 rect 8759 1275 12025 1285
 rect 8759 1245 8769 1275
-rect 8799 1245 8961 1275
-rect 8991 1245 11985 1275
+rect 8799 1245 9153 1275
+rect 9183 1245 11985 1275
 rect 12015 1245 12025 1275
 rect 8759 1235 12025 1245
 rect 4199 1170 17257 1180
@@ -295,27 +295,27 @@ rect 4239 1140 17217 1170
 rect 17247 1140 17257 1170
 rect 4199 1130 17257 1140
 use idx_bias  BIAS
-timestamp 1797397166
+timestamp 1797423719
 transform 1 0 288 0 1 0
 box 0 -126 1296 1974
 use idx_efbuf  EF
-timestamp 1797397166
+timestamp 1797423719
 transform 1 0 8880 0 1 0
 box 0 -126 2160 1974
 use idx_latch_sp  M
-timestamp 1797397191
+timestamp 1797423801
 transform -1 0 8880 0 1 0
 box 0 -126 7296 1974
 use idx_latch_sp  S
-timestamp 1797397191
+timestamp 1797423801
 transform 1 0 11040 0 1 0
 box 0 -126 7296 1974
 use idx_tap  TL
-timestamp 1797397165
+timestamp 1797423719
 transform 1 0 0 0 1 0
 box 0 -126 288 1974
 use idx_tap  TR
-timestamp 1797397165
+timestamp 1797423719
 transform 1 0 18336 0 1 0
 box 0 -126 288 1974
 << labels >>

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797400140
+timestamp 1797423719
 << checkpaint >>
 rect -1000 -1126 3160 2974
 rect 64 -1433 2204 -1126
@@ -30,11 +30,13 @@ rect 1134 1261 1144 1341
 rect 1264 1261 1274 1341
 rect 1134 1241 1274 1261
 rect 728 1031 770 1036
+rect 267 634 309 640
+rect 267 604 273 634
+rect 303 631 309 634
+rect 303 607 471 631
+rect 303 604 309 607
+rect 267 598 309 604
 rect 148 126 190 530
-rect 429 415 489 627
-rect 429 385 444 415
-rect 474 385 489 415
-rect 429 375 489 385
 rect 728 530 733 1031
 rect 765 530 770 1031
 rect 728 126 770 530
@@ -43,13 +45,15 @@ rect 1378 530 1383 1031
 rect 1415 530 1420 1031
 rect 1609 838 1769 1722
 rect 1958 1031 2000 1036
+rect 1851 634 1893 640
+rect 1851 631 1857 634
+rect 1677 607 1857 631
+rect 1851 604 1857 607
+rect 1887 604 1893 634
+rect 1851 598 1893 604
 rect 874 126 1014 165
 rect 1134 126 1274 165
 rect 1378 126 1420 530
-rect 1659 415 1719 627
-rect 1659 385 1674 415
-rect 1704 385 1719 415
-rect 1659 375 1719 385
 rect 1958 530 1963 1031
 rect 1995 530 2000 1031
 rect 1958 126 2000 530
@@ -60,10 +64,10 @@ rect 0 -126 2160 31
 << via1 >>
 rect 884 1261 1004 1341
 rect 1144 1261 1264 1341
-rect 444 385 474 415
-rect 1674 385 1704 415
+rect 273 604 303 634
+rect 1857 604 1887 634
 << metal2 >>
-rect 75 421 117 1764
+rect 267 634 309 1512
 rect 918 1347 1002 1764
 rect 1158 1347 1242 1764
 rect 878 1341 1010 1347
@@ -78,15 +82,13 @@ rect 918 763 1002 1255
 rect 429 703 1002 763
 rect 1158 763 1242 1255
 rect 1158 703 1719 763
-rect 2043 421 2085 1764
-rect 75 415 480 421
-rect 75 385 444 415
-rect 474 385 480 415
-rect 75 379 480 385
-rect 1668 415 2085 421
-rect 1668 385 1674 415
-rect 1704 385 2085 415
-rect 1668 379 2085 385
+rect 267 604 273 634
+rect 303 604 309 634
+rect 267 598 309 604
+rect 1851 634 1893 1512
+rect 1851 604 1857 634
+rect 1887 604 1893 634
+rect 1851 598 1893 604
 << metal3 >>
 rect 0 294 2160 378
 use idx_efbuf_npn13g2_nx1  Q1
@@ -114,11 +116,11 @@ rlabel metal3 0 294 2160 378 0 BIAS
 port 3 nsew power default
 rlabel metal2 918 703 1002 1764 0 OUTP
 port 4 nsew signal default
-rlabel metal2 75 379 117 1764 0 INP
+rlabel metal2 267 598 309 1512 0 INP
 port 5 nsew signal default
 rlabel metal2 1158 703 1242 1764 0 OUTN
 port 6 nsew signal default
-rlabel metal2 2043 379 2085 1764 0 INN
+rlabel metal2 1851 598 1893 1512 0 INN
 port 7 nsew signal default
 << properties >>
 string FIXED_BBOX 0 0 2160 1848
