@@ -83,6 +83,8 @@ echo itail = \$&it
             }
             if {$corner eq "typ" && $k == 0} {
                 idx::check "tail current $tag (sizing)" $i [expr {0.95 * $it}] [expr {1.05 * $it}] mA
+                # the supply current (the rail budget of tcl/pitch.tcl)
+                lappend figs isupply_typ [format %.3f $i]
             }
             set lo [expr {min($lo, $i)}]; set hi [expr {max($hi, $i)}]
         }
