@@ -48,14 +48,16 @@ foreach x [lrange [lsort -real -decreasing -index 1 $l] 0 9] { lappend t3 [forma
 # where the time goes, by cell: the max toggle rate with one group's
 # extracted capacitors removed (tcl/divider.tcl attr)
 set fx [g $r fmax_typ_ext]
+# gain A: A - fx with its sign ("-" when either is missing)
+proc gain {a fx} { if {$a eq "-" || $fx eq "-"} { return "-" }; return [format %+d [expr {$a - $fx}]] }
 set t4 [list "| extracted capacitance removed | max toggle, typ (GHz) | gain (GHz) |" "|---|---|---|" "| none (the RC-extracted divider) | $fx | - |"]
 foreach {grp what} [list idx_latch "the two latches' own wiring (idx_latch)" $cell "the routing between the cells ($cell)" \
         idx_efbuf "the output buffer's wiring (idx_efbuf)" idx_bias "the bias cell's wiring (idx_bias)" \
         cells "all of the above (the kit's device cells keep theirs)"] {
     set v [g $r fmax_attr_$grp]
-    lappend t4 "| $what | $v | [expr {$v ne "-" && $fx ne "-" ? [format %+d [expr {$v - $fx}]] : "-"}] |"
+    lappend t4 "| $what | $v | [gain $v $fx] |"
 }
-lappend t4 "| all, and the device cells' too (the schematic) | [g $r fmax_typ_sch] | [expr {$fx ne "-" && [g $r fmax_typ_sch] ne "-" ? [format %+d [expr {[g $r fmax_typ_sch] - $fx}]] : "-"}] |"
+lappend t4 "| all, and the device cells' too (the schematic) | [g $r fmax_typ_sch] | [gain [g $r fmax_typ_sch] $fx] |"
 set txt "[join $t \n]\n\nAgainst the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):\n\n[join $t2 \n]\n\nWhere the time goes, by cell: the maximum toggle rate (typ) of the extracted netlist with the capacitors one group of cells draws set to zero (\`tclsh tcl/divider.tcl attr $cell GROUP\`):\n\n[join $t4 \n]\n\nAnd by node: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):\n\n[join $t3 \n]\n\nOperating point: worst terminal VCE [g $op vce_worst] V ([g $op vce_worst_dev], [g $op vce_worst_at]) against BVCEO 1.4 V; every device and corner in build/$cell/div/opcheck.txt.\n"
 idx::spit [file join $idx::root reports divider.md] "# Divide-by-2: measured\n\nWritten by `make` (tcl/divtable.tcl). typ = hbt_typ/res_typ/cap_typ, slow =\nhbt_wcs/res_wcs/cap_wcs, VCC = 3.0 V; clock: sine, common mode VCC - 1.25 V,\n0.2 V amplitude each side; 20 fF on each output. Max toggle: the highest\ninput frequency (bisection, 1 GHz) at which 30 output periods after 10\nsettling ones are each within 10 % of 2/fin and OUTP swings at least 0.2 V.\nSwing, delay (CK/CKN crossing to OUTP/OUTN crossing) and power at 20 GHz;\nself-oscillation with both clock inputs at the common mode. Tail current:\nthe idx_bias cell driving an RC-extracted idx_latch (its bench), typ\nor slow over VCC 2.7..3.3 V.\n\n$txt"
 idx::readme_block divider $txt

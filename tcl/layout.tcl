@@ -429,6 +429,21 @@ proc idx::lay::base_out {q xs {yb 4.00}} {
     rect metal2 [expr {min($ox, $xs) - 0.21}] [expr {$yb - 0.21}] [expr {max($ox, $xs) + 0.21}] [expr {$yb + 0.21}]
 }
 
+# base_to_bias Q [X0]: a tail or reference device's base strip down to the
+# bias track: Metal1 below the emitter, via1 and via2 side by side (Magic
+# does not stack them), Metal2 between them from X0 (default: the Metal1's
+# left edge).
+proc idx::lay::base_to_bias {q {x0 ""}} {
+    set by [idx::p bias_y]
+    set bx0 [expr {[dict get $q ox] - 0.30}]
+    set bx1 [expr {[dict get $q ox] + 0.30}]
+    if {$x0 eq ""} { set x0 $bx0 }
+    rect metal1 $bx0 [expr {$by - 0.30}] $bx1 [expr {[dict get $q oy] - 1.10}]
+    via via1 [expr {$bx0 + 0.05}] [expr {$by - 0.25}] [expr {$bx1 - 0.05}] [expr {$by + 0.25}]
+    via via2 [expr {$bx1 + 0.40}] [expr {$by - 0.25}] [expr {$bx1 + 0.90}] [expr {$by + 0.25}]
+    rect metal2 $x0 [expr {$by - 0.31}] [expr {$bx1 + 0.96}] [expr {$by + 0.31}]
+}
+
 # emitter_up Q: a 2 x 2 via2 array on the emitter of device dict Q (a
 # whole tail current onto Metal3); returns the emitter centre {x y}.
 proc idx::lay::emitter_up {q} {

@@ -9,7 +9,6 @@ set el  [idx::s idx_tail re_l]
 set bw  [idx::s idx_bias rb_w]
 set bl  [idx::s idx_bias rb_l]
 set tv  [idx::p track_v]
-set by  [idx::p bias_y]
 set vccb [expr {[idx::p row_h] - [idx::p rail_w] / 2.0}]
 set xb 0.48
 set qx [expr {$xb + $bw + 1.0}]
@@ -50,9 +49,4 @@ idx::lay::rect metal2 [expr {$px - 0.50}] [expr {$yc - 0.40}] [expr {$ox + 0.80}
 
 # base strip down to the bias track: via1 onto the node's Metal2 and via2
 # up to the Metal3 track beside it (Magic does not stack them), as idx_tail
-set bx0 [expr {$ox - 0.30}]
-set bx1 [expr {$ox + 0.30}]
-idx::lay::rect metal1 $bx0 [expr {$by - 0.30}] $bx1 [expr {$oy - 1.10}]
-idx::lay::via via1 [expr {$bx0 + 0.05}] [expr {$by - 0.25}] [expr {$bx1 - 0.05}] [expr {$by + 0.25}]
-idx::lay::via via2 [expr {$bx1 + 0.40}] [expr {$by - 0.25}] [expr {$bx1 + 0.90}] [expr {$by + 0.25}]
-idx::lay::rect metal2 [expr {$px - 0.50}] [expr {$by - 0.31}] [expr {$bx1 + 0.96}] [expr {$by + 0.31}]
+idx::lay::base_to_bias $q [expr {$px - 0.50}]

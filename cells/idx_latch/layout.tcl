@@ -168,11 +168,5 @@ idx::lay::rect metal1 $r0 [expr {$s1 - 0.30}] $r1 [expr {$s1 + 1.20}]
 lat_via9 via1 $cx [expr {$s1 + 0.55}]
 idx::lay::rect metal2 [expr {$cx - $w2 / 2}] [expr {min($oy - $w2 / 2, $s1 - 0.10)}] [expr {$cx + $w2 / 2}] [expr {max($oy + $w2 / 2, $s1 + 1.20)}]
 idx::lay::rect metal2 [expr {$X(TQ) + 0.5}] [expr {$oy - $w2 / 2}] [expr {$cx + $w2 / 2}] [expr {$oy + $w2 / 2}]
-# TQ's base to the bias track (via1 and via2 side by side)
-set by [idx::p bias_y]
-set bx0 [expr {$X(TQ) - 0.30}]
-set bx1 [expr {$X(TQ) + 0.30}]
-idx::lay::rect metal1 $bx0 [expr {$by - 0.30}] $bx1 [expr {$oy - 1.10}]
-idx::lay::via via1 [expr {$bx0 + 0.05}] [expr {$by - 0.25}] [expr {$bx1 - 0.05}] [expr {$by + 0.25}]
-idx::lay::via via2 [expr {$bx1 + 0.40}] [expr {$by - 0.25}] [expr {$bx1 + 0.90}] [expr {$by + 0.25}]
-idx::lay::rect metal2 $bx0 [expr {$by - 0.31}] [expr {$bx1 + 0.96}] [expr {$by + 0.31}]
+# TQ's base to the bias track
+idx::lay::base_to_bias $tq

@@ -5,7 +5,6 @@ set nx  [idx::s idx_tail nx]
 set rw  [idx::s idx_tail re_w]
 set rl  [idx::s idx_tail re_l]
 set tv  [idx::p track_v]
-set by  [idx::p bias_y]
 # npn13G2 ring is 6.30 + 1.85 (Nx-1) wide; keep 0.48 at the left edge
 set qx 0.48
 set qy 4.20
@@ -30,12 +29,7 @@ idx::lay::rect metal2 [expr {$ox + 0.5}] [expr {$oy - 0.40}] [expr {$cx + 0.45}]
 
 # base strip (Metal1, below the emitter) down to the bias track on Metal3:
 # via1 and via2 side by side (Magic does not stack them)
-set bx0 [expr {$ox - 0.30}]
-set bx1 [expr {$ox + 0.30}]
-idx::lay::rect metal1 $bx0 [expr {$by - 0.30}] $bx1 [expr {$oy - 1.10}]
-idx::lay::via via1 [expr {$bx0 + 0.05}] [expr {$by - 0.25}] [expr {$bx1 - 0.05}] [expr {$by + 0.25}]
-idx::lay::via via2 [expr {$bx1 + 0.40}] [expr {$by - 0.25}] [expr {$bx1 + 0.90}] [expr {$by + 0.25}]
-idx::lay::rect metal2 $bx0 [expr {$by - 0.31}] [expr {$bx1 + 0.96}] [expr {$by + 0.31}]
+idx::lay::base_to_bias $q
 
 # collector: the tail node T, a pin stub on the 0.48 grid above the device
 idx::lay::collector_stub T $q [expr {$tv * round($ox / $tv)}]

@@ -31,12 +31,12 @@ Where the time goes, by cell: the maximum toggle rate (typ) of the extracted net
 | extracted capacitance removed | max toggle, typ (GHz) | gain (GHz) |
 |---|---|---|
 | none (the RC-extracted divider) | 85 | - |
-| the two latches' own wiring (idx_latch) | 99 | 14 |
-| the routing between the cells (idx_div2) | 92 | 7 |
-| the output buffer's wiring (idx_efbuf) | 87 | 2 |
-| the bias cell's wiring (idx_bias) | 85 | 0 |
-| all of the above (the kit's device cells keep theirs) | 112 | 27 |
-| all, and the device cells' too (the schematic) | 118 | 33 |
+| the two latches' own wiring (idx_latch) | 99 | +14 |
+| the routing between the cells (idx_div2) | 92 | +7 |
+| the output buffer's wiring (idx_efbuf) | 87 | +2 |
+| the bias cell's wiring (idx_bias) | 85 | +0 |
+| all of the above (the kit's device cells keep theirs) | 112 | +27 |
+| all, and the device cells' too (the schematic) | 118 | +33 |
 
 And by node: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):
 
