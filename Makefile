@@ -140,7 +140,7 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/see_bad.ok $(B)/tests/see_proofs.ok \
           $(B)/block/block.ok $(B)/tests/block_swap.ok $(B)/tests/block_gap.ok $(B)/tests/block_rules.ok \
           $(B)/tests/spacing.ok $(B)/tests/spacing_damage.ok $(B)/tests/damage_cspaths.ok \
-          $(B)/tests/damage_rdcouple.ok $(B)/tests/damage_rdcut.ok
+          $(B)/tests/damage_rdcouple.ok $(B)/tests/damage_rdcut.ok $(B)/tests/damage_icmax.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -188,6 +188,9 @@ $(B)/tests/damage_rdcouple.ok: $(B)/idx_latch_rd/lvs.ok tests/damage.tcl
 $(B)/tests/damage_rdcut.ok: $(B)/idx_div2_rd/lvs.ok $(B)/idx_div2_rd/ext.ok tests/damage.tcl tcl/divider.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl rdcut && touch $@
+$(B)/tests/damage_icmax.ok: $(B)/idx_latch/ext.ok $(B)/idx_bias/ext.ok cells/idx_latch/bench.tcl tests/damage.tcl
+	@mkdir -p $(@D)
+	tclsh tests/damage.tcl icmax && touch $@
 $(B)/tests/damage_%.ok: $(B)/idx_latch/lvs.ok tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl $* && touch $@

@@ -273,28 +273,28 @@ MACRO idx_latch
   CLASS CORE ;
   FOREIGN idx_latch ;
   ORIGIN 0.000 0.000 ;
-  SIZE 52.320 BY 18.480 ;
+  SIZE 53.760 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 52.320 19.740 ;
+        RECT 0.000 17.220 53.760 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 52.320 1.260 ;
+        RECT 0.000 -1.260 53.760 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 52.320 3.780 ;
+        RECT 0.000 2.940 53.760 3.780 ;
     END
   END BIAS
   PIN D
@@ -349,17 +349,20 @@ MACRO idx_latch
   END QN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 51.960 14.020 ;
+        RECT 0.360 0.190 53.400 14.020 ;
       LAYER Metal1 ;
-        RECT 1.480 1.440 50.980 17.040 ;
+        RECT 1.480 1.440 52.830 17.040 ;
       LAYER Metal2 ;
-        RECT 3.665 5.770 25.500 10.550 ;
-        RECT 26.340 5.770 28.860 10.550 ;
-        RECT 29.700 5.770 38.460 10.550 ;
-        RECT 39.300 5.770 50.130 10.550 ;
-        RECT 3.665 3.050 50.130 5.770 ;
+        RECT 3.665 10.880 10.620 14.750 ;
+        RECT 11.460 10.880 17.340 14.750 ;
+        RECT 18.180 10.880 25.500 14.750 ;
+        RECT 3.665 5.770 25.500 10.880 ;
+        RECT 26.340 5.770 28.860 14.750 ;
+        RECT 29.700 5.770 38.460 14.750 ;
+        RECT 39.300 5.770 51.980 14.750 ;
+        RECT 3.665 3.050 51.980 5.770 ;
       LAYER Metal3 ;
-        RECT 3.940 4.850 44.480 10.600 ;
+        RECT 3.940 4.850 45.405 11.460 ;
       LAYER Metal4 ;
         RECT 3.940 4.850 37.875 10.600 ;
       LAYER Metal5 ;
@@ -477,28 +480,28 @@ MACRO idx_div2
   CLASS BLOCK ;
   FOREIGN idx_div2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 144.960 BY 18.480 ;
+  SIZE 147.840 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 144.960 19.740 ;
+        RECT 0.000 17.220 147.840 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 144.960 1.260 ;
+        RECT 0.000 -1.260 147.840 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 144.960 3.780 ;
+        RECT 0.000 2.940 147.840 3.780 ;
     END
   END BIAS
   PIN CK
@@ -506,7 +509,7 @@ MACRO idx_div2
     ANTENNAGATEAREA 11.143600 ;
     PORT
       LAYER Metal2 ;
-        RECT 38.670 5.980 39.090 17.640 ;
+        RECT 40.110 5.980 40.530 17.640 ;
     END
   END CK
   PIN CKN
@@ -514,42 +517,42 @@ MACRO idx_div2
     ANTENNAGATEAREA 11.143600 ;
     PORT
       LAYER Metal2 ;
-        RECT 29.070 5.980 29.490 17.640 ;
+        RECT 30.510 5.980 30.930 17.640 ;
     END
   END CKN
   PIN OUTP
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 77.340 7.030 78.180 17.640 ;
+        RECT 78.780 7.030 79.620 17.640 ;
     END
   END OUTP
   PIN OUTN
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 79.740 7.030 80.580 17.640 ;
+        RECT 81.180 7.030 82.020 17.640 ;
     END
   END OUTN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 144.600 14.020 ;
+        RECT 0.360 0.190 147.480 14.020 ;
       LAYER Metal1 ;
-        RECT 3.360 1.440 140.740 17.040 ;
+        RECT 3.360 1.440 144.030 17.040 ;
       LAYER Metal2 ;
-        RECT 3.400 5.770 28.860 17.640 ;
-        RECT 29.700 5.770 38.460 17.640 ;
-        RECT 39.300 6.820 77.130 17.640 ;
-        RECT 78.390 6.820 79.530 17.640 ;
-        RECT 80.790 6.820 139.890 17.640 ;
-        RECT 39.300 5.770 139.890 6.820 ;
-        RECT 3.400 1.560 139.890 5.770 ;
+        RECT 3.400 5.770 30.300 17.640 ;
+        RECT 31.140 5.770 39.900 17.640 ;
+        RECT 40.740 6.820 78.570 17.640 ;
+        RECT 79.830 6.820 80.970 17.640 ;
+        RECT 82.230 6.820 143.180 17.640 ;
+        RECT 40.740 5.770 143.180 6.820 ;
+        RECT 3.400 1.560 143.180 5.770 ;
       LAYER Metal3 ;
-        RECT 23.680 4.850 134.240 17.470 ;
+        RECT 24.195 4.850 136.605 17.470 ;
       LAYER Metal4 ;
-        RECT 30.285 4.850 127.635 18.060 ;
+        RECT 31.725 4.850 129.075 18.060 ;
       LAYER Metal5 ;
-        RECT 30.220 6.680 127.700 18.060 ;
+        RECT 31.660 6.680 129.140 18.060 ;
   END
 END idx_div2
 MACRO idx_latch_row

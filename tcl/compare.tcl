@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] see.tcl]
 namespace eval idx::cmp {
     variable cells {idx_div2 idx_div2_row idx_div2_sp idx_div2_cs idx_div2_rd}
     variable what {
-        idx_div2    "plain (the first paper's unhardened master stage), its latch drawn compact for speed at 2.4 mA tails (the others: 1.5 mA)"
+        idx_div2    "plain (the first paper's unhardened master stage), its latch drawn compact for speed at @IT@ mA tails (the others: @IT0@ mA)"
         idx_div2_row "plain, built from leaf-cell rows as the rivals are"
         idx_div2_sp "plain from leaf-cell rows, storage pair spaced apart"
         idx_div2_cs "current sharing (the second paper's Fig. 3/4)"
@@ -153,7 +153,7 @@ proc idx::cmp::table {} {
         lassign $r cell area p ft fs wd wq wqn ws sd
         set apf [expr {$wqn > 0 ? [format %.1f [expr {$area / $wqn}]] : "-"}]
         set i [expr {$p ne "-" ? [format %.2f [expr {$p / [idx::p vcc]}]] : "-"}]
-        lappend md "| $cell | [dict get $what $cell] | [format %.0f $area] | $p | $i | $ft / $fs | [format %.2f $sd] | $wd | $wq | $apf | [join [lmap x $ws {format %.1f $x}] { / }] | [join [lmap x $ws {format %.1f [expr {$area / $x}]}] { / }] |"
+        lappend md "| $cell | [string map [list @IT@ [idx::s idx_latch itail] @IT0@ [idx::s idx_tail itail]] [dict get $what $cell]] | [format %.0f $area] | $p | $i | $ft / $fs | [format %.2f $sd] | $wd | $wq | $apf | [join [lmap x $ws {format %.1f $x}] { / }] | [join [lmap x $ws {format %.1f [expr {$area / $x}]}] { / }] |"
     }
     # rankings by area per fC: struck alone, with each sharing reach, and
     # like for like (the cells built from leaf-cell rows only)
@@ -169,20 +169,20 @@ proc idx::cmp::table {} {
                 list [lindex $r 0] [expr {$q > 0 ? [lindex $r 1] / $q : 1e99}]
             }]]
             if {$subset eq "rows"} { lappend winners [lindex $rk 0 0] }
-            lappend lines [format "- %s, %s: %s" $label [expr {$subset eq "all" ? "all five" : "like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out)"}] \
+            lappend lines [format "- %s, %s: %s" $label [expr {$subset eq "all" ? "all five" : "like for like (leaf-cell rows, [idx::s idx_tail itail] mA tails; idx_div2 left out)"}] \
                 [join [lmap x $rk { format "%s %.1f" [lindex $x 0] [lindex $x 1] }] " < "]]
         }
     }
-    # the headline ranks like for like: idx_div2's latch runs 2.4 mA tails
+    # the headline ranks like for like: idx_div2's latch runs larger tails
     # (sized for speed), and a tail's current raises every critical charge
     set apf [lmap r $rows { lassign $r cell area - - - - - wqn; list $cell [expr {$wqn > 0 ? $area / $wqn : 1e99}] }]
     set ranked [lsort -real -index 1 [lsearch -all -inline -not -index 0 $apf idx_div2]]
     lassign [lindex $ranked 0] win wv
     lassign [lindex $ranked 1] sec sv
-    lappend md "" [format "Least area per femtocoulomb like for like (leaf-cell rows, 1.5 mA tails; struck alone): **%s**, %.1f um2/fC, %.0f %% less than the next, %s (%.1f um2/fC)." $win $wv [expr {(1 - $wv / $sv) * 100}] $sec $sv]
+    lappend md "" [format "Least area per femtocoulomb like for like (leaf-cell rows, [idx::s idx_tail itail] mA tails; struck alone): **%s**, %.1f um2/fC, %.0f %% less than the next, %s (%.1f um2/fC)." $win $wv [expr {(1 - $wv / $sv) * 100}] $sec $sv]
     set d2 [lsearch -inline -index 0 $apf idx_div2]
     if {$d2 ne ""} {
-        lappend md "" [format "idx_div2 (the same circuit, its latch drawn compact for speed at 2.4 mA tails): %.1f um2/fC; not ranked with the others, since the higher current raises every critical charge." [lindex $d2 1]]
+        lappend md "" [format "idx_div2 (the same circuit, its latch drawn compact for speed at %s mA tails): %.1f um2/fC; not ranked with the others, since the higher current raises every critical charge." [idx::s idx_latch itail] [lindex $d2 1]]
     }
     lappend md "" "Area per fC (um2/fC) ranked, least first:" "" {*}$lines ""
     lappend md [expr {[llength [lsort -unique $winners]] == 1 ? "The like-for-like winner is the same under all three strike models." : "The like-for-like winner changes with the strike model: [join [lsort -unique $winners] {, }]."}]

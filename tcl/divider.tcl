@@ -4,7 +4,7 @@
 #   tclsh tcl/divider.tcl toggle CELL CORNER VIEW [LO HI]  (VIEW: ext or sch; GHz)
 #   tclsh tcl/divider.tcl opcheck CELL
 #   tclsh tcl/divider.tcl figures CELL CORNER VIEW
-#   tclsh tcl/divider.tcl attr CELL GROUP       (where the time goes)
+#   tclsh tcl/divider.tcl attr CELL GROUP [SCALE] [CORNER]  (where the time goes)
 # Results land in build/CELL/div/*.result as "key value" lines.
 #
 # Stimulus: CK/CKN sine (a square wave with 20 ps edges below 10 GHz), common mode VCC - 1.25 V (one VBE and 0.3 V below
@@ -196,13 +196,30 @@ proc idx::div::toggle {cell corner view {lo 10} {hi 200}} {
     return $f
 }
 
-# attr CELL GROUP: where the time goes. The maximum toggle rate (typ, the
-# RC-extracted netlist) with the capacitors drawn by one group of cells set
-# to zero: GROUP is a cell of the divider's hierarchy (its own capacitors:
-# for CELL itself the routing between its cells) or "cells" (every cell's;
-# the capacitors inside the kit's device cells stay). Writes
-# attr_GROUP.result: fmax_attr_GROUP.
-proc idx::div::attr {cell group} {
+# scaled VALUE K: a SPICE capacitance value times K ("1.5f" x 0.4 -> 0.6f).
+proc idx::div::scaled {v k} {
+    if {$k == 0} { return 0 }
+    if {![regexp -nocase {^([-+0-9.e]+)([a-z]*)$} $v -> num unit]} { idx::die "attr: capacitance '$v' not understood" }
+    return [format %.6g%s [expr {$num * $k}] $unit]
+}
+
+# attr CELL GROUP [SCALE] [CORNER]: where the time goes. The maximum toggle
+# rate (the RC-extracted netlist, CORNER typ unless named) with the
+# capacitors drawn by one group of cells scaled by SCALE (0 unless named):
+# GROUP is a cell of the divider's hierarchy (its own capacitors: for CELL
+# itself the routing between its cells) or "cells" (every cell's; the
+# capacitors inside the kit's device cells stay). Writes
+# attr_GROUP.result (fmax_attr_GROUP), or with SCALE or CORNER named
+# attr_GROUP_SCALE_CORNER.result.
+proc idx::div::attr {cell group {scale ""} {corner ""}} {
+    set named [expr {$scale ne "" || $corner ne ""}]
+    if {$scale eq ""} { set scale 0 }
+    if {$corner eq ""} { set corner typ }
+    set tag [expr {$named ? "${group}_${scale}_$corner" : $group}]
+    if {![string is double -strict $scale] || $scale < 0 || $scale > 1} {
+        idx::die "attr $cell: scale=$scale out of range (allowed 0..1)"
+    }
+    if {$corner ni {typ slow fast}} { idx::die "attr $cell: corner=$corner unknown (allowed: typ slow fast)" }
     set d [idx::bdir $cell div]
     set mine [concat $cell [idx::all_uses $cell]]
     if {$group eq "cells"} {
@@ -217,19 +234,19 @@ proc idx::div::attr {cell group} {
     set n 0
     foreach line [split [idx::slurp [file join [idx::bdir $cell] $cell.rc.spice]] \n] {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> sub]} {}
-        if {$sub in $zero && [regexp {^(C\S*\s+\S+\s+\S+)\s+\S+$} $line -> head]} {
-            set line "$head 0"
+        if {$sub in $zero && [regexp {^(C\S*\s+\S+\s+\S+)\s+(\S+)$} $line -> head v]} {
+            set line "$head [scaled $v $scale]"
             incr n
         }
         lappend out $line
     }
-    set nl [file join $d attr_$group.spice]
+    set nl [file join $d attr_$tag.spice]
     idx::spit $nl.tmp "[join $out \n]\n"
     file rename -force $nl.tmp $nl
-    set f [bisect "attr $cell $group ($n capacitors removed)" 10 200 1 [list apply {{d cell nl group f} {
-        idx::div::divides [idx::div::tran $d at_$group typ $nl $cell $f] $f
-    }} $d $cell $nl $group]]
-    idx::spit [file join $d attr_$group.result] "fmax_attr_$group [format %.0f $f]\n"
+    set f [bisect "attr $cell $group ($n capacitors x $scale, $corner)" 10 200 1 [list apply {{d cell nl tag corner f} {
+        idx::div::divides [idx::div::tran $d at_$tag $corner $nl $cell $f] $f
+    }} $d $cell $nl $tag $corner]]
+    idx::spit [file join $d attr_$tag.result] "fmax_attr_$tag [format %.0f $f]\n"
     return $f
 }
 
@@ -356,7 +373,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         toggle  { idx::div::toggle $cell $corner $view {*}[expr {$lo ne "" ? [list $lo $hi] : {}}] }
         opcheck { idx::div::opcheck $cell }
         figures { puts [idx::div::figures $cell $corner $view] }
-        attr    { idx::div::attr $cell $corner }
-        default { idx::die "usage: tclsh tcl/divider.tcl toggle|figures CELL CORNER VIEW | opcheck CELL | attr CELL GROUP" }
+        attr    { idx::div::attr $cell $corner $view $lo }
+        default { idx::die "usage: tclsh tcl/divider.tcl toggle|figures CELL CORNER VIEW | opcheck CELL | attr CELL GROUP [SCALE] [CORNER]" }
     }
 }

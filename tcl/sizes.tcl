@@ -9,7 +9,7 @@ namespace eval idx {
         idx_rload  {rl_w 2.0 rl_l 1.24 rl_target 200.0} \
         idx_tail   {nx 1 re_w 1.0 re_l 5.0 itail 1.5} \
         idx_pair   {nx 1} \
-        idx_latch  {nx 1 rl_w 1.25 rl_l 1.24 re_w 3.0 re_l 5.0 itail 2.4} \
+        idx_latch  {nx 1 nx_tail 2 rl_w 1.4 rl_l 1.24 re_w 3.0 re_l 11.5 itail 2.6} \
         idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
         idx_bias   {rb_w 2.0 rb_l 10.2 ibias 1.5} \
         idx_div2   {} \
@@ -60,6 +60,7 @@ namespace eval idx {
     # Rsil.f; npn13G2 Nx range of the kit's device)
     variable limits [dict create \
         nx   {1 10 "npn13G2 emitter count"} \
+        nx_tail {1 10 "npn13G2 emitter count"} \
         rl_w {0.5 100 "rppd width"} \
         rl_l {0.5 100 "rppd length"} \
         re_w {0.5 100 "rsil width"} \
@@ -131,7 +132,7 @@ proc idx::check_sizes {cell} {
         if {![dict exists $limits $k]} continue
         lassign [dict get $limits $k] lo hi what
         if {![string is double -strict $v] || $v < $lo || $v > $hi
-            || ($k eq "nx" && ![string is integer -strict $v])} {
+            || ($k in {nx nx_tail} && ![string is integer -strict $v])} {
             puts stderr "$file: $cell $k=$v out of range ($what allowed $lo..$hi)"
             exit 1
         }

@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] .. tcl flow.tcl]
 set cases {
     {IDX_SIZES {idx_tail nx 11}        layout idx_tail  {nx=11 out of range (npn13G2 emitter count allowed 1..10)}}
     {IDX_SIZES {idx_tail nx 0}         layout idx_tail  {nx=0 out of range}}
+    {IDX_SIZES {idx_latch nx_tail 1.5} layout idx_latch {nx_tail=1.5 out of range (npn13G2 emitter count allowed 1..10)}}
     {IDX_SIZES {idx_rload rl_w 0.3}    layout idx_rload {rl_w=0.3 out of range (rppd width allowed 0.5..100)}}
     {IDX_SIZES {idx_tail re_w 0.2}     layout idx_tail  {re_w=0.2 out of range (rsil width allowed 0.5..100)}}
     {IDX_SIZES {idx_tail re_l -2}      layout idx_tail  {re_l=-2 out of range}}

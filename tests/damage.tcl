@@ -14,6 +14,10 @@
 #                                XB1/XB2 swapped (netgen and KLayout LVS must fail)
 #   tclsh tests/damage.tcl crosscut the divider with the storage pairs'
 #                                cross-couple cut: LVS fails, no division
+#   tclsh tests/damage.tcl icmax the latch bench on a copy of idx_latch's
+#                                extracted netlist with its tail rsil shortened
+#                                to 7 um: the tail-current check against the
+#                                npn13G2 ICMAX (3.5 mA) must fail
 # Exit 0 only if the damage was caught.
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
@@ -300,7 +304,36 @@ proc damage_rdcut {} {
     cut_stops $name $m $top "extracted copy with MB's storage bases cut stops dividing at 2 GHz"
 }
 
+# icmax: the latch bench's DC part on a damaged copy of the extracted
+# netlist (the tail rsil shorter: more current); its ICMAX line must fail
+proc damage_icmax {} {
+    set d [idx::bdir damage_icmax]
+    set src [idx::slurp [file join [idx::bdir idx_latch] idx_latch.rc.spice]]
+    set n [regsub -all -line {^(X\S+ R1 R2 \S+ rsil) l=\S+ } $src {\1 l=7u } bad]
+    if {$n != 1} { idx::die "damage icmax: expected one rsil in idx_latch.rc.spice, found $n" }
+    set nl [file join $d idx_latch.rc.spice]
+    idx::spit $nl $bad
+    # the bench reads the latch through idx::dut: point it at the copy
+    rename idx::dut idx::dut_intact
+    proc idx::dut {cell view} [string map [list @NL@ $nl] {
+        if {$cell eq "idx_latch" && $view eq "ext"} { return ".include @NL@" }
+        return [idx::dut_intact $cell $view]
+    }]
+    set ::idx::benchlog {}
+    set ::idx::benchfail 0
+    namespace eval :: [list source [file join $idx::root cells idx_latch bench.tcl]]
+    idx::bench::run idx_latch [idx::bdir damage_icmax bench]
+    set hit [lsearch -all -inline -regexp $::idx::benchlog {ICMAX.*FAIL$}]
+    idx::spit [file join $d bench.txt] "[join $::idx::benchlog \n]\n"
+    if {[llength $hit]} {
+        idx::say "damage icmax: caught ([string trim [regsub -all {\s+} [lindex $hit 0] { }]])"
+        return
+    }
+    idx::die "damage icmax: NOT caught: no ICMAX check failed with a 7 um tail rsil (build/damage_icmax/bench.txt)"
+}
+
 switch -- [lindex $argv 0] {
+    icmax { damage_icmax }
     rdcut { damage_rdcut }
     cspaths { damage_cspaths }
     rdcouple { damage_rdcouple }

@@ -2,7 +2,8 @@
 * and slave latch (transparent while CKN > CK), each the first paper's
 * unhardened master stage (Fig. 8): rppd loads (two in parallel on each
 * output), pass pair, cross-coupled storage pair, clock pair, tail with rsil
-* (2.4 mA: a wider rsil than the bias reference's, on the same bias line). The slave's output goes back
+* (2.6 mA: a two-emitter tail npn13G2 over an rsil of about the bias reference's
+* drop, on the same bias line). The slave's output goes back
 * inverted to the master's input (D = SQN, DN = SQ); emitter followers with
 * rppd sinks buffer the master's MQ/MQN to OUTP/OUTN; a diode-connected npn13G2 fed by
 * rppd makes BIAS. Substrate (bn) on VEE.
@@ -12,31 +13,31 @@ XRB VCC BIAS VEE rppd w=2u l=10.2u
 XQB BIAS BIAS EB VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XREB EB VEE VEE rsil w=1u l=5u
 * master latch: D = SQN, DN = SQ, out MQ/MQN
-XMRL1 VCC MQN VEE rppd w=1.25u l=1.24u
-XMRL2 VCC MQN VEE rppd w=1.25u l=1.24u
-XMRL3 VCC MQ VEE rppd w=1.25u l=1.24u
-XMRL4 VCC MQ VEE rppd w=1.25u l=1.24u
+XMRL1 VCC MQN VEE rppd w=1.4u l=1.24u
+XMRL2 VCC MQN VEE rppd w=1.4u l=1.24u
+XMRL3 VCC MQ VEE rppd w=1.4u l=1.24u
+XMRL4 VCC MQ VEE rppd w=1.4u l=1.24u
 XMQP1 MQN SQN MSP VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XMQP2 MQ SQ MSP VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XMQS1 MQN MQ MSS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XMQS2 MQ MQN MSS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XMQC1 MSP CK MT VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XMQC2 MSS CKN MT VEE npn13G2 Nx=1 we=0.07u le=0.9u
-XMQT MT BIAS MTE VEE npn13G2 Nx=1 we=0.07u le=0.9u
-XMRE MTE VEE VEE rsil w=3u l=5u
+XMQT MT BIAS MTE VEE npn13G2 Nx=2 we=0.07u le=0.9u
+XMRE MTE VEE VEE rsil w=3u l=11.5u
 * slave latch: D = MQ, DN = MQN, clocked by CKN, out SQ/SQN
-XSRL1 VCC SQN VEE rppd w=1.25u l=1.24u
-XSRL2 VCC SQN VEE rppd w=1.25u l=1.24u
-XSRL3 VCC SQ VEE rppd w=1.25u l=1.24u
-XSRL4 VCC SQ VEE rppd w=1.25u l=1.24u
+XSRL1 VCC SQN VEE rppd w=1.4u l=1.24u
+XSRL2 VCC SQN VEE rppd w=1.4u l=1.24u
+XSRL3 VCC SQ VEE rppd w=1.4u l=1.24u
+XSRL4 VCC SQ VEE rppd w=1.4u l=1.24u
 XSQP1 SQN MQ SSP VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSQP2 SQ MQN SSP VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSQS1 SQN SQ SSS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSQS2 SQ SQN SSS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSQC1 SSP CKN ST VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSQC2 SSS CK ST VEE npn13G2 Nx=1 we=0.07u le=0.9u
-XSQT ST BIAS STE VEE npn13G2 Nx=1 we=0.07u le=0.9u
-XSRE STE VEE VEE rsil w=3u l=5u
+XSQT ST BIAS STE VEE npn13G2 Nx=2 we=0.07u le=0.9u
+XSRE STE VEE VEE rsil w=3u l=11.5u
 * output emitter followers
 XQF1 VCC MQ OUTP VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XQF2 VCC MQN OUTN VEE npn13G2 Nx=1 we=0.07u le=0.9u

@@ -7,13 +7,14 @@
 #   200-300 ps CK high: Q must follow D to low
 # Figures: swing = V(Q) high - V(Q) low; clock-to-output delay = CK/CKN
 # crossing at 200 ps to Q/QN crossing. Pass: holds and tracks with
-# |Q - QN| > 0.2 V, swing 0.32..0.42 V (370 mV stated: the tail current in
+# |Q - QN| > 0.2 V, swing 0.32..0.42 V (360 mV stated: the tail current in
 # the two parallel rppd loads), delay < 30 ps.
 # Tail current: the latch's supply current with an RC-extracted idx_bias on
 # its BIAS line (as in the divider), CK high: within +-5 % of itail at typ,
 # VCC 3.0 V (the sizing) and +-25 % at slow; the range over VCC 2.7..3.3 V
 # is reported (the shared bias reference follows VCC and rppd; its own
-# bench checks that spread).
+# bench checks that spread). At every corner (typ, slow, fast) the highest
+# tail current over that range stays under the npn13G2 ICMAX of 3.5 mA.
 proc idx::bench::run {cell dir} {
     set v [idx::p vcc]
     set figs {}
@@ -57,7 +58,7 @@ echo tcq = \$&tcq
         lappend figs swing_$corner [format %.3f [dict get $m swing]] tcq_$corner [format %.1f [dict get $m tcq]]
     }
     set it [idx::s $cell itail]
-    foreach corner {typ slow} {
+    foreach corner {typ slow fast} {
         set lo 1e9; set hi 0
         foreach k {-1 0 1} {
             set vcc [expr {[idx::p vcc] * (1 + $k * [idx::p vtol])}]
@@ -78,7 +79,7 @@ echo itail = \$&it
 "]]
             set i [dict get $m itail]
             set tag "$corner ext VCC=[format %.2f $vcc]"
-            if {$k == 0} {
+            if {$k == 0 && $corner ne "fast"} {
                 idx::check "tail current $tag" $i [expr {0.75 * $it}] [expr {1.25 * $it}] mA
             }
             if {$corner eq "typ" && $k == 0} {
@@ -88,6 +89,9 @@ echo itail = \$&it
             }
             set lo [expr {min($lo, $i)}]; set hi [expr {max($hi, $i)}]
         }
+        # a held latch puts the whole tail through one storage npn13G2:
+        # under the spec's ICMAX (3.5 mA) at every corner and supply
+        idx::check "tail current $corner ext, highest over VCC 2.7..3.3 V (ICMAX)" $hi 0 3.5 mA
         lappend figs itail_$corner [format %.3f-%.3f $lo $hi]
     }
     return $figs

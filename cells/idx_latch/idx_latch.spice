@@ -1,14 +1,14 @@
 * CML latch, hand-written (the first paper's master stage, Fig. 8, on npn13G2),
-* sized for speed: a 2.4 mA tail (npn13G2 peak fT is near 2.7 mA at Nx = 1)
+* sized for speed: a 2.6 mA tail (npn13G2 peak fT is near 2.7 mA at Nx = 1)
 * and two rppd loads in parallel on each output (one over each collector).
 * Transparent while CK > CKN: the pass pair copies D to Q; holding while
 * CK < CKN: the cross-coupled storage pair keeps Q. Substrate (bn) on VEE.
 .subckt idx_latch VCC VEE BIAS D DN CK CKN Q QN
 * rppd loads, two per output
-XRL1 VCC QN VEE rppd w=1.25u l=1.24u
-XRL2 VCC QN VEE rppd w=1.25u l=1.24u
-XRL3 VCC Q VEE rppd w=1.25u l=1.24u
-XRL4 VCC Q VEE rppd w=1.25u l=1.24u
+XRL1 VCC QN VEE rppd w=1.4u l=1.24u
+XRL2 VCC QN VEE rppd w=1.4u l=1.24u
+XRL3 VCC Q VEE rppd w=1.4u l=1.24u
+XRL4 VCC Q VEE rppd w=1.4u l=1.24u
 * pass pair: D high pulls QN down
 XPQ1 QN D SP VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XPQ2 Q DN SP VEE npn13G2 Nx=1 we=0.07u le=0.9u
@@ -18,7 +18,9 @@ XSQ2 Q QN SS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 * clock pair steers the tail current to the pass (CK) or storage (CKN) pair
 XCQ1 SP CK T VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XCQ2 SS CKN T VEE npn13G2 Nx=1 we=0.07u le=0.9u
-* tail source: the shared bias line, a wide rsil for 2.4 mA
-XTQ T BIAS TE VEE npn13G2 Nx=1 we=0.07u le=0.9u
-XRE TE VEE VEE rsil w=3u l=5u
+* tail source on the shared bias line: two emitters and an rsil with about the
+* bias reference's emitter current density and drop, so the tail follows the
+* reference in proportion (2.6 mA)
+XTQ T BIAS TE VEE npn13G2 Nx=2 we=0.07u le=0.9u
+XRE TE VEE VEE rsil w=3u l=11.5u
 .ends idx_latch

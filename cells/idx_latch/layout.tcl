@@ -1,13 +1,16 @@
 # CML latch (the first paper's master stage, Fig. 8), drawn for speed at a
-# 2.4 mA tail (idx_latch sizes; near the npn13G2 peak-fT current): every
-# device drawn here, one row of rings 0.24 um apart: pass PQ1, storage
-# SQ1, storage SQ2, pass PQ2 (the quad,
-# at the load end the divider faces its neighbour), clock pair CQ1 CQ2,
-# tail TQ with its rsil RE.
+# 2.6 mA tail (idx_latch sizes; near the npn13G2 peak-fT current, under its
+# ICMAX at every corner). Every device is drawn here, one row of rings
+# 0.24 um apart: pass PQ1, storage SQ1, storage SQ2, pass PQ2 (the quad, at
+# the load end the divider faces its neighbour), clock pair CQ1 CQ2, tail
+# TQ with its rsil RE. TQ has nx_tail emitters: at the idx_bias reference's
+# emitter current density and with about its rsil drop, the tail follows
+# the reference in proportion.
 # Q and QN: each output has its two collectors, and each collector its own
 # rppd load (two in parallel = the load; rl_w is each one's width) straight
-# above it on a short Metal1 leg, 2.6 um wide (1 mA/um) up to the link and
-# 1.3 um above it. A 0.7 um Metal2 link joins the two legs: it carries at
+# above it on a short Metal1 leg, wide enough for a whole tail current
+# (1 mA/um) up to the link and for half of it above. A Metal2 link joins
+# the two legs: it carries at
 # most half the tail current. So no wide bar runs along the quad and the
 # fast nodes stay small.
 # The cross-couple: SQ1's base up beside its emitter on Metal2 into the Q
@@ -15,7 +18,7 @@
 # base leaves its strip sideways, so no wire detours below the ring.
 # SP (pass emitters to CQ1) on Metal4 below the emitters, SS (storage
 # emitters to CQ2) on Metal5 at emitter height, T (clock emitters to TQ) on
-# Metal2/Metal3: 1.3 um (2 mA/um), via arrays of 3 x 3 cuts (0.4 mA a cut).
+# Metal2/Metal3 (2 mA/um), via arrays of 3 x 3 cuts (0.4 mA a cut).
 # Transparent while CK is high, holding while CK is low.
 # Pins (Metal2 stubs): CK CKN through the pin band; D DN Q QN up to its
 # third track (tcl/pitch.tcl); VCC VEE BIAS.
@@ -25,19 +28,21 @@ set rlw [idx::s idx_latch rl_w]
 set rll [idx::s idx_latch rl_l]
 set rew [idx::s idx_latch re_w]
 set rel [idx::s idx_latch re_l]
+set nxt [idx::s idx_latch nx_tail]
 set wq  [expr {6.30 + 1.85 * ($nx - 1)}]
+set wqt [expr {6.30 + 1.85 * ($nxt - 1)}]
 # rings 0.24 um apart (their pSD merge; pSD.b forbids 0.02..0.31 of
 # space), the first 1.44 from the edge; pins snap to the 0.48 grid
 set pq  [expr {$wq + 0.24}]
 set e0  1.44
 set snap [list apply {{tv x} {expr {$tv * round($x / $tv)}}} $tv]
 set names {PQ1 SQ1 SQ2 PQ2 CQ1 CQ2 TQ}
-set rx  [expr {$e0 + 6 * $pq + $wq + 1.0}]
+set rx  [expr {$e0 + 6 * $pq + $wqt + 1.0}]
 set cw  [expr {$tv * ceil(($rx + $rew + 0.9) / $tv - 1e-9)}]
 idx::lay::begin idx_latch $cw
 idx::lay::subtap 0.36 [expr {$cw - 0.36}]
 foreach n $names k {0 1 2 3 4 5 6} {
-    set Q($n) [idx::lay::npn $n [expr {$e0 + $k * $pq}] 4.20 $nx]
+    set Q($n) [idx::lay::npn $n [expr {$e0 + $k * $pq}] 4.20 [expr {$n eq "TQ" ? $nxt : $nx}]]
     set X($n) [dict get $Q($n) ox]
 }
 set oy  [dict get $Q(PQ1) oy]
@@ -45,9 +50,14 @@ set oy  [dict get $Q(PQ1) oy]
 # emitter Metal1 (M1.b)
 set cy  [dict get $Q(PQ1) csy]
 # widths: a whole tail current on Metal1 / Metal2-5; half of it on Metal2
-set w1 2.6
-set w2 1.3
-set wl 0.7
+# (tcl/pitch.tcl: rail_jmax is Metal1's limit, jwire Metal2-5's), rounded up
+# to 0.1 um; a 3 x 3 via array carries 9 x 0.4 mA
+set it [idx::s idx_latch itail]
+if {$it > 9 * 0.4} { error "tcl/sizes.tcl: idx_latch itail=$it mA over the 3.6 mA of a 3 x 3 via array (allowed up to 3.6)" }
+set up {apply {{x} {expr {ceil($x * 10 - 1e-9) / 10.0}}}}
+set w1 [{*}$up [expr {$it / [idx::p rail_jmax]}]]
+set w2 [{*}$up [expr {$it / [idx::p jwire]}]]
+set wl [{*}$up [expr {$it / 2 / [idx::p jwire]}]]
 # a via array for a whole tail current (3 x 3 cuts) centred on x y
 proc lat_via9 {v x y} { idx::lay::via $v [expr {$x - 0.525}] [expr {$y - 0.525}] [expr {$x + 0.525}] [expr {$y + 0.525}] }
 proc lat_via4 {v x y} { idx::lay::via $v [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}] }
@@ -57,10 +67,12 @@ set vccb [expr {[idx::p row_h] - [idx::p rail_w] / 2.0}]
 # on Metal1 up to the VCC rail
 set yr 11.92
 set yl 9.08
-foreach n {PQ1 SQ1 SQ2 PQ2} r {RL1 RL2 RL3 RL4} {
+foreach n {PQ1 SQ1 SQ2 PQ2} r {RL1 RL2 RL3 RL4} dx {0.3 -0.3 0.3 -0.3} {
     set x $X($n)
-    # the leg: a whole tail current up to the link, half of it above
-    idx::lay::rect metal1 [expr {$x - $w1 / 2}] [expr {$cy - 0.08}] [expr {$x + $w1 / 2}] [expr {$yl + $wl / 2}]
+    # the leg: a whole tail current up to the link (its wide part shifted
+    # away from the base wire beside it: less coupling from Q to QN and to
+    # the data pins), half of it above
+    idx::lay::rect metal1 [expr {$x + $dx - $w1 / 2}] [expr {$cy - 0.08}] [expr {$x + $dx + $w1 / 2}] [expr {$yl + $wl / 2}]
     idx::lay::rect metal1 [expr {$x - $w2 / 2}] [expr {$cy - 0.08}] [expr {$x + $w2 / 2}] [expr {$yr + 0.38}]
     lassign [idx::lay::dev rppd $r [expr {$x - $rlw / 2.0}] $yr [list w $rlw l $rll guard 0 bar 1 vias 0]] r0 s0 r1 s1
     idx::lay::rect metal1 $r0 [expr {$s1 - 0.30}] $r1 [expr {$vccb + 0.20}]
@@ -98,15 +110,19 @@ foreach n {PQ1 PQ2 CQ1 CQ2} pn {D DN CK CKN} xs [list $xd $xdn $xck $xckn] {
         idx::lay::stub $pn $xs [expr {$ybs - 0.21}] signal $wb
     }
 }
+# The cross-couple carries base current only (0.3 um wires), 1.92 um
+# beside the emitters (as far from the legs as the ring allows): the
+# coupling between Q and QN counts twice.
 # SQ1 (base on Q): up beside its emitter into the Q link
-set xgl [expr {$X(SQ1) + 1.68}]
+set xgl [expr {$X(SQ1) + 1.92}]
 lat_base $Q(SQ1) $xgl
-idx::lay::wire metal2 0.30 $xgl $ybs $xgl $yl
-idx::lay::rect metal2 [expr {$xgl - 0.15}] [expr {$yl - $wl / 2}] [expr {$X(SQ2) + 0.37}] [expr {$yl + $wl / 2}]
+idx::lay::wire metal2 0.30 $xgl $ybs $xgl $yl $X(SQ2) $yl
 # SQ2 (base on QN): Metal3 up beside its emitter past the Q link (via1 and
-# via2 apart: Magic does not stack them), Metal2 over to SQ1's leg
-set yx 10.30
-set xgr [expr {$X(SQ2) - 1.68}]
+# via2 apart: Magic does not stack them), Metal2 at the output pins' height
+# over to the QN pin (above the Q link, not beside it)
+set yq 11.30
+set yx $yq
+set xgr [expr {$X(SQ2) - 1.92}]
 set yv2 [expr {$ybs + 0.60}]
 lat_base $Q(SQ2) $xgr
 idx::lay::wire metal2 0.30 $xgr $ybs $xgr $yv2
@@ -114,12 +130,9 @@ foreach y [list $yv2 $yx] {
     idx::lay::via via2 [expr {$xgr - 0.10}] [expr {$y - 0.10}] [expr {$xgr + 0.10}] [expr {$y + 0.10}]
 }
 idx::lay::wire metal3 0.30 $xgr $yv2 $xgr $yx
-set xs1 [expr {$X(SQ1) + $w2 / 2 - 0.25}]
-idx::lay::wire metal2 0.30 $xgr $yx $xs1 $yx
-idx::lay::via via1 [expr {$xs1 - 0.15}] [expr {$yx - 0.15}] [expr {$xs1 + 0.15}] [expr {$yx + 0.15}]
+idx::lay::wire metal2 0.30 $xgr $yx [{*}$snap $X(SQ1)] $yx
 
 # output pins on the storage legs
-set yq 11.30
 foreach n {SQ2 SQ1} pn {Q QN} {
     set x [{*}$snap $X($n)]
     idx::lay::via via1 [expr {$x - 0.15}] [expr {$yq - 0.15}] [expr {$x + 0.15}] [expr {$yq + 0.15}]

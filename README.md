@@ -33,7 +33,7 @@ the cells' measured supply current.
 | straps | vertical, every 15.36 um | sets the rail current |
 | rail current | 2 rows x 0.16 mA/um x 15.36/2 um = 2.46 mA at a strap, limit 2.52 um x 1.0 mA/um = 2.52 mA | design limit 0.16 mA per um of row; worst measured cell 0.158 mA/um (idx_tail, typ, RC-extracted) |
 | bias track | metal3 (Metal3, thicker than Metal1), 0.84 um wide, centred at y = 3.36 um in every row cell | own track, never a rail |
-| taps | idx_tap (2.88 um) at each row end and at most 80.64 um apart (checked in the block); every cell with devices ties the substrate to VEE under its own VEE rail, 0.19 um inside the row edge so rows abut on VEE too | the substrate at VEE next to every device comes from the cell's own tie (the kit's LU.b holds in every cell); the taps tie fill; the widest cell the block places between taps, idx_latch (52.32 um), fits |
+| taps | idx_tap (2.88 um) at each row end and at most 80.64 um apart (checked in the block); every cell with devices ties the substrate to VEE under its own VEE rail, 0.19 um inside the row edge so rows abut on VEE too | the substrate at VEE next to every device comes from the cell's own tie (the kit's LU.b holds in every cell); the taps tie fill; the widest cell the block places between taps, idx_latch (53.76 um), fits |
 <!-- pitch:end -->
 
 ## Layout of the repository
@@ -75,6 +75,7 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `block/flow.tcl gap` | a copy of the merged block GDS with a Metal3 bar 0.10 um beside a routed wire must be reported by `run_drc.py` (M3.b) |
 | `tests/badinput.tcl` | Nx=11, Nx=0, a too narrow rppd or rsil, a negative length, PDK_ROOT unset, a missing tool, an unknown cell: one line naming the value and range, exit 1, no view touched |
 | `tests/spacing.tcl` | the spaced rival's storage pair (idx_pair_sp) keeps its two npn13G2 guard rings at least `gap` (tcl/sizes.tcl) apart, measured on idx_div2_sp's GDS, twice in the divider; `--damage` runs it on idx_div2_row (plain idx_pair, 1.44 um) and must fail |
+| `tests/damage.tcl icmax` | the latch bench on a copy of idx_latch's extracted netlist with its tail rsil shortened to 7 um must fail the tail-current check against the npn13G2 ICMAX (3.5 mA) |
 | `tests/damage.tcl cspaths` | a copy of idx_latch_cs with its two paths' tail nodes joined must fail netgen and KLayout LVS |
 | `tests/damage.tcl rdcouple` | a copy of idx_latch_rd with its storage-base pins XB1/XB2 swapped must fail netgen and KLayout LVS |
 | `tests/damage.tcl rdcut` | the inner-node proof of issue 8: a copy of idx_div2_rd with the Metal4/via risers that carry unit A's outputs to unit MB's storage bases (XB1/XB2) erased must fail netgen and KLayout LVS, and its RC-extracted netlist must stop dividing at 2 GHz (typ) where the intact divider divides (the assertion is on division: a unit whose storage bases float cannot hold, so it has no critical charge to measure) |
@@ -91,7 +92,7 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | idx_rload | rppd load pair (VCC to OP/ON) | 1 mA drawn from each output at 3.0 V: R within 10 % of 200 ohm (typ), 20 % (slow); the two within 1 % |
 | idx_tail | npn13G2 tail source, rsil degeneration, base on the bias track | base from a replica reference (ideal 1.5 mA into a diode-connected npn13G2 with the same rsil, kit models), T at VCC - 1.7 V, VCC 2.7/3.0/3.3 V: I(T) within 10 % of 1.5 mA |
 | idx_pair | differential pair with joined emitters: the latch's pass, storage and clock pairs | tested inside idx_latch |
-| idx_latch | CML latch: the first paper's master stage (Fig. 8) at a 2.4 mA tail, every device drawn in the cell (pass and storage npn13G2 with two rppd loads per output, clock pair, tail source with its rsil) for a small output capacitance (see below) | 5 GHz clock, 10 fF loads: tracks D while CK is high, holds while CK is low (Q - QN beyond 0.2 V), swing 0.32..0.42 V (370 mV stated), CK to Q under 30 ps; tail current with an extracted idx_bias on BIAS within 5 % of 2.4 mA at typ and 25 % at slow, 3.0 V, its range over 2.7..3.3 V reported |
+| idx_latch | CML latch: the first paper's master stage (Fig. 8) at a 2.6 mA tail, every device drawn in the cell (pass and storage npn13G2 with two rppd loads per output, clock pair, two-emitter tail source with its rsil) for a small output capacitance (see below) | 5 GHz clock, 10 fF loads: tracks D while CK is high, holds while CK is low (Q - QN beyond 0.2 V), swing 0.32..0.42 V (360 mV stated), CK to Q under 30 ps; tail current with an extracted idx_bias on BIAS within 5 % of 2.6 mA at typ and 25 % at slow, 3.0 V, its range over 2.7..3.3 V reported; the highest tail current over 2.7..3.3 V at typ, slow and fast under the npn13G2 ICMAX of 3.5 mA (a held latch puts all of it through one transistor) |
 | idx_efbuf | emitter-follower pair with rppd sinks: shifts a CML pair down one VBE | levels, shift 0.75..1.00 V, swing >= 0.28 V at VCC 2.7/3.0/3.3 V, follower VCE < 1.4 V at 3.3 V, delay with 20 fF |
 | idx_bias | bias reference: diode-connected npn13G2 with the tail's rsil, fed from VCC by rppd, on the bias track | drives an extracted idx_tail: I(T) within 5 % of 1.5 mA at typ 3.0 V and within 25 % over typ/slow and VCC 2.7..3.3 V (a resistor-fed reference follows the supply: +-15 % from +-10 % VCC alone); V(BIAS) reported |
 
@@ -100,17 +101,20 @@ wires that carry a whole tail current (1.5 mA DC in a held latch) are
 0.84 um of Metal2/3/4 (2 mA/um), 2 x 2 via arrays (0.4 mA a cut), 1.6 um
 Metal1 (1 mA/um); wires that carry only a base current are 0.3-0.42 um.
 
-The divider's latch (idx_latch) is drawn for speed and carries a 2.4 mA
+The divider's latch (idx_latch) is drawn for speed and carries a 2.6 mA
 tail (the leaf-cell rows keep 1.5 mA). Every device is drawn in the cell, in
 one row of rings 0.24 um apart: pass, storage, storage, pass, then the clock
 pair and the tail source. Each collector of the four upper npn13G2 has its
 own rppd load on a short Metal1 leg: two loads in parallel per output. So
-no wide bar runs along the quad: a 0.7 um Metal2 link between the two legs
-of an output carries at most half the tail current. Every base leaves its
-strip sideways, not below the ring. The data pins (D DN Q QN) stop at the
-third pin-band track, where the divider reaches them. Wires that carry the
-whole 2.4 mA are 2.6 um of Metal1 or 1.3 um of Metal2-5 with 3 x 3 via arrays.
-SP runs on Metal4 and SS on Metal5 (`cells/idx_latch/layout.tcl` says where).
+no wide bar runs along the quad: a Metal2 link between the two legs of an
+output carries at most half the tail current. Every base leaves its strip
+sideways, not below the ring; the cross-couple wires carry base current
+only and keep away from the other output's legs and link (coupling between
+Q and QN counts twice). The data pins (D DN Q QN) stop at the third
+pin-band track, where the divider reaches them. Wire widths follow the tail
+current (`idx_latch itail` in tcl/sizes.tcl: 1 mA/um of Metal1, 2 mA/um of
+Metal2-5, 3 x 3 via arrays). SP runs on Metal4 and SS on Metal5
+(`cells/idx_latch/layout.tcl` says where).
 
 ## Results
 
@@ -126,22 +130,33 @@ pair sits on neighbouring tracks: coupling between these nets is the largest
 part of their capacitance. The clocks, which only the clock source drives,
 run on Metal3 along the two upper pin-band tracks.
 
-Sizing for SG13G2: one emitter (Nx=1) per transistor and a 2.4 mA tail per
-latch. The peak-fT current of npn13G2 (Nx=1, typ, kit model) is about
-2.7 mA, as measured in the shared kit notes, so this is about 90 % of it.
-At 1.5 mA (55 %, the design up to commit 202f924) the schematic itself
-reached only 98 GHz typ and 80 GHz slow, under the targets before any
-layout. Both latches hang on the idx_bias line: their rsil (3 x 5 um)
-is wider than the reference's, which sets the ratio. The bench measures
-2.37 mA at typ and 2.06 mA at slow (3.0 V, RC-extracted). The swing is
-370 mV (each output has two rppd loads in parallel): 0.37 V at typ and
-0.38 V at slow on the latch bench, about 14 kT/q. The load is the next
-latch's pass pair and the buffer's follower bases, on base-current stubs
-that start at the device and end where the routing takes them. Supply
-3.0 V and the clock common mode at VCC - 1.25 V keep every terminal VCE at
-or under the worst value in the table below. That bound holds against
-BVCEO 1.4 V at all corners and at +10 % supply (`tclsh tcl/divider.tcl
-opcheck idx_div2`).
+Sizing for SG13G2: one emitter (Nx=1) per switching transistor and a
+2.6 mA tail per latch, near the peak-fT current of npn13G2 (about 2.7 mA at
+Nx=1, typ, kit model, as measured in the shared kit notes). At 1.5 mA (the
+design up to commit 202f924) the schematic itself reached only 98 GHz typ
+and 80 GHz slow. The ceiling on the current is the npn13G2 ICMAX of 3.5 mA:
+a held latch (clock stopped) puts the whole tail through one storage or
+pass transistor, and the tail follows the supply and the resistor corner
+through the idx_bias reference (a resistor-fed diode). The latch bench
+checks the highest tail current over 2.7..3.3 V at typ, slow and fast; it
+is 3.40 mA at fast and 3.3 V (RC-extracted). A 2.94 mA typ design with a
+single-emitter tail over a 6 x 3 um rsil measured 4.60 mA there
+(`IDX_SIZES="idx_latch nx_tail 1 idx_latch re_w 6 idx_latch re_l 3 idx_latch
+rl_w 1.5" make build/idx_latch/bench.ok`, in a scratch clone).
+The tail source has two emitters over a 3 x 11.5 um
+rsil: the same emitter current density as the reference and a similar
+drop across its rsil, so the tail follows the reference in proportion. A
+single-emitter tail with a small rsil amplifies every change of the
+reference (the design of commit 0fdb2b6: +21 % tail current for +10 %
+supply). The bench measures 2.59 mA at typ and 2.32 mA at slow (3.0 V,
+RC-extracted, `make build/idx_latch/bench.ok`). The swing is 360 mV (each
+output has two rppd loads in parallel): 0.36 V at typ and 0.38 V at slow on
+the latch bench, about 14 kT/q. The load is the next latch's pass pair and
+the buffer's follower bases, on base-current stubs that start at the device
+and end where the routing takes them. Supply 3.0 V and the clock common
+mode at VCC - 1.25 V keep every terminal VCE at or under the worst value in
+the table below. That bound holds against BVCEO 1.4 V at all corners and at
++10 % supply (`tclsh tcl/divider.tcl opcheck idx_div2`).
 
 Measured by `make` (`reports/divider.md` says how; each figure is rerun by
 `tclsh tcl/divider.tcl toggle|figures idx_div2 typ|slow ext|sch` and
@@ -150,62 +165,67 @@ Measured by `make` (`reports/divider.md` says how; each figure is rerun by
 <!-- divider:begin -->
 | idx_div2 | netlist | corner | OUTP swing (V) | tail current (mA) | CK to OUT delay (ps) | max toggle (GHz) | self-oscillation (GHz) | power (mW) | energy per output cycle at max toggle (fJ) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| | RC-extracted | typ | 0.368 | 1.925-2.866 | 8.3 | 85 | 27.4 | 23.76 | 559 | 2678.86 |
-| | RC-extracted | slow | 0.348 | 1.688-2.457 | 9.6 | 70 | 23.2 | 21.15 | 604 | 2678.86 |
-| | schematic | typ | 0.373 | - | 6.3 | 118 | 37.7 | 23.76 | 403 | 2678.86 |
-| | schematic | slow | 0.359 | - | 7.4 | 94 | 31.3 | 21.15 | 450 | 2678.86 |
+| | RC-extracted | typ | 0.379 | 2.199-3.004 | 7.9 | 91 | 29.9 | 25.47 | 560 | 2732.08 |
+| | RC-extracted | slow | 0.367 | 1.977-2.682 | 9.1 | 76 | 25.3 | 22.99 | 605 | 2732.08 |
+| | schematic | typ | 0.388 | - | 6.0 | 123 | 40.1 | 25.53 | 415 | 2732.08 |
+| | schematic | slow | 0.381 | - | 7.1 | 99 | 33.3 | 23.04 | 465 | 2732.08 |
 
 Against the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):
 
 | cell | corner | area (um2) | max toggle (GHz) | power (mW) | energy per output cycle (fJ) |
 |---|---|---|---|---|---|
-| idx_div2 (RC-extracted, 3.0 V) | typ | 2678.86 | 85 | 23.76 | 559 |
+| idx_div2 (RC-extracted, 3.0 V) | typ | 2732.08 | 91 | 25.47 | 560 |
 | sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | typ | 52.62 | 3.5 | 0.172 | 98.2 |
-| idx_div2 (RC-extracted, 3.0 V) | slow | 2678.86 | 70 | 21.15 | 604 |
+| idx_div2 (RC-extracted, 3.0 V) | slow | 2732.08 | 76 | 22.99 | 605 |
 | sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | slow | 52.62 | 2.7 | 0.131 | 97.0 |
 
 Where the time goes, by cell: the maximum toggle rate (typ) of the extracted netlist with the capacitors one group of cells draws set to zero (`tclsh tcl/divider.tcl attr idx_div2 GROUP`):
 
 | extracted capacitance removed | max toggle, typ (GHz) | gain (GHz) |
 |---|---|---|
-| none (the RC-extracted divider) | 85 | - |
-| the two latches' own wiring (idx_latch) | 99 | +14 |
-| the routing between the cells (idx_div2) | 92 | +7 |
-| the output buffer's wiring (idx_efbuf) | 87 | +2 |
-| the bias cell's wiring (idx_bias) | 85 | +0 |
-| all of the above (the kit's device cells keep theirs) | 112 | +27 |
-| all, and the device cells' too (the schematic) | 118 | +33 |
+| none (the RC-extracted divider) | 91 | - |
+| the two latches' own wiring (idx_latch) | 104 | +13 |
+| the routing between the cells (idx_div2) | 98 | +7 |
+| the output buffer's wiring (idx_efbuf) | 94 | +3 |
+| the bias cell's wiring (idx_bias) | 91 | +0 |
+| all of the above (the kit's device cells keep theirs) | 117 | +26 |
+| all, and the device cells' too (the schematic) | 123 | +32 |
 
 And by node: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):
 
 | node (RC-extracted) | capacitance (fF) |
 |---|---|
-| BIAS | 26.7 |
-| CKN | 21.7 |
-| CK | 21.2 |
-| S/DN | 13.0 |
-| S/Q | 11.3 |
-| S/D | 10.8 |
-| M/D | 9.5 |
+| BIAS | 27.1 |
+| CKN | 21.6 |
+| CK | 21.3 |
+| S/DN | 12.7 |
+| S/Q | 11.1 |
+| S/D | 10.5 |
+| M/D | 9.1 |
 | M/PQ2/E | 5.9 |
 | S/PQ2/E | 5.8 |
-| M/SQ2/E | 5.6 |
+| M/SQ2/E | 5.5 |
 
-Operating point: worst terminal VCE 1.301 V (XM/XCQ2/Xnpn13g2_base_0/X0, slow VCC=3.00) against BVCEO 1.4 V; every device and corner in build/idx_div2/div/opcheck.txt.
+Operating point: worst terminal VCE 1.297 V (XM/XCQ2/Xnpn13g2_base_0/X0, slow VCC=3.00) against BVCEO 1.4 V; every device and corner in build/idx_div2/div/opcheck.txt.
 <!-- divider:end -->
 
-The target (extracted: 100 GHz typ, 80 GHz slow) is not met: 85 and 70 GHz,
-against 56 and 47 GHz for the 1.5 mA design before. The schematic reaches
-118 and 94 GHz, so the layout costs 28 % at typ. The table above says where
-that goes:
-- the latches' own wiring: 14 GHz;
+The target (extracted: 100 GHz typ, 80 GHz slow) is not met: 91 and 76 GHz
+(85 and 70 GHz at commit 0fdb2b6, 56 and 47 GHz for the 1.5 mA design). The
+schematic reaches 123 and 99 GHz, so the layout costs 26 % at typ. The
+table above says where that goes:
+- the latches' own wiring: 13 GHz;
 - the routing between the cells: 7 GHz, mostly the four cross nets coupling
   to one another;
-- the buffer: 2 GHz.
+- the buffer: 3 GHz.
 
-Without any of the drawn wiring the divider reaches 112 GHz, a 27 GHz
-gain. The kit's device cells' own extracted metal accounts for the last
-6 GHz to the schematic.
+Without any of the drawn wiring the divider reaches 117 GHz. The kit's
+device cells' own extracted metal accounts for the last 6 GHz to the
+schematic. The routing alone cannot close the gap: with the routing's
+extracted capacitance scaled to 40 % the divider reaches 95 GHz typ and
+79 GHz slow, and with none of it 98 and 81 GHz (RC-extracted; `tclsh
+tcl/divider.tcl attr idx_div2 idx_div2 0.4 slow` and so on). Typ would also need the latch's
+own output nets cut by about half, and they are set by the npn13G2 ring
+pitch (6.54 um) that each output must span twice.
 
 ## Single-event bench (charge injection)
 
@@ -222,22 +242,22 @@ Measured by `make see` (RC-extracted, typ, 20 GHz clock, four-terminal strike; c
 
 | HBT | Qcrit error (fC) | worst strike onset (ps after CK rise) | Qcrit flip (fC) | worst strike onset for a flip (ps) |
 |---|---|---|---|---|
-| M/CQ1 | 461.4 | 37.5 (peak +6.8 from a CK rise) | 461.4 | 43.8 (peak +13.1 from a CK rise) |
-| M/CQ2 | 723.4 | 25.0 (peak -5.7 from a CK rise) | 723.4 | 25.0 (peak -5.7 from a CK rise) |
-| M/PQ1 | 259.5 | 6.2 (peak -24.4 from a CK rise) | 259.5 | 6.2 (peak -24.4 from a CK rise) |
-| M/PQ2 | 264.2 | 43.8 (peak +13.1 from a CK rise) | 264.2 | 43.8 (peak +13.1 from a CK rise) |
-| M/SQ1 | 209.1 | 0.0 (peak +19.3 from a CK rise) | 209.1 | 0.0 (peak +19.3 from a CK rise) |
-| M/SQ2 | 212.9 | 37.5 (peak +6.8 from a CK rise) | 212.9 | 43.8 (peak +13.1 from a CK rise) |
-| M/TQ | 3651.7 | 6.2 (peak -24.4 from a CK rise) | 4217.0 | 12.5 (peak -18.2 from a CK rise) |
-| S/CQ1 | 421.7 | 6.2 (peak -24.4 from a CK rise) | 562.3 | 43.8 (peak +13.1 from a CK rise) |
-| S/CQ2 | 736.5 | 0.0 (peak +19.3 from a CK rise) | 736.5 | 0.0 (peak +19.3 from a CK rise) |
-| S/PQ1 | 250.3 | 31.3 (peak +0.6 from a CK rise) | 254.8 | 25.0 (peak -5.7 from a CK rise) |
-| S/PQ2 | 259.5 | 0.0 (peak +19.3 from a CK rise) | 259.5 | 0.0 (peak +19.3 from a CK rise) |
-| S/SQ1 | 201.7 | 25.0 (peak -5.7 from a CK rise) | 201.7 | 31.3 (peak +0.6 from a CK rise) |
-| S/SQ2 | 209.1 | 0.0 (peak +19.3 from a CK rise) | 209.1 | 0.0 (peak +19.3 from a CK rise) |
-| S/TQ | 4217.0 | 37.5 (peak +6.8 from a CK rise) | 4782.9 | 37.5 (peak +6.8 from a CK rise) |
+| M/CQ1 | 478.3 | 31.3 (peak +0.6 from a CK rise) | 487.0 | 0.0 (peak +19.3 from a CK rise) |
+| M/CQ2 | 791.5 | 25.0 (peak -5.7 from a CK rise) | 791.5 | 25.0 (peak -5.7 from a CK rise) |
+| M/PQ1 | 273.8 | 0.0 (peak +19.3 from a CK rise) | 273.8 | 0.0 (peak +19.3 from a CK rise) |
+| M/PQ2 | 278.8 | 43.8 (peak +13.1 from a CK rise) | 278.8 | 43.8 (peak +13.1 from a CK rise) |
+| M/SQ1 | 220.7 | 0.0 (peak +19.3 from a CK rise) | 220.7 | 0.0 (peak +19.3 from a CK rise) |
+| M/SQ2 | 224.7 | 43.8 (peak +13.1 from a CK rise) | 224.7 | 43.8 (peak +13.1 from a CK rise) |
+| M/TQ | 2996.1 | 6.2 (peak -24.4 from a CK rise) | 4004.4 | 6.2 (peak -24.4 from a CK rise) |
+| S/CQ1 | 437.1 | 6.2 (peak -24.4 from a CK rise) | 487.0 | 0.0 (peak +19.3 from a CK rise) |
+| S/CQ2 | 805.8 | 0.0 (peak +19.3 from a CK rise) | 805.8 | 0.0 (peak +19.3 from a CK rise) |
+| S/PQ1 | 264.2 | 31.3 (peak +0.6 from a CK rise) | 264.2 | 37.5 (peak +6.8 from a CK rise) |
+| S/PQ2 | 269.0 | 0.0 (peak +19.3 from a CK rise) | 273.8 | 0.0 (peak +19.3 from a CK rise) |
+| S/SQ1 | 209.1 | 37.5 (peak +6.8 from a CK rise) | 212.9 | 25.0 (peak -5.7 from a CK rise) |
+| S/SQ2 | 216.7 | 0.0 (peak +19.3 from a CK rise) | 216.7 | 0.0 (peak +19.3 from a CK rise) |
+| S/TQ | 3854.2 | 37.5 (peak +6.8 from a CK rise) | 3854.2 | 37.5 (peak +6.8 from a CK rise) |
 
-Most sensitive: S/SQ1, 201.7 fC; maximum time step halved: 0.0 % change. The table took 1040 ngspice runs in 187 s on 8 cores (5.56 runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_idx_div2.md.
+Most sensitive: S/SQ1, 209.1 fC; maximum time step halved: 1.8 % change. The table took 1007 ngspice runs in 171 s on 8 cores (5.89 runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_idx_div2.md.
 <!-- see:end -->
 
 Pointing the bench elsewhere: `tclsh tcl/see.tcl list CELL` names every HBT
@@ -256,15 +276,15 @@ clock out of range) is refused with one line.
 
 Built in idx_div2's arrangement (`idx::lay::div2` in tcl/layout.tcl:
 master mirrored, buffer between the latches, bias and taps), with latches
-made as rows of the leaf cells (idx_div2's own latch is drawn compact for speed at 2.4 mA, so
+made as rows of the leaf cells (idx_div2's own latch is drawn compact for speed at 2.6 mA, so
 idx_div2_row, the plain circuit built the rivals' way, is the like-for-like
 baseline), each through every step of `make test`. The
 papers are in the shared references (see INDEX.md there).
 
 | cell | what | total nominal tail current |
 |---|---|---|
-| idx_div2_row | the plain circuit built from leaf-cell rows (idx_latch_row: load, pass, storage, clock pair and tail in one row, as the rivals' latches are); the like-for-like baseline, since idx_div2's latch is drawn compact and runs 2.4 mA | 3.0 mA (idx_div2: 4.8 mA) |
-| idx_div2_sp | idx_div2_row with the storage pairs drawn as idx_pair_sp: guard rings 3.94 um apart instead of 1.44 um (emitter centres 10.24 instead of 7.74 um, measured on the GDS by tests/spacing.tcl) | 3.0 mA (idx_div2: 4.8 mA) |
+| idx_div2_row | the plain circuit built from leaf-cell rows (idx_latch_row: load, pass, storage, clock pair and tail in one row, as the rivals' latches are); the like-for-like baseline, since idx_div2's latch is drawn compact and runs 2.6 mA | 3.0 mA (idx_div2: 5.2 mA) |
+| idx_div2_sp | idx_div2_row with the storage pairs drawn as idx_pair_sp: guard rings 3.94 um apart instead of 1.44 um (emitter centres 10.24 instead of 7.74 um, measured on the GDS by tests/spacing.tcl) | 3.0 mA (idx_div2: 5.2 mA) |
 | idx_div2_cs | current-sharing hardening after the second paper (its Fig. 3/4): every transistor element of each latch split into 2 sub-transistors on separate current paths (own tail, clock pair, pass and storage pairs), the paths joined only at the inputs, the loads and the storage bases; the loads shared (two idx_rload in parallel: 100 ohm) | 6.0 mA: each path a whole 1.5 mA tail, twice idx_div2_row (the swing is kept 300 mV by the halved load) |
 | idx_div2_rd | redundant decoupled hardening after the first paper (its Fig. 10 and 12): master and slave each two idx_latch_rd units in parallel, each unit's storage bases on the other unit's outputs; dual differential outputs (Q of one unit with QN of the other), OUTP/OUTN and OUT2P/OUT2N through two idx_efbuf; ten nets, four of them on Metal5 tracks over the devices (`rt_y_low`) | 6.0 mA: four 1.5 mA tails, twice idx_div2_row |
 
@@ -277,7 +297,7 @@ idx_div2_rd 20..60 GHz, its bench having shown division at 20 GHz):
 <!-- rivals:begin -->
 | cell | area (um2) | divides at 2 and 20 GHz, typ and slow | worst terminal VCE (V, all corners, VCC +10 %) | max toggle typ (GHz) | max toggle slow (GHz) |
 |---|---|---|---|---|---|
-| idx_div2 | 2678.86 (144.96 x 18.48) | yes | 1.301 (slow, 3.00 V) | 85 | 70 |
+| idx_div2 | 2732.08 (147.84 x 18.48) | yes | 1.297 (slow, 3.00 V) | 91 | 76 |
 | idx_div2_row | 3353.01 (181.44 x 18.48) | yes | 1.325 (slow, 3.00 V) | 50 | 42 |
 | idx_div2_sp | 3441.72 (186.24 x 18.48) | yes | 1.325 (slow, 3.00 V) | 50 | 42 |
 | idx_div2_cs | 5960.91 (322.56 x 18.48) | yes | 1.326 (slow, 3.00 V) | 29 | 25 |
@@ -294,7 +314,7 @@ alone and, at the storage-pair HBTs, with charge shared by distance
 <!-- compare:begin -->
 | divider | topology | area (um2) | power typ (mW) | supply current (mA) | max toggle typ / slow (GHz) | storage pair spacing (um) | worst HBT | Qcrit worst HBT (fC) | area per fC (um2/fC) | Qcrit worst, sharing w = 1.97 / 10 um (fC) | area per fC, sharing w = 1.97 / 10 um |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| idx_div2 | plain (the first paper's unhardened master stage), its latch drawn compact for speed at 2.4 mA tails (the others: 1.5 mA) | 2679 | 23.76 | 7.92 | 85 / 70 | 6.54 | S/SQ1 | 201.7 | 13.3 | 201.7 / 250.3 | 13.3 / 10.7 |
+| idx_div2 | plain (the first paper's unhardened master stage), its latch drawn compact for speed at 2.6 mA tails (the others: 1.5 mA) | 2732 | 25.47 | 8.49 | 91 / 76 | 6.54 | S/SQ1 | 209.1 | 13.1 | 209.1 / 259.5 | 13.1 / 10.5 |
 | idx_div2_row | plain, built from leaf-cell rows as the rivals are | 3353 | 19.39 | 6.46 | 50 / 42 | 7.74 | S/STORE/Q1 | 117.6 | 28.5 | 117.6 / 162.5 | 28.5 / 20.6 |
 | idx_div2_sp | plain from leaf-cell rows, storage pair spaced apart | 3442 | 19.39 | 6.46 | 50 / 42 | 10.24 | S/STORE/Q1 | 115.5 | 29.8 | 115.5 / 159.6 | 29.8 / 21.6 |
 | idx_div2_cs | current sharing (the second paper's Fig. 3/4) | 5961 | 28.22 | 9.41 | 29 / 25 | 7.74 | S/STORE1/Q1 | 151.2 | 39.4 | 151.2 / 212.9 | 39.4 / 28.0 |
@@ -302,29 +322,29 @@ alone and, at the storage-pair HBTs, with charge shared by distance
 
 Least area per femtocoulomb like for like (leaf-cell rows, 1.5 mA tails; struck alone): **idx_div2_row**, 28.5 um2/fC, 4 % less than the next, idx_div2_sp (29.8 um2/fC).
 
-idx_div2 (the same circuit, its latch drawn compact for speed at 2.4 mA tails): 13.3 um2/fC; not ranked with the others, since the higher current raises every critical charge.
+idx_div2 (the same circuit, its latch drawn compact for speed at 2.6 mA tails): 13.1 um2/fC; not ranked with the others, since the higher current raises every critical charge.
 
 Area per fC (um2/fC) ranked, least first:
 
-- struck alone, all five: idx_div2 13.3 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
+- struck alone, all five: idx_div2 13.1 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
 - struck alone, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
-- sharing w = 1.97 um, all five: idx_div2 13.3 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
+- sharing w = 1.97 um, all five: idx_div2 13.1 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
 - sharing w = 1.97 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
-- sharing w = 10 um, all five: idx_div2 10.7 < idx_div2_row 20.6 < idx_div2_sp 21.6 < idx_div2_cs 28.0 < idx_div2_rd 39.1
+- sharing w = 10 um, all five: idx_div2 10.5 < idx_div2_row 20.6 < idx_div2_sp 21.6 < idx_div2_cs 28.0 < idx_div2_rd 39.1
 - sharing w = 10 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 20.6 < idx_div2_sp 21.6 < idx_div2_cs 28.0 < idx_div2_rd 39.1
 
 The like-for-like winner is the same under all three strike models.
 
 Against idx_div2_row (the plain circuit, same leaf-cell construction), struck alone:
 
-- idx_div2: area x 0.80, power x 1.23, worst-HBT critical charge x 1.72, area per fC x 0.47
+- idx_div2: area x 0.81, power x 1.31, worst-HBT critical charge x 1.78, area per fC x 0.46
 - idx_div2_sp: area x 1.03, power x 1.00, worst-HBT critical charge x 0.98, area per fC x 1.05
 - idx_div2_cs: area x 1.78, power x 1.46, worst-HBT critical charge x 1.29, area per fC x 1.38
 - idx_div2_rd: area x 1.90, power x 1.76, worst-HBT critical charge x 1.20, area per fC x 1.59
 
 Critical charge per HBT, struck alone (fC):
 
-- idx_div2: M/CQ1 461.4; M/CQ2 723.4; M/PQ1 259.5; M/PQ2 264.2; M/SQ1 209.1; M/SQ2 212.9; M/TQ 3651.7; S/CQ1 421.7; S/CQ2 736.5; S/PQ1 250.3; S/PQ2 259.5; S/SQ1 201.7; S/SQ2 209.1; S/TQ 4217.0
+- idx_div2: M/CQ1 478.3; M/CQ2 791.5; M/PQ1 273.8; M/PQ2 278.8; M/SQ1 220.7; M/SQ2 224.7; M/TQ 2996.1; S/CQ1 437.1; S/CQ2 805.8; S/PQ1 264.2; S/PQ2 269.0; S/SQ1 209.1; S/SQ2 216.7; S/TQ 3854.2
 - idx_div2_row: M/CLK/Q1 1715.4; M/CLK/Q2 461.4; M/PASS/Q1 181.1; M/PASS/Q2 168.5; M/STORE/Q1 133.4; M/STORE/Q2 121.9; M/TAIL/Q1 2287.6; S/CLK/Q1 1000.0; S/CLK/Q2 469.8; S/PASS/Q1 162.5; S/PASS/Q2 212.9; S/STORE/Q1 117.6; S/STORE/Q2 151.2; S/TAIL/Q1 2329.1
 - idx_div2_sp: M/CLK/Q1 1715.4; M/CLK/Q2 453.2; M/PASS/Q1 181.1; M/PASS/Q2 168.5; M/STORE/Q1 131.0; M/STORE/Q2 121.9; M/TAIL/Q1 2287.6; S/CLK/Q1 1036.6; S/CLK/Q2 469.8; S/PASS/Q1 162.5; S/PASS/Q2 212.9; S/STORE/Q1 115.5; S/STORE/Q2 151.2; S/TAIL/Q1 2329.1
 - idx_div2_cs: M/CLK1/Q1 2838.7; M/CLK1/Q2 542.5; M/CLK2/Q1 2838.7; M/CLK2/Q2 542.5; M/PASS1/Q1 264.2; M/PASS1/Q2 212.9; M/PASS2/Q1 264.2; M/PASS2/Q2 212.9; M/STORE1/Q1 184.3; M/STORE1/Q2 154.0; M/STORE2/Q1 184.3; M/STORE2/Q2 154.0; M/TAIL1/Q1 4141.8; M/TAIL2/Q1 4141.8; S/CLK1/Q1 3162.3; S/CLK1/Q2 593.5; S/CLK2/Q1 3162.3; S/CLK2/Q2 593.5; S/PASS1/Q1 228.8; S/PASS1/Q2 327.8; S/PASS2/Q1 228.8; S/PASS2/Q2 327.8; S/STORE1/Q1 151.2; S/STORE1/Q2 224.7; S/STORE2/Q1 151.2; S/STORE2/Q2 224.7; S/TAIL1/Q1 4613.8; S/TAIL2/Q1 4613.8
@@ -332,7 +352,7 @@ Critical charge per HBT, struck alone (fC):
 
 With charge sharing, a strike at a storage-pair HBT (fC; w = 1.97 / 10 um):
 
-- idx_div2: M/SQ1 209.1 / 259.5; M/SQ2 212.9 / 269.0; S/SQ1 201.7 / 250.3; S/SQ2 209.1 / 254.8
+- idx_div2: M/SQ1 220.7 / 269.0; M/SQ2 224.7 / 278.8; S/SQ1 209.1 / 259.5; S/SQ2 216.7 / 264.2
 - idx_div2_row: M/STORE/Q1 133.4 / 264.2; M/STORE/Q2 121.9 / 228.8; S/STORE/Q1 117.6 / 228.8; S/STORE/Q2 151.2 / 264.2
 - idx_div2_sp: M/STORE/Q1 131.0 / 184.3; M/STORE/Q2 121.9 / 165.5; S/STORE/Q1 115.5 / 159.6; S/STORE/Q2 151.2 / 198.1
 - idx_div2_cs: M/STORE1/Q1 184.3 / 333.8; M/STORE1/Q2 154.0 / 259.5; M/STORE2/Q1 184.3 / 333.8; M/STORE2/Q2 154.0 / 259.5; S/STORE1/Q1 151.2 / 273.8; S/STORE1/Q2 224.7 / 358.7; S/STORE2/Q1 151.2 / 273.8; S/STORE2/Q2 224.7 / 365.2
@@ -351,10 +371,10 @@ pair's partner acts in common mode and raises the threshold, more for the
 closer pair). Among these like-for-like dividers the plain one
 (idx_div2_row) has the least area per fC, 4 % less than the spaced pair.
 idx_div2 is the same circuit with its latch drawn compact and run at
-2.4 mA. It has 0.47 times idx_div2_row's area per fC: 20 % less area and
-72 % more critical charge for 23 % more power. More tail current bought
+2.6 mA. It has 0.46 times idx_div2_row's area per fC: 19 % less area and
+78 % more critical charge for 31 % more power. More tail current bought
 more tolerance per area than any hardening topology here, and speed as well
-(85 against 50 GHz typ). The ranking depends on several things:
+(91 against 50 GHz typ). The ranking depends on several things:
 - how the cells are drawn, and the tail current;
 - the strike model (the ranking held with the charge struck alone and
   shared at both reaches);
