@@ -189,12 +189,14 @@ proc damage_crosscut {} {
     file copy -force [file join [idx::bdir idx_div2 mag] idx_div2.mag] $m
     file copy -force [file join [idx::bdir idx_latch mag] idx_latch.mag] $m
     # the via1 beside each storage device's emitter that takes its base
-    # (strip at y = 7.33 - 1.14) to the other side's output: SQ1's 1.68 um
-    # right of its emitter, SQ2's 1.68 um left
+    # (strip at y = 7.33 - 1.14) to the other side's output: SQ1's right of
+    # its emitter, SQ2's left, anywhere in the 1.44..1.92 um band the layout
+    # uses for base vias (no other via1 lies there)
     set cuts {}
-    foreach k {1 2} dx {1.68 -1.68} {
-        set x [expr {[latch_ox $k] + $dx}]
-        append cuts [format "box values %.3fum %.3fum %.3fum %.3fum\nerase via1\n" [expr {$x - 0.3}] 5.89 [expr {$x + 0.3}] 6.49]
+    foreach k {1 2} sgn {1 -1} {
+        set x0 [expr {[latch_ox $k] + $sgn * 1.30}]
+        set x1 [expr {[latch_ox $k] + $sgn * 2.30}]
+        append cuts [format "box values %.3fum %.3fum %.3fum %.3fum\nerase via1\n" [expr {min($x0, $x1)}] 5.89 [expr {max($x0, $x1)}] 6.49]
     }
     idx::magic $name [file join $d cut.log] [string cat [idx::magic_paths $name] "
         if {\[catch {
