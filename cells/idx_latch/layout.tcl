@@ -10,11 +10,10 @@
 # rppd load (two in parallel = the load; rl_w is each one's width) straight
 # above it on a short Metal1 leg, wide enough for a whole tail current
 # (1 mA/um) up to the link and for half of it above. A Metal2 link joins
-# the two legs: it carries at
-# most half the tail current. So no wide bar runs along the quad and the
+# the two legs: it carries at most half the tail current. So no wide bar runs along the quad and the
 # fast nodes stay small.
 # The cross-couple: SQ1's base up beside its emitter on Metal2 into the Q
-# link; SQ2's base across it on Metal3 and over to SQ1's leg (QN). Every
+# link; SQ2's base across it on Metal3 and over to the QN pin. Every
 # base leaves its strip sideways, so no wire detours below the ring.
 # SP (pass emitters to CQ1) on Metal4 below the emitters, SS (storage
 # emitters to CQ2) on Metal5 at emitter height, T (clock emitters to TQ) on
@@ -111,8 +110,8 @@ foreach n {PQ1 PQ2 CQ1 CQ2} pn {D DN CK CKN} xs [list $xd $xdn $xck $xckn] {
     }
 }
 # The cross-couple carries base current only (0.3 um wires), 1.92 um
-# beside the emitters (as far from the legs as the ring allows): the
-# coupling between Q and QN counts twice.
+# beside the emitters (the outer edge of the base-stub band, away from the
+# legs): the coupling between Q and QN counts twice.
 # SQ1 (base on Q): up beside its emitter into the Q link
 set xgl [expr {$X(SQ1) + 1.92}]
 lat_base $Q(SQ1) $xgl
