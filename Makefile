@@ -6,7 +6,7 @@ FLOW  := tclsh tcl/flow.tcl
 B     := build
 
 # Row cells, in dependency order (tcl/sizes.tcl says which cell uses which).
-LIBCELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_bias idx_div2
+LIBCELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_ef idx_bias idx_div2
 # the rival dividers of issue 8 and their own leaf cells (not in the Liberty views)
 RIVALS := idx_latch_row idx_div2_row idx_pair_sp idx_latch_sp idx_div2_sp idx_latch_cs idx_div2_cs idx_latch_rd idx_div2_rd
 CELLS := $(LIBCELLS) $(RIVALS)
@@ -78,7 +78,7 @@ $(B)/idx_div2/see/all_typ.ok: $(B)/idx_div2/ext.ok tcl/see.tcl tcl/divider.tcl
 	tclsh tcl/see.tcl all idx_div2 && touch $@
 
 # ATTR: where the divider's time goes (tcl/divider.tcl attr)
-ATTR := cells idx_div2 idx_latch idx_efbuf idx_bias
+ATTR := cells idx_div2 idx_latch idx_ef idx_bias
 DIV := $(foreach c,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(c)_$(v).ok $(B)/idx_div2/div/figures_$(c)_$(v).ok)) \
        $(foreach g,$(ATTR),$(B)/idx_div2/div/attr_$(g).ok) \
        $(B)/sg13g2_dfrbp_1/typ.ok $(B)/sg13g2_dfrbp_1/slow.ok
@@ -207,7 +207,7 @@ $(B)/tests/verilog.ok: tests/verilog.tcl
 $(B)/tests/sta.ok: tests/sta.tcl
 	@mkdir -p $(@D)
 	tclsh tests/sta.tcl && touch $@
-$(B)/tests/libcheck.ok: $(B)/idx_latch/ext.ok $(B)/idx_efbuf/ext.ok $(B)/idx_div2/ext.ok tests/libcheck.tcl tcl/liberty.tcl
+$(B)/tests/libcheck.ok: $(B)/idx_latch/ext.ok $(B)/idx_efbuf/ext.ok $(B)/idx_ef/ext.ok $(B)/idx_div2/ext.ok tests/libcheck.tcl tcl/liberty.tcl
 	@mkdir -p $(@D)
 	tclsh tests/libcheck.tcl && touch $@
 $(B)/tests/libcheck_damage.ok: $(B)/idx_latch/ext.ok tests/libcheck.tcl

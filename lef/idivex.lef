@@ -302,7 +302,7 @@ MACRO idx_latch
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 2.670 5.980 3.090 15.120 ;
+        RECT 6.030 0.300 6.450 6.400 ;
     END
   END D
   PIN DN
@@ -310,7 +310,7 @@ MACRO idx_latch
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 25.710 5.980 26.130 15.120 ;
+        RECT 22.350 0.300 22.770 6.400 ;
     END
   END DN
   PIN CK
@@ -335,7 +335,7 @@ MACRO idx_latch
     ANTENNADIFFAREA 1.110000 ;
     PORT
       LAYER Metal2 ;
-        RECT 17.550 11.090 17.970 15.120 ;
+        RECT 12.900 0.300 13.200 6.190 ;
     END
   END Q
   PIN QN
@@ -344,23 +344,25 @@ MACRO idx_latch
     ANTENNADIFFAREA 1.110000 ;
     PORT
       LAYER Metal2 ;
-        RECT 10.830 11.090 11.250 15.120 ;
+        RECT 15.600 0.300 15.900 6.190 ;
     END
   END QN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 53.400 14.020 ;
+        RECT 0.360 0.190 53.400 13.550 ;
       LAYER Metal1 ;
         RECT 1.480 1.440 52.830 17.040 ;
       LAYER Metal2 ;
-        RECT 3.665 10.880 10.620 14.750 ;
-        RECT 11.460 10.880 17.340 14.750 ;
-        RECT 18.180 10.880 25.500 14.750 ;
-        RECT 3.665 5.770 25.500 10.880 ;
-        RECT 26.340 5.770 28.860 14.750 ;
+        RECT 3.665 6.610 28.860 14.750 ;
+        RECT 3.665 3.050 5.820 6.610 ;
+        RECT 6.660 6.400 22.140 6.610 ;
+        RECT 6.660 3.050 12.690 6.400 ;
+        RECT 13.410 3.050 15.390 6.400 ;
+        RECT 16.110 3.050 22.140 6.400 ;
+        RECT 22.980 5.770 28.860 6.610 ;
         RECT 29.700 5.770 38.460 14.750 ;
         RECT 39.300 5.770 51.980 14.750 ;
-        RECT 3.665 3.050 51.980 5.770 ;
+        RECT 22.980 3.050 51.980 5.770 ;
       LAYER Metal3 ;
         RECT 3.940 4.850 45.405 11.460 ;
       LAYER Metal4 ;
@@ -439,6 +441,59 @@ MACRO idx_efbuf
         RECT 3.665 6.545 17.815 6.820 ;
   END
 END idx_efbuf
+MACRO idx_ef
+  CLASS CORE ;
+  FOREIGN idx_ef ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 12.960 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 12.960 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 12.960 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 12.960 3.780 ;
+    END
+  END BIAS
+  PIN OUT
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 2.940 7.030 3.780 17.640 ;
+    END
+  END OUT
+  PIN IN
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.571800 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 9.870 0.300 10.290 6.400 ;
+    END
+  END IN
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.190 12.600 10.910 ;
+      LAYER Metal1 ;
+        RECT 2.820 1.440 11.480 17.040 ;
+      LAYER Metal2 ;
+        RECT 3.990 6.820 9.295 8.220 ;
+        RECT 2.860 6.545 9.295 6.820 ;
+  END
+END idx_ef
 MACRO idx_bias
   CLASS CORE ;
   FOREIGN idx_bias ;
@@ -480,28 +535,36 @@ MACRO idx_div2
   CLASS BLOCK ;
   FOREIGN idx_div2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 147.840 BY 18.480 ;
+  SIZE 85.440 BY 36.960 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 147.840 19.740 ;
+        RECT 0.000 -1.260 85.440 1.260 ;
+    END
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 35.700 85.440 38.220 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 147.840 1.260 ;
+        RECT 0.000 17.220 85.440 19.740 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 147.840 3.780 ;
+        RECT 0.000 14.700 85.440 15.540 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 21.420 85.440 22.260 ;
     END
   END BIAS
   PIN CK
@@ -509,7 +572,7 @@ MACRO idx_div2
     ANTENNAGATEAREA 11.143600 ;
     PORT
       LAYER Metal2 ;
-        RECT 40.110 5.980 40.530 17.640 ;
+        RECT 27.150 0.840 27.570 12.500 ;
     END
   END CK
   PIN CKN
@@ -517,42 +580,56 @@ MACRO idx_div2
     ANTENNAGATEAREA 11.143600 ;
     PORT
       LAYER Metal2 ;
-        RECT 30.510 5.980 30.930 17.640 ;
+        RECT 17.550 0.840 17.970 12.500 ;
     END
   END CKN
   PIN OUTP
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 78.780 7.030 79.620 17.640 ;
+        RECT 18.780 25.510 19.620 36.120 ;
     END
   END OUTP
   PIN OUTN
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 81.180 7.030 82.020 17.640 ;
+        RECT 65.820 0.840 66.660 11.450 ;
     END
   END OUTN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 147.480 14.020 ;
+        RECT 0.360 4.930 85.080 32.030 ;
       LAYER Metal1 ;
-        RECT 3.360 1.440 144.030 17.040 ;
+        RECT 3.360 19.920 81.630 35.520 ;
+        RECT 3.360 1.440 81.630 17.040 ;
       LAYER Metal2 ;
-        RECT 3.400 5.770 30.300 17.640 ;
-        RECT 31.140 5.770 39.900 17.640 ;
-        RECT 40.740 6.820 78.570 17.640 ;
-        RECT 79.830 6.820 80.970 17.640 ;
-        RECT 82.230 6.820 143.180 17.640 ;
-        RECT 40.740 5.770 143.180 6.820 ;
-        RECT 3.400 1.560 143.180 5.770 ;
+        RECT 0.390 37.560 1.610 37.570 ;
+        RECT 83.830 37.560 85.050 37.570 ;
+        RECT 0.300 36.960 1.700 37.560 ;
+        RECT 83.740 36.960 85.140 37.560 ;
+        RECT 0.300 36.330 85.140 36.960 ;
+        RECT 0.300 25.300 18.570 36.330 ;
+        RECT 19.830 25.300 85.140 36.330 ;
+        RECT 0.300 12.710 85.140 25.300 ;
+        RECT 0.300 0.630 17.340 12.710 ;
+        RECT 18.180 0.630 26.940 12.710 ;
+        RECT 27.780 11.660 85.140 12.710 ;
+        RECT 27.780 0.630 65.610 11.660 ;
+        RECT 66.870 0.630 85.140 11.660 ;
+        RECT 0.300 0.000 85.140 0.630 ;
+        RECT 0.300 -0.600 1.700 0.000 ;
+        RECT 83.740 -0.600 85.140 0.000 ;
+        RECT 0.390 -0.610 1.610 -0.600 ;
+        RECT 83.830 -0.610 85.050 -0.600 ;
       LAYER Metal3 ;
-        RECT 24.195 4.850 136.605 17.470 ;
+        RECT 11.235 22.470 78.450 35.950 ;
+        RECT 11.235 15.750 78.450 21.210 ;
+        RECT 11.235 1.010 78.450 14.490 ;
       LAYER Metal4 ;
-        RECT 31.725 4.850 129.075 18.060 ;
+        RECT 2.030 1.010 78.490 35.950 ;
       LAYER Metal5 ;
-        RECT 31.660 6.680 129.140 18.060 ;
+        RECT 18.700 7.880 66.740 29.080 ;
   END
 END idx_div2
 MACRO idx_latch_row

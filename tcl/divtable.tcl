@@ -52,7 +52,7 @@ set fx [g $r fmax_typ_ext]
 proc gain {a fx} { if {$a eq "-" || $fx eq "-"} { return "-" }; return [format %+d [expr {$a - $fx}]] }
 set t4 [list "| extracted capacitance removed | max toggle, typ (GHz) | gain (GHz) |" "|---|---|---|" "| none (the RC-extracted divider) | $fx | - |"]
 foreach {grp what} [list idx_latch "the two latches' own wiring (idx_latch)" $cell "the routing between the cells ($cell)" \
-        idx_efbuf "the output buffer's wiring (idx_efbuf)" idx_bias "the bias cell's wiring (idx_bias)" \
+        idx_ef "the output followers' wiring (idx_ef)" idx_bias "the bias cell's wiring (idx_bias)" \
         cells "all of the above (the kit's device cells keep theirs)"] {
     set v [g $r fmax_attr_$grp]
     lappend t4 "| $what | $v | [gain $v $fx] |"

@@ -6,6 +6,7 @@ namespace eval idx::lay {
     variable cell ""
     variable width 0
     variable nport 0
+    variable pnames {}
 }
 
 proc idx::lay::um {v} { return "[format %.3f $v]um" }
@@ -24,24 +25,31 @@ proc idx::lay::rect {layer x1 y1 x2 y2} {
 # use is signal, power or ground (LEF USE); ports are numbered in call order.
 proc idx::lay::pin {name layer x1 y1 x2 y2 {use signal}} {
     variable nport
+    variable pnames
     rect $layer $x1 $y1 $x2 $y2
     box $x1 $y1 $x2 $y2
     # label/port from inside a proc need the global level in -dnull Magic
     uplevel #0 [list label $name c $layer]
     uplevel #0 [list select area label]
-    incr nport
-    uplevel #0 [list port make $nport]
+    # a name given again is one more shape of the same port (LEF: one PIN,
+    # two PORTs)
+    if {![dict exists $pnames $name]} { dict set pnames $name [incr nport] }
+    uplevel #0 [list port make [dict get $pnames $name]]
     uplevel #0 [list port use $use]
     uplevel #0 [list select clear]
 }
 
 # begin CELL WIDTH: a new row cell WIDTH um wide (a multiple of track_v)
 # with its VCC/VEE rails and its bias track. The rails straddle the row
-# edges so a flipped row above shares them.
+# edges so a flipped row above shares them. A cell of two rows
+# (idx::rows) is a flipped row under a normal one sharing the VEE rail:
+# VCC at the bottom and top edges, VEE and a bias track either side of it
+# in the middle.
 proc idx::lay::begin {name w} {
     variable cell $name
     variable width $w
     variable nport 0
+    variable pnames [dict create]
     set tv [idx::p track_v]
     set n [expr {round($w / $tv)}]
     if {$n < 1 || abs($n * $tv - $w) > 1e-6} {
@@ -52,10 +60,19 @@ proc idx::lay::begin {name w} {
     set h  [idx::p row_h]
     set rw [expr {[idx::p rail_w] / 2.0}]
     set rl [idx::p rail_layer]
-    pin VCC $rl 0 [expr {$h - $rw}] $w [expr {$h + $rw}] power
-    pin VEE $rl 0 [expr {-$rw}] $w $rw ground
     set by [idx::p bias_y]
     set bw [expr {[idx::p bias_w] / 2.0}]
+    if {[idx::rows $name] == 2} {
+        pin VCC $rl 0 [expr {-$rw}] $w $rw power
+        pin VEE $rl 0 [expr {$h - $rw}] $w [expr {$h + $rw}] ground
+        pin VCC $rl 0 [expr {2 * $h - $rw}] $w [expr {2 * $h + $rw}] power
+        foreach y [list [expr {$h - $by}] [expr {$h + $by}]] {
+            pin BIAS [idx::p bias_layer] 0 [expr {$y - $bw}] $w [expr {$y + $bw}] power
+        }
+        return
+    }
+    pin VCC $rl 0 [expr {$h - $rw}] $w [expr {$h + $rw}] power
+    pin VEE $rl 0 [expr {-$rw}] $w $rw ground
     pin BIAS [idx::p bias_layer] 0 [expr {$by - $bw}] $w [expr {$by + $bw}] power
 }
 
@@ -175,7 +192,7 @@ proc idx::lay::leaf {cell} {
     if {![file exists $f]} { error "leaf: $f missing (build $cell first)" }
     set h [open $f]; set txt [read $h]; close $h
     regexp -line {^string FIXED_BBOX 0 0 (\d+) (\d+)$} $txt -> bw bh
-    set u [expr {[idx::p row_h] / double($bh)}]
+    set u [expr {[idx::rows $cell] * [idx::p row_h] / double($bh)}]
     set pins [dict create]
     foreach {- x1 y1 x2 y2 name} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $txt] {
         dict set pins $name [list [expr {$x1 * $u}] [expr {$y1 * $u}] [expr {$x2 * $u}] [expr {$y2 * $u}]]
@@ -183,27 +200,31 @@ proc idx::lay::leaf {cell} {
     return [dict create width [expr {$bw * $u}] pins $pins]
 }
 
-# place CELL INST x [MIRROR]: the leaf cell with its origin at (x, 0) in
-# the current cell, mirrored left-right if MIRROR is 1 (it then spans the
-# same x..x+width). Returns leaf's dict with the pins in this cell's
-# coordinates.
-proc idx::lay::place {cell inst x {mirror 0}} {
+# place CELL INST x [MIRROR] [FLIP] [Y]: the leaf cell with its origin at
+# (x, Y) in the current cell, mirrored left-right if MIRROR is 1 (it then
+# spans the same x..x+width) and turned upside down if FLIP is 1 (it then
+# spans the same Y..Y+row_h, its VEE rail on top). Returns leaf's dict
+# with the pins in this cell's coordinates.
+proc idx::lay::place {cell inst x {mirror 0} {flip 0} {y 0}} {
     set c [leaf $cell]
     set w [dict get $c width]
+    set h [idx::p row_h]
     set pins [dict create]
     dict for {n r} [dict get $c pins] {
         lassign $r x1 y1 x2 y2
         if {$mirror} { lassign [list [expr {$w - $x2}] [expr {$w - $x1}]] x1 x2 }
-        dict set pins $n [list [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2]
+        if {$flip} { lassign [list [expr {$h - $y2}] [expr {$h - $y1}]] y1 y2 }
+        dict set pins $n [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
     }
-    box $x 0 $x 0
+    box $x $y $x $y
     magic::getcell $cell child 0 0
     magic::identify $inst
-    if {$mirror} {
-        # flip about the cell's own abutment box, not its paint
+    # flip about the cell's own abutment box, not its paint
+    foreach {on how} [list $mirror sideways $flip upsidedown] {
+        if {!$on} continue
         magic::select cell $inst
-        box $x 0 [expr {$x + $w}] [idx::p row_h]
-        magic::sideways
+        box $x $y [expr {$x + $w}] [expr {$y + $h}]
+        magic::$how
         magic::select clear
     }
     return [dict replace $c pins $pins]
@@ -295,7 +316,7 @@ proc idx::lay::end {{class CORE} {symmetry {X}}} {
     variable cell
     variable width
     magic::select top cell
-    magic::property FIXED_BBOX "0 0 $width [idx::p row_h]"
+    magic::property FIXED_BBOX "0 0 $width [expr {[idx::rows $cell] * [idx::p row_h]}]"
     magic::property LEFclass $class
     magic::property LEFsite [idx::p site]
     magic::property LEFsymmetry $symmetry
@@ -416,6 +437,46 @@ proc idx::lay::block {name row nets pins} {
     foreach {pn inst pin} $pins {
         lassign [dict get $P($inst) pins $pin] x1 y1 x2 y2
         pin $pn metal2 $x1 $y1 $x2 $y2
+    }
+}
+
+# follower Q XR RW RL INST OUT IN XI SIDE: an emitter follower on npn13G2
+# dict Q (collector on VCC) with its rppd sink INST (RW x RL) standing at
+# x = XR (lower head on VEE); the emitter on Metal2 across to the output
+# pin OUT, a stub over the resistor up through the pin band; the base strip
+# out sideways to the input pin IN at XI, a base-current stub that reaches
+# the three lower pin-band tracks (SIDE up) or runs down to the VEE side
+# (SIDE down: the divider's cross nets run there).
+proc idx::lay::follower {q xr rw rl inst out in xi side} {
+    set tv [idx::p track_v]
+    set snap [list apply {{tv x} {expr {$tv * round($x / $tv)}}} $tv]
+    set vccb [expr {[idx::p row_h] - [idx::p rail_w] / 2.0}]
+    set ox [dict get $q ox]
+    set oy [dict get $q oy]
+    # collector: a wide Metal1 strip (1 mA/um: up to 1.2 mA at VCC + 10 %) straight up to the VCC rail
+    rect metal1 [expr {$ox - 0.80}] [expr {[dict get $q csy] - 0.08}] [expr {$ox + 0.80}] [expr {$vccb + 0.20}]
+    # sink resistor standing beside the follower: lower head on VEE
+    lassign [dev rppd $inst $xr 1.35 [list w $rw l $rl guard 0 bar 1 vias 0]] r0 s0 r1 s1
+    rect metal1 $r0 0 $r1 [expr {$s0 + 0.30}]
+    # upper head: Metal1 beyond the resistor end, two rows of via1 (0.4 mA a
+    # cut), Metal2
+    set cx [expr {($r0 + $r1) / 2.0}]
+    set xo [{*}$snap $cx]
+    rect metal1 $r0 [expr {$s1 - 0.30}] $r1 [expr {$s1 + 0.80}]
+    via via1 [expr {$r0 + 0.10}] [expr {$s1 - 0.10}] [expr {$r1 - 0.10}] [expr {$s1 + 0.70}]
+    # emitter strip (Metal2) across to the output stub over the resistor
+    rect metal2 [expr {min($ox, $xo) - 0.30}] [expr {$oy - 0.30}] [expr {max($ox, $xo) + 0.30}] [expr {$oy + 0.30}]
+    stub $out $xo [expr {$oy - 0.30}]
+    # base: the base strip's Metal1 out sideways to a via1 at the input
+    # pin (less capacitance on the fast node it loads)
+    set by [dict get $q bsy]
+    rect metal1 [expr {min($ox, $xi) - 0.12}] [expr {$by - 0.12}] [expr {max($ox, $xi) + 0.12}] [expr {$by + 0.12}]
+    via via1 [expr {$xi - 0.15}] [expr {$by - 0.15}] [expr {$xi + 0.15}] [expr {$by + 0.15}]
+    set w [expr {[idx::p stub_w_base] / 2.0}]
+    if {$side eq "up"} {
+        pin $in metal2 [expr {$xi - $w}] [expr {$by - 0.21}] [expr {$xi + $w}] [expr {[lindex [idx::p trk_y] 2] + [idx::p trk_w] / 2.0}]
+    } else {
+        pin $in metal2 [expr {$xi - $w}] 0.30 [expr {$xi + $w}] [expr {$by + 0.21}]
     }
 }
 

@@ -40,7 +40,7 @@ namespace eval idx::lib {
     variable t0 [clock milliseconds]
     variable rowcells {idx_tap idx_fill_1 idx_fill_4}
     variable analog {idx_rload idx_pair idx_tail idx_bias}
-    variable logic {idx_latch idx_efbuf idx_div2}
+    variable logic {idx_latch idx_efbuf idx_ef idx_div2}
 }
 
 proc idx::lib::progress {msg} {
@@ -341,13 +341,16 @@ proc idx::lib::setup_hold {cell corner} {
 
 # --------------------------------------------------------------- efbuf
 
-# INP rises (INN falls) at 200 ps, back at 600 ps.
+# INP rises (INN falls) at 200 ps, back at 600 ps. CELL idx_efbuf, or
+# idx_ef twice as such a pair (IN/OUT of X1 on inp/outp, of X2 on inn/outn).
 proc idx::lib::efbuf_deck {cell tr ld} {
     variable swing
     set v [idx::p vcc]
     set h $v; set l [expr {$v - $swing}]
     set r [ramp $tr]
-    return [string cat [idx::dut $cell ext] "\n" [inst $cell {VEE 0 BIAS vb}] "
+    set x [inst $cell {VEE 0 BIAS vb IN inp OUT outp}]
+    if {$cell eq "idx_ef"} { append x "\n[string map {"X1 " "X2 "} [inst $cell {VEE 0 BIAS vb IN inn OUT outn}]]" }
+    return [string cat [idx::dut $cell ext] "\n" $x "
 V1 vcc 0 $v
 [bias vb]
 VP inp 0 [pwl $l [list 200 $h $r 600 $l $r]]
@@ -478,6 +481,7 @@ proc idx::lib::group {g corner} {
     switch -- $g {
         latch { foreach tr $trans { foreach ld $loads { lappend runs [list lat_${tr}_$ld $corner [latch_deck idx_latch $corner $tr $ld]] } } }
         ef    { foreach tr $trans { foreach ld $loads { lappend runs [list ef_${tr}_$ld $corner [efbuf_deck idx_efbuf $tr $ld]] } } }
+        ef1   { foreach tr $trans { foreach ld $loads { lappend runs [list ef1_${tr}_$ld $corner [efbuf_deck idx_ef $tr $ld]] } } }
         div   { foreach tr $trans { foreach ld $loads { lappend runs [list div_${tr}_$ld $corner [div_deck idx_div2 $tr $ld]] } } }
         latch_cap {
             set lv [dict create VCC $v D $v DN [expr {$v - $swing}] CK [expr {$v - 0.8}] CKN [expr {$v - 1.1}]]
@@ -487,6 +491,7 @@ proc idx::lib::group {g corner} {
             set lv [dict create VCC $v INP $v INN [expr {$v - $swing}]]
             foreach p {INP INN} { lappend runs [list cap_ef_$p $corner [cap_deck idx_efbuf $lv $p "[bias bias]\nCP outp 0 1f\nCN outn 0 1f"]] }
         }
+        ef1_cap { lappend runs [list cap_ef1_IN $corner [cap_deck idx_ef [dict create VCC $v IN $v] IN "[bias bias]\nCO out 0 1f"]] }
         div_cap {
             set lv [dict create VCC $v CK [expr {$v - 1.05}] CKN [expr {$v - 1.45}]]
             foreach p {CK CKN} { lappend runs [list cap_div_$p $corner [cap_deck idx_div2 $lv $p "CP outp 0 1f\nCN outn 0 1f"]] }
@@ -551,15 +556,15 @@ proc idx::lib::characterise {corner} {
     set v [idx::p vcc]
     set C [dict create]
     set ncell 0
-    set cells {idx_latch idx_efbuf idx_div2 idx_rload idx_pair idx_tail idx_bias}
+    set cells {idx_latch idx_efbuf idx_ef idx_div2 idx_rload idx_pair idx_tail idx_bias}
     set N [llength $cells]
 
     # every deck that does not wait on another's result runs in one pool
     # first (the long divider decks at its head), so no core idles at the
     # end of a small group; the groups below then read their results back
     set all {}
-    foreach g {div latch ef latch_cap ef_cap div_cap analog} { lappend all {*}[group $g $corner] }
-    run $d "all table decks but setup/hold (idx_div2, idx_latch, idx_efbuf, pin capacitance, analog cells)" $all
+    foreach g {div latch ef ef1 latch_cap ef_cap ef1_cap div_cap analog} { lappend all {*}[group $g $corner] }
+    run $d "all table decks but setup/hold (idx_div2, idx_latch, idx_efbuf, idx_ef, pin capacitance, analog cells)" $all
 
     # latch delay tables
     set cell idx_latch
@@ -587,28 +592,32 @@ proc idx::lib::characterise {corner} {
         dict set C latch cap $p [dict get $m cap_[string tolower $p]]
     }
 
-    # efbuf
-    set cell idx_efbuf
-    progress "cell [incr ncell] of $N: $cell ($corner)"
-    set res [run $d "$cell INP->OUTP, INN->OUTN" [group ef $corner]]
-    set i 0
-    foreach tr $trans {
-        foreach ld $loads {
-            set m [lindex $res $i]; incr i
-            need $m {outp_tr outp_tf outn_tr outn_tf outp_sr outp_sf outn_sr outn_sf isup} "$cell $tr ps $ld fF"
-            dict set C efbuf OUTP rise $tr $ld [expr {[dict get $m outp_tr] * 1e12 - 200}]
-            dict set C efbuf OUTP fall $tr $ld [expr {[dict get $m outp_tf] * 1e12 - 600}]
-            dict set C efbuf OUTN fall $tr $ld [expr {[dict get $m outn_tf] * 1e12 - 200}]
-            dict set C efbuf OUTN rise $tr $ld [expr {[dict get $m outn_tr] * 1e12 - 600}]
-            foreach p {OUTP OUTN} {
-                set n [string tolower $p]
-                dict set C efbuf $p rtran $tr $ld [expr {[dict get $m ${n}_sr] * 1e12}]
-                dict set C efbuf $p ftran $tr $ld [expr {[dict get $m ${n}_sf] * 1e12}]
+    # efbuf, and ef (two of them as a pair: the cell's arc is the pair's
+    # OUTP side, its leakage half the pair's)
+    foreach cell {idx_efbuf idx_ef} key {efbuf ef1} grp {ef ef1} n {1 2} {
+        progress "cell [incr ncell] of $N: $cell ($corner)"
+        set res [run $d "$cell INP->OUTP, INN->OUTN" [group $grp $corner]]
+        set i 0
+        foreach tr $trans {
+            foreach ld $loads {
+                set m [lindex $res $i]; incr i
+                need $m {outp_tr outp_tf outn_tr outn_tf outp_sr outp_sf outn_sr outn_sf isup} "$cell $tr ps $ld fF"
+                dict set C $key OUTP rise $tr $ld [expr {[dict get $m outp_tr] * 1e12 - 200}]
+                dict set C $key OUTP fall $tr $ld [expr {[dict get $m outp_tf] * 1e12 - 600}]
+                dict set C $key OUTN fall $tr $ld [expr {[dict get $m outn_tf] * 1e12 - 200}]
+                dict set C $key OUTN rise $tr $ld [expr {[dict get $m outn_tr] * 1e12 - 600}]
+                foreach p {OUTP OUTN} {
+                    set pn [string tolower $p]
+                    dict set C $key $p rtran $tr $ld [expr {[dict get $m ${pn}_sr] * 1e12}]
+                    dict set C $key $p ftran $tr $ld [expr {[dict get $m ${pn}_sf] * 1e12}]
+                }
+                if {$tr == [lindex $trans 1] && $ld == [lindex $loads 1]} { dict set C $key isup [expr {-[dict get $m isup] / $n}] }
             }
-            if {$tr == [lindex $trans 1] && $ld == [lindex $loads 1]} { dict set C efbuf isup [expr {-[dict get $m isup]}] }
         }
     }
+    set cell idx_efbuf
     foreach p {INP INN} m [run $d "$cell pin capacitance" [group ef_cap $corner]] { dict set C efbuf cap $p [dict get $m cap_[string tolower $p]] }
+    dict set C ef1 cap IN [dict get [lindex [run $d "idx_ef pin capacitance" [group ef1_cap $corner]] 0] cap_in]
 
     # div2
     set cell idx_div2
@@ -738,7 +747,7 @@ proc idx::lib::header {corner C} {
  *   ramps, so each wire's 50 % point is the pair's differential crossing.
  * - Levels: data pins (D/DN, INP/INN) VCC and VCC - $swing V; latch clock
  *   (CK/CKN) VCC - 0.8 and VCC - 1.1 V; divider clock VCC - 1.05 and
- *   VCC - 1.45 V (as tcl/divider.tcl). BIAS of idx_latch, idx_efbuf and the
+ *   VCC - 1.45 V (as tcl/divider.tcl). BIAS of idx_latch, idx_efbuf, idx_ef and the
  *   analog cells from the replica reference of tcl/flow.tcl (idx::replica,
  *   own supply); idx_div2 makes its own BIAS.
  * - Delay: 50 % of the input wire's swing to 50 % of the output wire's
@@ -757,7 +766,9 @@ proc idx::lib::header {corner C} {
  *   over -150..150 ps in steps down to 300/1024 = 0.29 ps (the resolution);
  *   index_1 = D transition, index_2 = CK transition.
  * - idx_efbuf: INP->OUTP and INN->OUTN (emitter followers, positive unate);
- *   a wire drives only its own follower, so no cross arcs.
+ *   a wire drives only its own follower, so no cross arcs. idx_ef (one
+ *   follower): IN->OUT, measured as two of them driven as such a pair (its
+ *   arc is the INP->OUTP side of that run).
  * - idx_div2: CK period 400 ps (edges 200 ps apart); each output change
  *   is timed from the last CK edge before it; every change follows a CK
  *   [string toupper [dict get $C div edge]] (CKN [expr {[dict get $C div edge] eq "rise" ? "fall" : "rise"}]) in these runs, checked in each; the first rise and
@@ -766,12 +777,12 @@ proc idx::lib::header {corner C} {
  *   100 ps before its 50 % crossing (the output dips by about a fifth of
  *   its swing at the CK edge it does not follow).
  * - Pin capacitance: |Im I| / (2 pi f) at 1 GHz with the pin at its DC
- *   level (latch D high, CK high; efbuf INP high; divider CK high;
+ *   level (latch D high, CK high; efbuf INP high; ef IN high; divider CK high;
  *   rload outputs at VCC - [expr {$swing / 2}] V; tail T at VCC - 1.7 V; pair bases at
  *   VCC - 0.8 / - 1.1 V, collectors at VCC - [expr {$swing / 2}] V, emitters sunk by 1.5 mA).
  * - cell_leakage_power (uW) = VCC x current the cell draws from VCC (CML is
  *   static current): idx_latch, idx_efbuf averaged over the [lindex $trans 1] ps / [lindex $loads 1] fF
- *   run; idx_div2 averaged over [expr {$div_t0 / 1000.0}]..[expr {($div_t0 + 800) / 1000.0}] ns of the 2.5 GHz run at [lindex $trans 1] ps / [lindex $loads 1] fF
+ *   run (idx_ef: half of its pair's); idx_div2 averaged over [expr {$div_t0 / 1000.0}]..[expr {($div_t0 + 800) / 1000.0}] ns of the 2.5 GHz run at [lindex $trans 1] ps / [lindex $loads 1] fF
  *   (includes its own bias reference); idx_tail: VCC x I(T) with T at
  *   VCC - 1.7 V (the current it sets in a stack); idx_bias: its own feed
  *   current, BIAS open; idx_rload: VCC x current through both loads with
@@ -892,6 +903,12 @@ proc idx::lib::write {corner C {out ""}} {
         append L "    }\n"
     }
     append L "  }\n"
+    # ef (one follower: the pair's OUTP side)
+    append L "  cell (idx_ef) {\n    area : [area idx_ef];\n    cell_leakage_power : [uw [dict get $C ef1 isup]];\n[pg]"
+    append L "    pin (IN) {\n      direction : input;\n      capacitance : [format %.3f [dict get $C ef1 cap IN]];\n    }\n"
+    append L "    pin (OUT) {\n      direction : output;\n      function : \"IN\";\n"
+    append L [arc $C ef1 OUTP IN "" positive_unate]
+    append L "    }\n  }\n"
     # div2
     append L "  cell (idx_div2) {\n    area : [area idx_div2];\n    cell_leakage_power : [uw [dict get $C div isup]];\n[pg]"
     foreach p {CK CKN} { append L "    pin ($p) {\n      direction : input;\n      clock : true;\n      capacitance : [format %.3f [dict get $C div cap $p]];\n    }\n" }

@@ -11,6 +11,7 @@ namespace eval idx {
         idx_pair   {nx 1} \
         idx_latch  {nx 1 nx_tail 2 rl_w 1.4 rl_l 1.24 re_w 3.0 re_l 11.5 itail 2.6} \
         idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
+        idx_ef     {nx 1 rs_w 1.4 rs_l 5.25} \
         idx_bias   {rb_w 2.0 rb_l 10.2 ibias 1.5} \
         idx_div2   {} \
         idx_latch_row {} \
@@ -44,8 +45,9 @@ namespace eval idx {
         idx_pair   {class CORE uses {}} \
         idx_latch  {class CORE uses {}} \
         idx_efbuf  {class CORE uses {}} \
+        idx_ef     {class CORE uses {}} \
         idx_bias   {class CORE uses {}} \
-        idx_div2   {class BLOCK uses {idx_tap idx_bias idx_latch idx_efbuf}} \
+        idx_div2   {class BLOCK rows 2 uses {idx_tap idx_fill_1 idx_fill_4 idx_bias idx_latch idx_ef}} \
         idx_latch_row {class CORE uses {idx_rload idx_pair idx_tail}} \
         idx_div2_row  {class BLOCK uses {idx_tap idx_bias idx_latch_row idx_efbuf}} \
         idx_pair_sp  {class CORE uses {}} \
@@ -112,6 +114,14 @@ proc idx::all_uses {cell} {
     set l {}
     foreach c [idx::uses $cell] { lappend l $c {*}[idx::all_uses $c] }
     return [lsort -unique $l]
+}
+
+# rows CELL: how many rows tall CELL is (1 unless its meta says; a block
+# of two rows shares its VEE rail between them).
+proc idx::rows {cell} {
+    variable meta
+    if {[dict exists $meta $cell rows]} { return [dict get $meta $cell rows] }
+    return 1
 }
 
 proc idx::lefclass {cell} {

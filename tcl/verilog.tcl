@@ -63,6 +63,8 @@ proc idx::vlog::specparams {L} {
         ef_p_f idx_efbuf OUTP INP,combinational cell_fall
         ef_n_r idx_efbuf OUTN INN,combinational cell_rise
         ef_n_f idx_efbuf OUTN INN,combinational cell_fall
+        ef1_r idx_ef OUT IN,combinational cell_rise
+        ef1_f idx_ef OUT IN,combinational cell_fall
     } {
         dict set s $name [get $L $cell $pin $key $kind]
     }
@@ -147,6 +149,17 @@ module idx_efbuf (
   specify
     (INP => OUTP) = (`IDX_EF_P_R, `IDX_EF_P_F);
     (INN => OUTN) = (`IDX_EF_N_R, `IDX_EF_N_F);
+  endspecify
+endmodule
+
+module idx_ef (
+`ifdef USE_POWER_PINS
+  inout VCC, inout VEE, inout BIAS,
+`endif
+  input IN, output OUT);
+  assign OUT = IN;
+  specify
+    (IN => OUT) = (`IDX_EF1_R, `IDX_EF1_F);
   endspecify
 endmodule
 

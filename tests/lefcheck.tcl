@@ -1,6 +1,7 @@
 # LEF against layout: every port of a cell's .mag has a LEF PIN of the same
 # name with a rectangle on the same layer over the port's shape, the LEF
-# SIZE equals the abutment box, and a block (idx_div2) is CLASS BLOCK.
+# SIZE equals the abutment box (a row high, or two for a two-row block), and
+# a block (idx_div2) is CLASS BLOCK.
 #   tclsh tests/lefcheck.tcl CELL...        check lef/CELL.lef
 #   tclsh tests/lefcheck.tcl --damage CELL  a copy of lef/CELL.lef with one
 #                                           pin moved 5 um off its shape must fail
@@ -43,8 +44,9 @@ proc check_lef {cell txt} {
         }
         if {!$hit} { lappend bad "$cell: LEF PIN $name has no [dict get $layers $name] rectangle over its port shape at ([format %.2f $cx], [format %.2f $cy])" }
     }
-    if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $txt -> w h] || abs($w - [dict get $leaf width]) > 1e-3 || abs($h - [idx::p row_h]) > 1e-3} {
-        lappend bad "$cell: LEF SIZE is not the abutment box [dict get $leaf width] x [idx::p row_h]"
+    set hh [expr {[idx::rows $cell] * [idx::p row_h]}]
+    if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $txt -> w h] || abs($w - [dict get $leaf width]) > 1e-3 || abs($h - $hh) > 1e-3} {
+        lappend bad "$cell: LEF SIZE is not the abutment box [dict get $leaf width] x $hh"
     }
     set want [lindex [idx::lefclass $cell] 0]
     if {![regexp "CLASS $want ;" $txt]} { lappend bad "$cell: LEF CLASS is not $want" }

@@ -1,7 +1,8 @@
 # One Liberty arc per logic cell re-simulated on the RC-extracted netlist
 # at 20 ps input transition and 20 fF load (the tables' middle point), a
 # fresh ngspice run of tcl/liberty.tcl's own deck: idx_latch CK->Q rise,
-# idx_efbuf INP->OUTP rise, idx_div2 CK->OUTP rise; each must land within
+# idx_efbuf INP->OUTP rise, idx_ef IN->OUT rise (its pair's OUTP side),
+# idx_div2 CK->OUTP rise; each must land within
 # 10 % of the committed table value at typ and slow.
 #   tclsh tests/libcheck.tcl            check lib/idivex_{typ,slow}_3p00V_27C.lib
 #   tclsh tests/libcheck.tcl --damage   a copy of the typ file with that delay
@@ -21,6 +22,7 @@ proc table_value {txt cell pin rel} {
 set arcs {
     idx_latch Q CK   {idx::lib::latch_deck idx_latch $corner 20 20} {expr {[dict get $m q_tr] * 1e12 - 600}}
     idx_efbuf OUTP INP {idx::lib::efbuf_deck idx_efbuf 20 20} {expr {[dict get $m outp_tr] * 1e12 - 200}}
+    idx_ef OUT IN {idx::lib::efbuf_deck idx_ef 20 20} {expr {[dict get $m outp_tr] * 1e12 - 200}}
     idx_div2 OUTP CK {idx::lib::div_deck idx_div2 20 20} {lindex [idx::lib::div_delay [dict get $m outp_tr]] 0}
 }
 

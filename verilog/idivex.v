@@ -9,14 +9,14 @@
 // idx_div2 starts at OUTP = 0 (silicon starts in either state).
 `timescale 1ps/1fs
 `ifdef IDX_SLOW
-`define IDX_LAT_CK_Q_R 5.785
-`define IDX_LAT_CK_Q_F 7.564
-`define IDX_LAT_CK_QN_R 5.855
-`define IDX_LAT_CK_QN_F 7.483
-`define IDX_LAT_CKN_Q_R 5.785
-`define IDX_LAT_CKN_Q_F 7.564
-`define IDX_LAT_CKN_QN_R 5.855
-`define IDX_LAT_CKN_QN_F 7.483
+`define IDX_LAT_CK_Q_R 5.800
+`define IDX_LAT_CK_Q_F 7.575
+`define IDX_LAT_CK_QN_R 5.874
+`define IDX_LAT_CK_QN_F 7.497
+`define IDX_LAT_CKN_Q_R 5.800
+`define IDX_LAT_CKN_Q_F 7.575
+`define IDX_LAT_CKN_QN_R 5.874
+`define IDX_LAT_CKN_QN_F 7.497
 `define IDX_LAT_SETUP_R 2.637
 `define IDX_LAT_SETUP_F 2.637
 `define IDX_LAT_HOLD_R -2.344
@@ -25,23 +25,25 @@
 `define IDX_EF_P_F 1.852
 `define IDX_EF_N_R 1.703
 `define IDX_EF_N_F 1.850
-`define IDX_DIV_CK_P_R 6.669
-`define IDX_DIV_CK_P_F 10.323
-`define IDX_DIV_CK_N_R 7.008
-`define IDX_DIV_CK_N_F 10.560
-`define IDX_DIV_CKN_P_R 6.669
-`define IDX_DIV_CKN_P_F 10.323
-`define IDX_DIV_CKN_N_R 7.008
-`define IDX_DIV_CKN_N_F 10.560
+`define IDX_EF1_R 1.324
+`define IDX_EF1_F 1.346
+`define IDX_DIV_CK_P_R 6.157
+`define IDX_DIV_CK_P_F 9.320
+`define IDX_DIV_CK_N_R 6.147
+`define IDX_DIV_CK_N_F 9.343
+`define IDX_DIV_CKN_P_R 6.157
+`define IDX_DIV_CKN_P_F 9.320
+`define IDX_DIV_CKN_N_R 6.147
+`define IDX_DIV_CKN_N_F 9.343
 `else
-`define IDX_LAT_CK_Q_R 4.903
-`define IDX_LAT_CK_Q_F 6.444
-`define IDX_LAT_CK_QN_R 4.969
-`define IDX_LAT_CK_QN_F 6.380
-`define IDX_LAT_CKN_Q_R 4.903
-`define IDX_LAT_CKN_Q_F 6.444
-`define IDX_LAT_CKN_QN_R 4.969
-`define IDX_LAT_CKN_QN_F 6.380
+`define IDX_LAT_CK_Q_R 4.917
+`define IDX_LAT_CK_Q_F 6.455
+`define IDX_LAT_CK_QN_R 4.986
+`define IDX_LAT_CK_QN_F 6.394
+`define IDX_LAT_CKN_Q_R 4.917
+`define IDX_LAT_CKN_Q_F 6.455
+`define IDX_LAT_CKN_QN_R 4.986
+`define IDX_LAT_CKN_QN_F 6.394
 `define IDX_LAT_SETUP_R 2.344
 `define IDX_LAT_SETUP_F 2.344
 `define IDX_LAT_HOLD_R -2.051
@@ -50,14 +52,16 @@
 `define IDX_EF_P_F 1.578
 `define IDX_EF_N_R 1.456
 `define IDX_EF_N_F 1.576
-`define IDX_DIV_CK_P_R 5.419
-`define IDX_DIV_CK_P_F 8.700
-`define IDX_DIV_CK_N_R 5.703
-`define IDX_DIV_CK_N_F 8.944
-`define IDX_DIV_CKN_P_R 5.419
-`define IDX_DIV_CKN_P_F 8.700
-`define IDX_DIV_CKN_N_R 5.703
-`define IDX_DIV_CKN_N_F 8.944
+`define IDX_EF1_R 1.113
+`define IDX_EF1_F 1.128
+`define IDX_DIV_CK_P_R 4.951
+`define IDX_DIV_CK_P_F 7.751
+`define IDX_DIV_CK_N_R 4.938
+`define IDX_DIV_CK_N_F 7.774
+`define IDX_DIV_CKN_P_R 4.951
+`define IDX_DIV_CKN_P_F 7.751
+`define IDX_DIV_CKN_N_R 4.938
+`define IDX_DIV_CKN_N_F 7.774
 `endif
 
 module idx_latch (
@@ -91,6 +95,17 @@ module idx_efbuf (
   specify
     (INP => OUTP) = (`IDX_EF_P_R, `IDX_EF_P_F);
     (INN => OUTN) = (`IDX_EF_N_R, `IDX_EF_N_F);
+  endspecify
+endmodule
+
+module idx_ef (
+`ifdef USE_POWER_PINS
+  inout VCC, inout VEE, inout BIAS,
+`endif
+  input IN, output OUT);
+  assign OUT = IN;
+  specify
+    (IN => OUT) = (`IDX_EF1_R, `IDX_EF1_F);
   endspecify
 endmodule
 

@@ -10,7 +10,13 @@
 #   each output; delay from the 50 % crossing (zero) of V(INP)-V(INN) to that
 #   of V(OUTP)-V(OUTN), rising and falling; pass below 10 ps (typ) and
 #   15 ps (slow): the follower must add little to a latch's clock-to-Q.
+# follower_run CELL DIR XL [N]: the test on the follower pair XL (the
+# instance lines that put CELL between vcc, 0, inp/inn and outp/outn; N
+# instances of CELL: the supply current reported is one cell's).
 proc idx::bench::run {cell dir} {
+    return [follower_run $cell $dir "X1 vcc 0 0 outp inp outn inn $cell"]
+}
+proc idx::bench::follower_run {cell dir xl {n 1}} {
     set figs {}
     set sw 0.3
     foreach corner {typ slow} dmax {10 15} {
@@ -19,7 +25,7 @@ proc idx::bench::run {cell dir} {
             set vcc [expr {[idx::p vcc] * (1 + $k * [idx::p vtol])}]
             set vlo [expr {$vcc - $sw}]
             set m [idx::spice $dir dc_${corner}_$k $corner [string cat [idx::dut $cell ext] "
-X1 vcc 0 0 outp inp outn inn $cell
+$xl
 V1 vcc 0 $vcc
 VP inp 0 $vcc
 VN inn 0 $vlo
@@ -63,7 +69,7 @@ echo swing_b = \$&swg2
             }
             if {$k == 0} {
                 lappend figs outhi_$corner [format %.3f [dict get $m outp_v]] outlo_$corner [format %.3f [dict get $m outn_v]]
-                if {$corner eq "typ"} { lappend figs isupply_typ [format %.3f [dict get $m isup]] }
+                if {$corner eq "typ"} { lappend figs isupply_typ [format %.3f [expr {[dict get $m isup] / $n}]] }
             }
         }
         lappend figs vshift_$corner [format %.3f-%.3f $shlo $shhi] swing_$corner [format %.3f $swmin] vce_max_${corner}_hi [format %.3f $vcemax]
@@ -72,7 +78,7 @@ echo swing_b = \$&swg2
         set vcc [idx::p vcc]
         set vlo [expr {$vcc - $sw}]
         set m [idx::spice $dir tran_$corner $corner [string cat [idx::dut $cell ext] "
-X1 vcc 0 0 outp inp outn inn $cell
+$xl
 V1 vcc 0 $vcc
 VP inp 0 PWL(0 $vlo 100p $vlo 120p $vcc 400p $vcc 420p $vlo)
 VN inn 0 PWL(0 $vcc 100p $vcc 120p $vlo 400p $vlo 420p $vcc)

@@ -1,8 +1,8 @@
 # CML latch (the first paper's master stage, Fig. 8), drawn for speed at a
 # 2.6 mA tail (idx_latch sizes; near the npn13G2 peak-fT current, under its
 # ICMAX at every corner). Every device is drawn here, one row of rings
-# 0.24 um apart: pass PQ1, storage SQ1, storage SQ2, pass PQ2 (the quad, at
-# the load end the divider faces its neighbour), clock pair CQ1 CQ2, tail
+# 0.24 um apart: pass PQ1, storage SQ1, storage SQ2, pass PQ2 (the quad; in
+# the divider the master's lies over the slave's), clock pair CQ1 CQ2, tail
 # TQ with its rsil RE. TQ has nx_tail emitters: at the idx_bias reference's
 # emitter current density and with about its rsil drop, the tail follows
 # the reference in proportion.
@@ -13,14 +13,19 @@
 # the two legs: it carries at most half the tail current. So no wide bar runs along the quad and the
 # fast nodes stay small.
 # The cross-couple: SQ1's base up beside its emitter on Metal2 into the Q
-# link; SQ2's base across it on Metal3 and over to the QN pin. Every
+# link; SQ2's base across it on Metal3 and over to SQ1's leg (QN). Every
 # base leaves its strip sideways, so no wire detours below the ring.
+# Data pins on the VEE side: D and DN are the pass bases' stubs, Q and QN
+# the cross-couple wires, each run down from the base strip to 0.30 um
+# above the VEE edge. The divider (cells/idx_div2) puts the slave over a
+# master turned about the shared VEE rail, so these four meet the other
+# latch's across that rail: short cross nets, no stub up through the band.
 # SP (pass emitters to CQ1) on Metal4 below the emitters, SS (storage
 # emitters to CQ2) on Metal5 at emitter height, T (clock emitters to TQ) on
 # Metal2/Metal3 (2 mA/um), via arrays of 3 x 3 cuts (0.4 mA a cut).
 # Transparent while CK is high, holding while CK is low.
-# Pins (Metal2 stubs): CK CKN through the pin band; D DN Q QN up to its
-# third track (tcl/pitch.tcl); VCC VEE BIAS.
+# Pins (Metal2 stubs): CK CKN through the pin band; D DN Q QN from the
+# base strips down to the VEE side (above); VCC VEE BIAS.
 set tv  [idx::p track_v]
 set nx  [idx::s idx_latch nx]
 set rlw [idx::s idx_latch rl_w]
@@ -63,8 +68,10 @@ proc lat_via4 {v x y} { idx::lay::via $v [expr {$x - 0.31}] [expr {$y - 0.31}] [
 set vccb [expr {[idx::p row_h] - [idx::p rail_w] / 2.0}]
 
 # loads: one rppd over each quad collector on its Metal1 leg; upper head
-# on Metal1 up to the VCC rail
-set yr 11.92
+# on Metal1 up to the VCC rail. The rppd's poly starts at yr, 0.91 um above
+# the npn13G2 TRANS (up to 10.21): the kit's keep-out is 0.90 (npnG2.d1),
+# so the legs (most of each output's capacitance) are as short as it allows
+set yr 11.12
 set yl 9.08
 foreach n {PQ1 SQ1 SQ2 PQ2} r {RL1 RL2 RL3 RL4} dx {0.3 -0.3 0.3 -0.3} {
     set x $X($n)
@@ -92,19 +99,22 @@ proc lat_base {q xs} {
 }
 set wb  [idx::p stub_w_base]
 set ybs [dict get $Q(PQ1) bsy]
-# data pins reach the three lower pin-band tracks (the divider's slots),
-# the clock pins all five
-set ytop3 [expr {[lindex [idx::p trk_y] 2] + [idx::p trk_w] / 2.0}]
+# data pins run down from the base strips to ylo (the VEE side), the clock
+# pins up through the pin band
+set ylo 0.30
 proc lat_pin {name x y0 y1 w} { idx::lay::pin $name metal2 [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1 }
-# base stubs 1.44..1.92 beside the emitter (its Metal2 strip is 1.85 wide)
-set xd  [{*}$snap [expr {$X(PQ1) - 1.68}]]
-set xdn [{*}$snap [expr {$X(PQ2) + 1.68}]]
+# base stubs 1.44..1.92 beside the emitter (its Metal2 strip is 1.85 wide);
+# the pass bases' on the quad's inner side, towards the cross-couple
+# wires that carry Q and QN down (the divider's runs between them stay
+# short)
+set xd  [{*}$snap [expr {$X(PQ1) + 1.68}]]
+set xdn [{*}$snap [expr {$X(PQ2) - 1.68}]]
 set xck [{*}$snap [expr {$X(CQ1) - 1.68}]]
 set xckn [{*}$snap [expr {$X(CQ2) + 1.68}]]
 foreach n {PQ1 PQ2 CQ1 CQ2} pn {D DN CK CKN} xs [list $xd $xdn $xck $xckn] {
     lat_base $Q($n) $xs
     if {$pn in {D DN}} {
-        lat_pin $pn $xs [expr {$ybs - 0.21}] $ytop3 $wb
+        lat_pin $pn $xs $ylo [expr {$ybs + 0.21}] $wb
     } else {
         idx::lay::stub $pn $xs [expr {$ybs - 0.21}] signal $wb
     }
@@ -112,18 +122,21 @@ foreach n {PQ1 PQ2 CQ1 CQ2} pn {D DN CK CKN} xs [list $xd $xdn $xck $xckn] {
 # The cross-couple carries base current only (0.3 um wires), 1.92 um
 # beside the emitters (the outer edge of the base-stub band, away from the
 # legs): the coupling between Q and QN counts twice.
-# SQ1 (base on Q): up beside its emitter into the Q link
+# SQ1 (base on Q): up beside its emitter into the Q link, and down to
+# the VEE side as the Q pin
 set xgl [expr {$X(SQ1) + 1.92}]
 lat_base $Q(SQ1) $xgl
 idx::lay::wire metal2 0.30 $xgl $ybs $xgl $yl $X(SQ2) $yl
-# SQ2 (base on QN): Metal3 up beside its emitter past the Q link (via1 and
-# via2 apart: Magic does not stack them), Metal2 at the output pins' height
-# over to the QN pin (above the Q link, not beside it)
+lat_pin Q $xgl $ylo $ybs 0.30
+# SQ2 (base on QN): down to the VEE side as the QN pin; Metal3 up beside
+# its emitter past the Q link (via1 and via2 apart: Magic does not stack
+# them), Metal2 above the Q link over to SQ1's leg
 set yq 11.30
 set yx $yq
 set xgr [expr {$X(SQ2) - 1.92}]
 set yv2 [expr {$ybs + 0.60}]
 lat_base $Q(SQ2) $xgr
+lat_pin QN $xgr $ylo $ybs 0.30
 idx::lay::wire metal2 0.30 $xgr $ybs $xgr $yv2
 foreach y [list $yv2 $yx] {
     idx::lay::via via2 [expr {$xgr - 0.10}] [expr {$y - 0.10}] [expr {$xgr + 0.10}] [expr {$y + 0.10}]
@@ -131,12 +144,9 @@ foreach y [list $yv2 $yx] {
 idx::lay::wire metal3 0.30 $xgr $yv2 $xgr $yx
 idx::lay::wire metal2 0.30 $xgr $yx [{*}$snap $X(SQ1)] $yx
 
-# output pins on the storage legs
-foreach n {SQ2 SQ1} pn {Q QN} {
-    set x [{*}$snap $X($n)]
-    idx::lay::via via1 [expr {$x - 0.15}] [expr {$yq - 0.15}] [expr {$x + 0.15}] [expr {$yq + 0.15}]
-    lat_pin $pn $x [expr {$yq - 0.21}] $ytop3 $wb
-}
+# SQ2's base joins SQ1's leg (QN)
+set x [{*}$snap $X(SQ1)]
+idx::lay::via via1 [expr {$x - 0.15}] [expr {$yq - 0.15}] [expr {$x + 0.15}] [expr {$yq + 0.15}]
 
 # emitters of the quad: a 3 x 3 via2 array onto Metal3 pads
 foreach n {PQ1 SQ1 SQ2 PQ2} { lat_via9 via2 $X($n) $oy }

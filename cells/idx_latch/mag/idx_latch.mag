@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797431922
+timestamp 1797438447
 << checkpaint >>
 rect -2000 -2252 12752 5948
 << psubdiff >>
@@ -27,19 +27,20 @@ rect 9684 1060 9748 2062
 rect 96 62 10656 132
 << metal1 >>
 rect 0 3444 10752 3948
-rect 778 2744 1058 3444
-rect 2086 2744 2366 3444
-rect 3394 2744 3674 3444
-rect 4702 2744 4982 3444
+rect 778 2584 1058 3444
+rect 2086 2584 2366 3444
+rect 3394 2584 3674 3444
+rect 4702 2584 4982 3444
 rect 9966 2925 10566 2950
 rect 9966 2715 10161 2925
 rect 10371 2715 10566 2925
 rect 9966 2650 10566 2715
+rect 2166 2300 2250 2302
 rect 296 2062 380 2072
 rect 296 1060 306 2062
 rect 370 1060 380 2062
-rect 788 1886 1048 2460
-rect 2096 2290 2356 2460
+rect 788 1886 1048 2300
+rect 2096 2290 2356 2300
 rect 2096 2230 2178 2290
 rect 2238 2230 2356 2290
 rect 1456 2062 1540 2072
@@ -47,12 +48,12 @@ rect 718 1878 1238 1886
 rect 718 1754 856 1878
 rect 980 1754 1238 1878
 rect 718 1676 1238 1754
-rect 534 1268 618 1280
-rect 534 1208 546 1268
-rect 606 1262 618 1268
-rect 606 1214 942 1262
-rect 606 1208 618 1214
-rect 534 1196 618 1208
+rect 1206 1268 1290 1280
+rect 1206 1262 1218 1268
+rect 894 1214 1218 1262
+rect 1206 1208 1218 1214
+rect 1278 1208 1290 1268
+rect 1206 1196 1290 1208
 rect 296 252 380 1060
 rect 1456 1060 1466 2062
 rect 1530 1060 1540 2062
@@ -61,9 +62,6 @@ rect 1604 2062 1688 2072
 rect 1604 1060 1614 2062
 rect 1678 1060 1688 2062
 rect 2096 1886 2356 2230
-rect 3404 2290 3664 2460
-rect 3404 2230 3522 2290
-rect 3582 2230 3664 2290
 rect 2764 2062 2848 2072
 rect 1906 1878 2426 1886
 rect 1906 1754 2164 1878
@@ -82,7 +80,7 @@ rect 2764 252 2848 1060
 rect 2912 2062 2996 2072
 rect 2912 1060 2922 2062
 rect 2986 1060 2996 2062
-rect 3404 1886 3664 2230
+rect 3404 1886 3664 2300
 rect 4072 2062 4156 2072
 rect 3334 1878 3854 1886
 rect 3334 1754 3472 1878
@@ -101,18 +99,18 @@ rect 4072 252 4156 1060
 rect 4220 2062 4304 2072
 rect 4220 1060 4230 2062
 rect 4294 1060 4304 2062
-rect 4712 1886 4972 2460
+rect 4712 1886 4972 2300
 rect 5380 2062 5464 2072
 rect 4522 1878 5042 1886
 rect 4522 1754 4780 1878
 rect 4904 1754 5042 1878
 rect 4522 1676 5042 1754
-rect 5142 1268 5226 1280
-rect 5142 1262 5154 1268
-rect 4818 1214 5154 1262
-rect 5142 1208 5154 1214
-rect 5214 1208 5226 1268
-rect 5142 1196 5226 1208
+rect 4470 1268 4554 1280
+rect 4470 1208 4482 1268
+rect 4542 1262 4554 1268
+rect 4542 1214 4866 1262
+rect 4542 1208 4554 1214
+rect 4470 1196 4554 1208
 rect 4220 252 4304 1060
 rect 5380 1060 5390 2062
 rect 5454 1060 5464 2062
@@ -179,14 +177,13 @@ rect 0 -252 10752 62
 rect 10161 2715 10371 2925
 rect 2178 2230 2238 2290
 rect 856 1754 980 1878
-rect 546 1208 606 1268
-rect 3522 2230 3582 2290
+rect 1218 1208 1278 1268
 rect 2164 1754 2288 1878
 rect 2580 1208 2640 1268
 rect 3472 1754 3596 1878
 rect 3120 1208 3180 1268
 rect 4780 1754 4904 1878
-rect 5154 1208 5214 1268
+rect 4482 1208 4542 1268
 rect 6045 1695 6255 1905
 rect 5826 1208 5886 1268
 rect 7353 1695 7563 1905
@@ -194,8 +191,7 @@ rect 7746 1208 7806 1268
 rect 8846 1695 9056 1905
 rect 8901 622 9001 722
 << metal2 >>
-rect 534 1268 618 3024
-rect 2166 2290 2250 3024
+rect 2166 2290 2250 2302
 rect 3118 2290 3182 2292
 rect 2166 2230 2178 2290
 rect 2238 2280 3182 2290
@@ -204,10 +200,6 @@ rect 3170 2240 3182 2280
 rect 2238 2230 3182 2240
 rect 2166 2218 2250 2230
 rect 3118 2228 3182 2230
-rect 3510 2290 3594 3024
-rect 3510 2230 3522 2290
-rect 3582 2230 3594 2290
-rect 3510 2218 3594 2230
 rect 844 1886 992 1890
 rect 2152 1886 2300 1890
 rect 844 1878 2300 1886
@@ -250,9 +242,10 @@ rect 4947 1361 4959 1571
 rect 4725 1349 4959 1361
 rect 3118 1326 3182 1338
 rect 3120 1280 3180 1326
-rect 534 1208 546 1268
-rect 606 1208 618 1268
-rect 534 1196 618 1208
+rect 1206 1268 1290 1280
+rect 1206 1208 1218 1268
+rect 1278 1208 1290 1268
+rect 1206 60 1290 1208
 rect 2568 1268 2652 1280
 rect 2568 1208 2580 1268
 rect 2640 1208 2652 1268
@@ -261,10 +254,12 @@ rect 3108 1268 3192 1280
 rect 3108 1208 3120 1268
 rect 3180 1208 3192 1268
 rect 3108 1196 3192 1208
-rect 5142 1268 5226 3024
-rect 5142 1208 5154 1268
-rect 5214 1208 5226 1268
-rect 5142 1196 5226 1208
+rect 4470 1268 4554 1280
+rect 4470 1208 4482 1268
+rect 4542 1208 4554 1268
+rect 2580 60 2640 1196
+rect 3120 60 3180 1196
+rect 4470 60 4554 1208
 rect 5814 1268 5898 3528
 rect 6020 2095 6280 2110
 rect 6020 1695 6045 2095
@@ -433,19 +428,19 @@ transform 1 0 10266 0 1 1490
 box -300 -1220 300 1220
 use idx_latch_rppd_w1p4_l1p24  RL1
 timestamp 0
-transform 1 0 918 0 1 2594
+transform 1 0 918 0 1 2434
 box -140 -210 140 210
 use idx_latch_rppd_w1p4_l1p24  RL2
 timestamp 0
-transform 1 0 2226 0 1 2594
+transform 1 0 2226 0 1 2434
 box -140 -210 140 210
 use idx_latch_rppd_w1p4_l1p24  RL3
 timestamp 0
-transform 1 0 3534 0 1 2594
+transform 1 0 3534 0 1 2434
 box -140 -210 140 210
 use idx_latch_rppd_w1p4_l1p24  RL4
 timestamp 0
-transform 1 0 4842 0 1 2594
+transform 1 0 4842 0 1 2434
 box -140 -210 140 210
 use idx_latch_npn13g2_nx1  SQ1
 timestamp 0
@@ -466,17 +461,17 @@ rlabel metal1 0 -252 10752 252 0 VEE
 port 2 nsew ground default
 rlabel metal3 0 588 10752 756 0 BIAS
 port 3 nsew power default
-rlabel metal2 534 1196 618 3024 0 D
+rlabel metal2 1206 60 1290 1280 0 D
 port 4 nsew signal default
-rlabel metal2 5142 1196 5226 3024 0 DN
+rlabel metal2 4470 60 4554 1280 0 DN
 port 5 nsew signal default
 rlabel metal2 5814 1196 5898 3528 0 CK
 port 6 nsew signal default
 rlabel metal2 7734 1196 7818 3528 0 CKN
 port 7 nsew signal default
-rlabel metal2 3510 2218 3594 3024 0 Q
+rlabel metal2 2580 60 2640 1238 0 Q
 port 8 nsew signal default
-rlabel metal2 2166 2218 2250 3024 0 QN
+rlabel metal2 3120 60 3180 1238 0 QN
 port 9 nsew signal default
 << properties >>
 string FIXED_BBOX 0 0 10752 3696

@@ -94,9 +94,12 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | idx_pair | differential pair with joined emitters: the latch's pass, storage and clock pairs | tested inside idx_latch |
 | idx_latch | CML latch: the first paper's master stage (Fig. 8) at a 2.6 mA tail, every device drawn in the cell (pass and storage npn13G2 with two rppd loads per output, clock pair, two-emitter tail source with its rsil) for a small output capacitance (see below) | 5 GHz clock, 10 fF loads: tracks D while CK is high, holds while CK is low (Q - QN beyond 0.2 V), swing 0.32..0.42 V (360 mV stated), CK to Q under 30 ps; tail current with an extracted idx_bias on BIAS within 5 % of 2.6 mA at typ and 25 % at slow, 3.0 V, its range over 2.7..3.3 V reported; the highest tail current over 2.7..3.3 V at typ, slow and fast under the npn13G2 ICMAX of 3.5 mA (a held latch puts all of it through one transistor) |
 | idx_efbuf | emitter-follower pair with rppd sinks: shifts a CML pair down one VBE | levels, shift 0.75..1.00 V, swing >= 0.28 V at VCC 2.7/3.0/3.3 V, follower VCE < 1.4 V at 3.3 V, delay with 20 fF |
+| idx_ef | one emitter follower with its rppd sink (twice idx_efbuf's follower current: 1.9 mA at typ), its input on the VEE side: the divider's output buffer, one at the end of each output net | two of them as a pair through idx_efbuf's test; its own supply current reported |
 | idx_bias | bias reference: diode-connected npn13G2 with the tail's rsil, fed from VCC by rppd, on the bias track | drives an extracted idx_tail: I(T) within 5 % of 1.5 mA at typ 3.0 V and within 25 % over typ/slow and VCC 2.7..3.3 V (a resistor-fed reference follows the supply: +-15 % from +-10 % VCC alone); V(BIAS) reported |
 
-All signal pins are Metal2 stubs in the pin band. Stubs, tracks and device
+Signal pins are Metal2 stubs in the pin band, except the divider's fast
+ones: idx_latch's D DN Q QN and idx_ef's IN run down from the devices to
+0.30 um above the VEE edge (see below). Stubs, tracks and device
 wires that carry a whole tail current (1.5 mA DC in a held latch) are
 0.84 um of Metal2/3/4 (2 mA/um), 2 x 2 via arrays (0.4 mA a cut), 1.6 um
 Metal1 (1 mA/um); wires that carry only a base current are 0.3-0.42 um.
@@ -110,8 +113,12 @@ no wide bar runs along the quad: a Metal2 link between the two legs of an
 output carries at most half the tail current. Every base leaves its strip
 sideways, not below the ring; the cross-couple wires carry base current
 only and keep away from the other output's legs and link (coupling between
-Q and QN counts twice). The data pins (D DN Q QN) stop at the third
-pin-band track, where the divider reaches them. Wire widths follow the tail
+Q and QN counts twice). The data pins run down to the VEE side: D and DN
+are the pass bases' stubs (on the quad's inner side), Q and QN the
+cross-couple wires carried on from the storage bases, so the divider joins
+two latches across a shared VEE rail with no stub up through the pin band.
+The loads stand 0.91 um above the npn13G2 TRANS (the kit's npnG2.d1 asks
+0.90 um), so the legs are as short as the rules allow. Wire widths follow the tail
 current (`idx_latch itail` in tcl/sizes.tcl: 1 mA/um of Metal1, 2 mA/um of
 Metal2-5, 3 x 3 via arrays). SP runs on Metal4 and SS on Metal5
 (`cells/idx_latch/layout.tcl` says where).
@@ -123,12 +130,31 @@ verdicts and DC test figures at typ and slow from the RC-extracted netlist.
 
 ## The divide-by-2 (idx_div2)
 
-Two idx_latch (master mirrored, slave), the output buffer idx_efbuf on the
-master's output between them, idx_bias and two taps. The four cross nets run
-on 0.3 um Metal5 tracks 2.1 um apart over the pin band. No complementary
-pair sits on neighbouring tracks: coupling between these nets is the largest
-part of their capacitance. The clocks, which only the clock source drives,
-run on Metal3 along the two upper pin-band tracks.
+A block of two rows that share their VEE rail (85.44 x 36.96 um): the
+slave idx_latch in the upper row, the master idx_latch turned about the VEE
+rail under it (upside down and mirrored), so their quads lie one over the
+other. The latch's data pins run down to the VEE side, so each of the four
+cross nets is a short run along the shared rail: a 0.3 um Metal4 or Metal5
+track 0.9 or 2.1 um from the rail's centre, the pins' Metal2 stubs carried
+on to it (SQ and SQN about 7 um long, MQ and MQN 18-19 um with their
+followers). Each net has its own height, so no via stack of one lands on
+another's track, and the nets that run side by side (MQ with SQ, MQN with
+SQN) are on different metals 1.2 um apart. The output buffer is two idx_ef
+followers, one at the outer end of each master output net (MQ to OUTP in
+the upper row, MQN to OUTN in the lower), each sinking 1.9 mA (typ) to
+drive the 20 fF loads at the toggle rate. idx_bias drives the upper row's
+bias track, a Metal4 strap in the left taps the lower row's; Metal2 straps
+in the end taps join the two VCC rails. The clocks, which only the clock
+source drives, run on Metal3 along the upper pin-band tracks of each row
+and rise between the rows at the right end (the master's clock pair is at
+the left, the slave's at the right).
+
+The one-row arrangement before this (two idx_latch side by side with the
+buffer between them, the cross nets 30-60 um long on Metal5 over the pin
+band) reached 91 GHz typ and 76 GHz slow RC-extracted, 2732.08 um2 (the
+same `make`, at commit 870f4d3). The two rows cost 15.6 % more area: in each
+row a 12 um stretch lies beside the other row's latch (the bias reference
+fills one, fill cells the other).
 
 Sizing for SG13G2: one emitter (Nx=1) per switching transistor and a
 2.6 mA tail per latch, near the peak-fT current of npn13G2 (about 2.7 mA at
@@ -165,67 +191,58 @@ Measured by `make` (`reports/divider.md` says how; each figure is rerun by
 <!-- divider:begin -->
 | idx_div2 | netlist | corner | OUTP swing (V) | tail current (mA) | CK to OUT delay (ps) | max toggle (GHz) | self-oscillation (GHz) | power (mW) | energy per output cycle at max toggle (fJ) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| | RC-extracted | typ | 0.379 | 2.199-3.004 | 7.9 | 91 | 29.9 | 25.47 | 560 | 2732.08 |
-| | RC-extracted | slow | 0.367 | 1.977-2.682 | 9.1 | 76 | 25.3 | 22.99 | 605 | 2732.08 |
-| | schematic | typ | 0.388 | - | 6.0 | 123 | 40.1 | 25.53 | 415 | 2732.08 |
-| | schematic | slow | 0.381 | - | 7.1 | 99 | 33.3 | 23.04 | 465 | 2732.08 |
+| | RC-extracted | typ | 0.369 | 2.199-3.004 | 7.1 | 101 | 32.7 | 30.83 | 610 | 3157.86 |
+| | RC-extracted | slow | 0.359 | 1.977-2.682 | 8.3 | 83 | 27.5 | 27.86 | 671 | 3157.86 |
+| | schematic | typ | 0.385 | - | 5.5 | 130 | 40.2 | 30.89 | 475 | 3157.86 |
+| | schematic | slow | 0.375 | - | 6.6 | 99 | 33.4 | 27.9 | 564 | 3157.86 |
 
 Against the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):
 
 | cell | corner | area (um2) | max toggle (GHz) | power (mW) | energy per output cycle (fJ) |
 |---|---|---|---|---|---|
-| idx_div2 (RC-extracted, 3.0 V) | typ | 2732.08 | 91 | 25.47 | 560 |
+| idx_div2 (RC-extracted, 3.0 V) | typ | 3157.86 | 101 | 30.83 | 610 |
 | sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | typ | 52.62 | 3.5 | 0.172 | 98.2 |
-| idx_div2 (RC-extracted, 3.0 V) | slow | 2732.08 | 76 | 22.99 | 605 |
+| idx_div2 (RC-extracted, 3.0 V) | slow | 3157.86 | 83 | 27.86 | 671 |
 | sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | slow | 52.62 | 2.7 | 0.131 | 97.0 |
 
 Where the time goes, by cell: the maximum toggle rate (typ) of the extracted netlist with the capacitors one group of cells draws set to zero (`tclsh tcl/divider.tcl attr idx_div2 GROUP`):
 
 | extracted capacitance removed | max toggle, typ (GHz) | gain (GHz) |
 |---|---|---|
-| none (the RC-extracted divider) | 91 | - |
-| the two latches' own wiring (idx_latch) | 104 | +13 |
-| the routing between the cells (idx_div2) | 98 | +7 |
-| the output buffer's wiring (idx_efbuf) | 94 | +3 |
-| the bias cell's wiring (idx_bias) | 91 | +0 |
-| all of the above (the kit's device cells keep theirs) | 117 | +26 |
-| all, and the device cells' too (the schematic) | 123 | +32 |
+| none (the RC-extracted divider) | 101 | - |
+| the two latches' own wiring (idx_latch) | 117 | +16 |
+| the routing between the cells (idx_div2) | 103 | +2 |
+| the output followers' wiring (idx_ef) | 103 | +2 |
+| the bias cell's wiring (idx_bias) | 101 | +0 |
+| all of the above (the kit's device cells keep theirs) | 122 | +21 |
+| all, and the device cells' too (the schematic) | 130 | +29 |
 
 And by node: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):
 
 | node (RC-extracted) | capacitance (fF) |
 |---|---|
-| BIAS | 27.1 |
-| CKN | 21.6 |
-| CK | 21.3 |
-| S/DN | 12.7 |
-| S/Q | 11.1 |
-| S/D | 10.5 |
-| M/D | 9.1 |
-| M/PQ2/E | 5.9 |
-| S/PQ2/E | 5.8 |
-| M/SQ2/E | 5.5 |
+| BIAS | 33.3 |
+| CKN | 21.7 |
+| CK | 21.2 |
+| S/D | 8.7 |
+| S/DN | 8.6 |
+| M/D | 7.2 |
+| S/Q | 6.7 |
+| M/PQ2/E | 6.2 |
+| S/PQ2/E | 6.2 |
+| M/SQ2/E | 5.4 |
 
 Operating point: worst terminal VCE 1.297 V (XM/XCQ2/Xnpn13g2_base_0/X0, slow VCC=3.00) against BVCEO 1.4 V; every device and corner in build/idx_div2/div/opcheck.txt.
 <!-- divider:end -->
 
-The target (extracted: 100 GHz typ, 80 GHz slow) is not met: 91 and 76 GHz
-(85 and 70 GHz at commit 0fdb2b6, 56 and 47 GHz for the 1.5 mA design). The
-schematic reaches 123 and 99 GHz, so the layout costs 26 % at typ. The
-table above says where that goes:
-- the latches' own wiring: 13 GHz;
-- the routing between the cells: 7 GHz, mostly the four cross nets coupling
-  to one another;
-- the buffer: 3 GHz.
-
-Without any of the drawn wiring the divider reaches 117 GHz. The kit's
-device cells' own extracted metal accounts for the last 6 GHz to the
-schematic. The routing alone cannot close the gap: with the routing's
-extracted capacitance scaled to 40 % the divider reaches 95 GHz typ and
-79 GHz slow, and with none of it 98 and 81 GHz (RC-extracted; `tclsh
-tcl/divider.tcl attr idx_div2 idx_div2 0.4 slow` and so on). Typ would also need the latch's
-own output nets cut by about half, and they are set by the npn13G2 ring
-pitch (6.54 um) that each output must span twice.
+The target (extracted: 100 GHz typ, 80 GHz slow) is met: 101 and 83 GHz.
+The schematic reaches 130 and 99 GHz, so the layout costs 22 % at typ and
+16 % at slow. The table above says where that goes now: the latches' own
+wiring (16 GHz), mostly the collector legs that carry a whole tail current
+from each collector to its load (the loads stand as close to the npn13G2 as
+its keep-out allows) and the cross-couple wires; the routing between the
+cells and the followers' wiring 2 GHz each. Reproduce a row with `tclsh
+tcl/divider.tcl attr idx_div2 GROUP [SCALE] [CORNER]`.
 
 ## Single-event bench (charge injection)
 
@@ -242,22 +259,22 @@ Measured by `make see` (RC-extracted, typ, 20 GHz clock, four-terminal strike; c
 
 | HBT | Qcrit error (fC) | worst strike onset (ps after CK rise) | Qcrit flip (fC) | worst strike onset for a flip (ps) |
 |---|---|---|---|---|
-| M/CQ1 | 478.3 | 31.3 (peak +0.6 from a CK rise) | 487.0 | 0.0 (peak +19.3 from a CK rise) |
-| M/CQ2 | 791.5 | 25.0 (peak -5.7 from a CK rise) | 791.5 | 25.0 (peak -5.7 from a CK rise) |
-| M/PQ1 | 273.8 | 0.0 (peak +19.3 from a CK rise) | 273.8 | 0.0 (peak +19.3 from a CK rise) |
-| M/PQ2 | 278.8 | 43.8 (peak +13.1 from a CK rise) | 278.8 | 43.8 (peak +13.1 from a CK rise) |
-| M/SQ1 | 220.7 | 0.0 (peak +19.3 from a CK rise) | 220.7 | 0.0 (peak +19.3 from a CK rise) |
-| M/SQ2 | 224.7 | 43.8 (peak +13.1 from a CK rise) | 224.7 | 43.8 (peak +13.1 from a CK rise) |
-| M/TQ | 2996.1 | 6.2 (peak -24.4 from a CK rise) | 4004.4 | 6.2 (peak -24.4 from a CK rise) |
-| S/CQ1 | 437.1 | 6.2 (peak -24.4 from a CK rise) | 487.0 | 0.0 (peak +19.3 from a CK rise) |
-| S/CQ2 | 805.8 | 0.0 (peak +19.3 from a CK rise) | 805.8 | 0.0 (peak +19.3 from a CK rise) |
-| S/PQ1 | 264.2 | 31.3 (peak +0.6 from a CK rise) | 264.2 | 37.5 (peak +6.8 from a CK rise) |
-| S/PQ2 | 269.0 | 0.0 (peak +19.3 from a CK rise) | 273.8 | 0.0 (peak +19.3 from a CK rise) |
-| S/SQ1 | 209.1 | 37.5 (peak +6.8 from a CK rise) | 212.9 | 25.0 (peak -5.7 from a CK rise) |
-| S/SQ2 | 216.7 | 0.0 (peak +19.3 from a CK rise) | 216.7 | 0.0 (peak +19.3 from a CK rise) |
-| S/TQ | 3854.2 | 37.5 (peak +6.8 from a CK rise) | 3854.2 | 37.5 (peak +6.8 from a CK rise) |
+| M/CQ1 | 445.1 | 31.3 (peak +0.6 from a CK rise) | 445.1 | 31.3 (peak +0.6 from a CK rise) |
+| M/CQ2 | 805.8 | 18.8 (peak -11.9 from a CK rise) | 805.8 | 25.0 (peak -5.7 from a CK rise) |
+| M/PQ1 | 273.8 | 43.8 (peak +13.1 from a CK rise) | 273.8 | 43.8 (peak +13.1 from a CK rise) |
+| M/PQ2 | 264.2 | 6.2 (peak -24.4 from a CK rise) | 264.2 | 6.2 (peak -24.4 from a CK rise) |
+| M/SQ1 | 220.7 | 43.8 (peak +13.1 from a CK rise) | 220.7 | 43.8 (peak +13.1 from a CK rise) |
+| M/SQ2 | 212.9 | 12.5 (peak -18.2 from a CK rise) | 212.9 | 12.5 (peak -18.2 from a CK rise) |
+| M/TQ | 2996.1 | 0.0 (peak +19.3 from a CK rise) | 6493.8 | 25.0 (peak -5.7 from a CK rise) |
+| S/CQ1 | 406.8 | 6.2 (peak -24.4 from a CK rise) | 421.7 | 0.0 (peak +19.3 from a CK rise) |
+| S/CQ2 | 820.5 | 0.0 (peak +19.3 from a CK rise) | 820.5 | 0.0 (peak +19.3 from a CK rise) |
+| S/PQ1 | 264.2 | 0.0 (peak +19.3 from a CK rise) | 273.8 | 0.0 (peak +19.3 from a CK rise) |
+| S/PQ2 | 259.5 | 37.5 (peak +6.8 from a CK rise) | 264.2 | 25.0 (peak -5.7 from a CK rise) |
+| S/SQ1 | 216.7 | 0.0 (peak +19.3 from a CK rise) | 216.7 | 0.0 (peak +19.3 from a CK rise) |
+| S/SQ2 | 212.9 | 25.0 (peak -5.7 from a CK rise) | 212.9 | 25.0 (peak -5.7 from a CK rise) |
+| S/TQ | 3995.4 | 31.3 (peak +0.6 from a CK rise) | 3995.4 | 31.3 (peak +0.6 from a CK rise) |
 
-Most sensitive: S/SQ1, 209.1 fC; maximum time step halved: 1.8 % change. The table took 1007 ngspice runs in 171 s on 8 cores (5.89 runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_idx_div2.md.
+Most sensitive: M/SQ2, 212.9 fC; maximum time step halved: 1.8 % change. The table took 1011 ngspice runs in 135 s on 8 cores (7.49 runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_idx_div2.md.
 <!-- see:end -->
 
 Pointing the bench elsewhere: `tclsh tcl/see.tcl list CELL` names every HBT
@@ -274,11 +291,13 @@ clock out of range) is refused with one line.
 
 ## The rival dividers (issue 8)
 
-Built in idx_div2's arrangement (`idx::lay::div2` in tcl/layout.tcl:
-master mirrored, buffer between the latches, bias and taps), with latches
-made as rows of the leaf cells (idx_div2's own latch is drawn compact for speed at 2.6 mA, so
-idx_div2_row, the plain circuit built the rivals' way, is the like-for-like
-baseline), each through every step of `make test`. The
+Built in one row (`idx::lay::div2` in tcl/layout.tcl: master mirrored,
+the idx_efbuf buffer between the latches, bias and taps; idx_div2's own
+arrangement before it went to two rows), with latches made as rows of the
+leaf cells (idx_div2's own latch is drawn compact for speed at 2.6 mA and
+its block is two rows, so idx_div2_row, the plain circuit built the
+rivals' way, is the like-for-like baseline), each through every step of
+`make test`. The
 papers are in the shared references (see INDEX.md there).
 
 | cell | what | total nominal tail current |
@@ -297,7 +316,7 @@ idx_div2_rd 20..60 GHz, its bench having shown division at 20 GHz):
 <!-- rivals:begin -->
 | cell | area (um2) | divides at 2 and 20 GHz, typ and slow | worst terminal VCE (V, all corners, VCC +10 %) | max toggle typ (GHz) | max toggle slow (GHz) |
 |---|---|---|---|---|---|
-| idx_div2 | 2732.08 (147.84 x 18.48) | yes | 1.297 (slow, 3.00 V) | 91 | 76 |
+| idx_div2 | 3157.86 (85.44 x 36.96) | yes | 1.297 (slow, 3.00 V) | 101 | 83 |
 | idx_div2_row | 3353.01 (181.44 x 18.48) | yes | 1.325 (slow, 3.00 V) | 50 | 42 |
 | idx_div2_sp | 3441.72 (186.24 x 18.48) | yes | 1.325 (slow, 3.00 V) | 50 | 42 |
 | idx_div2_cs | 5960.91 (322.56 x 18.48) | yes | 1.326 (slow, 3.00 V) | 29 | 25 |
@@ -314,7 +333,7 @@ alone and, at the storage-pair HBTs, with charge shared by distance
 <!-- compare:begin -->
 | divider | topology | area (um2) | power typ (mW) | supply current (mA) | max toggle typ / slow (GHz) | storage pair spacing (um) | worst HBT | Qcrit worst HBT (fC) | area per fC (um2/fC) | Qcrit worst, sharing w = 1.97 / 10 um (fC) | area per fC, sharing w = 1.97 / 10 um |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| idx_div2 | plain (the first paper's unhardened master stage), its latch drawn compact for speed at 2.6 mA tails (the others: 1.5 mA) | 2732 | 25.47 | 8.49 | 91 / 76 | 6.54 | S/SQ1 | 209.1 | 13.1 | 209.1 / 259.5 | 13.1 / 10.5 |
+| idx_div2 | plain (the first paper's unhardened master stage), its latch drawn compact for speed at 2.6 mA tails (the others: 1.5 mA) | 3158 | 30.83 | 10.28 | 101 / 83 | 6.54 | M/SQ2 | 212.9 | 14.8 | 212.9 / 259.5 | 14.8 / 12.2 |
 | idx_div2_row | plain, built from leaf-cell rows as the rivals are | 3353 | 19.39 | 6.46 | 50 / 42 | 7.74 | S/STORE/Q1 | 117.6 | 28.5 | 117.6 / 162.5 | 28.5 / 20.6 |
 | idx_div2_sp | plain from leaf-cell rows, storage pair spaced apart | 3442 | 19.39 | 6.46 | 50 / 42 | 10.24 | S/STORE/Q1 | 115.5 | 29.8 | 115.5 / 159.6 | 29.8 / 21.6 |
 | idx_div2_cs | current sharing (the second paper's Fig. 3/4) | 5961 | 28.22 | 9.41 | 29 / 25 | 7.74 | S/STORE1/Q1 | 151.2 | 39.4 | 151.2 / 212.9 | 39.4 / 28.0 |
@@ -322,29 +341,29 @@ alone and, at the storage-pair HBTs, with charge shared by distance
 
 Least area per femtocoulomb like for like (leaf-cell rows, 1.5 mA tails; struck alone): **idx_div2_row**, 28.5 um2/fC, 4 % less than the next, idx_div2_sp (29.8 um2/fC).
 
-idx_div2 (the same circuit, its latch drawn compact for speed at 2.6 mA tails): 13.1 um2/fC; not ranked with the others, since the higher current raises every critical charge.
+idx_div2 (the same circuit, its latch drawn compact for speed at 2.6 mA tails): 14.8 um2/fC; not ranked with the others, since the higher current raises every critical charge.
 
 Area per fC (um2/fC) ranked, least first:
 
-- struck alone, all five: idx_div2 13.1 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
+- struck alone, all five: idx_div2 14.8 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
 - struck alone, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
-- sharing w = 1.97 um, all five: idx_div2 13.1 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
+- sharing w = 1.97 um, all five: idx_div2 14.8 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
 - sharing w = 1.97 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
-- sharing w = 10 um, all five: idx_div2 10.5 < idx_div2_row 20.6 < idx_div2_sp 21.6 < idx_div2_cs 28.0 < idx_div2_rd 39.1
+- sharing w = 10 um, all five: idx_div2 12.2 < idx_div2_row 20.6 < idx_div2_sp 21.6 < idx_div2_cs 28.0 < idx_div2_rd 39.1
 - sharing w = 10 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 20.6 < idx_div2_sp 21.6 < idx_div2_cs 28.0 < idx_div2_rd 39.1
 
 The like-for-like winner is the same under all three strike models.
 
 Against idx_div2_row (the plain circuit, same leaf-cell construction), struck alone:
 
-- idx_div2: area x 0.81, power x 1.31, worst-HBT critical charge x 1.78, area per fC x 0.46
+- idx_div2: area x 0.94, power x 1.59, worst-HBT critical charge x 1.81, area per fC x 0.52
 - idx_div2_sp: area x 1.03, power x 1.00, worst-HBT critical charge x 0.98, area per fC x 1.05
 - idx_div2_cs: area x 1.78, power x 1.46, worst-HBT critical charge x 1.29, area per fC x 1.38
 - idx_div2_rd: area x 1.90, power x 1.76, worst-HBT critical charge x 1.20, area per fC x 1.59
 
 Critical charge per HBT, struck alone (fC):
 
-- idx_div2: M/CQ1 478.3; M/CQ2 791.5; M/PQ1 273.8; M/PQ2 278.8; M/SQ1 220.7; M/SQ2 224.7; M/TQ 2996.1; S/CQ1 437.1; S/CQ2 805.8; S/PQ1 264.2; S/PQ2 269.0; S/SQ1 209.1; S/SQ2 216.7; S/TQ 3854.2
+- idx_div2: M/CQ1 445.1; M/CQ2 805.8; M/PQ1 273.8; M/PQ2 264.2; M/SQ1 220.7; M/SQ2 212.9; M/TQ 2996.1; S/CQ1 406.8; S/CQ2 820.5; S/PQ1 264.2; S/PQ2 259.5; S/SQ1 216.7; S/SQ2 212.9; S/TQ 3995.4
 - idx_div2_row: M/CLK/Q1 1715.4; M/CLK/Q2 461.4; M/PASS/Q1 181.1; M/PASS/Q2 168.5; M/STORE/Q1 133.4; M/STORE/Q2 121.9; M/TAIL/Q1 2287.6; S/CLK/Q1 1000.0; S/CLK/Q2 469.8; S/PASS/Q1 162.5; S/PASS/Q2 212.9; S/STORE/Q1 117.6; S/STORE/Q2 151.2; S/TAIL/Q1 2329.1
 - idx_div2_sp: M/CLK/Q1 1715.4; M/CLK/Q2 453.2; M/PASS/Q1 181.1; M/PASS/Q2 168.5; M/STORE/Q1 131.0; M/STORE/Q2 121.9; M/TAIL/Q1 2287.6; S/CLK/Q1 1036.6; S/CLK/Q2 469.8; S/PASS/Q1 162.5; S/PASS/Q2 212.9; S/STORE/Q1 115.5; S/STORE/Q2 151.2; S/TAIL/Q1 2329.1
 - idx_div2_cs: M/CLK1/Q1 2838.7; M/CLK1/Q2 542.5; M/CLK2/Q1 2838.7; M/CLK2/Q2 542.5; M/PASS1/Q1 264.2; M/PASS1/Q2 212.9; M/PASS2/Q1 264.2; M/PASS2/Q2 212.9; M/STORE1/Q1 184.3; M/STORE1/Q2 154.0; M/STORE2/Q1 184.3; M/STORE2/Q2 154.0; M/TAIL1/Q1 4141.8; M/TAIL2/Q1 4141.8; S/CLK1/Q1 3162.3; S/CLK1/Q2 593.5; S/CLK2/Q1 3162.3; S/CLK2/Q2 593.5; S/PASS1/Q1 228.8; S/PASS1/Q2 327.8; S/PASS2/Q1 228.8; S/PASS2/Q2 327.8; S/STORE1/Q1 151.2; S/STORE1/Q2 224.7; S/STORE2/Q1 151.2; S/STORE2/Q2 224.7; S/TAIL1/Q1 4613.8; S/TAIL2/Q1 4613.8
@@ -352,7 +371,7 @@ Critical charge per HBT, struck alone (fC):
 
 With charge sharing, a strike at a storage-pair HBT (fC; w = 1.97 / 10 um):
 
-- idx_div2: M/SQ1 220.7 / 269.0; M/SQ2 224.7 / 278.8; S/SQ1 209.1 / 259.5; S/SQ2 216.7 / 264.2
+- idx_div2: M/SQ1 220.7 / 273.8; M/SQ2 212.9 / 264.2; S/SQ1 216.7 / 264.2; S/SQ2 212.9 / 259.5
 - idx_div2_row: M/STORE/Q1 133.4 / 264.2; M/STORE/Q2 121.9 / 228.8; S/STORE/Q1 117.6 / 228.8; S/STORE/Q2 151.2 / 264.2
 - idx_div2_sp: M/STORE/Q1 131.0 / 184.3; M/STORE/Q2 121.9 / 165.5; S/STORE/Q1 115.5 / 159.6; S/STORE/Q2 151.2 / 198.1
 - idx_div2_cs: M/STORE1/Q1 184.3 / 333.8; M/STORE1/Q2 154.0 / 259.5; M/STORE2/Q1 184.3 / 333.8; M/STORE2/Q2 154.0 / 259.5; S/STORE1/Q1 151.2 / 273.8; S/STORE1/Q2 224.7 / 358.7; S/STORE2/Q1 151.2 / 273.8; S/STORE2/Q2 224.7 / 365.2
@@ -427,7 +446,7 @@ the same netlists is read back unless `IDX_LIB_FRESH=1`).
 |---|---|
 | `tests/libeq.tcl` | both Liberty files and the Verilog characterised afresh (every deck rerun) from this build's extracted netlists into `build/tests/libeq/` equal the committed `lib/*.lib` and `verilog/idivex.v` text for text; a difference is named (cell, pin, arc, table entry, committed and regenerated value). The committed files are only read |
 | `tests/libeq.tcl --damage` | a copy of the typ file with one table value changed (idx_efbuf INP->OUTP cell_rise, 1.461 -> 1.961 ps) and a copy of the Verilog with one delay doubled must each be reported, naming the entry and the value |
-| `tests/libcheck.tcl` | one arc of each logic cell (latch CK->Q, buffer INP->OUTP, divider CK->OUTP) re-simulated on the extracted netlist lands within 10 % of both tables; a copy with the latch delay halved must fail |
+| `tests/libcheck.tcl` | one arc of each logic cell (latch CK->Q, buffers INP->OUTP and IN->OUT, divider CK->OUTP) re-simulated on the extracted netlist lands within 10 % of both tables; a copy with the latch delay halved must fail |
 | `tests/sta.tcl` | OpenSTA reads both files without a warning and reports the divider's CK -> output path (`reports/sta.txt`) |
 | `tests/verilog.tcl` | the Verilog models in Icarus: the divider divides, the latch tracks and holds |
 
