@@ -58,9 +58,11 @@ namespace eval idx {
     #   (4 x 0.4 mA), Metal1 device wires 1.6 um (1 mA/um). A pin that
     #   carries only a base current (a pair's B pins, a follower's input) is
     #   a stub_w_base stub: less capacitance on the fast nodes. The divider's
-    #   fast cells (idx_latch's D DN Q QN, idx_efbuf's INP INN) start their
-    #   stubs at the device and stop them at the third track: the divider
-    #   reaches them there, and the unused length was capacitance.
+    #   fast cells start their stubs at the device: idx_efbuf's INP INN stop
+    #   at the third track (the one-row dividers reach them there; the
+    #   unused length was capacitance); idx_latch's D DN Q QN and idx_ef's
+    #   IN run down to 0.30 um above the VEE edge instead, where idx_div2
+    #   joins two rows across the VEE rail they share.
     # block routing: a cell that wires cells which already use the Metal3
     #   tracks (a divider of latches) drops a via2/via3 stack on each pin
     #   stub where its cell has no Metal3, a Metal4 jog, and runs the net on

@@ -136,8 +136,8 @@ rail under it (upside down and mirrored), so their quads lie one over the
 other. The latch's data pins run down to the VEE side, so each of the four
 cross nets is a short run along the shared rail: a 0.3 um Metal4 or Metal5
 track 0.9 or 2.1 um from the rail's centre, the pins' Metal2 stubs carried
-on to it (SQ and SQN about 7 um long, MQ and MQN 18-19 um with their
-followers). Each net has its own height, so no via stack of one lands on
+on to it (tracks of 7.8 um for SQ, 5.9 um for SQN, 17.7 and 18.6 um for MQ
+and MQN, which reach their followers). Each net has its own height, so no via stack of one lands on
 another's track, and the nets that run side by side (MQ with SQ, MQN with
 SQN) are on different metals 1.2 um apart. The output buffer is two idx_ef
 followers, one at the outer end of each master output net (MQ to OUTP in
