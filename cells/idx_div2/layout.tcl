@@ -69,10 +69,8 @@ foreach {net layer yt stubs} $nets {
         set x [expr {($x1 + $x2) / 2.0}]
         # the stub on to the track (Metal2, its own width)
         idx::lay::rect metal2 $x1 [expr {min($p1, $yt - 0.21)}] $x2 [expr {max($p2, $yt + 0.21)}]
-        idx::lay::via via2 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
-        idx::lay::via via3 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
-        if {$layer eq "metal5"} {
-            idx::lay::via via4 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+        foreach v [expr {$layer eq "metal5" ? {via2 via3 via4} : {via2 via3}}] {
+            idx::lay::via $v [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
         }
         lappend xs $x
     }
@@ -110,10 +108,10 @@ idx::lay::rect metal4 [expr {$xb - 0.25}] [expr {$h - [idx::p bias_y] - 0.25}] [
 
 # VCC: the two outer rails joined by a Metal2 strap in each end's taps,
 # across the VEE rail (Metal1) and the bias tracks (Metal3), via1 arrays
-# onto the rails: one VCC net inside the block (both rails are its pin).
-# Each strap is 1.4 um (2.8 mA at jwire); the two carry the lower row's
-# supply current (its latch's tail and its follower's sink) should only
-# the upper rail be fed.
+# onto the rails: one VCC net inside the block (both rails are its pin,
+# each feeding its own row). Each strap is 1.4 um (2.8 mA at jwire), 5.6 mA
+# for the two; the lower row draws 4.5 mA at typ, 3.0 V (its latch's tail
+# 2.59 mA and its follower's 1.90 mA, the benches' figures).
 set ws 1.40
 foreach xc [list 1.00 [expr {$cw - 1.00}]] {
     idx::lay::rect metal2 [expr {$xc - $ws / 2}] [expr {-0.60}] [expr {$xc + $ws / 2}] [expr {2 * $h + 0.60}]
