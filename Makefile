@@ -32,21 +32,20 @@ $(TECH): tech/magic/mktech.sh $(wildcard tech/magic/patches/*.patch)
 uses = $(shell tclsh tcl/uses.tcl $(1))
 
 define CELL_RULES
-# A cell that places leaf cells waits until no Magic run touches them any
-# more (a parallel leaf run once spoilt the parent's GDS).
-$(B)/$(1)/layout.ok: cells/$(1)/layout.tcl $(LIBTCL) $(TECH) $(foreach u,$(call uses,$(1)),$(B)/$(u)/layout.ok $(B)/$(u)/gds.ok $(B)/$(u)/ext.ok $(B)/$(u)/lef.ok)
+# (a cell that places leaf cells reads only their .mag files; several Magic
+# runs may read one .mag at once, and no two folders hold one cell name:
+# idx::mag_base in tcl/flow.tcl)
+$(B)/$(1)/layout.ok: cells/$(1)/layout.tcl $(LIBTCL) $(TECH) $(foreach u,$(call uses,$(1)),$(B)/$(u)/layout.ok)
 	$(FLOW) layout $(1) && touch $$@
 $(B)/$(1)/gds.ok: $(B)/$(1)/layout.ok $(FIX)
 	$(FLOW) gds $(1) && touch $$@
 $(B)/$(1)/drc.ok: $(B)/$(1)/gds.ok
 	$(FLOW) drc $(1) && touch $$@
-# gds, ext and lef of one cell run one after another (run together they
-# once spoilt a GDS)
-$(B)/$(1)/ext.ok: $(B)/$(1)/layout.ok | $(B)/$(1)/gds.ok
+$(B)/$(1)/ext.ok: $(B)/$(1)/layout.ok
 	$(FLOW) ext $(1) && touch $$@
 $(B)/$(1)/lvs.ok: $(B)/$(1)/ext.ok $(B)/$(1)/gds.ok cells/$(1)/$(1).spice
 	$(FLOW) lvs $(1) && touch $$@
-$(B)/$(1)/lef.ok: $(B)/$(1)/layout.ok | $(B)/$(1)/ext.ok
+$(B)/$(1)/lef.ok: $(B)/$(1)/layout.ok
 	$(FLOW) lef $(1) && touch $$@
 $(B)/$(1)/bench.ok: $(B)/$(1)/ext.ok $(wildcard cells/$(1)/bench.tcl) cells/$(1)/$(1).spice
 	$(FLOW) bench $(1) && touch $$@
@@ -140,7 +139,8 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/see_bad.ok $(B)/tests/see_proofs.ok \
           $(B)/block/block.ok $(B)/tests/block_swap.ok $(B)/tests/block_gap.ok $(B)/tests/block_rules.ok \
           $(B)/tests/spacing.ok $(B)/tests/spacing_damage.ok $(B)/tests/damage_cspaths.ok \
-          $(B)/tests/damage_rdcouple.ok $(B)/tests/damage_rdcut.ok $(B)/tests/damage_icmax.ok
+          $(B)/tests/damage_rdcouple.ok $(B)/tests/damage_rdcut.ok $(B)/tests/damage_icmax.ok \
+          $(B)/tests/damage_dupcell.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -191,6 +191,9 @@ $(B)/tests/damage_rdcut.ok: $(B)/idx_div2_rd/lvs.ok $(B)/idx_div2_rd/ext.ok test
 $(B)/tests/damage_icmax.ok: $(B)/idx_latch/ext.ok $(B)/idx_bias/ext.ok cells/idx_latch/bench.tcl tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl icmax && touch $@
+$(B)/tests/damage_dupcell.ok: $(foreach c,idx_latch_rd $(call uses,idx_latch_rd),$(B)/$(c)/layout.ok) tests/damage.tcl
+	@mkdir -p $(@D)
+	tclsh tests/damage.tcl dupcell && touch $@
 $(B)/tests/damage_%.ok: $(B)/idx_latch/lvs.ok tests/damage.tcl
 	@mkdir -p $(@D)
 	tclsh tests/damage.tcl $* && touch $@

@@ -140,8 +140,9 @@ proc idx::magic {cell log script} {
     cd $here
     # Magic's Tcl errors do not set the exit code: look for our own marker.
     set out [slurp $log]
-    # a cell Magic could not read would leave an empty instance behind
-    if {[regexp -line {^(File .* couldn't be read|Failed on cell .*)$} $out -> why]} {
+    # a cell Magic could not read would leave an empty instance behind; a
+    # cell name read from two folders gets one copy renamed (idx::mag_base)
+    if {[regexp -line {^(File .* couldn't be read|Failed on cell .*|Duplicate cell in .*)$} $out -> why]} {
         die "flow: magic step for $cell: $why; see $log"
     }
     if {$rc != 0 || ![string match "*IDX-OK*" $out]} {
@@ -198,8 +199,8 @@ proc idx::step_layout {cell} {
             }
             foreach c [lsort -unique [::idx_walk $::idx_cell]] {
                 if {$c eq $::idx_cell || $c in $theirs} continue
-                # npn13g2_base is the generator's fixed emitter cell, the
-                # same everywhere (renaming it empties it in Magic 8.3.629)
+                # npn13g2_base, the generator's emitter cell, is renamed in
+                # the files below (renaming it here empties it in Magic 8.3.629)
                 if {$c eq "npn13g2_base"} continue
                 if {![string match ${::idx_cell}_* $c]} { cellname rename $c ${::idx_cell}_$c }
             }
@@ -209,8 +210,26 @@ proc idx::step_layout {cell} {
             }
         } err]} { puts "IDX-ERR $err"; puts $::errorInfo } else { puts IDX-OK }
     }]
+    mag_base $cell $d
     foreach f [glob -directory $d *.mag] { mag_hints $f; mag_nopath $f }
     say "layout $cell: [llength [glob -directory $d *.mag]] .mag files in build/$cell/mag"
+}
+
+# mag_base CELL DIR: the generator's emitter cell npn13g2_base becomes
+# CELL_npn13g2_base, like the cell's other device cells. Under one name in
+# every folder, a parent placing two leaf cells that draw npn13g2 reads two
+# files of that name from two folders; Magic 8.3.629 then takes them for one
+# cell only if a `git rev-parse HEAD` check of its own says so, which failed
+# at random under parallel load, and renames one npn13g2_base__0 (seen in
+# CI: idx_latch_rd's GDS then missed one device's fix-ups and failed DRC).
+proc idx::mag_base {cell d} {
+    set f [file join $d npn13g2_base.mag]
+    if {![file exists $f]} return
+    file rename -force $f [file join $d ${cell}_npn13g2_base.mag]
+    foreach f [glob -directory $d *.mag] {
+        set txt [slurp $f]
+        if {[regsub -all -line {^use npn13g2_base(\s)} $txt "use ${cell}_npn13g2_base\\1" txt]} { spit $f $txt }
+    }
 }
 
 # mag_nopath FILE: Magic writes the folder a placed leaf cell came from into

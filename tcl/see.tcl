@@ -554,7 +554,7 @@ proc idx::see::_centres {cell path T outvar} {
         lassign $t a b c d e f
         set TT [list [expr {$A*$a + $B*$d}] [expr {$A*$b + $B*$e}] [expr {$A*$c + $B*$f + $C}] \
                      [expr {$D*$a + $E*$d}] [expr {$D*$b + $E*$e}] [expr {$D*$c + $E*$f + $F}]]
-        if {$sub eq "npn13g2_base"} {
+        if {[string match *npn13g2_base $sub]} {
             # in 10 nm units
             dict set out [join $path /] [list [expr {[lindex $TT 2] / 100.0}] [expr {[lindex $TT 5] / 100.0}]]
         } else {

@@ -14,6 +14,9 @@
 #                                XB1/XB2 swapped (netgen and KLayout LVS must fail)
 #   tclsh tests/damage.tcl crosscut the divider with the storage pairs'
 #                                cross-couple cut: LVS fails, no division
+#   tclsh tests/damage.tcl dupcell idx_latch_rd's leaf folders each with an
+#                                emitter cell named plain npn13g2_base: the
+#                                Magic step must stop on "Duplicate cell"
 #   tclsh tests/damage.tcl icmax the latch bench on a copy of idx_latch's
 #                                extracted netlist with its tail rsil shortened
 #                                to 7 um: the tail-current check against the
@@ -334,7 +337,53 @@ proc damage_icmax {} {
     idx::die "damage icmax: NOT caught: no ICMAX check failed with a 7 um tail rsil (build/damage_icmax/bench.txt)"
 }
 
+# dupcell: Magic must never be left to decide whether two files of one
+# cell name are one cell (idx::mag_base). Copies of idx_latch_rd's leaf
+# folders with each emitter cell named plain npn13g2_base, as the flow once
+# wrote them, under a GIT_DIR that leads nowhere (so Magic's git check cannot
+# call them equivalent, as it did at random): the GDS step must stop on
+# Magic's "Duplicate cell" line. Control: the flow's own folders under the
+# same condition write the GDS.
+proc damage_dupcell {} {
+    set name damage_dupcell
+    set d [idx::bdir $name]
+    set ::env(GIT_DIR) [file join $d no-git]
+    rename idx::die idx::die_exit
+    proc idx::die {msg} { error $msg }
+    foreach how {control damaged} {
+        set paths ""
+        foreach c [idx::all_uses idx_latch_rd] {
+            set m [idx::bdir $c mag]
+            if {$how eq "damaged"} {
+                set src $m
+                set m [file join $d $c]
+                file delete -force $m
+                file mkdir $m
+                foreach f [glob -directory $src *.mag] {
+                    set t [string map [list ${c}_npn13g2_base npn13g2_base] [file tail $f]]
+                    idx::spit [file join $m $t] [string map [list ${c}_npn13g2_base npn13g2_base] [idx::slurp $f]]
+                }
+            }
+            append paths "addpath [list $m]\n"
+        }
+        set rc [catch {
+            idx::magic $name [file join $d $how.log] [string cat $paths "addpath [list [idx::bdir idx_latch_rd mag]]\n" {
+                if {[catch { load idx_latch_rd; gds write dupcell.gds } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
+            }]
+        } err]
+        set R($how) [expr {$rc ? $err : "GDS written"}]
+    }
+    rename idx::die {}
+    rename idx::die_exit idx::die
+    if {[string match "*Duplicate cell in*" $R(damaged)] && $R(control) eq "GDS written"} {
+        idx::say "damage dupcell: caught ([lindex [split $R(damaged) \n] 0]); control: $R(control)"
+        return
+    }
+    idx::die "damage dupcell: NOT caught: damaged copy: $R(damaged); control: $R(control)"
+}
+
 switch -- [lindex $argv 0] {
+    dupcell { damage_dupcell }
     icmax { damage_icmax }
     rdcut { damage_rdcut }
     cspaths { damage_cspaths }

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797431922
+timestamp 1797443306
 << checkpaint >>
 rect -2815 -2626 2815 2716
 << pwell >>
@@ -19,11 +19,11 @@ rect -370 204 370 292
 rect -380 -252 380 -204
 << metal2 >>
 rect -370 -157 370 154
-use npn13g2_base  npn13g2_base_0
+use idx_latch_npn13g2_base  npn13g2_base_0
 timestamp 0
 transform 1 0 -185 0 1 0
 box -211 -494 211 460
-use npn13g2_base  npn13g2_base_1
+use idx_latch_npn13g2_base  npn13g2_base_1
 timestamp 0
 transform 1 0 185 0 1 0
 box -211 -494 211 460

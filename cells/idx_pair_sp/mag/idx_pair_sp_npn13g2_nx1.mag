@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797397166
+timestamp 1797443306
 << checkpaint >>
 rect -2630 -2626 2630 2716
 << pwell >>
@@ -19,7 +19,7 @@ rect -185 202 185 250
 rect -195 -252 195 -204
 << metal2 >>
 rect -185 -157 185 154
-use npn13g2_base  npn13g2_base_0
+use idx_pair_sp_npn13g2_base  npn13g2_base_0
 timestamp 0
 transform 1 0 0 0 1 0
 box -211 -494 211 460

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797387009
+timestamp 1797443306
 << checkpaint >>
 rect -2211 -1830 2211 2282
 rect -2203 -2494 2203 -1830

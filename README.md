@@ -78,6 +78,7 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `tests/damage.tcl icmax` | the latch bench on a copy of idx_latch's extracted netlist with its tail rsil shortened to 7 um must fail the tail-current check against the npn13G2 ICMAX (3.5 mA) |
 | `tests/damage.tcl cspaths` | a copy of idx_latch_cs with its two paths' tail nodes joined must fail netgen and KLayout LVS |
 | `tests/damage.tcl rdcouple` | a copy of idx_latch_rd with its storage-base pins XB1/XB2 swapped must fail netgen and KLayout LVS |
+| `tests/damage.tcl dupcell` | copies of idx_latch_rd's leaf folders whose emitter cells are all named plain `npn13g2_base` (as the flow once wrote them), read with git unable to vouch for them: the Magic step must stop on Magic's "Duplicate cell" line; the flow's own folders under the same condition write the GDS |
 | `tests/damage.tcl rdcut` | the inner-node proof of issue 8: a copy of idx_div2_rd with the Metal4/via risers that carry unit A's outputs to unit MB's storage bases (XB1/XB2) erased must fail netgen and KLayout LVS, and its RC-extracted netlist must stop dividing at 2 GHz (typ) where the intact divider divides (the assertion is on division: a unit whose storage bases float cannot hold, so it has no critical charge to measure) |
 
 `IDX_SIZES="CELL NAME VALUE ..."` overrides sizes for one run, e.g.
@@ -274,7 +275,7 @@ Measured by `make see` (RC-extracted, typ, 20 GHz clock, four-terminal strike; c
 | S/SQ2 | 212.9 | 25.0 (peak -5.7 from a CK rise) | 212.9 | 25.0 (peak -5.7 from a CK rise) |
 | S/TQ | 3995.4 | 31.3 (peak +0.6 from a CK rise) | 3995.4 | 31.3 (peak +0.6 from a CK rise) |
 
-Most sensitive: M/SQ2, 212.9 fC; maximum time step halved: 1.8 % change. The table took 1011 ngspice runs in 135 s on 8 cores (7.49 runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_idx_div2.md.
+Most sensitive: M/SQ2, 212.9 fC; maximum time step halved: 1.8 % change. The table took 961 ngspice runs in 87 s on 8 cores (11.01 runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_idx_div2.md.
 <!-- see:end -->
 
 Pointing the bench elsewhere: `tclsh tcl/see.tcl list CELL` names every HBT
@@ -543,7 +544,15 @@ extraction and misses layers the kit's DRC and LVS need; Magic's rppd had no
 EXTBlock; bar contacts of rppd/rsil are lost when Magic reloads a saved cell
 (its MASKHINTS property is saved empty; `tcl/flow.tcl` restores it); Magic's
 `extresist` adds the resistor heads that the kit's models already include
-(removed in the RC netlist). We rely on `../shared/notes/sg13g2-facts.md` for:
+(removed in the RC netlist). Magic 8.3.629 itself: when a parent reads two
+files of one cell name from two folders, it takes them for one cell only if a
+`git rev-parse HEAD` check of its own says so, and otherwise renames one copy
+`NAME__0`. Under parallel load that check failed at random (CI: idx_latch_rd's
+GDS lost one npn13G2's fix-ups and failed DRC; a full `make -j8 test` here:
+one Magic DRC log of idx_latch_row). So no two folders hold one cell name:
+the generator's emitter cell becomes `CELL_npn13g2_base` (`idx::mag_base`),
+and a Magic step whose log shows "Duplicate cell" fails. We rely on
+`../shared/notes/sg13g2-facts.md` for:
 GDS written in a fresh Magic session, `PDK=ihp-sg13g2` for ngspice's
 `.spiceinit`, the netgen `npn13G2` spelling and `run_lvs.py`'s exit code.
 

@@ -25,7 +25,7 @@ Critical charge: the smallest collector charge Q giving an error (a flip), worst
 | S/SQ2 | 212.9 | 25.0 (peak -5.7 from a CK rise) | 212.9 | 25.0 (peak -5.7 from a CK rise) |
 | S/TQ | 3995.4 | 31.3 (peak +0.6 from a CK rise) | 3995.4 | 31.3 (peak +0.6 from a CK rise) |
 
-Most sensitive HBT: **M/SQ2**, 212.9 fC. 1011 runs in 135 s on 8 cores (7.49 runs/s).
+Most sensitive HBT: **M/SQ2**, 212.9 fC. 961 runs in 87 s on 8 cores (11.01 runs/s).
 
 Time step: with the maximum step halved (2 to 1 ps) the critical charge of M/SQ2 is 216.7 fC, a change of 1.8 % (limit 3 %; both bisections to 2 %, so a change below that shows as none).
 
@@ -81,4 +81,4 @@ Columns: strike onset, 0.0, 6.2, 12.5, 18.8, 25.0, 31.3, 37.5, 43.8 ps after CK 
 | 2.15 | ok | ok | ok | ok | ok | ok | ok | ok |
 | 1 | ok | ok | ok | ok | ok | ok | ok | ok |
 
-Total time of `make see`: 153 s.
+Total time of `make see`: 115 s.
