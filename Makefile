@@ -235,6 +235,9 @@ $(B)/tests/liblef.ok: $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) tcl/liblef.tcl
 $(B)/tests/see_%.ok: $(B)/idx_div2/ext.ok tests/see.tcl tcl/see.tcl tcl/divider.tcl
 	@mkdir -p $(@D)
 	tclsh tests/see.tcl $* && touch $@
+# the bad-input cases assert that no strike netlist appears in
+# build/idx_div2/see, where the proofs write theirs: not at the same time
+$(B)/tests/see_bad.ok: | $(B)/tests/see_proofs.ok
 $(B)/tests/badinput.ok: $(foreach c,$(CELLS),$(B)/$(c)/layout.ok) tests/badinput.tcl $(LIBTCL)
 	@mkdir -p $(@D)
 	tclsh tests/badinput.tcl && touch $@

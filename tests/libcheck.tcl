@@ -26,9 +26,11 @@ set arcs {
     idx_div2 OUTP CK {idx::lib::div_deck idx_div2 20 20} {lindex [idx::lib::div_delay [dict get $m outp_tr]] 0}
 }
 
-proc check {corner txt {only ""}} {
+# check CORNER TEXT DIR [CELL]: the decks run in build/libcheck/DIR (the
+# damaged copy's own, as make runs both checks at once)
+proc check {corner txt dir {only ""}} {
     global arcs
-    set d [idx::bdir libcheck $corner]
+    set d [idx::bdir libcheck $dir]
     set runs {}; set sel {}
     foreach {cell pin rel deck get} $arcs {
         if {$only ne "" && $cell ne $only} continue
@@ -55,13 +57,13 @@ if {[lindex $argv 0] eq "--damage"} {
     set i [string first "pin (Q)" $txt [string first "cell (idx_latch)" $txt]]
     set j [string first $t $txt $i]
     set txt [string replace $txt $j [expr {$j + [string length $t] - 1}] $half]
-    if {[check typ $txt idx_latch]} { idx::die "libcheck --damage: NOT caught: a halved delay ($t -> $half ps) passed" }
+    if {[check typ $txt damage idx_latch]} { idx::die "libcheck --damage: NOT caught: a halved delay ($t -> $half ps) passed" }
     idx::say "libcheck --damage: caught ($t ps halved to $half ps)"
     exit 0
 }
 set bad 0
 foreach corner {typ slow} {
-    if {![check $corner [idx::slurp [file join $idx::root lib idivex_${corner}_3p00V_27C.lib]]]} { incr bad }
+    if {![check $corner [idx::slurp [file join $idx::root lib idivex_${corner}_3p00V_27C.lib]] $corner]} { incr bad }
 }
 if {$bad} { idx::die "libcheck: FAIL ($bad corners off)" }
 idx::say "libcheck: PASS"
