@@ -2,7 +2,7 @@
 tech/magic/patches/10-npn13g2.patch), so that each device equals the kit's KLayout PCell
 SG13_dev/npn13G2 on every mask layer (proof: tech/device_xor.py, see tech/DEVICES.md).
 
-A device cell is a cell that instantiates "npn13g2_base" (the generator's fixed emitter cell)
+A device cell is a cell that instantiates CELL_npn13g2_base (the generator's fixed emitter cell)
 and holds the p+ guard ring as its own Activ shapes. What Magic cannot draw there, because
 Magic's CIF rules see only a cell's own paint and the emitter (gec) lives in the subcell:
   - TRANS (26/0): the kit's device has one box = inside of the guard ring less 0.2 um
