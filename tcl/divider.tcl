@@ -1,27 +1,41 @@
 # Divider measurements on ngspice, for the divide-by-2 cells (idx_div2 and
-# its hardened rivals): division check, maximum toggle rate by bisection,
-# self-oscillation, delay, power, and the operating-point VCE check.
+# its hardened rivals): division check, maximum toggle rate by bisection
+# with its steady-state and no-hole proofs, self-oscillation, delay, power,
+# and the VCE check of every npn13G2 (static logic states and transients).
 #   tclsh tcl/divider.tcl toggle CELL CORNER VIEW [LO HI]  (VIEW: ext or sch; GHz)
-#   tclsh tcl/divider.tcl opcheck CELL
+#   tclsh tcl/divider.tcl vcecheck CELL [CK_OFF]
 #   tclsh tcl/divider.tcl figures CELL CORNER VIEW
 #   tclsh tcl/divider.tcl attr CELL GROUP [SCALE] [CORNER]  (where the time goes)
+#   tclsh tcl/divider.tcl steady CELL CORNER VIEW  (the too-short-window damage case)
+#   tclsh tcl/divider.tcl vcedamage CELL  (VCE just over and just under the limit)
 # Results land in build/CELL/div/*.result as "key value" lines.
 #
-# Stimulus: CK/CKN sine (a square wave with 20 ps edges below 10 GHz), common mode VCC - 1.25 V (one VBE and 0.3 V below
-# the latch outputs: with one VBE only, the tail npn13G2 sees 1.55 V VCE at
-# VCC + 10 %, over BVCEO), 0.2 V amplitude each (0.8 V differential peak to peak); 20 fF
-# on OUTP and OUTN. Pass criterion for a toggle rate fin: after 10 settling
-# output cycles, 30 output periods each within 10 % of 2/fin, and every one
-# of those cycles swings OUTP by at least 0.2 V (the stated swing is 0.3 V).
+# Stimulus: CK/CKN a sine (or, where a bench says so, a square with
+# ck_edge ps linear edges), common mode VCC - ck_off (tcl/sizes.tcl, per
+# divider), ck_amp V on each input (tcl/pitch.tcl); 20 fF on OUTP and OUTN.
+# Start: CK at its lowest (the master holding) while a short current kick
+# (kick) sets the master's state, so the divider starts in a logic state,
+# not from the balanced (metastable) point from which it needs 10 or more
+# output cycles to build up.
+# Criterion for dividing fin ("divides"): after `settle` output cycles,
+# `cycles` output periods, each within 10 % of 2/fin, OUTP swinging at
+# least minswing V in each, and the output edges locked to the clock: their
+# times against a grid of 2/fin wander by less than `lock` of a period over
+# the window (a divider running free near 2/fin is not dividing).
 
 if {[info procs ::idx::step_bench] eq ""} { source [file join [file dirname [info script]] flow.tcl] }
 namespace eval idx::div {
     variable ports {VCC VEE BIAS CK CKN OUTP OUTN}
-    variable settle 10
+    variable settle 4
+    # the steady-state proof's settling window (output cycles)
+    variable settle_proof 20
     variable cycles 30
     variable minswing 0.2
-    variable vcm_off 1.25
-    variable amp 0.2
+    variable lock 0.1
+    # frequencies under a measured maximum checked for a hole
+    variable ngrid 8
+    # bench nets of the divider ports
+    variable nets {VCC vcc VEE 0 BIAS bias CK ck CKN ckn OUTP outp OUTN outn}
 }
 
 # cellports CELL: the divider's ports from its schematic's .subckt line:
@@ -45,70 +59,180 @@ proc idx::div::xline {cell} {
     return $l
 }
 
-# dut CELL VIEW -> the netlist line to include; VIEW is ext, sch or the
-# path of a netlist (a damaged copy's).
-proc idx::div::dut {cell view} {
-    if {[file exists $view]} { return ".include $view" }
-    return [idx::dut $cell $view]
+# source CELL VIEW -> the netlist file of VIEW: ext (RC-extracted), sch (the
+# hand-written schematic) or the path of a netlist (a damaged copy's).
+proc idx::div::source_of {cell view} {
+    if {[file exists $view]} { return [file normalize $view] }
+    switch -- $view {
+        ext { set f [file join [idx::bdir $cell] $cell.rc.spice] }
+        sch { set f [idx::schematic $cell] }
+        default { idx::die "divider: view=$view unknown (allowed: ext, sch or a netlist file)" }
+    }
+    if {![file exists $f]} { idx::die "divider $cell: $f missing: run 'make build/$cell/ext.ok'" }
+    return $f
 }
 
-# ckdrive VCC FIN TSTOP: the CK/CKN sources, rising CK-CKN crossings at
-# n/FIN. Below 10 GHz a square clock (20 ps edges): a slow sine crossing
-# makes ngspice crawl through thousands of fine steps.
-proc idx::div::ckdrive {vcc fin tstop} {
-    variable vcm_off; variable amp
-    set vcm [expr {$vcc - $vcm_off}]
-    if {$fin >= 10e9} {
-        return "VCK ck 0 SIN($vcm $amp $fin 0 0 0)\nVCKN ckn 0 SIN($vcm $amp $fin 0 0 180)"
+# netlist CELL VIEW -> {flat-file elements}: the netlist flattened (every
+# node one name, so a deck can name any node: x1.NAME), rewritten only when
+# its text changes.
+namespace eval idx::div { variable flats [dict create] }
+proc idx::div::netlist {cell view} {
+    variable flats
+    set src [source_of $cell $view]
+    set key "$cell $src [file mtime $src]"
+    if {[dict exists $flats $key]} { return [dict get $flats $key] }
+    set tag [expr {$view in {ext sch} ? $view : [file tail [file rootname $src]]}]
+    set flat [file join [idx::bdir $cell div] $cell.$tag.flat.spice]
+    set els [idx::flatten $src $cell]
+    set tmp $flat.tmp[pid]
+    idx::write_flat $els $tmp $cell [cellports $cell]
+    set txt [idx::slurp $tmp]
+    file delete $tmp
+    if {![file exists $flat] || [idx::slurp $flat] ne $txt} { idx::spit $flat $txt }
+    dict set flats $key [list $flat $els]
+    return [list $flat $els]
+}
+
+# vnode CELL NODE: the deck's name of a node of the flat netlist.
+proc idx::div::vnode {cell n} {
+    variable nets
+    if {[dict exists $nets $n]} {
+        set b [dict get $nets $n]
+        return [expr {$b eq "0" ? "0" : "v($b)"}]
     }
+    if {$n in [cellports $cell]} { return "v([string tolower $n])" }
+    return "v(x1.[string tolower [string map {/ _ # _h} $n]])"
+}
+
+# npns ELEMENTS -> {name c b e} of every npn13G2 (flat node names).
+proc idx::div::npns {els} {
+    set out {}
+    foreach e $els {
+        lassign $e name type nodes
+        if {$type eq "npn13G2"} { lappend out [list $name {*}[lrange $nodes 0 2]] }
+    }
+    return $out
+}
+
+# kick CELL ELEMENTS WAY DUR: the current pulse that sets the divider's
+# state (WAY 1: OUTP ends high, 0: low): 1 mA for DUR seconds pulling down
+# the base of the follower that drives OUTN (WAY 1) or OUTP (WAY 0), a
+# master output, while the clock holds the master (CK low). ngspice's
+# operating point does not find a logic state (from a .nodeset its Newton
+# iteration fails and gmin stepping lands on the balanced point), so the
+# state is set as a divider sets it: the holding master regenerates the
+# kick to full swing.
+proc idx::div::kick {cell els way dur} {
+    set b [dict create]
+    foreach x [npns $els] { if {[lindex $x 3] in {OUTP OUTN}} { dict set b [lindex $x 3] [lindex $x 2] } }
+    if {[dict size $b] != 2} { idx::die "divider $cell: no follower found on OUTP and OUTN (the state is set on their bases)" }
+    set n [vnode $cell [dict get $b [expr {$way ? "OUTN" : "OUTP"}]]]
+    return "IKICK [string range $n 2 end-1] 0 PWL(0 0 0.5p 1m [expr {$dur - 0.5e-12}] 1m $dur 0)"
+}
+
+# ckdrive CELL VCC FIN TSTOP [SHAPE] [AMP] [PHASE] [CKOFF]: the CK/CKN
+# sources at the clock levels of CELL (ck_off below VCC, ck_amp; AMP and
+# CKOFF override them). SHAPE sine: CK = CM + AMP sin(2 pi FIN t + PHASE),
+# CKN its complement; PHASE 270 (default) starts CK at its lowest (the
+# master holding), so CK rises through CKN at 1/4 of a period and then
+# every 1/FIN. SHAPE square: the same crossings, ck_edge ps linear edges
+# centred on them (PHASE 90 or 270: CK starts high or low).
+proc idx::div::ckdrive {cell vcc fin tstop {shape sine} {amp ""} {phase 270} {ckoff ""}} {
+    if {$amp eq ""} { set amp [idx::p ck_amp] }
+    if {$ckoff eq ""} { set ckoff [idx::ck_off $cell] }
+    set vcm [expr {$vcc - $ckoff}]
+    if {$shape eq "sine"} {
+        return "VCK ck 0 SIN($vcm $amp $fin 0 0 $phase)\nVCKN ckn 0 SIN($vcm $amp $fin 0 0 [expr {($phase + 180) % 360}])"
+    }
+    if {$shape ne "square"} { idx::die "divider: clock shape '$shape' unknown (allowed: sine, square)" }
+    if {$phase ni {90 270}} { idx::die "divider: a square clock starts high (phase 90) or low (270), not $phase" }
     set per [expr {1.0 / $fin}]
+    set r [expr {[idx::p ck_edge] * 1e-12}]
     set hi [expr {$vcm + $amp}]; set lo [expr {$vcm - $amp}]
-    # both inputs start at the common mode (a balanced start, as a
-    # sine's, lets a damaged copy find its operating point)
-    set a [list 0 $vcm [expr {$per / 4}] $vcm]; set b $a
-    for {set t [expr {$per / 4}]} {$t < $tstop} {set t [expr {$t + $per}]} {
-        foreach {t1 v} [list $t $hi [expr {$t + $per / 2}] $lo] {
-            lappend a [expr {$t1 + 20e-12}] $v [expr {$t1 + $per / 2}] $v
-            lappend b [expr {$t1 + 20e-12}] [expr {2 * $vcm - $v}] [expr {$t1 + $per / 2}] [expr {2 * $vcm - $v}]
-        }
+    set v [expr {$phase == 90 ? $hi : $lo}]
+    set a [list 0 $v]; set b [list 0 [expr {2 * $vcm - $v}]]
+    # CK crosses the common mode at 1/4 of a period and every half period on
+    for {set t [expr {$per / 4}]} {$t < $tstop} {set t [expr {$t + $per / 2}]} {
+        set w [expr {$v == $hi ? $lo : $hi}]
+        lappend a [expr {$t - $r / 2}] $v [expr {$t + $r / 2}] $w
+        lappend b [expr {$t - $r / 2}] [expr {2 * $vcm - $v}] [expr {$t + $r / 2}] [expr {2 * $vcm - $w}]
+        set v $w
     }
     return "VCK ck 0 PWL([join $a])\nVCKN ckn 0 PWL([join $b])"
 }
 
-# tran_run NAME CORNER VIEW CELL FIN [VCC] [CKMODE]: the deck of one
-# transient (for idx::spice_par); its samples are read by tran_data. CKMODE
-# sine (default) or dc (both clock inputs at the common mode with a small
-# kick: the divider oscillates by itself).
-proc idx::div::tran_run {dir name corner view cell fin {vcc ""} {ckmode sine} {ncyc ""}} {
-    variable settle; variable cycles; variable vcm_off; variable amp
-    # ncyc: output cycles to simulate (default: settling + counted + 2)
+# topts ARGS -> the options of a transient (see tran_run) with defaults.
+proc idx::div::topts {argl} {
+    set o [dict create vcc "" ck sine amp "" ckoff "" ncyc "" start logic vce 0 tmax "" rshunt 1e9]
+    foreach {k v} $argl {
+        set k [string range $k 1 end]
+        if {![dict exists $o $k]} { idx::die "divider: transient option -$k unknown (allowed: -[join [dict keys $o] { -}])" }
+        dict set o $k $v
+    }
+    return $o
+}
+
+# tran_run DIR NAME CORNER VIEW CELL FIN [-vcc V] [-ck sine|square|dc]
+#   [-amp A] [-ckoff C] [-ncyc N] [-start logic|balanced] [-vce 1] [-tmax S]
+#   [-rshunt R]:
+# the deck of one transient (for idx::spice_par); its samples are read by
+# tran_data. -ck dc: both clock inputs at the common mode after a small
+# kick (the divider oscillates by itself). -start logic (default): the
+# clock starts low and a kick sets the master's state in the first
+# quarter period (at most 30 ps); balanced: no kick (the divider starts at
+# its metastable point; the damage case of the steady-state proof).
+# -vce 1: the largest terminal VCE of every npn13G2 after the settling
+# cycles, measured as vmaxI (I: the npns order).
+proc idx::div::tran_run {dir name corner view cell fin args} {
+    variable settle; variable cycles
+    set o [topts $args]
+    dict with o {}
     if {$ncyc eq ""} { set ncyc [expr {$settle + $cycles + 2}] }
     if {$vcc eq ""} { set vcc [idx::p vcc] }
-    set vcm [expr {$vcc - $vcm_off}]
-    if {$ckmode eq "sine"} {
-        set tstop [expr {2.0 * $ncyc / $fin}]
-        set ck [ckdrive $vcc $fin $tstop]
-    } else {
+    if {$ckoff eq ""} { set ckoff [idx::ck_off $cell] }
+    lassign [netlist $cell $view] flat els
+    set vcm [expr {$vcc - $ckoff}]
+    set ns ""
+    if {$ck eq "dc"} {
         set tstop 2.5e-9
-        set ck "VCK ck 0 PWL(0 [expr {$vcm + 0.05}] 5p $vcm)\nVCKN ckn 0 $vcm"
+        set drive "VCK ck 0 PWL(0 [expr {$vcm + 0.05}] 5p $vcm)\nVCKN ckn 0 $vcm"
+    } else {
+        set tstop [expr {2.0 * $ncyc / $fin}]
+        set drive [ckdrive $cell $vcc $fin $tstop $ck $amp 270 $ckoff]
+        if {$start eq "logic"} { set ns [kick $cell $els 1 [expr {min(30e-12, 0.25 / $fin)}]] }
     }
-    # 100 steps an input period, kept within 0.2..2 ps
-    set step [expr {max(0.2e-12, min(2e-12, 1.0 / $fin / 100))}]
+    # 100 steps an input period, kept within 0.2..2 ps (1 ps for the VCE
+    # peaks, which last about 10 ps)
+    if {$tmax eq ""} {
+        set tmax [expr {max(0.2e-12, min($vce ? 1e-12 : 2e-12, 1.0 / $fin / 100))}]
+    }
+    set meas {}
+    if {$vce} {
+        set from [expr {2.0 * $settle / $fin}]
+        set i 0
+        foreach d [npns $els] {
+            lassign $d name0 c b e
+            lappend meas "let vce$i = [vnode $cell $c] - [vnode $cell $e]" "meas tran vmax$i max vce$i from=$from"
+            incr i
+        }
+    }
     set data [file join $dir $name.dat]
     file delete $data
-    return [list $name $corner [string cat [dut $cell $view] "
+    return [list $name $corner ".include $flat
 [xline $cell]
 V1 vcc 0 $vcc
-$ck
+$drive
 CP outp 0 20f
 CN outn 0 20f
-.option rshunt=1e9
+$ns
+.option rshunt=$rshunt
 .control
-tran $step $tstop
+tran $tmax $tstop 0 $tmax
 let vd = v(outp) - v(outn)
 wrdata $name.dat vd v(outp)
+[join $meas \n]
 .endc
-"]]
+"]
 }
 
 proc idx::div::tran_data {dir name} {
@@ -118,13 +242,13 @@ proc idx::div::tran_data {dir name} {
 }
 
 # tran: one transient, run now; returns its samples.
-proc idx::div::tran {dir name corner view cell fin {vcc ""} {ckmode sine}} {
-    idx::spice_par $dir [list [tran_run $dir $name $corner $view $cell $fin $vcc $ckmode]]
+proc idx::div::tran {dir name corner view cell fin args} {
+    idx::spice_par $dir [list [tran_run $dir $name $corner $view $cell $fin {*}$args]]
     return [tran_data $dir $name]
 }
 
 # analyse SAMPLES: rising crossings of vd and, per output cycle, the period
-# and OUTP's swing. Returns {periods swings}.
+# and OUTP's swing. Returns {periods swings crossings}.
 proc idx::div::analyse {s} {
     set cross {}
     set pv ""; set pt ""
@@ -147,24 +271,36 @@ proc idx::div::analyse {s} {
         }
         lappend swings [expr {$hi - $lo}]
     }
-    return [list $periods $swings]
+    return [list $periods $swings $cross]
 }
 
-# divides S FIN -> {ok why}: the pass criterion above.
+# divides S FIN [MINSWING] [SETTLE] [CYCLES] -> {ok why}: the criterion above.
 proc idx::div::divides {s fin {minswing ""} {settle ""} {cycles ""}} {
+    variable lock
     if {$minswing eq ""} { set minswing $::idx::div::minswing }
     if {$settle eq ""} { set settle $::idx::div::settle }
     if {$cycles eq ""} { set cycles $::idx::div::cycles }
-    lassign [analyse $s] periods swings
+    lassign [analyse $s] periods swings cross
     set want [expr {2.0 / $fin}]
     if {[llength $periods] < $settle + $cycles} {
         return [list 0 "[llength $periods] output periods, want [expr {$settle + $cycles}]"]
     }
-    foreach p [lrange $periods $settle [expr {$settle + $cycles - 1}]] w [lrange $swings $settle [expr {$settle + $cycles - 1}]] {
+    set last [expr {$settle + $cycles - 1}]
+    foreach p [lrange $periods $settle $last] w [lrange $swings $settle $last] {
         if {abs($p - $want) > 0.1 * $want} { return [list 0 [format "period %.2f ps, want %.2f" [expr {$p * 1e12}] [expr {$want * 1e12}]]] }
         if {$w < $minswing} { return [list 0 [format "swing %.3f V < %.2f" $w $minswing]] }
     }
-    return [list 1 "30 periods within 10 %, swing >= $minswing V"]
+    # locked: edge k of the window against the grid c0 + k 2/fin
+    set c0 [lindex $cross $settle]
+    set lo 1e9; set hi -1e9
+    for {set k 0} {$k <= $cycles} {incr k} {
+        set d [expr {[lindex $cross [expr {$settle + $k}]] - $c0 - $k * $want}]
+        set lo [expr {min($lo, $d)}]; set hi [expr {max($hi, $d)}]
+    }
+    if {$hi - $lo > $lock * $want} {
+        return [list 0 [format "output edges drift %.0f %% of a period against the clock (not locked)" [expr {100 * ($hi - $lo) / $want}]]]
+    }
+    return [list 1 "$cycles periods within 10 %, locked, swing >= $minswing V"]
 }
 
 # bisect LABEL LO HI STEP TEST: the highest frequency (GHz) in LO..HI for
@@ -186,14 +322,57 @@ proc idx::div::bisect {label lo hi res test} {
 }
 
 # toggle CELL CORNER VIEW [LO HI]: the highest fin (GHz) that divides, by
-# bisection between LO and HI (default 10 and 200 GHz) to 1 GHz.
+# bisection between LO and HI (default 10 and 200 GHz) to 1 GHz; then the
+# proofs (proofs below). Writes toggle_CORNER_VIEW.result.
 proc idx::div::toggle {cell corner view {lo 10} {hi 200}} {
     set d [idx::bdir $cell div]
     set f [bisect "toggle $cell $corner $view" $lo $hi 1 [list apply {{d cell corner view f} {
         idx::div::divides [idx::div::tran $d tg_${corner}_${view} $corner $view $cell $f] $f
     }} $d $cell $corner $view]]
+    set pr [proofs $cell $corner $view $f 1 $lo]
+    idx::spit [file join $d toggle_${corner}_${view}.txt] "[join $pr \n]\n"
     idx::spit [file join $d toggle_${corner}_${view}.result] "fmax_${corner}_${view} [format %.0f $f]\n"
     return $f
+}
+
+# proofs CELL CORNER VIEW F RES LO [NAME]: a maximum F (GHz, to RES) read
+# in the steady state and with no hole under it: (1) the settling window is
+# long enough: F and F + RES give the same verdicts (divides, fails) with
+# settle_proof settling cycles; (2) every one of ngrid frequencies from LO
+# to F divides. Dies naming what fails; returns the lines of its record.
+proc idx::div::proofs {cell corner view f res lo {tag toggle} {extra {}}} {
+    variable settle_proof; variable cycles; variable ngrid
+    set d [idx::bdir $cell div]
+    set long [expr {$settle_proof + $cycles + 2}]
+    set runs {}
+    set fs [list [expr {$f * 1e9}] [expr {($f + $res) * 1e9}]]
+    foreach fv $fs k {at over} {
+        lappend runs [tran_run $d pf_${tag}_${corner}_${view}_$k $corner $view $cell $fv -ncyc $long {*}$extra]
+    }
+    set grid {}
+    for {set i 0} {$i < $ngrid} {incr i} { lappend grid [expr {$lo + ($f - $lo) * $i / double($ngrid)}] }
+    set i 0
+    foreach g $grid { lappend runs [tran_run $d pf_${tag}_${corner}_${view}_g$i $corner $view $cell [expr {$g * 1e9}] {*}$extra]; incr i }
+    idx::spice_par $d $runs
+    set lines {}
+    set bad {}
+    foreach fv $fs k {at over} want {1 0} {
+        lassign [divides [tran_data $d pf_${tag}_${corner}_${view}_$k] $fv "" $settle_proof] ok why
+        lappend lines [format "steady state: %g GHz with %d settling cycles: %s (%s)" [expr {$fv / 1e9}] $settle_proof [expr {$ok ? "divides" : "fails"}] $why]
+        if {$ok != $want} { lappend bad [lindex $lines end] }
+    }
+    set i 0
+    foreach g $grid {
+        lassign [divides [tran_data $d pf_${tag}_${corner}_${view}_g$i] [expr {$g * 1e9}]] ok why
+        lappend lines [format "grid under the maximum: %.2f GHz: %s (%s)" $g [expr {$ok ? "divides" : "fails"}] $why]
+        if {!$ok} { lappend bad [lindex $lines end] }
+        incr i
+    }
+    if {[llength $bad]} {
+        idx::die "$tag $cell $corner $view: the maximum $f GHz is not proven: [join $bad {; }]"
+    }
+    idx::say "$tag $cell $corner $view: $f GHz in the steady state ($settle_proof settling cycles agree at $f and [expr {$f + $res}] GHz), no hole in $ngrid frequencies from $lo GHz"
+    return $lines
 }
 
 # scaled VALUE K: a SPICE capacitance value times K ("1.5f" x 0.4 -> 0.6f).
@@ -246,6 +425,8 @@ proc idx::div::attr {cell group {scale ""} {corner ""}} {
     set f [bisect "attr $cell $group ($n capacitors x $scale, $corner)" 10 200 1 [list apply {{d cell nl tag corner f} {
         idx::div::divides [idx::div::tran $d at_$tag $corner $nl $cell $f] $f
     }} $d $cell $nl $tag $corner]]
+    set pr [proofs $cell $corner $nl $f 1 10 attr_$tag]
+    idx::spit [file join $d attr_$tag.txt] "[join $pr \n]\n"
     idx::spit [file join $d attr_$tag.result] "fmax_attr_$tag [format %.0f $f]\n"
     return $f
 }
@@ -253,25 +434,27 @@ proc idx::div::attr {cell group {scale ""} {corner ""}} {
 # selfosc: output frequency (GHz) with no clock swing.
 proc idx::div::selfosc {cell corner view} {
     set d [idx::bdir $cell div]
-    lassign [analyse [tran $d so_${corner}_${view} $corner $view $cell 40e9 "" dc]] periods
+    lassign [analyse [tran $d so_${corner}_${view} $corner $view $cell 40e9 -ck dc]] periods
     set p [lrange $periods end-9 end]
     if {[llength $p] < 5} { return 0 }
     set sum 0; foreach x $p { set sum [expr {$sum + $x}] }
     return [expr {[llength $p] / $sum / 1e9}]
 }
 
-# figures CELL CORNER VIEW: swing, delay, supply current and power at 20 GHz.
+# figures CELL CORNER VIEW: swing, delay, supply current and power at 20 GHz
+# (sine at the nominal levels, logic start, read over the last 10 input
+# periods of 20), and the self-oscillation frequency.
 proc idx::div::figures {cell corner view} {
-    variable vcm_off; variable amp
     set d [idx::bdir $cell div]
     set v [idx::p vcc]
-    set m [idx::spice $d fig_${corner}_${view} $corner [string cat [dut $cell $view] "
+    lassign [netlist $cell $view] flat els
+    set m [idx::spice $d fig_${corner}_${view} $corner ".include $flat
 [xline $cell]
 V1 vcc 0 $v
-VCK ck 0 SIN([expr {$v - $vcm_off}] $amp 20G 0 0 0)
-VCKN ckn 0 SIN([expr {$v - $vcm_off}] $amp 20G 0 0 180)
+[ckdrive $cell $v 20e9 1e-9]
 CP outp 0 20f
 CN outn 0 20f
+[kick $cell $els 1 12.5e-12]
 .option rshunt=1e9
 .control
 tran 0.25p 1n
@@ -289,7 +472,8 @@ echo tcq = \$&tcq
 echo pwr = \$&pwr
 echo swing = \$&swing
 .endc
-"]]
+"]
+    foreach k {tcq pwr swing} { if {![dict exists $m $k]} { idx::die "figures $cell $corner $view: no $k measured (see build/$cell/div/fig_${corner}_${view}.log)" } }
     set so [selfosc $cell $corner $view]
     set r [dict create swing_${corner}_$view [format %.3f [dict get $m swing]] \
               tcq_${corner}_$view [format %.1f [dict get $m tcq]] \
@@ -299,70 +483,228 @@ echo swing = \$&swing
     return $r
 }
 
-# opcheck CELL: every npn13G2's terminal VCE = v(c) - v(e) in the
-# RC-extracted netlist at VCC nominal and +10 %, hbt/res typ, wcs and bcs;
-# fails above the BVCEO minimum (1.4 V) or on any ngspice SOA warning.
-proc idx::div::opcheck {cell} {
-    variable ports; variable vcm_off; variable amp
-    set d [idx::bdir $cell div]
-    set b [idx::bdir $cell]
-    set els [idx::flatten $b/$cell.rc.spice $cell]
-    set flat [file join $d $cell.flat.spice]
-    set cp [cellports $cell]
-    idx::write_flat $els $flat $cell $cp
-    # a node's name seen from the bench: ports by the bench's own nets
-    set outer [dict create VCC v(vcc) VEE 0 BIAS v(bias) CK v(ck) CKN v(ckn) OUTP v(outp) OUTN v(outn)]
-    foreach p [lrange $cp [llength $ports] end] { dict set outer $p v([string tolower $p]) }
-    set vname [list apply {{outer n} {
-        if {[dict exists $outer $n]} { return [dict get $outer $n] }
-        return "v(x1.[string tolower [string map {/ _ # _h} $n]])"
-    }} $outer]
-    set devs {}
-    foreach e $els {
-        lassign $e name type nodes
-        if {$type eq "npn13G2"} {
-            lappend devs [list $name [{*}$vname [lindex $nodes 0]] [{*}$vname [lindex $nodes 2]]]
+# ---------------------------------------------------------------- VCE
+
+# The nine supply and device points of the VCE check.
+proc idx::div::vce_points {} {
+    set p {}
+    foreach corner {typ slow fast} {
+        foreach k {-1 0 1} { lappend p $corner [format %.2f [expr {[idx::p vcc] * (1 + $k * [idx::p vtol])}]] }
+    }
+    return $p
+}
+
+# holding_outputs CELL ELEMENTS HIGH -> {b1 b2}: two nodes that are the
+# outputs of the latch that holds while the clock input HIGH (CK or CKN)
+# is high: the bases of a pair whose emitters the clock transistors on
+# HIGH feed (the transparent latch's pass pair, or the holding latch's own
+# storage pair: both are driven by the holding latch's outputs).
+proc idx::div::holding_outputs {cell els high} {
+    set fed {}
+    foreach x [npns $els] { if {[lindex $x 2] eq $high} { lappend fed [lindex $x 1] } }
+    foreach x [npns $els] {
+        lassign $x n c b e
+        if {$e ni $fed} continue
+        foreach y [npns $els] {
+            if {[lindex $y 3] eq $e && [lindex $y 2] ne $b} { return [list $b [lindex $y 2]] }
         }
     }
-    set worst {"" 0 ""}
-    set lines {}
-    set bad 0
-    foreach corner {typ slow fast} {
-        foreach k {0 1} {
-            set vcc [expr {[idx::p vcc] * (1 + $k * [idx::p vtol])}]
-            set name op_${corner}_$k
-            set m [idx::spice $d $name $corner ".include $flat
+    idx::die "divider $cell: no pair fed by a clock transistor on $high (the static states are set on its bases)"
+}
+
+# static_run DIR NAME CORNER CELL VIEW VCC CKOFF CK WAY: one static logic
+# state at the held clock levels (CK high or low), found as a DC sweep: a
+# DC current (1 mA down to 0 in 10 steps) pulls one output of the holding
+# latch down (WAY selects which: holding_outputs); each point starts from
+# the one before, so the state it forces is kept when the current is 0.
+# The last point is the state. ngspice's operating point alone lands on
+# the balanced (metastable) point, from a .nodeset too; a transient holds
+# the state but reaches DC only after about 100 ns (the emitter node of the
+# pair that is off floats up as its current falls to leakage).
+proc idx::div::static_run {dir name corner cell view vcc ckoff ck way} {
+    lassign [netlist $cell $view] flat els
+    set a [idx::p ck_amp]
+    set cm [expr {$vcc - $ckoff}]
+    set s [expr {$ck eq "high" ? 1 : -1}]
+    set kn [vnode $cell [lindex [holding_outputs $cell $els [expr {$ck eq "high" ? "CK" : "CKN"}]] [expr {$way ? 0 : 1}]]]
+    set echo {}
+    set i 0
+    foreach x [npns $els] {
+        lassign $x n c b e
+        lappend echo "let vv$i = [vnode $cell $c] - [vnode $cell $e]" "let vce$i = vv$i\[n\]" "echo vce$i = \$&vce$i"
+        incr i
+    }
+    return [list $name $corner ".include $flat
 [xline $cell]
 V1 vcc 0 $vcc
-VCK ck 0 [expr {$vcc - $vcm_off + $amp}]
-VCKN ckn 0 [expr {$vcc - $vcm_off - $amp}]
-.option warn=1 rshunt=1e12
+VCK ck 0 [expr {$cm + $s * $a}]
+VCKN ckn 0 [expr {$cm - $s * $a}]
+CP outp 0 20f
+CN outn 0 20f
+IKICK [string range $kn 2 end-1] 0 4m
+.option rshunt=1e12
 .control
-op
-[join [lmap x $devs { set i [lsearch -exact $devs $x]; string cat "let vce$i = " [lindex $x 1] " - " [lindex $x 2] "\necho vce$i = \$&vce$i" }] \n]
+dc ikick 4m 0 -0.25m
+let vdd = v(outp) - v(outn)
+let n = length(vdd) - 1
+let vd = vdd\[n\]
+echo vd = \$&vd
+[join $echo \n]
 .endc
 "]
-            set log [idx::slurp [file join $d $name.log]]
-            if {[regexp -nocase -line {^.*(soa|vce.*exceed|exceeds).*$} $log w]} {
-                incr bad; lappend lines "SOA warning at $corner VCC=$vcc: [string trim $w]"
-            }
-            set i 0
-            foreach x $devs {
-                set v [dict get $m vce$i]
-                if {$v > [lindex $worst 1]} { set worst [list [lindex $x 0] $v "$corner VCC=[format %.2f $vcc]"] }
-                if {$v > 1.4} { incr bad }
-                lappend lines [format "%-5s VCC=%.2f %-34s VCE %.3f V%s" $corner $vcc [lindex $x 0] $v [expr {$v > 1.4 ? "  OVER BVCEO" : ""}]]
-                incr i
+}
+
+# vcecheck CELL [CKOFF] [TAG]: every npn13G2's terminal VCE = V(C) - V(E)
+# on the RC-extracted netlist, at the nine points (VCC 2.7/3.0/3.3 V x
+# typ/slow/fast):
+#   static: the DC state in every logic state, the clock held high and held
+#   low (the common mode +- ck_amp), the divider's state set both ways
+#   (static_run); the two ways must come out as opposite logic states (not
+#   the balanced, metastable point);
+#   transient: dividing a sine clock at vce_fin and at the divider's
+#   vce_fhi (GHz), the largest VCE of each device after the settling
+#   cycles; each run must divide.
+# Limit: bvceo - vce_margin (tcl/pitch.tcl). ngspice's own SOA warnings are
+# not used: they come only in a transient and at the model's vce_max
+# (1.6 V). CKOFF overrides the divider's ck_off (the damage cases). Writes
+# vcecheck[_TAG].txt and .result; returns {ok worst device where lines}.
+proc idx::div::vcecheck {cell {ckoff ""} {tag ""} {view ext}} {
+    if {$ckoff eq ""} { set ckoff [idx::ck_off $cell] }
+    set sfx [expr {$tag eq "" ? "" : "_$tag"}]
+    set d [idx::bdir $cell div vce$sfx]
+    set limit [expr {[idx::p bvceo] - [idx::p vce_margin]}]
+    lassign [netlist $cell $view] flat els
+    set devs [npns $els]
+    set a [idx::p ck_amp]
+    set runs {}; set what {}
+    foreach {corner vcc} [vce_points] {
+        foreach ck {high low} {
+            foreach way {1 0} {
+                set name st_${corner}_${vcc}_${ck}_$way
+                lappend runs [static_run $d $name $corner $cell $view $vcc $ckoff $ck $way]
+                lappend what [list $name static "$corner VCC=$vcc CK $ck"]
             }
         }
+        foreach f [list [idx::p vce_fin] [idx::s $cell vce_fhi]] {
+            set name tr_${corner}_${vcc}_$f
+            lappend runs [tran_run $d $name $corner $view $cell [expr {$f * 1e9}] -vcc $vcc -ckoff $ckoff -vce 1 -rshunt 1e12]
+            lappend what [list $name tran "$corner VCC=$vcc sine $f GHz" $f]
+        }
     }
-    lassign $worst wn wv wc
-    lappend lines [format "worst: %s, VCE %.3f V at %s: margin %.3f V to BVCEO 1.4 V" $wn $wv $wc [expr {1.4 - $wv}]]
-    idx::spit [file join $d opcheck.txt] "[join $lines \n]\n"
-    idx::spit [file join $d opcheck.result] "vce_worst [format %.3f $wv]\nvce_worst_dev $wn\nvce_worst_at {$wc}\n"
-    puts [lindex $lines end]
-    if {$bad} { idx::die "opcheck $cell: FAIL: $bad VCE over 1.4 V or SOA warnings (build/$cell/div/opcheck.txt)" }
-    idx::say "opcheck $cell: PASS ([llength $devs] npn13G2 x 6 operating points)"
+    set res [idx::spice_par $d $runs "vcecheck $cell[expr {$tag eq "" ? "" : " ($tag)"}]"]
+    set worst [dict create]
+    set fails {}
+    set prev ""
+    foreach w $what m $res {
+        lassign $w name kind where f
+        if {$kind eq "static"} {
+            # both ways of one clock state: opposite logic states
+            set vd [dict get $m vd]
+            append where ", OUTP [expr {$vd > 0 ? "high" : "low"}]"
+            if {abs($vd) < 0.1} { lappend fails "$where: no logic state (OUTP - OUTN = [format %.3f $vd] V, the balanced point)" }
+            if {$prev ne "" && [lindex $prev 0] eq [regsub {, OUTP.*} $where ""] && $vd * [lindex $prev 1] > 0} {
+                lappend fails "$where: both ways gave one state"
+            }
+            set prev [list [regsub {, OUTP.*} $where ""] $vd]
+        } else {
+            lassign [divides [tran_data $d $name] [expr {$f * 1e9}]] ok why
+            if {!$ok} { lappend fails "$where: does not divide ($why)" }
+        }
+        set i 0
+        foreach x $devs {
+            set key [expr {$kind eq "static" ? "vce$i" : "vmax$i"}]
+            if {![dict exists $m $key]} { idx::die "vcecheck $cell: $where: no $key measured (see [file join $d $name.log])" }
+            set v [dict get $m $key]
+            set dev [lindex $x 0]
+            if {![dict exists $worst $dev $kind] || $v > [lindex [dict get $worst $dev $kind] 0]} {
+                dict set worst $dev $kind [list $v $where]
+            }
+            incr i
+        }
+    }
+    set lines [list [format "%-40s %-8s %-44s %-8s %s" device static where transient where]]
+    set top {"" -1 ""}
+    dict for {dev w} $worst {
+        lassign [dict get $w static] vs ws
+        lassign [dict get $w tran] vt wt
+        foreach {v wh} [list $vs $ws $vt $wt] {
+            if {$v > [lindex $top 1]} { set top [list $dev $v $wh] }
+            if {$v > $limit} { lappend fails [format "%s: VCE %.3f V at %s, limit %.3f V" $dev $v $wh $limit] }
+        }
+        lappend lines [format "%-40s %-8.3f %-44s %-8.3f %s" $dev $vs $ws $vt $wt]
+    }
+    lassign $top wn wv wh
+    lappend lines [format "worst: %s, VCE %.3f V at %s; limit %.3f V (BVCEO %.2f V - margin %.2f V): %.3f V below it" \
+        $wn $wv $wh $limit [idx::p bvceo] [idx::p vce_margin] [expr {$limit - $wv}]]
+    lappend lines "clock common mode VCC - $ckoff V, amplitude $a V on each input"
+    foreach l $fails { lappend lines "FAIL $l" }
+    set bd [idx::bdir $cell div]
+    idx::spit [file join $bd vcecheck$sfx.txt] "[join $lines \n]\n"
+    idx::spit [file join $bd vcecheck$sfx.result] "vce_worst[string map {- _} $sfx] [format %.3f $wv]\nvce_worst_dev$sfx [list $wn]\nvce_worst_at$sfx [list $wh]\n"
+    idx::say [lindex $lines end-[expr {[llength $fails] + 1}]]
+    return [list [expr {![llength $fails]}] $wv $wn $wh $fails]
+}
+
+# clockpair_worst CELL: the largest VCE, in the last vcecheck, of a device
+# whose base is a clock input (the clock pairs).
+proc idx::div::clockpair_worst {cell} {
+    lassign [netlist $cell ext] flat els
+    set cp {}
+    foreach x [npns $els] { if {[lindex $x 2] in {CK CKN}} { lappend cp [lindex $x 0] } }
+    set w -1
+    foreach l [split [idx::slurp [file join [idx::bdir $cell div] vcecheck.txt]] \n] {
+        if {[lindex $l 0] in $cp} { set w [expr {max($w, [lindex $l 1], [lindex $l 3])}] }
+    }
+    if {$w < 0} { idx::die "vcedamage $cell: no clock-pair device in build/$cell/div/vcecheck.txt (run the bench first)" }
+    return $w
+}
+
+# vcedamage CELL: the gate's cases on each side of its limit. The clock
+# common mode is lowered so that the clock pair's worst VCE (which moves
+# one for one with it) lands 10 mV over the limit, then 10 mV under it:
+# the first must fail with its worst VCE within 30 mV over the limit (just
+# past it, not far), the second must pass.
+proc idx::div::vcedamage {cell} {
+    set limit [expr {[idx::p bvceo] - [idx::p vce_margin]}]
+    set w [clockpair_worst $cell]
+    set off [idx::ck_off $cell]
+    set bad 0
+    foreach sgn {1 -1} tag {over under} {
+        set ck [format %.4f [expr {$off + $limit - $w + $sgn * 0.010}]]
+        lassign [vcecheck $cell $ck $tag] ok wv wn wh fails
+        set just [expr {$wv > $limit && $wv <= $limit + 0.03}]
+        if {$tag eq "over" && !$ok && $just && [llength $fails] && [string match "*VCE*" [join $fails]]} {
+            idx::say [format "vcedamage %s: clock common mode VCC - %s V: caught, %s VCE %.3f V (limit %.3f)" $cell $ck $wn $wv $limit]
+        } elseif {$tag eq "under" && $ok} {
+            idx::say [format "vcedamage %s: clock common mode VCC - %s V: passes, worst %.3f V (limit %.3f)" $cell $ck $wv $limit]
+        } else {
+            incr bad
+            idx::say [format "vcedamage %s: clock common mode VCC - %s V (%s the limit): NOT as required: ok=%d, worst %s %.3f V; %s" $cell $ck $tag $ok $wn $wv [join $fails {; }]]
+        }
+    }
+    if {$bad} { idx::die "vcedamage $cell: FAIL" }
+}
+
+# steady CELL CORNER VIEW: the damage case of the steady-state proof. At
+# the measured maximum, the divider started at its balanced point and read
+# with no settling cycles must fail where it divides with settle_proof
+# settling cycles (from the same start): the proof's comparison of the
+# two windows is what tells a figure read before the steady state.
+proc idx::div::steady {cell corner view} {
+    variable settle_proof; variable cycles
+    set d [idx::bdir $cell div]
+    set r [string trim [idx::slurp [file join $d toggle_${corner}_${view}.result]]]
+    set f [expr {[dict get $r fmax_${corner}_$view] * 1e9}]
+    set long [expr {$settle_proof + $cycles + 2}]
+    idx::spice_par $d [list [tran_run $d st_${corner}_${view} $corner $view $cell $f -ncyc $long -start balanced]]
+    set s [tran_data $d st_${corner}_${view}]
+    lassign [divides $s $f "" 0] short whys
+    lassign [divides $s $f "" $settle_proof] long whyl
+    if {!$short && $long} {
+        idx::say "steady $cell $corner $view: caught: balanced start at [expr {$f / 1e9}] GHz fails with no settling cycles ($whys), divides with $settle_proof ($whyl)"
+        return
+    }
+    idx::die "steady $cell $corner $view: NOT caught: no settling window gives [expr {$short ? "divides" : "fails"}] ($whys), $settle_proof cycles give [expr {$long ? "divides" : "fails"}] ($whyl)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -370,10 +712,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     idx::kit
     idx::cdir $cell
     switch -- $what {
-        toggle  { idx::div::toggle $cell $corner $view {*}[expr {$lo ne "" ? [list $lo $hi] : {}}] }
-        opcheck { idx::div::opcheck $cell }
-        figures { puts [idx::div::figures $cell $corner $view] }
-        attr    { idx::div::attr $cell $corner $view $lo }
-        default { idx::die "usage: tclsh tcl/divider.tcl toggle|figures CELL CORNER VIEW | opcheck CELL | attr CELL GROUP [SCALE] [CORNER]" }
+        toggle    { idx::div::toggle $cell $corner $view {*}[expr {$lo ne "" ? [list $lo $hi] : {}}] }
+        vcecheck  { lassign [idx::div::vcecheck $cell $corner] ok; if {!$ok} { idx::die "vcecheck $cell: FAIL (build/$cell/div/vcecheck.txt)" } }
+        vcedamage { idx::div::vcedamage $cell }
+        steady    { idx::div::steady $cell $corner $view }
+        figures   { puts [idx::div::figures $cell $corner $view] }
+        attr      { idx::div::attr $cell $corner $view $lo }
+        default   { idx::die "usage: tclsh tcl/divider.tcl toggle|figures|steady CELL CORNER VIEW | vcecheck CELL [CK_OFF] | vcedamage CELL | attr CELL GROUP [SCALE] [CORNER]" }
     }
 }

@@ -750,6 +750,27 @@ XRREF ${node}_e 0 0 rsil w=[idx::s idx_tail re_w]u l=[idx::s idx_tail re_l]u
 "
 }
 
+# ck_off CELL: how far below VCC the clock common mode of CELL sits: its
+# own entry in tcl/sizes.tcl, or for a latch that of the divider built
+# from it (idx_latch: idx_div2's).
+proc idx::ck_off {cell} {
+    variable sizes
+    if {[dict exists $sizes $cell ck_off]} { return [dict get $sizes $cell ck_off] }
+    dict for {c s} $sizes {
+        if {[dict exists $s ck_off] && $cell in [idx::uses $c]} { return [dict get $s ck_off] }
+    }
+    error "tcl/sizes.tcl: no ck_off for $cell nor for a divider that uses it"
+}
+
+# ck_levels CELL VCC -> {high low}: the clock input levels of CELL (a
+# divider or its latch) at supply VCC: the common mode VCC - ck_off, plus
+# and minus ck_amp (tcl/pitch.tcl).
+proc idx::ck_levels {cell vcc} {
+    set cm [expr {$vcc - [ck_off $cell]}]
+    set a [idx::p ck_amp]
+    return [list [expr {$cm + $a}] [expr {$cm - $a}]]
+}
+
 # bench CELL: run cells/CELL/bench.tcl, which defines idx::bench::run
 # returning a dict {figure value ...} and calls idx::check for each limit.
 namespace eval idx::bench {}

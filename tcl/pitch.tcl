@@ -31,6 +31,16 @@ namespace eval idx {
         rt_y        {11.55 12.60 13.65 14.70 15.75 16.80} \
         rt_w        0.50 \
         rt_y_low    {5.25 6.30 7.35 8.40 9.45 10.50} \
+        bvceo       1.4 \
+        vce_margin  0.05 \
+        ck_amp      0.2 \
+        ck_edge     20 \
+        vce_fin     5 \
+        sens_amin   0.005 \
+        sens_res    0.05 \
+        sens_nf     10 \
+        target_fsine_lo 1.0 \
+        target_fmax {typ 100 slow 80} \
     ]
     # row_h = 44 x 0.42: the bias track and the npn13G2 guard ring (6.71 tall
     #   with its contacts, 1.21 um keep-out) low in the row, then a pin band
@@ -79,6 +89,31 @@ namespace eval idx {
     #   The taps tie the stretches of fill. tap_max = 168 tracks: the widest
     #   cell placed between taps (idx_latch_row, 70.56 um) fits with room; a
     #   40.32 um spacing (stated before) cannot hold with it.
+    # bvceo, vce_margin: every npn13G2's terminal VCE (V(C) - V(E)) stays
+    #   under bvceo - vce_margin = 1.35 V in every static logic state and in
+    #   a transient while dividing, at VCC 2.7/3.0/3.3 V and hbt/res/cap
+    #   typ, wcs and bcs (tcl/divider.tcl vcecheck). BVCEO 1.4 V is the
+    #   process minimum (spec p.20-24; typical 1.6 V). The check already
+    #   stacks the supply tolerance, the device corners and the transient
+    #   peaks; the margin is for what it does not simulate: 25 mV for the
+    #   clock source's common-mode error (the clock pair's and the tail's
+    #   VCE move one for one with the clock common mode) and 25 mV for what
+    #   the extracted netlist leaves out (series wire resistance, issue 17;
+    #   temperature, issue 23).
+    # ck_amp: the clock input's nominal amplitude, V on each of CK and CKN
+    #   (a sine; differential peak 2 x ck_amp); its common mode is VCC minus
+    #   the divider's ck_off (tcl/sizes.tcl). ck_edge (ps): the square
+    #   clock's 10-90 % edge, where a bench names a square stimulus.
+    # vce_fin: the low input frequency (GHz) of the VCE transients (the
+    #   high one is the divider's vce_fhi, tcl/sizes.tcl).
+    # sens_*: the input-sensitivity curve (tcl/sens.tcl): the least
+    #   amplitude searched, the amplitude resolution (a ratio), the number
+    #   of input frequencies.
+    # target_fsine_lo (GHz): the divider must divide a sine clock of the
+    #   nominal amplitude from this input frequency up (the not-yet-met
+    #   file holds it while it is missed). target_fmax: idx_div2's maximum
+    #   toggle rate (GHz, RC-extracted, steady state, sine at the nominal
+    #   amplitude) by corner.
     namespace export pitch
 }
 

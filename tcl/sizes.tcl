@@ -13,16 +13,16 @@ namespace eval idx {
         idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
         idx_ef     {nx 1 rs_w 1.4 rs_l 5.25} \
         idx_bias   {rb_w 2.0 rb_l 10.2 ibias 1.5} \
-        idx_div2   {} \
+        idx_div2   {ck_off 1.15 vce_fhi 50} \
         idx_latch_row {} \
-        idx_div2_row  {} \
+        idx_div2_row  {ck_off 1.19 vce_fhi 20} \
         idx_pair_sp  {nx 1 gap 3.94} \
         idx_latch_sp {} \
-        idx_div2_sp  {} \
+        idx_div2_sp  {ck_off 1.19 vce_fhi 20} \
         idx_latch_cs {paths 2} \
-        idx_div2_cs  {} \
+        idx_div2_cs  {ck_off 1.19 vce_fhi 20} \
         idx_latch_rd {} \
-        idx_div2_rd  {} \
+        idx_div2_rd  {ck_off 1.19 vce_fhi 20} \
     ]
     # Rivals (issue 8): idx_latch_row / idx_div2_row are the plain circuit
     # built from leaf-cell rows as the rivals are (the like-for-like
@@ -35,6 +35,18 @@ namespace eval idx {
     # current-sharing hardening (its Fig. 3/4), each with its own tail,
     # clock, pass and storage pairs, all sharing the load (one idx_rload a
     # path, in parallel).
+    # Clock input of each divider: common mode VCC - ck_off, amplitude
+    # ck_amp (tcl/pitch.tcl) on each input. The window for ck_off is set by
+    # two npn13G2 (tcl/divider.tcl vcecheck): the clock pair's off
+    # transistor peaks just before a sine crossing (its collector has drifted
+    # up to about one small VBE below the data level while the tail's
+    # emitter node dips to the common mode less a VBE): its VCE falls one for
+    # one as the common mode rises; the tail source's VCE (largest at VCC
+    # +10 %, fast) rises one for one with it. The latches of idx_div2 run
+    # 2.6 mA (more VBE on the clock pair): 1.15 V; the rivals' 1.5 mA
+    # latches: 1.19 V, with both devices then about equally far from
+    # bvceo - vce_margin. vce_fhi: the high input frequency (GHz) of the
+    # VCE transients, within every corner's operating range.
     # cell -> {LEF class, symmetry} and the leaf cells it instantiates
     variable meta [dict create \
         idx_tap    {class {CORE WELLTAP} uses {}} \
@@ -73,6 +85,8 @@ namespace eval idx {
         rb_l {0.5 100 "rppd length"} \
         gap  {1.44 100 "storage-pair guard-ring clearance"} \
         paths {2 2 "current paths (the layout routes two)"} \
+        ck_off {0.9 1.5 "clock common mode below VCC, V"} \
+        vce_fhi {5 200 "high input frequency of the VCE check, GHz"} \
     ]
 }
 
