@@ -446,15 +446,21 @@ proc idx::lay::block {name row nets pins} {
 # pin OUT, a stub over the resistor up through the pin band; the base strip
 # out sideways to the input pin IN at XI, a base-current stub that reaches
 # the three lower pin-band tracks (SIDE up) or runs down to the VEE side
-# (SIDE down: the divider's cross nets run there).
-proc idx::lay::follower {q xr rw rl inst out in xi side} {
+# (SIDE down: the divider's cross nets run there). COLL vcc (default): the
+# collector strip straight up to the VCC rail; COLL none: the caller wires
+# the collector (idx_ef: through its collector resistor).
+proc idx::lay::follower {q xr rw rl inst out in xi side {coll vcc}} {
     set tv [idx::p track_v]
     set snap [list apply {{tv x} {expr {$tv * round($x / $tv)}}} $tv]
     set vccb [expr {[idx::p row_h] - [idx::p rail_w] / 2.0}]
     set ox [dict get $q ox]
     set oy [dict get $q oy]
     # collector: a wide Metal1 strip (1 mA/um: up to 1.2 mA at VCC + 10 %) straight up to the VCC rail
-    rect metal1 [expr {$ox - 0.80}] [expr {[dict get $q csy] - 0.08}] [expr {$ox + 0.80}] [expr {$vccb + 0.20}]
+    if {$coll eq "vcc"} {
+        rect metal1 [expr {$ox - 0.80}] [expr {[dict get $q csy] - 0.08}] [expr {$ox + 0.80}] [expr {$vccb + 0.20}]
+    } elseif {$coll ne "none"} {
+        error "idx::lay::follower: coll=$coll unknown (allowed: vcc none)"
+    }
     # sink resistor standing beside the follower: lower head on VEE
     lassign [dev rppd $inst $xr 1.35 [list w $rw l $rl guard 0 bar 1 vias 0]] r0 s0 r1 s1
     rect metal1 $r0 0 $r1 [expr {$s0 + 0.30}]

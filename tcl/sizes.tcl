@@ -11,7 +11,7 @@ namespace eval idx {
         idx_pair   {nx 1} \
         idx_latch  {nx 1 nx_tail 2 rl_w 1.4 rl_l 1.24 re_w 3.0 re_l 11.5 itail 2.6} \
         idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
-        idx_ef     {nx 1 rs_w 1.4 rs_l 5.25} \
+        idx_ef     {nx 1 rs_w 1.4 rs_l 5.25 rc_w 4.0 rc_l 0.5} \
         idx_bias   {rb_w 2.0 rb_l 10.2 ibias 1.5} \
         idx_div2   {} \
         idx_latch_row {} \
@@ -24,6 +24,9 @@ namespace eval idx {
         idx_latch_rd {} \
         idx_div2_rd  {} \
     ]
+    # idx_ef rc_w x rc_l: the follower's collector resistor (rppd, about
+    # 50 ohm at typ with its heads): its collector sits about 0.1 V under
+    # VCC, so the follower's VCE stays under 1.35 V when its input is low.
     # Rivals (issue 8): idx_latch_row / idx_div2_row are the plain circuit
     # built from leaf-cell rows as the rivals are (the like-for-like
     # baseline; idx_latch is drawn compact). idx_pair_sp is the storage pair with its two
@@ -71,6 +74,8 @@ namespace eval idx {
         rs_l {0.5 100 "rppd length"} \
         rb_w {0.5 100 "rppd width"} \
         rb_l {0.5 100 "rppd length"} \
+        rc_w {0.5 100 "rppd width"} \
+        rc_l {0.5 100 "rppd length"} \
         gap  {1.44 100 "storage-pair guard-ring clearance"} \
         paths {2 2 "current paths (the layout routes two)"} \
     ]

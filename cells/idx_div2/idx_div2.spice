@@ -6,8 +6,9 @@
 * drop, on the same bias line). The slave's output goes back
 * inverted to the master's input (D = SQN, DN = SQ); an emitter follower with
 * an rppd sink on each of the master's outputs (idx_ef) buffers MQ/MQN to
-* OUTP/OUTN; a diode-connected npn13G2 fed by rppd makes BIAS. Substrate (bn)
-* on VEE.
+* OUTP/OUTN, its collector under VCC by an rppd collector resistor (about
+* 0.1 V: the follower's VCE under 1.35 V with its input low); a
+* diode-connected npn13G2 fed by rppd makes BIAS. Substrate (bn) on VEE.
 .subckt idx_div2 VCC VEE BIAS CK CKN OUTP OUTN
 * bias reference
 XRB VCC BIAS VEE rppd w=2u l=10.2u
@@ -39,9 +40,11 @@ XSQC1 SSP CKN ST VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSQC2 SSS CK ST VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSQT ST BIAS STE VEE npn13G2 Nx=2 we=0.07u le=0.9u
 XSRE STE VEE VEE rsil w=3u l=11.5u
-* output emitter followers (idx_ef)
-XQF1 VCC MQ OUTP VEE npn13G2 Nx=1 we=0.07u le=0.9u
-XQF2 VCC MQN OUTN VEE npn13G2 Nx=1 we=0.07u le=0.9u
+* output emitter followers (idx_ef), each with its collector resistor
+XRC1 VCC CF1 VEE rppd w=4u l=0.5u
+XRC2 VCC CF2 VEE rppd w=4u l=0.5u
+XQF1 CF1 MQ OUTP VEE npn13G2 Nx=1 we=0.07u le=0.9u
+XQF2 CF2 MQN OUTN VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XRF1 OUTP VEE VEE rppd w=1.4u l=5.25u
 XRF2 OUTN VEE VEE rppd w=1.4u l=5.25u
 .ends idx_div2

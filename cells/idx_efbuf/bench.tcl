@@ -4,19 +4,22 @@
 # DC, VCC nominal and +-10 %, both input states:
 #   level shift V(IN) - V(OUT) of each follower within 0.75..1.00 V (one VBE
 #   of npn13G2 at about 1 mA, kit models), single-ended output swing
-#   >= 0.28 V, follower terminal VCE = VCC - V(OUT) < 1.4 V (BVCEO min) at
-#   VCC + 10 %.
+#   >= 0.28 V, follower terminal VCE = V(C) - V(OUT) < 1.35 V at VCC + 10 %
+#   (BVCEO 1.4 V min less a 0.05 V margin; C is VCC unless the cell has a
+#   collector resistor).
 # Transient, VCC nominal: differential input step with 20 ps edges, 20 fF on
 #   each output; delay from the 50 % crossing (zero) of V(INP)-V(INN) to that
 #   of V(OUTP)-V(OUTN), rising and falling; pass below 10 ps (typ) and
 #   15 ps (slow): the follower must add little to a latch's clock-to-Q.
-# follower_run CELL DIR XL [N]: the test on the follower pair XL (the
+# follower_run CELL DIR XL [N] [VC]: the test on the follower pair XL (the
 # instance lines that put CELL between vcc, 0, inp/inn and outp/outn; N
-# instances of CELL: the supply current reported is one cell's).
+# instances of CELL: the supply current reported is one cell's). VC: the
+# ngspice vector of the collector of the follower that drives outn (low
+# while the VCE is read), v(vcc) when it sits on the rail.
 proc idx::bench::run {cell dir} {
     return [follower_run $cell $dir "X1 vcc 0 0 outp inp outn inn $cell"]
 }
-proc idx::bench::follower_run {cell dir xl {n 1}} {
+proc idx::bench::follower_run {cell dir xl {n 1} {vc v(vcc)}} {
     set figs {}
     set sw 0.3
     foreach corner {typ slow} dmax {10 15} {
@@ -35,7 +38,7 @@ op
 let shp = v(inp)-v(outp)
 let shn = v(inn)-v(outn)
 let swg = v(outp)-v(outn)
-let vceq2 = v(vcc)-v(outn)
+let vceq2 = $vc-v(outn)
 let isup = -i(v1)*1000
 echo outp_v = \$&v(outp)
 echo outn_v = \$&v(outn)
@@ -64,7 +67,7 @@ echo swing_b = \$&swg2
             }
             if {$k == 1} {
                 set v [dict get $m vce_max]
-                idx::check "follower VCE $tag" $v 0 1.4 V
+                idx::check "follower VCE $tag" $v 0 1.35 V
                 set vcemax $v
             }
             if {$k == 0} {

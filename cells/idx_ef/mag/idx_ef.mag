@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797438609
+timestamp 1797454557
 << checkpaint >>
 rect -2000 -2252 4592 5948
 << psubdiff >>
@@ -15,6 +15,7 @@ rect 2222 1060 2286 2062
 rect 96 62 2496 132
 << metal1 >>
 rect 0 3444 2592 3948
+rect 1274 2436 2074 3444
 rect 1052 2062 1136 2072
 rect 564 1632 844 1652
 rect 564 1472 584 1632
@@ -22,7 +23,7 @@ rect 824 1472 844 1632
 rect 564 1432 844 1472
 rect 1052 1060 1062 2062
 rect 1126 1060 1136 2062
-rect 1514 1676 1834 3444
+rect 1414 1676 1934 2300
 rect 2212 2062 2296 2072
 rect 1974 1268 2058 1280
 rect 1974 1262 1986 1268
@@ -64,6 +65,10 @@ use idx_ef_rppd_w1p4_l5p25  R1
 timestamp 0
 transform 1 0 704 0 1 881
 box -140 -611 140 611
+use idx_ef_rppd_w4_l0p5  RC
+timestamp 0
+transform 1 0 1674 0 1 2360
+box -400 -136 400 136
 << labels >>
 rlabel metal1 0 3444 2592 3948 0 VCC
 port 1 nsew power default
