@@ -25,16 +25,16 @@
 `define IDX_EF_P_F 1.852
 `define IDX_EF_N_R 1.703
 `define IDX_EF_N_F 1.850
-`define IDX_EF1_R 1.324
-`define IDX_EF1_F 1.346
-`define IDX_DIV_CK_P_R 6.157
-`define IDX_DIV_CK_P_F 9.320
-`define IDX_DIV_CK_N_R 6.147
-`define IDX_DIV_CK_N_F 9.343
-`define IDX_DIV_CKN_P_R 6.157
-`define IDX_DIV_CKN_P_F 9.320
-`define IDX_DIV_CKN_N_R 6.147
-`define IDX_DIV_CKN_N_F 9.343
+`define IDX_EF1_R 1.330
+`define IDX_EF1_F 1.352
+`define IDX_DIV_CK_P_R 6.197
+`define IDX_DIV_CK_P_F 9.388
+`define IDX_DIV_CK_N_R 6.188
+`define IDX_DIV_CK_N_F 9.412
+`define IDX_DIV_CKN_P_R 6.197
+`define IDX_DIV_CKN_P_F 9.388
+`define IDX_DIV_CKN_N_R 6.188
+`define IDX_DIV_CKN_N_F 9.412
 `else
 `define IDX_LAT_CK_Q_R 4.917
 `define IDX_LAT_CK_Q_F 6.455
@@ -52,16 +52,16 @@
 `define IDX_EF_P_F 1.578
 `define IDX_EF_N_R 1.456
 `define IDX_EF_N_F 1.576
-`define IDX_EF1_R 1.113
-`define IDX_EF1_F 1.128
-`define IDX_DIV_CK_P_R 4.951
-`define IDX_DIV_CK_P_F 7.751
-`define IDX_DIV_CK_N_R 4.938
-`define IDX_DIV_CK_N_F 7.774
-`define IDX_DIV_CKN_P_R 4.951
-`define IDX_DIV_CKN_P_F 7.751
-`define IDX_DIV_CKN_N_R 4.938
-`define IDX_DIV_CKN_N_F 7.774
+`define IDX_EF1_R 1.117
+`define IDX_EF1_F 1.132
+`define IDX_DIV_CK_P_R 4.990
+`define IDX_DIV_CK_P_F 7.810
+`define IDX_DIV_CK_N_R 4.976
+`define IDX_DIV_CK_N_F 7.835
+`define IDX_DIV_CKN_P_R 4.990
+`define IDX_DIV_CKN_P_F 7.810
+`define IDX_DIV_CKN_N_R 4.976
+`define IDX_DIV_CKN_N_F 7.835
 `endif
 
 module idx_latch (
