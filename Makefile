@@ -17,7 +17,7 @@ LIBTCL := tcl/flow.tcl tcl/pitch.tcl tcl/sizes.tcl tcl/layout.tcl
 TECH   := $(B)/tech/magic/.stamp
 FIX    := tech/fix_gds.py $(wildcard tech/gdsfix/*.py)
 
-.PHONY: all test tech views reports clean see compare
+.PHONY: all test tech views reports clean see compare sens
 .DELETE_ON_ERROR:
 
 all: views reports
@@ -81,10 +81,23 @@ ATTR := cells idx_div2 idx_latch idx_ef idx_bias
 DIV := $(foreach c,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(c)_$(v).ok $(B)/idx_div2/div/figures_$(c)_$(v).ok)) \
        $(foreach g,$(ATTR),$(B)/idx_div2/div/attr_$(g).ok) \
        $(B)/sg13g2_dfrbp_1/typ.ok $(B)/sg13g2_dfrbp_1/slow.ok
-reports: views $(DIV) $(SEE) compare
+# make sens: the input sensitivity curves (tcl/sens.tcl), typ and slow,
+# RC-extracted; they span each divider's range up to its maximum toggle
+# rate and mark twice its self-oscillation frequency
+SENSCELLS := idx_div2 idx_div2_row
+SENS := $(B)/sens/sens.ok
+sens: $(SENS)
+$(SENS): $(foreach c,$(SENSCELLS),$(foreach k,typ slow,$(B)/$(c)/div/toggle_$(k)_ext.ok $(B)/$(c)/div/figures_$(k)_ext.ok)) tcl/sens.tcl tcl/divider.tcl
+	@mkdir -p $(@D)
+	tclsh tcl/sens.tcl run $(SENSCELLS) && touch $@
+
+reports: views $(DIV) $(SEE) compare $(SENS)
 	tclsh tcl/liblef.tcl $(CELLS)
 	tclsh tcl/report.tcl $(CELLS)
 	tclsh tcl/divtable.tcl idx_div2
+	tclsh tcl/sens.tcl report $(SENSCELLS)
+	tclsh tcl/notyetmet.tcl write
+
 
 # divider measurements: one make target per divider, corner and netlist,
 # run in parallel (TOGGLE_CELL: the search range when not 10..200 GHz)
@@ -140,13 +153,34 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/block/block.ok $(B)/tests/block_swap.ok $(B)/tests/block_gap.ok $(B)/tests/block_rules.ok \
           $(B)/tests/spacing.ok $(B)/tests/spacing_damage.ok $(B)/tests/damage_cspaths.ok \
           $(B)/tests/damage_rdcouple.ok $(B)/tests/damage_rdcut.ok $(B)/tests/damage_icmax.ok \
-          $(B)/tests/damage_dupcell.ok
+          $(B)/tests/damage_dupcell.ok \
+          $(foreach k,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(k)_$(v).ok)) $(SENS) \
+          $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok $(B)/tests/notyetmet.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
 	$(MAKE) -k --no-print-directory $(CHECKS) 2>&1 | tee $(B)/tests/make.log; \
 	echo "make test: $$(( $$(date +%s) - start )) s"; \
 	tclsh tcl/summary.tcl $(CHECKS)
+
+# the divider's gates, each shown to act just past its limit: a clock
+# common mode putting the worst clock-pair VCE 10 mV over the limit must
+# fail the VCE check (and 10 mV under it pass); a reading with no settling
+# window from the balanced start must disagree with the steady-state one;
+# a free-running divider must fail the lock criterion
+$(B)/tests/vce_damage.ok: $(B)/idx_div2/bench.ok tcl/divider.tcl
+	@mkdir -p $(@D)
+	tclsh tcl/divider.tcl vcedamage idx_div2 && touch $@
+$(B)/tests/steady_damage.ok: $(B)/idx_div2/div/toggle_typ_ext.ok tcl/divider.tcl
+	@mkdir -p $(@D)
+	tclsh tcl/divider.tcl steady idx_div2 typ ext && touch $@
+$(B)/tests/sens_lock.ok: $(B)/idx_div2/div/figures_typ_ext.ok tcl/sens.tcl tcl/divider.tcl
+	@mkdir -p $(@D)
+	tclsh tcl/sens.tcl lock && touch $@
+# the not-yet-met file holds exactly the figures missed by this build
+$(B)/tests/notyetmet.ok: $(SENS) $(foreach k,typ slow,$(B)/idx_div2/div/toggle_$(k)_ext.ok) tcl/notyetmet.tcl NOT_YET_MET.md
+	@mkdir -p $(@D)
+	tclsh tcl/notyetmet.tcl check && touch $@
 
 $(B)/tests/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/xor.tcl tech/device_xor.py
 	@mkdir -p $(@D)

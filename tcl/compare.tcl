@@ -98,24 +98,27 @@ proc idx::cmp::res {dir} { idx::dir_results $dir }
 proc idx::cmp::num {v} { string trim $v "<>" }
 
 # checks -> the README's rivals block: every divider's size, its bench
-# verdicts (division at 2 and 20 GHz, typ and slow, RC-extracted), the
-# worst terminal VCE and the maximum toggle rates, from the result files.
+# verdicts (division of a sine at vce_fin and 20 GHz and of a square at
+# 2 GHz, typ and slow, RC-extracted), the worst terminal VCE (static and
+# dividing, tcl/divider.tcl vcecheck) and the maximum toggle rates, from
+# the result files.
 proc idx::cmp::checks {} {
     variable cells
     set md {}
-    lappend md "| cell | area (um2) | divides at 2 and 20 GHz, typ and slow | worst terminal VCE (V, all corners, VCC +10 %) | max toggle typ (GHz) | max toggle slow (GHz) |"
-    lappend md "|---|---|---|---|---|---|"
+    set fl [idx::p vce_fin]
+    lappend md "| cell | area (um2) | clock common mode | divides a sine at $fl and 20 GHz and a square ([idx::p ck_edge] ps edges) at 2 GHz, typ and slow | worst terminal VCE, V (static and dividing, VCC 2.7-3.3 V, typ/slow/fast; limit [format %.2f [expr {[idx::p bvceo] - [idx::p vce_margin]}]]) | max toggle typ (GHz) | max toggle slow (GHz) |"
+    lappend md "|---|---|---|---|---|---|---|"
     foreach cell $cells {
         set d [res [idx::bdir $cell div]]
         lassign [idx::size $cell] w h
         set bt [file join [idx::bdir $cell] bench.txt]
         set b [expr {[file exists $bt] ? [idx::slurp $bt] : ""}]
-        set nd [regexp -all -line {^divides at \S+ GHz, \S+ ext\s+1 .* ok$} $b]
-        set div [expr {$nd == 4 ? "yes" : "NO ($nd of 4)"}]
-        set v [expr {[dict exists $d vce_worst] ? "[dict get $d vce_worst] ([lindex [dict get $d vce_worst_at] 0], [string map {VCC= {}} [lindex [dict get $d vce_worst_at] 1]] V)" : "-"}]
+        set nd [regexp -all -line {^divides at .* ext\s+1 .* ok$} $b]
+        set div [expr {$nd == 6 ? "yes" : "NO ($nd of 6)"}]
+        set v [expr {[dict exists $d vce_worst] ? "[dict get $d vce_worst] ([dict get $d vce_worst_dev], [dict get $d vce_worst_at])" : "-"}]
         set ft [expr {[dict exists $d fmax_typ_ext] ? [dict get $d fmax_typ_ext] : "-"}]
         set fs [expr {[dict exists $d fmax_slow_ext] ? [dict get $d fmax_slow_ext] : "-"}]
-        lappend md [format "| %s | %.2f (%.2f x %.2f) | %s | %s | %s | %s |" $cell [expr {$w * $h}] $w $h $div $v $ft $fs]
+        lappend md [format "| %s | %.2f (%.2f x %.2f) | VCC - %s V | %s | %s | %s | %s |" $cell [expr {$w * $h}] $w $h [idx::ck_off $cell] $div $v $ft $fs]
     }
     return "[join $md \n]\n"
 }
@@ -216,7 +219,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         qcrit { idx::cdir [lindex $argv 1]; idx::cmp::qcrit [lindex $argv 1] }
         table {
             set t [idx::cmp::table]
-            set head "# The rivals compared\n\nWritten by `make compare` (tcl/compare.tcl) from the Magic RC-extracted layouts: typ corner (hbt_typ/res_typ/cap_typ), VCC 3.0 V, 20 fF on each output. Area from the LEF; power at a 20 GHz clock (tcl/divider.tcl figures); maximum toggle by bisection (tcl/divider.tcl toggle, typ and slow). Critical charge: tcl/see.tcl at a 20 GHz clock, the four-terminal strike, smallest collector charge giving an error, worst over eight strike times, 2 % (reports/see_idx_div2.md states the classes). A redundant divider counts as in error only when both of its output pairs are. Storage pair spacing: emitter centre to emitter centre of the master's cross-coupled pair, measured in the layout by tcl/compare.tcl. Area per fC: area / worst-HBT critical charge.\n\n"
+            set head "# The rivals compared\n\nWritten by `make compare` (tcl/compare.tcl) from the Magic RC-extracted layouts: typ corner (hbt_typ/res_typ/cap_typ), VCC 3.0 V, 20 fF on each output. Area from the LEF; power at a 20 GHz sine clock of the nominal amplitude about each divider's clock common mode (tcl/divider.tcl figures); maximum toggle by bisection in the steady state (tcl/divider.tcl toggle, typ and slow, sine). Critical charge: tcl/see.tcl at a 20 GHz sine clock, the four-terminal strike, smallest collector charge giving an error, worst over eight strike times, 2 % (reports/see_idx_div2.md states the classes). A redundant divider counts as in error only when both of its output pairs are. Storage pair spacing: emitter centre to emitter centre of the master's cross-coupled pair, measured in the layout by tcl/compare.tcl. Area per fC: area / worst-HBT critical charge.\n\n"
             idx::spit [file join $idx::root reports compare.md] "$head$t\n"
             idx::readme_block compare "$t\n"
             idx::readme_block rivals [idx::cmp::checks]

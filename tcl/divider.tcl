@@ -34,6 +34,9 @@ namespace eval idx::div {
     variable lock 0.1
     # frequencies under a measured maximum checked for a hole
     variable ngrid 8
+    # output cycles read for the VCE peaks (after the settling ones): the
+    # peaks repeat every cycle
+    variable vce_cycles 8
     # bench nets of the divider ports
     variable nets {VCC vcc VEE 0 BIAS bias CK ck CKN ckn OUTP outp OUTN outn}
 }
@@ -81,8 +84,12 @@ proc idx::div::netlist {cell view} {
     set src [source_of $cell $view]
     set key "$cell $src [file mtime $src]"
     if {[dict exists $flats $key]} { return [dict get $flats $key] }
-    set tag [expr {$view in {ext sch} ? $view : [file tail [file rootname $src]]}]
-    set flat [file join [idx::bdir $cell div] $cell.$tag.flat.spice]
+    # a copy's flat netlist lands beside it (its own run folder)
+    if {$view in {ext sch}} {
+        set flat [file join [idx::bdir $cell div] $cell.$view.flat.spice]
+    } else {
+        set flat [file rootname $src].flat.spice
+    }
     set els [idx::flatten $src $cell]
     set tmp $flat.tmp[pid]
     idx::write_flat $els $tmp $cell [cellports $cell]
@@ -102,6 +109,18 @@ proc idx::div::vnode {cell n} {
     }
     if {$n in [cellports $cell]} { return "v([string tolower $n])" }
     return "v(x1.[string tolower [string map {/ _ # _h} $n]])"
+}
+
+# short NAME: a device's instance path without the device cell's own
+# levels and the X of each level (XM/XCQ1/Xnpn13g2_base_0/X0 -> M/CQ1), as
+# tcl/see.tcl names the HBTs.
+proc idx::div::short {name} {
+    set p {}
+    foreach c [split $name /] {
+        if {[regexp {^[Xx]?(npn13g2|0$)} $c]} break
+        lappend p [regsub {^[Xx]} $c ""]
+    }
+    return [join $p /]
 }
 
 # npns ELEMENTS -> {name c b e} of every npn13G2 (flat node names).
@@ -203,8 +222,10 @@ proc idx::div::tran_run {dir name corner view cell fin args} {
     }
     # 100 steps an input period, kept within 0.2..2 ps (1 ps for the VCE
     # peaks, which last about 10 ps)
+    # (5 ps below 20 GHz, where a run is long and the output edges, about
+    # 10 ps, are followed by ngspice's own step control)
     if {$tmax eq ""} {
-        set tmax [expr {max(0.2e-12, min($vce ? 1e-12 : 2e-12, 1.0 / $fin / 100))}]
+        set tmax [expr {max(0.2e-12, min($vce ? 1e-12 : ($fin < 20e9 ? 5e-12 : 2e-12), 1.0 / $fin / 100))}]
     }
     set meas {}
     if {$vce} {
@@ -569,6 +590,7 @@ echo vd = \$&vd
 # (1.6 V). CKOFF overrides the divider's ck_off (the damage cases). Writes
 # vcecheck[_TAG].txt and .result; returns {ok worst device where lines}.
 proc idx::div::vcecheck {cell {ckoff ""} {tag ""} {view ext}} {
+    variable settle; variable vce_cycles
     if {$ckoff eq ""} { set ckoff [idx::ck_off $cell] }
     set sfx [expr {$tag eq "" ? "" : "_$tag"}]
     set d [idx::bdir $cell div vce$sfx]
@@ -587,7 +609,7 @@ proc idx::div::vcecheck {cell {ckoff ""} {tag ""} {view ext}} {
         }
         foreach f [list [idx::p vce_fin] [idx::s $cell vce_fhi]] {
             set name tr_${corner}_${vcc}_$f
-            lappend runs [tran_run $d $name $corner $view $cell [expr {$f * 1e9}] -vcc $vcc -ckoff $ckoff -vce 1 -rshunt 1e12]
+            lappend runs [tran_run $d $name $corner $view $cell [expr {$f * 1e9}] -vcc $vcc -ckoff $ckoff -vce 1 -rshunt 1e12 -ncyc [expr {$settle + $vce_cycles + 2}]]
             lappend what [list $name tran "$corner VCC=$vcc sine $f GHz" $f]
         }
     }
@@ -607,7 +629,7 @@ proc idx::div::vcecheck {cell {ckoff ""} {tag ""} {view ext}} {
             }
             set prev [list [regsub {, OUTP.*} $where ""] $vd]
         } else {
-            lassign [divides [tran_data $d $name] [expr {$f * 1e9}]] ok why
+            lassign [divides [tran_data $d $name] [expr {$f * 1e9}] "" $settle $vce_cycles] ok why
             if {!$ok} { lappend fails "$where: does not divide ($why)" }
         }
         set i 0
@@ -615,23 +637,25 @@ proc idx::div::vcecheck {cell {ckoff ""} {tag ""} {view ext}} {
             set key [expr {$kind eq "static" ? "vce$i" : "vmax$i"}]
             if {![dict exists $m $key]} { idx::die "vcecheck $cell: $where: no $key measured (see [file join $d $name.log])" }
             set v [dict get $m $key]
-            set dev [lindex $x 0]
+            set dev [short [lindex $x 0]]
             if {![dict exists $worst $dev $kind] || $v > [lindex [dict get $worst $dev $kind] 0]} {
                 dict set worst $dev $kind [list $v $where]
             }
             incr i
         }
     }
-    set lines [list [format "%-40s %-8s %-44s %-8s %s" device static where transient where]]
+    set lines [list [format "%-16s %-8s %-40s %-8s %s" device static where transient where]]
     set top {"" -1 ""}
+    set devl {}
     dict for {dev w} $worst {
         lassign [dict get $w static] vs ws
         lassign [dict get $w tran] vt wt
+        lappend devl "$dev $vs $vt"
         foreach {v wh} [list $vs $ws $vt $wt] {
             if {$v > [lindex $top 1]} { set top [list $dev $v $wh] }
             if {$v > $limit} { lappend fails [format "%s: VCE %.3f V at %s, limit %.3f V" $dev $v $wh $limit] }
         }
-        lappend lines [format "%-40s %-8.3f %-44s %-8.3f %s" $dev $vs $ws $vt $wt]
+        lappend lines [format "%-16s %-8.3f %-40s %-8.3f %s" $dev $vs $ws $vt $wt]
     }
     lassign $top wn wv wh
     lappend lines [format "worst: %s, VCE %.3f V at %s; limit %.3f V (BVCEO %.2f V - margin %.2f V): %.3f V below it" \
@@ -640,6 +664,7 @@ proc idx::div::vcecheck {cell {ckoff ""} {tag ""} {view ext}} {
     foreach l $fails { lappend lines "FAIL $l" }
     set bd [idx::bdir $cell div]
     idx::spit [file join $bd vcecheck$sfx.txt] "[join $lines \n]\n"
+    idx::spit [file join $bd vcecheck$sfx.devs] "[join $devl \n]\n"
     idx::spit [file join $bd vcecheck$sfx.result] "vce_worst[string map {- _} $sfx] [format %.3f $wv]\nvce_worst_dev$sfx [list $wn]\nvce_worst_at$sfx [list $wh]\n"
     idx::say [lindex $lines end-[expr {[llength $fails] + 1}]]
     return [list [expr {![llength $fails]}] $wv $wn $wh $fails]
@@ -650,12 +675,14 @@ proc idx::div::vcecheck {cell {ckoff ""} {tag ""} {view ext}} {
 proc idx::div::clockpair_worst {cell} {
     lassign [netlist $cell ext] flat els
     set cp {}
-    foreach x [npns $els] { if {[lindex $x 2] in {CK CKN}} { lappend cp [lindex $x 0] } }
+    foreach x [npns $els] { if {[lindex $x 2] in {CK CKN}} { lappend cp [short [lindex $x 0]] } }
     set w -1
-    foreach l [split [idx::slurp [file join [idx::bdir $cell div] vcecheck.txt]] \n] {
-        if {[lindex $l 0] in $cp} { set w [expr {max($w, [lindex $l 1], [lindex $l 3])}] }
+    set f [file join [idx::bdir $cell div] vcecheck.devs]
+    if {![file exists $f]} { idx::die "vcedamage $cell: $f missing (run the bench first)" }
+    foreach l [split [string trim [idx::slurp $f]] \n] {
+        if {[lindex $l 0] in $cp} { set w [expr {max($w, [lindex $l 1], [lindex $l 2])}] }
     }
-    if {$w < 0} { idx::die "vcedamage $cell: no clock-pair device in build/$cell/div/vcecheck.txt (run the bench first)" }
+    if {$w < 0} { idx::die "vcedamage $cell: no clock-pair device in $f" }
     return $w
 }
 

@@ -2,7 +2,7 @@
 # divider markers in README.md) from the measurement results of the divider
 # (tcl/divider.tcl), its tail current (idx_bias bench) and the kit's
 # sg13g2_dfrbp_1 (tcl/dfrbp.tcl). Every figure is read from a result file.
-source [file join [file dirname [info script]] flow.tcl]
+source [file join [file dirname [info script]] divider.tcl]
 set cell [lindex $argv 0]
 proc res {dir} { idx::dir_results $dir }
 set r [res [idx::bdir $cell div]]
@@ -12,15 +12,23 @@ set k [res [idx::bdir sg13g2_dfrbp_1]]
 set area [dict get [idx::results $cell] area]
 proc g {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : "-"} }
 set t {}
-lappend t "| $cell | netlist | corner | OUTP swing (V) | tail current (mA) | CK to OUT delay (ps) | max toggle (GHz) | self-oscillation (GHz) | power (mW) | energy per output cycle at max toggle (fJ) | area (um2) |"
-lappend t "|---|---|---|---|---|---|---|---|---|---|---|"
+# the operating range at the nominal amplitude: tcl/sens.tcl's low end
+proc sensr {cell corner} {
+    set f [file join [idx::bdir sens] ${cell}_$corner.result]
+    if {![file exists $f]} { return "-" }
+    set r [string trim [idx::slurp $f]]
+    return "[expr {[dict get $r flo_at_min] ? "<= " : ""}][dict get $r flo]-[dict get $r fhi]"
+}
+lappend t "| $cell | netlist | corner | OUTP swing (V) | tail current (mA) | CK to OUT delay (ps) | max toggle (GHz) | divides a sine of the nominal amplitude (GHz) | self-oscillation (GHz) | power (mW) | energy per output cycle at max toggle (fJ) | area (um2) |"
+lappend t "|---|---|---|---|---|---|---|---|---|---|---|---|"
 foreach view {ext sch} vn {"RC-extracted" "schematic"} {
     foreach corner {typ slow} {
         set fm [g $r fmax_${corner}_$view]
         set p [g $r power_${corner}_$view]
         set e [expr {$fm ne "-" && $p ne "-" ? [format %.0f [expr {$p * 1e-3 * 2 / ($fm * 1e9) * 1e15}]] : "-"}]
         set it [expr {$view eq "ext" ? [g $b itail_${corner}] : "-"}]
-        lappend t "| | $vn | $corner | [g $r swing_${corner}_$view] | $it | [g $r tcq_${corner}_$view] | $fm | [g $r fself_${corner}_$view] | $p | $e | $area |"
+        set rg [expr {$view eq "ext" ? [sensr $cell $corner] : "-"}]
+        lappend t "| | $vn | $corner | [g $r swing_${corner}_$view] | $it | [g $r tcq_${corner}_$view] | $fm | $rg | [g $r fself_${corner}_$view] | $p | $e | $area |"
     }
 }
 set t2 {}
@@ -58,7 +66,9 @@ foreach {grp what} [list idx_latch "the two latches' own wiring (idx_latch)" $ce
     lappend t4 "| $what | $v | [gain $v $fx] |"
 }
 lappend t4 "| all, and the device cells' too (the schematic) | [g $r fmax_typ_sch] | [gain [g $r fmax_typ_sch] $fx] |"
-set txt "[join $t \n]\n\nAgainst the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):\n\n[join $t2 \n]\n\nWhere the time goes, by cell: the maximum toggle rate (typ) of the extracted netlist with the capacitors one group of cells draws set to zero (\`tclsh tcl/divider.tcl attr $cell GROUP\`):\n\n[join $t4 \n]\n\nAnd by node: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):\n\n[join $t3 \n]\n\nOperating point: worst terminal VCE [g $op vce_worst] V ([g $op vce_worst_dev], [g $op vce_worst_at]) against BVCEO 1.4 V; every device and corner in build/$cell/div/opcheck.txt.\n"
-idx::spit [file join $idx::root reports divider.md] "# Divide-by-2: measured\n\nWritten by `make` (tcl/divtable.tcl). typ = hbt_typ/res_typ/cap_typ, slow =\nhbt_wcs/res_wcs/cap_wcs, VCC = 3.0 V; clock: sine, common mode VCC - 1.25 V,\n0.2 V amplitude each side; 20 fF on each output. Max toggle: the highest\ninput frequency (bisection, 1 GHz) at which 30 output periods after 10\nsettling ones are each within 10 % of 2/fin and OUTP swings at least 0.2 V.\nSwing, delay (CK/CKN crossing to OUTP/OUTN crossing) and power at 20 GHz;\nself-oscillation with both clock inputs at the common mode. Tail current:\nthe idx_bias cell driving an RC-extracted idx_latch (its bench), typ\nor slow over VCC 2.7..3.3 V.\n\n$txt"
+set lim [format %.2f [expr {[idx::p bvceo] - [idx::p vce_margin]}]]
+set stim "Clock: a sine on CK and its complement on CKN, common mode VCC - [idx::ck_off $cell] V, [idx::p ck_amp] V on each ([expr {round(2000 * [idx::p ck_amp])}] mV differential peak), started in a logic state; 20 fF on each output."
+set txt "$stim\n\n[join $t \n]\n\nAgainst the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):\n\n[join $t2 \n]\n\nWhere the time goes, by cell: the maximum toggle rate (typ) of the extracted netlist with the capacitors one group of cells draws set to zero (\`tclsh tcl/divider.tcl attr $cell GROUP\`):\n\n[join $t4 \n]\n\nAnd by node: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):\n\n[join $t3 \n]\n\nTerminal VCE (\`tclsh tcl/divider.tcl vcecheck $cell\`, RC-extracted, every static logic state and dividing a sine at [idx::p vce_fin] and [idx::s $cell vce_fhi] GHz, VCC 2.7/3.0/3.3 V x typ/slow/fast): worst [g $op vce_worst] V ([g $op vce_worst_dev], [g $op vce_worst_at]) against the limit $lim V (BVCEO [idx::p bvceo] V less [idx::p vce_margin] V); every device in build/$cell/div/vcecheck.txt.\n"
+idx::spit [file join $idx::root reports divider.md] "# Divide-by-2: measured\n\nWritten by `make` (tcl/divtable.tcl). typ = hbt_typ/res_typ/cap_typ, slow =\nhbt_wcs/res_wcs/cap_wcs, VCC = 3.0 V. Max toggle: the highest input\nfrequency (bisection, 1 GHz) at which, after $::idx::div::settle settling output cycles from\na logic state, $::idx::div::cycles output periods are each within 10 % of 2/fin, locked to\nthe clock (edges wandering less than [expr {round(100 * $::idx::div::lock)}] % of a period), with OUTP swinging at least $::idx::div::minswing V; shown to be the steady state\n($::idx::div::settle_proof settling cycles give the same verdicts at the maximum and 1 GHz above)\nand to have no hole under it ($::idx::div::ngrid frequencies from 10 GHz up divide):\nbuild/$cell/div/toggle_CORNER_VIEW.txt. Operating range at the nominal\namplitude: tcl/sens.tcl (reports/sens.md). Swing, delay (CK/CKN crossing\nto OUTP/OUTN crossing) and power at 20 GHz; self-oscillation with both\nclock inputs at the common mode. Tail current: the idx_bias cell driving an\nRC-extracted idx_latch (its bench), typ or slow over VCC 2.7..3.3 V.\n\n$txt"
 idx::readme_block divider $txt
 puts "reports/divider.md written"

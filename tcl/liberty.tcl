@@ -189,7 +189,7 @@ proc idx::lib::run {dir label runs} {
 proc idx::lib::latch_deck {cell corner tr ld} {
     variable swing
     set v [idx::p vcc]
-    set ckh [expr {$v - 0.8}]; set ckl [expr {$v - 1.1}]
+    lassign [idx::ck_levels $cell $v] ckh ckl
     set dh $v; set dl [expr {$v - $swing}]
     set r [ramp $tr]; set rd [ramp 20]
     set ck  [pwl $ckh [list 300 $ckl $r 600 $ckh $r 900 $ckl $r 1200 $ckh $r]]
@@ -239,7 +239,7 @@ meas tran @N_sf trig v(@N) val=$&@N_80 fall=1 from=@TF targ v(@N) val=$&@N_20 fa
 proc idx::lib::sh_deck {cell tc td dir off} {
     variable swing
     set v [idx::p vcc]
-    set ckh [expr {$v - 0.8}]; set ckl [expr {$v - 1.1}]
+    lassign [idx::ck_levels $cell $v] ckh ckl
     set dh $v; set dl [expr {$v - $swing}]
     if {$dir eq "rise"} { set a $dl; set b $dh } else { set a $dh; set b $dl }
     set r [ramp $tc]; set rd [ramp $td]
@@ -368,7 +368,7 @@ meas tran isup avg i(v1) from=0 to=1000p
 
 # --------------------------------------------------------------- div2
 
-# CK/CKN trapezoids (VCC - 1.25 V +- 0.2 V, as tcl/divider.tcl), period
+# CK/CKN trapezoids (the divider's clock levels, idx::ck_levels), period
 # 400 ps: CK falls at 200 + 400k ps, rises at 400 + 400k ps, up to the end
 # of the run. The divider settles from its operating point until div_t0;
 # levels (min and max) and supply current are read over the output period
@@ -394,7 +394,7 @@ proc idx::lib::div_edges {} {
 proc idx::lib::div_deck {cell tr ld} {
     variable div_t0; variable div_from; variable div_stop
     set v [idx::p vcc]
-    set h [expr {$v - 1.05}]; set l [expr {$v - 1.45}]
+    lassign [idx::ck_levels $cell $v] h l
     set r [ramp $tr]
     set ck {}; set ckn {}
     foreach {t k} [div_edges] {
@@ -484,7 +484,8 @@ proc idx::lib::group {g corner} {
         ef1   { foreach tr $trans { foreach ld $loads { lappend runs [list ef1_${tr}_$ld $corner [efbuf_deck idx_ef $tr $ld]] } } }
         div   { foreach tr $trans { foreach ld $loads { lappend runs [list div_${tr}_$ld $corner [div_deck idx_div2 $tr $ld]] } } }
         latch_cap {
-            set lv [dict create VCC $v D $v DN [expr {$v - $swing}] CK [expr {$v - 0.8}] CKN [expr {$v - 1.1}]]
+            lassign [idx::ck_levels idx_latch $v] ckh ckl
+            set lv [dict create VCC $v D $v DN [expr {$v - $swing}] CK $ckh CKN $ckl]
             foreach p {D DN CK CKN} { lappend runs [list cap_latch_$p $corner [cap_deck idx_latch $lv $p "[bias bias]\nCQ q 0 1f\nCQN qn 0 1f"]] }
         }
         ef_cap {
@@ -493,7 +494,8 @@ proc idx::lib::group {g corner} {
         }
         ef1_cap { lappend runs [list cap_ef1_IN $corner [cap_deck idx_ef [dict create VCC $v IN $v] IN "[bias bias]\nCO out 0 1f"]] }
         div_cap {
-            set lv [dict create VCC $v CK [expr {$v - 1.05}] CKN [expr {$v - 1.45}]]
+            lassign [idx::ck_levels idx_div2 $v] ckh ckl
+            set lv [dict create VCC $v CK $ckh CKN $ckl]
             foreach p {CK CKN} { lappend runs [list cap_div_$p $corner [cap_deck idx_div2 $lv $p "CP outp 0 1f\nCN outn 0 1f"]] }
         }
         analog {
@@ -745,9 +747,9 @@ proc idx::lib::header {corner C} {
  * - Every differential pair is two ordinary pins (one per wire). Inputs are
  *   driven complementary: both wires switch at the same instant with equal
  *   ramps, so each wire's 50 % point is the pair's differential crossing.
- * - Levels: data pins (D/DN, INP/INN) VCC and VCC - $swing V; latch clock
- *   (CK/CKN) VCC - 0.8 and VCC - 1.1 V; divider clock VCC - 1.05 and
- *   VCC - 1.45 V (as tcl/divider.tcl). BIAS of idx_latch, idx_efbuf, idx_ef and the
+ * - Levels: data pins (D/DN, INP/INN) VCC and VCC - $swing V; latch and
+ *   divider clock (CK/CKN) VCC - [format %.2f [expr {[idx::ck_off idx_div2] - [idx::p ck_amp]}]] and VCC - [format %.2f [expr {[idx::ck_off idx_div2] + [idx::p ck_amp]}]] V (the divider's
+ *   clock common mode and amplitude, tcl/sizes.tcl and tcl/pitch.tcl). BIAS of idx_latch, idx_efbuf, idx_ef and the
  *   analog cells from the replica reference of tcl/flow.tcl (idx::replica,
  *   own supply); idx_div2 makes its own BIAS.
  * - Delay: 50 % of the input wire's swing to 50 % of the output wire's

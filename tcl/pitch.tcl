@@ -37,8 +37,8 @@ namespace eval idx {
         ck_edge     20 \
         vce_fin     5 \
         sens_amin   0.005 \
-        sens_res    0.05 \
-        sens_nf     10 \
+        sens_res    0.10 \
+        sens_nf     8 \
         target_fsine_lo 1.0 \
         target_fmax {typ 100 slow 80} \
     ]

@@ -178,7 +178,7 @@ proc idx::see::deck {cell name netlist q ts corner fclk tmax {refq ""}} {
 .param see_t=$ts see_i=[expr {$q / ($tauf - $taur)}]
 X1 [join $x] ${cell}_see
 V1 vcc 0 $vcc
-[idx::div::ckdrive $vcc $fclk $tstop]
+[idx::div::ckdrive $cell $vcc $fclk $tstop sine "" 0]
 CP outp 0 20f
 CN outn 0 20f
 [expr {$two ? "CP2 out2p 0 20f\nCN2 out2n 0 20f" : ""}]
@@ -704,7 +704,7 @@ proc idx::see::all {cell o} {
     idx::spit [file join $::idx::root reports see_$cell.md] "[join $md \n]\n"
     # README: the table and the headline figures between the see markers
     set tbl [lrange $md [lsearch $md "| HBT *"] [expr {[lsearch $md "Most sensitive*"] - 1}]]
-    set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz clock, four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC; maximum time step halved: [format %.1f $dq] % change. The table took $n ngspice runs in [format %.0f $el] s on $ncores cores ([format %.2f [expr {double($n) / max($el, 1)}]] runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_$cell.md.\n"
+    set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz sine clock (common mode VCC - [idx::ck_off $cell] V, [idx::p ck_amp] V on each input), four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC; maximum time step halved: [format %.1f $dq] % change. The table took $n ngspice runs in [format %.0f $el] s on $ncores cores ([format %.2f [expr {double($n) / max($el, 1)}]] runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_$cell.md.\n"
     if {$cell eq "idx_div2"} { idx::readme_block see $txt }
     idx::say "see $cell: reports/see_$cell.md and reports/see_${cell}_map.png ([format %.0f $total] s)"
 }

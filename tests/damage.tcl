@@ -150,27 +150,19 @@ proc damage_cut {} {
 
 # cut_stops NAME MAGDIR TOP WHAT: a cut copy of divider TOP must fail
 # netgen and KLayout LVS, and its RC-extracted netlist must stop dividing
-# at 2 GHz (typ) where the intact divider divides. 10 output cycles are
-# enough to tell (read from the clock's start, 2 settling, 5 counted); a cut
-# copy may oscillate near 30 GHz, which is slow to simulate for long.
+# at 2 GHz (typ; a square clock, tcl/divider.tcl) where the intact divider
+# divides. 10 output cycles are enough to tell (2 settling, 5 counted); a
+# cut copy may oscillate near 30 GHz, which is slow to simulate for long.
 proc cut_stops {name m top what} {
     set d [idx::bdir $name]
     lassign [verdicts $name $m $top] n k
     source [file join $idx::root tcl divider.tcl]
     set runs {}
     foreach v [list $d/$top.rc.spice ext] tag {cut intact} {
-        lappend runs [idx::div::tran_run $d div_$tag typ $v $top 2e9 "" sine 10]
+        lappend runs [idx::div::tran_run $d div_$tag typ $v $top 2e9 -ck square -ncyc 10]
     }
     idx::spice_par $d $runs
-    # the clock starts swinging a quarter period in (tcl/divider.tcl
-    # ckdrive); before that a divider oscillates freely (idx_div2 near
-    # 30 GHz): read from half a period on, 2 settling cycles, 5 counted
-    set from [expr {0.5 / 2e9}]
-    foreach tag {cut intact} {
-        set s {}
-        foreach {t vd vo} [idx::div::tran_data $d div_$tag] { if {$t >= $from} { lappend s $t $vd $vo } }
-        set S($tag) $s
-    }
+    foreach tag {cut intact} { set S($tag) [idx::div::tran_data $d div_$tag] }
     lassign [idx::div::divides $S(cut) 2e9 "" 2 5] cut why
     lassign [idx::div::divides $S(intact) 2e9 "" 2 5] intact
     if {$n eq "FAIL" && $k eq "FAIL" && !$cut && $intact} {

@@ -67,7 +67,7 @@ echo swing_b = \$&swg2
             }
             if {$k == 1} {
                 set v [dict get $m vce_max]
-                idx::check "follower VCE $tag" $v 0 1.35 V
+                idx::check "follower VCE $tag" $v 0 [expr {[idx::p bvceo] - [idx::p vce_margin]}] V
                 set vcemax $v
             }
             if {$k == 0} {

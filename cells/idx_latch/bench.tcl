@@ -1,7 +1,8 @@
 # Transient test of the latch on its RC-extracted netlist, typ and slow,
 # VCC = 3.0 V, bias from the replica reference (tcl/flow.tcl idx::replica).
-# D/DN at the latch output levels (VCC, VCC - 0.3 V); CK/CKN one VBE lower
-# (VCC - 0.8 / VCC - 1.1 V), 10 ps edges, 5 GHz; 10 fF on Q and QN.
+# D/DN at the latch output levels (VCC, VCC - 0.3 V); CK/CKN at the
+# divider's clock levels (idx::ck_levels: common mode VCC - ck_off, +-
+# ck_amp), 10 ps edges, 5 GHz; 10 fF on Q and QN.
 #   0-100 ps CK high, D = 1: transparent, Q must go high
 #   100-200 ps CK low, D falls to 0 at 140 ps: Q must hold high
 #   200-300 ps CK high: Q must follow D to low
@@ -17,6 +18,7 @@
 # tail current over that range stays under the npn13G2 ICMAX of 3.5 mA.
 proc idx::bench::run {cell dir} {
     set v [idx::p vcc]
+    lassign [idx::ck_levels $cell $v] ckh ckl
     set figs {}
     foreach corner {typ slow} {
         set m [idx::spice $dir tran_$corner $corner [string cat [idx::dut $cell ext] "
@@ -25,8 +27,8 @@ V1 vcc 0 $v
 [idx::replica vb]
 VD  d  0 PWL(0 $v 140p $v 150p [expr {$v - 0.3}])
 VDN dn 0 PWL(0 [expr {$v - 0.3}] 140p [expr {$v - 0.3}] 150p $v)
-VCK  ck  0 PULSE([expr {$v - 0.8}] [expr {$v - 1.1}] 95p 10p 10p 90p 200p)
-VCKN ckn 0 PULSE([expr {$v - 1.1}] [expr {$v - 0.8}] 95p 10p 10p 90p 200p)
+VCK  ck  0 PULSE($ckh $ckl 95p 10p 10p 90p 200p)
+VCKN ckn 0 PULSE($ckl $ckh 95p 10p 10p 90p 200p)
 CQ  q  0 10f
 CQN qn 0 10f
 .option rshunt=1e12
@@ -68,8 +70,8 @@ X2 vcc 0 vb idx_bias
 V1 vcc 0 $vcc
 VL vl 0 $vcc
 VD d 0 [expr {$vcc - 0.3}]
-VCK ck 0 [expr {$vcc - 0.8}]
-VCKN ckn 0 [expr {$vcc - 1.1}]
+VCK ck 0 [lindex [idx::ck_levels $cell $vcc] 0]
+VCKN ckn 0 [lindex [idx::ck_levels $cell $vcc] 1]
 .option rshunt=1e12
 .control
 op

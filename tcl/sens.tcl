@@ -1,0 +1,307 @@
+# Input sensitivity of the dividers: the least sine amplitude that still
+# divides, against the input frequency, as a divider datasheet gives it.
+#   tclsh tcl/sens.tcl run CELL...     curves at typ and slow, RC-extracted,
+#                                      into build/sens/ (CELL_CORNER.result, .dat)
+#   tclsh tcl/sens.tcl report CELL...  reports/sens.md, reports/sens.png and the
+#                                      README block between the sens markers
+#   tclsh tcl/sens.tcl lock            the damage case of the lock criterion
+#
+# Stimulus: tcl/divider.tcl's sine (common mode VCC - ck_off, logic start,
+# 20 fF per output) with the amplitude A on each input; the figure is the
+# differential peak |CK - CKN| = 2 A. Criterion: tcl/divider.tcl divides
+# (30 periods within 10 % of 2/fin, OUTP swing >= 0.2 V, output edges
+# locked to the clock).
+# The curve spans the divider's operating range at the nominal amplitude
+# ck_amp (the largest the VCE check covers): from the lowest input
+# frequency that divides there (bisection from 10 GHz down to 1 GHz, to
+# 0.1 GHz) to the maximum toggle rate (tcl/divider.tcl toggle, read from
+# its result). At sens_nf frequencies spaced evenly on a log scale between
+# them, and at twice the self-oscillation frequency (where the divider
+# locks with the least drive), the amplitude is bisected on a log scale
+# from sens_amin to ck_amp to a ratio of 1 + sens_res; each frequency must
+# divide at the nominal amplitude (no hole in the range).
+
+if {[info procs ::idx::div::divides] eq ""} { source [file join [file dirname [info script]] divider.tcl] }
+namespace eval idx::sens {
+    variable flo_min 1.0
+    variable flo_start 10.0
+    variable flo_res 0.1
+}
+
+proc idx::sens::dir {} { return [idx::bdir sens] }
+
+# fig CELL CORNER KEY: a figure from the divider's result files.
+proc idx::sens::fig {cell corner key} {
+    set r [idx::dir_results [idx::bdir $cell div]]
+    set k ${key}_${corner}_ext
+    if {![dict exists $r $k]} { idx::die "sens $cell $corner: no $k in build/$cell/div (run make build/$cell/div/toggle_${corner}_ext.ok and figures_${corner}_ext.ok)" }
+    return [dict get $r $k]
+}
+
+# runs JOBS: one pool of transients; JOBS is a list of {tag cell corner fin
+# amp}; returns a dict tag -> {ok why}.
+proc idx::sens::runs {jobs label} {
+    set d [dir]
+    set runs {}
+    foreach j $jobs {
+        lassign $j tag cell corner fin amp
+        lappend runs [idx::div::tran_run $d $tag $corner ext $cell [expr {$fin * 1e9}] -amp $amp]
+    }
+    idx::spice_par $d $runs $label
+    set out [dict create]
+    foreach j $jobs {
+        lassign $j tag cell corner fin amp
+        dict set out $tag [idx::div::divides [idx::div::tran_data $d $tag] [expr {$fin * 1e9}]]
+    }
+    return $out
+}
+
+proc idx::sens::tag {cell corner fin amp} {
+    return [string map {. p} [format "s_%s_%s_%.3f_%.5f" $cell $corner $fin $amp]]
+}
+
+# run CELLS: every curve of CELLS at typ and slow, all bisections side by
+# side (one pool of ngspice runs a round).
+proc idx::sens::run {cells} {
+    variable flo_min; variable flo_start; variable flo_res
+    set t0 [clock milliseconds]
+    set anom [idx::p ck_amp]
+    set amin [idx::p sens_amin]
+    set res [idx::p sens_res]
+    set curves {}
+    foreach cell $cells { foreach corner {typ slow} { lappend curves [list $cell $corner] } }
+    # the low end: lowest fin that divides at the nominal amplitude
+    set jobs {}
+    foreach c $curves {
+        lassign $c cell corner
+        foreach f [list $flo_start $flo_min] { lappend jobs [list [tag $cell $corner $f $anom] $cell $corner $f $anom] }
+    }
+    set r [runs $jobs "sens: the low end, both bounds"]
+    set B [dict create]
+    foreach c $curves {
+        lassign $c cell corner
+        if {![lindex [dict get $r [tag $cell $corner $flo_start $anom]] 0]} {
+            idx::die "sens $cell $corner: does not divide a sine of the nominal amplitude at $flo_start GHz ([lindex [dict get $r [tag $cell $corner $flo_start $anom]] 1])"
+        }
+        if {[lindex [dict get $r [tag $cell $corner $flo_min $anom]] 0]} {
+            dict set B $c [list [format %.1f $flo_min] [format %.1f $flo_min]]
+        } else {
+            dict set B $c [list [format %.1f $flo_min] [format %.1f $flo_start]]
+        }
+    }
+    set round 0
+    while 1 {
+        set jobs {}
+        dict for {c b} $B {
+            lassign $b lo hi
+            if {$hi - $lo <= $flo_res + 1e-9} continue
+            lassign $c cell corner
+            set f [expr {round(($lo + $hi) / 2.0 / $flo_res) * $flo_res}]
+            lappend jobs [list [tag $cell $corner $f $anom] $cell $corner $f $anom $c]
+        }
+        if {![llength $jobs]} break
+        incr round
+        set r [runs $jobs "sens: the low end, round $round"]
+        foreach j $jobs {
+            lassign $j tg cell corner f amp c
+            lassign [dict get $B $c] lo hi
+            if {[lindex [dict get $r $tg] 0]} { set hi $f } else { set lo $f }
+            dict set B $c [list [format %.1f $lo] [format %.1f $hi]]
+        }
+    }
+    # the grid of each curve and its amplitude bisections
+    set G [dict create]
+    foreach c $curves {
+        lassign $c cell corner
+        set flo [lindex [dict get $B $c] 1]
+        set fhi [fig $cell $corner fmax]
+        set fso [expr {2 * [fig $cell $corner fself]}]
+        set n [idx::p sens_nf]
+        set fs {}
+        for {set i 0} {$i < $n} {incr i} {
+            lappend fs [format %.3f [expr {$flo * pow($fhi / double($flo), $i / double($n - 1))}]]
+        }
+        if {$fso > $flo && $fso < $fhi} { lappend fs [format %.3f $fso] }
+        foreach f [lsort -real -unique $fs] { dict set G [list $cell $corner $f] [list $amin $anom] }
+        dict set B $c [list $flo $fhi $fso]
+    }
+    # both bounds of every point
+    set jobs {}
+    dict for {p b} $G {
+        lassign $p cell corner f
+        foreach a $b { lappend jobs [list [tag $cell $corner $f $a] $cell $corner $f $a] }
+    }
+    set r [runs $jobs "sens: [dict size $G] frequencies, both amplitude bounds"]
+    set fails {}
+    dict for {p b} $G {
+        lassign $p cell corner f
+        lassign [dict get $r [tag $cell $corner $f $anom]] ok why
+        if {!$ok} { lappend fails "$cell $corner: does not divide at $f GHz at the nominal amplitude ($why): a hole in its range" }
+        if {[lindex [dict get $r [tag $cell $corner $f $amin]] 0]} { dict set G $p [list $amin $amin] }
+    }
+    if {[llength $fails]} { idx::die "sens: [join $fails {; }]" }
+    set round 0
+    while 1 {
+        set jobs {}
+        dict for {p b} $G {
+            lassign $b lo hi
+            if {$hi <= $lo * (1 + $res)} continue
+            lassign $p cell corner f
+            set a [format %.5f [expr {sqrt($lo * $hi)}]]
+            lappend jobs [list [tag $cell $corner $f $a] $cell $corner $f $a $p]
+        }
+        if {![llength $jobs]} break
+        incr round
+        set r [runs $jobs "sens: amplitude round $round ([llength $jobs] points)"]
+        foreach j $jobs {
+            lassign $j tg cell corner f a p
+            lassign [dict get $G $p] lo hi
+            if {[lindex [dict get $r $tg] 0]} { set hi $a } else { set lo $a }
+            dict set G $p [list $lo $hi]
+        }
+    }
+    # results: the least amplitude found (the passing bound), differential
+    # peak in mV; "<" where even sens_amin divides
+    foreach c $curves {
+        lassign $c cell corner
+        lassign [dict get $B $c] flo fhi fso
+        set rows {}
+        dict for {p b} $G {
+            lassign $p pc pk f
+            if {$pc ne $cell || $pk ne $corner} continue
+            lassign $b lo hi
+            set mv [format %.1f [expr {2000 * $hi}]]
+            lappend rows [list $f [expr {$lo == $hi ? "<$mv" : $mv}]]
+        }
+        set rows [lsort -real -index 0 $rows]
+        idx::spit [file join [dir] ${cell}_$corner.dat] "[join [lmap x $rows {join $x { }}] \n]\n"
+        idx::spit [file join [dir] ${cell}_$corner.result] [format "flo %s\nflo_at_min %d\nfhi %s\nfsens %.3f\nanom_mv %.1f\n" \
+            $flo [expr {$flo == $flo_min}] $fhi $fso [expr {2000 * $anom}]]
+        idx::say [format "sens %s %s: divides a %.0f mV sine (differential peak) from %s to %s GHz; %d points" \
+            $cell $corner [expr {2000 * $anom}] $flo $fhi [llength $rows]]
+    }
+    idx::say [format "sens: %.0f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# read CELL CORNER -> {result-dict rows}
+proc idx::sens::read {cell corner} {
+    set d [dir]
+    set f [file join $d ${cell}_$corner.result]
+    if {![file exists $f]} { idx::die "sens: $f missing (run make sens)" }
+    set rows {}
+    foreach l [split [string trim [idx::slurp [file join $d ${cell}_$corner.dat]]] \n] { lappend rows $l }
+    return [list [string trim [idx::slurp $f]] $rows]
+}
+
+# plot CELLS FILE: the curves as a PNG (gnuplot), frequency and amplitude
+# on log axes, the nominal amplitude and twice each self-oscillation
+# frequency marked.
+proc idx::sens::plot {cells file} {
+    idx::need gnuplot
+    set d [dir]
+    set plots {}
+    set marks {}
+    set styles {typ {lw 2 dt 1} slow {lw 2 dt 2}}
+    set colours {"#1f77b4" "#d62728" "#2ca02c" "#9467bd" "#ff7f0e"}
+    set i 0
+    foreach cell $cells {
+        set col [lindex $colours [expr {$i % [llength $colours]}]]
+        foreach corner {typ slow} {
+            lassign [read $cell $corner] r rows
+            set dat [file join $d ${cell}_$corner.plot]
+            idx::spit $dat "[join [lmap x $rows {string map {< {}} $x}] \n]\n"
+            lappend plots "'$dat' using 1:2 with linespoints lc rgb '$col' [dict get $styles $corner] pt 7 ps 0.8 title '$cell, $corner'"
+            set fso [dict get $r fsens]
+            lappend marks "set arrow from $fso, graph 0 to $fso, graph 0.12 nohead lc rgb '$col' [dict get $styles $corner]"
+        }
+        incr i
+    }
+    set an [expr {2000 * [idx::p ck_amp]}]
+    set g [file join $d sens.gp]
+    idx::spit $g "set terminal pngcairo size 900,600 font ',11' noenhanced
+set output '$file.tmp'
+set logscale xy
+set grid
+set xlabel 'input frequency (GHz), sine'
+set ylabel 'least differential amplitude |CK - CKN|, peak (mV)'
+set title 'Input sensitivity, RC-extracted (marks on the axis: twice the self-oscillation frequency)'
+set key left bottom box opaque
+set xrange \[0.5:200\]
+set yrange \[[expr {1000 * [idx::p sens_amin]}]:[expr {2 * $an}]\]
+set xtics (0.5, 1, 2, 5, 10, 20, 50, 100, 200)
+set ytics (5, 10, 20, 50, 100, 200, 400, 800)
+set arrow from graph 0, first $an to graph 1, first $an nohead lc rgb 'gray40' dt 3
+set label 'nominal amplitude' at graph 0.72, first [expr {$an * 1.1}] tc rgb 'gray40'
+[join $marks \n]
+plot [join $plots {, }]
+"
+    if {[idx::run [file join $d gnuplot.log] gnuplot $g]} { idx::die "sens: gnuplot failed (see build/sens/gnuplot.log)" }
+    file rename -force $file.tmp $file
+}
+
+# report CELLS: reports/sens.md, reports/sens.png, the README block.
+proc idx::sens::report {cells} {
+    set png [file join $idx::root reports sens.png]
+    plot $cells $png
+    set an [format %.0f [expr {2000 * [idx::p ck_amp]}]]
+    set md {}
+    set rm {}
+    lappend rm "| divider | corner | divides a $an mV sine from (GHz) | to (GHz) | least amplitude there (mV) | input frequency of least drive (GHz) |"
+    lappend rm "|---|---|---|---|---|---|"
+    foreach cell $cells {
+        foreach corner {typ slow} {
+            lassign [read $cell $corner] r rows
+            set best [lindex [lsort -real -index 2 [lmap x $rows {list [lindex $x 0] [lindex $x 1] [string trim [lindex $x 1] <]}]] 0]
+            set lo [expr {[dict get $r flo_at_min] ? "<= [dict get $r flo]" : [dict get $r flo]}]
+            lappend rm "| $cell | $corner | $lo | [dict get $r fhi] | [lindex $best 1] | [lindex $best 0] |"
+            lappend md "### $cell, $corner" "" "| input frequency (GHz) | least differential amplitude, peak (mV) |" "|---|---|"
+            foreach x $rows { lappend md "| [lindex $x 0] | [lindex $x 1] |" }
+            lappend md "" "Twice the self-oscillation frequency: [dict get $r fsens] GHz." ""
+        }
+    }
+    set head "Measured by `make sens` (tcl/sens.tcl; RC-extracted, VCC 3.0 V, a sine on CK and its complement on CKN about each divider's clock common mode, started in a logic state, 20 fF per output; divides = $::idx::div::cycles output periods after $::idx::div::settle within 10 % of 2/fin, locked to the clock, OUTP swinging at least $::idx::div::minswing V; amplitude to [expr {round(100 * [idx::p sens_res])}] %). The nominal amplitude is $an mV differential peak ([idx::p ck_amp] V on each input), the largest the VCE check covers."
+    idx::spit [file join $idx::root reports sens.md] "# Input sensitivity\n\nWritten by `make` (tcl/sens.tcl). $head Reproduce: `tclsh tcl/sens.tcl run [join $cells]`, then `tclsh tcl/sens.tcl report [join $cells]`.\n\n!\[sensitivity\](sens.png)\n\n[join $rm \n]\n\n[join $md \n]"
+    idx::readme_block sens "$head\n\n[join $rm \n]\n\nThe curves: reports/sens.png and reports/sens.md.\n"
+    idx::say "reports/sens.md, reports/sens.png written"
+}
+
+# lock: the damage case of the lock criterion. With no clock swing the
+# divider runs free near its self-oscillation frequency; read against an
+# input 3 % off twice that frequency, every output period is within 10 %
+# of 2/fin and swings fully (the criterion without the lock passes it), but
+# the edges drift against the clock: divides must refuse it. The same
+# divider with the nominal clock at that frequency must divide.
+proc idx::sens::lock {{cell idx_div2} {corner typ}} {
+    set d [idx::bdir sens lock]
+    set fso [expr {2 * [fig $cell $corner fself] * 1e9}]
+    set f [expr {$fso * 1.03}]
+    idx::spice_par $d [list [idx::div::tran_run $d free $corner ext $cell $f -amp 0] [idx::div::tran_run $d clocked $corner ext $cell $f]]
+    set s [idx::div::tran_data $d free]
+    lassign [idx::div::analyse $s] periods swings
+    set st $::idx::div::settle; set n $::idx::div::cycles
+    set want [expr {2.0 / $f}]
+    set loose 1
+    foreach p [lrange $periods $st [expr {$st + $n - 1}]] w [lrange $swings $st [expr {$st + $n - 1}]] {
+        if {$p eq "" || abs($p - $want) > 0.1 * $want || $w < $::idx::div::minswing} { set loose 0 }
+    }
+    lassign [idx::div::divides $s $f] ok why
+    lassign [idx::div::divides [idx::div::tran_data $d clocked] $f] okc whyc
+    if {$loose && !$ok && $okc} {
+        idx::say [format "sens lock: caught: no clock swing at %.2f GHz: periods within 10 %% and full swing, but %s; the nominal clock there divides" [expr {$f / 1e9}] $why]
+        return
+    }
+    idx::die [format "sens lock: NOT as required at %.2f GHz: free-running periods and swing pass the loose criterion: %d, divides: %d (%s), clocked divides: %d (%s)" [expr {$f / 1e9}] $loose $ok $why $okc $whyc]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set what [lindex $argv 0]
+    set cells [lrange $argv 1 end]
+    idx::kit
+    foreach c $cells { idx::cdir $c }
+    switch -- $what {
+        run    { if {![llength $cells]} { idx::die "usage: tclsh tcl/sens.tcl run CELL..." }; idx::sens::run $cells }
+        report { if {![llength $cells]} { idx::die "usage: tclsh tcl/sens.tcl report CELL..." }; idx::sens::report $cells }
+        lock   { idx::sens::lock }
+        default { idx::die "usage: tclsh tcl/sens.tcl run|report CELL... | lock" }
+    }
+}
