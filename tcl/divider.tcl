@@ -136,7 +136,9 @@ proc idx::div::kick {cell els way dur} {
 # CKN its complement; PHASE 270 (default) starts CK at its lowest (the
 # master holding), so CK rises through CKN at 1/4 of a period and then
 # every 1/FIN. SHAPE square: the same crossings, ck_edge ps linear edges
-# centred on them (PHASE 90 or 270: CK starts high or low).
+# centred on them (PHASE 90 or 270: CK starts high or low; 0: both inputs
+# start at the common mode and CK first rises from there, a balanced start
+# that lets a damaged copy find its operating point).
 proc idx::div::ckdrive {cell vcc fin tstop {shape sine} {amp ""} {phase 270} {ckoff ""}} {
     if {$amp eq ""} { set amp [idx::p ck_amp] }
     if {$ckoff eq ""} { set ckoff [idx::ck_off $cell] }
@@ -145,25 +147,27 @@ proc idx::div::ckdrive {cell vcc fin tstop {shape sine} {amp ""} {phase 270} {ck
         return "VCK ck 0 SIN($vcm $amp $fin 0 0 $phase)\nVCKN ckn 0 SIN($vcm $amp $fin 0 0 [expr {($phase + 180) % 360}])"
     }
     if {$shape ne "square"} { idx::die "divider: clock shape '$shape' unknown (allowed: sine, square)" }
-    if {$phase ni {90 270}} { idx::die "divider: a square clock starts high (phase 90) or low (270), not $phase" }
+    if {$phase ni {0 90 270}} { idx::die "divider: a square clock starts high (phase 90), low (270) or balanced (0), not $phase" }
     set per [expr {1.0 / $fin}]
     set r [expr {[idx::p ck_edge] * 1e-12}]
     set hi [expr {$vcm + $amp}]; set lo [expr {$vcm - $amp}]
     set v [expr {$phase == 90 ? $hi : $lo}]
-    set a [list 0 $v]; set b [list 0 [expr {2 * $vcm - $v}]]
+    set v0 [expr {$phase == 0 ? $vcm : $v}]
+    set a [list 0 $v0]; set b [list 0 [expr {2 * $vcm - $v0}]]
     # CK crosses the common mode at 1/4 of a period and every half period on
     for {set t [expr {$per / 4}]} {$t < $tstop} {set t [expr {$t + $per / 2}]} {
         set w [expr {$v == $hi ? $lo : $hi}]
-        lappend a [expr {$t - $r / 2}] $v [expr {$t + $r / 2}] $w
-        lappend b [expr {$t - $r / 2}] [expr {2 * $vcm - $v}] [expr {$t + $r / 2}] [expr {2 * $vcm - $w}]
+        lappend a [expr {$t - $r / 2}] $v0 [expr {$t + $r / 2}] $w
+        lappend b [expr {$t - $r / 2}] [expr {2 * $vcm - $v0}] [expr {$t + $r / 2}] [expr {2 * $vcm - $w}]
         set v $w
+        set v0 $w
     }
     return "VCK ck 0 PWL([join $a])\nVCKN ckn 0 PWL([join $b])"
 }
 
 # topts ARGS -> the options of a transient (see tran_run) with defaults.
 proc idx::div::topts {argl} {
-    set o [dict create vcc "" ck sine amp "" ckoff "" ncyc "" start logic vce 0 tmax "" rshunt 1e9]
+    set o [dict create vcc "" ck sine amp "" ckoff "" phase 270 ncyc "" start logic vce 0 tmax "" rshunt 1e9]
     foreach {k v} $argl {
         set k [string range $k 1 end]
         if {![dict exists $o $k]} { idx::die "divider: transient option -$k unknown (allowed: -[join [dict keys $o] { -}])" }
@@ -173,14 +177,16 @@ proc idx::div::topts {argl} {
 }
 
 # tran_run DIR NAME CORNER VIEW CELL FIN [-vcc V] [-ck sine|square|dc]
-#   [-amp A] [-ckoff C] [-ncyc N] [-start logic|balanced] [-vce 1] [-tmax S]
-#   [-rshunt R]:
+#   [-amp A] [-ckoff C] [-phase P] [-ncyc N] [-start logic|balanced] [-vce 1]
+#   [-tmax S] [-rshunt R]:
 # the deck of one transient (for idx::spice_par); its samples are read by
 # tran_data. -ck dc: both clock inputs at the common mode after a small
 # kick (the divider oscillates by itself). -start logic (default): the
 # clock starts low and a kick sets the master's state in the first
 # quarter period (at most 30 ps); balanced: no kick (the divider starts at
 # its metastable point; the damage case of the steady-state proof).
+# -phase: CK's starting phase (ckdrive; 0 starts both inputs at the common
+# mode: a damaged copy, tests/damage.tcl, finds its operating point only so).
 # -vce 1: the largest terminal VCE of every npn13G2 after the settling
 # cycles, measured as vmaxI (I: the npns order).
 proc idx::div::tran_run {dir name corner view cell fin args} {
@@ -198,7 +204,7 @@ proc idx::div::tran_run {dir name corner view cell fin args} {
         set drive "VCK ck 0 PWL(0 [expr {$vcm + 0.05}] 5p $vcm)\nVCKN ckn 0 $vcm"
     } else {
         set tstop [expr {2.0 * $ncyc / $fin}]
-        set drive [ckdrive $cell $vcc $fin $tstop $ck $amp 270 $ckoff]
+        set drive [ckdrive $cell $vcc $fin $tstop $ck $amp $phase $ckoff]
         if {$start eq "logic"} { set ns [kick $cell $els 1 [expr {min(30e-12, 0.25 / $fin)}]] }
     }
     # 100 steps an input period, kept within 0.2..2 ps (1 ps for the VCE

@@ -9,7 +9,7 @@ namespace eval idx {
         idx_rload  {rl_w 2.0 rl_l 1.24 rl_target 200.0} \
         idx_tail   {nx 1 re_w 1.0 re_l 5.0 itail 1.5} \
         idx_pair   {nx 1} \
-        idx_latch  {nx 1 nx_tail 2 rl_w 1.4 rl_l 1.24 re_w 3.0 re_l 11.5 itail 2.6} \
+        idx_latch  {nx 1 nx_tail 2 rl_w 1.4 rl_l 1.24 re_w 3.0 re_l 11.5 itail 2.6 rbl_w 0.5 rbl_l 4.8} \
         idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
         idx_ef     {nx 1 rs_w 1.4 rs_l 5.25 rc_w 4.0 rc_l 0.5} \
         idx_bias   {rb_w 2.0 rb_l 10.2 ibias 1.5} \
@@ -24,6 +24,12 @@ namespace eval idx {
         idx_latch_rd {} \
         idx_div2_rd  {ck_off 1.19 vce_fhi 20} \
     ]
+    # idx_latch rbl_w x rbl_l: the bleed (rppd, about 2.6 kohm at typ)
+    # between the pass and storage pairs' emitter nodes SP and SS. Without
+    # it the pair the clock holds off floats up to about 0.5 V below the
+    # data level, and its clock transistor's static VCE reaches 1.35-1.39 V
+    # (BVCEO 1.4 V); the bleed keeps about 45 uA (under 2 % of the tail) in
+    # the off pair, so its node sits about 0.1 V above the active one.
     # idx_ef rc_w x rc_l: the follower's collector resistor (rppd, about
     # 50 ohm at typ with its heads): its collector sits about 0.1 V under
     # VCC, so the follower's VCE stays under 1.35 V when its input is low.
@@ -88,6 +94,8 @@ namespace eval idx {
         rb_l {0.5 100 "rppd length"} \
         rc_w {0.5 100 "rppd width"} \
         rc_l {0.5 100 "rppd length"} \
+        rbl_w {0.5 100 "rppd width"} \
+        rbl_l {0.5 100 "rppd length"} \
         gap  {1.44 100 "storage-pair guard-ring clearance"} \
         paths {2 2 "current paths (the layout routes two)"} \
         ck_off {0.9 1.5 "clock common mode below VCC, V"} \

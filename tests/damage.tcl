@@ -159,12 +159,15 @@ proc cut_stops {name m top what} {
     source [file join $idx::root tcl divider.tcl]
     set runs {}
     foreach v [list $d/$top.rc.spice ext] tag {cut intact} {
-        lappend runs [idx::div::tran_run $d div_$tag typ $v $top 2e9 "" sine 10]
+        # a square clock (a 2 GHz sine's slow crossings let the intact
+        # divider's output glitch) whose inputs start at the common mode:
+        # the cut copy finds no operating point with CK starting low or
+        # high (ngspice stops at the initial timepoint); tran_run's kick
+        # sets the master's state
+        lappend runs [idx::div::tran_run $d div_$tag typ $v $top 2e9 -ck square -phase 0 -ncyc 10]
     }
     idx::spice_par $d $runs
-    # the clock starts swinging a quarter period in (tcl/divider.tcl
-    # ckdrive); before that a divider oscillates freely (idx_div2 near
-    # 30 GHz): read from half a period on, 2 settling cycles, 5 counted
+    # read from half a period on, 2 settling cycles, 5 counted
     set from [expr {0.5 / 2e9}]
     foreach tag {cut intact} {
         set s {}

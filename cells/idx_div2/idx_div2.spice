@@ -25,6 +25,9 @@ XMQS1 MQN MQ MSS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XMQS2 MQ MQN MSS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XMQC1 MSP CK MT VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XMQC2 MSS CKN MT VEE npn13G2 Nx=1 we=0.07u le=0.9u
+* bleed between the emitter nodes: the off pair keeps about 45 uA, so the
+* off clock transistor's static VCE stays under 1.35 V (BVCEO 1.4 V)
+XMRBL MSP MSS VEE rppd w=0.5u l=4.8u
 XMQT MT BIAS MTE VEE npn13G2 Nx=2 we=0.07u le=0.9u
 XMRE MTE VEE VEE rsil w=3u l=11.5u
 * slave latch: D = MQ, DN = MQN, clocked by CKN, out SQ/SQN
@@ -38,6 +41,8 @@ XSQS1 SQN SQ SSS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSQS2 SQ SQN SSS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSQC1 SSP CKN ST VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XSQC2 SSS CK ST VEE npn13G2 Nx=1 we=0.07u le=0.9u
+* bleed (as the master's)
+XSRBL SSP SSS VEE rppd w=0.5u l=4.8u
 XSQT ST BIAS STE VEE npn13G2 Nx=2 we=0.07u le=0.9u
 XSRE STE VEE VEE rsil w=3u l=11.5u
 * output emitter followers (idx_ef), each with its collector resistor

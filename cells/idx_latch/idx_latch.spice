@@ -18,6 +18,10 @@ XSQ2 Q QN SS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 * clock pair steers the tail current to the pass (CK) or storage (CKN) pair
 XCQ1 SP CK T VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XCQ2 SS CKN T VEE npn13G2 Nx=1 we=0.07u le=0.9u
+* bleed: keeps about 45 uA in the pair the clock holds off, so its emitter
+* node stays about 0.1 V above the other and the off clock transistor's
+* static VCE under 1.35 V (BVCEO 1.4 V)
+XRBL SP SS VEE rppd w=0.5u l=4.8u
 * tail source on the shared bias line: two emitters and an rsil with about the
 * bias reference's emitter current density and drop, so the tail follows the
 * reference in proportion (2.6 mA)

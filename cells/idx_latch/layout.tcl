@@ -23,6 +23,9 @@
 # SP (pass emitters to CQ1) on Metal4 below the emitters, SS (storage
 # emitters to CQ2) on Metal5 at emitter height, T (clock emitters to TQ) on
 # Metal2/Metal3 (2 mA/um), via arrays of 3 x 3 cuts (0.4 mA a cut).
+# The bleed RBL (rppd, SP to SS; tcl/sizes.tcl says why) lies across
+# above the clock pair, each head on a Metal1 riser from a clock
+# collector's leg (CQ1: SP, CQ2: SS): no via, a few um of wire.
 # Transparent while CK is high, holding while CK is low.
 # Pins (Metal2 stubs): CK CKN through the pin band; D DN Q QN from the
 # base strips down to the VEE side (above); VCC VEE BIAS.
@@ -173,6 +176,31 @@ foreach n {CQ1 CQ2 TQ} top {metal4 metal5 metal3} {
     lat_via9 via2 $x $yc
     if {$top ne "metal3"} { lat_via9 via3 $x $yc }
     if {$top eq "metal5"} { lat_via9 via4 $x $yc }
+}
+# bleed: the rppd turned to lie along the row above the clock pair, its
+# heads over the two collector legs. Its SalBlock and EXTBlock reach 0.20
+# below the poly, its pSD 0.18: the poly at 11.64 keeps them 0.33 above
+# the guard rings' pSD (11.11; EXTB.c and pSD.b want 0.31), the SalBlock
+# 1.23 and the poly 1.43 from TRANS (npnG2.d1/d2: 0.90). The left head is
+# SP (CQ1's collector), the right SS (CQ2's); a 0.30 um Metal1 riser
+# (45 uA) from each leg, nothing on Metal2-5.
+set rbw [idx::s idx_latch rbl_w]
+set rbll [idx::s idx_latch rbl_l]
+set ybl 11.64
+idx::lay::dev rppd RBL 0 $ybl [list w $rbw l $rbll guard 0 bar 1 vias 0]
+magic::select cell RBL
+magic::clockwise 90
+set xbl [expr {($X(CQ1) + $X(CQ2)) / 2.0}]
+lassign [magic::box values] b0 c0 b1 c1
+magic::move to [idx::lay::um [expr {$xbl - ($b1 - $b0) / 2.0}]] [idx::lay::um $ybl]
+lassign [magic::box values] b0 c0 b1 c1
+magic::select clear
+foreach n {CQ1 CQ2} xh [list [expr {$b0 + 0.15}] [expr {$b1 - 0.15}]] {
+    # the head (0.30 um of Metal1 at the resistor's end) must lie on the leg
+    if {abs($xh - $X($n)) > $w1 / 2 - 0.15} {
+        error "cells/idx_latch: bleed head at x=$xh misses $n's collector leg (rbl_l too long for the clock pair's pitch)"
+    }
+    idx::lay::rect metal1 [expr {$xh - 0.15}] [expr {$yv1 + 0.50}] [expr {$xh + 0.15}] $c1
 }
 # T: clock emitters joined on Metal2, up to Metal3 at CQ2, east to TQ's
 # collector

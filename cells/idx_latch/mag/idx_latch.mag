@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797438447
+timestamp 1797455420
 << checkpaint >>
 rect -2000 -2252 12752 5948
 << psubdiff >>
@@ -118,6 +118,7 @@ rect 5380 252 5464 1060
 rect 5528 2062 5612 2072
 rect 5528 1060 5538 2062
 rect 5602 1060 5612 2062
+rect 6238 1920 6298 2428
 rect 6688 2062 6772 2072
 rect 5890 1905 6410 1920
 rect 5890 1695 6045 1905
@@ -136,6 +137,7 @@ rect 6688 252 6772 1060
 rect 6836 2062 6920 2072
 rect 6836 1060 6846 2062
 rect 6910 1060 6920 2062
+rect 7310 1920 7370 2428
 rect 7996 2062 8080 2072
 rect 7198 1905 7718 1920
 rect 7198 1695 7353 1905
@@ -422,6 +424,10 @@ use idx_latch_npn13g2_nx1  PQ2
 timestamp 0
 transform 1 0 4842 0 1 1466
 box -630 -626 630 716
+use idx_latch_rppd_w0p5_l4p8  RBL
+timestamp 0
+transform 0 1 6804 -1 0 2378
+box -50 -566 50 566
 use idx_latch_rsil_w3_l11p5  RE
 timestamp 0
 transform 1 0 10266 0 1 1490

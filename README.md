@@ -93,7 +93,7 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | idx_rload | rppd load pair (VCC to OP/ON) | 1 mA drawn from each output at 3.0 V: R within 10 % of 200 ohm (typ), 20 % (slow); the two within 1 % |
 | idx_tail | npn13G2 tail source, rsil degeneration, base on the bias track | base from a replica reference (ideal 1.5 mA into a diode-connected npn13G2 with the same rsil, kit models), T at VCC - 1.7 V, VCC 2.7/3.0/3.3 V: I(T) within 10 % of 1.5 mA |
 | idx_pair | differential pair with joined emitters: the latch's pass, storage and clock pairs | tested inside idx_latch |
-| idx_latch | CML latch: the first paper's master stage (Fig. 8) at a 2.6 mA tail, every device drawn in the cell (pass and storage npn13G2 with two rppd loads per output, clock pair, two-emitter tail source with its rsil) for a small output capacitance (see below) | 5 GHz clock, 10 fF loads: tracks D while CK is high, holds while CK is low (Q - QN beyond 0.2 V), swing 0.32..0.42 V (360 mV stated), CK to Q under 30 ps; tail current with an extracted idx_bias on BIAS within 5 % of 2.6 mA at typ and 25 % at slow, 3.0 V, its range over 2.7..3.3 V reported; the highest tail current over 2.7..3.3 V at typ, slow and fast under the npn13G2 ICMAX of 3.5 mA (a held latch puts all of it through one transistor) |
+| idx_latch | CML latch: the first paper's master stage (Fig. 8) at a 2.6 mA tail, every device drawn in the cell (pass and storage npn13G2 with two rppd loads per output, clock pair, two-emitter tail source with its rsil, an rppd bleed between the two emitter nodes) for a small output capacitance (see below) | 5 GHz clock, 10 fF loads: tracks D while CK is high, holds while CK is low (Q - QN beyond 0.2 V), swing 0.32..0.42 V (360 mV stated), CK to Q under 30 ps; tail current with an extracted idx_bias on BIAS within 5 % of 2.6 mA at typ and 25 % at slow, 3.0 V, its range over 2.7..3.3 V reported; the highest tail current over 2.7..3.3 V at typ, slow and fast under the npn13G2 ICMAX of 3.5 mA (a held latch puts all of it through one transistor) |
 | idx_efbuf | emitter-follower pair with rppd sinks: shifts a CML pair down one VBE | levels, shift 0.75..1.00 V, swing >= 0.28 V at VCC 2.7/3.0/3.3 V, follower VCE < 1.35 V at 3.3 V (BVCEO 1.4 V min less 0.05 V), delay with 20 fF |
 | idx_ef | one emitter follower with its rppd sink (twice idx_efbuf's follower current: 1.9 mA at typ), its input on the VEE side: the divider's output buffer, one at the end of each output net; its collector through an rppd collector resistor (4 x 0.5 um, 50 ohm typ) to VCC, so that with its input at a latch's low level its VCE (swing + VBE: 1.33 V typ, 1.34 V slow at 3.3 V and a 0.41 V swing with the collector on the rail; 1.23 and 1.25 V with the resistor) stays under 1.35 V | two of them as a pair through idx_efbuf's test, the VCE read at the npn13G2's own collector (found in the extracted netlist); its own supply current reported |
 | idx_bias | bias reference: diode-connected npn13G2 with the tail's rsil, fed from VCC by rppd, on the bias track | drives an extracted idx_tail: I(T) within 5 % of 1.5 mA at typ 3.0 V and within 25 % over typ/slow and VCC 2.7..3.3 V (a resistor-fed reference follows the supply: +-15 % from +-10 % VCC alone); V(BIAS) reported |
@@ -122,7 +122,15 @@ The loads stand 0.91 um above the npn13G2 TRANS (the kit's npnG2.d1 asks
 0.90 um), so the legs are as short as the rules allow. Wire widths follow the tail
 current (`idx_latch itail` in tcl/sizes.tcl: 1 mA/um of Metal1, 2 mA/um of
 Metal2-5, 3 x 3 via arrays). SP runs on Metal4 and SS on Metal5
-(`cells/idx_latch/layout.tcl` says where).
+(`cells/idx_latch/layout.tcl` says where). An rppd bleed (`idx_latch rbl_w`
+x `rbl_l`, 0.5 x 4.8 um, about 2.6 kohm) joins SP and SS: the pair the clock
+holds off keeps about 45 uA, so its emitter node no longer floats up to about
+0.5 V below the data level, and the off clock transistor's VCE stays well
+under 1.35 V (idx_div2, RC-extracted, `tcl/divider.tcl vcecheck`: static
+1.350 V without it, 1.137 V with it; transient 1.318 and 1.242 V). It cost
+the divider 1 GHz of maximum toggle rate (typ, extracted: 101 to 100 GHz).
+It lies along the row above the clock pair, its poly 1.43 um from TRANS,
+each head on a Metal1 riser from a clock collector's leg.
 
 ## Results
 
