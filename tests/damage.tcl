@@ -159,10 +159,21 @@ proc cut_stops {name m top what} {
     source [file join $idx::root tcl divider.tcl]
     set runs {}
     foreach v [list $d/$top.rc.spice ext] tag {cut intact} {
-        lappend runs [idx::div::tran_run $d div_$tag typ $v $top 2e9 -ck square -ncyc 10]
+        # a square clock (a 2 GHz sine's slow crossings let the intact
+        # divider's output glitch) whose inputs start at the common mode:
+        # the cut copy finds no operating point with CK starting low or
+        # high (ngspice stops at the initial timepoint); tran_run's kick
+        # sets the master's state
+        lappend runs [idx::div::tran_run $d div_$tag typ $v $top 2e9 -ck square -phase 0 -ncyc 10]
     }
     idx::spice_par $d $runs
-    foreach tag {cut intact} { set S($tag) [idx::div::tran_data $d div_$tag] }
+    # read from half a period on, 2 settling cycles, 5 counted
+    set from [expr {0.5 / 2e9}]
+    foreach tag {cut intact} {
+        set s {}
+        foreach {t vd vo} [idx::div::tran_data $d div_$tag] { if {$t >= $from} { lappend s $t $vd $vo } }
+        set S($tag) $s
+    }
     lassign [idx::div::divides $S(cut) 2e9 "" 2 5] cut why
     lassign [idx::div::divides $S(intact) 2e9 "" 2 5] intact
     if {$n eq "FAIL" && $k eq "FAIL" && !$cut && $intact} {
