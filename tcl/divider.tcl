@@ -349,45 +349,59 @@ proc idx::div::bisect {label lo hi res test} {
 }
 
 # toggle CELL CORNER VIEW [LO HI]: the highest fin (GHz) that divides, by
-# bisection between LO and HI (default 10 and 200 GHz) to 1 GHz; then the
-# proofs (proofs below). Writes toggle_CORNER_VIEW.result.
+# bisection between LO and HI (default 10 and 200 GHz) to 1 GHz, then made
+# the steady-state maximum with no hole under it (proofs). Writes
+# toggle_CORNER_VIEW.result and the proofs' record toggle_CORNER_VIEW.txt.
 proc idx::div::toggle {cell corner view {lo 10} {hi 200}} {
     set d [idx::bdir $cell div]
     set f [bisect "toggle $cell $corner $view" $lo $hi 1 [list apply {{d cell corner view f} {
         idx::div::divides [idx::div::tran $d tg_${corner}_${view} $corner $view $cell $f] $f
     }} $d $cell $corner $view]]
-    set pr [proofs $cell $corner $view $f 1 $lo]
+    lassign [proofs $cell $corner $view $f 1 $lo] f pr
     idx::spit [file join $d toggle_${corner}_${view}.txt] "[join $pr \n]\n"
     idx::spit [file join $d toggle_${corner}_${view}.result] "fmax_${corner}_${view} [format %.0f $f]\n"
     return $f
 }
 
-# proofs CELL CORNER VIEW F RES LO [NAME]: a maximum F (GHz, to RES) read
-# in the steady state and with no hole under it: (1) the settling window is
-# long enough: F and F + RES give the same verdicts (divides, fails) with
-# settle_proof settling cycles; (2) every one of ngrid frequencies from LO
-# to F divides. Dies naming what fails; returns the lines of its record.
+# proofs CELL CORNER VIEW F RES LO [TAG] [EXTRA]: a maximum F (GHz, to
+# RES) read in the steady state and with no hole under it. (1) The
+# settling window is long enough: with settle_proof settling cycles, F
+# divides and F + RES does not; where they disagree with the bisection's
+# verdicts, F moves by RES until they hold (the steady-state maximum; each
+# move recorded). (2) Every one of ngrid frequencies from LO to F divides.
+# Dies naming what fails; returns {F lines-of-its-record}.
 proc idx::div::proofs {cell corner view f res lo {tag toggle} {extra {}}} {
     variable settle_proof; variable cycles; variable ngrid
     set d [idx::bdir $cell div]
     set long [expr {$settle_proof + $cycles + 2}]
-    set runs {}
-    set fs [list [expr {$f * 1e9}] [expr {($f + $res) * 1e9}]]
-    foreach fv $fs k {at over} {
-        lappend runs [tran_run $d pf_${tag}_${corner}_${view}_$k $corner $view $cell $fv -ncyc $long {*}$extra]
+    set lines {}
+    set f0 $f
+    for {set k 0} {$k < 6} {incr k} {
+        set runs {}
+        set fs [list [expr {$f * 1e9}] [expr {($f + $res) * 1e9}]]
+        foreach fv $fs t {at over} {
+            lappend runs [tran_run $d pf_${tag}_${corner}_${view}_$t $corner $view $cell $fv -ncyc $long {*}$extra]
+        }
+        idx::spice_par $d $runs
+        set v {}
+        foreach fv $fs t {at over} {
+            lassign [divides [tran_data $d pf_${tag}_${corner}_${view}_$t] $fv "" $settle_proof] ok why
+            lappend lines [format "steady state: %g GHz with %d settling cycles: %s (%s)" [expr {$fv / 1e9}] $settle_proof [expr {$ok ? "divides" : "fails"}] $why]
+            lappend v $ok
+        }
+        lassign $v okf oko
+        if {$okf && !$oko} break
+        set f [expr {$okf ? $f + $res : $f - $res}]
+        lappend lines "the maximum moves to $f GHz"
     }
+    if {$k == 6} { idx::die "$tag $cell $corner $view: no steady-state maximum within 6 steps of $f0 GHz: [join $lines {; }]" }
     set grid {}
     for {set i 0} {$i < $ngrid} {incr i} { lappend grid [expr {$lo + ($f - $lo) * $i / double($ngrid)}] }
+    set runs {}
     set i 0
     foreach g $grid { lappend runs [tran_run $d pf_${tag}_${corner}_${view}_g$i $corner $view $cell [expr {$g * 1e9}] {*}$extra]; incr i }
     idx::spice_par $d $runs
-    set lines {}
     set bad {}
-    foreach fv $fs k {at over} want {1 0} {
-        lassign [divides [tran_data $d pf_${tag}_${corner}_${view}_$k] $fv "" $settle_proof] ok why
-        lappend lines [format "steady state: %g GHz with %d settling cycles: %s (%s)" [expr {$fv / 1e9}] $settle_proof [expr {$ok ? "divides" : "fails"}] $why]
-        if {$ok != $want} { lappend bad [lindex $lines end] }
-    }
     set i 0
     foreach g $grid {
         lassign [divides [tran_data $d pf_${tag}_${corner}_${view}_g$i] [expr {$g * 1e9}]] ok why
@@ -396,10 +410,10 @@ proc idx::div::proofs {cell corner view f res lo {tag toggle} {extra {}}} {
         incr i
     }
     if {[llength $bad]} {
-        idx::die "$tag $cell $corner $view: the maximum $f GHz is not proven: [join $bad {; }]"
+        idx::die "$tag $cell $corner $view: a hole under the maximum $f GHz: [join $bad {; }]"
     }
-    idx::say "$tag $cell $corner $view: $f GHz in the steady state ($settle_proof settling cycles agree at $f and [expr {$f + $res}] GHz), no hole in $ngrid frequencies from $lo GHz"
-    return $lines
+    idx::say "$tag $cell $corner $view: $f GHz in the steady state ($settle_proof settling cycles: $f divides, [expr {$f + $res}] does not[expr {$f != $f0 ? "; the bisection read $f0" : ""}]), no hole in $ngrid frequencies from $lo GHz"
+    return [list $f $lines]
 }
 
 # scaled VALUE K: a SPICE capacitance value times K ("1.5f" x 0.4 -> 0.6f).
@@ -452,7 +466,7 @@ proc idx::div::attr {cell group {scale ""} {corner ""}} {
     set f [bisect "attr $cell $group ($n capacitors x $scale, $corner)" 10 200 1 [list apply {{d cell nl tag corner f} {
         idx::div::divides [idx::div::tran $d at_$tag $corner $nl $cell $f] $f
     }} $d $cell $nl $tag $corner]]
-    set pr [proofs $cell $corner $nl $f 1 10 attr_$tag]
+    lassign [proofs $cell $corner $nl $f 1 10 attr_$tag] f pr
     idx::spit [file join $d attr_$tag.txt] "[join $pr \n]\n"
     idx::spit [file join $d attr_$tag.result] "fmax_attr_$tag [format %.0f $f]\n"
     return $f
