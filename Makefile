@@ -6,7 +6,7 @@ FLOW  := tclsh tcl/flow.tcl
 B     := build
 
 # Row cells, in dependency order (tcl/sizes.tcl says which cell uses which).
-LIBCELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_ef idx_bias idx_div2
+LIBCELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_bleed idx_latch idx_efbuf idx_ef idx_bias idx_div2
 # the rival dividers of issue 8 and their own leaf cells (not in the Liberty views)
 RIVALS := idx_latch_row idx_div2_row idx_pair_sp idx_latch_sp idx_div2_sp idx_latch_cs idx_div2_cs idx_latch_rd idx_div2_rd
 CELLS := $(LIBCELLS) $(RIVALS)

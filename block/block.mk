@@ -2,7 +2,7 @@
 # merged with the cells' GDS, the kit's DRC and LVS (block/flow.tcl).
 # Included from the Makefile; `make block` runs it alone and refreshes
 # reports/block.md.
-BLOCK_CELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_bias
+BLOCK_CELLS := idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_bleed idx_latch idx_efbuf idx_bias
 BLOCK_SRC   := block/block.tcl block/flow.tcl block/netlist.tcl block/merge.py block/vias.lef \
                block/idx_block.v lef/idivex.lef tcl/flow.tcl tcl/pitch.tcl tcl/spiceflat.tcl
 

@@ -17,7 +17,7 @@ namespace eval idx::blk {
     variable top idx_block
     variable netlist [file join $idx::root block idx_block.v]
     # the row cells whose GDS the merge takes
-    variable cells {idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_latch idx_efbuf idx_bias}
+    variable cells {idx_tap idx_fill_1 idx_fill_4 idx_rload idx_tail idx_pair idx_bleed idx_latch idx_efbuf idx_bias}
     # nets that carry a tail current (non-default rule "tail" in block/block.tcl)
     variable tailnets {MQ MQN MSP MSS MT}
     # TopMetal1 strap width (um)
@@ -296,8 +296,8 @@ proc idx::blk::report {drc lvs total pr} {
     set r {}
     lappend r "# Idivex block (issue 6): OpenROAD place and route, merged GDS, DRC and LVS" ""
     lappend r "Written by \`make block\` (block/flow.tcl). Netlist block/idx_block.v: a static divide-by-2"
-    lappend r "whose master latch is built in the rows from idx_rload, three idx_pair and idx_tail, the"
-    lappend r "slave an idx_latch, idx_efbuf on the master's output, idx_bias; taps and fill added by"
+    lappend r "whose master latch is built in the rows from idx_rload, three idx_pair, idx_tail and"
+    lappend r "idx_bleed, the slave an idx_latch, idx_efbuf on the master's output, idx_bias; taps and fill added by"
     lappend r "OpenROAD. Figures measured on the routed DEF (build/block/idx_block.def) and merged GDS."
     lappend r "" "| item | value |" "|---|---|"
     lappend r "| die | [format %.2f $dw] x [format %.2f $dh] um = [format %.1f [expr {$dw * $dh}]] um2 |"

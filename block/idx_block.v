@@ -1,7 +1,8 @@
 // Idivex block for issue 6: a static divide-by-2 built in rows and placed
 // and routed by OpenROAD (block/block.tcl).
-//   master latch: built from row cells (idx_rload, three idx_pair, idx_tail),
-//     wired by the router exactly as inside idx_latch (cells/idx_latch);
+//   master latch: built from row cells (idx_rload, three idx_pair, idx_tail,
+//     idx_bleed), wired by the router as inside idx_latch (cells/idx_latch),
+//     with the rival latches' bleed resistor between MSP and MSS;
 //     transparent while CK > CKN, D = SQN, DN = SQ, out MQ/MQN
 //   slave latch: idx_latch clocked by CKN, D = MQ, DN = MQN, out SQ/SQN
 //   output: idx_efbuf on MQ/MQN, OUTP/OUTN
@@ -19,6 +20,9 @@ module idx_block (CK, CKN, OUTP, OUTN);
   idx_pair  ml_pass  (.B1(SQN), .C1(MQN), .B2(SQ),  .C2(MQ),  .E(MSP));
   idx_pair  ml_store (.B1(MQ),  .C1(MQN), .B2(MQN), .C2(MQ),  .E(MSS));
   idx_pair  ml_clock (.B1(CK),  .C1(MSP), .B2(CKN), .C2(MSS), .E(MT));
+  // bleed: keeps a small current in the pair the clock holds off, so its
+  // emitter node does not float up (cells/idx_bleed)
+  idx_bleed ml_bleed (.A(MSP), .B(MSS));
   idx_tail  ml_tail  (.T(MT));
 
   // slave latch

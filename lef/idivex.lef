@@ -269,6 +269,55 @@ MACRO idx_pair
         RECT 1.380 3.790 15.900 6.720 ;
   END
 END idx_pair
+MACRO idx_bleed
+  CLASS CORE ;
+  FOREIGN idx_bleed ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.920 BY 18.480 ;
+  SYMMETRY X ;
+  SITE IdivexSite ;
+  PIN VCC
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 17.220 1.920 19.740 ;
+    END
+  END VCC
+  PIN VEE
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -1.260 1.920 1.260 ;
+    END
+  END VEE
+  PIN BIAS
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 2.940 1.920 3.780 ;
+    END
+  END BIAS
+  PIN A
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.270 10.940 0.690 17.640 ;
+    END
+  END A
+  PIN B
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.230 11.000 1.650 17.640 ;
+    END
+  END B
+  OBS
+      LAYER GatPoly ;
+        RECT 0.360 0.190 1.560 16.660 ;
+      LAYER Metal1 ;
+        RECT 0.270 10.940 1.650 16.720 ;
+  END
+END idx_bleed
 MACRO idx_latch
   CLASS CORE ;
   FOREIGN idx_latch ;
@@ -486,7 +535,7 @@ MACRO idx_ef
   END IN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 12.600 10.910 ;
+        RECT 0.360 0.190 12.600 12.480 ;
       LAYER Metal1 ;
         RECT 2.820 1.440 11.480 17.040 ;
       LAYER Metal2 ;
@@ -636,28 +685,28 @@ MACRO idx_latch_row
   CLASS CORE ;
   FOREIGN idx_latch_row ;
   ORIGIN 0.000 0.000 ;
-  SIZE 70.560 BY 18.480 ;
+  SIZE 72.480 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 70.560 19.740 ;
+        RECT 0.000 17.220 72.480 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 70.560 1.260 ;
+        RECT 0.000 -1.260 72.480 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 70.560 3.780 ;
+        RECT 0.000 2.940 72.480 3.780 ;
     END
   END BIAS
   PIN D
@@ -681,7 +730,7 @@ MACRO idx_latch_row
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 43.950 3.790 44.370 17.640 ;
+        RECT 45.870 3.790 46.290 17.640 ;
     END
   END CK
   PIN CKN
@@ -689,7 +738,7 @@ MACRO idx_latch_row
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 59.310 3.790 59.730 17.640 ;
+        RECT 61.230 3.790 61.650 17.640 ;
     END
   END CKN
   PIN Q
@@ -712,45 +761,45 @@ MACRO idx_latch_row
   END QN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 70.200 16.920 ;
+        RECT 0.360 0.190 72.120 16.920 ;
       LAYER Metal1 ;
-        RECT 0.540 1.440 69.260 17.040 ;
+        RECT 0.540 1.440 71.180 17.040 ;
       LAYER Metal2 ;
         RECT 10.020 3.580 24.540 17.640 ;
-        RECT 25.380 3.580 43.740 17.640 ;
-        RECT 44.580 3.580 59.100 17.640 ;
-        RECT 59.940 3.580 69.210 17.640 ;
-        RECT 9.810 3.050 69.210 3.580 ;
+        RECT 25.380 3.580 45.660 17.640 ;
+        RECT 46.500 3.580 61.020 17.640 ;
+        RECT 61.860 3.580 71.130 17.640 ;
+        RECT 9.810 3.050 71.130 3.580 ;
       LAYER Metal3 ;
-        RECT 0.590 11.760 64.690 17.640 ;
+        RECT 0.590 11.760 66.610 17.640 ;
   END
 END idx_latch_row
 MACRO idx_div2_row
   CLASS BLOCK ;
   FOREIGN idx_div2_row ;
   ORIGIN 0.000 0.000 ;
-  SIZE 181.440 BY 18.480 ;
+  SIZE 185.280 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 181.440 19.740 ;
+        RECT 0.000 17.220 185.280 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 181.440 1.260 ;
+        RECT 0.000 -1.260 185.280 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 181.440 3.780 ;
+        RECT 0.000 2.940 185.280 3.780 ;
     END
   END BIAS
   PIN CK
@@ -773,35 +822,35 @@ MACRO idx_div2_row
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 95.580 7.030 96.420 17.640 ;
+        RECT 97.500 7.030 98.340 17.640 ;
     END
   END OUTP
   PIN OUTN
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 97.980 7.030 98.820 17.640 ;
+        RECT 99.900 7.030 100.740 17.640 ;
     END
   END OUTN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 181.080 16.920 ;
+        RECT 0.360 0.190 184.920 16.920 ;
       LAYER Metal1 ;
-        RECT 3.360 1.440 177.260 17.040 ;
+        RECT 3.360 1.440 181.100 17.040 ;
       LAYER Metal2 ;
         RECT 3.400 3.580 26.460 17.640 ;
         RECT 27.300 3.580 41.820 17.640 ;
-        RECT 42.660 6.820 95.370 17.640 ;
-        RECT 96.630 6.820 97.770 17.640 ;
-        RECT 99.030 6.820 177.210 17.640 ;
-        RECT 42.660 3.580 177.210 6.820 ;
-        RECT 3.400 1.560 177.210 3.580 ;
+        RECT 42.660 6.820 97.290 17.640 ;
+        RECT 98.550 6.820 99.690 17.640 ;
+        RECT 100.950 6.820 181.050 17.640 ;
+        RECT 42.660 3.580 181.050 6.820 ;
+        RECT 3.400 1.560 181.050 3.580 ;
       LAYER Metal3 ;
-        RECT 21.710 11.760 172.690 17.640 ;
+        RECT 21.710 11.760 176.530 17.640 ;
       LAYER Metal4 ;
-        RECT 26.630 11.300 167.770 17.470 ;
+        RECT 26.630 11.300 171.610 17.470 ;
       LAYER Metal5 ;
-        RECT 26.630 11.300 167.770 17.050 ;
+        RECT 26.630 11.300 171.610 17.050 ;
   END
 END idx_div2_row
 MACRO idx_pair_sp
@@ -886,28 +935,28 @@ MACRO idx_latch_sp
   CLASS CORE ;
   FOREIGN idx_latch_sp ;
   ORIGIN 0.000 0.000 ;
-  SIZE 72.960 BY 18.480 ;
+  SIZE 74.880 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 72.960 19.740 ;
+        RECT 0.000 17.220 74.880 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 72.960 1.260 ;
+        RECT 0.000 -1.260 74.880 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 72.960 3.780 ;
+        RECT 0.000 2.940 74.880 3.780 ;
     END
   END BIAS
   PIN D
@@ -931,7 +980,7 @@ MACRO idx_latch_sp
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 46.350 3.790 46.770 17.640 ;
+        RECT 48.270 3.790 48.690 17.640 ;
     END
   END CK
   PIN CKN
@@ -939,7 +988,7 @@ MACRO idx_latch_sp
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 61.710 3.790 62.130 17.640 ;
+        RECT 63.630 3.790 64.050 17.640 ;
     END
   END CKN
   PIN Q
@@ -962,45 +1011,45 @@ MACRO idx_latch_sp
   END QN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 72.600 16.920 ;
+        RECT 0.360 0.190 74.520 16.920 ;
       LAYER Metal1 ;
-        RECT 0.540 1.440 71.660 17.040 ;
+        RECT 0.540 1.440 73.580 17.040 ;
       LAYER Metal2 ;
         RECT 10.020 3.580 24.540 17.640 ;
-        RECT 25.380 3.580 46.140 17.640 ;
-        RECT 46.980 3.580 61.500 17.640 ;
-        RECT 62.340 3.580 71.610 17.640 ;
-        RECT 9.810 3.050 71.610 3.580 ;
+        RECT 25.380 3.580 48.060 17.640 ;
+        RECT 48.900 3.580 63.420 17.640 ;
+        RECT 64.260 3.580 73.530 17.640 ;
+        RECT 9.810 3.050 73.530 3.580 ;
       LAYER Metal3 ;
-        RECT 0.590 11.760 67.090 17.640 ;
+        RECT 0.590 11.760 69.010 17.640 ;
   END
 END idx_latch_sp
 MACRO idx_div2_sp
   CLASS BLOCK ;
   FOREIGN idx_div2_sp ;
   ORIGIN 0.000 0.000 ;
-  SIZE 186.240 BY 18.480 ;
+  SIZE 190.080 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 186.240 19.740 ;
+        RECT 0.000 17.220 190.080 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 186.240 1.260 ;
+        RECT 0.000 -1.260 190.080 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 186.240 3.780 ;
+        RECT 0.000 2.940 190.080 3.780 ;
     END
   END BIAS
   PIN CK
@@ -1023,63 +1072,63 @@ MACRO idx_div2_sp
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 97.980 7.030 98.820 17.640 ;
+        RECT 99.900 7.030 100.740 17.640 ;
     END
   END OUTP
   PIN OUTN
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 100.380 7.030 101.220 17.640 ;
+        RECT 102.300 7.030 103.140 17.640 ;
     END
   END OUTN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 185.880 16.920 ;
+        RECT 0.360 0.190 189.720 16.920 ;
       LAYER Metal1 ;
-        RECT 3.360 1.440 182.060 17.040 ;
+        RECT 3.360 1.440 185.900 17.040 ;
       LAYER Metal2 ;
         RECT 3.400 3.580 26.460 17.640 ;
         RECT 27.300 3.580 41.820 17.640 ;
-        RECT 42.660 6.820 97.770 17.640 ;
-        RECT 99.030 6.820 100.170 17.640 ;
-        RECT 101.430 6.820 182.010 17.640 ;
-        RECT 42.660 3.580 182.010 6.820 ;
-        RECT 3.400 1.560 182.010 3.580 ;
+        RECT 42.660 6.820 99.690 17.640 ;
+        RECT 100.950 6.820 102.090 17.640 ;
+        RECT 103.350 6.820 185.850 17.640 ;
+        RECT 42.660 3.580 185.850 6.820 ;
+        RECT 3.400 1.560 185.850 3.580 ;
       LAYER Metal3 ;
-        RECT 21.710 11.760 177.490 17.640 ;
+        RECT 21.710 11.760 181.330 17.640 ;
       LAYER Metal4 ;
-        RECT 26.630 11.300 172.570 17.470 ;
+        RECT 26.630 11.300 176.410 17.470 ;
       LAYER Metal5 ;
-        RECT 26.630 11.300 172.570 17.050 ;
+        RECT 26.630 11.300 176.410 17.050 ;
   END
 END idx_div2_sp
 MACRO idx_latch_cs
   CLASS CORE ;
   FOREIGN idx_latch_cs ;
   ORIGIN 0.000 0.000 ;
-  SIZE 141.120 BY 18.480 ;
+  SIZE 144.960 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 141.120 19.740 ;
+        RECT 0.000 17.220 144.960 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 141.120 1.260 ;
+        RECT 0.000 -1.260 144.960 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 141.120 3.780 ;
+        RECT 0.000 2.940 144.960 3.780 ;
     END
   END BIAS
   PIN D
@@ -1103,7 +1152,7 @@ MACRO idx_latch_cs
     ANTENNAGATEAREA 11.143600 ;
     PORT
       LAYER Metal2 ;
-        RECT 43.950 3.790 44.370 17.640 ;
+        RECT 45.870 3.790 46.290 17.640 ;
     END
   END CK
   PIN CKN
@@ -1111,7 +1160,7 @@ MACRO idx_latch_cs
     ANTENNAGATEAREA 11.143600 ;
     PORT
       LAYER Metal2 ;
-        RECT 59.310 3.790 59.730 17.640 ;
+        RECT 61.230 3.790 61.650 17.640 ;
     END
   END CKN
   PIN Q
@@ -1134,45 +1183,45 @@ MACRO idx_latch_cs
   END QN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 140.760 16.920 ;
+        RECT 0.360 0.190 144.600 16.920 ;
       LAYER Metal1 ;
-        RECT 0.540 1.440 140.580 17.040 ;
+        RECT 0.540 1.440 144.420 17.040 ;
       LAYER Metal2 ;
         RECT 10.020 3.580 24.540 17.640 ;
-        RECT 25.380 3.580 43.740 17.640 ;
-        RECT 44.580 3.580 59.100 17.640 ;
-        RECT 59.940 3.580 140.580 17.640 ;
-        RECT 9.410 0.330 140.580 3.580 ;
+        RECT 25.380 3.580 45.660 17.640 ;
+        RECT 46.500 3.580 61.020 17.640 ;
+        RECT 61.860 3.580 144.420 17.640 ;
+        RECT 9.410 0.330 144.420 3.580 ;
       LAYER Metal3 ;
-        RECT 0.590 11.760 140.530 17.640 ;
+        RECT 0.590 11.760 144.370 17.640 ;
   END
 END idx_latch_cs
 MACRO idx_div2_cs
   CLASS BLOCK ;
   FOREIGN idx_div2_cs ;
   ORIGIN 0.000 0.000 ;
-  SIZE 322.560 BY 18.480 ;
+  SIZE 330.240 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 322.560 19.740 ;
+        RECT 0.000 17.220 330.240 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 322.560 1.260 ;
+        RECT 0.000 -1.260 330.240 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 322.560 3.780 ;
+        RECT 0.000 2.940 330.240 3.780 ;
     END
   END BIAS
   PIN CK
@@ -1180,7 +1229,7 @@ MACRO idx_div2_cs
     ANTENNAGATEAREA 22.287199 ;
     PORT
       LAYER Metal2 ;
-        RECT 112.590 3.790 113.010 17.640 ;
+        RECT 114.510 3.790 114.930 17.640 ;
     END
   END CK
   PIN CKN
@@ -1188,70 +1237,70 @@ MACRO idx_div2_cs
     ANTENNAGATEAREA 22.287199 ;
     PORT
       LAYER Metal2 ;
-        RECT 97.230 3.790 97.650 17.640 ;
+        RECT 99.150 3.790 99.570 17.640 ;
     END
   END CKN
   PIN OUTP
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 166.140 7.030 166.980 17.640 ;
+        RECT 169.980 7.030 170.820 17.640 ;
     END
   END OUTP
   PIN OUTN
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 168.540 7.030 169.380 17.640 ;
+        RECT 172.380 7.030 173.220 17.640 ;
     END
   END OUTN
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 322.200 16.920 ;
+        RECT 0.360 0.190 329.880 16.920 ;
       LAYER Metal1 ;
-        RECT 3.360 1.440 319.140 17.040 ;
+        RECT 3.360 1.440 326.820 17.040 ;
       LAYER Metal2 ;
-        RECT 3.400 3.580 97.020 17.640 ;
-        RECT 97.860 3.580 112.380 17.640 ;
-        RECT 113.220 6.820 165.930 17.640 ;
-        RECT 167.190 6.820 168.330 17.640 ;
-        RECT 169.590 6.820 319.140 17.640 ;
-        RECT 113.220 3.580 319.140 6.820 ;
-        RECT 3.400 0.330 319.140 3.580 ;
+        RECT 3.400 3.580 98.940 17.640 ;
+        RECT 99.780 3.580 114.300 17.640 ;
+        RECT 115.140 6.820 169.770 17.640 ;
+        RECT 171.030 6.820 172.170 17.640 ;
+        RECT 173.430 6.820 326.820 17.640 ;
+        RECT 115.140 3.580 326.820 6.820 ;
+        RECT 3.400 0.330 326.820 3.580 ;
       LAYER Metal3 ;
-        RECT 16.430 11.760 319.090 17.640 ;
+        RECT 16.430 11.760 326.770 17.640 ;
       LAYER Metal4 ;
-        RECT 97.190 11.300 238.330 17.470 ;
+        RECT 99.110 11.300 244.090 17.470 ;
       LAYER Metal5 ;
-        RECT 97.190 11.300 238.330 17.050 ;
+        RECT 99.110 11.300 244.090 17.050 ;
   END
 END idx_div2_cs
 MACRO idx_latch_rd
   CLASS CORE ;
   FOREIGN idx_latch_rd ;
   ORIGIN 0.000 0.000 ;
-  SIZE 70.560 BY 18.480 ;
+  SIZE 72.480 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 70.560 19.740 ;
+        RECT 0.000 17.220 72.480 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 70.560 1.260 ;
+        RECT 0.000 -1.260 72.480 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 70.560 3.780 ;
+        RECT 0.000 2.940 72.480 3.780 ;
     END
   END BIAS
   PIN D
@@ -1275,7 +1324,7 @@ MACRO idx_latch_rd
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 43.950 3.790 44.370 17.640 ;
+        RECT 45.870 3.790 46.290 17.640 ;
     END
   END CK
   PIN CKN
@@ -1283,7 +1332,7 @@ MACRO idx_latch_rd
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal2 ;
-        RECT 59.310 3.790 59.730 17.640 ;
+        RECT 61.230 3.790 61.650 17.640 ;
     END
   END CKN
   PIN Q
@@ -1320,47 +1369,47 @@ MACRO idx_latch_rd
   END XB2
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 70.200 16.920 ;
+        RECT 0.360 0.190 72.120 16.920 ;
       LAYER Metal1 ;
-        RECT 0.540 1.440 69.260 17.040 ;
+        RECT 0.540 1.440 71.180 17.040 ;
       LAYER Metal2 ;
         RECT 10.020 3.580 24.540 17.640 ;
         RECT 25.380 3.580 26.460 17.640 ;
         RECT 27.300 3.580 41.820 17.640 ;
-        RECT 42.660 3.580 43.740 17.640 ;
-        RECT 44.580 3.580 59.100 17.640 ;
-        RECT 59.940 3.580 69.210 17.640 ;
-        RECT 9.810 3.050 69.210 3.580 ;
+        RECT 42.660 3.580 45.660 17.640 ;
+        RECT 46.500 3.580 61.020 17.640 ;
+        RECT 61.860 3.580 71.130 17.640 ;
+        RECT 9.810 3.050 71.130 3.580 ;
       LAYER Metal3 ;
-        RECT 0.590 11.760 64.690 17.640 ;
+        RECT 0.590 11.760 66.610 17.640 ;
   END
 END idx_latch_rd
 MACRO idx_div2_rd
   CLASS BLOCK ;
   FOREIGN idx_div2_rd ;
   ORIGIN 0.000 0.000 ;
-  SIZE 344.160 BY 18.480 ;
+  SIZE 351.840 BY 18.480 ;
   SYMMETRY X ;
   SITE IdivexSite ;
   PIN VCC
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.220 344.160 19.740 ;
+        RECT 0.000 17.220 351.840 19.740 ;
     END
   END VCC
   PIN VEE
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -1.260 344.160 1.260 ;
+        RECT 0.000 -1.260 351.840 1.260 ;
     END
   END VEE
   PIN BIAS
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.940 344.160 3.780 ;
+        RECT 0.000 2.940 351.840 3.780 ;
     END
   END BIAS
   PIN CK
@@ -1383,51 +1432,51 @@ MACRO idx_div2_rd
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 166.140 7.030 166.980 17.640 ;
+        RECT 169.980 7.030 170.820 17.640 ;
     END
   END OUTP
   PIN OUTN
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 168.540 7.030 169.380 17.640 ;
+        RECT 172.380 7.030 173.220 17.640 ;
     END
   END OUTN
   PIN OUT2P
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 187.740 7.030 188.580 17.640 ;
+        RECT 191.580 7.030 192.420 17.640 ;
     END
   END OUT2P
   PIN OUT2N
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 190.140 7.030 190.980 17.640 ;
+        RECT 193.980 7.030 194.820 17.640 ;
     END
   END OUT2N
   OBS
       LAYER GatPoly ;
-        RECT 0.360 0.190 343.800 16.920 ;
+        RECT 0.360 0.190 351.480 16.920 ;
       LAYER Metal1 ;
-        RECT 3.360 1.440 339.980 17.040 ;
+        RECT 3.360 1.440 347.660 17.040 ;
       LAYER Metal2 ;
         RECT 3.400 3.580 26.460 17.640 ;
         RECT 27.300 3.580 41.820 17.640 ;
-        RECT 42.660 6.820 165.930 17.640 ;
-        RECT 167.190 6.820 168.330 17.640 ;
-        RECT 169.590 6.820 187.530 17.640 ;
-        RECT 188.790 6.820 189.930 17.640 ;
-        RECT 191.190 6.820 339.930 17.640 ;
-        RECT 42.660 3.580 339.930 6.820 ;
-        RECT 3.400 1.560 339.930 3.580 ;
+        RECT 42.660 6.820 169.770 17.640 ;
+        RECT 171.030 6.820 172.170 17.640 ;
+        RECT 173.430 6.820 191.370 17.640 ;
+        RECT 192.630 6.820 193.770 17.640 ;
+        RECT 195.030 6.820 347.610 17.640 ;
+        RECT 42.660 3.580 347.610 6.820 ;
+        RECT 3.400 1.560 347.610 3.580 ;
       LAYER Metal3 ;
-        RECT 21.710 11.760 335.410 17.640 ;
+        RECT 21.710 11.760 343.090 17.640 ;
       LAYER Metal4 ;
-        RECT 26.630 5.000 330.490 17.470 ;
+        RECT 26.630 5.000 338.170 17.470 ;
       LAYER Metal5 ;
-        RECT 26.630 5.000 330.490 17.050 ;
+        RECT 26.630 5.000 338.170 17.050 ;
   END
 END idx_div2_rd
 END LIBRARY

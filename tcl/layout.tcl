@@ -531,14 +531,16 @@ proc idx::lay::wire {layer w args} {
 }
 
 # row_latch NAME STORE: a CML latch as one row of leaf cells (load, pass
-# pair, storage pair STORE, clock pair, tail), its nets on the pin-band
-# tracks: the construction of the rivals' latches.
+# pair, storage pair STORE, bleed, clock pair, tail), its nets on the
+# pin-band tracks: the construction of the rivals' latches. The bleed
+# (idx_bleed, SP to SS) stands between the storage and the clock pair,
+# where the SP and SS track segments both pass.
 proc idx::lay::row_latch {name store} {
-    rowcell $name [list idx_rload RL 0  idx_pair PASS 0  $store STORE 0  idx_pair CLK 0  idx_tail TAIL 0] {
+    rowcell $name [list idx_rload RL 0  idx_pair PASS 0  $store STORE 0  idx_bleed BLEED 0  idx_pair CLK 0  idx_tail TAIL 0] {
         T    0 {CLK E  TAIL T}
         Q    1 {RL OP  PASS C2  STORE C2  STORE B1}
-        SP   2 {PASS E  CLK C1}
+        SP   2 {PASS E  BLEED A  CLK C1}
         QN   3 {RL ON  PASS C1  STORE C1  STORE B2}
-        SS   4 {STORE E  CLK C2}
+        SS   4 {STORE E  BLEED B  CLK C2}
     } {D PASS B1  DN PASS B2  CK CLK B1  CKN CLK B2  Q RL OP  QN RL ON}
 }

@@ -39,7 +39,7 @@ namespace eval idx::lib {
 "
     variable t0 [clock milliseconds]
     variable rowcells {idx_tap idx_fill_1 idx_fill_4}
-    variable analog {idx_rload idx_pair idx_tail idx_bias}
+    variable analog {idx_rload idx_pair idx_bleed idx_tail idx_bias}
     variable logic {idx_latch idx_efbuf idx_ef idx_div2}
 }
 
@@ -513,6 +513,13 @@ proc idx::lib::group {g corner} {
                 lappend runs [list cap_pair_$p $corner [cap_deck idx_pair $pl $p "IE e 0 [idx::s idx_tail itail]m"]]
                 lappend what pair $p
             }
+            # bleed: its heads at a latch's emitter levels (SP, SS), the
+            # bleed's own drop (about 0.1 V) between them
+            set bl [dict create VCC $v A [expr {$v - 1.1}] B [expr {$v - 1.2}]]
+            foreach p {A B} {
+                lappend runs [list cap_bleed_$p $corner [cap_deck idx_bleed $bl $p ""]]
+                lappend what bleed $p
+            }
             # bias: alone, BIAS open
             lappend runs [list dc_bias $corner [string cat [idx::dut idx_bias ext] "\n" [inst idx_bias {VEE 0 VCC vcc BIAS bias}] "
 V_vcc vcc 0 $v
@@ -556,7 +563,7 @@ proc idx::lib::characterise {corner} {
     set v [idx::p vcc]
     set C [dict create]
     set ncell 0
-    set cells {idx_latch idx_efbuf idx_ef idx_div2 idx_rload idx_pair idx_tail idx_bias}
+    set cells {idx_latch idx_efbuf idx_ef idx_div2 idx_rload idx_pair idx_bleed idx_tail idx_bias}
     set N [llength $cells]
 
     # every deck that does not wait on another's result runs in one pool
@@ -650,7 +657,7 @@ proc idx::lib::characterise {corner} {
 
     # analog row cells: supply current and pin capacitance at their operating point
     set what [analog_what $corner]
-    set res [run $d "analog row cells (idx_rload idx_pair idx_tail idx_bias)" [group analog $corner]]
+    set res [run $d "analog row cells (idx_rload idx_pair idx_bleed idx_tail idx_bias)" [group analog $corner]]
     foreach {c p} $what m $res {
         switch -- $c {
             bias  { dict set C bias isup [dict get $m isup]; dict set C vbias [dict get $m vbias] }
@@ -661,7 +668,7 @@ proc idx::lib::characterise {corner} {
             }
         }
     }
-    incr ncell 4
+    incr ncell 5
     progress "cells $ncell of $N characterised ($corner)"
     return $C
 }
@@ -779,7 +786,8 @@ proc idx::lib::header {corner C} {
  * - Pin capacitance: |Im I| / (2 pi f) at 1 GHz with the pin at its DC
  *   level (latch D high, CK high; efbuf INP high; ef IN high; divider CK high;
  *   rload outputs at VCC - [expr {$swing / 2}] V; tail T at VCC - 1.7 V; pair bases at
- *   VCC - 0.8 / - 1.1 V, collectors at VCC - [expr {$swing / 2}] V, emitters sunk by 1.5 mA).
+ *   VCC - 0.8 / - 1.1 V, collectors at VCC - [expr {$swing / 2}] V, emitters sunk by 1.5 mA;
+ *   bleed A/B at VCC - 1.1 / - 1.2 V).
  * - cell_leakage_power (uW) = VCC x current the cell draws from VCC (CML is
  *   static current): idx_latch, idx_efbuf averaged over the [lindex $trans 1] ps / [lindex $loads 1] fF
  *   run (idx_ef: half of its pair's); idx_div2 averaged over [expr {$div_t0 / 1000.0}]..[expr {($div_t0 + 800) / 1000.0}] ns of the 2.5 GHz run at [lindex $trans 1] ps / [lindex $loads 1] fF
@@ -788,7 +796,8 @@ proc idx::lib::header {corner C} {
  *   current, BIAS open; idx_rload: VCC x current through both loads with
  *   OP/ON at VCC - [expr {$swing / 2}] V (a latch's tail current: idx_rload and idx_tail
  *   each state the same current of a stack, do not add them); idx_pair:
- *   current from its VCC pin (none: its current is the tail's);
+ *   current from its VCC pin (none: its current is the tail's); idx_bleed:
+ *   the same (its current runs between two emitter nodes of a stack);
  *   idx_tap, idx_fill_*: no devices, 0.
  * - VBIAS = V(BIAS) of idx_bias alone, measured: [format %.4f [dict get $C vbias]] V.
 [numerics] */
@@ -854,7 +863,7 @@ proc idx::lib::write {corner C {out ""}} {
         append L "  cell ($c) {\n    area : [area $c];\n    cell_leakage_power : 0;\n[pg]  }\n"
     }
     # analog cells
-    foreach {c key pins} {idx_rload rload {OP ON} idx_tail tail {T} idx_pair pair {B1 B2 C1 C2 E} idx_bias bias {}} {
+    foreach {c key pins} {idx_rload rload {OP ON} idx_tail tail {T} idx_pair pair {B1 B2 C1 C2 E} idx_bleed bleed {A B} idx_bias bias {}} {
         append L "  cell ($c) {\n    area : [area $c];\n    dont_use : true;\n    dont_touch : true;\n"
         append L "    cell_leakage_power : [uw [dict get $C $key isup]];\n[pg]"
         foreach p $pins {

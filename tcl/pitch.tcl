@@ -87,7 +87,7 @@ namespace eval idx {
     #   each side) and contacts each npn13G2 ring, and the kit's run_drc.py
     #   (LU.b: N+Activ at most 20 um from a pSD tie) passes on every cell.
     #   The taps tie the stretches of fill. tap_max = 168 tracks: the widest
-    #   cell placed between taps (idx_latch_row, 70.56 um) fits with room; a
+    #   cell placed between taps (idx_latch_row, 72.48 um) fits with room; a
     #   40.32 um spacing (stated before) cannot hold with it.
     # bvceo, vce_margin: every npn13G2's terminal VCE (V(C) - V(E)) stays
     #   under bvceo - vce_margin = 1.35 V in every static logic state and in

@@ -9,6 +9,7 @@ namespace eval idx {
         idx_rload  {rl_w 2.0 rl_l 1.24 rl_target 200.0} \
         idx_tail   {nx 1 re_w 1.0 re_l 5.0 itail 1.5} \
         idx_pair   {nx 1} \
+        idx_bleed  {rb_w 0.5 rb_l 4.8} \
         idx_latch  {nx 1 nx_tail 2 rl_w 1.4 rl_l 1.24 re_w 3.0 re_l 11.5 itail 2.6} \
         idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
         idx_ef     {nx 1 rs_w 1.4 rs_l 5.25 rc_w 4.0 rc_l 0.5} \
@@ -24,6 +25,14 @@ namespace eval idx {
         idx_latch_rd {} \
         idx_div2_rd  {ck_off 1.19 vce_fhi 20} \
     ]
+    # idx_bleed rb_w x rb_l: the rppd between a row latch's SP and SS
+    # (2.58 kohm at typ). While the clock holds one pair off, that pair's
+    # emitter node floats up on leakage (over about 100 ns) to about 0.5 V
+    # below the data level, and the off clock transistor's static VCE
+    # reached 1.39 V (held clock, RC-extracted rival dividers; BVCEO 1.4 V
+    # min, the project's limit 1.35 V); the bleed keeps about 40 uA in the
+    # off pair, so its emitters sit only about 0.1 V above the active ones
+    # (schematic of idx_div2_row: 1.350 -> 1.137 V), at no cost in speed.
     # idx_ef rc_w x rc_l: the follower's collector resistor (rppd, about
     # 50 ohm at typ with its heads): its collector sits about 0.1 V under
     # VCC, so the follower's VCE stays under 1.35 V when its input is low.
@@ -58,19 +67,20 @@ namespace eval idx {
         idx_rload  {class CORE uses {}} \
         idx_tail   {class CORE uses {}} \
         idx_pair   {class CORE uses {}} \
+        idx_bleed  {class CORE uses {}} \
         idx_latch  {class CORE uses {}} \
         idx_efbuf  {class CORE uses {}} \
         idx_ef     {class CORE uses {}} \
         idx_bias   {class CORE uses {}} \
         idx_div2   {class BLOCK rows 2 uses {idx_tap idx_fill_1 idx_fill_4 idx_bias idx_latch idx_ef}} \
-        idx_latch_row {class CORE uses {idx_rload idx_pair idx_tail}} \
+        idx_latch_row {class CORE uses {idx_rload idx_pair idx_bleed idx_tail}} \
         idx_div2_row  {class BLOCK uses {idx_tap idx_bias idx_latch_row idx_efbuf}} \
         idx_pair_sp  {class CORE uses {}} \
-        idx_latch_sp {class CORE uses {idx_rload idx_pair idx_pair_sp idx_tail}} \
+        idx_latch_sp {class CORE uses {idx_rload idx_pair idx_pair_sp idx_bleed idx_tail}} \
         idx_div2_sp  {class BLOCK uses {idx_tap idx_bias idx_latch_sp idx_efbuf}} \
-        idx_latch_cs {class CORE uses {idx_rload idx_pair idx_tail}} \
+        idx_latch_cs {class CORE uses {idx_rload idx_pair idx_bleed idx_tail}} \
         idx_div2_cs  {class BLOCK uses {idx_tap idx_bias idx_latch_cs idx_efbuf}} \
-        idx_latch_rd {class CORE uses {idx_rload idx_pair idx_tail}} \
+        idx_latch_rd {class CORE uses {idx_rload idx_pair idx_bleed idx_tail}} \
         idx_div2_rd  {class BLOCK uses {idx_tap idx_bias idx_latch_rd idx_efbuf}} \
     ]
     # kit limits the sizes are checked against (layout rules Rppd.a, Rsil.a,

@@ -5,7 +5,7 @@
 # library drew it before (0.06 um inside the VEE edge) must be reported.
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 set cells [lrange $argv 0 end]
-if {![llength $cells]} { set cells {idx_rload idx_fill_1 idx_tail idx_pair idx_fill_4 idx_efbuf idx_ef idx_bias idx_latch idx_rload} }
+if {![llength $cells]} { set cells {idx_rload idx_fill_1 idx_tail idx_pair idx_bleed idx_fill_4 idx_efbuf idx_ef idx_bias idx_bleed idx_latch idx_rload} }
 set d [idx::bdir array]
 set g {}
 foreach c [concat idx_tap $cells idx_tap] {

@@ -159,12 +159,20 @@ proc cut_stops {name m top what} {
     source [file join $idx::root tcl divider.tcl]
     set runs {}
     foreach v [list $d/$top.rc.spice ext] tag {cut intact} {
-        lappend runs [idx::div::tran_run $d div_$tag typ $v $top 2e9 "" sine 10]
+        set r [idx::div::tran_run $d div_$tag typ $v $top 2e9 -ck sine -ncyc 10 -start balanced]
+        # no kick, and both clock inputs start at their common mode (sine
+        # phases 0 and 180), as this test's stimulus was before tran_run's
+        # options: with the clock held to one side at t = 0, or the kick, a
+        # cut copy (nodes that float) had no first time point in ngspice
+        set body [lindex $r 2]
+        if {![regsub {(VCK ck 0 SIN\([^)]*) 270\)} $body {\1 0)} body] || ![regsub {(VCKN ckn 0 SIN\([^)]*) 90\)} $body {\1 180)} body]} {
+            idx::die "$name: no sine clock of phase 270/90 in the deck of tcl/divider.tcl tran_run"
+        }
+        lappend runs [lreplace $r 2 2 $body]
     }
     idx::spice_par $d $runs
-    # the clock starts swinging a quarter period in (tcl/divider.tcl
-    # ckdrive); before that a divider oscillates freely (idx_div2 near
-    # 30 GHz): read from half a period on, 2 settling cycles, 5 counted
+    # the divider leaves its balanced start in the first cycles: read
+    # from half a period on, 2 settling cycles, 5 counted
     set from [expr {0.5 / 2e9}]
     foreach tag {cut intact} {
         set s {}
@@ -246,10 +254,11 @@ proc leafw {cell} {
 }
 
 # cspaths: the current-sharing latch with its two paths' tail nodes T1 and
-# T2 joined (a Metal3 bridge on track 0 over both tail cells): the paths are
+# T2 joined (a Metal3 bridge on track 0 over both tail cells, which stand
+# side by side after path 1's load, three pairs and bleed): the paths are
 # no longer separate.
 proc damage_cspaths {} {
-    set x0 [expr {[leafw idx_rload] + 3 * [leafw idx_pair]}]
+    set x0 [expr {[leafw idx_rload] + 3 * [leafw idx_pair] + [leafw idx_bleed]}]
     set x1 [expr {$x0 + 2 * [leafw idx_tail]}]
     set y [lindex [idx::p trk_y] 0]
     set w [expr {[idx::p trk_w] / 2.0}]

@@ -30,6 +30,10 @@ XQS2 Q QN SS VEE npn13G2 Nx=1 we=0.07u le=0.9u
 * clock pair steers the tail current to the pass (CK) or storage (CKN) pair
 XQC1 SP CK T VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XQC2 SS CKN T VEE npn13G2 Nx=1 we=0.07u le=0.9u
+* bleed: keeps about 40 uA in the pair the clock holds off, so its emitter
+* node stays about 0.1 V above the active one instead of floating up on
+* leakage (the off clock transistor's VCE then stays well under BVCEO)
+XRBL SP SS VEE rppd w=0.5u l=4.8u
 * tail source
 XQT T BIAS TE VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XRE TE VEE VEE rsil w=1u l=5u

@@ -19,6 +19,11 @@ XQC1 SP1 CK T1 VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XQC2 SS1 CKN T1 VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XQT1 T1 BIAS TE1 VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XRE1 TE1 VEE VEE rsil w=1u l=5u
+* bleed of path 1: keeps about 40 uA in the pair the clock holds off, so
+* its emitter node stays about 0.1 V above the active one instead of
+* floating up on leakage (the off clock transistor's VCE then stays well
+* under BVCEO)
+XRBL1 SP1 SS1 VEE rppd w=0.5u l=4.8u
 * path 2
 XQP3 QN D SP2 VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XQP4 Q DN SP2 VEE npn13G2 Nx=1 we=0.07u le=0.9u
@@ -28,4 +33,6 @@ XQC3 SP2 CK T2 VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XQC4 SS2 CKN T2 VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XQT2 T2 BIAS TE2 VEE npn13G2 Nx=1 we=0.07u le=0.9u
 XRE2 TE2 VEE VEE rsil w=1u l=5u
+* bleed of path 2
+XRBL2 SP2 SS2 VEE rppd w=0.5u l=4.8u
 .ends idx_latch_cs

@@ -1,11 +1,11 @@
 magic
 tech ihp-sg13g2
-timestamp 1797398482
+timestamp 1797455810
 << checkpaint >>
-rect -1000 -1126 8056 2974
+rect -1000 -1126 8248 2974
 << metal1 >>
-rect 0 1722 7056 1974
-rect 0 -126 7056 126
+rect 0 1722 7248 1974
+rect 0 -126 7248 126
 << metal2 >>
 rect 54 1375 138 1764
 rect 54 1313 65 1375
@@ -43,24 +43,32 @@ rect 3803 1313 3809 1375
 rect 3871 1313 3877 1375
 rect 3803 1307 3877 1313
 rect 4203 379 4245 1764
-rect 4395 379 4437 1764
-rect 5531 1753 5605 1759
-rect 5531 1691 5537 1753
-rect 5599 1691 5605 1753
-rect 5531 1685 5605 1691
-rect 4763 1501 4837 1507
-rect 4763 1439 4769 1501
-rect 4831 1439 4837 1501
-rect 4763 1433 4837 1439
-rect 5147 1249 5221 1255
-rect 5147 1187 5153 1249
-rect 5215 1187 5221 1249
-rect 5147 1181 5221 1187
-rect 5931 379 5973 1764
-rect 6395 1249 6469 1255
-rect 6395 1187 6401 1249
-rect 6463 1187 6469 1249
-rect 6395 1181 6469 1187
+rect 4427 1753 4501 1759
+rect 4427 1691 4433 1753
+rect 4495 1691 4501 1753
+rect 4427 1685 4501 1691
+rect 4331 1501 4405 1507
+rect 4331 1439 4337 1501
+rect 4399 1439 4405 1501
+rect 4331 1433 4405 1439
+rect 4587 379 4629 1764
+rect 5723 1753 5797 1759
+rect 5723 1691 5729 1753
+rect 5791 1691 5797 1753
+rect 5723 1685 5797 1691
+rect 4955 1501 5029 1507
+rect 4955 1439 4961 1501
+rect 5023 1439 5029 1501
+rect 4955 1433 5029 1439
+rect 5339 1249 5413 1255
+rect 5339 1187 5345 1249
+rect 5407 1187 5413 1249
+rect 5339 1181 5413 1187
+rect 6123 379 6165 1764
+rect 6587 1249 6661 1255
+rect 6587 1187 6593 1249
+rect 6655 1187 6661 1249
+rect 6587 1181 6661 1187
 << via2 >>
 rect 65 1313 127 1375
 rect 737 1565 799 1627
@@ -70,18 +78,21 @@ rect 2081 1313 2143 1375
 rect 3425 1691 3487 1753
 rect 3041 1565 3103 1627
 rect 3809 1313 3871 1375
-rect 5537 1691 5599 1753
-rect 4769 1439 4831 1501
-rect 5153 1187 5215 1249
-rect 6401 1187 6463 1249
+rect 4433 1691 4495 1753
+rect 4337 1439 4399 1501
+rect 5729 1691 5791 1753
+rect 4961 1439 5023 1501
+rect 5345 1187 5407 1249
+rect 6593 1187 6655 1249
 << metal3 >>
-rect 3435 1759 5589 1764
-rect 3419 1753 5605 1759
+rect 3435 1759 5781 1764
+rect 3419 1753 5797 1759
 rect 3419 1691 3425 1753
-rect 3487 1691 5537 1753
-rect 5599 1691 5605 1753
-rect 3419 1685 5605 1691
-rect 3435 1680 5589 1685
+rect 3487 1691 4433 1753
+rect 4495 1691 5729 1753
+rect 5791 1691 5797 1753
+rect 3419 1685 5797 1691
+rect 3435 1680 5781 1685
 rect 747 1633 3093 1638
 rect 731 1627 3109 1633
 rect 731 1565 737 1627
@@ -90,13 +101,14 @@ rect 1375 1565 3041 1627
 rect 3103 1565 3109 1627
 rect 731 1559 3109 1565
 rect 747 1554 3093 1559
-rect 1707 1507 4821 1512
-rect 1691 1501 4837 1507
+rect 1707 1507 5013 1512
+rect 1691 1501 5029 1507
 rect 1691 1439 1697 1501
-rect 1759 1439 4769 1501
-rect 4831 1439 4837 1501
-rect 1691 1433 4837 1439
-rect 1707 1428 4821 1433
+rect 1759 1439 4337 1501
+rect 4399 1439 4961 1501
+rect 5023 1439 5029 1501
+rect 1691 1433 5029 1439
+rect 1707 1428 5013 1433
 rect 75 1381 3861 1386
 rect 59 1375 3877 1381
 rect 59 1313 65 1375
@@ -105,48 +117,52 @@ rect 2143 1313 3809 1375
 rect 3871 1313 3877 1375
 rect 59 1307 3877 1313
 rect 75 1302 3861 1307
-rect 5163 1255 6453 1260
-rect 5147 1249 6469 1255
-rect 5147 1187 5153 1249
-rect 5215 1187 6401 1249
-rect 6463 1187 6469 1249
-rect 5147 1181 6469 1187
-rect 5163 1176 6453 1181
-rect 0 294 7056 378
-use idx_pair  CLK
-timestamp 1797398458
+rect 5355 1255 6645 1260
+rect 5339 1249 6661 1255
+rect 5339 1187 5345 1249
+rect 5407 1187 6593 1249
+rect 6655 1187 6661 1249
+rect 5339 1181 6661 1187
+rect 5355 1176 6645 1181
+rect 0 294 7248 378
+use idx_bleed  BLEED
+timestamp 1797455806
 transform 1 0 4320 0 1 0
+box 0 -126 192 1974
+use idx_pair  CLK
+timestamp 1797455538
+transform 1 0 4512 0 1 0
 box 0 -126 1728 1974
 use idx_pair  PASS
-timestamp 1797398458
+timestamp 1797455538
 transform 1 0 864 0 1 0
 box 0 -126 1728 1974
 use idx_rload  RL
-timestamp 1797398458
+timestamp 1797455538
 transform 1 0 0 0 1 0
 box 0 -126 864 1974
 use idx_pair  STORE
-timestamp 1797398458
+timestamp 1797455538
 transform 1 0 2592 0 1 0
 box 0 -126 1728 1974
 use idx_tail  TAIL
-timestamp 1797398459
-transform 1 0 6048 0 1 0
+timestamp 1797455539
+transform 1 0 6240 0 1 0
 box 0 -126 1008 1974
 << labels >>
-rlabel metal1 0 1722 7056 1974 0 VCC
+rlabel metal1 0 1722 7248 1974 0 VCC
 port 1 nsew power default
-rlabel metal1 0 -126 7056 126 0 VEE
+rlabel metal1 0 -126 7248 126 0 VEE
 port 2 nsew ground default
-rlabel metal3 0 294 7056 378 0 BIAS
+rlabel metal3 0 294 7248 378 0 BIAS
 port 3 nsew power default
 rlabel metal2 939 379 981 1764 0 D
 port 4 nsew signal default
 rlabel metal2 2475 379 2517 1764 0 DN
 port 5 nsew signal default
-rlabel metal2 4395 379 4437 1764 0 CK
+rlabel metal2 4587 379 4629 1764 0 CK
 port 6 nsew signal default
-rlabel metal2 5931 379 5973 1764 0 CKN
+rlabel metal2 6123 379 6165 1764 0 CKN
 port 7 nsew signal default
 rlabel metal2 54 1100 138 1764 0 Q
 port 8 nsew signal default
@@ -157,7 +173,7 @@ port 10 nsew signal default
 rlabel metal2 4203 379 4245 1764 0 XB2
 port 11 nsew signal default
 << properties >>
-string FIXED_BBOX 0 0 7056 1848
+string FIXED_BBOX 0 0 7248 1848
 string LEFclass CORE
 string LEFsite IdivexSite
 string LEFsymmetry X

@@ -93,6 +93,7 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | idx_rload | rppd load pair (VCC to OP/ON) | 1 mA drawn from each output at 3.0 V: R within 10 % of 200 ohm (typ), 20 % (slow); the two within 1 % |
 | idx_tail | npn13G2 tail source, rsil degeneration, base on the bias track | base from a replica reference (ideal 1.5 mA into a diode-connected npn13G2 with the same rsil, kit models), T at VCC - 1.7 V, VCC 2.7/3.0/3.3 V: I(T) within 10 % of 1.5 mA |
 | idx_pair | differential pair with joined emitters: the latch's pass, storage and clock pairs | tested inside idx_latch |
+| idx_bleed | bleed rppd (0.5 x 4.8 um, 2.58 kohm typ) between a row latch's pass-pair emitters SP (pin A) and storage-pair emitters SS (pin B), 1.92 um wide: it keeps about 40 uA in the pair the clock holds off, so that pair's emitter node sits about 0.1 V above the active one instead of floating up on leakage to about 0.5 V below the data level. On idx_div2_row (RC-extracted, `tclsh tcl/divider.tcl vcecheck idx_div2_row 1.19`) it took the clock pairs' worst static VCE from 1.390 V (over the 1.35 V limit; BVCEO 1.4 V min) to 1.133 V and their worst transient VCE from 1.327 to 1.268 V (the tails stay at 1.332 V); maximum toggle rate 51 GHz typ before and after. In every latch built from leaf-cell rows (idx_latch_row, idx_latch_sp, idx_latch_rd, one per path in idx_latch_cs) between the storage and the clock pair, and in the block's master latch | tested inside the row latches (LVS) and the dividers |
 | idx_latch | CML latch: the first paper's master stage (Fig. 8) at a 2.6 mA tail, every device drawn in the cell (pass and storage npn13G2 with two rppd loads per output, clock pair, two-emitter tail source with its rsil) for a small output capacitance (see below) | 5 GHz clock, 10 fF loads: tracks D while CK is high, holds while CK is low (Q - QN beyond 0.2 V), swing 0.32..0.42 V (360 mV stated), CK to Q under 30 ps; tail current with an extracted idx_bias on BIAS within 5 % of 2.6 mA at typ and 25 % at slow, 3.0 V, its range over 2.7..3.3 V reported; the highest tail current over 2.7..3.3 V at typ, slow and fast under the npn13G2 ICMAX of 3.5 mA (a held latch puts all of it through one transistor) |
 | idx_efbuf | emitter-follower pair with rppd sinks: shifts a CML pair down one VBE | levels, shift 0.75..1.00 V, swing >= 0.28 V at VCC 2.7/3.0/3.3 V, follower VCE < 1.35 V at 3.3 V (BVCEO 1.4 V min less 0.05 V), delay with 20 fF |
 | idx_ef | one emitter follower with its rppd sink (twice idx_efbuf's follower current: 1.9 mA at typ), its input on the VEE side: the divider's output buffer, one at the end of each output net; its collector through an rppd collector resistor (4 x 0.5 um, 50 ohm typ) to VCC, so that with its input at a latch's low level its VCE (swing + VBE: 1.33 V typ, 1.34 V slow at 3.3 V and a 0.41 V swing with the collector on the rail; 1.23 and 1.25 V with the resistor) stays under 1.35 V | two of them as a pair through idx_efbuf's test, the VCE read at the npn13G2's own collector (found in the extracted netlist); its own supply current reported |
@@ -303,7 +304,7 @@ papers are in the shared references (see INDEX.md there).
 
 | cell | what | total nominal tail current |
 |---|---|---|
-| idx_div2_row | the plain circuit built from leaf-cell rows (idx_latch_row: load, pass, storage, clock pair and tail in one row, as the rivals' latches are); the like-for-like baseline, since idx_div2's latch is drawn compact and runs 2.6 mA | 3.0 mA (idx_div2: 5.2 mA) |
+| idx_div2_row | the plain circuit built from leaf-cell rows (idx_latch_row: load, pass, storage, bleed (idx_bleed), clock pair and tail in one row, as the rivals' latches are); the like-for-like baseline, since idx_div2's latch is drawn compact and runs 2.6 mA | 3.0 mA (idx_div2: 5.2 mA) |
 | idx_div2_sp | idx_div2_row with the storage pairs drawn as idx_pair_sp: guard rings 3.94 um apart instead of 1.44 um (emitter centres 10.24 instead of 7.74 um, measured on the GDS by tests/spacing.tcl) | 3.0 mA (idx_div2: 5.2 mA) |
 | idx_div2_cs | current-sharing hardening after the second paper (its Fig. 3/4): every transistor element of each latch split into 2 sub-transistors on separate current paths (own tail, clock pair, pass and storage pairs), the paths joined only at the inputs, the loads and the storage bases; the loads shared (two idx_rload in parallel: 100 ohm) | 6.0 mA: each path a whole 1.5 mA tail, twice idx_div2_row (the swing is kept 300 mV by the halved load) |
 | idx_div2_rd | redundant decoupled hardening after the first paper (its Fig. 10 and 12): master and slave each two idx_latch_rd units in parallel, each unit's storage bases on the other unit's outputs; dual differential outputs (Q of one unit with QN of the other), OUTP/OUTN and OUT2P/OUT2N through two idx_efbuf; ten nets, four of them on Metal5 tracks over the devices (`rt_y_low`) | 6.0 mA: four 1.5 mA tails, twice idx_div2_row |
@@ -506,8 +507,9 @@ one extraction printed a capacitance one unit apart in its last digit
     make block    # place and route, merge, DRC, LVS; writes reports/block.md
 
 `block/idx_block.v` is a static divide-by-2 whose master latch is built in the
-rows from idx_rload, three idx_pair and idx_tail (wired by the router as
-inside idx_latch), the slave an idx_latch, idx_efbuf on the master's output
+rows from idx_rload, three idx_pair, idx_tail and idx_bleed (wired by the
+router as inside idx_latch, with the row latches' bleed between MSP and
+MSS), the slave an idx_latch, idx_efbuf on the master's output
 and idx_bias, with idx_tap and both fill cells. `block/block.tcl` is a plain
 OpenROAD script (not the ORFS make flow): floorplan of IdivexSite rows, idx_tap
 at the row ends and between cells (`tapcell`), VCC/VEE as the cells' Metal1
