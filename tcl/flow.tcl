@@ -751,15 +751,15 @@ XRREF ${node}_e 0 0 rsil w=[idx::s idx_tail re_w]u l=[idx::s idx_tail re_l]u
 }
 
 # ck_off CELL: how far below VCC the clock common mode of CELL sits: its
-# own entry in tcl/sizes.tcl, or for a latch that of the divider built
-# from it (idx_latch: idx_div2's).
+# own ck_off in tcl/sizes.tcl (a divider, or for a latch the divider
+# built from it, may state one), else the library's (tcl/pitch.tcl).
 proc idx::ck_off {cell} {
     variable sizes
     if {[dict exists $sizes $cell ck_off]} { return [dict get $sizes $cell ck_off] }
     dict for {c s} $sizes {
         if {[dict exists $s ck_off] && $cell in [idx::uses $c]} { return [dict get $s ck_off] }
     }
-    error "tcl/sizes.tcl: no ck_off for $cell nor for a divider that uses it"
+    return [idx::p ck_off]
 }
 
 # ck_levels CELL VCC -> {high low}: the clock input levels of CELL (a

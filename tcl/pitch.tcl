@@ -33,6 +33,7 @@ namespace eval idx {
         rt_y_low    {5.25 6.30 7.35 8.40 9.45 10.50} \
         bvceo       1.4 \
         vce_margin  0.05 \
+        ck_off      1.21 \
         ck_amp      0.2 \
         ck_edge     20 \
         vce_fin     5 \
@@ -87,7 +88,7 @@ namespace eval idx {
     #   each side) and contacts each npn13G2 ring, and the kit's run_drc.py
     #   (LU.b: N+Activ at most 20 um from a pSD tie) passes on every cell.
     #   The taps tie the stretches of fill. tap_max = 168 tracks: the widest
-    #   cell placed between taps (idx_latch_row, 70.56 um) fits with room; a
+    #   cell placed between taps (idx_latch_row, 72.48 um) fits with room; a
     #   40.32 um spacing (stated before) cannot hold with it.
     # bvceo, vce_margin: every npn13G2's terminal VCE (V(C) - V(E)) stays
     #   under bvceo - vce_margin = 1.35 V in every static logic state and in
@@ -100,10 +101,18 @@ namespace eval idx {
     #   VCE move one for one with the clock common mode) and 25 mV for what
     #   the extracted netlist leaves out (series wire resistance, issue 17;
     #   temperature, issue 23).
-    # ck_amp: the clock input's nominal amplitude, V on each of CK and CKN
-    #   (a sine; differential peak 2 x ck_amp); its common mode is VCC minus
-    #   the divider's ck_off (tcl/sizes.tcl). ck_edge (ps): the square
-    #   clock's 10-90 % edge, where a bench names a square stimulus.
+    # ck_off, ck_amp: the clock input of a divider or latch: common mode
+    #   VCC - ck_off, amplitude ck_amp V on each of CK and CKN (a sine;
+    #   differential peak 2 x ck_amp), the largest the VCE check covers. The
+    #   window for ck_off is set by two npn13G2 (tcl/divider.tcl vcecheck):
+    #   the clock pair's off transistor peaks just before a sine crossing,
+    #   where the tail's emitter node dips to the common mode less a VBE,
+    #   so its VCE falls one for one as ck_off falls; the tail source's VCE
+    #   (largest at VCC +10 %, fast, clock high) rises one for one with it.
+    #   1.21 V leaves both about equally far under bvceo - vce_margin in
+    #   every divider (with the latches' bleed, tcl/sizes.tcl idx_bleed).
+    #   ck_edge (ps): the square clock's edge (a linear ramp, 0-100 %),
+    #   where a bench names a square stimulus.
     # vce_fin: the low input frequency (GHz) of the VCE transients (the
     #   high one is the divider's vce_fhi, tcl/sizes.tcl).
     # sens_*: the input-sensitivity curve (tcl/sens.tcl): the least

@@ -9,27 +9,30 @@ namespace eval idx {
         idx_rload  {rl_w 2.0 rl_l 1.24 rl_target 200.0} \
         idx_tail   {nx 1 re_w 1.0 re_l 5.0 itail 1.5} \
         idx_pair   {nx 1} \
-        idx_latch  {nx 1 nx_tail 2 rl_w 1.4 rl_l 1.24 re_w 3.0 re_l 11.5 itail 2.6 rbl_w 0.5 rbl_l 4.8} \
+        idx_bleed  {rb_w 0.5 rb_l 4.8} \
+        idx_latch  {nx 1 nx_tail 2 rl_w 1.4 rl_l 1.24 re_w 3.0 re_l 11.5 itail 2.6} \
         idx_efbuf  {nx 1 rs_w 1.4 rs_l 10.5} \
         idx_ef     {nx 1 rs_w 1.4 rs_l 5.25 rc_w 4.0 rc_l 0.5} \
         idx_bias   {rb_w 2.0 rb_l 10.2 ibias 1.5} \
-        idx_div2   {ck_off 1.15 vce_fhi 50} \
+        idx_div2   {vce_fhi 50} \
         idx_latch_row {} \
-        idx_div2_row  {ck_off 1.19 vce_fhi 20} \
+        idx_div2_row  {vce_fhi 20} \
         idx_pair_sp  {nx 1 gap 3.94} \
         idx_latch_sp {} \
-        idx_div2_sp  {ck_off 1.19 vce_fhi 20} \
+        idx_div2_sp  {vce_fhi 20} \
         idx_latch_cs {paths 2} \
-        idx_div2_cs  {ck_off 1.19 vce_fhi 20} \
+        idx_div2_cs  {vce_fhi 20} \
         idx_latch_rd {} \
-        idx_div2_rd  {ck_off 1.19 vce_fhi 20} \
+        idx_div2_rd  {vce_fhi 20} \
     ]
-    # idx_latch rbl_w x rbl_l: the bleed (rppd, about 2.6 kohm at typ)
-    # between the pass and storage pairs' emitter nodes SP and SS. Without
-    # it the pair the clock holds off floats up to about 0.5 V below the
-    # data level, and its clock transistor's static VCE reaches 1.35-1.39 V
-    # (BVCEO 1.4 V); the bleed keeps about 45 uA (under 2 % of the tail) in
-    # the off pair, so its node sits about 0.1 V above the active one.
+    # idx_bleed rb_w x rb_l: the rppd between a latch's SP and SS (the row
+    # latches place idx_bleed; idx_latch draws the same device itself)
+    # (2.58 kohm at typ). While the clock holds one pair off, that pair's
+    # emitter node floats up on leakage (over about 100 ns) to about 0.5 V
+    # below the data level, and the off clock transistor's static VCE
+    # reached 1.39 V (held clock, RC-extracted rival dividers; BVCEO 1.4 V
+    # min, the project's limit 1.35 V); the bleed keeps about 40 uA in the
+    # off pair, so its emitters sit only about 0.1 V above the active ones.
     # idx_ef rc_w x rc_l: the follower's collector resistor (rppd, about
     # 50 ohm at typ with its heads): its collector sits about 0.1 V under
     # VCC, so the follower's VCE stays under 1.35 V when its input is low.
@@ -44,18 +47,10 @@ namespace eval idx {
     # current-sharing hardening (its Fig. 3/4), each with its own tail,
     # clock, pass and storage pairs, all sharing the load (one idx_rload a
     # path, in parallel).
-    # Clock input of each divider: common mode VCC - ck_off, amplitude
-    # ck_amp (tcl/pitch.tcl) on each input. The window for ck_off is set by
-    # two npn13G2 (tcl/divider.tcl vcecheck): the clock pair's off
-    # transistor peaks just before a sine crossing (its collector has drifted
-    # up to about one small VBE below the data level while the tail's
-    # emitter node dips to the common mode less a VBE): its VCE falls one for
-    # one as the common mode rises; the tail source's VCE (largest at VCC
-    # +10 %, fast) rises one for one with it. The latches of idx_div2 run
-    # 2.6 mA (more VBE on the clock pair): 1.15 V; the rivals' 1.5 mA
-    # latches: 1.19 V, with both devices then about equally far from
-    # bvceo - vce_margin. vce_fhi: the high input frequency (GHz) of the
-    # VCE transients, within every corner's operating range.
+    # vce_fhi: the high input frequency (GHz) of a divider's VCE transients
+    # (tcl/divider.tcl vcecheck), within every corner's operating range. A
+    # divider may state its own clock common mode (ck_off, V below VCC)
+    # instead of the library's (tcl/pitch.tcl).
     # cell -> {LEF class, symmetry} and the leaf cells it instantiates
     variable meta [dict create \
         idx_tap    {class {CORE WELLTAP} uses {}} \
@@ -64,19 +59,20 @@ namespace eval idx {
         idx_rload  {class CORE uses {}} \
         idx_tail   {class CORE uses {}} \
         idx_pair   {class CORE uses {}} \
+        idx_bleed  {class CORE uses {}} \
         idx_latch  {class CORE uses {}} \
         idx_efbuf  {class CORE uses {}} \
         idx_ef     {class CORE uses {}} \
         idx_bias   {class CORE uses {}} \
         idx_div2   {class BLOCK rows 2 uses {idx_tap idx_fill_1 idx_fill_4 idx_bias idx_latch idx_ef}} \
-        idx_latch_row {class CORE uses {idx_rload idx_pair idx_tail}} \
+        idx_latch_row {class CORE uses {idx_rload idx_pair idx_bleed idx_tail}} \
         idx_div2_row  {class BLOCK uses {idx_tap idx_bias idx_latch_row idx_efbuf}} \
         idx_pair_sp  {class CORE uses {}} \
-        idx_latch_sp {class CORE uses {idx_rload idx_pair idx_pair_sp idx_tail}} \
+        idx_latch_sp {class CORE uses {idx_rload idx_pair idx_pair_sp idx_bleed idx_tail}} \
         idx_div2_sp  {class BLOCK uses {idx_tap idx_bias idx_latch_sp idx_efbuf}} \
-        idx_latch_cs {class CORE uses {idx_rload idx_pair idx_tail}} \
+        idx_latch_cs {class CORE uses {idx_rload idx_pair idx_bleed idx_tail}} \
         idx_div2_cs  {class BLOCK uses {idx_tap idx_bias idx_latch_cs idx_efbuf}} \
-        idx_latch_rd {class CORE uses {idx_rload idx_pair idx_tail}} \
+        idx_latch_rd {class CORE uses {idx_rload idx_pair idx_bleed idx_tail}} \
         idx_div2_rd  {class BLOCK uses {idx_tap idx_bias idx_latch_rd idx_efbuf}} \
     ]
     # kit limits the sizes are checked against (layout rules Rppd.a, Rsil.a,
@@ -94,8 +90,6 @@ namespace eval idx {
         rb_l {0.5 100 "rppd length"} \
         rc_w {0.5 100 "rppd width"} \
         rc_l {0.5 100 "rppd length"} \
-        rbl_w {0.5 100 "rppd width"} \
-        rbl_l {0.5 100 "rppd length"} \
         gap  {1.44 100 "storage-pair guard-ring clearance"} \
         paths {2 2 "current paths (the layout routes two)"} \
         ck_off {0.9 1.5 "clock common mode below VCC, V"} \

@@ -249,10 +249,11 @@ proc leafw {cell} {
 }
 
 # cspaths: the current-sharing latch with its two paths' tail nodes T1 and
-# T2 joined (a Metal3 bridge on track 0 over both tail cells): the paths are
+# T2 joined (a Metal3 bridge on track 0 over both tail cells, which stand
+# side by side after path 1's load, three pairs and bleed): the paths are
 # no longer separate.
 proc damage_cspaths {} {
-    set x0 [expr {[leafw idx_rload] + 3 * [leafw idx_pair]}]
+    set x0 [expr {[leafw idx_rload] + 3 * [leafw idx_pair] + [leafw idx_bleed]}]
     set x1 [expr {$x0 + 2 * [leafw idx_tail]}]
     set y [lindex [idx::p trk_y] 0]
     set w [expr {[idx::p trk_w] / 2.0}]

@@ -184,8 +184,8 @@ foreach n {CQ1 CQ2 TQ} top {metal4 metal5 metal3} {
 # 1.23 and the poly 1.43 from TRANS (npnG2.d1/d2: 0.90). The left head is
 # SP (CQ1's collector), the right SS (CQ2's); a 0.30 um Metal1 riser
 # (45 uA) from each leg, nothing on Metal2-5.
-set rbw [idx::s idx_latch rbl_w]
-set rbll [idx::s idx_latch rbl_l]
+set rbw [idx::s idx_bleed rb_w]
+set rbll [idx::s idx_bleed rb_l]
 set ybl 11.64
 idx::lay::dev rppd RBL 0 $ybl [list w $rbw l $rbll guard 0 bar 1 vias 0]
 magic::select cell RBL
@@ -198,7 +198,7 @@ magic::select clear
 foreach n {CQ1 CQ2} xh [list [expr {$b0 + 0.15}] [expr {$b1 - 0.15}]] {
     # the head (0.30 um of Metal1 at the resistor's end) must lie on the leg
     if {abs($xh - $X($n)) > $w1 / 2 - 0.15} {
-        error "cells/idx_latch: bleed head at x=$xh misses $n's collector leg (rbl_l too long for the clock pair's pitch)"
+        error "cells/idx_latch: bleed head at x=$xh misses $n's collector leg (idx_bleed rb_l too long for the clock pair's pitch)"
     }
     idx::lay::rect metal1 [expr {$xh - 0.15}] [expr {$yv1 + 0.50}] [expr {$xh + 0.15}] $c1
 }
