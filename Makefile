@@ -1,6 +1,10 @@
 # Idivex: `make` builds every cell and view and writes reports/;
 # `make test` is the CI check (ends with "N passed, N failed").
 SHELL := /bin/bash
+# a bare `make` runs as many steps at once as the machine has cores
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(shell nproc 2>/dev/null || echo 2)
+endif
 export PDK := ihp-sg13g2
 FLOW  := tclsh tcl/flow.tcl
 B     := build
