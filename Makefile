@@ -89,6 +89,9 @@ DIV := $(foreach c,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(c)_$(
 # RC-extracted; they span each divider's range up to its maximum toggle
 # rate and mark twice its self-oscillation frequency
 SENSCELLS := idx_div2 idx_div2_row
+# the commit whose README figures the changes block compares with (the
+# library before the divider's electrical checks of issue 16)
+BASELINE := 7f41574
 SENS := $(B)/sens/sens.ok
 sens: $(SENS)
 $(SENS): $(foreach c,$(SENSCELLS),$(foreach k,typ slow,$(B)/$(c)/div/toggle_$(k)_ext.ok $(B)/$(c)/div/figures_$(k)_ext.ok)) tcl/sens.tcl tcl/divider.tcl
@@ -101,6 +104,7 @@ reports: views $(DIV) $(SEE) compare $(SENS)
 	tclsh tcl/divtable.tcl idx_div2
 	tclsh tcl/sens.tcl report $(SENSCELLS)
 	tclsh tcl/notyetmet.tcl write
+	tclsh tcl/changes.tcl $(BASELINE)
 
 
 # divider measurements: one make target per divider, corner and netlist,

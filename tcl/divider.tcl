@@ -226,10 +226,10 @@ proc idx::div::tran_run {dir name corner view cell fin args} {
         set drive [ckdrive $cell $vcc $fin $tstop $ck $amp $phase $ckoff]
         if {$start eq "logic"} { set ns [kick $cell $els 1 [expr {min(30e-12, 0.25 / $fin)}]] }
     }
-    # 100 steps an input period, kept within 0.2..2 ps (1 ps for the VCE
-    # peaks, which last about 10 ps)
-    # (5 ps below 20 GHz, where a run is long and the output edges, about
-    # 10 ps, are followed by ngspice's own step control)
+    # 100 steps an input period, kept within 0.2 ps and 2 ps from 20 GHz up,
+    # 5 ps below (a run is long there, and ngspice's own step control
+    # follows the output edges of about 10 ps), 1 ps for the VCE peaks
+    # (they last about 10 ps)
     if {$tmax eq ""} {
         set tmax [expr {max(0.2e-12, min($vce ? 1e-12 : ($fin < 20e9 ? 5e-12 : 2e-12), 1.0 / $fin / 100))}]
     }
@@ -374,18 +374,20 @@ proc idx::div::proofs {cell corner view f res lo {tag toggle} {extra {}}} {
     variable settle_proof; variable cycles; variable ngrid
     set d [idx::bdir $cell div]
     set long [expr {$settle_proof + $cycles + 2}]
+    # the runs' names: VIEW, or a netlist file's name
+    set view_t [expr {[file exists $view] ? [file rootname [file tail $view]] : $view}]
     set lines {}
     set f0 $f
     for {set k 0} {$k < 6} {incr k} {
         set runs {}
         set fs [list [expr {$f * 1e9}] [expr {($f + $res) * 1e9}]]
         foreach fv $fs t {at over} {
-            lappend runs [tran_run $d pf_${tag}_${corner}_${view}_$t $corner $view $cell $fv -ncyc $long {*}$extra]
+            lappend runs [tran_run $d pf_${tag}_${corner}_${view_t}_$t $corner $view $cell $fv -ncyc $long {*}$extra]
         }
         idx::spice_par $d $runs
         set v {}
         foreach fv $fs t {at over} {
-            lassign [divides [tran_data $d pf_${tag}_${corner}_${view}_$t] $fv "" $settle_proof] ok why
+            lassign [divides [tran_data $d pf_${tag}_${corner}_${view_t}_$t] $fv "" $settle_proof] ok why
             lappend lines [format "steady state: %g GHz with %d settling cycles: %s (%s)" [expr {$fv / 1e9}] $settle_proof [expr {$ok ? "divides" : "fails"}] $why]
             lappend v $ok
         }
@@ -399,12 +401,12 @@ proc idx::div::proofs {cell corner view f res lo {tag toggle} {extra {}}} {
     for {set i 0} {$i < $ngrid} {incr i} { lappend grid [expr {$lo + ($f - $lo) * $i / double($ngrid)}] }
     set runs {}
     set i 0
-    foreach g $grid { lappend runs [tran_run $d pf_${tag}_${corner}_${view}_g$i $corner $view $cell [expr {$g * 1e9}] {*}$extra]; incr i }
+    foreach g $grid { lappend runs [tran_run $d pf_${tag}_${corner}_${view_t}_g$i $corner $view $cell [expr {$g * 1e9}] {*}$extra]; incr i }
     idx::spice_par $d $runs
     set bad {}
     set i 0
     foreach g $grid {
-        lassign [divides [tran_data $d pf_${tag}_${corner}_${view}_g$i] [expr {$g * 1e9}]] ok why
+        lassign [divides [tran_data $d pf_${tag}_${corner}_${view_t}_g$i] [expr {$g * 1e9}]] ok why
         lappend lines [format "grid under the maximum: %.2f GHz: %s (%s)" $g [expr {$ok ? "divides" : "fails"}] $why]
         if {!$ok} { lappend bad [lindex $lines end] }
         incr i

@@ -18,7 +18,7 @@ proc idx::nym::rows {} {
         if {![file exists $f]} { idx::die "notyetmet: $f missing (run make sens)" }
         set r [string trim [idx::slurp $f]]
         if {[dict get $r flo] > $t} {
-            lappend rows [list "idx_div2 divides a sine clock of the nominal amplitude ([expr {2000 * [idx::p ck_amp]}] mV differential peak) down to the input frequency" \
+            lappend rows [list "idx_div2 divides a sine clock of the nominal amplitude ([expr {round(2000 * [idx::p ck_amp])}] mV differential peak) down to the input frequency" \
                 "<= $t GHz" "[dict get $r flo] GHz (lowest that divides)" "$corner, RC-extracted (\`make sens\`)" \
                 "issue 16: a slow sine crossing leaves both latches transparent long enough for the loop to race; a clock input stage with gain or hysteresis is not built yet"]
         }

@@ -80,6 +80,13 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `tests/damage.tcl rdcouple` | a copy of idx_latch_rd with its storage-base pins XB1/XB2 swapped must fail netgen and KLayout LVS |
 | `tests/damage.tcl dupcell` | copies of idx_latch_rd's leaf folders whose emitter cells are all named plain `npn13g2_base` (as the flow once wrote them), read with git unable to vouch for them: the Magic step must stop on Magic's "Duplicate cell" line; the flow's own folders under the same condition write the GDS |
 | `tests/damage.tcl rdcut` | the inner-node proof of issue 8: a copy of idx_div2_rd with the Metal4/via risers that carry unit A's outputs to unit MB's storage bases (XB1/XB2) erased must fail netgen and KLayout LVS, and its RC-extracted netlist must stop dividing at 2 GHz (typ) where the intact divider divides (the assertion is on division: a unit whose storage bases float cannot hold, so it has no critical charge to measure) |
+| `cells/idx_div2*/bench.tcl`, `tclsh tcl/divider.tcl vcecheck CELL` | every divider, the rivals too: it divides a sine at `vce_fin` and at 20 GHz and a square (`ck_edge` ps edges) at 2 GHz, typ and slow (RC-extracted); every npn13G2's terminal VCE (V(C) - V(E)) stays under `bvceo - vce_margin` (tcl/pitch.tcl) in every static logic state (the DC state with the clock held high and held low and the divider's state set both ways, which must come out as two opposite logic states, not the balanced point) and while dividing a sine at `vce_fin` and at the divider's `vce_fhi` (each run must divide), at VCC 2.7/3.0/3.3 V x typ/slow/fast; every device's worst in build/CELL/div/vcecheck.txt |
+| `tclsh tcl/divider.tcl vcedamage idx_div2` | the VCE gate just past its limit: the clock common mode moved so that the clock pair's worst VCE (which moves one for one with it) lands 10 mV over the limit must fail, its worst VCE at most 30 mV over the limit; 10 mV under it must pass |
+| `tclsh tcl/divider.tcl toggle idx_div2 typ\|slow ext\|sch` | the maximum toggle rate in the steady state: with `settle_proof` settling cycles (tcl/divider.tcl) the maximum divides and 1 GHz above it does not (else the maximum moves until they do), and `ngrid` frequencies from 10 GHz up to it all divide (no hole); the record in build/idx_div2/div/toggle_CORNER_VIEW.txt |
+| `tclsh tcl/divider.tcl steady idx_div2 typ ext` | the steady-state proof's damage case: at the measured maximum, the divider started at its balanced point and read with no settling window must fail where the proof's window divides |
+| `tclsh tcl/sens.tcl run idx_div2 idx_div2_row` | the input-sensitivity curves, typ and slow, RC-extracted (below); every frequency of a curve must divide at the nominal amplitude (no hole in the range) |
+| `tclsh tcl/sens.tcl lock` | the lock criterion: a divider running free (no clock swing) 3 % off twice its self-oscillation frequency has every period within 10 % and full swing, and must still be refused as not locked; the nominal clock there must divide |
+| `tclsh tcl/notyetmet.tcl check` | NOT_YET_MET.md holds exactly the rows this build's measurements give (a target missed, or a row for a target now met, fails) |
 
 `IDX_SIZES="CELL NAME VALUE ..."` overrides sizes for one run, e.g.
 `IDX_SIZES="idx_tail nx 2" make` (a size sweep without editing the file).
@@ -93,10 +100,10 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | idx_rload | rppd load pair (VCC to OP/ON) | 1 mA drawn from each output at 3.0 V: R within 10 % of 200 ohm (typ), 20 % (slow); the two within 1 % |
 | idx_tail | npn13G2 tail source, rsil degeneration, base on the bias track | base from a replica reference (ideal 1.5 mA into a diode-connected npn13G2 with the same rsil, kit models), T at VCC - 1.7 V, VCC 2.7/3.0/3.3 V: I(T) within 10 % of 1.5 mA |
 | idx_pair | differential pair with joined emitters: the latch's pass, storage and clock pairs | tested inside idx_latch |
-| idx_latch | CML latch: the first paper's master stage (Fig. 8) at a 2.6 mA tail, every device drawn in the cell (pass and storage npn13G2 with two rppd loads per output, clock pair, two-emitter tail source with its rsil, an rppd bleed between the two emitter nodes) for a small output capacitance (see below) | 5 GHz clock, 10 fF loads: tracks D while CK is high, holds while CK is low (Q - QN beyond 0.2 V), swing 0.32..0.42 V (360 mV stated), CK to Q under 30 ps; tail current with an extracted idx_bias on BIAS within 5 % of 2.6 mA at typ and 25 % at slow, 3.0 V, its range over 2.7..3.3 V reported; the highest tail current over 2.7..3.3 V at typ, slow and fast under the npn13G2 ICMAX of 3.5 mA (a held latch puts all of it through one transistor) |
-| idx_bleed | bleed rppd (0.5 x 4.8 um, 2.58 kohm typ) between a row latch's pass-pair emitters SP (pin A) and storage-pair emitters SS (pin B), 1.92 um wide: it keeps about 40 uA in the pair the clock holds off, so that pair's emitter node sits about 0.1 V above the active one instead of floating up on leakage to about 0.5 V below the data level. On idx_div2_row (RC-extracted, `tclsh tcl/divider.tcl vcecheck idx_div2_row 1.19`) it took the clock pairs' worst static VCE from 1.390 V (over the 1.35 V limit; BVCEO 1.4 V min) to 1.133 V and their worst transient VCE from 1.327 to 1.268 V (the tails stay at 1.332 V); maximum toggle rate 51 GHz typ before and after. In every latch built from leaf-cell rows (idx_latch_row, idx_latch_sp, idx_latch_rd, one per path in idx_latch_cs) between the storage and the clock pair, and in the block's master latch | tested inside the row latches (LVS) and the dividers |
-| idx_efbuf | emitter-follower pair with rppd sinks: shifts a CML pair down one VBE | levels, shift 0.75..1.00 V, swing >= 0.28 V at VCC 2.7/3.0/3.3 V, follower VCE < 1.35 V at 3.3 V (BVCEO 1.4 V min less 0.05 V), delay with 20 fF |
-| idx_ef | one emitter follower with its rppd sink (twice idx_efbuf's follower current: 1.9 mA at typ), its input on the VEE side: the divider's output buffer, one at the end of each output net; its collector through an rppd collector resistor (4 x 0.5 um, 50 ohm typ) to VCC, so that with its input at a latch's low level its VCE (swing + VBE: 1.33 V typ, 1.34 V slow at 3.3 V and a 0.41 V swing with the collector on the rail; 1.23 and 1.25 V with the resistor) stays under 1.35 V | two of them as a pair through idx_efbuf's test, the VCE read at the npn13G2's own collector (found in the extracted netlist); its own supply current reported |
+| idx_latch | CML latch: the first paper's master stage (Fig. 8) at a 2.6 mA tail, every device drawn in the cell (pass and storage npn13G2 with two rppd loads per output, clock pair, two-emitter tail source with its rsil, an rppd bleed between the two emitter nodes) for a small output capacitance (see below) | a 5 GHz square clock (10 ps edges) at the divider's clock levels, 10 fF loads: tracks D while CK is high, holds while CK is low (Q - QN beyond 0.2 V), swing 0.32..0.42 V (360 mV stated), CK to Q under 30 ps; tail current with an extracted idx_bias on BIAS within 5 % of 2.6 mA at typ and 25 % at slow, 3.0 V, its range over 2.7..3.3 V reported; the highest tail current over 2.7..3.3 V at typ, slow and fast under the npn13G2 ICMAX of 3.5 mA (a held latch puts all of it through one transistor) |
+| idx_bleed | the bleed: an rppd (`idx_bleed rb_w` x `rb_l`) between a row latch's pass-pair emitters SP (pin A) and storage-pair emitters SS (pin B), 1.92 um wide, in every latch built from leaf-cell rows (idx_latch_row, idx_latch_sp, idx_latch_rd, one per path in idx_latch_cs) between the storage and the clock pair, and in the block's master latch; why: see "Clock input and VCE" below | tested inside the row latches (LVS) and the dividers' VCE check |
+| idx_efbuf | emitter-follower pair with rppd sinks: shifts a CML pair down one VBE | levels, shift 0.75..1.00 V, swing >= 0.28 V at VCC 2.7/3.0/3.3 V, follower VCE under `bvceo - vce_margin` (tcl/pitch.tcl) at 3.3 V, delay with 20 fF |
+| idx_ef | one emitter follower with its rppd sink (twice idx_efbuf's follower current), its input on the VEE side: the divider's output buffer, one at the end of each output net; its collector on VCC through an rppd collector resistor (`idx_ef rc_w` x `rc_l`), so that with its input at a latch's low level its VCE (the latch swing plus a VBE) stays under the limit | two of them as a pair through idx_efbuf's test, the VCE read at the npn13G2's own collector (found in the extracted netlist) against `bvceo - vce_margin`; its own supply current reported |
 | idx_bias | bias reference: diode-connected npn13G2 with the tail's rsil, fed from VCC by rppd, on the bias track | drives an extracted idx_tail: I(T) within 5 % of 1.5 mA at typ 3.0 V and within 25 % over typ/slow and VCC 2.7..3.3 V (a resistor-fed reference follows the supply: +-15 % from +-10 % VCC alone); V(BIAS) reported |
 
 Signal pins are Metal2 stubs in the pin band, except the divider's fast
@@ -123,15 +130,10 @@ The loads stand 0.91 um above the npn13G2 TRANS (the kit's npnG2.d1 asks
 0.90 um), so the legs are as short as the rules allow. Wire widths follow the tail
 current (`idx_latch itail` in tcl/sizes.tcl: 1 mA/um of Metal1, 2 mA/um of
 Metal2-5, 3 x 3 via arrays). SP runs on Metal4 and SS on Metal5
-(`cells/idx_latch/layout.tcl` says where). An rppd bleed (`idx_latch rbl_w`
-x `rbl_l`, 0.5 x 4.8 um, about 2.6 kohm) joins SP and SS: the pair the clock
-holds off keeps about 45 uA, so its emitter node no longer floats up to about
-0.5 V below the data level, and the off clock transistor's VCE stays well
-under 1.35 V (idx_div2, RC-extracted, `tcl/divider.tcl vcecheck`: static
-1.350 V without it, 1.137 V with it; transient 1.318 and 1.242 V). It cost
-the divider 1 GHz of maximum toggle rate (typ, extracted: 101 to 100 GHz).
-It lies along the row above the clock pair, its poly 1.43 um from TRANS,
-each head on a Metal1 riser from a clock collector's leg.
+(`cells/idx_latch/layout.tcl` says where). The bleed (the same rppd as
+idx_bleed, `idx_bleed rb_w` x `rb_l`) joins SP and SS; it lies along the row
+above the clock pair, each head on a Metal1 riser from a clock
+collector's leg.
 
 ## Results
 
@@ -174,8 +176,8 @@ and 80 GHz slow. The ceiling on the current is the npn13G2 ICMAX of 3.5 mA:
 a held latch (clock stopped) puts the whole tail through one storage or
 pass transistor, and the tail follows the supply and the resistor corner
 through the idx_bias reference (a resistor-fed diode). The latch bench
-checks the highest tail current over 2.7..3.3 V at typ, slow and fast; it
-is 3.40 mA at fast and 3.3 V (RC-extracted). A 2.94 mA typ design with a
+checks the highest tail current over 2.7..3.3 V at typ, slow and fast
+(its figures: reports/cells.md). A 2.94 mA typ design with a
 single-emitter tail over a 6 x 3 um rsil measured 4.60 mA there
 (`IDX_SIZES="idx_latch nx_tail 1 idx_latch re_w 6 idx_latch re_l 3 idx_latch
 rl_w 1.5" make build/idx_latch/bench.ok`, in a scratch clone).
@@ -184,75 +186,192 @@ rsil: the same emitter current density as the reference and a similar
 drop across its rsil, so the tail follows the reference in proportion. A
 single-emitter tail with a small rsil amplifies every change of the
 reference (the design of commit 0fdb2b6: +21 % tail current for +10 %
-supply). The bench measures 2.59 mA at typ and 2.32 mA at slow (3.0 V,
-RC-extracted, `make build/idx_latch/bench.ok`). The swing is 360 mV (each
-output has two rppd loads in parallel): 0.36 V at typ and 0.38 V at slow on
-the latch bench, about 14 kT/q. The load is the next latch's pass pair and
-the buffer's follower bases, on base-current stubs that start at the device
-and end where the routing takes them. Supply 3.0 V and the clock common
-mode at VCC - 1.25 V keep every terminal VCE at or under the worst value in
-the table below. That bound holds against BVCEO 1.4 V at all corners and at
-+10 % supply (`tclsh tcl/divider.tcl opcheck idx_div2`).
+supply). The swing is set for 360 mV (each output has two rppd loads in
+parallel; the latch bench measures it, `make build/idx_latch/bench.ok`,
+reports/cells.md). The load is the next latch's pass pair and the buffer's
+follower bases, on base-current stubs that start at the device and end
+where the routing takes them. What keeps every terminal VCE under BVCEO:
+"Clock input and VCE" below.
 
 Measured by `make` (`reports/divider.md` says how; each figure is rerun by
 `tclsh tcl/divider.tcl toggle|figures idx_div2 typ|slow ext|sch` and
 `tclsh tcl/dfrbp.tcl typ|slow`):
 
 <!-- divider:begin -->
-| idx_div2 | netlist | corner | OUTP swing (V) | tail current (mA) | CK to OUT delay (ps) | max toggle (GHz) | self-oscillation (GHz) | power (mW) | energy per output cycle at max toggle (fJ) | area (um2) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| | RC-extracted | typ | 0.369 | 2.199-3.004 | 7.1 | 101 | 32.7 | 30.83 | 610 | 3157.86 |
-| | RC-extracted | slow | 0.359 | 1.977-2.682 | 8.3 | 83 | 27.5 | 27.86 | 671 | 3157.86 |
-| | schematic | typ | 0.385 | - | 5.5 | 130 | 40.2 | 30.89 | 475 | 3157.86 |
-| | schematic | slow | 0.375 | - | 6.6 | 99 | 33.4 | 27.9 | 564 | 3157.86 |
+Clock: a sine on CK and its complement on CKN, common mode VCC - 1.21 V, 0.2 V on each (400 mV differential peak), started in a logic state; 20 fF on each output.
+
+| idx_div2 | netlist | corner | OUTP swing (V) | tail current (mA) | CK to OUT delay (ps) | max toggle (GHz) | divides a sine of the nominal amplitude (GHz) | self-oscillation (GHz) | power (mW) | energy per output cycle at max toggle (fJ) | area (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| | RC-extracted | typ | 0.368 | 2.164-2.953 | 7.4 | 100 | 2.9-100 | 32.4 | 31.01 | 620 | 3157.86 |
+| | RC-extracted | slow | 0.357 | 1.950-2.644 | 8.6 | 82 | 2.7-82 | 27.2 | 27.99 | 683 | 3157.86 |
+| | schematic | typ | 0.386 | - | 5.9 | 129 | - | 39.9 | 31.09 | 482 | 3157.86 |
+| | schematic | slow | 0.373 | - | 6.9 | 104 | - | 33.2 | 28.04 | 539 | 3157.86 |
+
+Maximum toggle rate (tcl/pitch.tcl target_fmax): typ 100 GHz RC-extracted against the target 100 GHz (met), 129 GHz on the schematic (the layout costs 22 %); slow 82 GHz RC-extracted against the target 80 GHz (met), 104 GHz on the schematic (the layout costs 21 %).
 
 Against the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):
 
 | cell | corner | area (um2) | max toggle (GHz) | power (mW) | energy per output cycle (fJ) |
 |---|---|---|---|---|---|
-| idx_div2 (RC-extracted, 3.0 V) | typ | 3157.86 | 101 | 30.83 | 610 |
+| idx_div2 (RC-extracted, 3.0 V) | typ | 3157.86 | 100 | 31.01 | 620 |
 | sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | typ | 52.62 | 3.5 | 0.172 | 98.2 |
-| idx_div2 (RC-extracted, 3.0 V) | slow | 3157.86 | 83 | 27.86 | 671 |
+| idx_div2 (RC-extracted, 3.0 V) | slow | 3157.86 | 82 | 27.99 | 683 |
 | sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | slow | 52.62 | 2.7 | 0.131 | 97.0 |
 
 Where the time goes, by cell: the maximum toggle rate (typ) of the extracted netlist with the capacitors one group of cells draws set to zero (`tclsh tcl/divider.tcl attr idx_div2 GROUP`):
 
 | extracted capacitance removed | max toggle, typ (GHz) | gain (GHz) |
 |---|---|---|
-| none (the RC-extracted divider) | 101 | - |
-| the two latches' own wiring (idx_latch) | 117 | +16 |
-| the routing between the cells (idx_div2) | 103 | +2 |
-| the output followers' wiring (idx_ef) | 103 | +2 |
-| the bias cell's wiring (idx_bias) | 101 | +0 |
-| all of the above (the kit's device cells keep theirs) | 122 | +21 |
-| all, and the device cells' too (the schematic) | 130 | +29 |
+| none (the RC-extracted divider) | 100 | - |
+| the two latches' own wiring (idx_latch) | 115 | +15 |
+| the routing between the cells (idx_div2) | 102 | +2 |
+| the output followers' wiring (idx_ef) | 102 | +2 |
+| the bias cell's wiring (idx_bias) | 100 | +0 |
+| all of the above (the kit's device cells keep theirs) | 121 | +21 |
+| all, and the device cells' too (the schematic) | 129 | +29 |
 
 And by node: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):
 
 | node (RC-extracted) | capacitance (fF) |
 |---|---|
 | BIAS | 33.3 |
-| CKN | 21.7 |
-| CK | 21.2 |
+| CKN | 21.9 |
+| CK | 21.3 |
 | S/D | 8.7 |
-| S/DN | 8.6 |
+| S/DN | 8.7 |
 | M/D | 7.2 |
 | S/Q | 6.7 |
-| M/PQ2/E | 6.2 |
-| S/PQ2/E | 6.2 |
-| M/SQ2/E | 5.4 |
+| M/PQ2/E | 6.4 |
+| S/PQ2/E | 6.4 |
+| M/SQ2/E | 5.6 |
 
-Operating point: worst terminal VCE 1.297 V (XM/XCQ2/Xnpn13g2_base_0/X0, slow VCC=3.00) against BVCEO 1.4 V; every device and corner in build/idx_div2/div/opcheck.txt.
+Terminal VCE (`tclsh tcl/divider.tcl vcecheck idx_div2`, RC-extracted, every static logic state and dividing a sine at 5 and 50 GHz, VCC 2.7/3.0/3.3 V x typ/slow/fast): worst 1.301 V (S/CQ1, slow VCC=3.30 sine 5 GHz) against the limit 1.35 V (BVCEO 1.4 V less 0.05 V); every device in build/idx_div2/div/vcecheck.txt.
 <!-- divider:end -->
 
-The target (extracted: 100 GHz typ, 80 GHz slow) is met: 101 and 83 GHz.
-The schematic reaches 130 and 99 GHz, so the layout costs 22 % at typ and
-16 % at slow. The table above says where that goes now: the latches' own
-wiring (16 GHz), mostly the collector legs that carry a whole tail current
-from each collector to its load (the loads stand as close to the npn13G2 as
-its keep-out allows) and the cross-couple wires; the routing between the
-cells and the followers' wiring 2 GHz each. Reproduce a row with `tclsh
-tcl/divider.tcl attr idx_div2 GROUP [SCALE] [CORNER]`.
+The "where the time goes" table says what the layout costs against the
+schematic: mostly the latches' own wiring (the collector legs that carry a
+whole tail current from each collector to its load, the loads standing as
+close to the npn13G2 as its keep-out allows, and the cross-couple wires),
+then the routing between the cells and the followers' wiring. Reproduce a
+row with `tclsh tcl/divider.tcl attr idx_div2 GROUP [SCALE] [CORNER]`. A
+target missed (tcl/pitch.tcl `target_fmax`) is a row of NOT_YET_MET.md.
+
+## Clock input and VCE
+
+Every npn13G2 of every divider must stay under BVCEO (1.4 V minimum) with a
+margin: `bvceo - vce_margin` in tcl/pitch.tcl, which says what the margin
+covers (the clock source's common-mode error, what the extracted netlist
+leaves out). `tclsh tcl/divider.tcl vcecheck CELL` reads every device's
+terminal VCE in every static logic state and while dividing, at VCC
+2.7/3.0/3.3 V and typ/slow/fast (the tests table above). Three devices set
+the design:
+
+- The clock pair. While the clock holds a pair off, that pair's emitter
+  node (SP or SS) floats up on leakage, over some 100 ns, to about one small
+  VBE below the data level; the off clock transistor's VCE then reaches
+  BVCEO in a held state (a stopped clock), and in a transient it peaks
+  just before each crossing, where the tail's node dips to the common mode
+  less a VBE. The bleed (idx_bleed, and the same rppd drawn in idx_latch)
+  between SP and SS keeps a small current in the off pair, so its node sits
+  only about 0.1 V above the active one. The transient peak falls one for
+  one as the clock common mode rises.
+- The tail source. Its VCE grows with the supply (the bias reference is
+  tied to VEE, the clock to VCC) and one for one with the clock common
+  mode; it is largest at VCC +10 %, fast corner, clock high.
+- The output followers of idx_div2: VCE = the latch swing plus a VBE; a
+  collector resistor (idx_ef) takes about 0.1 V off.
+
+The clock common mode (tcl/pitch.tcl `ck_off`) sits where the clock pair
+and the tail source end about equally far under the limit; the nominal
+amplitude `ck_amp` is the largest the check covers. Each divider's worst
+device and its margin are in the rivals table below and, for idx_div2, in
+the divider block above; every device in build/CELL/div/vcecheck.txt.
+
+A sine clock needs a least amplitude that depends on its frequency: a
+slow crossing leaves both latches transparent long enough for the loop to
+race (the divider runs free for a moment), so below some frequency a sine
+of the nominal amplitude does not divide, while a square clock with fast
+edges does (the bench divides a 2 GHz square); near twice the
+self-oscillation frequency almost no drive is needed. `make sens`
+(tcl/sens.tcl) measures the curve of a divider datasheet: the least sine
+amplitude that divides against input frequency, from the lowest frequency
+that divides at the nominal amplitude to the maximum toggle rate:
+
+<!-- sens:begin -->
+Measured by `make sens` (tcl/sens.tcl; RC-extracted, VCC 3.0 V, a sine on CK and its complement on CKN about each divider's clock common mode, started in a logic state, 20 fF per output; divides = 30 output periods after 4 within 10 % of 2/fin, locked to the clock, OUTP swinging at least 0.2 V; amplitude to 10 %). The nominal amplitude is 400 mV differential peak (0.2 V on each input), the largest the VCE check covers.
+
+| divider | corner | divides a 400 mV sine from (GHz) | to (GHz) | least amplitude there (mV) | input frequency of least drive (GHz) |
+|---|---|---|---|---|---|
+| idx_div2 | typ | 2.9 | 100 | <10.0 | 64.800 |
+| idx_div2 | slow | 2.7 | 82 | <10.0 | 54.400 |
+| idx_div2_row | typ | 1.1 | 50 | 37.6 | 28.985 |
+| idx_div2_row | slow | <= 1.0 | 42 | 50.2 | 24.624 |
+
+The curves: reports/sens.png and reports/sens.md.
+<!-- sens:end -->
+
+![input sensitivity](reports/sens.png)
+
+No clock input stage with gain or hysteresis is built yet, so the low
+limit stands (NOT_YET_MET.md holds it against `target_fsine_lo`).
+
+<!-- changes:begin -->
+What changed in the headline figures since commit 7f41574, read from this README's generated blocks then and now (`tclsh tcl/changes.tcl 7f41574`; rows that did not move are left out):
+
+| figure | row | at 7f41574 | now |
+|---|---|---|---|
+| OUTP swing (divider table) | RC-extracted, typ | 0.369 | 0.368 |
+| CK to OUT delay (divider table) | RC-extracted, typ | 7.1 | 7.4 |
+| max toggle (divider table) | RC-extracted, typ | 101 | 100 |
+| self-oscillation (divider table) | RC-extracted, typ | 32.7 | 32.4 |
+| power (divider table) | RC-extracted, typ | 30.83 | 31.01 |
+| OUTP swing (divider table) | RC-extracted, slow | 0.359 | 0.357 |
+| CK to OUT delay (divider table) | RC-extracted, slow | 8.3 | 8.6 |
+| max toggle (divider table) | RC-extracted, slow | 83 | 82 |
+| self-oscillation (divider table) | RC-extracted, slow | 27.5 | 27.2 |
+| power (divider table) | RC-extracted, slow | 27.86 | 27.99 |
+| OUTP swing (divider table) | schematic, typ | 0.385 | 0.386 |
+| CK to OUT delay (divider table) | schematic, typ | 5.5 | 5.9 |
+| max toggle (divider table) | schematic, typ | 130 | 129 |
+| self-oscillation (divider table) | schematic, typ | 40.2 | 39.9 |
+| power (divider table) | schematic, typ | 30.89 | 31.09 |
+| OUTP swing (divider table) | schematic, slow | 0.375 | 0.373 |
+| CK to OUT delay (divider table) | schematic, slow | 6.6 | 6.9 |
+| max toggle (divider table) | schematic, slow | 99 | 104 |
+| self-oscillation (divider table) | schematic, slow | 33.4 | 33.2 |
+| power (divider table) | schematic, slow | 27.9 | 28.04 |
+| worst terminal VCE (rivals table) | idx_div2 | 1.297 (slow, 3.00 V) | 1.301 (S/CQ1, slow VCC=3.30 sine 5 GHz) |
+| max toggle typ (rivals table) | idx_div2 | 101 | 100 |
+| max toggle slow (rivals table) | idx_div2 | 83 | 82 |
+| area (rivals table) | idx_div2_row | 3353.01 (181.44 x 18.48) | 3423.97 (185.28 x 18.48) |
+| worst terminal VCE (rivals table) | idx_div2_row | 1.325 (slow, 3.00 V) | 1.313 (M/TAIL/Q1, fast VCC=3.30 CK high, OUTP low) |
+| area (rivals table) | idx_div2_sp | 3441.72 (186.24 x 18.48) | 3512.68 (190.08 x 18.48) |
+| worst terminal VCE (rivals table) | idx_div2_sp | 1.325 (slow, 3.00 V) | 1.313 (M/TAIL/Q1, fast VCC=3.30 CK high, OUTP low) |
+| area (rivals table) | idx_div2_cs | 5960.91 (322.56 x 18.48) | 6102.84 (330.24 x 18.48) |
+| worst terminal VCE (rivals table) | idx_div2_cs | 1.326 (slow, 3.00 V) | 1.313 (S/TAIL1/Q1, fast VCC=3.30 CK high, OUTP low) |
+| max toggle slow (rivals table) | idx_div2_cs | 25 | 24 |
+| area (rivals table) | idx_div2_rd | 6360.08 (344.16 x 18.48) | 6502.00 (351.84 x 18.48) |
+| worst terminal VCE (rivals table) | idx_div2_rd | 1.326 (slow, 3.00 V) | 1.313 (MB/TAIL/Q1, fast VCC=3.30 CK low, OUTP low) |
+| max toggle slow (rivals table) | idx_div2_rd | 28 | 27 |
+| power typ (compare table) | idx_div2 | 30.83 | 31.01 |
+| max toggle typ / slow (compare table) | idx_div2 | 101 / 83 | 100 / 82 |
+| worst HBT (compare table) | idx_div2 | M/SQ2 | S/SQ2 |
+| Qcrit worst HBT (compare table) | idx_div2 | 212.9 | 201.7 |
+| area per fC (um2/fC) (compare table) | idx_div2 | 14.8 | 15.7 |
+| power typ (compare table) | idx_div2_row | 19.39 | 19.54 |
+| Qcrit worst HBT (compare table) | idx_div2_row | 117.6 | 119.7 |
+| area per fC (um2/fC) (compare table) | idx_div2_row | 28.5 | 28.6 |
+| power typ (compare table) | idx_div2_sp | 19.39 | 19.54 |
+| Qcrit worst HBT (compare table) | idx_div2_sp | 115.5 | 119.7 |
+| area per fC (um2/fC) (compare table) | idx_div2_sp | 29.8 | 29.3 |
+| power typ (compare table) | idx_div2_cs | 28.22 | 28.53 |
+| max toggle typ / slow (compare table) | idx_div2_cs | 29 / 25 | 29 / 24 |
+| worst HBT (compare table) | idx_div2_cs | S/STORE1/Q1 | M/STORE1/Q2 |
+| area per fC (um2/fC) (compare table) | idx_div2_cs | 39.4 | 40.4 |
+| power typ (compare table) | idx_div2_rd | 34.21 | 34.52 |
+| max toggle typ / slow (compare table) | idx_div2_rd | 32 / 28 | 32 / 27 |
+| area per fC (um2/fC) (compare table) | idx_div2_rd | 45.2 | 46.2 |
+<!-- changes:end -->
 
 ## Single-event bench (charge injection)
 
@@ -265,26 +384,26 @@ eight strike times across a clock period. It writes `reports/see_idx_div2.md`
 paper, the time-step check) and the map `reports/see_idx_div2_map.png`.
 
 <!-- see:begin -->
-Measured by `make see` (RC-extracted, typ, 20 GHz clock, four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):
+Measured by `make see` (RC-extracted, typ, 20 GHz sine clock (common mode VCC - 1.21 V, 0.2 V on each input), four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):
 
 | HBT | Qcrit error (fC) | worst strike onset (ps after CK rise) | Qcrit flip (fC) | worst strike onset for a flip (ps) |
 |---|---|---|---|---|
-| M/CQ1 | 445.1 | 31.3 (peak +0.6 from a CK rise) | 445.1 | 31.3 (peak +0.6 from a CK rise) |
-| M/CQ2 | 805.8 | 18.8 (peak -11.9 from a CK rise) | 805.8 | 25.0 (peak -5.7 from a CK rise) |
-| M/PQ1 | 273.8 | 43.8 (peak +13.1 from a CK rise) | 273.8 | 43.8 (peak +13.1 from a CK rise) |
-| M/PQ2 | 264.2 | 6.2 (peak -24.4 from a CK rise) | 264.2 | 6.2 (peak -24.4 from a CK rise) |
-| M/SQ1 | 220.7 | 43.8 (peak +13.1 from a CK rise) | 220.7 | 43.8 (peak +13.1 from a CK rise) |
-| M/SQ2 | 212.9 | 12.5 (peak -18.2 from a CK rise) | 212.9 | 12.5 (peak -18.2 from a CK rise) |
-| M/TQ | 2996.1 | 0.0 (peak +19.3 from a CK rise) | 6493.8 | 25.0 (peak -5.7 from a CK rise) |
-| S/CQ1 | 406.8 | 6.2 (peak -24.4 from a CK rise) | 421.7 | 0.0 (peak +19.3 from a CK rise) |
-| S/CQ2 | 820.5 | 0.0 (peak +19.3 from a CK rise) | 820.5 | 0.0 (peak +19.3 from a CK rise) |
-| S/PQ1 | 264.2 | 0.0 (peak +19.3 from a CK rise) | 273.8 | 0.0 (peak +19.3 from a CK rise) |
-| S/PQ2 | 259.5 | 37.5 (peak +6.8 from a CK rise) | 264.2 | 25.0 (peak -5.7 from a CK rise) |
-| S/SQ1 | 216.7 | 0.0 (peak +19.3 from a CK rise) | 216.7 | 0.0 (peak +19.3 from a CK rise) |
-| S/SQ2 | 212.9 | 25.0 (peak -5.7 from a CK rise) | 212.9 | 25.0 (peak -5.7 from a CK rise) |
-| S/TQ | 3995.4 | 31.3 (peak +0.6 from a CK rise) | 3995.4 | 31.3 (peak +0.6 from a CK rise) |
+| M/CQ1 | 406.8 | 18.8 (peak -11.9 from a CK rise) | 406.8 | 18.8 (peak -11.9 from a CK rise) |
+| M/CQ2 | 850.5 | 25.0 (peak -5.7 from a CK rise) | 850.5 | 25.0 (peak -5.7 from a CK rise) |
+| M/PQ1 | 254.8 | 43.8 (peak +13.1 from a CK rise) | 254.8 | 43.8 (peak +13.1 from a CK rise) |
+| M/PQ2 | 245.8 | 6.2 (peak -24.4 from a CK rise) | 245.8 | 6.2 (peak -24.4 from a CK rise) |
+| M/SQ1 | 209.1 | 43.8 (peak +13.1 from a CK rise) | 209.1 | 43.8 (peak +13.1 from a CK rise) |
+| M/SQ2 | 205.4 | 6.2 (peak -24.4 from a CK rise) | 205.4 | 6.2 (peak -24.4 from a CK rise) |
+| M/TQ | 3651.7 | 12.5 (peak -18.2 from a CK rise) | 4141.8 | 0.0 (peak +19.3 from a CK rise) |
+| S/CQ1 | 371.8 | 0.0 (peak +19.3 from a CK rise) | 392.4 | 0.0 (peak +19.3 from a CK rise) |
+| S/CQ2 | 866.0 | 0.0 (peak +19.3 from a CK rise) | 866.0 | 0.0 (peak +19.3 from a CK rise) |
+| S/PQ1 | 245.8 | 0.0 (peak +19.3 from a CK rise) | 254.8 | 0.0 (peak +19.3 from a CK rise) |
+| S/PQ2 | 241.4 | 37.5 (peak +6.8 from a CK rise) | 245.8 | 31.3 (peak +0.6 from a CK rise) |
+| S/SQ1 | 205.4 | 0.0 (peak +19.3 from a CK rise) | 205.4 | 0.0 (peak +19.3 from a CK rise) |
+| S/SQ2 | 201.7 | 31.3 (peak +0.6 from a CK rise) | 201.7 | 37.5 (peak +6.8 from a CK rise) |
+| S/TQ | 4141.8 | 25.0 (peak -5.7 from a CK rise) | 4141.8 | 25.0 (peak -5.7 from a CK rise) |
 
-Most sensitive: M/SQ2, 212.9 fC; maximum time step halved: 1.8 % change. The table took 961 ngspice runs in 87 s on 8 cores (11.01 runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_idx_div2.md.
+Most sensitive: S/SQ2, 201.7 fC; maximum time step halved: 0.0 % change. The table took 1040 ngspice runs in 107 s on 4 cores (9.71 runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_idx_div2.md.
 <!-- see:end -->
 
 Pointing the bench elsewhere: `tclsh tcl/see.tcl list CELL` names every HBT
@@ -318,19 +437,20 @@ papers are in the shared references (see INDEX.md there).
 | idx_div2_rd | redundant decoupled hardening after the first paper (its Fig. 10 and 12): master and slave each two idx_latch_rd units in parallel, each unit's storage bases on the other unit's outputs; dual differential outputs (Q of one unit with QN of the other), OUTP/OUTN and OUT2P/OUT2N through two idx_efbuf; ten nets, four of them on Metal5 tracks over the devices (`rt_y_low`) | 6.0 mA: four 1.5 mA tails, twice idx_div2_row |
 
 Measured on the RC-extracted netlists (VCC 3.0 V; typ = hbt/res/cap typ,
-slow = wcs; the idx_div2 bench: 30 output periods within 10 % and OUTP
-swing >= 0.2 V at 2 and 20 GHz, then `tclsh tcl/divider.tcl opcheck`;
-max toggle by `tclsh tcl/divider.tcl toggle CELL CORNER ext [LO HI]`, 10..200 GHz;
-idx_div2_rd 20..60 GHz, its bench having shown division at 20 GHz):
+slow = wcs; the clock at the library's levels, "Clock input and VCE"
+above; each divider's bench, cells/idx_div2/bench.tcl, and its VCE check,
+`tclsh tcl/divider.tcl vcecheck CELL`; max toggle in the steady state by
+`tclsh tcl/divider.tcl toggle CELL CORNER ext [LO HI]` with a sine,
+10..200 GHz, idx_div2_rd 20..60 GHz):
 
 <!-- rivals:begin -->
-| cell | area (um2) | divides at 2 and 20 GHz, typ and slow | worst terminal VCE (V, all corners, VCC +10 %) | max toggle typ (GHz) | max toggle slow (GHz) |
-|---|---|---|---|---|---|
-| idx_div2 | 3157.86 (85.44 x 36.96) | yes | 1.297 (slow, 3.00 V) | 101 | 83 |
-| idx_div2_row | 3353.01 (181.44 x 18.48) | yes | 1.325 (slow, 3.00 V) | 50 | 42 |
-| idx_div2_sp | 3441.72 (186.24 x 18.48) | yes | 1.325 (slow, 3.00 V) | 50 | 42 |
-| idx_div2_cs | 5960.91 (322.56 x 18.48) | yes | 1.326 (slow, 3.00 V) | 29 | 25 |
-| idx_div2_rd | 6360.08 (344.16 x 18.48) | yes | 1.326 (slow, 3.00 V) | 32 | 28 |
+| cell | area (um2) | clock common mode | divides a sine at 5 and 20 GHz and a square (20 ps edges) at 2 GHz, typ and slow | worst terminal VCE, V (static and dividing, VCC 2.7-3.3 V, typ/slow/fast; limit 1.35) | max toggle typ (GHz) | max toggle slow (GHz) |
+|---|---|---|---|---|---|---|
+| idx_div2 | 3157.86 (85.44 x 36.96) | VCC - 1.21 V | yes | 1.301 (S/CQ1, slow VCC=3.30 sine 5 GHz) | 100 | 82 |
+| idx_div2_row | 3423.97 (185.28 x 18.48) | VCC - 1.21 V | yes | 1.313 (M/TAIL/Q1, fast VCC=3.30 CK high, OUTP low) | 50 | 42 |
+| idx_div2_sp | 3512.68 (190.08 x 18.48) | VCC - 1.21 V | yes | 1.313 (M/TAIL/Q1, fast VCC=3.30 CK high, OUTP low) | 50 | 42 |
+| idx_div2_cs | 6102.84 (330.24 x 18.48) | VCC - 1.21 V | yes | 1.313 (S/TAIL1/Q1, fast VCC=3.30 CK high, OUTP low) | 29 | 24 |
+| idx_div2_rd | 6502.00 (351.84 x 18.48) | VCC - 1.21 V | yes | 1.313 (MB/TAIL/Q1, fast VCC=3.30 CK low, OUTP low) | 32 | 27 |
 <!-- rivals:end -->
 
 ### The comparison (`make compare`)
@@ -343,67 +463,66 @@ alone and, at the storage-pair HBTs, with charge shared by distance
 <!-- compare:begin -->
 | divider | topology | area (um2) | power typ (mW) | supply current (mA) | max toggle typ / slow (GHz) | storage pair spacing (um) | worst HBT | Qcrit worst HBT (fC) | area per fC (um2/fC) | Qcrit worst, sharing w = 1.97 / 10 um (fC) | area per fC, sharing w = 1.97 / 10 um |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| idx_div2 | plain (the first paper's unhardened master stage), its latch drawn compact for speed at 2.6 mA tails (the others: 1.5 mA) | 3158 | 30.83 | 10.28 | 101 / 83 | 6.54 | M/SQ2 | 212.9 | 14.8 | 212.9 / 259.5 | 14.8 / 12.2 |
-| idx_div2_row | plain, built from leaf-cell rows as the rivals are | 3353 | 19.39 | 6.46 | 50 / 42 | 7.74 | S/STORE/Q1 | 117.6 | 28.5 | 117.6 / 162.5 | 28.5 / 20.6 |
-| idx_div2_sp | plain from leaf-cell rows, storage pair spaced apart | 3442 | 19.39 | 6.46 | 50 / 42 | 10.24 | S/STORE/Q1 | 115.5 | 29.8 | 115.5 / 159.6 | 29.8 / 21.6 |
-| idx_div2_cs | current sharing (the second paper's Fig. 3/4) | 5961 | 28.22 | 9.41 | 29 / 25 | 7.74 | S/STORE1/Q1 | 151.2 | 39.4 | 151.2 / 212.9 | 39.4 / 28.0 |
-| idx_div2_rd | redundant, decoupled (the first paper's Fig. 10/12) | 6360 | 34.21 | 11.4 | 32 / 28 | 62.82 | SA/STORE/Q1 | 140.7 | 45.2 | 140.7 / 162.5 | 45.2 / 39.1 |
+| idx_div2 | plain (the first paper's unhardened master stage), its latch drawn compact for speed at 2.6 mA tails (the others: 1.5 mA) | 3158 | 31.01 | 10.34 | 100 / 82 | 6.54 | S/SQ2 | 201.7 | 15.7 | 201.7 / 237.1 | 15.7 / 13.3 |
+| idx_div2_row | plain, built from leaf-cell rows as the rivals are | 3424 | 19.54 | 6.51 | 50 / 42 | 7.74 | S/STORE/Q1 | 119.7 | 28.6 | 119.7 / 165.5 | 28.6 / 20.7 |
+| idx_div2_sp | plain from leaf-cell rows, storage pair spaced apart | 3513 | 19.54 | 6.51 | 50 / 42 | 10.24 | S/STORE/Q1 | 119.7 | 29.3 | 119.7 / 154.0 | 29.3 / 22.8 |
+| idx_div2_cs | current sharing (the second paper's Fig. 3/4) | 6103 | 28.53 | 9.51 | 29 / 24 | 7.74 | M/STORE1/Q2 | 151.2 | 40.4 | 151.2 / 212.9 | 40.4 / 28.7 |
+| idx_div2_rd | redundant, decoupled (the first paper's Fig. 10/12) | 6502 | 34.52 | 11.51 | 32 / 27 | 64.74 | SA/STORE/Q1 | 140.7 | 46.2 | 140.7 / 162.5 | 46.2 / 40.0 |
 
-Least area per femtocoulomb like for like (leaf-cell rows, 1.5 mA tails; struck alone): **idx_div2_row**, 28.5 um2/fC, 4 % less than the next, idx_div2_sp (29.8 um2/fC).
+Least area per femtocoulomb like for like (leaf-cell rows, 1.5 mA tails; struck alone): **idx_div2_row**, 28.6 um2/fC, 3 % less than the next, idx_div2_sp (29.3 um2/fC).
 
-idx_div2 (the same circuit, its latch drawn compact for speed at 2.6 mA tails): 14.8 um2/fC; not ranked with the others, since the higher current raises every critical charge.
+idx_div2 (the same circuit, its latch drawn compact for speed at 2.6 mA tails): 15.7 um2/fC; not ranked with the others, since the higher current raises every critical charge.
 
 Area per fC (um2/fC) ranked, least first:
 
-- struck alone, all five: idx_div2 14.8 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
-- struck alone, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
-- sharing w = 1.97 um, all five: idx_div2 14.8 < idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
-- sharing w = 1.97 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 28.5 < idx_div2_sp 29.8 < idx_div2_cs 39.4 < idx_div2_rd 45.2
-- sharing w = 10 um, all five: idx_div2 12.2 < idx_div2_row 20.6 < idx_div2_sp 21.6 < idx_div2_cs 28.0 < idx_div2_rd 39.1
-- sharing w = 10 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 20.6 < idx_div2_sp 21.6 < idx_div2_cs 28.0 < idx_div2_rd 39.1
+- struck alone, all five: idx_div2 15.7 < idx_div2_row 28.6 < idx_div2_sp 29.3 < idx_div2_cs 40.4 < idx_div2_rd 46.2
+- struck alone, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 28.6 < idx_div2_sp 29.3 < idx_div2_cs 40.4 < idx_div2_rd 46.2
+- sharing w = 1.97 um, all five: idx_div2 15.7 < idx_div2_row 28.6 < idx_div2_sp 29.3 < idx_div2_cs 40.4 < idx_div2_rd 46.2
+- sharing w = 1.97 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 28.6 < idx_div2_sp 29.3 < idx_div2_cs 40.4 < idx_div2_rd 46.2
+- sharing w = 10 um, all five: idx_div2 13.3 < idx_div2_row 20.7 < idx_div2_sp 22.8 < idx_div2_cs 28.7 < idx_div2_rd 40.0
+- sharing w = 10 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 20.7 < idx_div2_sp 22.8 < idx_div2_cs 28.7 < idx_div2_rd 40.0
 
 The like-for-like winner is the same under all three strike models.
 
 Against idx_div2_row (the plain circuit, same leaf-cell construction), struck alone:
 
-- idx_div2: area x 0.94, power x 1.59, worst-HBT critical charge x 1.81, area per fC x 0.52
-- idx_div2_sp: area x 1.03, power x 1.00, worst-HBT critical charge x 0.98, area per fC x 1.05
-- idx_div2_cs: area x 1.78, power x 1.46, worst-HBT critical charge x 1.29, area per fC x 1.38
-- idx_div2_rd: area x 1.90, power x 1.76, worst-HBT critical charge x 1.20, area per fC x 1.59
+- idx_div2: area x 0.92, power x 1.59, worst-HBT critical charge x 1.69, area per fC x 0.55
+- idx_div2_sp: area x 1.03, power x 1.00, worst-HBT critical charge x 1.00, area per fC x 1.03
+- idx_div2_cs: area x 1.78, power x 1.46, worst-HBT critical charge x 1.26, area per fC x 1.41
+- idx_div2_rd: area x 1.90, power x 1.77, worst-HBT critical charge x 1.18, area per fC x 1.62
 
 Critical charge per HBT, struck alone (fC):
 
-- idx_div2: M/CQ1 445.1; M/CQ2 805.8; M/PQ1 273.8; M/PQ2 264.2; M/SQ1 220.7; M/SQ2 212.9; M/TQ 2996.1; S/CQ1 406.8; S/CQ2 820.5; S/PQ1 264.2; S/PQ2 259.5; S/SQ1 216.7; S/SQ2 212.9; S/TQ 3995.4
-- idx_div2_row: M/CLK/Q1 1715.4; M/CLK/Q2 461.4; M/PASS/Q1 181.1; M/PASS/Q2 168.5; M/STORE/Q1 133.4; M/STORE/Q2 121.9; M/TAIL/Q1 2287.6; S/CLK/Q1 1000.0; S/CLK/Q2 469.8; S/PASS/Q1 162.5; S/PASS/Q2 212.9; S/STORE/Q1 117.6; S/STORE/Q2 151.2; S/TAIL/Q1 2329.1
-- idx_div2_sp: M/CLK/Q1 1715.4; M/CLK/Q2 453.2; M/PASS/Q1 181.1; M/PASS/Q2 168.5; M/STORE/Q1 131.0; M/STORE/Q2 121.9; M/TAIL/Q1 2287.6; S/CLK/Q1 1036.6; S/CLK/Q2 469.8; S/PASS/Q1 162.5; S/PASS/Q2 212.9; S/STORE/Q1 115.5; S/STORE/Q2 151.2; S/TAIL/Q1 2329.1
-- idx_div2_cs: M/CLK1/Q1 2838.7; M/CLK1/Q2 542.5; M/CLK2/Q1 2838.7; M/CLK2/Q2 542.5; M/PASS1/Q1 264.2; M/PASS1/Q2 212.9; M/PASS2/Q1 264.2; M/PASS2/Q2 212.9; M/STORE1/Q1 184.3; M/STORE1/Q2 154.0; M/STORE2/Q1 184.3; M/STORE2/Q2 154.0; M/TAIL1/Q1 4141.8; M/TAIL2/Q1 4141.8; S/CLK1/Q1 3162.3; S/CLK1/Q2 593.5; S/CLK2/Q1 3162.3; S/CLK2/Q2 593.5; S/PASS1/Q1 228.8; S/PASS1/Q2 327.8; S/PASS2/Q1 228.8; S/PASS2/Q2 327.8; S/STORE1/Q1 151.2; S/STORE1/Q2 224.7; S/STORE2/Q1 151.2; S/STORE2/Q2 224.7; S/TAIL1/Q1 4613.8; S/TAIL2/Q1 4613.8
-- idx_div2_rd: MA/CLK/Q1 791.5; MA/CLK/Q2 604.3; MA/PASS/Q1 322.0; MA/PASS/Q2 216.7; MA/STORE/Q1 228.8; MA/STORE/Q2 159.6; MA/TAIL/Q1 1074.6; MB/CLK/Q1 835.4; MB/CLK/Q2 685.4; MB/PASS/Q1 378.6; MB/PASS/Q2 220.7; MB/STORE/Q1 254.8; MB/STORE/Q2 154.0; MB/TAIL/Q1 1263.5; SA/CLK/Q1 723.4; SA/CLK/Q2 604.3; SA/PASS/Q1 224.7; SA/PASS/Q2 273.8; SA/STORE/Q1 140.7; SA/STORE/Q2 198.1; SA/TAIL/Q1 1240.9; SB/CLK/Q1 582.9; SB/CLK/Q2 736.5; SB/PASS/Q1 198.1; SB/PASS/Q2 254.8; SB/STORE/Q1 145.9; SB/STORE/Q2 201.7; SB/TAIL/Q1 1433.0
+- idx_div2: M/CQ1 406.8; M/CQ2 850.5; M/PQ1 254.8; M/PQ2 245.8; M/SQ1 209.1; M/SQ2 205.4; M/TQ 3651.7; S/CQ1 371.8; S/CQ2 866.0; S/PQ1 245.8; S/PQ2 241.4; S/SQ1 205.4; S/SQ2 201.7; S/TQ 4141.8
+- idx_div2_row: M/CLK/Q1 1625.3; M/CLK/Q2 514.0; M/PASS/Q1 187.7; M/PASS/Q2 174.7; M/STORE/Q1 135.8; M/STORE/Q2 124.1; M/TAIL/Q1 2287.6; S/CLK/Q1 1036.6; S/CLK/Q2 523.3; S/PASS/Q1 165.5; S/PASS/Q2 212.9; S/STORE/Q1 119.7; S/STORE/Q2 151.2; S/TAIL/Q1 2371.4
+- idx_div2_sp: M/CLK/Q1 1625.3; M/CLK/Q2 504.8; M/PASS/Q1 184.3; M/PASS/Q2 174.7; M/STORE/Q1 133.4; M/STORE/Q2 124.1; M/TAIL/Q1 2287.6; S/CLK/Q1 1094.1; S/CLK/Q2 523.3; S/PASS/Q1 165.5; S/PASS/Q2 212.9; S/STORE/Q1 119.7; S/STORE/Q2 151.2; S/TAIL/Q1 2371.4
+- idx_div2_cs: M/CLK1/Q1 2738.4; M/CLK1/Q2 572.5; M/CLK2/Q1 2738.4; M/CLK2/Q2 572.5; M/PASS1/Q1 269.0; M/PASS1/Q2 212.9; M/PASS2/Q1 269.0; M/PASS2/Q2 212.9; M/STORE1/Q1 181.1; M/STORE1/Q2 151.2; M/STORE2/Q1 181.1; M/STORE2/Q2 151.2; M/TAIL1/Q1 4531.6; M/TAIL2/Q1 4531.6; S/CLK1/Q1 2996.1; S/CLK1/Q2 637.8; S/CLK2/Q1 2996.1; S/CLK2/Q2 637.8; S/PASS1/Q1 232.9; S/PASS1/Q2 322.0; S/PASS2/Q1 232.9; S/PASS2/Q2 322.0; S/STORE1/Q1 151.2; S/STORE1/Q2 216.7; S/STORE2/Q1 151.2; S/STORE2/Q2 216.7; S/TAIL1/Q1 5328.0; S/TAIL2/Q1 5328.0
+- idx_div2_rd: MA/CLK/Q1 791.5; MA/CLK/Q2 615.3; MA/PASS/Q1 327.8; MA/PASS/Q2 224.7; MA/STORE/Q1 228.8; MA/STORE/Q2 162.5; MA/TAIL/Q1 1055.4; MB/CLK/Q1 835.4; MB/CLK/Q2 697.8; MB/PASS/Q1 378.6; MB/PASS/Q2 224.7; MB/STORE/Q1 254.8; MB/STORE/Q2 154.0; MB/TAIL/Q1 1286.4; SA/CLK/Q1 723.4; SA/CLK/Q2 615.3; SA/PASS/Q1 232.9; SA/PASS/Q2 283.9; SA/STORE/Q1 140.7; SA/STORE/Q2 198.1; SA/TAIL/Q1 1263.5; SB/CLK/Q1 582.9; SB/CLK/Q2 736.5; SB/PASS/Q1 198.1; SB/PASS/Q2 250.3; SB/STORE/Q1 145.9; SB/STORE/Q2 201.7; SB/TAIL/Q1 1459.0
 
 With charge sharing, a strike at a storage-pair HBT (fC; w = 1.97 / 10 um):
 
-- idx_div2: M/SQ1 220.7 / 273.8; M/SQ2 212.9 / 264.2; S/SQ1 216.7 / 264.2; S/SQ2 212.9 / 259.5
-- idx_div2_row: M/STORE/Q1 133.4 / 264.2; M/STORE/Q2 121.9 / 228.8; S/STORE/Q1 117.6 / 228.8; S/STORE/Q2 151.2 / 264.2
-- idx_div2_sp: M/STORE/Q1 131.0 / 184.3; M/STORE/Q2 121.9 / 165.5; S/STORE/Q1 115.5 / 159.6; S/STORE/Q2 151.2 / 198.1
-- idx_div2_cs: M/STORE1/Q1 184.3 / 333.8; M/STORE1/Q2 154.0 / 259.5; M/STORE2/Q1 184.3 / 333.8; M/STORE2/Q2 154.0 / 259.5; S/STORE1/Q1 151.2 / 273.8; S/STORE1/Q2 224.7 / 358.7; S/STORE2/Q1 151.2 / 273.8; S/STORE2/Q2 224.7 / 365.2
-- idx_div2_rd: MA/STORE/Q1 228.8 / 212.9; MA/STORE/Q2 159.6 / 220.7; MB/STORE/Q1 254.8 / 259.5; MB/STORE/Q2 154.0 / 220.7; SA/STORE/Q1 140.7 / 162.5; SA/STORE/Q2 198.1 / 264.2; SB/STORE/Q1 145.9 / 184.3; SB/STORE/Q2 201.7 / 269.0
+- idx_div2: M/SQ1 209.1 / 250.3; M/SQ2 205.4 / 241.4; S/SQ1 205.4 / 241.4; S/SQ2 201.7 / 237.1
+- idx_div2_row: M/STORE/Q1 135.8 / 269.0; M/STORE/Q2 124.1 / 205.4; S/STORE/Q1 119.7 / 232.9; S/STORE/Q2 151.2 / 245.8
+- idx_div2_sp: M/STORE/Q1 133.4 / 187.7; M/STORE/Q2 124.1 / 154.0; S/STORE/Q1 119.7 / 165.5; S/STORE/Q2 151.2 / 184.3
+- idx_div2_cs: M/STORE1/Q1 181.1 / 339.8; M/STORE1/Q2 151.2 / 237.1; M/STORE2/Q1 181.1 / 339.8; M/STORE2/Q2 151.2 / 237.1; S/STORE1/Q1 151.2 / 273.8; S/STORE1/Q2 216.7 / 327.8; S/STORE2/Q1 151.2 / 273.8; S/STORE2/Q2 216.7 / 333.8
+- idx_div2_rd: MA/STORE/Q1 228.8 / 209.1; MA/STORE/Q2 162.5 / 216.7; MB/STORE/Q1 254.8 / 254.8; MB/STORE/Q2 154.0 / 216.7; SA/STORE/Q1 140.7 / 162.5; SA/STORE/Q2 198.1 / 254.8; SB/STORE/Q1 145.9 / 181.1; SB/STORE/Q2 201.7 / 273.8
 <!-- compare:end -->
 
-What the table says (typ, RC-extracted, 20 GHz clock; `make compare`
-rewrites the figures above, this reading is ours): no hardened rival buys
-critical charge as cheaply as it costs silicon. Against the plain circuit of
-the same construction (idx_div2_row), current sharing raised the worst
-node's critical charge by 29 % for 78 % more area and 46 % more power, the
-redundant decoupled divider by 20 % for 90 % more area, and spacing the
-storage pair changed nothing (no two HBT centres are within the first
-paper's 1.97 um reach, and with a 10 um reach the charge shared onto the
-pair's partner acts in common mode and raises the threshold, more for the
-closer pair). Among these like-for-like dividers the plain one
-(idx_div2_row) has the least area per fC, 4 % less than the spaced pair.
-idx_div2 is the same circuit with its latch drawn compact and run at
-2.6 mA. It has 0.46 times idx_div2_row's area per fC: 19 % less area and
-78 % more critical charge for 31 % more power. More tail current bought
-more tolerance per area than any hardening topology here, and speed as well
-(91 against 50 GHz typ). The ranking depends on several things:
+What the table says (typ, RC-extracted, a 20 GHz sine clock; `make compare`
+rewrites the figures above, this reading is ours and was checked against
+them; the ratios are in the "Against idx_div2_row" list): no hardened rival
+buys critical charge as cheaply as it costs silicon. Against the plain
+circuit of the same construction (idx_div2_row), current sharing and the
+redundant decoupled divider each raise the worst node's critical charge by
+less than they add area, and spacing the storage pair changes nothing (no
+two HBT centres are within the first paper's 1.97 um reach, and with a
+10 um reach the charge shared onto the pair's partner acts in common mode
+and raises the threshold, more for the closer pair). Among these
+like-for-like dividers the plain one (idx_div2_row) has the least area per
+fC. idx_div2 is the same circuit with its latch drawn compact and run at
+2.6 mA: less area and more critical charge for more power. More tail
+current bought more tolerance per area than any hardening topology here,
+and speed as well. The ranking depends on several things:
 - how the cells are drawn, and the tail current;
 - the strike model (the ranking held with the charge struck alone and
   shared at both reaches);
@@ -412,8 +531,8 @@ more tolerance per area than any hardening topology here, and speed as well
 - the clock rate, pulse constants and charge split of `tcl/see.tcl`, which
   were not swept.
 
-The hardened rivals are also slower: 29-32 GHz typ against 50 for
-idx_div2_row. A user who trades speed for tolerance should weigh that.
+The hardened rivals are also slower (the table's max toggle column). A
+user who trades speed for tolerance should weigh that.
 
 
 OUTP/OUTN only are checked for division; idx_div2_rd's second pair

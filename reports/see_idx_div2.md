@@ -10,24 +10,24 @@ Critical charge: the smallest collector charge Q giving an error (a flip), worst
 
 | HBT | Qcrit error (fC) | worst strike onset (ps after CK rise) | Qcrit flip (fC) | worst strike onset for a flip (ps) |
 |---|---|---|---|---|
-| M/CQ1 | 445.1 | 31.3 (peak +0.6 from a CK rise) | 445.1 | 31.3 (peak +0.6 from a CK rise) |
-| M/CQ2 | 805.8 | 18.8 (peak -11.9 from a CK rise) | 805.8 | 25.0 (peak -5.7 from a CK rise) |
-| M/PQ1 | 273.8 | 43.8 (peak +13.1 from a CK rise) | 273.8 | 43.8 (peak +13.1 from a CK rise) |
-| M/PQ2 | 264.2 | 6.2 (peak -24.4 from a CK rise) | 264.2 | 6.2 (peak -24.4 from a CK rise) |
-| M/SQ1 | 220.7 | 43.8 (peak +13.1 from a CK rise) | 220.7 | 43.8 (peak +13.1 from a CK rise) |
-| M/SQ2 | 212.9 | 12.5 (peak -18.2 from a CK rise) | 212.9 | 12.5 (peak -18.2 from a CK rise) |
-| M/TQ | 2996.1 | 0.0 (peak +19.3 from a CK rise) | 6493.8 | 25.0 (peak -5.7 from a CK rise) |
-| S/CQ1 | 406.8 | 6.2 (peak -24.4 from a CK rise) | 421.7 | 0.0 (peak +19.3 from a CK rise) |
-| S/CQ2 | 820.5 | 0.0 (peak +19.3 from a CK rise) | 820.5 | 0.0 (peak +19.3 from a CK rise) |
-| S/PQ1 | 264.2 | 0.0 (peak +19.3 from a CK rise) | 273.8 | 0.0 (peak +19.3 from a CK rise) |
-| S/PQ2 | 259.5 | 37.5 (peak +6.8 from a CK rise) | 264.2 | 25.0 (peak -5.7 from a CK rise) |
-| S/SQ1 | 216.7 | 0.0 (peak +19.3 from a CK rise) | 216.7 | 0.0 (peak +19.3 from a CK rise) |
-| S/SQ2 | 212.9 | 25.0 (peak -5.7 from a CK rise) | 212.9 | 25.0 (peak -5.7 from a CK rise) |
-| S/TQ | 3995.4 | 31.3 (peak +0.6 from a CK rise) | 3995.4 | 31.3 (peak +0.6 from a CK rise) |
+| M/CQ1 | 406.8 | 18.8 (peak -11.9 from a CK rise) | 406.8 | 18.8 (peak -11.9 from a CK rise) |
+| M/CQ2 | 850.5 | 25.0 (peak -5.7 from a CK rise) | 850.5 | 25.0 (peak -5.7 from a CK rise) |
+| M/PQ1 | 254.8 | 43.8 (peak +13.1 from a CK rise) | 254.8 | 43.8 (peak +13.1 from a CK rise) |
+| M/PQ2 | 245.8 | 6.2 (peak -24.4 from a CK rise) | 245.8 | 6.2 (peak -24.4 from a CK rise) |
+| M/SQ1 | 209.1 | 43.8 (peak +13.1 from a CK rise) | 209.1 | 43.8 (peak +13.1 from a CK rise) |
+| M/SQ2 | 205.4 | 6.2 (peak -24.4 from a CK rise) | 205.4 | 6.2 (peak -24.4 from a CK rise) |
+| M/TQ | 3651.7 | 12.5 (peak -18.2 from a CK rise) | 4141.8 | 0.0 (peak +19.3 from a CK rise) |
+| S/CQ1 | 371.8 | 0.0 (peak +19.3 from a CK rise) | 392.4 | 0.0 (peak +19.3 from a CK rise) |
+| S/CQ2 | 866.0 | 0.0 (peak +19.3 from a CK rise) | 866.0 | 0.0 (peak +19.3 from a CK rise) |
+| S/PQ1 | 245.8 | 0.0 (peak +19.3 from a CK rise) | 254.8 | 0.0 (peak +19.3 from a CK rise) |
+| S/PQ2 | 241.4 | 37.5 (peak +6.8 from a CK rise) | 245.8 | 31.3 (peak +0.6 from a CK rise) |
+| S/SQ1 | 205.4 | 0.0 (peak +19.3 from a CK rise) | 205.4 | 0.0 (peak +19.3 from a CK rise) |
+| S/SQ2 | 201.7 | 31.3 (peak +0.6 from a CK rise) | 201.7 | 37.5 (peak +6.8 from a CK rise) |
+| S/TQ | 4141.8 | 25.0 (peak -5.7 from a CK rise) | 4141.8 | 25.0 (peak -5.7 from a CK rise) |
 
-Most sensitive HBT: **M/SQ2**, 212.9 fC. 961 runs in 87 s on 8 cores (11.01 runs/s).
+Most sensitive HBT: **S/SQ2**, 201.7 fC. 1040 runs in 107 s on 4 cores (9.71 runs/s).
 
-Time step: with the maximum step halved (2 to 1 ps) the critical charge of M/SQ2 is 216.7 fC, a change of 1.8 % (limit 3 %; both bisections to 2 %, so a change below that shows as none).
+Time step: with the maximum step halved (2 to 1 ps) the critical charge of S/SQ2 is 201.7 fC, a change of 0.0 % (limit 3 %; both bisections to 2 %, so a change below that shows as none).
 
 ## Strike time against the clock edge
 
@@ -39,27 +39,27 @@ The first paper finds a strike at the rising clock edge worst. Here, per HBT, th
 | 6.2 (peak -24.4 from a CK rise) | 2 |
 | 12.5 (peak -18.2 from a CK rise) | 1 |
 | 18.8 (peak -11.9 from a CK rise) | 1 |
-| 25.0 (peak -5.7 from a CK rise) | 1 |
-| 31.3 (peak +0.6 from a CK rise) | 2 |
+| 25.0 (peak -5.7 from a CK rise) | 2 |
+| 31.3 (peak +0.6 from a CK rise) | 1 |
 | 37.5 (peak +6.8 from a CK rise) | 1 |
 | 43.8 (peak +13.1 from a CK rise) | 2 |
 
-Error threshold of M/SQ2 at each strike time (fC; ">" where the bisection stopped once this time could no longer be the worst):
+Error threshold of S/SQ2 at each strike time (fC; ">" where the bisection stopped once this time could no longer be the worst):
 
 | strike onset (ps after CK rise) | Qcrit error (fC) |
 |---|---|
-| 0.0 (peak +19.3 from a CK rise) | >212.9 |
-| 6.2 (peak -24.4 from a CK rise) | >212.9 |
-| 12.5 (peak -18.2 from a CK rise) | 212.9 |
-| 18.8 (peak -11.9 from a CK rise) | >212.9 |
-| 25.0 (peak -5.7 from a CK rise) | >212.9 |
-| 31.3 (peak +0.6 from a CK rise) | >220.7 |
-| 37.5 (peak +6.8 from a CK rise) | >220.7 |
-| 43.8 (peak +13.1 from a CK rise) | >237.1 |
+| 0.0 (peak +19.3 from a CK rise) | >205.4 |
+| 6.2 (peak -24.4 from a CK rise) | >205.4 |
+| 12.5 (peak -18.2 from a CK rise) | >205.4 |
+| 18.8 (peak -11.9 from a CK rise) | >205.4 |
+| 25.0 (peak -5.7 from a CK rise) | 205.4 |
+| 31.3 (peak +0.6 from a CK rise) | 201.7 |
+| 37.5 (peak +6.8 from a CK rise) | 201.7 |
+| 43.8 (peak +13.1 from a CK rise) | 201.7 |
 
 Reading: the first paper's pulse lasts about 44 ps, under one 50 ps output period, so the clock phase it lands on decides; the third paper's time constants used here (peak 69.3 ps after onset, above a tenth of the peak for about 230 ps more) spread one strike over several clock periods, so the strike time can matter far less here: compare the thresholds above across the period; the worst onset of every HBT is in the first table. Set `-fclk` or the pulse constants in tcl/see.tcl to compare at another ratio.
 
-## Map of M/SQ2
+## Map of S/SQ2
 
 ![map](see_idx_div2_map.png)
 
@@ -67,12 +67,12 @@ Columns: strike onset, 0.0, 6.2, 12.5, 18.8, 25.0, 31.3, 37.5, 43.8 ps after CK 
 
 | Q (fC) | 0.0 | 6.2 | 12.5 | 18.8 | 25.0 | 31.3 | 37.5 | 43.8 |
 |---|---|---|---|---|---|---|---|---|
-| 1e+04 | transient | flip | flip | flip | flip | flip | flip | flip |
-| 4.64e+03 | transient | transient | transient | transient | flip | flip | flip | flip |
-| 2.15e+03 | transient | transient | transient | flip | flip | flip | flip | flip |
-| 1e+03 | flip | flip | flip | flip | flip | flip | flip | transient |
-| 464 | flip | flip | flip | flip | flip | transient | transient | transient |
-| 215 | ok | flip | flip | flip | ok | ok | ok | ok |
+| 1e+04 | transient | transient | transient | transient | transient | transient | flip | flip |
+| 4.64e+03 | transient | transient | transient | transient | transient | transient | transient | transient |
+| 2.15e+03 | transient | transient | transient | transient | transient | transient | flip | flip |
+| 1e+03 | transient | transient | transient | flip | flip | flip | flip | flip |
+| 464 | flip | flip | flip | flip | flip | flip | flip | flip |
+| 215 | ok | ok | flip | flip | flip | flip | flip | flip |
 | 100 | ok | ok | ok | ok | ok | ok | ok | ok |
 | 46.4 | ok | ok | ok | ok | ok | ok | ok | ok |
 | 21.5 | ok | ok | ok | ok | ok | ok | ok | ok |
@@ -81,4 +81,4 @@ Columns: strike onset, 0.0, 6.2, 12.5, 18.8, 25.0, 31.3, 37.5, 43.8 ps after CK 
 | 2.15 | ok | ok | ok | ok | ok | ok | ok | ok |
 | 1 | ok | ok | ok | ok | ok | ok | ok | ok |
 
-Total time of `make see`: 115 s.
+Total time of `make see`: 137 s.

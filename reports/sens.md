@@ -6,79 +6,71 @@ Written by `make` (tcl/sens.tcl). Measured by `make sens` (tcl/sens.tcl; RC-extr
 
 | divider | corner | divides a 400 mV sine from (GHz) | to (GHz) | least amplitude there (mV) | input frequency of least drive (GHz) |
 |---|---|---|---|---|---|
-| idx_div2 | typ | 2.6 | 101 | <10.0 | 65.200 |
-| idx_div2 | slow | 2.4000000000000004 | 83 | 11.9 | 54.600 |
-| idx_div2_row | typ | 0.9 | 51 | 29.9 | 20.794 |
-| idx_div2_row | slow | 0.9 | 43 | 35.5 | 18.210 |
+| idx_div2 | typ | 2.9 | 100 | <10.0 | 64.800 |
+| idx_div2 | slow | 2.7 | 82 | <10.0 | 54.400 |
+| idx_div2_row | typ | 1.1 | 50 | 37.6 | 28.985 |
+| idx_div2_row | slow | <= 1.0 | 42 | 50.2 | 24.624 |
 
 ### idx_div2, typ
 
 | input frequency (GHz) | least differential amplitude, peak (mV) |
 |---|---|
-| 2.600 | 400.0 |
-| 3.905 | 267.2 |
-| 5.864 | 178.5 |
-| 8.806 | 126.3 |
-| 13.224 | 100.3 |
-| 19.858 | 86.8 |
-| 29.822 | 68.9 |
-| 44.785 | 43.5 |
-| 65.200 | <10.0 |
-| 67.255 | <10.0 |
-| 101.000 | 336.5 |
+| 2.900 | 400.0 |
+| 4.809 | 238.1 |
+| 7.975 | 159.0 |
+| 13.224 | 112.5 |
+| 21.929 | 89.4 |
+| 36.365 | 63.2 |
+| 60.304 | 11.9 |
+| 64.800 | <10.0 |
+| 100.000 | 336.5 |
 
-Twice the self-oscillation frequency: 65.200 GHz.
+Twice the self-oscillation frequency: 64.800 GHz.
 
 ### idx_div2, slow
 
 | input frequency (GHz) | least differential amplitude, peak (mV) |
 |---|---|
-| 2.400 | 400.0 |
-| 3.558 | 275.0 |
-| 5.275 | 189.1 |
-| 7.819 | 137.7 |
-| 11.592 | 112.5 |
-| 17.185 | 94.7 |
-| 25.475 | 77.4 |
-| 37.767 | 48.8 |
-| 54.600 | 11.9 |
-| 55.988 | 17.8 |
-| 83.000 | 308.6 |
+| 2.700 | 400.0 |
+| 4.397 | 252.2 |
+| 7.160 | 168.5 |
+| 11.660 | 126.3 |
+| 18.988 | 100.3 |
+| 30.921 | 71.0 |
+| 50.354 | 14.1 |
+| 54.400 | <10.0 |
+| 82.000 | 299.8 |
 
-Twice the self-oscillation frequency: 54.600 GHz.
+Twice the self-oscillation frequency: 54.400 GHz.
 
 ### idx_div2_row, typ
 
 | input frequency (GHz) | least differential amplitude, peak (mV) |
 |---|---|
-| 0.900 | 388.6 |
-| 1.409 | 245.1 |
-| 2.207 | 159.0 |
-| 3.457 | 109.3 |
-| 5.414 | 77.4 |
-| 8.478 | 63.2 |
-| 13.278 | 48.8 |
-| 20.794 | 29.9 |
-| 31.000 | 47.4 |
-| 32.565 | 54.8 |
-| 51.000 | 346.3 |
+| 1.100 | 377.6 |
+| 1.898 | 224.8 |
+| 3.273 | 133.8 |
+| 5.647 | 89.4 |
+| 9.740 | 71.0 |
+| 16.803 | 47.4 |
+| 28.985 | 37.6 |
+| 31.400 | 47.4 |
+| 50.000 | 336.5 |
 
-Twice the self-oscillation frequency: 31.000 GHz.
+Twice the self-oscillation frequency: 31.400 GHz.
 
 ### idx_div2_row, slow
 
 | input frequency (GHz) | least differential amplitude, peak (mV) |
 |---|---|
-| 0.900 | 366.9 |
-| 1.383 | 245.1 |
-| 2.125 | 159.0 |
-| 3.266 | 112.5 |
-| 5.018 | 82.0 |
-| 7.712 | 68.9 |
-| 11.850 | 54.8 |
-| 18.210 | 35.5 |
-| 27.000 | 59.7 |
-| 27.983 | 65.1 |
-| 43.000 | 356.4 |
+| 1.000 | 400.0 |
+| 1.706 | 238.1 |
+| 2.909 | 141.7 |
+| 4.962 | 94.7 |
+| 8.464 | 75.2 |
+| 14.437 | 53.2 |
+| 24.624 | 50.2 |
+| 27.400 | 63.2 |
+| 42.000 | 317.6 |
 
-Twice the self-oscillation frequency: 27.000 GHz.
+Twice the self-oscillation frequency: 27.400 GHz.
