@@ -163,7 +163,7 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/damage_rdcouple.ok $(B)/tests/damage_rdcut.ok $(B)/tests/damage_icmax.ok \
           $(B)/tests/damage_dupcell.ok \
           $(foreach k,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(k)_$(v).ok)) $(SENS) \
-          $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok $(B)/tests/notyetmet.ok
+          $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok $(B)/tests/notyetmet.ok $(B)/tests/notyetmet_damage.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
@@ -189,6 +189,8 @@ $(B)/tests/sens_lock.ok: $(B)/idx_div2/div/figures_typ_ext.ok tcl/sens.tcl tcl/d
 $(B)/tests/notyetmet.ok: $(SENS) $(foreach k,typ slow,$(B)/idx_div2/div/toggle_$(k)_ext.ok) tcl/notyetmet.tcl NOT_YET_MET.md
 	@mkdir -p $(@D)
 	tclsh tcl/notyetmet.tcl check && touch $@
+$(B)/tests/notyetmet_damage.ok: $(B)/tests/notyetmet.ok
+	tclsh tcl/notyetmet.tcl damage && touch $@
 
 $(B)/tests/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/xor.tcl tech/device_xor.py
 	@mkdir -p $(@D)

@@ -226,12 +226,11 @@ proc idx::div::tran_run {dir name corner view cell fin args} {
         set drive [ckdrive $cell $vcc $fin $tstop $ck $amp $phase $ckoff]
         if {$start eq "logic"} { set ns [kick $cell $els 1 [expr {min(30e-12, 0.25 / $fin)}]] }
     }
-    # 100 steps an input period, kept within 0.2 ps and 2 ps from 20 GHz up,
-    # 5 ps below (a run is long there, and ngspice's own step control
-    # follows the output edges of about 10 ps), 1 ps for the VCE peaks
-    # (they last about 10 ps)
+    # 100 steps an input period, kept within 0.2..2 ps (1 ps for the VCE
+    # peaks, which last about 10 ps; 5 ps at low frequencies left a cut
+    # copy of the divider with no next time step in ngspice)
     if {$tmax eq ""} {
-        set tmax [expr {max(0.2e-12, min($vce ? 1e-12 : ($fin < 20e9 ? 5e-12 : 2e-12), 1.0 / $fin / 100))}]
+        set tmax [expr {max(0.2e-12, min($vce ? 1e-12 : 2e-12, 1.0 / $fin / 100))}]
     }
     set meas {}
     if {$vce} {

@@ -3,8 +3,10 @@
 # measurements miss, with the target, the measured value, the corner and
 # netlist, and the issue that owns it.
 #   tclsh tcl/notyetmet.tcl write   rewrite the rows from the results (make)
-#   tclsh tcl/notyetmet.tcl check   the committed rows must be the ones the
-#                                   results give (make test)
+#   tclsh tcl/notyetmet.tcl check [FILE]  the committed rows (or FILE's) must
+#                                   be the ones the results give (make test)
+#   tclsh tcl/notyetmet.tcl damage  copies with a row dropped and with a row
+#                                   added must each fail the check
 source [file join [file dirname [info script]] flow.tcl]
 namespace eval idx::nym {}
 
@@ -51,23 +53,45 @@ proc idx::nym::write {} {
     idx::say "NOT_YET_MET.md: [llength [rows]] rows"
 }
 
-proc idx::nym::check {} {
-    set f [path]
+proc idx::nym::check {{f ""}} {
+    if {$f eq ""} { set f [path] }
     if {![::file exists $f]} { idx::die "notyetmet: NOT_YET_MET.md missing at the repository root (run make)" }
     if {![regexp {<!-- nym:begin -->\n(.*)\n<!-- nym:end -->} [idx::slurp $f] -> have]} {
         idx::die "notyetmet: NOT_YET_MET.md has no table between its nym markers"
     }
     set want [table [rows]]
     if {$have ne $want} {
-        idx::die "notyetmet: NOT_YET_MET.md does not hold the rows this build measures (run make); it should read:\n$want"
+        idx::die "notyetmet: [::file tail $f] does not hold the rows this build measures (run make); it should read:\n$want"
     }
     idx::say "notyetmet: NOT_YET_MET.md holds the [llength [rows]] rows this build measures"
 }
 
+# damage: the check on two doctored copies of the file (the table with its
+# first row dropped, and with a made-up row added) must fail each time.
+proc idx::nym::damage {} {
+    set d [idx::bdir tests nym]
+    set txt [idx::slurp [path]]
+    set rows [rows]
+    set fake [list "a figure no build measures" "1" "2" "typ" "none"]
+    set bad 0
+    foreach tag {dropped added} r [list [lrange $rows 1 end] [concat $rows [list $fake]]] {
+        set f [::file join $d NOT_YET_MET_$tag.md]
+        regsub {<!-- nym:begin -->\n.*\n<!-- nym:end -->} $txt "<!-- nym:begin -->\n[string map {\\ \\\\ & \\&} [table $r]]\n<!-- nym:end -->" t
+        idx::spit $f $t
+        if {[catch {exec tclsh [info script] check $f} out] == 0} {
+            idx::say "notyetmet damage: a copy with a row $tag was NOT refused"; incr bad
+        } else {
+            idx::say "notyetmet damage: a copy with a row $tag is refused"
+        }
+    }
+    if {$bad} { idx::die "notyetmet damage: FAIL" }
+}
+
 if {[info exists argv0] && [::file normalize $argv0] eq [::file normalize [info script]]} {
     switch -- [lindex $argv 0] {
-        write { idx::nym::write }
-        check { idx::nym::check }
-        default { idx::die "usage: tclsh tcl/notyetmet.tcl write|check" }
+        write  { idx::nym::write }
+        check  { idx::nym::check [lindex $argv 1] }
+        damage { idx::nym::damage }
+        default { idx::die "usage: tclsh tcl/notyetmet.tcl write | check [FILE] | damage" }
     }
 }

@@ -79,14 +79,14 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `tests/damage.tcl cspaths` | a copy of idx_latch_cs with its two paths' tail nodes joined must fail netgen and KLayout LVS |
 | `tests/damage.tcl rdcouple` | a copy of idx_latch_rd with its storage-base pins XB1/XB2 swapped must fail netgen and KLayout LVS |
 | `tests/damage.tcl dupcell` | copies of idx_latch_rd's leaf folders whose emitter cells are all named plain `npn13g2_base` (as the flow once wrote them), read with git unable to vouch for them: the Magic step must stop on Magic's "Duplicate cell" line; the flow's own folders under the same condition write the GDS |
-| `tests/damage.tcl rdcut` | the inner-node proof of issue 8: a copy of idx_div2_rd with the Metal4/via risers that carry unit A's outputs to unit MB's storage bases (XB1/XB2) erased must fail netgen and KLayout LVS, and its RC-extracted netlist must stop dividing at 2 GHz (typ) where the intact divider divides (the assertion is on division: a unit whose storage bases float cannot hold, so it has no critical charge to measure) |
+| `tests/damage.tcl rdcut` | the inner-node proof of issue 8: a copy of idx_div2_rd with the Metal4/via risers that carry unit A's outputs to unit MB's storage bases (XB1/XB2) erased must fail netgen and KLayout LVS, and its RC-extracted netlist must stop dividing a 2 GHz square clock (20 ps edges, typ) that the intact divider divides (the assertion is on division: a unit whose storage bases float cannot hold, so it has no critical charge to measure) |
 | `cells/idx_div2*/bench.tcl`, `tclsh tcl/divider.tcl vcecheck CELL` | every divider, the rivals too: it divides a sine at `vce_fin` and at 20 GHz and a square (`ck_edge` ps edges) at 2 GHz, typ and slow (RC-extracted); every npn13G2's terminal VCE (V(C) - V(E)) stays under `bvceo - vce_margin` (tcl/pitch.tcl) in every static logic state (the DC state with the clock held high and held low and the divider's state set both ways, which must come out as two opposite logic states, not the balanced point) and while dividing a sine at `vce_fin` and at the divider's `vce_fhi` (each run must divide), at VCC 2.7/3.0/3.3 V x typ/slow/fast; every device's worst in build/CELL/div/vcecheck.txt |
 | `tclsh tcl/divider.tcl vcedamage idx_div2` | the VCE gate just past its limit: the clock common mode moved so that the clock pair's worst VCE (which moves one for one with it) lands 10 mV over the limit must fail, its worst VCE at most 30 mV over the limit; 10 mV under it must pass |
-| `tclsh tcl/divider.tcl toggle idx_div2 typ\|slow ext\|sch` | the maximum toggle rate in the steady state: with `settle_proof` settling cycles (tcl/divider.tcl) the maximum divides and 1 GHz above it does not (else the maximum moves until they do), and `ngrid` frequencies from 10 GHz up to it all divide (no hole); the record in build/idx_div2/div/toggle_CORNER_VIEW.txt |
-| `tclsh tcl/divider.tcl steady idx_div2 typ ext` | the steady-state proof's damage case: at the measured maximum, the divider started at its balanced point and read with no settling window must fail where the proof's window divides |
+| `tclsh tcl/divider.tcl toggle idx_div2 typ\|slow ext\|sch` | the maximum toggle rate (a sine of the nominal amplitude) in the steady state: with `settle_proof` settling cycles (tcl/divider.tcl) the maximum divides and 1 GHz above it does not (else the maximum moves until they do), and `ngrid` frequencies from 10 GHz up to it all divide (no hole); the record in build/idx_div2/div/toggle_CORNER_VIEW.txt |
+| `tclsh tcl/divider.tcl steady idx_div2 typ ext` | the steady-state proof's damage case: at the measured maximum, the divider (a sine of the nominal amplitude) started at its balanced point and read with no settling window must fail where the proof's window divides |
 | `tclsh tcl/sens.tcl run idx_div2 idx_div2_row` | the input-sensitivity curves, typ and slow, RC-extracted (below); every frequency of a curve must divide at the nominal amplitude (no hole in the range) |
 | `tclsh tcl/sens.tcl lock` | the lock criterion: a divider running free (no clock swing) 3 % off twice its self-oscillation frequency has every period within 10 % and full swing, and must still be refused as not locked; the nominal clock there must divide |
-| `tclsh tcl/notyetmet.tcl check` | NOT_YET_MET.md holds exactly the rows this build's measurements give (a target missed, or a row for a target now met, fails) |
+| `tclsh tcl/notyetmet.tcl check` | NOT_YET_MET.md holds exactly the rows this build's measurements give (a target missed, or a row for a target now met, fails); `damage`: copies with a row dropped and with a row added must each be refused |
 
 `IDX_SIZES="CELL NAME VALUE ..."` overrides sizes for one run, e.g.
 `IDX_SIZES="idx_tail nx 2" make` (a size sweep without editing the file).
@@ -262,7 +262,7 @@ Every npn13G2 of every divider must stay under BVCEO (1.4 V minimum) with a
 margin: `bvceo - vce_margin` in tcl/pitch.tcl, which says what the margin
 covers (the clock source's common-mode error, what the extracted netlist
 leaves out). `tclsh tcl/divider.tcl vcecheck CELL` reads every device's
-terminal VCE in every static logic state and while dividing, at VCC
+terminal VCE in every static logic state and while dividing a sine, at VCC
 2.7/3.0/3.3 V and typ/slow/fast (the tests table above). Three devices set
 the design:
 
