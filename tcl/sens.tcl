@@ -45,7 +45,11 @@ proc idx::sens::runs {jobs label} {
     set runs {}
     foreach j $jobs {
         lassign $j tag cell corner fin amp
-        lappend runs [idx::div::tran_run $d $tag $corner ext $cell [expr {$fin * 1e9}] -amp $amp]
+        # a 5 ps step cap below 20 GHz (tcl/divider.tcl keeps 2 ps): the
+        # runs there are long, and the curves came out the same to the
+        # last printed digit with either cap (typ and slow, both dividers)
+        set tm [expr {$fin < 20 ? [list -tmax [expr {min(5e-12, 0.01 / ($fin * 1e9))}]] : {}}]
+        lappend runs [idx::div::tran_run $d $tag $corner ext $cell [expr {$fin * 1e9}] -amp $amp {*}$tm]
     }
     idx::spice_par $d $runs $label
     set out [dict create]
@@ -54,6 +58,33 @@ proc idx::sens::runs {jobs label} {
         dict set out $tag [idx::div::divides [idx::div::tran_data $d $tag] [expr {$fin * 1e9}]]
     }
     return $out
+}
+
+# bisections BOUNDS LABEL MID JOB: side-by-side bisections for the least
+# value that divides, one pool of runs a round. BOUNDS: key -> {lo hi} (lo
+# fails, hi divides); {*}MID lo hi: the next value, "" when resolved;
+# {*}JOB key value: that run's {cell corner fin amp}. Returns the bounds.
+proc idx::sens::bisections {B label mid job} {
+    set round 0
+    while 1 {
+        set jobs {}
+        dict for {k b} $B {
+            set v [{*}$mid {*}$b]
+            if {$v eq ""} continue
+            lassign [{*}$job $k $v] cell corner fin amp
+            lappend jobs [list [tag $cell $corner $fin $amp] $cell $corner $fin $amp $k $v]
+        }
+        if {![llength $jobs]} break
+        incr round
+        set r [runs $jobs "$label, round $round ([llength $jobs] runs)"]
+        foreach j $jobs {
+            lassign $j tg - - - - k v
+            lassign [dict get $B $k] lo hi
+            if {[lindex [dict get $r $tg] 0]} { set hi $v } else { set lo $v }
+            dict set B $k [list $lo $hi]
+        }
+    }
+    return $B
 }
 
 proc idx::sens::tag {cell corner fin amp} {
@@ -89,26 +120,10 @@ proc idx::sens::run {cells} {
             dict set B $c [list [format %.1f $flo_min] [format %.1f $flo_start]]
         }
     }
-    set round 0
-    while 1 {
-        set jobs {}
-        dict for {c b} $B {
-            lassign $b lo hi
-            if {$hi - $lo <= $flo_res + 1e-9} continue
-            lassign $c cell corner
-            set f [expr {round(($lo + $hi) / 2.0 / $flo_res) * $flo_res}]
-            lappend jobs [list [tag $cell $corner $f $anom] $cell $corner $f $anom $c]
-        }
-        if {![llength $jobs]} break
-        incr round
-        set r [runs $jobs "sens: the low end, round $round"]
-        foreach j $jobs {
-            lassign $j tg cell corner f amp c
-            lassign [dict get $B $c] lo hi
-            if {[lindex [dict get $r $tg] 0]} { set hi $f } else { set lo $f }
-            dict set B $c [list [format %.1f $lo] [format %.1f $hi]]
-        }
-    }
+    set B [bisections $B "sens: the low end" [list apply {{res lo hi} {
+        if {$hi - $lo <= $res + 1e-9} { return "" }
+        format %.1f [expr {round(($lo + $hi) / 2.0 / $res) * $res}]
+    }} $flo_res] [list apply {{anom k v} { lassign $k cell corner; list $cell $corner $v $anom }} $anom]]
     # the grid of each curve and its amplitude bisections
     set G [dict create]
     foreach c $curves {
@@ -140,26 +155,10 @@ proc idx::sens::run {cells} {
         if {[lindex [dict get $r [tag $cell $corner $f $amin]] 0]} { dict set G $p [list $amin $amin] }
     }
     if {[llength $fails]} { idx::die "sens: [join $fails {; }]" }
-    set round 0
-    while 1 {
-        set jobs {}
-        dict for {p b} $G {
-            lassign $b lo hi
-            if {$hi <= $lo * (1 + $res)} continue
-            lassign $p cell corner f
-            set a [format %.5f [expr {sqrt($lo * $hi)}]]
-            lappend jobs [list [tag $cell $corner $f $a] $cell $corner $f $a $p]
-        }
-        if {![llength $jobs]} break
-        incr round
-        set r [runs $jobs "sens: amplitude round $round ([llength $jobs] points)"]
-        foreach j $jobs {
-            lassign $j tg cell corner f a p
-            lassign [dict get $G $p] lo hi
-            if {[lindex [dict get $r $tg] 0]} { set hi $a } else { set lo $a }
-            dict set G $p [list $lo $hi]
-        }
-    }
+    set G [bisections $G "sens: amplitude" [list apply {{res lo hi} {
+        if {$hi <= $lo * (1 + $res)} { return "" }
+        format %.5f [expr {sqrt($lo * $hi)}]
+    }} $res] {apply {{k v} { lassign $k cell corner f; list $cell $corner $f $v }}}]
     # results: the least amplitude found (the passing bound), differential
     # peak in mV; "<" where even sens_amin divides
     foreach c $curves {
