@@ -556,8 +556,9 @@ proc idx::div::holding_outputs {cell els high} {
 
 # static_run DIR NAME CORNER CELL VIEW VCC CKOFF CK WAY: one static logic
 # state at the held clock levels (CK high or low), found as a DC sweep: a
-# DC current (1 mA down to 0 in 10 steps) pulls one output of the holding
-# latch down (WAY selects which: holding_outputs); each point starts from
+# DC current (4 mA down to 0 in 16 steps; from 1 mA, Newton found the
+# balanced branch in some states) pulls one output of the holding latch
+# down (WAY selects which: holding_outputs); each point starts from
 # the one before, so the state it forces is kept when the current is 0.
 # The last point is the state. ngspice's operating point alone lands on
 # the balanced (metastable) point, from a .nodeset too; a transient holds
