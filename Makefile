@@ -162,14 +162,19 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/spacing.ok $(B)/tests/spacing_damage.ok $(B)/tests/damage_cspaths.ok \
           $(B)/tests/damage_rdcouple.ok $(B)/tests/damage_rdcut.ok $(B)/tests/damage_icmax.ok \
           $(B)/tests/damage_dupcell.ok \
-          $(foreach k,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(k)_$(v).ok)) $(SENS) \
-          $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok $(B)/tests/notyetmet.ok $(B)/tests/notyetmet_damage.ok
+          $(foreach k,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(k)_$(v).ok)) $(B)/tests/sens_spot.ok \
+          $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok
+# after every check: the not-yet-met file against the brief, the map
+# (tests/brief.tsv) and what passed in this run, then its damaged copies
+NYM := $(B)/tests/notyetmet.ok $(B)/tests/notyetmet_damage.ok
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
 	@start=$$(date +%s); \
 	$(MAKE) -k --no-print-directory $(CHECKS) 2>&1 | tee $(B)/tests/make.log; \
+	tclsh tcl/notyetmet.tcl check $(CHECKS) && touch $(B)/tests/notyetmet.ok; \
+	tclsh tcl/notyetmet.tcl damage $(CHECKS) && touch $(B)/tests/notyetmet_damage.ok; \
 	echo "make test: $$(( $$(date +%s) - start )) s"; \
-	tclsh tcl/summary.tcl $(CHECKS)
+	tclsh tcl/summary.tcl $(CHECKS) $(NYM)
 
 # the divider's gates, each shown to act just past its limit: a clock
 # common mode putting the worst clock-pair VCE 10 mV over the limit must
@@ -185,12 +190,12 @@ $(B)/tests/steady_damage.ok: $(B)/idx_div2/div/toggle_typ_ext.ok tcl/divider.tcl
 $(B)/tests/sens_lock.ok: $(B)/idx_div2/div/figures_typ_ext.ok tcl/sens.tcl tcl/divider.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/sens.tcl lock && touch $@
-# the not-yet-met file holds exactly the figures missed by this build
-$(B)/tests/notyetmet.ok: $(SENS) $(foreach k,typ slow,$(B)/idx_div2/div/toggle_$(k)_ext.ok) tcl/notyetmet.tcl NOT_YET_MET.md
+# the committed input-sensitivity curves (reports/sens.md, make sens) at
+# spot points: each curve's low end and its least amplitude at three
+# frequencies, each right to one resolution step
+$(B)/tests/sens_spot.ok: $(foreach c,$(SENSCELLS),$(B)/$(c)/ext.ok) tcl/sens.tcl tcl/divider.tcl reports/sens.md
 	@mkdir -p $(@D)
-	tclsh tcl/notyetmet.tcl check && touch $@
-$(B)/tests/notyetmet_damage.ok: $(B)/tests/notyetmet.ok
-	tclsh tcl/notyetmet.tcl damage && touch $@
+	tclsh tcl/sens.tcl spot $(SENSCELLS) && touch $@
 
 $(B)/tests/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/xor.tcl tech/device_xor.py
 	@mkdir -p $(@D)

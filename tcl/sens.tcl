@@ -4,6 +4,8 @@
 #                                      into build/sens/ (CELL_CORNER.result, .dat)
 #   tclsh tcl/sens.tcl report CELL...  reports/sens.md, reports/sens.png and the
 #                                      README block between the sens markers
+#   tclsh tcl/sens.tcl spot CELL...    make test's check of the committed
+#                                      curves (reports/sens.md) at spot points
 #   tclsh tcl/sens.tcl lock            the damage case of the lock criterion
 #
 # Stimulus: tcl/divider.tcl's sine (common mode VCC - ck_off, logic start,
@@ -38,10 +40,10 @@ proc idx::sens::fig {cell corner key} {
     return [dict get $r $k]
 }
 
-# runs JOBS: one pool of transients; JOBS is a list of {tag cell corner fin
-# amp}; returns a dict tag -> {ok why}.
-proc idx::sens::runs {jobs label} {
-    set d [dir]
+# runs JOBS LABEL [DIR]: one pool of transients; JOBS is a list of {tag
+# cell corner fin amp}; returns a dict tag -> {ok why}.
+proc idx::sens::runs {jobs label {d ""}} {
+    if {$d eq ""} { set d [dir] }
     set runs {}
     foreach j $jobs {
         lassign $j tag cell corner fin amp
@@ -264,6 +266,88 @@ proc idx::sens::report {cells} {
     idx::say "reports/sens.md, reports/sens.png written"
 }
 
+# committed CELL CORNER -> the curve as reports/sens.md holds it: a dict
+# of flo (GHz), flo_at_min (1 where even the lowest frequency searched
+# divides), fhi and points, a list of {fin mV lt} (lt 1 for "<", where even
+# sens_amin divides).
+proc idx::sens::committed {cell corner} {
+    set f [file join $idx::root reports sens.md]
+    if {![file exists $f]} { idx::die "sens: reports/sens.md missing (run make sens, then tclsh tcl/sens.tcl report)" }
+    set txt [idx::slurp $f]
+    if {![regexp -line "^\\| $cell \\| $corner \\| (<= )?(\[0-9.\]+) \\| (\[0-9.\]+) \\|" $txt -> le flo fhi]} {
+        idx::die "sens: reports/sens.md has no summary row for $cell $corner (run make sens)"
+    }
+    if {![regexp "### $cell, $corner\n\n\\|\[^\n\]*\n\\|---\\|---\\|\n((?:\\|\[^\n\]*\n)+)" $txt -> body]} {
+        idx::die "sens: reports/sens.md has no curve for $cell $corner (run make sens)"
+    }
+    set pts {}
+    foreach line [split [string trim $body] \n] {
+        if {![regexp {^\| ([0-9.]+) \| (<?)([0-9.]+) \|$} $line -> fin lt mv]} { idx::die "sens: reports/sens.md, $cell $corner: a curve row reads '$line' (allowed: | GHz | mV |)" }
+        lappend pts [list $fin $mv [expr {$lt eq "<"}]]
+    }
+    return [dict create flo $flo flo_at_min [expr {$le ne ""}] fhi $fhi points $pts]
+}
+
+# spot CELLS: make test's check of the committed curves (the whole curves
+# are make's: make sens). For each curve at typ and slow, RC-extracted:
+# its lowest frequency divides at the nominal amplitude and one resolution
+# step (flo_res) below it does not (where the curve starts at flo_min,
+# flo_min divides); at three frequencies (the lowest, the highest and the
+# one of least drive that has a bracket) the committed least amplitude is
+# right to one resolution step: the sine divides at it and fails at it
+# divided by 1 + sens_res (each read 0.05 mV, its printed rounding, in the
+# direction that keeps the claim true; never above the nominal).
+proc idx::sens::spot {cells} {
+    variable flo_min; variable flo_res
+    set t0 [clock milliseconds]
+    set anom [idx::p ck_amp]
+    set res [idx::p sens_res]
+    set want {}
+    foreach cell $cells {
+        foreach corner {typ slow} {
+            set c [committed $cell $corner]
+            set flo [dict get $c flo]
+            if {[dict get $c flo_at_min]} {
+                lappend want [list $cell $corner $flo $anom 1 "the lowest frequency searched divides"]
+            } else {
+                lappend want [list $cell $corner $flo $anom 1 "the curve's lowest frequency divides"]
+                lappend want [list $cell $corner [format %.1f [expr {$flo - $flo_res}]] $anom 0 "one step ($flo_res GHz) below the lowest frequency does not divide"]
+            }
+            set pts [lsearch -all -inline -index 2 -exact [dict get $c points] 0]
+            set least [lindex [lsort -real -index 1 $pts] 0]
+            set sel [lsort -unique [list [lindex $pts 0] [lindex $pts end] $least]]
+            foreach p [lrange $pts 1 end-1] {
+                if {[llength $sel] >= 3} break
+                if {$p ni $sel} { lappend sel $p }
+            }
+            foreach p $sel {
+                lassign $p fin mv
+                set hi [expr {min($anom, ($mv + 0.05) / 2000.0)}]
+                set lo [expr {($mv - 0.05) / 2000.0 / (1 + $res)}]
+                lappend want [list $cell $corner $fin $hi 1 "divides at the committed least amplitude $mv mV"]
+                lappend want [list $cell $corner $fin $lo 0 "fails one step below it"]
+            }
+        }
+    }
+    set jobs {}
+    foreach w $want {
+        lassign $w cell corner fin amp
+        set tg [tag $cell $corner $fin $amp]
+        if {[lsearch -exact -index 0 $jobs $tg] < 0} { lappend jobs [list $tg $cell $corner $fin $amp] }
+    }
+    set r [runs $jobs "sens spot: [llength $jobs] runs" [idx::bdir sens spot]]
+    set bad 0
+    foreach w $want {
+        lassign $w cell corner fin amp expect what
+        lassign [dict get $r [tag $cell $corner $fin $amp]] ok why
+        set line [format "%s %s, %s GHz, %.1f mV: %s (%s): %s" $cell $corner $fin [expr {2000 * $amp}] \
+            [expr {$ok ? "divides" : "does not divide"}] [expr {$ok ? "ok" : $why}] $what]
+        if {$ok != $expect} { incr bad; idx::say "sens spot: FAIL: $line" } else { idx::say "sens spot: $line" }
+    }
+    if {$bad} { idx::die "sens spot: FAIL: $bad of [llength $want] spot points disagree with reports/sens.md (run make sens to remeasure the curves)" }
+    idx::say [format "sens spot: PASS (%d points of reports/sens.md, %d runs, %.0f s)" [llength $want] [llength $jobs] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
 # lock: the damage case of the lock criterion. With no clock swing the
 # divider runs free near its self-oscillation frequency; read against an
 # input 3 % off twice that frequency, every output period is within 10 %
@@ -300,7 +384,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     switch -- $what {
         run    { if {![llength $cells]} { idx::die "usage: tclsh tcl/sens.tcl run CELL..." }; idx::sens::run $cells }
         report { if {![llength $cells]} { idx::die "usage: tclsh tcl/sens.tcl report CELL..." }; idx::sens::report $cells }
+        spot   { if {![llength $cells]} { idx::die "usage: tclsh tcl/sens.tcl spot CELL..." }; idx::sens::spot $cells }
         lock   { idx::sens::lock }
-        default { idx::die "usage: tclsh tcl/sens.tcl run|report CELL... | lock" }
+        default { idx::die "usage: tclsh tcl/sens.tcl run|report|spot CELL... | lock" }
     }
 }

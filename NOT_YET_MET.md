@@ -1,13 +1,44 @@
 # Not yet met
 
-The figures the library states as targets (tcl/pitch.tcl) that its
-measurements miss, one row each. `make` writes the rows from the results;
-`make test` fails when they differ from what a build measures, and CI
-prints this file on every run. No release is cut while a row stands.
+One list: every figure the library states as a target that its
+measurements miss, and every item of the user's brief that is not yet
+built and proven by a check of `make test`. `make` writes it from the
+results and tests/brief.tsv; `make test` fails when it is not the list
+the build and the checks give, and CI prints it with its count on every
+run. It is empty only when every figure is met and every item proven; no
+release is cut while a row stands.
 
 <!-- nym:begin -->
-| figure | target | measured | corner and netlist | owner |
+Figures missed (targets of tcl/pitch.tcl):
+
+| id | figure | target | measured | corner and netlist | owner |
+|---|---|---|---|---|---|
+| fig.fsine_lo.typ | idx_div2 divides a sine clock of the nominal amplitude (400 mV differential peak) down to the input frequency | <= 1.0 GHz | 2.9 GHz (lowest that divides) | typ, RC-extracted (`make sens`; make test: `tclsh tcl/sens.tcl spot`) | issue 30: a slow sine crossing leaves both latches transparent long enough for the loop to race; a clock input stage with gain or hysteresis is not built yet |
+| fig.fsine_lo.slow | idx_div2 divides a sine clock of the nominal amplitude (400 mV differential peak) down to the input frequency | <= 1.0 GHz | 2.7 GHz (lowest that divides) | slow, RC-extracted (`make sens`; make test: `tclsh tcl/sens.tcl spot`) | issue 30: a slow sine crossing leaves both latches transparent long enough for the loop to race; a clock input stage with gain or hysteresis is not built yet |
+
+Brief items not yet built and proven by a check of `make test` (../shared/brief/items.tsv; tests/brief.tsv maps every id to its checks):
+
+| id | kind | the brief asks | what is missing | owner |
 |---|---|---|---|---|
-| idx_div2 divides a sine clock of the nominal amplitude (400 mV differential peak) down to the input frequency | <= 1.0 GHz | 2.9 GHz (lowest that divides) | typ, RC-extracted (`make sens`) | issue 16: a slow sine crossing leaves both latches transparent long enough for the loop to race; a clock input stage with gain or hysteresis is not built yet |
-| idx_div2 divides a sine clock of the nominal amplitude (400 mV differential peak) down to the input frequency | <= 1.0 GHz | 2.7 GHz (lowest that divides) | slow, RC-extracted (`make sens`) | issue 16: a slow sine crossing leaves both latches transparent long enough for the loop to race; a clock input stage with gain or hysteresis is not built yet |
+| pitch.bias | row | the bias-rail track on a thicker metal than the rails, in every row cell | the bias track is drawn by one proc in every row cell, but no check reads it back: no test finds each row cell's BIAS on Metal3 (thicker than the Metal1 rails) at bias_y, bias_w wide, reaching both cell edges | issue 20 |
+| flow.rerun | row | a device-size change reruns everything that depends on it (layout, views, checks, tables) | a size lives in two places (tcl/sizes.tcl and the hand-written schematics, with flat copies in idx_div2's), one size rebuilds the whole library, and a failing run rewrites tracked files | issue 29 |
+| cell.tap | cell | tap cell | DRC, both LVS, the array and the block hold, but the brief asks a stated DC test of a cell with no logic and the bench step passes idx_tap with 'none' | issue 18 |
+| cell.fill | cell | fill cell | DRC, both LVS, the array and the block hold for idx_fill_1 and idx_fill_4, but the brief asks a stated DC test of a cell with no logic and the bench step passes them with 'none' | issue 18 |
+| div.table | row | measured table: swing, tail current, clock-to-output delay, maximum toggle rate, at typical and slow corners | make test reruns the maximum toggle rate (typ and slow, extracted and schematic) but not the table's swing, tail current and CK-to-OUT delay, and checks none of the committed table's figures against a run | issue 19 |
+| see.classes | row | each outcome classified: no error, single disturbed period, feedback-propagated phase flip | the classifier returns no error, a disturbed period or a phase flip, but no check shows a disturbed period and a flip each classed as such (the proofs see only 'ok' and 'an error') | issue 20 |
+| see.qcrit | row | critical charge per node | make test finds one HBT's critical charge (M/SQ1); the per-node table (make see, reports/see_idx_div2.md) is rerun and checked by nothing in make test, and the tail HBTs' values are not converged in the time step | issue 17 |
+| see.edge | row | where the worst strike time falls, compared with the first paper's clock-edge finding (a comparison, not a pass mark) | the strike-time comparison with the first paper is written by make see only; make test neither reruns nor checks it | issue 24 |
+| rival.rd | cell | the first paper's redundant, decoupled hardened divider, laid out | idx_div2_rd (DRC, both LVS, the extracted bench: division and VCE) and idx_latch_rd (DRC, both LVS) pass, but neither is placed in the abutment array, and the divider's second output pair (OUT2P/OUT2N) is not checked for division | issue 25 |
+| rival.cs | cell | a current-sharing variant with split tail paths after the second paper, laid out | idx_div2_cs (DRC, both LVS, the extracted bench: division and VCE) and idx_latch_cs (DRC, both LVS) pass, but neither is placed in the abutment array | issue 25 |
+| rival.sp | cell | a version with wider storage-pair spacing, laid out | idx_div2_sp (DRC, both LVS, the extracted bench: division and VCE; the spacing test), idx_latch_sp and idx_pair_sp (DRC, both LVS) pass, but none is placed in the abutment array | issue 25 |
+| rival.table | row | one table: layout area, tail current, maximum rate, critical charge per node, storage-collector spacing measured from the layout, area per femtocoulomb | the comparison (reports/compare.md, make compare) is rerun and checked by nothing in make test: its critical charges, power, maximum rates and area per fC; only the storage-pair spacing is measured by a test | issue 19 |
+| p2.biasstrike | row | bias-cell strike study | not built: no strike on idx_bias or the tails' bias path is studied | issue 21 |
+| p2.cmim | cell | the third paper's bypass capacitor across the current-setting resistor, built as cap_cmim | not built: no cap_cmim bypass across the bias cell's current-setting resistor | issue 21 |
+| p2.div4 | cell | a divide-by-4 demonstrator chained from the winning cell | not built: no divide-by-4 from the winning cell | issue 22 |
+| p2.corners | row | corner sweeps from cornerHBT and cornerRES, run as a make target | not built: no make target sweeps cornerHBT x cornerRES (only typ and slow, and fast in the VCE check) | issue 23 |
+| tests.fixtures | row | files taken from elsewhere live in tests/fixtures/ | no tests/fixtures/ folder and no check that a file taken from elsewhere lives there | issue 20 |
+| ci.swing | row | current-mode and HBT cells reach the stated swing; cells with no logic get a stated DC test instead | the benches state swing or a DC figure for the latch, followers, load, tail, bias and dividers, but idx_pair, idx_pair_sp, idx_bleed and the row latches (idx_latch_row, _sp, _cs, _rd) have no swing test of their own, and idx_tap and the fill cells no stated DC test (the bench step passes them with 'none') | issue 18 |
+| ci.block | row | OpenROAD places and routes a block that uses every row cell; its merged GDS passes DRC and LVS | the routed block passes DRC and LVS but places only idx_tap, idx_fill_1, idx_fill_4, idx_rload, idx_tail, idx_pair, idx_bleed, idx_latch, idx_efbuf and idx_bias: idx_ef and the rivals' row cells are never placed | issue 25 |
+| ci.time | row | CI ends within 60 minutes | make test's time is printed on every run and stated in README, but the house rule makes time a report, never a pass mark, and no bound by count (decks, time points) stands in for it | issue 18 |
+| readme.packages | row | where a package named in the brief is not served, the nearest one is used and README says so | README does not say which tools and packages the brief names, which are served here and which nearest one stands in (klayout-pex: Magic parasitics are used instead) | issue 31 |
 <!-- nym:end -->
