@@ -11,7 +11,8 @@ typical and slow corners.
 
 ## Set-up
 
-The tools (magic, netgen, klayout, ngspice, tclsh, patch) are on PATH, the kit
+The tools (magic, netgen, klayout, ngspice, tclsh, patch; gnuplot for the
+plots `make` draws) are on PATH, the kit
 is in `$PDK_ROOT/ihp-sg13g2`, and `$PYTHON_EXE` is the Python with the klayout
 module that the kit's run_drc.py and run_lvs.py need. Then:
 
@@ -52,6 +53,12 @@ the cells' measured supply current.
 | `reports/` | tables written by `make` |
 
 ## What `make test` checks
+
+Time, measured on this kind of machine on a clean clone with an empty HOME,
+2 cores (`taskset -c 0,1 bash .ci/run`; the time is reported, never a pass
+mark): `make test` took 749 s at commit 460a94b, which spot-checks the
+committed input-sensitivity curves; 1325 s at commit 45441ee, which
+remeasured all four curves in `make test` (they are `make sens`'s now).
 
 For every cell: the layout script runs (Magic), GDS is written and fixed up,
 Magic DRC is 0 and the kit's `run_drc.py --no_density` reports 0 items, Magic
