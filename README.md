@@ -54,11 +54,12 @@ the cells' measured supply current.
 
 ## What `make test` checks
 
-Time, measured on this kind of machine on a clean clone with an empty HOME,
-2 cores (`taskset -c 0,1 bash .ci/run`; the time is reported, never a pass
-mark): `make test` took 749 s at commit 460a94b, which spot-checks the
-committed input-sensitivity curves; 1325 s at commit 45441ee, which
-remeasured all four curves in `make test` (they are `make sens`'s now).
+Time, measured on this kind of machine on a clean clone with an empty HOME
+and 2 cores (the time is reported, never a pass mark): `make test` took
+749 s at commit 460a94b (`taskset -c 0,1 bash .ci/run`), which spot-checks
+the committed input-sensitivity curves; 1325 s at commit 45441ee
+(`taskset -c 0,1 make -j2 test`), which remeasured all four curves in
+`make test` (they are `make sens`'s now).
 
 For every cell: the layout script runs (Magic), GDS is written and fixed up,
 Magic DRC is 0 and the kit's `run_drc.py --no_density` reports 0 items, Magic
