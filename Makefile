@@ -163,6 +163,7 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/damage_rdcouple.ok $(B)/tests/damage_rdcut.ok $(B)/tests/damage_icmax.ok \
           $(B)/tests/damage_dupcell.ok \
           $(foreach k,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(k)_$(v).ok)) $(B)/tests/sens_spot.ok \
+          $(B)/tests/sens_spot_damage.ok \
           $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok
 # after every check: the not-yet-met file against the brief, the map
 # (tests/brief.tsv) and what passed in this run, then its damaged copies
@@ -196,6 +197,11 @@ $(B)/tests/sens_lock.ok: $(B)/idx_div2/div/figures_typ_ext.ok tcl/sens.tcl tcl/d
 $(B)/tests/sens_spot.ok: $(foreach c,$(SENSCELLS),$(B)/$(c)/ext.ok) tcl/sens.tcl tcl/divider.tcl reports/sens.md
 	@mkdir -p $(@D)
 	tclsh tcl/sens.tcl spot $(SENSCELLS) && touch $@
+# copies of reports/sens.md with idx_div2's low end or its least amplitude at
+# the top frequency one step (and 0.2 mV) past the bracket, each way: caught
+$(B)/tests/sens_spot_damage.ok: $(B)/idx_div2/ext.ok tcl/sens.tcl tcl/divider.tcl reports/sens.md
+	@mkdir -p $(@D)
+	tclsh tcl/sens.tcl spotdamage && touch $@
 
 $(B)/tests/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/xor.tcl tech/device_xor.py
 	@mkdir -p $(@D)

@@ -6,6 +6,8 @@
 #                                      README block between the sens markers
 #   tclsh tcl/sens.tcl spot CELL...    make test's check of the committed
 #                                      curves (reports/sens.md) at spot points
+#   tclsh tcl/sens.tcl spotdamage      copies of reports/sens.md with a figure
+#                                      just past its bracket must be caught
 #   tclsh tcl/sens.tcl lock            the damage case of the lock criterion
 #
 # Stimulus: tcl/divider.tcl's sine (common mode VCC - ck_off, logic start,
@@ -266,86 +268,154 @@ proc idx::sens::report {cells} {
     idx::say "reports/sens.md, reports/sens.png written"
 }
 
-# committed CELL CORNER -> the curve as reports/sens.md holds it: a dict
-# of flo (GHz), flo_at_min (1 where even the lowest frequency searched
-# divides), fhi and points, a list of {fin mV lt} (lt 1 for "<", where even
-# sens_amin divides).
-proc idx::sens::committed {cell corner} {
-    set f [file join $idx::root reports sens.md]
+# committed CELL CORNER [FILE] -> the curve as reports/sens.md (or FILE)
+# holds it: a dict of flo (GHz), flo_at_min (1 where even the lowest
+# frequency searched divides), fhi and points, a list of {fin mV lt} (lt 1
+# for "<", where even sens_amin divides).
+proc idx::sens::committed {cell corner {f ""}} {
+    if {$f eq ""} { set f [file join $idx::root reports sens.md] }
     if {![file exists $f]} { idx::die "sens: reports/sens.md missing (run make sens, then tclsh tcl/sens.tcl report)" }
     set txt [idx::slurp $f]
     if {![regexp -line "^\\| $cell \\| $corner \\| (<= )?(\[0-9.\]+) \\| (\[0-9.\]+) \\|" $txt -> le flo fhi]} {
-        idx::die "sens: reports/sens.md has no summary row for $cell $corner (run make sens)"
+        idx::die "sens: [file tail $f] has no summary row for $cell $corner (run make sens)"
     }
     if {![regexp "### $cell, $corner\n\n\\|\[^\n\]*\n\\|---\\|---\\|\n((?:\\|\[^\n\]*\n)+)" $txt -> body]} {
-        idx::die "sens: reports/sens.md has no curve for $cell $corner (run make sens)"
+        idx::die "sens: [file tail $f] has no curve for $cell $corner (run make sens)"
     }
     set pts {}
     foreach line [split [string trim $body] \n] {
-        if {![regexp {^\| ([0-9.]+) \| (<?)([0-9.]+) \|$} $line -> fin lt mv]} { idx::die "sens: reports/sens.md, $cell $corner: a curve row reads '$line' (allowed: | GHz | mV |)" }
+        if {![regexp {^\| ([0-9.]+) \| (<?)([0-9.]+) \|$} $line -> fin lt mv]} { idx::die "sens: [file tail $f], $cell $corner: a curve row reads '$line' (allowed: | GHz | mV |)" }
         lappend pts [list $fin $mv [expr {$lt eq "<"}]]
     }
     return [dict create flo $flo flo_at_min [expr {$le ne ""}] fhi $fhi points $pts]
 }
 
-# spot CELLS: make test's check of the committed curves (the whole curves
-# are make's: make sens). For each curve at typ and slow, RC-extracted:
-# its lowest frequency divides at the nominal amplitude and one resolution
-# step (flo_res) below it does not (where the curve starts at flo_min,
-# flo_min divides); at three frequencies (the lowest, the highest and the
-# one of least drive that has a bracket) the committed least amplitude is
-# right to one resolution step: the sine divides at it and fails at it
-# divided by 1 + sens_res (each read 0.05 mV, its printed rounding, in the
-# direction that keeps the claim true; never above the nominal).
-proc idx::sens::spot {cells} {
-    variable flo_min; variable flo_res
-    set t0 [clock milliseconds]
+# spot_points CELL CORNER [FILE] -> make test's spot points of one committed
+# curve, each {kind cell corner fin amp expect what}; kind is low (the low
+# end), nom (the nominal amplitude at a curve frequency) or amp (a least
+# amplitude). The low end: the curve's lowest frequency divides at the
+# nominal amplitude and one resolution step (flo_res) below it does not
+# (where the curve starts at flo_min, flo_min divides). No hole: every
+# frequency of the curve divides at the nominal amplitude. At three
+# frequencies (the lowest, the highest and the one of least drive that has
+# a bracket) the least amplitude is right to one resolution step: the sine
+# divides at it and fails at it over 1 + sens_res (each read 0.05 mV, its
+# printed rounding, toward the claim; never above the nominal).
+proc idx::sens::spot_points {cell corner {f ""}} {
+    variable flo_res
     set anom [idx::p ck_amp]
     set res [idx::p sens_res]
+    set c [committed $cell $corner $f]
+    set flo [dict get $c flo]
     set want {}
-    foreach cell $cells {
-        foreach corner {typ slow} {
-            set c [committed $cell $corner]
-            set flo [dict get $c flo]
-            if {[dict get $c flo_at_min]} {
-                lappend want [list $cell $corner $flo $anom 1 "the lowest frequency searched divides"]
-            } else {
-                lappend want [list $cell $corner $flo $anom 1 "the curve's lowest frequency divides"]
-                lappend want [list $cell $corner [format %.1f [expr {$flo - $flo_res}]] $anom 0 "one step ($flo_res GHz) below the lowest frequency does not divide"]
-            }
-            set pts [lsearch -all -inline -index 2 -exact [dict get $c points] 0]
-            set least [lindex [lsort -real -index 1 $pts] 0]
-            set sel [lsort -unique [list [lindex $pts 0] [lindex $pts end] $least]]
-            foreach p [lrange $pts 1 end-1] {
-                if {[llength $sel] >= 3} break
-                if {$p ni $sel} { lappend sel $p }
-            }
-            foreach p $sel {
-                lassign $p fin mv
-                set hi [expr {min($anom, ($mv + 0.05) / 2000.0)}]
-                set lo [expr {($mv - 0.05) / 2000.0 / (1 + $res)}]
-                lappend want [list $cell $corner $fin $hi 1 "divides at the committed least amplitude $mv mV"]
-                lappend want [list $cell $corner $fin $lo 0 "fails one step below it"]
-            }
-        }
+    if {[dict get $c flo_at_min]} {
+        lappend want [list low $cell $corner $flo $anom 1 "the lowest frequency searched divides"]
+    } else {
+        lappend want [list low $cell $corner $flo $anom 1 "the curve's lowest frequency divides"]
+        lappend want [list low $cell $corner [format %.1f [expr {$flo - $flo_res}]] $anom 0 "one step ($flo_res GHz) below the lowest frequency does not divide"]
     }
+    foreach p [dict get $c points] {
+        lappend want [list nom $cell $corner [lindex $p 0] $anom 1 "divides at the nominal amplitude (no hole)"]
+    }
+    set pts [lsearch -all -inline -index 2 -exact [dict get $c points] 0]
+    set least [lindex [lsort -real -index 1 $pts] 0]
+    set sel [lsort -unique [list [lindex $pts 0] [lindex $pts end] $least]]
+    foreach p [lrange $pts 1 end-1] {
+        if {[llength $sel] >= 3} break
+        if {$p ni $sel} { lappend sel $p }
+    }
+    foreach p $sel {
+        lassign $p fin mv
+        lappend want [list amp $cell $corner $fin [expr {min($anom, ($mv + 0.05) / 2000.0)}] 1 "divides at the committed least amplitude $mv mV"]
+        lappend want [list amp $cell $corner $fin [expr {($mv - 0.05) / 2000.0 / (1 + $res)}] 0 "fails one step below the committed $mv mV"]
+    }
+    return $want
+}
+
+# spot_pool WANT DIR LABEL -> the runs of the points WANT (each deck once,
+# one pool), a dict tag -> {ok why}
+proc idx::sens::spot_pool {want dir label} {
     set jobs {}
     foreach w $want {
-        lassign $w cell corner fin amp
+        lassign $w - cell corner fin amp
         set tg [tag $cell $corner $fin $amp]
         if {[lsearch -exact -index 0 $jobs $tg] < 0} { lappend jobs [list $tg $cell $corner $fin $amp] }
     }
-    set r [runs $jobs "sens spot: [llength $jobs] runs" [idx::bdir sens spot]]
-    set bad 0
+    return [runs $jobs "$label: [llength $jobs] runs" $dir]
+}
+
+# spot_eval WANT R LABEL -> the points of WANT that the runs R disagree
+# with, one line each; every point is printed.
+proc idx::sens::spot_eval {want r label} {
+    set bad {}
     foreach w $want {
-        lassign $w cell corner fin amp expect what
+        lassign $w - cell corner fin amp expect what
         lassign [dict get $r [tag $cell $corner $fin $amp]] ok why
         set line [format "%s %s, %s GHz, %.1f mV: %s (%s): %s" $cell $corner $fin [expr {2000 * $amp}] \
             [expr {$ok ? "divides" : "does not divide"}] [expr {$ok ? "ok" : $why}] $what]
-        if {$ok != $expect} { incr bad; idx::say "sens spot: FAIL: $line" } else { idx::say "sens spot: $line" }
+        if {$ok != $expect} { lappend bad $line; idx::say "$label: DISAGREES: $line" } else { idx::say "$label: $line" }
     }
-    if {$bad} { idx::die "sens spot: FAIL: $bad of [llength $want] spot points disagree with reports/sens.md (run make sens to remeasure the curves)" }
-    idx::say [format "sens spot: PASS (%d points of reports/sens.md, %d runs, %.0f s)" [llength $want] [llength $jobs] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return $bad
+}
+
+# spot CELLS: make test's check of the committed curves of CELLS at typ and
+# slow (the whole curves are make's: make sens).
+proc idx::sens::spot {cells} {
+    set t0 [clock milliseconds]
+    set want {}
+    foreach cell $cells { foreach corner {typ slow} { lappend want {*}[spot_points $cell $corner] } }
+    set bad [spot_eval $want [spot_pool $want [idx::bdir sens spot] "sens spot"] "sens spot"]
+    if {[llength $bad]} { idx::die "sens spot: FAIL: [llength $bad] of [llength $want] spot points disagree with reports/sens.md (run make sens to remeasure the curves)" }
+    idx::say [format "sens spot: PASS (%d points of reports/sens.md, %.0f s)" [llength $want] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# spot_damage: copies of reports/sens.md with one figure of CELL CORNER
+# just past its bracket, each way, must each disagree at its own points:
+# the lowest frequency one step (flo_res) low and one step high, and the
+# least amplitude at the curve's highest frequency (a short run) one step
+# low and one step high, each 0.2 mV further (past the 0.05 mV rounding
+# the check allows).
+proc idx::sens::spot_damage {{cell idx_div2} {corner typ}} {
+    variable flo_res
+    set res [idx::p sens_res]
+    set d [idx::bdir sens spot_damage]
+    set src [file join $idx::root reports sens.md]
+    set txt [idx::slurp $src]
+    set c [committed $cell $corner]
+    set flo [dict get $c flo]
+    lassign [lindex [dict get $c points] end] ftop mv
+    if {[dict get $c flo_at_min]} { idx::die "sens spot damage: $cell $corner starts at the lowest frequency searched: pick a curve with a low end" }
+    set row "| $cell | $corner | $flo |"
+    set pt "| $ftop | $mv |"
+    set lowmv [format %.1f [expr {$mv / (1 + $res) - 0.2}]]
+    set highmv [format %.1f [expr {$mv * (1 + $res) + 0.2}]]
+    foreach x [list $row $pt] {
+        if {[llength [regexp -all -inline -indices [string map {| \\| . \\.} $x] $txt]] != 1} { idx::die "sens spot damage: '$x' is not once in reports/sens.md" }
+    }
+    set want {}
+    foreach {tag from to kind} [list \
+        flo_low $row "| $cell | $corner | [format %.1f [expr {$flo - $flo_res}]] |" low \
+        flo_high $row "| $cell | $corner | [format %.1f [expr {$flo + $flo_res}]] |" low \
+        amp_low $pt "| $ftop | $lowmv |" amp \
+        amp_high $pt "| $ftop | $highmv |" amp] {
+        set f [file join $d sens_$tag.md]
+        set n [string map [list $from $to] $txt]
+        if {$n eq $txt} { idx::die "sens spot damage: no '$from' in reports/sens.md" }
+        idx::spit $f $n
+        # only the points the damage touches: the low end, or that frequency
+        set pts [lsearch -all -inline -index 0 -exact [spot_points $cell $corner $f] $kind]
+        if {$kind eq "amp"} { set pts [lsearch -all -inline -index 3 -exact $pts $ftop] }
+        lappend want $tag $pts
+    }
+    set all {}
+    foreach {tag pts} $want { lappend all {*}$pts }
+    set r [spot_pool $all $d "sens spot damage"]
+    set missed {}
+    foreach {tag pts} $want {
+        if {[llength [spot_eval $pts $r "sens spot damage $tag"]]} { idx::say "sens spot damage: $tag caught" } else { lappend missed $tag }
+    }
+    if {[llength $missed]} { idx::die "sens spot damage: NOT caught: [join $missed {, }]" }
+    idx::say "sens spot damage: PASS (the low end and the least amplitude at $ftop GHz, each a step low and a step high, caught)"
 }
 
 # lock: the damage case of the lock criterion. With no clock swing the
@@ -385,7 +455,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         run    { if {![llength $cells]} { idx::die "usage: tclsh tcl/sens.tcl run CELL..." }; idx::sens::run $cells }
         report { if {![llength $cells]} { idx::die "usage: tclsh tcl/sens.tcl report CELL..." }; idx::sens::report $cells }
         spot   { if {![llength $cells]} { idx::die "usage: tclsh tcl/sens.tcl spot CELL..." }; idx::sens::spot $cells }
+        spotdamage { idx::sens::spot_damage }
         lock   { idx::sens::lock }
-        default { idx::die "usage: tclsh tcl/sens.tcl run|report|spot CELL... | lock" }
+        default { idx::die "usage: tclsh tcl/sens.tcl run|report|spot CELL... | spotdamage | lock" }
     }
 }

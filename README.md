@@ -93,7 +93,8 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `tclsh tcl/divider.tcl vcedamage idx_div2` | the VCE gate just past its limit: the clock common mode moved so that the clock pair's worst VCE (which moves one for one with it) lands 10 mV over the limit must fail, its worst VCE at most 30 mV over the limit; 10 mV under it must pass |
 | `tclsh tcl/divider.tcl toggle idx_div2 typ\|slow ext\|sch` | the maximum toggle rate (a sine of the nominal amplitude) in the steady state: with `settle_proof` settling cycles (tcl/divider.tcl) the maximum divides and 1 GHz above it does not (else the maximum moves until they do), and `ngrid` frequencies from 10 GHz up to it all divide (no hole); the record in build/idx_div2/div/toggle_CORNER_VIEW.txt |
 | `tclsh tcl/divider.tcl steady idx_div2 typ ext` | the steady-state proof's damage case: at the measured maximum, the divider (a sine of the nominal amplitude) started at its balanced point and read with no settling window must fail where the proof's window divides |
-| `tclsh tcl/sens.tcl spot idx_div2 idx_div2_row` | the committed input-sensitivity curves (reports/sens.md, below; the whole curves are `make sens`'s, with its no-hole check) at spot points, typ and slow, RC-extracted: each curve's lowest frequency divides at the nominal amplitude and 0.1 GHz below it does not (where a curve starts at 1 GHz, 1 GHz divides); at its lowest and highest frequency and at the one of least drive, the committed least amplitude divides and that amplitude over 1 + `sens_res` does not (each read 0.05 mV, its printed rounding, toward the claim) |
+| `tclsh tcl/sens.tcl spot idx_div2 idx_div2_row` | the committed input-sensitivity curves (reports/sens.md, below; the whole curves are `make sens`'s) at spot points, typ and slow, RC-extracted: each curve's lowest frequency divides at the nominal amplitude and 0.1 GHz below it does not (where a curve starts at 1 GHz, 1 GHz divides); every frequency of a curve divides at the nominal amplitude (no hole); at its lowest and highest frequency and at the one of least drive, the committed least amplitude divides and that amplitude over 1 + `sens_res` does not (each read 0.05 mV, its printed rounding, toward the claim) |
+| `tclsh tcl/sens.tcl spotdamage` | copies of reports/sens.md with idx_div2's typ low end one step (0.1 GHz) low and one step high, and its least amplitude at the highest frequency one step (`sens_res`) and 0.2 mV low and high, must each disagree with the runs at its points |
 | `tclsh tcl/sens.tcl lock` | the lock criterion: a divider running free (no clock swing) 3 % off twice its self-oscillation frequency has every period within 10 % and full swing, and must still be refused as not locked; the nominal clock there must divide |
 | `tclsh tcl/notyetmet.tcl check CHECK...` | run after every other check: NOT_YET_MET.md is one list of the figures missed and the brief's items (../shared/brief/items.tsv) not yet built and proven. `tests/brief.tsv` maps each brief id to the checks of `make test` that prove it (by the names the summary prints), or to `-` with what is missing and the issue that will build it. It fails when an id has neither all its checks passing in this run nor a row, a mapped check is not one that `make test` runs or did not pass, a row names an id that neither the brief nor the figure list holds, a row stands for an id whose checks all passed (stale), or the file is not the list the build and the map give. It prints "not yet met: N rows; K of M brief items built and proven", which CI prints after the list. `damage`: the map without an id, the file without a brief row, a row with a made-up id, a map line naming a check that does not exist, a stale row and a mapped check that failed must each be refused for that reason; the undamaged copies pass |
 
