@@ -193,7 +193,8 @@ $(B)/tests/sens_lock.ok: $(B)/idx_div2/div/figures_typ_ext.ok tcl/sens.tcl tcl/d
 	tclsh tcl/sens.tcl lock && touch $@
 # the committed input-sensitivity curves (reports/sens.md, make sens) at
 # spot points: each curve's low end and its least amplitude at three
-# frequencies, each right to one resolution step
+# frequencies, each right to one resolution step, and the nominal
+# amplitude dividing at every frequency of the curve (no hole)
 $(B)/tests/sens_spot.ok: $(foreach c,$(SENSCELLS),$(B)/$(c)/ext.ok) tcl/sens.tcl tcl/divider.tcl reports/sens.md
 	@mkdir -p $(@D)
 	tclsh tcl/sens.tcl spot $(SENSCELLS) && touch $@
