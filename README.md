@@ -56,7 +56,7 @@ the cells' measured supply current.
 
 Time, measured on this kind of machine on a clean clone with an empty HOME
 and 2 cores (the time is reported, never a pass mark): `make test` took
-749 s at commit 460a94b (`taskset -c 0,1 bash .ci/run`), which spot-checks
+809 s at commit 73551b9 (`taskset -c 0,1 bash .ci/run`), which spot-checks
 the committed input-sensitivity curves; 1325 s at commit 45441ee
 (`taskset -c 0,1 make -j2 test`), which remeasured all four curves in
 `make test` (they are `make sens`'s now).
