@@ -151,6 +151,30 @@ proc idx::nym::write {} {
     idx::say "NOT_YET_MET.md: [llength $figs] figure rows, [llength $items] brief rows"
 }
 
+# states STAMPS [FAIL] -> dict: each check of make test by the name the
+# summary prints -> 1 if it passed (its stamp exists; FAIL: names taken as
+# failed, for the damaged copies)
+proc idx::nym::states {stamps {fail {}}} {
+    set state [dict create]
+    foreach s $stamps {
+        set n [string map [list [::file join $idx::root build]/ "" build/ "" .ok ""] $s]
+        dict set state $n [expr {[::file exists $s] && $n ni $fail}]
+    }
+    return $state
+}
+
+# failed CHECKS STATE -> the checks of a map line that did not pass, and
+# every pattern that matches no check of make test
+proc idx::nym::failed {checks state} {
+    set out {}
+    foreach p $checks {
+        set hits [lsearch -all -inline -glob [dict keys $state] $p]
+        if {![llength $hits]} { lappend out $p }
+        foreach h $hits { if {![dict get $state $h]} { lappend out $h } }
+    }
+    return $out
+}
+
 # check OPTS STAMPS: see the head of this file.
 proc idx::nym::check {args} {
     set o [dict create -map [mapfile] -nym [path] -fail {} -count 1]
@@ -161,11 +185,7 @@ proc idx::nym::check {args} {
         set args [lrange $args 2 end]
     }
     # make test's checks by the names it prints, and whether each passed
-    set state [dict create]
-    foreach s $args {
-        set n [string map [list [::file join $idx::root build]/ "" build/ "" .ok ""] $s]
-        dict set state $n [expr {[::file exists $s] && $n ni [dict get $o -fail]}]
-    }
+    set state [states $args [dict get $o -fail]]
     if {![dict size $state]} { idx::die "notyetmet check: no checks given (usage: tclsh tcl/notyetmet.tcl check STAMP...)" }
     set b [brief]
     set m [map [dict get $o -map]]
@@ -196,11 +216,9 @@ proc idx::nym::check {args} {
             if {!$row} { lappend bad "$id is neither proven (its line in $mname names no check) nor a row of NOT_YET_MET.md" }
             continue
         }
-        set failed {}
-        foreach p $checks {
-            set hits [lsearch -all -inline -glob [dict keys $state] $p]
-            if {![llength $hits]} { lappend bad "$mname line $line: $id names check '$p', which make test does not run"; lappend failed $p; continue }
-            foreach h $hits { if {![dict get $state $h]} { lappend failed $h } }
+        set failed [failed $checks $state]
+        foreach p $failed {
+            if {![dict exists $state $p]} { lappend bad "$mname line $line: $id names check '$p', which make test does not run" }
         }
         if {$row && ![llength $failed]} { lappend bad "NOT_YET_MET.md: the row of $id is stale: all its checks passed in this run ([join $checks { }])" }
         if {!$row && [llength $failed]} {
@@ -225,17 +243,13 @@ proc idx::nym::damage {args} {
     set m [map]
     set mtxt [idx::slurp [mapfile]]
     set ntxt [idx::slurp [path]]
-    set state [dict create]
-    foreach s $args { dict set state [string map [list [::file join $idx::root build]/ "" build/ "" .ok ""] $s] [::file exists $s] }
+    set state [states $args]
     # the first proven id (checks named, all passed) and the first row
     set pid ""; set item ""
     dict for {id v} $m {
         lassign $v - checks
         if {$checks eq "-"} { if {$item eq ""} { set item $id }; continue }
-        if {$pid ne ""} continue
-        set all 1
-        foreach p $checks { foreach h [lsearch -all -inline -glob [dict keys $state] $p] { if {![dict get $state $h]} { set all 0 } } }
-        if {$all} { set pid $id }
+        if {$pid eq "" && ![llength [failed $checks $state]]} { set pid $id }
     }
     if {$pid eq "" || $item eq ""} { idx::die "notyetmet damage: the map needs a proven id and an id with a row (proven: '$pid', row: '$item')" }
     lassign [dict get $m $pid] pline pchecks
