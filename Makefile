@@ -17,14 +17,24 @@ CELLS := $(LIBCELLS) $(RIVALS)
 # Steps every cell passes; a step's stamp exists only if it passed.
 STEPS := layout gds drc ext lvs lef bench
 
-LIBTCL := tcl/flow.tcl tcl/pitch.tcl tcl/sizes.tcl tcl/layout.tcl
+# (tcl/sizes.tcl is read through each cell's build/CELL/sizes.txt and
+# build/CELL/CELL.sch.spice, which change only when a size the cell reads
+# does: a size reruns the cells that read it and what uses them)
+LIBTCL := tcl/flow.tcl tcl/pitch.tcl tcl/layout.tcl tcl/schematic.tcl
 TECH   := $(B)/tech/magic/.stamp
 FIX    := tech/fix_gds.py $(wildcard tech/gdsfix/*.py)
 
-.PHONY: all test tech views reports clean see compare sens
+.PHONY: all build-all test tech views reports clean see compare sens
 .DELETE_ON_ERROR:
 
-all: views reports
+# make: every view and report, then one block: what ran, passed and failed
+# (cell and step), the time and the not-yet-met count (tcl/summary.tcl);
+# the whole output is in build/make.log
+all:
+	@mkdir -p $(B); start=$$(date +%s); \
+	$(MAKE) --no-print-directory build-all 2>&1 | tee $(B)/make.log; rc=$${PIPESTATUS[0]}; \
+	tclsh tcl/summary.tcl make $$start $$rc $(B)/make.log
+build-all: views reports
 
 tech: $(TECH)
 $(TECH): tech/magic/mktech.sh $(wildcard tech/magic/patches/*.patch)
@@ -32,14 +42,23 @@ $(TECH): tech/magic/mktech.sh $(wildcard tech/magic/patches/*.patch)
 	tech/magic/mktech.sh $(B)/tech/magic
 	@touch $@
 
-# uses CELL -> the cells it instantiates (from tcl/sizes.tcl)
+# uses CELL -> the cells it instantiates (from tcl/sizes.tcl); all_uses:
+# every cell below it
 uses = $(shell tclsh tcl/uses.tcl $(1))
+all_uses = $(shell tclsh tcl/uses.tcl -all $(1))
 
 define CELL_RULES
+# the sizes the cell reads and its filled-in schematic (tcl/schematic.tcl):
+# their recipes run whenever a source is newer, and rewrite the file only
+# when its text changes, so what depends on them reruns only then
+$(B)/$(1)/sizes.txt: tcl/sizes.tcl tcl/schematic.tcl cells/$(1)/layout.tcl $(wildcard cells/$(1)/bench.tcl) cells/$(1)/$(1).spice
+	@$(FLOW) sizes $(1)
+$(B)/$(1)/$(1).sch.spice: tcl/sizes.tcl tcl/schematic.tcl $(foreach c,$(1) $(call all_uses,$(1)),cells/$(c)/$(c).spice)
+	@$(FLOW) sch $(1)
 # (a cell that places leaf cells reads only their .mag files; several Magic
 # runs may read one .mag at once, and no two folders hold one cell name:
 # idx::mag_base in tcl/flow.tcl)
-$(B)/$(1)/layout.ok: cells/$(1)/layout.tcl $(LIBTCL) $(TECH) $(foreach u,$(call uses,$(1)),$(B)/$(u)/layout.ok)
+$(B)/$(1)/layout.ok: cells/$(1)/layout.tcl $(LIBTCL) $(TECH) $(B)/$(1)/sizes.txt $(foreach u,$(call uses,$(1)),$(B)/$(u)/layout.ok)
 	$(FLOW) layout $(1) && touch $$@
 $(B)/$(1)/gds.ok: $(B)/$(1)/layout.ok $(FIX)
 	$(FLOW) gds $(1) && touch $$@
@@ -47,15 +66,19 @@ $(B)/$(1)/drc.ok: $(B)/$(1)/gds.ok
 	$(FLOW) drc $(1) && touch $$@
 $(B)/$(1)/ext.ok: $(B)/$(1)/layout.ok
 	$(FLOW) ext $(1) && touch $$@
-$(B)/$(1)/lvs.ok: $(B)/$(1)/ext.ok $(B)/$(1)/gds.ok cells/$(1)/$(1).spice
+$(B)/$(1)/lvs.ok: $(B)/$(1)/ext.ok $(B)/$(1)/gds.ok $(B)/$(1)/$(1).sch.spice
 	$(FLOW) lvs $(1) && touch $$@
 $(B)/$(1)/lef.ok: $(B)/$(1)/layout.ok
 	$(FLOW) lef $(1) && touch $$@
-$(B)/$(1)/bench.ok: $(B)/$(1)/ext.ok $(wildcard cells/$(1)/bench.tcl) cells/$(1)/$(1).spice
+$(B)/$(1)/bench.ok: $(B)/$(1)/ext.ok $(wildcard cells/$(1)/bench.tcl) $(B)/$(1)/$(1).sch.spice $(B)/$(1)/sizes.txt
 	$(FLOW) bench $(1) && touch $$@
+# the cell and every cell it places passed DRC, both LVS and the bench:
+# only then are its committed views rewritten
+$(B)/$(1)/pass.ok: $(B)/$(1)/drc.ok $(B)/$(1)/lvs.ok $(B)/$(1)/bench.ok $(foreach u,$(call uses,$(1)),$(B)/$(u)/pass.ok)
+	@touch $$@
 $(B)/$(1)/magcheck.ok: $(B)/$(1)/layout.ok $(B)/$(1)/lef.ok $(wildcard cells/$(1)/mag/*.mag)
 	$(FLOW) magcheck $(1) && touch $$@
-$(B)/$(1)/store.ok: $(B)/$(1)/layout.ok $(B)/$(1)/lef.ok
+$(B)/$(1)/store.ok: $(B)/$(1)/pass.ok $(B)/$(1)/layout.ok $(B)/$(1)/lef.ok
 	$(FLOW) store $(1) && touch $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
@@ -67,7 +90,7 @@ LIBERTY := lib/idivex_typ_3p00V_27C.lib lib/idivex_slow_3p00V_27C.lib
 views: $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/store.ok) $(LIBERTY) verilog/idivex.v
 
 # timing views, characterised from the RC-extracted netlists (tcl/liberty.tcl)
-lib/idivex_%_3p00V_27C.lib: $(foreach c,$(LIBCELLS),$(B)/$(c)/ext.ok $(B)/$(c)/lef.ok) tcl/liberty.tcl $(LIBTCL)
+lib/idivex_%_3p00V_27C.lib: $(foreach c,$(LIBCELLS),$(B)/$(c)/pass.ok $(B)/$(c)/ext.ok $(B)/$(c)/lef.ok) $(B)/idx_tail/sizes.txt tcl/liberty.tcl $(LIBTCL)
 	tclsh tcl/liberty.tcl $*
 verilog/idivex.v: $(LIBERTY) tcl/verilog.tcl
 	tclsh tcl/verilog.tcl
@@ -76,7 +99,7 @@ verilog/idivex.v: $(LIBERTY) tcl/verilog.tcl
 # most sensitive one and the time-step check (tcl/see.tcl)
 SEE := $(B)/idx_div2/see/all_typ.ok
 see: $(SEE)
-$(B)/idx_div2/see/all_typ.ok: $(B)/idx_div2/ext.ok tcl/see.tcl tcl/divider.tcl
+$(B)/idx_div2/see/all_typ.ok: $(B)/idx_div2/pass.ok $(B)/idx_div2/ext.ok tcl/see.tcl tcl/divider.tcl
 	@mkdir -p $(@D)
 	tclsh tcl/see.tcl all idx_div2 && touch $@
 
@@ -92,16 +115,18 @@ SENSCELLS := idx_div2 idx_div2_row
 # the commit whose README figures the changes block compares with (the
 # library before the divider's electrical checks of issue 16)
 BASELINE := 7f41574
-SENS := $(B)/sens/sens.ok
+# (one target a divider: a change to one reruns its curves only)
+SENS := $(foreach c,$(SENSCELLS),$(B)/sens/$(c).ok)
 sens: $(SENS)
-$(SENS): $(foreach c,$(SENSCELLS),$(foreach k,typ slow,$(B)/$(c)/div/toggle_$(k)_ext.ok $(B)/$(c)/div/figures_$(k)_ext.ok)) tcl/sens.tcl tcl/divider.tcl
+$(B)/sens/%.ok: $(B)/%/div/toggle_typ_ext.ok $(B)/%/div/toggle_slow_ext.ok $(B)/%/div/figures_typ_ext.ok $(B)/%/div/figures_slow_ext.ok tcl/sens.tcl tcl/divider.tcl
 	@mkdir -p $(@D)
-	tclsh tcl/sens.tcl run $(SENSCELLS) && touch $@
+	tclsh tcl/sens.tcl run $* && touch $@
 
 reports: views $(DIV) $(SEE) compare $(SENS)
 	tclsh tcl/liblef.tcl $(CELLS)
 	tclsh tcl/report.tcl $(CELLS)
 	tclsh tcl/divtable.tcl idx_div2
+	tclsh tests/sta.tcl --report
 	tclsh tcl/sens.tcl report $(SENSCELLS)
 	tclsh tcl/notyetmet.tcl write
 	tclsh tcl/changes.tcl $(BASELINE)
@@ -112,10 +137,10 @@ reports: views $(DIV) $(SEE) compare $(SENS)
 DIVIDERS := idx_div2 idx_div2_row idx_div2_sp idx_div2_cs idx_div2_rd
 TOGGLE_idx_div2_rd := 20 60
 define DIV_RULES
-$(B)/$(1)/div/toggle_%.ok: $(B)/$(1)/ext.ok tcl/divider.tcl cells/$(1)/$(1).spice
+$(B)/$(1)/div/toggle_%.ok: $(B)/$(1)/ext.ok tcl/divider.tcl $(B)/$(1)/$(1).sch.spice
 	@mkdir -p $$(@D)
 	tclsh tcl/divider.tcl toggle $(1) $$(word 1,$$(subst _, ,$$*)) $$(word 2,$$(subst _, ,$$*)) $(TOGGLE_$(1)) && touch $$@
-$(B)/$(1)/div/figures_%.ok: $(B)/$(1)/ext.ok tcl/divider.tcl cells/$(1)/$(1).spice
+$(B)/$(1)/div/figures_%.ok: $(B)/$(1)/ext.ok tcl/divider.tcl $(B)/$(1)/$(1).sch.spice
 	@mkdir -p $$(@D)
 	tclsh tcl/divider.tcl figures $(1) $$(word 1,$$(subst _, ,$$*)) $$(word 2,$$(subst _, ,$$*)) && touch $$@
 endef
@@ -136,7 +161,7 @@ $(B)/idx_div2_sp/see/compare_typ.ok: | $(B)/idx_div2_row/see/compare_typ.ok
 $(B)/idx_div2_cs/see/compare_typ.ok: | $(B)/idx_div2_sp/see/compare_typ.ok
 $(B)/idx_div2_rd/see/compare_typ.ok: | $(B)/idx_div2_cs/see/compare_typ.ok
 CMP := $(CMPQ) $(foreach c,$(DIVIDERS),$(B)/$(c)/div/toggle_typ_ext.ok $(B)/$(c)/div/toggle_slow_ext.ok $(B)/$(c)/div/figures_typ_ext.ok \
-       $(B)/$(c)/lef.ok $(B)/$(c)/bench.ok)
+       $(B)/$(c)/lef.ok $(B)/$(c)/pass.ok) $(B)/idx_latch/sizes.txt $(B)/idx_tail/sizes.txt
 compare: $(CMP)
 	tclsh tcl/compare.tcl table
 
@@ -164,18 +189,26 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/damage_dupcell.ok \
           $(foreach k,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(k)_$(v).ok)) $(B)/tests/sens_spot.ok \
           $(B)/tests/sens_spot_damage.ok \
-          $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok
+          $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok \
+          $(B)/tests/sizechange_lvs.ok $(B)/tests/sizechange_rerun.ok $(B)/tests/sizechange_untracked.ok
 # after every check: the not-yet-met file against the brief, the map
 # (tests/brief.tsv) and what passed in this run, then its damaged copies
 NYM := $(B)/tests/notyetmet.ok $(B)/tests/notyetmet_damage.ok
+# and last, that the run wrote no file of the tree: git status and the
+# diff of the work tree as they were before it
+TREE := $(B)/tests/tree.ok
+tree_state = { git status --porcelain -uall; git diff; } > $(1) 2>&1
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
-	@start=$$(date +%s); \
+	@start=$$(date +%s); $(call tree_state,$(B)/tests/tree.before); \
 	$(MAKE) -k --no-print-directory $(CHECKS) 2>&1 | tee $(B)/tests/make.log; \
 	tclsh tcl/notyetmet.tcl check $(CHECKS) && touch $(B)/tests/notyetmet.ok; \
 	tclsh tcl/notyetmet.tcl damage $(CHECKS) && touch $(B)/tests/notyetmet_damage.ok; \
+	$(call tree_state,$(B)/tests/tree.after); \
+	if cmp -s $(B)/tests/tree.before $(B)/tests/tree.after; then touch $(TREE); \
+	else echo "tree: FAIL: make test changed files of the tree:"; diff $(B)/tests/tree.before $(B)/tests/tree.after | head -20; fi; \
 	echo "make test: $$(( $$(date +%s) - start )) s"; \
-	tclsh tcl/summary.tcl $(CHECKS) $(NYM)
+	tclsh tcl/summary.tcl test $$start $(CHECKS) $(NYM) $(TREE)
 
 # the divider's gates, each shown to act just past its limit: a clock
 # common mode putting the worst clock-pair VCE 10 mV over the limit must
@@ -203,6 +236,16 @@ $(B)/tests/sens_spot.ok: $(foreach c,$(SENSCELLS),$(B)/$(c)/ext.ok) tcl/sens.tcl
 $(B)/tests/sens_spot_damage.ok: $(B)/idx_div2/ext.ok tcl/sens.tcl tcl/divider.tcl reports/sens.md
 	@mkdir -p $(@D)
 	tclsh tcl/sens.tcl spotdamage && touch $@
+
+# a size change in a scratch copy of the tree (tests/sizechange.tcl): one
+# that fails LVS names the mismatch and writes no tracked file; one that
+# passes reruns exactly what reads it; a view git does not track fails
+$(B)/tests/sizechange_lvs.ok $(B)/tests/sizechange_rerun.ok: $(STAMPS) tests/sizechange.tcl Makefile
+	@mkdir -p $(@D)
+	tclsh tests/sizechange.tcl $(subst sizechange_,,$(basename $(@F))) && touch $@
+$(B)/tests/sizechange_untracked.ok: $(B)/idx_rload/layout.ok $(B)/idx_rload/lef.ok tests/sizechange.tcl
+	@mkdir -p $(@D)
+	tclsh tests/sizechange.tcl untracked && touch $@
 
 $(B)/tests/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/xor.tcl tech/device_xor.py
 	@mkdir -p $(@D)
@@ -263,7 +306,7 @@ $(B)/tests/nokit_self.ok: tests/nokit.tcl tests/cases/nokit.py
 $(B)/tests/verilog.ok: tests/verilog.tcl
 	@mkdir -p $(@D)
 	tclsh tests/verilog.tcl && touch $@
-$(B)/tests/sta.ok: tests/sta.tcl
+$(B)/tests/sta.ok: tests/sta.tcl reports/sta.txt
 	@mkdir -p $(@D)
 	tclsh tests/sta.tcl && touch $@
 $(B)/tests/libcheck.ok: $(B)/idx_latch/ext.ok $(B)/idx_efbuf/ext.ok $(B)/idx_ef/ext.ok $(B)/idx_div2/ext.ok tests/libcheck.tcl tcl/liberty.tcl
@@ -275,7 +318,7 @@ $(B)/tests/libcheck_damage.ok: $(B)/idx_latch/ext.ok tests/libcheck.tcl
 # the committed Liberty files and Verilog equal the ones characterised afresh
 # from this build's extracted netlists (into build/tests/libeq/, both
 # corners one after the other in one pool of ngspice runs)
-LIBEQ_DEPS := $(foreach c,$(LIBCELLS),$(B)/$(c)/ext.ok $(B)/$(c)/lef.ok) tcl/liberty.tcl tcl/verilog.tcl tcl/libdiff.tcl tests/libeq.tcl $(LIBTCL)
+LIBEQ_DEPS := $(foreach c,$(LIBCELLS),$(B)/$(c)/ext.ok $(B)/$(c)/lef.ok) tcl/liberty.tcl tcl/verilog.tcl tcl/libdiff.tcl tests/libeq.tcl $(LIBTCL) $(B)/idx_tail/sizes.txt
 $(B)/tests/libeq/gen.ok: $(LIBEQ_DEPS)
 	@mkdir -p $(@D)
 	tclsh tests/libeq.tcl --gen && touch $@
@@ -294,7 +337,7 @@ $(B)/tests/see_%.ok: $(B)/idx_div2/ext.ok tests/see.tcl tcl/see.tcl tcl/divider.
 # the bad-input cases assert that no strike netlist appears in
 # build/idx_div2/see, where the proofs write theirs: not at the same time
 $(B)/tests/see_bad.ok: | $(B)/tests/see_proofs.ok
-$(B)/tests/badinput.ok: $(foreach c,$(CELLS),$(B)/$(c)/layout.ok) tests/badinput.tcl $(LIBTCL)
+$(B)/tests/badinput.ok: $(foreach c,$(CELLS),$(B)/$(c)/layout.ok) tests/badinput.tcl $(LIBTCL) tcl/sizes.tcl
 	@mkdir -p $(@D)
 	tclsh tests/badinput.tcl && touch $@
 

@@ -12,6 +12,7 @@ namespace eval idx {
 source [file join $idx::root tcl pitch.tcl]
 source [file join $idx::root tcl sizes.tcl]
 source [file join $idx::root tcl spiceflat.tcl]
+source [file join $idx::root tcl schematic.tcl]
 
 # ---------------------------------------------------------------- basics
 
@@ -174,7 +175,7 @@ proc idx::step_layout {cell} {
     cdir $cell
     set d [bdir $cell mag]
     foreach f [glob -nocomplain -directory $d *.mag] { file delete $f }
-    magic $cell [file join [bdir $cell] layout.log] [string cat [magic_paths $cell] {
+    set out [magic $cell [file join [bdir $cell] layout.log] [string cat [magic_paths $cell] {
         if {[catch {
             source [file join $::idx_root tcl pitch.tcl]
             source [file join $::idx_root tcl sizes.tcl]
@@ -208,8 +209,11 @@ proc idx::step_layout {cell} {
                 if {$c in $theirs} continue
                 writeall force $c
             }
+            puts "IDX-READ [lsort -unique $::idx::sizes_read]"
         } err]} { puts "IDX-ERR $err"; puts $::errorInfo } else { puts IDX-OK }
-    }]
+    }]]
+    regexp -line {^IDX-READ (.*)$} $out -> read
+    sch::check_read $cell $read layout
     mag_base $cell $d
     foreach f [glob -directory $d *.mag] { mag_hints $f; mag_nopath $f }
     say "layout $cell: [llength [glob -directory $d *.mag]] .mag files in build/$cell/mag"
@@ -266,6 +270,15 @@ proc idx::mag_norm {f} {
     return $s
 }
 
+# tracked DIR -> the names of the files git tracks in DIR (of the tree), or
+# "untracked" outside a git work tree.
+proc idx::tracked {dir} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --is-inside-work-tree} r] || $r ne "true"} { return untracked }
+    set rel [string range [file normalize $dir] [string length $root/] end]
+    return [lsort [lmap f [split [string trim [exec git -C $root ls-files -- $rel]] \n] {file tail $f}]]
+}
+
 proc idx::step_magcheck {cell} {
     set c [file join [cdir $cell] mag]
     set b [bdir $cell mag]
@@ -273,6 +286,12 @@ proc idx::step_magcheck {cell} {
     set cf [lsort [lmap f [glob -nocomplain -directory $c *.mag] {file tail $f}]]
     set bf [lsort [lmap f [glob -nocomplain -directory $b *.mag] {file tail $f}]]
     if {$cf ne $bf} { lappend bad "file sets differ: committed {$cf} built {$bf}" }
+    # a view in the folder but not in git passes here and fails on a clean
+    # clone: every view the build makes must be tracked
+    set tr [tracked $c]
+    if {$tr ne "untracked"} {
+        foreach f $bf { if {$f ni $tr} { lappend bad "cells/$cell/mag/$f is not tracked by git (git add it)" } }
+    }
     foreach f $cf {
         if {$f in $bf && [mag_norm [file join $c $f]] ne [mag_norm [file join $b $f]]} {
             lappend bad "$f differs"
@@ -294,22 +313,32 @@ proc idx::step_magcheck {cell} {
 # store: copy the regenerated .mag files into the cell folder and the LEF
 # into lef/ (done by make; make test checks they are equal).
 proc idx::step_store {cell} {
+    variable root
     set c [file join [cdir $cell] mag]
     file mkdir $c
     set built [lmap f [glob -directory [bdir $cell mag] *.mag] {file tail $f}]
+    set gone {}
     foreach f [glob -nocomplain -directory $c *.mag] {
-        if {[file tail $f] ni $built} { file delete $f }
+        if {[file tail $f] ni $built} { file delete $f; lappend gone [file tail $f] }
     }
+    set new [lmap t $built {expr {[file exists [file join $c $t]] ? [continue] : $t}}]
     # copy only what changed beyond Magic's timestamps, so a rebuild leaves
     # the committed files alone
     foreach t $built {
         set f [file join [bdir $cell mag] $t]
         set g [file join $c $t]
-        if {![file exists $g] || [mag_norm $f] ne [mag_norm $g]} { file copy -force $f $g }
+        if {![file exists $g] || [mag_norm $f] ne [mag_norm $g]} { spit $g [slurp $f] }
     }
-    variable root
+    # a size is in a device cell's name: a new size adds a file and drops
+    # one. Stage both in git, so a commit of the change carries them.
+    if {([llength $new] || [llength $gone]) && [tracked $c] ne "untracked"} {
+        set rel [string range [file normalize $c] [string length $root/] end]
+        if {[llength $new]} { exec git -C $root add -- {*}[lmap t $new {file join $rel $t}] }
+        if {[llength $gone]} { exec git -C $root rm -q --cached --ignore-unmatch -- {*}[lmap t $gone {file join $rel $t}] }
+        say "store $cell: staged in git: [join [concat [lmap t $new {string cat + $t}] [lmap t $gone {string cat - $t}]] { }]"
+    }
     file mkdir [file join $root lef]
-    spit [file join $root lef $cell.lef] [slurp [file join [bdir $cell] $cell.lef]]
+    sch::write_if_changed [file join $root lef $cell.lef] [slurp [file join [bdir $cell] $cell.lef]]
 }
 
 # gds: write GDS in a fresh Magic session (GDS after DRC drops layers), then
@@ -502,24 +531,36 @@ proc idx::step_ext {cell} {
     say "ext $cell: build/$cell/$cell.lvs.spice and $cell.rc.spice"
 }
 
-# schematic CELL: the hand-written schematic, cells/CELL/CELL.spice.
+# schematic CELL: the hand-written schematic cells/CELL/CELL.spice with its
+# sizes filled in and the subcircuits it calls: build/CELL/CELL.sch.spice
+# (tcl/schematic.tcl), rewritten only when its text changes.
 proc idx::schematic {cell} {
-    set f [file join [cdir $cell] $cell.spice]
-    if {![file exists $f]} { die "flow: cells/$cell/$cell.spice missing (the hand-written schematic)" }
-    return $f
+    cdir $cell
+    return [sch::write $cell]
+}
+
+# sch, sizes: the two files make's dependencies rest on (tcl/schematic.tcl).
+proc idx::step_sch {cell} { schematic $cell }
+proc idx::step_sizes {cell} {
+    variable sizes_src
+    if {$sizes_src ne "tcl/sizes.tcl"} { die "flow: IDX_SIZES is set: make's size lists follow tcl/sizes.tcl only (IDX_SIZES is for a single flow step: edit tcl/sizes.tcl for make)" }
+    sch::write_if_changed [file join [bdir $cell] sizes.txt] [sch::signature $cell]
 }
 
 # netgen LVS of Magic's netlist against the schematic; verdict from netgen's
-# own words, "Netlists match uniquely".
+# own words: "Circuits match uniquely" and no "Property errors were found"
+# (netgen calls a size off a match with property errors: here a FAIL).
 proc idx::netgen_lvs {layout schem cell out} {
     need netgen
     set k [kit]
     set log $out.log
-    run $log netgen -batch lvs [list $layout $cell] [list $schem $cell] \
+    set ng [file rootname $out].sch.spice
+    netgen_sch $schem $ng
+    run $log netgen -batch lvs [list $layout $cell] [list $ng $cell] \
         $k/libs.tech/netgen/ihp-sg13g2_setup.tcl $out
     if {![file exists $out]} { return "netgen wrote no report" }
     set txt [slurp $out]
-    if {[regexp {Final result: Circuits match uniquely\.} $txt] && ![regexp {Netlists do not match} $txt]} {
+    if {[regexp {Final result: Circuits match uniquely\.} $txt] && ![regexp {Netlists do not match|Property errors were found} $txt]} {
         return PASS
     }
     # A cell with no device (tap, fill): netgen compares only the pin lists.
@@ -528,6 +569,23 @@ proc idx::netgen_lvs {layout schem cell out} {
         return PASS
     }
     return FAIL
+}
+
+# netgen_sch SCHEM OUT: the schematic as the kit's netgen set-up counts an
+# npn13G2: it deletes Nx and adds the emitter widths of parallel devices,
+# and Magic extracts an Nx-emitter device as one of we = Nx x we. So an
+# Nx=N we=W line is written we=N*W here (KLayout's LVS compares Nx itself);
+# a layout with another emitter count still differs in we.
+proc idx::netgen_sch {schem out} {
+    set o {}
+    foreach line [split [string map {"\n+" " "} [slurp $schem]] \n] {
+        if {[regexp -nocase {^\s*x\S+\s.*\snpn13G2\s} "$line "] &&
+            [regexp -nocase {\mNx=(\d+)} $line -> nx] && [regexp -nocase {\mwe=([0-9.]+)u\M} $line -> we]} {
+            regsub -nocase {\mwe=[0-9.]+u\M} $line "we=[format %g [expr {$nx * $we}]]u" line
+        }
+        lappend o $line
+    }
+    spit $out [join $o \n]
 }
 
 # cdl SCHEM: the schematic rewritten for the kit's KLayout LVS, which wants
@@ -584,6 +642,39 @@ proc idx::klayout_lvs {gds top schem rundir log} {
     return FAIL
 }
 
+# size_mismatches CELL REPORT -> one line per device parameter netgen found
+# different (its property errors): the cell, the device, the parameter,
+# the layout's and the schematic's value, and where each comes from.
+proc idx::size_mismatches {cell report} {
+    set out {}
+    set sub $cell
+    set dev ""
+    foreach line [split [slurp $report] \n] {
+        if {[regexp {^Circuit 1: (\S+)\s*\|Circuit 2: (\S+)} $line -> - c2]} { set sub $c2; continue }
+        if {[regexp {^(\S+) vs\. (\S+):$} $line -> - d2]} { set dev $d2; continue }
+        if {$dev ne "" && [regexp {^\s+(\S+) circuit1: (\S+)\s+circuit2: (\S+)} $line -> par v1 v2]} {
+            lassign [split $dev :] model inst
+            set num [expr {[string is double -strict $v1] && [string is double -strict $v2]}]
+            if {$num && [string match -nocase npn13g2* $model] && $par eq "we"} {
+                # one emitter is 0.07 um wide (netgen_sch): report the count
+                set par Nx
+                set f {[format %g [expr {round($v / 0.07e-6 * 100) / 100.0}]]}
+            } elseif {$num && $par in {w l le}} {
+                set f {[format "%g um" [expr {$v * 1e6}]]}
+            } else { set f {$v} }
+            set v $v1; set lv [subst $f]
+            set v $v2; set sv [subst $f]
+            set o [sch::origin $sub $inst $par]
+            if {![llength $o]} { set o [sch::origin $sub X$inst $par] }
+            set where [expr {[llength $o] ? "tcl/sizes.tcl [lindex $o 0] [lindex $o 1] (in cells/$sub/$sub.spice)" : "cells/$sub/$sub.spice"}]
+            lappend out "lvs $cell: $sub $inst ($model) $par: layout $lv, schematic $sv; the schematic's value is $where, the layout is drawn by cells/$sub/layout.tcl: edit the one that is wrong"
+            continue
+        }
+        if {![regexp {^\s} $line]} { set dev "" }
+    }
+    return $out
+}
+
 proc idx::step_lvs {cell} {
     set b [bdir $cell]
     set s [schematic $cell]
@@ -591,6 +682,8 @@ proc idx::step_lvs {cell} {
     set k [klayout_lvs $b/$cell.gds $cell $s $b/lvs [file join $b lvs_klayout.log]]
     result $cell lvs lvs_netgen $n lvs_klayout $k
     if {$n ne "PASS" || $k ni {PASS EMPTY}} {
+        set why [size_mismatches $cell $b/lvs_netgen.txt]
+        if {[llength $why]} { puts stderr [join $why \n] }
         die "lvs $cell: FAIL: netgen $n, KLayout $k (see build/$cell/lvs_netgen.txt, lvs_klayout.log)"
     }
     say "lvs $cell: PASS (netgen match, KLayout $k)"
@@ -790,7 +883,9 @@ proc idx::step_bench {cell} {
     set ::idx::benchfail 0
     namespace eval :: [list source $f]
     set d [bdir $cell bench]
+    set idx::sizes_read {}
     set figs [idx::bench::run $cell $d]
+    sch::check_read $cell $idx::sizes_read bench
     result $cell bench {*}$figs
     spit [file join [bdir $cell] bench.txt] "[join $::idx::benchlog \n]\n"
     puts [join $::idx::benchlog \n]
@@ -802,8 +897,8 @@ proc idx::step_bench {cell} {
 
 if {![info exists ::idx_library] && [info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv step cell
-    if {$step eq "" || $cell eq ""} { die "usage: tclsh tcl/flow.tcl STEP CELL (STEP: layout magcheck store gds drc ext lvs lef bench)" }
-    if {[info procs idx::step_$step] eq ""} { idx::die "flow: step=$step unknown (allowed: layout magcheck store gds drc ext lvs lef bench)" }
+    if {$step eq "" || $cell eq ""} { die "usage: tclsh tcl/flow.tcl STEP CELL (STEP: sizes sch layout magcheck store gds drc ext lvs lef bench)" }
+    if {[info procs idx::step_$step] eq ""} { idx::die "flow: step=$step unknown (allowed: sizes sch layout magcheck store gds drc ext lvs lef bench)" }
     # every input checked before any view is touched
     idx::check_sizes $cell
     idx::cdir $cell

@@ -25,6 +25,12 @@ foreach c $argv {
     set dc [expr {[llength $figs] ? [join $figs "; "] : "-"}]
     lappend rows "| $c | $w x $h | $a | $dm | $dk | $ln | $lk | $dc |"
 }
+# The pitch table (reports/pitch.md, README's pitch block): its rail-current
+# check is a gate, so nothing is written when it fails.
+source [file join $idx::root tcl pitch_table.tcl]
+lassign [idx::pitch_table $argv] table ok
+if {!$ok} { idx::die "report: the rail current exceeds its limit (build/CELL/result.*; nothing written)" }
+
 set txt "# Cells\n\nWritten by `make` (tcl/report.tcl) from the last build. DRC: Magic full\
 DRC count and the kit's run_drc.py --no_density items; LVS: netgen against the\
 hand-written schematic and the kit's run_lvs.py (deep); EMPTY = no device on\
@@ -36,9 +42,6 @@ file mkdir [file join $idx::root reports]
 idx::spit [file join $idx::root reports cells.md] $txt
 puts "reports/cells.md: [llength $argv] cells"
 
-# The pitch table: reports/pitch.md and the block between the markers in README.md.
-source [file join $idx::root tcl pitch_table.tcl]
-lassign [idx::pitch_table $argv] table ok
 idx::spit [file join $idx::root reports pitch.md] "# Row pitch\n\nFrom tcl/pitch.tcl; the measured figure from the last `make`.\n\n$table\n"
 set readme [file join $idx::root README.md]
 if {[file exists $readme]} {
@@ -47,4 +50,3 @@ if {[file exists $readme]} {
         idx::spit $readme $txt
     }
 }
-if {!$ok} { idx::die "report: the rail current exceeds its limit (reports/pitch.md)" }

@@ -665,7 +665,7 @@ proc idx::see::all {cell o} {
         lappend md "| $dv | [fc $qe] | [when $je $fclk] | [fc $qf] | [when $jf $fclk] |"
     }
     lappend md ""
-    lappend md "Most sensitive HBT: **$worst**, [fc $wq] fC. $n runs in [format %.0f $el] s on $ncores cores ([format %.2f [expr {double($n) / max($el, 1)}]] runs/s)."
+    lappend md "Most sensitive HBT: **$worst**, [fc $wq] fC."
     lappend md ""
     lappend md "Time step: with the maximum step halved ([format %g [expr {[dict get $o tmax]*1e12}]] to [format %g [expr {[dict get $o tmax]*0.5e12}]] ps) the critical charge of $worst is [fc $q2] fC, a change of [format %.1f $dq] % (limit 3 %; both bisections to [expr {int($res*100)}] %, so a change below that shows as none)."
     lappend md ""
@@ -700,13 +700,14 @@ proc idx::see::all {cell o} {
     for {set i [expr {[llength $qs] - 1}]} {$i >= 0} {incr i -1} {
         lappend md "| [format %.3g [expr {[lindex $qs $i]*1e15}]] | [join [lindex $mrows $i] { | }] |"
     }
-    lappend md "" "Total time of \`make see\`: [format %.0f $total] s."
+    # run times go to a build log, never into a tracked file
+    idx::spit [file join [idx::bdir $cell see] time.txt] [format "%d ngspice runs in %.0f s on %d cores (%.2f runs/s); make see %.0f s in all\n" $n $el $ncores [expr {double($n) / max($el, 1)}] $total]
     idx::spit [file join $::idx::root reports see_$cell.md] "[join $md \n]\n"
     # README: the table and the headline figures between the see markers
     set tbl [lrange $md [lsearch $md "| HBT *"] [expr {[lsearch $md "Most sensitive*"] - 1}]]
-    set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz sine clock (common mode VCC - [idx::ck_off $cell] V, [idx::p ck_amp] V on each input), four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC; maximum time step halved: [format %.1f $dq] % change. The table took $n ngspice runs in [format %.0f $el] s on $ncores cores ([format %.2f [expr {double($n) / max($el, 1)}]] runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_$cell.md.\n"
+    set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz sine clock (common mode VCC - [idx::ck_off $cell] V, [idx::p ck_amp] V on each input), four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC; maximum time step halved: [format %.1f $dq] % change. Runs already made are read back, so a rerun after no change takes seconds. Details: reports/see_$cell.md.\n"
     if {$cell eq "idx_div2"} { idx::readme_block see $txt }
-    idx::say "see $cell: reports/see_$cell.md and reports/see_${cell}_map.png ([format %.0f $total] s)"
+    idx::say "see $cell: reports/see_$cell.md and reports/see_${cell}_map.png ([string trim [idx::slurp [file join [idx::bdir $cell see] time.txt]]])"
 }
 
 # proofs CELL: zero charge on every core HBT at once gives ok at every

@@ -1,5 +1,9 @@
-# Device sizes of every cell, in one place: change a value here and `make`
-# rebuilds that cell, everything that uses it, and re-runs their checks.
+# Device sizes of every cell, in one place: the layout generators
+# (cells/CELL/layout.tcl) and the hand-written schematics (cells/CELL/CELL.spice,
+# a size in braces: tcl/schematic.tcl) both take them from here. Change a
+# value and `make` reruns what reads it: the cells whose layout, schematic or
+# bench read that size, the cells that place them, and the measurements of
+# those (build/CELL/sizes.txt lists what each cell reads).
 # Units: um. Nx = emitter count of npn13G2 (the kit allows 1..10).
 namespace eval idx {
     variable sizes [dict create \
@@ -117,10 +121,14 @@ namespace eval idx {
     }
 }
 
-# s CELL NAME -> one size of a cell.
+# s CELL NAME -> one size of a cell. Each size read is noted (idx::sizes_read):
+# a step may read only the sizes its cell's build/CELL/sizes.txt lists.
+namespace eval idx { variable sizes_read {} }
 proc idx::s {cell name} {
     variable sizes
+    variable sizes_read
     if {![dict exists $sizes $cell $name]} { error "tcl/sizes.tcl: cell $cell has no size '$name'" }
+    lappend sizes_read [list $cell $name]
     return [dict get $sizes $cell $name]
 }
 

@@ -1,9 +1,11 @@
 # OpenSTA on both Liberty files with a small structural netlist: idx_div2
 # clocked by ck (and ckn), its outputs buffered by an idx_efbuf to the ports.
 # Reports the clock-to-output path (CK -> OUTP -> outp) of each corner into
-# reports/sta.txt. Fails on any warning or error while reading the Liberty
-# or the netlist, and when the path is missing.
-#   tclsh tests/sta.tcl
+# build/tests/sta/sta.txt. Fails on any warning or error while reading the
+# Liberty or the netlist, when the path is missing, and when the report is
+# not the committed reports/sta.txt (the test writes no tracked file).
+#   tclsh tests/sta.tcl            the test (make test)
+#   tclsh tests/sta.tcl --report   also write reports/sta.txt (make)
 set ::idx_library 1
 source [file join [file dirname [info script]] .. tcl flow.tcl]
 
@@ -54,6 +56,15 @@ puts \"IDX-PATHS-END\"
     append report "=== corner $corner: lib/[file tail $lib], OpenSTA [exec sta -version] ===\n[string trim $paths]\n\n"
     puts "sta test $corner: PASS (CK -> outp arrival $arr ps, no warnings)"
 }
-file mkdir [file join $idx::root reports]
-idx::spit [file join $idx::root reports sta.txt] "OpenSTA on tests/sta.tcl's netlist (idx_div2 -> idx_efbuf), clock ck 100 ps period, 20 ps input transition, 20 fF on the outputs; written by tests/sta.tcl.\n\n$report"
-puts "sta test: PASS (reports/sta.txt)"
+set txt "OpenSTA on tests/sta.tcl's netlist (idx_div2 -> idx_efbuf), clock ck 100 ps period, 20 ps input transition, 20 fF on the outputs; written by tests/sta.tcl.\n\n$report"
+idx::spit [file join $d sta.txt] $txt
+set committed [file join $idx::root reports sta.txt]
+if {[lindex $argv 0] eq "--report"} {
+    file mkdir [file dirname $committed]
+    idx::spit $committed $txt
+    puts "sta: reports/sta.txt written"
+} elseif {![file exists $committed] || [idx::slurp $committed] ne $txt} {
+    fail "reports/sta.txt is not the report of the committed Liberty files (build/tests/sta/sta.txt; run make)"
+} else {
+    puts "sta test: PASS (build/tests/sta/sta.txt equals reports/sta.txt)"
+}

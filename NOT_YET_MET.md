@@ -21,7 +21,6 @@ Brief items not yet built and proven by a check of `make test` (../shared/brief/
 | id | kind | the brief asks | what is missing | owner |
 |---|---|---|---|---|
 | pitch.bias | row | the bias-rail track on a thicker metal than the rails, in every row cell | the bias track is drawn by one proc in every row cell, but no check reads it back: no test finds each row cell's BIAS on Metal3 (thicker than the Metal1 rails) at bias_y, bias_w wide, reaching both cell edges | issue 20 |
-| flow.rerun | row | a device-size change reruns everything that depends on it (layout, views, checks, tables) | a size lives in two places (tcl/sizes.tcl and the hand-written schematics, with flat copies in idx_div2's), one size rebuilds the whole library, and a failing run rewrites tracked files | issue 29 |
 | cell.tap | cell | tap cell | DRC, both LVS, the array and the block hold, but the brief asks a stated DC test of a cell with no logic and the bench step passes idx_tap with 'none' | issue 18 |
 | cell.fill | cell | fill cell | DRC, both LVS, the array and the block hold for idx_fill_1 and idx_fill_4, but the brief asks a stated DC test of a cell with no logic and the bench step passes them with 'none' | issue 18 |
 | div.table | row | measured table: swing, tail current, clock-to-output delay, maximum toggle rate, at typical and slow corners | make test reruns the maximum toggle rate (typ and slow, extracted and schematic) but not the table's swing, tail current and CK-to-OUT delay, and checks none of the committed table's figures against a run | issue 19 |

@@ -19,6 +19,11 @@ module that the kit's run_drc.py and run_lvs.py need. Then:
     make          # builds every cell and view, runs the benches, writes reports/
     make test     # the CI check: rebuilds from source, ends with "N passed, N failed"
 
+Each ends with one block: what ran and passed, what failed (cell and step,
+with the step's own line saying why), the time and the not-yet-met count;
+`make`'s whole output is in build/make.log, `make test`'s in
+build/tests/make.log.
+
 ## The row pitch
 
 Stated once in `tcl/pitch.tcl`; `make` rewrites this table from it and from
@@ -42,10 +47,11 @@ the cells' measured supply current.
 | where | what |
 |---|---|
 | `tcl/pitch.tcl` | the pitch: row height, rails, bias track, taps, supply |
-| `tcl/sizes.tcl` | every device size of every cell, with the kit's limits |
+| `tcl/sizes.tcl` | every device size of every cell, written once, with the kit's limits (see "Changing a size") |
+| `tcl/schematic.tcl` | fills the hand-written schematics' sizes in from `tcl/sizes.tcl` (build/CELL/CELL.sch.spice) and lists the sizes each cell reads (build/CELL/sizes.txt) |
 | `tcl/flow.tcl` | the tool chain: Magic batch, GDS out and fix-up, Magic and KLayout DRC, extraction, netgen and KLayout LVS, LEF, ngspice at a corner |
 | `tcl/layout.tcl` | drawing procs for Magic: rails, bias track, pins, device placement |
-| `cells/CELL/` | `layout.tcl` (Magic), `CELL.spice` (hand-written schematic), `bench.tcl` (DC test), `mag/` (the .mag the script makes) |
+| `cells/CELL/` | `layout.tcl` (Magic), `CELL.spice` (hand-written schematic: topology by hand, each size a name in braces from `tcl/sizes.tcl`, the cells it places called as subcircuits), `bench.tcl` (DC test), `mag/` (the .mag the script makes) |
 | `tech/` | the project's fixes to the kit's Magic set-up (patches) and to Magic's GDS (`gdsfix/`), the device XOR against the kit's PCells; see `tech/DEVICES.md` |
 | `block/` | the routed block: `idx_block.v` (netlist), `block.tcl` (OpenROAD), `merge.py` (KLayout DEF + GDS), `netlist.tcl` (netlist for LVS), `flow.tcl` (driver, report), `vias.lef` (four-cut vias), `block.mk` (make rules) |
 | `tests/` | damaged copies and the abutment array; `tests/brief.tsv`, the map from each id of the user's brief (../shared/brief/items.tsv) to the checks that prove it, or to what is missing and the issue that will build it |
@@ -82,6 +88,11 @@ in ngspice on the RC-extracted netlist at typ and slow, and the committed
 | `block/flow.tcl swap` | the block netlist with CK/CKN swapped at the slave latch's input must fail KLayout LVS |
 | `block/flow.tcl damrules` | a copy of the routed DEF without one row's interior taps and without an inner VCC strap must be reported by the tap and the strap rule |
 | `block/flow.tcl gap` | a copy of the merged block GDS with a Metal3 bar 0.10 um beside a routed wire must be reported by `run_drc.py` (M3.b) |
+| `tests/sizechange.tcl lvs` | in a scratch copy of the tree (its tracked files, this build's cell folders, a git repository of its own): idx_latch's generator drawing a load length of its own (1.30 um) against `tcl/sizes.tcl`; `make views` must fail in LVS with the line naming idx_latch, the device, `l`, both values and `tcl/sizes.tcl idx_latch rl_l`, rerun no cell's step but idx_latch's and idx_div2's, and leave `git status` as it was (nothing tracked written by a failing run) |
+| `tests/sizechange.tcl rerun` | in a scratch copy with every target of `make` marked current (`make -t`): after `idx_latch rl_l` changes in `tcl/sizes.tcl`, `make -n` must list the steps of idx_latch and idx_div2, both Liberty corners, the Verilog, idx_div2's toggles, figures, attribution, critical charges and sensitivity curves, and no step of another cell nor a rival's measurement; after `idx_pair_sp gap` changes, the steps of idx_pair_sp, idx_latch_sp and idx_div2_sp and that divider's measurements, and no Liberty, SEE or curve run |
+| `tests/sizechange.tcl untracked` | a scratch copy whose git index lacks one of idx_rload's device-cell views: magcheck must fail naming it (a view on disk but not in git passes locally and fails on a clean clone) |
+| `tests/sta.tcl` | OpenSTA reads both committed Liberty files and the Verilog netlist of idx_div2 driving idx_efbuf with no warning, finds the CK -> OUTP -> outp path at each corner, and its report equals the committed reports/sta.txt (written by `make`; the test writes build/tests/sta/sta.txt only) |
+| tree | after every check: `git status` and the work tree's diff are what they were before `make test` (the test writes no tracked file) |
 | `tests/badinput.tcl` | Nx=11, Nx=0, a too narrow rppd or rsil, a negative length, PDK_ROOT unset, a missing tool, an unknown cell: one line naming the value and range, exit 1, no view touched |
 | `tests/spacing.tcl` | the spaced rival's storage pair (idx_pair_sp) keeps its two npn13G2 guard rings at least `gap` (tcl/sizes.tcl) apart, measured on idx_div2_sp's GDS, twice in the divider; `--damage` runs it on idx_div2_row (plain idx_pair, 1.44 um) and must fail |
 | `tests/damage.tcl icmax` | the latch bench on a copy of idx_latch's extracted netlist with its tail rsil shortened to 7 um must fail the tail-current check against the npn13G2 ICMAX (3.5 mA) |
@@ -586,7 +597,7 @@ the same netlists is read back unless `IDX_LIB_FRESH=1`).
 | `tests/libeq.tcl` | both Liberty files and the Verilog characterised afresh (every deck rerun) from this build's extracted netlists into `build/tests/libeq/` equal the committed `lib/*.lib` and `verilog/idivex.v` text for text; a difference is named (cell, pin, arc, table entry, committed and regenerated value). The committed files are only read |
 | `tests/libeq.tcl --damage` | a copy of the typ file with one table value changed (idx_efbuf INP->OUTP cell_rise, 1.461 -> 1.961 ps) and a copy of the Verilog with one delay doubled must each be reported, naming the entry and the value |
 | `tests/libcheck.tcl` | one arc of each logic cell (latch CK->Q, buffers INP->OUTP and IN->OUT, divider CK->OUTP) re-simulated on the extracted netlist lands within 10 % of both tables; a copy with the latch delay halved must fail |
-| `tests/sta.tcl` | OpenSTA reads both files without a warning and reports the divider's CK -> output path (`reports/sta.txt`) |
+| `tests/sta.tcl` | OpenSTA reads both files without a warning and reports the divider's CK -> output path, equal to the committed `reports/sta.txt` (which `make` writes) |
 | `tests/verilog.tcl` | the Verilog models in Icarus: the divider divides, the latch tracks and holds |
 
 `lef/idivex.lef` (site and every macro) is checked against a rewrite.
