@@ -26,6 +26,9 @@ FIX    := tech/fix_gds.py $(wildcard tech/gdsfix/*.py)
 
 .PHONY: all build-all test tech views reports clean see compare sens
 .DELETE_ON_ERROR:
+# every stamp is kept: make deletes the stamps it reaches only through a
+# pattern rule (a divider's figures for its curves), and would rerun them
+.SECONDARY:
 
 # make: every view and report, then one block: what ran, passed and failed
 # (cell and step), the time and the not-yet-met count (tcl/summary.tcl);

@@ -424,7 +424,7 @@ Measured by `make see` (RC-extracted, typ, 20 GHz sine clock (common mode VCC - 
 | S/SQ2 | 201.7 | 31.3 (peak +0.6 from a CK rise) | 201.7 | 37.5 (peak +6.8 from a CK rise) |
 | S/TQ | 4141.8 | 25.0 (peak -5.7 from a CK rise) | 4141.8 | 25.0 (peak -5.7 from a CK rise) |
 
-Most sensitive: S/SQ2, 201.7 fC; maximum time step halved: 0.0 % change. The table took 1040 ngspice runs in 107 s on 4 cores (9.71 runs/s; runs already made are read back, so a rerun after no change takes seconds). Details: reports/see_idx_div2.md.
+Most sensitive: S/SQ2, 201.7 fC; maximum time step halved: 0.0 % change. Runs already made are read back, so a rerun after no change takes seconds. Details: reports/see_idx_div2.md.
 <!-- see:end -->
 
 Pointing the bench elsewhere: `tclsh tcl/see.tcl list CELL` names every HBT

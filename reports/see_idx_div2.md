@@ -25,7 +25,7 @@ Critical charge: the smallest collector charge Q giving an error (a flip), worst
 | S/SQ2 | 201.7 | 31.3 (peak +0.6 from a CK rise) | 201.7 | 37.5 (peak +6.8 from a CK rise) |
 | S/TQ | 4141.8 | 25.0 (peak -5.7 from a CK rise) | 4141.8 | 25.0 (peak -5.7 from a CK rise) |
 
-Most sensitive HBT: **S/SQ2**, 201.7 fC. 1040 runs in 107 s on 4 cores (9.71 runs/s).
+Most sensitive HBT: **S/SQ2**, 201.7 fC.
 
 Time step: with the maximum step halved (2 to 1 ps) the critical charge of S/SQ2 is 201.7 fC, a change of 0.0 % (limit 3 %; both bisections to 2 %, so a change below that shows as none).
 
@@ -80,5 +80,3 @@ Columns: strike onset, 0.0, 6.2, 12.5, 18.8, 25.0, 31.3, 37.5, 43.8 ps after CK 
 | 4.64 | ok | ok | ok | ok | ok | ok | ok | ok |
 | 2.15 | ok | ok | ok | ok | ok | ok | ok | ok |
 | 1 | ok | ok | ok | ok | ok | ok | ok | ok |
-
-Total time of `make see`: 137 s.
