@@ -708,6 +708,52 @@ GDS written in a fresh Magic session, `PDK=ihp-sg13g2` for ngspice's
 
 ## Changing a size
 
-Edit the value in `tcl/sizes.tcl` (and the matching line of the cell's
-hand-written schematic) and run `make`: the cell's layout, views and checks,
-and those of every cell that uses it, are rebuilt.
+Every device size is written once, in `tcl/sizes.tcl`. The layout generator
+(`cells/CELL/layout.tcl`) reads it with `idx::s CELL NAME`; the hand-written
+schematic (`cells/CELL/CELL.spice`) names it in braces (`w={rl_w}u`, or
+`{idx_bleed.rb_w}` for another cell's size), and a cell that places other
+cells calls their subcircuits instead of copying their devices (idx_div2
+calls idx_latch, idx_bias and idx_ef). So:
+
+1. **Edit** the value in `tcl/sizes.tcl`. Nothing else: the schematic with
+   its sizes filled in is build/CELL/CELL.sch.spice, which LVS, the benches
+   and the divider measurements read.
+2. **Run `make`.** It lists the sizes each cell reads in build/CELL/sizes.txt
+   and rewrites that file, and the filled-in schematic, only when their text
+   changes. So make reruns the cells that read the size (layout, GDS, DRC,
+   extraction, both LVS, LEF, bench), the cells that place them, and what
+   reads those: the Liberty files and the Verilog when a library cell
+   changed, and the divider measurements, critical charges, sensitivity
+   curves and tables of the dividers that contain it. Nothing else reruns.
+   `tests/sizechange.tcl rerun` checks the list for a latch size and for a
+   rival's leaf size.
+3. **How long** (measured on this machine, 4 cores, after a full `make`;
+   the other 4 cores ran the other measurement): a latch load length,
+   `idx_latch rl_l` 1.24 -> 1.30 um, took 353 s with
+   `taskset -c 0-3 make -j4` at commit 9a096b7. It reran idx_latch and
+   idx_div2 (2 of 21 layouts), both Liberty corners and the Verilog,
+   idx_div2's 4 toggle searches, figures and attribution, its critical
+   charges and its sensitivity curves, and the tables. The same change at
+   commit de88bb3 (edited in the three places it was written then) took
+   1561 s and reran all 21 layouts, 12 toggle searches, every rival's
+   critical charges and both dividers' curves. A full `make` from a clean
+   clone took 1788 s on the same 4 cores (commit ec3aa5b).
+4. **If it fails**, the summary at the end names the cell and step. A layout
+   that does not draw what `tcl/sizes.tcl` says fails LVS with one line per
+   mismatch (netgen's property errors count as a failure), for example
+   (`tclsh tests/sizechange.tcl lvs`, a generator drawing 1.30 um of its own):
+
+       lvs idx_latch: idx_latch RL1 (rppd) l: layout 1.3 um, schematic 1.24 um; the schematic's value is tcl/sizes.tcl idx_latch rl_l (in cells/idx_latch/idx_latch.spice), the layout is drawn by cells/idx_latch/layout.tcl: edit the one that is wrong
+
+   A failing run writes no tracked file: the committed .mag, LEF, Liberty,
+   Verilog, reports and README blocks are rewritten only from cells whose
+   DRC, both LVS and bench passed, and whose placed cells passed too.
+5. **Commit** `tcl/sizes.tcl` and what `git status` then shows: the cell's
+   `cells/CELL/mag/*.mag` (a device cell's file name carries its size: `make`
+   stages the new file and the removal of the old one in git, so
+   `git commit` takes both), `lef/`, `lib/`, `verilog/`, `reports/`,
+   README.md and NOT_YET_MET.md. `make test` fails on a view the build needs
+   that git does not track.
+
+`IDX_SIZES="CELL NAME VALUE ..."` overrides sizes for a single flow step (a
+sweep, or the bad-input test) without editing the file; `make` refuses it.
