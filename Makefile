@@ -28,7 +28,9 @@ FIX    := tech/fix_gds.py $(wildcard tech/gdsfix/*.py)
 .DELETE_ON_ERROR:
 # every stamp is kept: make deletes the stamps it reaches only through a
 # pattern rule (a divider's figures for its curves), and would rerun them
-.SECONDARY:
+# (not .SECONDARY, under which `make -o` still remakes what depends on the
+# file: tests/sizechange.tcl rerun names unchanged size lists so)
+.NOTINTERMEDIATE:
 
 # make: every view and report, then one block: what ran, passed and failed
 # (cell and step), the time and the not-yet-met count (tcl/summary.tcl);

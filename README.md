@@ -69,11 +69,16 @@ the committed input-sensitivity curves; 1325 s at commit 45441ee
 
 For every cell: the layout script runs (Magic), GDS is written and fixed up,
 Magic DRC is 0 and the kit's `run_drc.py --no_density` reports 0 items, Magic
-extraction matches the hand-written schematic in netgen and the GDS passes the
-kit's `run_lvs.py --run_mode=deep` (verdict read from its printed
-`Comparison mode`, never its exit code), the LEF is written, the DC test runs
-in ngspice on the RC-extracted netlist at typ and slow, and the committed
-`cells/CELL/mag/*.mag` and `lef/CELL.lef` equal the regenerated ones. Then:
+extraction matches the hand-written schematic (its sizes filled in) in netgen
+with no property error (netgen calls a size off a match "with property
+errors": here that fails; the kit's netgen set-up deletes Nx and adds the
+emitter widths of parallel devices, as Magic extracts an Nx-emitter npn13G2,
+so netgen's copy of the schematic gives such a device we = Nx x 0.07 um) and
+the GDS passes the kit's `run_lvs.py --run_mode=deep` (verdict read from its
+printed `Comparison mode`, never its exit code; it compares Nx itself), the
+LEF is written, the DC test runs in ngspice on the RC-extracted netlist at
+typ and slow, and the committed `cells/CELL/mag/*.mag` and `lef/CELL.lef`
+equal the regenerated ones, each tracked by git. Then:
 
 | check | what must hold |
 |---|---|
