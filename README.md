@@ -62,8 +62,9 @@ the cells' measured supply current.
 
 Time, measured on this kind of machine on a clean clone with an empty HOME
 and 2 cores (the time is reported, never a pass mark): `make test` took
-809 s at commit 73551b9 (`taskset -c 0,1 bash .ci/run`), which spot-checks
-the committed input-sensitivity curves; 1325 s at commit 45441ee
+816 s at commit 3089525 (`taskset -c 0,1 bash .ci/run`, 217 checks, with
+the size-change checks of tests/sizechange.tcl); 809 s at commit 73551b9,
+which spot-checks the committed input-sensitivity curves; 1325 s at commit 45441ee
 (`taskset -c 0,1 make -j2 test`), which remeasured all four curves in
 `make test` (they are `make sens`'s now).
 
@@ -742,7 +743,10 @@ calls idx_latch, idx_bias and idx_ef). So:
    commit de88bb3 (edited in the three places it was written then) took
    1561 s and reran all 21 layouts, 12 toggle searches, every rival's
    critical charges and both dividers' curves. A full `make` from a clean
-   clone took 1788 s on the same 4 cores (commit ec3aa5b).
+   clone took 1698 s on 4 cores (`taskset -c 2-5 make -j4`, commit
+   3089525) and left `git status` clean: every tracked file it wrote came
+   out byte for byte as committed; a second `make` with nothing changed
+   took 2 s.
 4. **If it fails**, the summary at the end names the cell and step. A layout
    that does not draw what `tcl/sizes.tcl` says fails LVS with one line per
    mismatch (netgen's property errors count as a failure), for example
