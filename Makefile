@@ -195,23 +195,22 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(foreach k,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(k)_$(v).ok)) $(B)/tests/sens_spot.ok \
           $(B)/tests/sens_spot_damage.ok \
           $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok \
-          $(B)/tests/sizechange_lvs.ok $(B)/tests/sizechange_rerun.ok $(B)/tests/sizechange_untracked.ok
+          $(B)/tests/sizechange_lvs.ok $(B)/tests/sizechange_rerun.ok $(B)/tests/sizechange_untracked.ok \
+          $(B)/tests/sizechange_rerundamage.ok $(B)/tests/tree_damage.ok
 # after every check: the not-yet-met file against the brief, the map
 # (tests/brief.tsv) and what passed in this run, then its damaged copies
 NYM := $(B)/tests/notyetmet.ok $(B)/tests/notyetmet_damage.ok
 # and last, that the run wrote no file of the tree: git status and the
-# diff of the work tree as they were before it
+# diff of the work tree as they were before it (tests/tree.tcl)
 TREE := $(B)/tests/tree.ok
-tree_state = { git status --porcelain -uall; git diff; } > $(1) 2>&1
 test:
 	@rm -rf $(B)/tests; mkdir -p $(B)/tests
-	@start=$$(date +%s); $(call tree_state,$(B)/tests/tree.before); \
+	@start=$$(date +%s); tclsh tests/tree.tcl snap $(B)/tests/tree.before; \
 	$(MAKE) -k --no-print-directory $(CHECKS) 2>&1 | tee $(B)/tests/make.log; \
 	tclsh tcl/notyetmet.tcl check $(CHECKS) && touch $(B)/tests/notyetmet.ok; \
 	tclsh tcl/notyetmet.tcl damage $(CHECKS) && touch $(B)/tests/notyetmet_damage.ok; \
-	$(call tree_state,$(B)/tests/tree.after); \
-	if cmp -s $(B)/tests/tree.before $(B)/tests/tree.after; then touch $(TREE); \
-	else echo "tree: FAIL: make test changed files of the tree:"; diff $(B)/tests/tree.before $(B)/tests/tree.after | head -20; fi; \
+	tclsh tests/tree.tcl snap $(B)/tests/tree.after; \
+	tclsh tests/tree.tcl check $(B)/tests/tree.before $(B)/tests/tree.after && touch $(TREE); \
 	echo "make test: $$(( $$(date +%s) - start )) s"; \
 	tclsh tcl/summary.tcl test $$start $(CHECKS) $(NYM) $(TREE)
 
@@ -245,12 +244,16 @@ $(B)/tests/sens_spot_damage.ok: $(B)/idx_div2/ext.ok tcl/sens.tcl tcl/divider.tc
 # a size change in a scratch copy of the tree (tests/sizechange.tcl): one
 # that fails LVS names the mismatch and writes no tracked file; one that
 # passes reruns exactly what reads it; a view git does not track fails
-$(B)/tests/sizechange_lvs.ok $(B)/tests/sizechange_rerun.ok: $(STAMPS) tests/sizechange.tcl Makefile
+$(B)/tests/sizechange_lvs.ok $(B)/tests/sizechange_rerun.ok $(B)/tests/sizechange_rerundamage.ok: $(STAMPS) tests/sizechange.tcl Makefile
 	@mkdir -p $(@D)
 	tclsh tests/sizechange.tcl $(subst sizechange_,,$(basename $(@F))) && touch $@
 $(B)/tests/sizechange_untracked.ok: $(B)/idx_rload/layout.ok $(B)/idx_rload/lef.ok tests/sizechange.tcl
 	@mkdir -p $(@D)
 	tclsh tests/sizechange.tcl untracked && touch $@
+# the tree check's damaged cases: a rewritten, a new and a staged file
+$(B)/tests/tree_damage.ok: tests/tree.tcl
+	@mkdir -p $(@D)
+	tclsh tests/tree.tcl damage && touch $@
 
 $(B)/tests/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/gds.ok) tests/xor.tcl tech/device_xor.py
 	@mkdir -p $(@D)

@@ -15,6 +15,9 @@
 #       table that reads the size (and what uses those) and nothing else:
 #       idx_latch rl_l (the library's latch) and idx_pair_sp gap (a rival's
 #       leaf cell).
+#   tclsh tests/sizechange.tcl rerundamage
+#       the same with a Makefile whose layouts all depend on tcl/sizes.tcl:
+#       the rerun check must fail
 #   tclsh tests/sizechange.tcl untracked
 #       a view the build needs but git does not track (a device cell of
 #       idx_rload taken out of the index): magcheck must fail naming it.
@@ -125,12 +128,20 @@ proc check_rerun {out must maynot} {
     return $bad
 }
 
-proc sizechange_rerun {} {
+proc sizechange_rerun {{damage 0}} {
     set bad {}
     set steps {(layout|gds|drc|ext|lvs|lef|bench|store)}
     # the library's latch: the latch, the divider placing it, the Liberty,
     # the divider's measurements, critical charges and curves
-    set out [rerun_after [scratch rerun_latch] idx_latch rl_l 1.30]
+    set d [scratch [expr {$damage ? "rerun_damage" : "rerun_latch"}]]
+    if {$damage} {
+        # the damaged copy: every layout depends on the whole sizes file
+        set mk [file join $d Makefile]
+        set txt [idx::slurp $mk]
+        if {![regsub -line {^(LIBTCL := .*)$} $txt {\1 tcl/sizes.tcl} txt]} { idx::die "sizechange rerundamage: no LIBTCL line in the Makefile" }
+        idx::spit $mk $txt
+    }
+    set out [rerun_after $d idx_latch rl_l 1.30]
     set must {}
     foreach c {idx_latch idx_div2} { foreach st {layout gds drc ext lvs lef bench store} { lappend must "^tclsh tcl/flow.tcl $st $c\\M" } }
     lappend must {^tclsh tcl/liberty.tcl typ} {^tclsh tcl/liberty.tcl slow} {^tclsh tcl/verilog.tcl} \
@@ -141,6 +152,7 @@ proc sizechange_rerun {} {
         {^tclsh tcl/divider.tcl (toggle|figures) idx_div2_\S+} {^tclsh tcl/compare.tcl qcrit idx_div2_\S+} \
         {^tclsh tcl/sens.tcl run idx_div2_row} {^tclsh tcl/dfrbp.tcl}]
     foreach b [check_rerun $out $must $maynot] { lappend bad "idx_latch rl_l: $b" }
+    if {$damage} { return $bad }
     # a rival's leaf cell: its row, latch and divider and their measurements,
     # never the library's views
     set out [rerun_after [scratch rerun_sp] idx_pair_sp gap 4.2]
@@ -153,6 +165,18 @@ proc sizechange_rerun {} {
     foreach b [check_rerun $out $must $maynot] { lappend bad "idx_pair_sp gap: $b" }
     if {[llength $bad]} { idx::die "sizechange rerun: FAIL: [join $bad {; }]" }
     idx::say "sizechange rerun: PASS (a latch size reruns idx_latch, idx_div2, the Liberty and idx_div2's measurements only; a rival leaf size its own row, latch and divider only)"
+}
+
+# rerundamage: a copy of the Makefile whose layouts all depend on
+# tcl/sizes.tcl (as before each cell had its own size list) must fail the
+# rerun check, naming a cell that does not read the size
+proc sizechange_rerundamage {} {
+    set bad [sizechange_rerun 1]
+    if {[lsearch -glob $bad "*reruns 'tclsh tcl/flow.tcl layout idx_tap *"] >= 0} {
+        idx::say "sizechange rerundamage: caught ([llength $bad] steps that do not read idx_latch rl_l rerun, idx_tap's layout among them)"
+        return
+    }
+    idx::die "sizechange rerundamage: NOT caught: [expr {[llength $bad] ? [join $bad {; }] : "the rerun check passed"}]"
 }
 
 proc sizechange_untracked {} {
@@ -170,5 +194,5 @@ proc sizechange_untracked {} {
 }
 
 lassign $argv what
-if {[info procs sizechange_$what] eq ""} { idx::die "usage: tclsh tests/sizechange.tcl lvs|rerun|untracked (got '$what')" }
+if {[info procs sizechange_$what] eq ""} { idx::die "usage: tclsh tests/sizechange.tcl lvs|rerun|rerundamage|untracked (got '$what')" }
 sizechange_$what

@@ -96,9 +96,10 @@ equal the regenerated ones, each tracked by git. Then:
 | `block/flow.tcl gap` | a copy of the merged block GDS with a Metal3 bar 0.10 um beside a routed wire must be reported by `run_drc.py` (M3.b) |
 | `tests/sizechange.tcl lvs` | in a scratch copy of the tree (its tracked files, this build's cell folders, a git repository of its own): idx_latch's generator drawing a load length of its own (1.30 um) against `tcl/sizes.tcl`; `make views` must fail in LVS with the line naming idx_latch, the device, `l`, both values and `tcl/sizes.tcl idx_latch rl_l`, rerun no cell's step but idx_latch's and idx_div2's, and leave `git status` as it was (nothing tracked written by a failing run) |
 | `tests/sizechange.tcl rerun` | in a scratch copy with every target of `make` marked current (`make -t`): after `idx_latch rl_l` changes in `tcl/sizes.tcl`, `make -n` must list the steps of idx_latch and idx_div2, both Liberty corners, the Verilog, idx_div2's toggles, figures, attribution, critical charges and sensitivity curves, and no step of another cell nor a rival's measurement; after `idx_pair_sp gap` changes, the steps of idx_pair_sp, idx_latch_sp and idx_div2_sp and that divider's measurements, and no Liberty, SEE or curve run |
+| `tests/sizechange.tcl rerundamage` | the latch case of `rerun` on a copy of the Makefile whose layouts all depend on `tcl/sizes.tcl` (as every layout did before each cell had its own size list) must fail, naming steps of cells that do not read the size |
 | `tests/sizechange.tcl untracked` | a scratch copy whose git index lacks one of idx_rload's device-cell views: magcheck must fail naming it (a view on disk but not in git passes locally and fails on a clean clone) |
 | `tests/sta.tcl` | OpenSTA reads both committed Liberty files and the Verilog netlist of idx_div2 driving idx_efbuf with no warning, finds the CK -> OUTP -> outp path at each corner, and its report equals the committed reports/sta.txt (written by `make`; the test writes build/tests/sta/sta.txt only) |
-| tree | after every check: `git status` and the work tree's diff are what they were before `make test` (the test writes no tracked file) |
+| `tests/tree.tcl check` | after every check: `git status` (untracked files too) and the work tree's diff are what they were before `make test` (the test writes no file of the tree); `damage`: in a scratch repository a rewritten tracked file, a new untracked file and a staged file must each be caught, no change must pass |
 | `tests/badinput.tcl` | Nx=11, Nx=0, a too narrow rppd or rsil, a negative length, PDK_ROOT unset, a missing tool, an unknown cell: one line naming the value and range, exit 1, no view touched |
 | `tests/spacing.tcl` | the spaced rival's storage pair (idx_pair_sp) keeps its two npn13G2 guard rings at least `gap` (tcl/sizes.tcl) apart, measured on idx_div2_sp's GDS, twice in the divider; `--damage` runs it on idx_div2_row (plain idx_pair, 1.44 um) and must fail |
 | `tests/damage.tcl icmax` | the latch bench on a copy of idx_latch's extracted netlist with its tail rsil shortened to 7 um must fail the tail-current check against the npn13G2 ICMAX (3.5 mA) |
