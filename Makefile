@@ -196,7 +196,7 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/sens_spot_damage.ok \
           $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok \
           $(B)/tests/sizechange_lvs.ok $(B)/tests/sizechange_rerun.ok $(B)/tests/sizechange_untracked.ok \
-          $(B)/tests/sizechange_rerundamage.ok $(B)/tests/tree_damage.ok
+          $(B)/tests/sizechange_rerundamage.ok $(B)/tests/sizechange_readguard.ok $(B)/tests/tree_damage.ok
 # after every check: the not-yet-met file against the brief, the map
 # (tests/brief.tsv) and what passed in this run, then its damaged copies
 NYM := $(B)/tests/notyetmet.ok $(B)/tests/notyetmet_damage.ok
@@ -250,6 +250,9 @@ $(B)/tests/sizechange_lvs.ok $(B)/tests/sizechange_rerun.ok $(B)/tests/sizechang
 $(B)/tests/sizechange_untracked.ok: $(B)/idx_rload/layout.ok $(B)/idx_rload/lef.ok tests/sizechange.tcl
 	@mkdir -p $(@D)
 	tclsh tests/sizechange.tcl untracked && touch $@
+$(B)/tests/sizechange_readguard.ok: tests/sizechange.tcl tcl/schematic.tcl tcl/sizes.tcl
+	@mkdir -p $(@D)
+	tclsh tests/sizechange.tcl readguard && touch $@
 # the tree check's damaged cases: a rewritten, a new and a staged file
 $(B)/tests/tree_damage.ok: tests/tree.tcl
 	@mkdir -p $(@D)

@@ -18,6 +18,9 @@
 #   tclsh tests/sizechange.tcl rerundamage
 #       the same with a Makefile whose layouts all depend on tcl/sizes.tcl:
 #       the rerun check must fail
+#   tclsh tests/sizechange.tcl readguard
+#       a step reading a size its cell's list (build/CELL/sizes.txt) does
+#       not hold must stop; reading listed sizes passes
 #   tclsh tests/sizechange.tcl untracked
 #       a view the build needs but git does not track (a device cell of
 #       idx_rload taken out of the index): magcheck must fail naming it.
@@ -179,6 +182,23 @@ proc sizechange_rerundamage {} {
     idx::die "sizechange rerundamage: NOT caught: [expr {[llength $bad] ? [join $bad {; }] : "the rerun check passed"}]"
 }
 
+# readguard: a step that reads a size its cell's list does not hold (so
+# make would not rerun it when that size changes) must stop; one that reads
+# only listed sizes passes. idx_ef's layout reads idx_latch rl_w (listed),
+# not idx_latch rl_l.
+proc sizechange_readguard {} {
+    set bad {}
+    foreach {read want} {{{idx_latch rl_w} {idx_ef rs_l}} pass {{idx_latch rl_w} {idx_latch rl_l}} fail} {
+        set script "set ::idx_library 1\nsource [list [file join $idx::root tcl flow.tcl]]\nidx::sch::check_read idx_ef [list $read] layout\nputs read-ok\n"
+        set rc [catch {exec tclsh << $script 2>@1} out]
+        set got [expr {$rc ? "fail" : "pass"}]
+        if {$got ne $want} { lappend bad "reading [join [lmap p $read {join $p}] {, }]: $got ($out)" }
+        if {$want eq "fail" && ![string match "*idx_latch rl_l*" $out]} { lappend bad "the refusal does not name idx_latch rl_l ($out)" }
+    }
+    if {[llength $bad]} { idx::die "sizechange readguard: FAIL: [join $bad {; }]" }
+    idx::say "sizechange readguard: caught (idx_ef reading idx_latch rl_l, not in build/idx_ef/sizes.txt, stops the step; reading only listed sizes passes)"
+}
+
 proc sizechange_untracked {} {
     set d [scratch untracked]
     set m [lindex [lsort [glob -directory [file join $d cells idx_rload mag] *rppd*.mag]] 0]
@@ -194,5 +214,5 @@ proc sizechange_untracked {} {
 }
 
 lassign $argv what
-if {[info procs sizechange_$what] eq ""} { idx::die "usage: tclsh tests/sizechange.tcl lvs|rerun|rerundamage|untracked (got '$what')" }
+if {[info procs sizechange_$what] eq ""} { idx::die "usage: tclsh tests/sizechange.tcl lvs|rerun|rerundamage|readguard|untracked (got '$what')" }
 sizechange_$what

@@ -97,6 +97,7 @@ equal the regenerated ones, each tracked by git. Then:
 | `tests/sizechange.tcl lvs` | in a scratch copy of the tree (its tracked files, this build's cell folders, a git repository of its own): idx_latch's generator drawing a load length of its own (1.30 um) against `tcl/sizes.tcl`; `make views` must fail in LVS with the line naming idx_latch, the device, `l`, both values and `tcl/sizes.tcl idx_latch rl_l`, rerun no cell's step but idx_latch's and idx_div2's, and leave `git status` as it was (nothing tracked written by a failing run) |
 | `tests/sizechange.tcl rerun` | in a scratch copy with every target of `make` marked current (`make -t`): after `idx_latch rl_l` changes in `tcl/sizes.tcl`, `make -n` must list the steps of idx_latch and idx_div2, both Liberty corners, the Verilog, idx_div2's toggles, figures, attribution, critical charges and sensitivity curves, and no step of another cell nor a rival's measurement; after `idx_pair_sp gap` changes, the steps of idx_pair_sp, idx_latch_sp and idx_div2_sp and that divider's measurements, and no Liberty, SEE or curve run |
 | `tests/sizechange.tcl rerundamage` | the latch case of `rerun` on a copy of the Makefile whose layouts all depend on `tcl/sizes.tcl` (as every layout did before each cell had its own size list) must fail, naming steps of cells that do not read the size |
+| `tests/sizechange.tcl readguard` | a step that reads a size its cell's list (build/CELL/sizes.txt) does not hold, so that make would not rerun it when that size changes, must stop naming the size (idx_ef reading idx_latch rl_l); reading only listed sizes (idx_latch rl_w) passes |
 | `tests/sizechange.tcl untracked` | a scratch copy whose git index lacks one of idx_rload's device-cell views: magcheck must fail naming it (a view on disk but not in git passes locally and fails on a clean clone) |
 | `tests/sta.tcl` | OpenSTA reads both committed Liberty files and the Verilog netlist of idx_div2 driving idx_efbuf with no warning, finds the CK -> OUTP -> outp path at each corner, and its report equals the committed reports/sta.txt (written by `make`; the test writes build/tests/sta/sta.txt only) |
 | `tests/tree.tcl check` | after every check: `git status` (untracked files too) and the work tree's diff are what they were before `make test` (the test writes no file of the tree); `damage`: in a scratch repository a rewritten tracked file, a new untracked file and a staged file must each be caught, no change must pass |
