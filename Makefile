@@ -69,7 +69,7 @@ $(B)/$(1)/gds.ok: $(B)/$(1)/layout.ok $(FIX)
 	$(FLOW) gds $(1) && touch $$@
 $(B)/$(1)/drc.ok: $(B)/$(1)/gds.ok
 	$(FLOW) drc $(1) && touch $$@
-$(B)/$(1)/ext.ok: $(B)/$(1)/layout.ok
+$(B)/$(1)/ext.ok: $(B)/$(1)/layout.ok tcl/rcx.tcl
 	$(FLOW) ext $(1) && touch $$@
 $(B)/$(1)/lvs.ok: $(B)/$(1)/ext.ok $(B)/$(1)/gds.ok $(B)/$(1)/$(1).sch.spice
 	$(FLOW) lvs $(1) && touch $$@
@@ -196,7 +196,8 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/sens_spot_damage.ok \
           $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok \
           $(B)/tests/sizechange_lvs.ok $(B)/tests/sizechange_rerun.ok $(B)/tests/sizechange_untracked.ok \
-          $(B)/tests/sizechange_rerundamage.ok $(B)/tests/sizechange_readguard.ok $(B)/tests/tree_damage.ok
+          $(B)/tests/sizechange_rerundamage.ok $(B)/tests/sizechange_readguard.ok $(B)/tests/tree_damage.ok \
+          $(foreach t,pins ctotal paths ckq,$(B)/tests/rcx_$(t).ok $(B)/tests/rcx_$(t)_damage.ok) $(B)/tests/rcx_cut.ok
 # after every check: the not-yet-met file against the brief, the map
 # (tests/brief.tsv) and what passed in this run, then its damaged copies
 NYM := $(B)/tests/notyetmet.ok $(B)/tests/notyetmet_damage.ok
@@ -240,6 +241,21 @@ $(B)/tests/sens_spot.ok: $(foreach c,$(SENSCELLS),$(B)/$(c)/ext.ok) tcl/sens.tcl
 $(B)/tests/sens_spot_damage.ok: $(B)/idx_div2/ext.ok tcl/sens.tcl tcl/divider.tcl reports/sens.md
 	@mkdir -p $(@D)
 	tclsh tcl/sens.tcl spotdamage && touch $@
+
+# the RC-extracted netlists (tests/rcx.tcl): terminals on their nets'
+# networks, the capacitance of the C-only run, the stated path resistances,
+# the latch's CK->Q slowed by its resistors, a cut via array seen; each
+# with its damaged twin
+RCX_DEPS := tests/rcx.tcl tcl/rcx.tcl tcl/pitch.tcl
+$(B)/tests/rcx_pins.ok $(B)/tests/rcx_ctotal.ok: $(foreach c,$(CELLS),$(B)/$(c)/ext.ok) $(RCX_DEPS)
+	@mkdir -p $(@D)
+	tclsh tests/rcx.tcl $(patsubst rcx_%.ok,%,$(@F)) $(CELLS) && touch $@
+$(B)/tests/rcx_paths.ok $(B)/tests/rcx_ckq.ok $(B)/tests/rcx_cut.ok: $(B)/idx_latch/ext.ok $(B)/idx_div2/ext.ok $(RCX_DEPS)
+	@mkdir -p $(@D)
+	tclsh tests/rcx.tcl $(patsubst rcx_%.ok,%,$(@F)) && touch $@
+$(B)/tests/rcx_%_damage.ok: $(B)/idx_latch/ext.ok $(B)/idx_div2/ext.ok $(RCX_DEPS)
+	@mkdir -p $(@D)
+	tclsh tests/rcx.tcl $* --damage && touch $@
 
 # a size change in a scratch copy of the tree (tests/sizechange.tcl): one
 # that fails LVS names the mismatch and writes no tracked file; one that

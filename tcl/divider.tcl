@@ -123,6 +123,26 @@ proc idx::div::short {name} {
     return [join $p /]
 }
 
+# netof CELL ELEMENTS -> dict node -> net: in the RC netlist a device's
+# terminal is its own node on its net's resistor network, so what it
+# connects to is read from the net (the nodes its resistors join, named
+# by the cell's port among them, else the first name); in a schematic
+# every node is its net.
+namespace eval idx::div { variable netofs [dict create] }
+proc idx::div::netof {cell els} {
+    variable netofs
+    set key [list $cell [string length $els] [lindex $els 0] [lindex $els end]]
+    if {[dict exists $netofs $key]} { return [dict get $netofs $key] }
+    set d [dict create ports [cellports $cell] devs {} rs {} cs {}]
+    foreach e $els {
+        lassign $e name type nodes
+        if {$type eq "R"} { dict lappend d rs [list {*}[lrange $nodes 0 1] 0] } else { dict lappend d devs [list $name $type $nodes {}] }
+    }
+    set m [idx::rcx::nets $d]
+    dict set netofs $key $m
+    return $m
+}
+
 # npns ELEMENTS -> {name c b e} of every npn13G2 (flat node names).
 proc idx::div::npns {els} {
     set out {}
@@ -143,7 +163,11 @@ proc idx::div::npns {els} {
 # kick to full swing.
 proc idx::div::kick {cell els way dur} {
     set b [dict create]
-    foreach x [npns $els] { if {[lindex $x 3] in {OUTP OUTN}} { dict set b [lindex $x 3] [lindex $x 2] } }
+    set net [netof $cell $els]
+    foreach x [npns $els] {
+        set en [dict get $net [lindex $x 3]]
+        if {$en in {OUTP OUTN}} { dict set b $en [lindex $x 2] }
+    }
     if {[dict size $b] != 2} { idx::die "divider $cell: no follower found on OUTP and OUTN (the state is set on their bases)" }
     set n [vnode $cell [dict get $b [expr {$way ? "OUTN" : "OUTP"}]]]
     return "IKICK [string range $n 2 end-1] 0 PWL(0 0 0.5p 1m [expr {$dur - 0.5e-12}] 1m $dur 0)"
@@ -424,12 +448,39 @@ proc idx::div::scaled {v k} {
     return [format %.6g%s [expr {$num * $k}] $unit]
 }
 
+# owners CELL -> dict instance -> cell of the top instances of CELL (its
+# hierarchical LVS netlist's X lines).
+proc idx::div::owners {cell} {
+    set of [dict create]
+    set cur ""
+    foreach l [idx::spice_lines [file join [idx::bdir $cell] $cell.lvs.spice]] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> cur]} continue
+        if {$cur eq $cell && [regexp {^X(\S+)\s.*\s(\S+)$} $l -> inst sub]} { dict set of $inst $sub }
+    }
+    return $of
+}
+
+# owner CELL OF A B -> the cell a capacitor between nodes A and B belongs to
+# (attr below says how).
+proc idx::div::owner {cell of a b} {
+    set o {}
+    foreach n [list $a $b] {
+        if {$n in {VCC VEE 0}} continue
+        set i [lindex [split $n /] 0]
+        lappend o [expr {[string first / $n] > 0 && [dict exists $of $i] ? [dict get $of $i] : $cell}]
+    }
+    set o [lsort -unique $o]
+    return [expr {[llength $o] == 1 ? [lindex $o 0] : $cell}]
+}
+
 # attr CELL GROUP [SCALE] [CORNER]: where the time goes. The maximum toggle
 # rate (the RC-extracted netlist, CORNER typ unless named) with the
-# capacitors drawn by one group of cells scaled by SCALE (0 unless named):
-# GROUP is a cell of the divider's hierarchy (its own capacitors: for CELL
-# itself the routing between its cells) or "cells" (every cell's; the
-# capacitors inside the kit's device cells stay). Writes
+# capacitors of one group of cells scaled by SCALE (0 unless named):
+# GROUP is a cell of the divider's hierarchy or "cells" (every capacitor).
+# The RC netlist is flat: a capacitor belongs to the cell whose instance
+# names its node (M/Q.n4: the latch M; a node of no instance: CELL itself,
+# the routing between its cells); one between two cells' nodes, or a node
+# and a supply, to the node's cell, between two cells to CELL. Writes
 # attr_GROUP.result (fmax_attr_GROUP), or with SCALE or CORNER named
 # attr_GROUP_SCALE_CORNER.result.
 proc idx::div::attr {cell group {scale ""} {corner ""}} {
@@ -444,18 +495,17 @@ proc idx::div::attr {cell group {scale ""} {corner ""}} {
     set d [idx::bdir $cell div]
     set mine [concat $cell [idx::all_uses $cell]]
     if {$group eq "cells"} {
-        set zero $mine
+        set zero {}
     } elseif {$group in $mine} {
         set zero [list $group]
     } else {
         idx::die "attr $cell: group '$group' unknown (allowed: cells [join $mine])"
     }
     set out {}
-    set sub ""
     set n 0
+    set of [owners $cell]
     foreach line [split [idx::slurp [file join [idx::bdir $cell] $cell.rc.spice]] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> sub]} {}
-        if {$sub in $zero && [regexp {^(C\S*\s+\S+\s+\S+)\s+(\S+)$} $line -> head v]} {
+        if {[regexp {^(C\S*\s+(\S+)\s+(\S+))\s+(\S+)$} $line -> head a b v] && ($group eq "cells" || [owner $cell $of $a $b] in $zero)} {
             set line "$head [scaled $v $scale]"
             incr n
         }
@@ -542,13 +592,14 @@ proc idx::div::vce_points {} {
 # HIGH feed (the transparent latch's pass pair, or the holding latch's own
 # storage pair: both are driven by the holding latch's outputs).
 proc idx::div::holding_outputs {cell els high} {
+    set net [netof $cell $els]
     set fed {}
-    foreach x [npns $els] { if {[lindex $x 2] eq $high} { lappend fed [lindex $x 1] } }
+    foreach x [npns $els] { if {[dict get $net [lindex $x 2]] eq $high} { lappend fed [dict get $net [lindex $x 1]] } }
     foreach x [npns $els] {
         lassign $x n c b e
-        if {$e ni $fed} continue
+        if {[dict get $net $e] ni $fed} continue
         foreach y [npns $els] {
-            if {[lindex $y 3] eq $e && [lindex $y 2] ne $b} { return [list $b [lindex $y 2]] }
+            if {[dict get $net [lindex $y 3]] eq [dict get $net $e] && [dict get $net [lindex $y 2]] ne [dict get $net $b]} { return [list $b [lindex $y 2]] }
         }
     }
     idx::die "divider $cell: no pair fed by a clock transistor on $high (the static states are set on its bases)"
@@ -697,7 +748,8 @@ proc idx::div::vcecheck {cell {ckoff ""} {tag ""} {view ext}} {
 proc idx::div::clockpair_worst {cell} {
     lassign [netlist $cell ext] flat els
     set cp {}
-    foreach x [npns $els] { if {[lindex $x 2] in {CK CKN}} { lappend cp [short [lindex $x 0]] } }
+    set net [netof $cell $els]
+    foreach x [npns $els] { if {[dict get $net [lindex $x 2]] in {CK CKN}} { lappend cp [short [lindex $x 0]] } }
     set w -1
     set f [file join [idx::bdir $cell div] vcecheck.devs]
     if {![file exists $f]} { idx::die "vcedamage $cell: $f missing (run the bench first)" }

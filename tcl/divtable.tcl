@@ -41,17 +41,17 @@ foreach corner {typ slow} {
     lappend t2 "| sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | $corner | 52.62 | [g $k fmax_$corner] | [g $k power_$corner] | [g $k energy_$corner] |"
 }
 set op [res [idx::bdir $cell div]]
-# where the time goes: the nodes with the most capacitance in the extracted
-# netlist (resistive pieces of one net summed under the net's name)
-set caps [idx::node_caps [idx::flatten [file join [idx::bdir $cell] $cell.rc.spice] $cell]]
+# where the time goes: the nets with the most capacitance, from Magic's
+# flat C-only run (the capacitance the RC netlist spreads over each net's
+# nodes, one name a net)
 set net [dict create]
-dict for {n c} $caps {
-    regsub {\.n[0-9]+$} $n {} n
-    dict set net $n [expr {([dict exists $net $n] ? [dict get $net $n] : 0.0) + $c}]
+foreach l [idx::spice_lines [file join [idx::bdir $cell] $cell.conly.spice]] {
+    if {![regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $l -> a b v]} continue
+    foreach n [list $a $b] { dict set net $n [expr {([dict exists $net $n] ? [dict get $net $n] : 0.0) + [idx::rcx::farads $v] * 1e15}] }
 }
 set l {}
-dict for {n c} $net { if {$n ni {VCC VEE}} { lappend l [list $n $c] } }
-set t3 [list "| node (RC-extracted) | capacitance (fF) |" "|---|---|"]
+dict for {n c} $net { if {$n ni {VCC VEE 0}} { lappend l [list $n $c] } }
+set t3 [list "| net (Magic C-only, as in the RC netlist) | capacitance (fF) |" "|---|---|"]
 foreach x [lrange [lsort -real -decreasing -index 1 $l] 0 9] { lappend t3 [format "| %s | %.1f |" {*}$x] }
 # where the time goes, by cell: the max toggle rate with one group's
 # extracted capacitors removed (tcl/divider.tcl attr)
@@ -61,7 +61,7 @@ proc gain {a fx} { if {$a eq "-" || $fx eq "-"} { return "-" }; return [format %
 set t4 [list "| extracted capacitance removed | max toggle, typ (GHz) | gain (GHz) |" "|---|---|---|" "| none (the RC-extracted divider) | $fx | - |"]
 foreach {grp what} [list idx_latch "the two latches' own wiring (idx_latch)" $cell "the routing between the cells ($cell)" \
         idx_ef "the output followers' wiring (idx_ef)" idx_bias "the bias cell's wiring (idx_bias)" \
-        cells "all of the above (the kit's device cells keep theirs)"] {
+        cells "every capacitor of the netlist (its resistors kept)"] {
     set v [g $r fmax_attr_$grp]
     lappend t4 "| $what | $v | [gain $v $fx] |"
 }
@@ -75,7 +75,7 @@ foreach corner {typ slow} {
     lappend tg "$corner $x GHz RC-extracted against the target $tt GHz ([expr {$x ne "-" && $x >= $tt ? "met" : "missed: NOT_YET_MET.md"}]), $y GHz on the schematic (the layout costs $cost)"
 }
 set targets "Maximum toggle rate (tcl/pitch.tcl target_fmax): [join $tg {; }]."
-set txt "$stim\n\n[join $t \n]\n\n$targets\n\nAgainst the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):\n\n[join $t2 \n]\n\nWhere the time goes, by cell: the maximum toggle rate (typ) of the extracted netlist with the capacitors one group of cells draws set to zero (\`tclsh tcl/divider.tcl attr $cell GROUP\`):\n\n[join $t4 \n]\n\nAnd by node: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):\n\n[join $t3 \n]\n\nTerminal VCE (\`tclsh tcl/divider.tcl vcecheck $cell\`, RC-extracted, every static logic state and dividing a sine at [idx::p vce_fin] and [idx::s $cell vce_fhi] GHz, VCC 2.7/3.0/3.3 V x typ/slow/fast): worst [g $op vce_worst] V ([g $op vce_worst_dev], [g $op vce_worst_at]) against the limit $lim V (BVCEO [idx::p bvceo] V less [idx::p vce_margin] V); every device in build/$cell/div/vcecheck.txt.\n"
+set txt "$stim\n\n[join $t \n]\n\n$targets\n\nAgainst the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):\n\n[join $t2 \n]\n\nWhere the time goes, by cell: the maximum toggle rate (typ) of the extracted netlist with one group of cells' capacitors set to zero, its resistors kept (a capacitor belongs to the cell whose instance names its node; \`tclsh tcl/divider.tcl attr $cell GROUP\`):\n\n[join $t4 \n]\n\nAnd by net: total capacitance on the busiest nets of the divider, from Magic's C-only run (the capacitance the RC netlist spreads over each net's nodes; M/.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):\n\n[join $t3 \n]\n\nTerminal VCE (\`tclsh tcl/divider.tcl vcecheck $cell\`, RC-extracted, every static logic state and dividing a sine at [idx::p vce_fin] and [idx::s $cell vce_fhi] GHz, VCC 2.7/3.0/3.3 V x typ/slow/fast): worst [g $op vce_worst] V ([g $op vce_worst_dev], [g $op vce_worst_at]) against the limit $lim V (BVCEO [idx::p bvceo] V less [idx::p vce_margin] V); every device in build/$cell/div/vcecheck.txt.\n"
 idx::spit [file join $idx::root reports divider.md] "# Divide-by-2: measured\n\nWritten by `make` (tcl/divtable.tcl). typ = hbt_typ/res_typ/cap_typ, slow =\nhbt_wcs/res_wcs/cap_wcs, VCC = 3.0 V. Max toggle: the highest input\nfrequency (bisection, 1 GHz) at which, after $::idx::div::settle settling output cycles from\na logic state, $::idx::div::cycles output periods are each within 10 % of 2/fin, locked to\nthe clock (edges wandering less than [expr {round(100 * $::idx::div::lock)}] % of a period), with OUTP swinging at least $::idx::div::minswing V; the steady state: with\n$::idx::div::settle_proof settling cycles the maximum divides and 1 GHz above it does not (else the maximum moves\nuntil they do), and no hole under it ($::idx::div::ngrid frequencies from 10 GHz up divide):\nbuild/$cell/div/toggle_CORNER_VIEW.txt. Operating range at the nominal\namplitude: tcl/sens.tcl (reports/sens.md). Swing, delay (CK/CKN crossing\nto OUTP/OUTN crossing) and power at 20 GHz; self-oscillation with both\nclock inputs at the common mode. Tail current: the idx_bias cell driving an\nRC-extracted idx_latch (its bench), typ or slow over VCC 2.7..3.3 V.\n\n$txt"
 idx::readme_block divider $txt
 puts "reports/divider.md written"

@@ -13,6 +13,7 @@ source [file join $idx::root tcl pitch.tcl]
 source [file join $idx::root tcl sizes.tcl]
 source [file join $idx::root tcl spiceflat.tcl]
 source [file join $idx::root tcl schematic.tcl]
+source [file join $idx::root tcl rcx.tcl]
 
 # ---------------------------------------------------------------- basics
 
@@ -427,8 +428,13 @@ proc idx::step_drc {cell} {
     say "drc $cell: PASS (Magic 0, run_drc.py --no_density 0 items)"
 }
 
-# ext: Magic extraction, one netlist for LVS and one RC netlist for ngspice.
+# ext: Magic extraction, one netlist for LVS and one RC netlist for ngspice
+# (tcl/rcx.tcl says how the RC netlist is made and why). The plain run
+# gives the LVS netlist and the flat C-only one; the run with resistance
+# (its nets labelled first, in memory only) gives the hierarchy and the
+# wire networks.
 proc idx::extract {cell magdir top outdir} {
+    variable root
     set e [file join $outdir ext]
     file delete -force $e
     file mkdir $e
@@ -442,93 +448,36 @@ proc idx::extract {cell magdir top outdir} {
             extract all
             ext2spice lvs
             ext2spice -o %3$s.lvs.spice
+            ext2spice cthresh 0
+            ext2spice rthresh 0
+            ext2spice hierarchy off
+            ext2spice -o %3$s.conly.spice
+            source %4$s
+            puts "IDX-LABELS [idx::rcx::label_nets %3$s]"
             extract do resistance
             extract all
-            extresist tolerance 1
-            extresist all
             ext2spice lvs
             ext2spice cthresh 0
             ext2spice rthresh 0
-            ext2spice extresist on
-            ext2spice -o %3$s.rc.spice
+            ext2spice -o %3$s.hier.spice
+            extresist tolerance 1
+            extresist all
         } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
-    } $magdir $e $top]]]
-    foreach v {lvs rc} {
+    } $magdir $e $top [file join $root tcl rcx.tcl]]]]
+    foreach v {lvs conly hier} {
         if {![file exists $e/$top.$v.spice]} { die "ext $top: no $v netlist written" }
-        set t [slurp $e/$top.$v.spice]
-        if {$v eq "rc"} { set t [rc_canon [rc_clean $t]] }
-        spit $outdir/$top.$v.spice $t
     }
-}
-
-# rc_clean TEXT: inside the resistor device cells, drop the resistance that
-# extresist puts on the contact heads: the kit's rppd/rsil models already
-# include the head (lhead), so keeping it counts it twice (it cut the tail
-# current by 10 %).
-proc idx::rc_clean {txt} {
-    set out {}
-    set inres 0
-    foreach line [split $txt \n] {
-        if {[regexp {^\.subckt\s+(\S+_)?(rppd|rsil|rhigh)_w} $line]} { set inres 1 }
-        if {[regexp {^\.ends} $line]} { set inres 0 }
-        if {$inres} {
-            if {[regexp {^R\S*\s+(\S+)\s+(\S+)\s} $line -> a b] && ($b eq "$a.t0" || $a eq "$b.t0")} continue
-            regsub -all {(\S+)\.t0\M} $line {\1} line
-        }
-        lappend out $line
-    }
-    return [join $out \n]
-}
-
-# rc_canon TEXT: the RC netlist in one order. Magic writes the parasitic R
-# and C of a cell in the order of its hash tables (which follows memory
-# addresses), so two extractions of the same layout list them, and the two
-# nodes of each, in a different order (seen on idx_div2: 235 lines); ngspice
-# then sums the same matrix in another order, and a measured time moved in
-# its 7th digit (8.776 against 8.777 ps in a Liberty table). Inside each
-# .subckt the elements are sorted (R and C with their two nodes in order,
-# then renumbered); X lines keep their names (the benches name devices by
-# them), a "**" line stays with the element before it.
-proc idx::rc_canon {txt} {
-    set out {}; set els {}; set insub 0
-    foreach line [split [string map {"\n+" " "} $txt] \n] {
-        if {[regexp {^\.subckt} $line]} { set insub 1; lappend out $line; continue }
-        if {$insub && [regexp {^\.ends} $line]} {
-            set n [dict create R 0 C 0]
-            foreach e [lsort -dictionary -index 0 $els] {
-                lassign $e key el extra
-                if {[regexp {^([RC])\S*\s+(\S+)\s+(\S+)\s+(.*)$} $el -> t a b rest]} {
-                    set el "$t[dict get $n $t] $a $b $rest"
-                    dict incr n $t
-                }
-                lappend out $el {*}$extra
-            }
-            set els {}; set insub 0
-            lappend out $line; continue
-        }
-        if {$insub} {
-            if {[string match {\*\**} $line] && [llength $els]} {
-                set last [lindex $els end]
-                lset els end [list [lindex $last 0] [lindex $last 1] [concat [lindex $last 2] [list $line]]]
-                continue
-            }
-            if {[regexp {^([RC])\S*\s+(\S+)\s+(\S+)\s+(.*)$} $line -> t a b rest]} {
-                lassign [lsort [list $a $b]] a b
-                lappend els [list "$t $a $b $rest" "$t $a $b $rest" {}]
-                continue
-            }
-            if {[regexp {^[Xx]} $line]} { lappend els [list "X $line" $line {}]; continue }
-            if {[string trim $line] ne ""} { lappend els [list "Z $line" $line {}]; continue }
-        }
-        lappend out $line
-    }
-    return [join $out \n]
+    spit $outdir/$top.lvs.spice [slurp $e/$top.lvs.spice]
+    spit $outdir/$top.conly.spice [slurp $e/$top.conly.spice]
+    if {[catch {rcx::write $e $top $outdir/$top.rc.spice} r]} { die "ext $top: $r" }
+    return $r
 }
 
 proc idx::step_ext {cell} {
     set b [bdir $cell]
-    extract $cell [file join $b mag] $cell $b
-    say "ext $cell: build/$cell/$cell.lvs.spice and $cell.rc.spice"
+    set r [extract $cell [file join $b mag] $cell $b]
+    say [format "ext %s: build/%s/%s.lvs.spice and %s.rc.spice (%d devices, %d resistors, %.2f fF as the C-only run's %.2f fF)" \
+        $cell $cell $cell $cell [dict get $r devices] [dict get $r resistors] [dict get $r c_fF] [dict get $r cflat_fF]]
 }
 
 # schematic CELL: the hand-written schematic cells/CELL/CELL.spice with its
@@ -675,18 +624,32 @@ proc idx::size_mismatches {cell report} {
     return $out
 }
 
+# lvs_rc TOP DIR SCHEM: netgen's verdict on DIR/TOP.rc.spice with its
+# resistors shorted against the schematic (report DIR/lvs_netgen_rc.txt).
+proc idx::lvs_rc {top dir schem} {
+    set sh [file join $dir lvs $top.rc_shorted.spice]
+    file mkdir [file dirname $sh]
+    rcx::emit [rcx::shorted [rcx::netlist $dir/$top.rc.spice $top] 0] $top $sh "$top.rc.spice, resistors shorted"
+    return [netgen_lvs $sh $schem $top $dir/lvs_netgen_rc.txt]
+}
+
+# lvs: netgen on Magic's LVS netlist and KLayout on the GDS, each against
+# the schematic; and the RC netlist the benches simulate, its resistors
+# shorted, against the schematic too (netgen): what is simulated is what
+# was compared.
 proc idx::step_lvs {cell} {
     set b [bdir $cell]
     set s [schematic $cell]
     set n [netgen_lvs $b/$cell.lvs.spice $s $cell $b/lvs_netgen.txt]
     set k [klayout_lvs $b/$cell.gds $cell $s $b/lvs [file join $b lvs_klayout.log]]
-    result $cell lvs lvs_netgen $n lvs_klayout $k
-    if {$n ne "PASS" || $k ni {PASS EMPTY}} {
+    set r [lvs_rc $cell $b $s]
+    result $cell lvs lvs_netgen $n lvs_klayout $k lvs_rc $r
+    if {$n ne "PASS" || $k ni {PASS EMPTY} || $r ne "PASS"} {
         set why [size_mismatches $cell $b/lvs_netgen.txt]
         if {[llength $why]} { puts stderr [join $why \n] }
-        die "lvs $cell: FAIL: netgen $n, KLayout $k (see build/$cell/lvs_netgen.txt, lvs_klayout.log)"
+        die "lvs $cell: FAIL: netgen $n, KLayout $k, RC netlist shorted $r (see build/$cell/lvs_netgen.txt, lvs_klayout.log, lvs_netgen_rc.txt)"
     }
-    say "lvs $cell: PASS (netgen match, KLayout $k)"
+    say "lvs $cell: PASS (netgen match, KLayout $k, the RC netlist with its resistors shorted matches)"
 }
 
 # lef: the abstract view, written by Magic from the layout.
@@ -840,6 +803,27 @@ proc idx::replica {node} {
     return "IREF vcc $node ${it}m
 XQREF $node $node ${node}_e 0 npn13G2 Nx=[idx::s idx_tail nx]
 XRREF ${node}_e 0 0 rsil w=[idx::s idx_tail re_w]u l=[idx::s idx_tail re_l]u
+"
+}
+
+# latch_drive CELL: the latch bench's circuit (cells/idx_latch/bench.tcl):
+# CELL as X1 on a replica bias, D/DN at the output levels with D falling at
+# 140 ps, CK/CKN at the divider's clock levels with 10 ps edges (CK high
+# to 95 ps, low to 205, high again), 10 fF on Q and QN. tests/rcx.tcl
+# measures CK->Q on it too.
+proc idx::latch_drive {cell} {
+    set v [p vcc]
+    lassign [ck_levels $cell $v] ckh ckl
+    return "X1 vcc 0 vb d dn ck ckn q qn $cell
+V1 vcc 0 $v
+[replica vb]
+VD  d  0 PWL(0 $v 140p $v 150p [expr {$v - 0.3}])
+VDN dn 0 PWL(0 [expr {$v - 0.3}] 140p [expr {$v - 0.3}] 150p $v)
+VCK  ck  0 PULSE($ckh $ckl 95p 10p 10p 90p 200p)
+VCKN ckn 0 PULSE($ckl $ckh 95p 10p 10p 90p 200p)
+CQ  q  0 10f
+CQN qn 0 10f
+.option rshunt=1e12
 "
 }
 

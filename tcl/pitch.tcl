@@ -42,6 +42,15 @@ namespace eval idx {
         sens_nf     8 \
         target_fsine_lo 1.0 \
         target_fmax {typ 100 slow 80} \
+        rc_ctol     0.02 \
+        rc_ckq_min  3 \
+        rc_paths    {
+            idx_latch Q PQ2/C 3 9 "Q pin to the pass pair's collector"
+            idx_latch BIAS TQ/B 15 35 "BIAS pin to the tail's base"
+            idx_latch QN RL2/R2 15 45 "QN pin to a load over the Metal3 bridge"
+            idx_div2 CK S/CQ2/B 30 90 "CK pin to the slave's clock base"
+            idx_div2 S/Q M/PQ2/B 30 90 "slave Q to the master's DN base"
+        } \
     ]
     # row_h = 44 x 0.42: the bias track and the npn13G2 guard ring (6.71 tall
     #   with its contacts, 1.21 um keep-out) low in the row, then a pin band
@@ -123,6 +132,14 @@ namespace eval idx {
     #   file holds it while it is missed). target_fmax: idx_div2's maximum
     #   toggle rate (GHz, RC-extracted, steady state, sine at the nominal
     #   amplitude) by corner.
+    # rc_*: the RC-extracted netlists (tcl/rcx.tcl, tests/rcx.tcl): total
+    #   capacitance within rc_ctol of Magic's C-only run of the same layout;
+    #   the latch's CK->Q (typ) at least rc_ckq_min % slower than on the
+    #   same netlist with its resistors shorted; rc_paths: the resistance
+    #   (ohm, lo..hi) between two nodes of a cell's netlist (a pin or a
+    #   device terminal INST/PIN, the path to the node its network gives
+    #   it), a range wide enough for a layout change and narrow enough to
+    #   catch a missing network (0) or a lost via array (several times).
     namespace export pitch
 }
 

@@ -81,10 +81,11 @@ proc idx::see::hbts {cell {view ext}} {
 
 # core CELL -> the HBTs of the divider core: all but those of the output
 # buffer and the bias reference (top instances of idx_efbuf, idx_ef or
-# idx_bias).
+# idx_bias, as the hierarchical LVS netlist places them: the RC netlist is
+# flat).
 proc idx::see::core {cell} {
     set skip {}
-    foreach l [idx::spice_lines [file join [idx::bdir $cell] $cell.rc.spice]] {
+    foreach l [idx::spice_lines [file join [idx::bdir $cell] $cell.lvs.spice]] {
         if {[regexp {^\.subckt\s+(\S+)} $l -> cur]} continue
         if {[info exists cur] && $cur eq $cell && [regexp {^X(\S+)\s.*\s(idx_efbuf|idx_ef|idx_bias)$} $l -> inst]} { lappend skip $inst }
     }

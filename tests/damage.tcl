@@ -64,11 +64,12 @@ proc damage_lvs {} {
     set s [idx::schematic idx_rload]
     set n [idx::netgen_lvs $d/idx_rload.lvs.spice $s idx_rload $d/lvs_netgen.txt]
     set k [idx::klayout_lvs $d/idx_rload.gds idx_rload $s $d/lvs $d/lvs_klayout.log]
-    if {$n eq "FAIL" && $k eq "FAIL"} {
-        idx::say "damage lvs: caught (netgen $n, KLayout $k)"
+    set r [idx::lvs_rc idx_rload $d $s]
+    if {$n eq "FAIL" && $k eq "FAIL" && $r eq "FAIL"} {
+        idx::say "damage lvs: caught (netgen $n, KLayout $k, RC netlist shorted $r)"
         return
     }
-    idx::die "damage lvs: NOT caught: netgen $n, KLayout $k on a copy with the OP contact removed"
+    idx::die "damage lvs: NOT caught: netgen $n, KLayout $k, RC netlist shorted $r on a copy with the OP contact removed"
 }
 
 # copy_latch NAME: a copy of idx_latch's .mag in build/NAME/mag that still
@@ -82,10 +83,11 @@ proc copy_latch {name} {
     return $m
 }
 
-# lvs_of NAME MAGDIR WHAT [WANT] [TOP]: GDS, extraction and both LVS of a
-# damaged copy of TOP (idx_latch unless named); both verdicts must be WANT.
-# verdicts NAME MAGDIR TOP -> {netgen KLayout}: GDS, extraction and both
-# LVS of a copy of TOP.
+# lvs_of NAME MAGDIR WHAT [WANT] [TOP]: GDS, extraction and the three LVS
+# of a damaged copy of TOP (idx_latch unless named); every verdict must be
+# WANT.
+# verdicts NAME MAGDIR TOP -> {netgen KLayout RC}: GDS, extraction and the
+# three LVS of a copy of TOP (the RC netlist's with its resistors shorted).
 proc verdicts {name m top} {
     set d [idx::bdir $name]
     idx::write_gds $name $m $top $d
@@ -93,16 +95,16 @@ proc verdicts {name m top} {
     set s [idx::schematic $top]
     set n [idx::netgen_lvs $d/$top.lvs.spice $s $top $d/lvs_netgen.txt]
     set k [idx::klayout_lvs $d/$top.gds $top $s $d/lvs $d/lvs_klayout.log]
-    return [list $n $k]
+    return [list $n $k [idx::lvs_rc $top $d $s]]
 }
 
 proc lvs_of {name m what {want FAIL} {top idx_latch}} {
-    lassign [verdicts $name $m $top] n k
-    if {$n eq $want && $k eq $want} {
-        idx::say "damage $name: [expr {$want eq "FAIL" ? "caught" : "control passes"}] (netgen $n, KLayout $k)"
+    lassign [verdicts $name $m $top] n k r
+    if {$n eq $want && $k eq $want && $r eq $want} {
+        idx::say "damage $name: [expr {$want eq "FAIL" ? "caught" : "control passes"}] (netgen $n, KLayout $k, RC netlist shorted $r)"
         return
     }
-    idx::die "damage $name: netgen $n, KLayout $k on a $top with $what (wanted $want)"
+    idx::die "damage $name: netgen $n, KLayout $k, RC netlist shorted $r on a $top with $what (wanted $want)"
 }
 
 # swap_labels FILE A B: the pin labels A and B of a .mag trade places.
@@ -149,13 +151,13 @@ proc damage_cut {} {
 }
 
 # cut_stops NAME MAGDIR TOP WHAT: a cut copy of divider TOP must fail
-# netgen and KLayout LVS, and its RC-extracted netlist must stop dividing
+# netgen and KLayout LVS and the RC netlist's, and its RC-extracted netlist must stop dividing
 # at 2 GHz (typ; a square clock, tcl/divider.tcl) where the intact divider
 # divides. 10 output cycles are enough to tell (2 settling, 5 counted); a
 # cut copy may oscillate near 30 GHz, which is slow to simulate for long.
 proc cut_stops {name m top what} {
     set d [idx::bdir $name]
-    lassign [verdicts $name $m $top] n k
+    lassign [verdicts $name $m $top] n k r
     source [file join $idx::root tcl divider.tcl]
     set runs {}
     foreach v [list $d/$top.rc.spice ext] tag {cut intact} {
@@ -176,11 +178,11 @@ proc cut_stops {name m top what} {
     }
     lassign [idx::div::divides $S(cut) 2e9 "" 2 5] cut why
     lassign [idx::div::divides $S(intact) 2e9 "" 2 5] intact
-    if {$n eq "FAIL" && $k eq "FAIL" && !$cut && $intact} {
-        idx::say "$name: caught (netgen $n, KLayout $k; $what: $why; intact divides)"
+    if {$n eq "FAIL" && $k eq "FAIL" && $r eq "FAIL" && !$cut && $intact} {
+        idx::say "$name: caught (netgen $n, KLayout $k, RC netlist shorted $r; $what: $why; intact divides)"
         return
     }
-    idx::die "$name: NOT caught: netgen $n, KLayout $k, cut copy divides=$cut, intact divides=$intact"
+    idx::die "$name: NOT caught: netgen $n, KLayout $k, RC netlist shorted $r, cut copy divides=$cut, intact divides=$intact"
 }
 
 # crosscut: the divider with both latches' storage-pair cross-couple cut

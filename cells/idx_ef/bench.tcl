@@ -8,10 +8,13 @@
 source [file join $idx::root cells idx_efbuf bench.tcl]
 proc idx::bench::run {cell dir} {
     set f [file join [idx::bdir $cell] $cell.rc.spice]
+    # (the emitter has its own node on OUT's network: the net, not the node)
+    set d [idx::rcx::netlist $f $cell]
+    set net [idx::rcx::nets $d]
     set c {}
-    foreach e [idx::flatten $f $cell] {
-        lassign $e name type nodes
-        if {$type eq "npn13G2" && [lindex $nodes 2] eq "OUT"} { lappend c [lindex $nodes 0] }
+    foreach x [dict get $d devs] {
+        lassign $x name type nodes
+        if {$type eq "npn13G2" && [dict get $net [lindex $nodes 2]] eq "OUT"} { lappend c [lindex $nodes 0] }
     }
     if {[llength $c] != 1} { idx::die "bench $cell: $f has [llength $c] npn13G2 with its emitter on OUT (allowed 1)" }
     # X2 drives outn; ngspice names a node inside it x2.NODE (lower case)

@@ -17,21 +17,9 @@
 # bench checks that spread). At every corner (typ, slow, fast) the highest
 # tail current over that range stays under the npn13G2 ICMAX of 3.5 mA.
 proc idx::bench::run {cell dir} {
-    set v [idx::p vcc]
-    lassign [idx::ck_levels $cell $v] ckh ckl
     set figs {}
     foreach corner {typ slow} {
-        set m [idx::spice $dir tran_$corner $corner [string cat [idx::dut $cell ext] "
-X1 vcc 0 vb d dn ck ckn q qn $cell
-V1 vcc 0 $v
-[idx::replica vb]
-VD  d  0 PWL(0 $v 140p $v 150p [expr {$v - 0.3}])
-VDN dn 0 PWL(0 [expr {$v - 0.3}] 140p [expr {$v - 0.3}] 150p $v)
-VCK  ck  0 PULSE($ckh $ckl 95p 10p 10p 90p 200p)
-VCKN ckn 0 PULSE($ckl $ckh 95p 10p 10p 90p 200p)
-CQ  q  0 10f
-CQN qn 0 10f
-.option rshunt=1e12
+        set m [idx::spice $dir tran_$corner $corner [string cat [idx::dut $cell ext] "\n" [idx::latch_drive $cell] "
 .control
 tran 0.5p 300p
 let dq = v(q) - v(qn)
