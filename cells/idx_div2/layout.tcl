@@ -53,7 +53,8 @@ if {abs([idx::lay::xof $P(S) D] - [idx::lay::xof $P(M) DN] - $dx) > 1e-6} {
 # (MQ with SQ, MQN with SQN) on different metals 1.2 um apart. A net with
 # more pins above the rail runs above it. Each pin's Metal2 stub is carried
 # on to the track (across the rail where the pin is on the other side) and
-# takes a via stack there.
+# takes a via stack there, each via a 2 x 2 array (stacks of single cuts,
+# 27 ohm each, were most of a cross net's resistance).
 set y0 $h
 set nets [list \
     MQ  metal4 [expr {$y0 + 0.90}] {M Q   S D   EP IN} \
@@ -70,7 +71,7 @@ foreach {net layer yt stubs} $nets {
         # the stub on to the track (Metal2, its own width)
         idx::lay::rect metal2 $x1 [expr {min($p1, $yt - 0.21)}] $x2 [expr {max($p2, $yt + 0.21)}]
         foreach v [expr {$layer eq "metal5" ? {via2 via3 via4} : {via2 via3}}] {
-            idx::lay::via $v [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+            idx::lay::via $v [expr {$x - 0.31}] [expr {$yt - 0.31}] [expr {$x + 0.31}] [expr {$yt + 0.31}]
         }
         lappend xs $x
     }
@@ -78,11 +79,14 @@ foreach {net layer yt stubs} $nets {
     idx::lay::rect $layer [expr {[lindex $xs 0] - $tw / 2}] [expr {$yt - $tw / 2}] [expr {[lindex $xs end] + $tw / 2}] [expr {$yt + $tw / 2}]
 }
 
-# The clocks (a clock source drives them; only their coupling to the cross
-# nets matters here): Metal3 along the two upper pin-band tracks of each
-# row, a Metal4 riser at the right end (over the lower row's fill and the
-# slave's tail) between the rows. CK: the master's CK and the slave's CKN;
-# CKN: the master's CKN and the slave's CK.
+# The clocks (a clock source drives them; their coupling to the cross nets
+# and their resistance to the slave's clock pair matter here): Metal3 along
+# the two upper pin-band tracks of each row, a Metal4 riser at the right end
+# (over the lower row's fill and the slave's tail) between the rows, a 2 x 2
+# via array at each hop (single cuts put 36 of 65 ohm before the slave's
+# clock bases; wider wires, a pin-band track, bought nothing measurable).
+# CK: the master's CK and the slave's CKN; CKN: the master's CKN and the
+# slave's CK.
 set band [idx::p trk_y]
 set xr [expr {$cw - [idx::p tap_w] - 12 * $tv}]
 set cw3 [expr {[idx::p rt_w] / 2.0}]
@@ -91,9 +95,9 @@ foreach net {CK CKN} k {4 3} pm {CK CKN} ps {CKN CK} xv [list $xr [expr {$xr + 3
     set yhi [expr {$h + [lindex $band $k]}]
     foreach inst {M S} pin [list $pm $ps] yc [list $ylo $yhi] {
         set x [idx::lay::xof $P($inst) $pin]
-        idx::lay::via via2 [expr {$x - 0.15}] [expr {$yc - 0.15}] [expr {$x + 0.15}] [expr {$yc + 0.15}]
-        idx::lay::rect metal3 [expr {min($x, $xv) - 0.21}] [expr {$yc - $cw3}] [expr {max($x, $xv) + 0.21}] [expr {$yc + $cw3}]
-        idx::lay::via via3 [expr {$xv - 0.15}] [expr {$yc - 0.15}] [expr {$xv + 0.15}] [expr {$yc + 0.15}]
+        idx::lay::tap_stub_at $x $yc
+        idx::lay::rect metal3 [expr {min($x, $xv) - 0.37}] [expr {$yc - $cw3}] [expr {max($x, $xv) + 0.37}] [expr {$yc + $cw3}]
+        idx::lay::via via3 [expr {$xv - 0.31}] [expr {$yc - 0.31}] [expr {$xv + 0.31}] [expr {$yc + 0.31}]
     }
     idx::lay::rect metal4 [expr {$xv - $cw3}] [expr {$ylo - $cw3}] [expr {$xv + $cw3}] [expr {$yhi + $cw3}]
 }

@@ -133,23 +133,22 @@ idx::lay::wire metal2 0.30 $xgl $ybs $xgl $yl $X(SQ2) $yl
 lat_pin Q $xgl $ylo $ybs 0.30
 # SQ2 (base on QN): down to the VEE side as the QN pin; Metal3 up beside
 # its emitter past the Q link (via1 and via2 apart: Magic does not stack
-# them), Metal2 above the Q link over to SQ1's leg
-set yq 11.30
+# them), Metal2 above the Q link over to SQ1's leg. Each hop a 2 x 2 array
+# (three single cuts made this bridge 30 ohm against Q's 5); the wires stay
+# 0.30 um (base current; their metal is 3 ohm of it).
+set yq 11.10
 set yx $yq
 set xgr [expr {$X(SQ2) - 1.92}]
-set yv2 [expr {$ybs + 0.60}]
+set yv2 [expr {$ybs + 0.80}]
 lat_base $Q(SQ2) $xgr
 lat_pin QN $xgr $ylo $ybs 0.30
-idx::lay::wire metal2 0.30 $xgr $ybs $xgr $yv2
-foreach y [list $yv2 $yx] {
-    idx::lay::via via2 [expr {$xgr - 0.10}] [expr {$y - 0.10}] [expr {$xgr + 0.10}] [expr {$y + 0.10}]
-}
+idx::lay::wire metal2 0.42 $xgr $ybs $xgr $yv2
+foreach y [list $yv2 $yx] { lat_via4 via2 $xgr $y }
 idx::lay::wire metal3 0.30 $xgr $yv2 $xgr $yx
 idx::lay::wire metal2 0.30 $xgr $yx [{*}$snap $X(SQ1)] $yx
 
-# SQ2's base joins SQ1's leg (QN)
-set x [{*}$snap $X(SQ1)]
-idx::lay::via via1 [expr {$x - 0.15}] [expr {$yq - 0.15}] [expr {$x + 0.15}] [expr {$yq + 0.15}]
+# SQ2's base joins SQ1's leg (QN), under the load's head
+lat_via4 via1 [{*}$snap $X(SQ1)] $yq
 
 # emitters of the quad: a 3 x 3 via2 array onto Metal3 pads
 foreach n {PQ1 SQ1 SQ2 PQ2} { lat_via9 via2 $X($n) $oy }

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797455420
+timestamp 1797492095
 << checkpaint >>
 rect -2000 -2252 12752 5948
 << psubdiff >>
@@ -35,14 +35,13 @@ rect 9966 2925 10566 2950
 rect 9966 2715 10161 2925
 rect 10371 2715 10566 2925
 rect 9966 2650 10566 2715
-rect 2166 2300 2250 2302
 rect 296 2062 380 2072
 rect 296 1060 306 2062
 rect 370 1060 380 2062
 rect 788 1886 1048 2300
-rect 2096 2290 2356 2300
-rect 2096 2230 2178 2290
-rect 2238 2230 2356 2290
+rect 2096 2282 2356 2300
+rect 2096 2158 2146 2282
+rect 2270 2158 2356 2282
 rect 1456 2062 1540 2072
 rect 718 1878 1238 1886
 rect 718 1754 856 1878
@@ -61,7 +60,7 @@ rect 1456 252 1540 1060
 rect 1604 2062 1688 2072
 rect 1604 1060 1614 2062
 rect 1678 1060 1688 2062
-rect 2096 1886 2356 2230
+rect 2096 1886 2356 2158
 rect 2764 2062 2848 2072
 rect 1906 1878 2426 1886
 rect 1906 1754 2164 1878
@@ -177,7 +176,7 @@ rect 10656 62 10752 132
 rect 0 -252 10752 62
 << via1 >>
 rect 10161 2715 10371 2925
-rect 2178 2230 2238 2290
+rect 2146 2158 2270 2282
 rect 856 1754 980 1878
 rect 1218 1208 1278 1268
 rect 2164 1754 2288 1878
@@ -193,15 +192,17 @@ rect 7746 1208 7806 1268
 rect 8846 1695 9056 1905
 rect 8901 622 9001 722
 << metal2 >>
-rect 2166 2290 2250 2302
-rect 3118 2290 3182 2292
-rect 2166 2230 2178 2290
-rect 2238 2280 3182 2290
-rect 2238 2240 3130 2280
-rect 3170 2240 3182 2280
-rect 2238 2230 3182 2240
-rect 2166 2218 2250 2230
-rect 3118 2228 3182 2230
+rect 2134 2282 2282 2294
+rect 2134 2158 2146 2282
+rect 2270 2250 2282 2282
+rect 3076 2282 3224 2294
+rect 3076 2250 3088 2282
+rect 2270 2190 3088 2250
+rect 2270 2158 2282 2190
+rect 2134 2146 2282 2158
+rect 3076 2158 3088 2190
+rect 3212 2158 3224 2282
+rect 3076 2146 3224 2158
 rect 844 1886 992 1890
 rect 2152 1886 2300 1890
 rect 844 1878 2300 1886
@@ -232,9 +233,9 @@ rect 3460 1746 4916 1754
 rect 3460 1742 3608 1746
 rect 4768 1742 4916 1746
 rect 3417 1571 3651 1583
-rect 3118 1378 3182 1390
-rect 3118 1338 3130 1378
-rect 3170 1338 3182 1378
+rect 3076 1460 3224 1472
+rect 3076 1336 3088 1460
+rect 3212 1336 3224 1460
 rect 3417 1361 3429 1571
 rect 3639 1361 3651 1571
 rect 3417 1349 3651 1361
@@ -242,8 +243,7 @@ rect 4725 1571 4959 1583
 rect 4725 1361 4737 1571
 rect 4947 1361 4959 1571
 rect 4725 1349 4959 1361
-rect 3118 1326 3182 1338
-rect 3120 1280 3180 1326
+rect 3076 1324 3224 1336
 rect 1206 1268 1290 1280
 rect 1206 1208 1218 1268
 rect 1278 1208 1290 1268
@@ -252,7 +252,7 @@ rect 2568 1268 2652 1280
 rect 2568 1208 2580 1268
 rect 2640 1208 2652 1268
 rect 2568 1196 2652 1208
-rect 3108 1268 3192 1280
+rect 3108 1268 3192 1324
 rect 3108 1208 3120 1268
 rect 3180 1208 3192 1268
 rect 3108 1196 3192 1208
@@ -299,10 +299,10 @@ rect 9001 622 9091 722
 rect 9191 622 9203 722
 rect 8889 610 9203 622
 << via2 >>
-rect 3130 2240 3170 2280
+rect 3088 2158 3212 2282
 rect 813 1361 1023 1571
 rect 2121 1361 2331 1571
-rect 3130 1338 3170 1378
+rect 3088 1336 3212 1460
 rect 3429 1361 3639 1571
 rect 4737 1361 4947 1571
 rect 6045 1905 6255 2095
@@ -314,10 +314,10 @@ rect 8846 1905 9056 2095
 rect 8846 1885 9056 1905
 rect 9091 622 9191 722
 << metal3 >>
-rect 3118 2280 3182 2292
-rect 3118 2240 3130 2280
-rect 3170 2240 3182 2280
-rect 3118 2228 3182 2240
+rect 3076 2282 3224 2294
+rect 3076 2158 3088 2282
+rect 3212 2158 3224 2282
+rect 3076 2146 3224 2158
 rect 788 1571 1048 1596
 rect 788 1361 813 1571
 rect 1023 1361 1048 1571
@@ -325,7 +325,7 @@ rect 788 1205 1048 1361
 rect 2109 1571 2343 1583
 rect 2109 1361 2121 1571
 rect 2331 1361 2343 1571
-rect 3120 1390 3180 2228
+rect 3120 1472 3180 2146
 rect 6033 2095 6267 2107
 rect 6033 1885 6045 2095
 rect 6255 1885 6267 2095
@@ -340,16 +340,16 @@ rect 9056 1885 9081 2095
 rect 8821 1596 9081 1885
 rect 3417 1571 3651 1583
 rect 2109 1349 2343 1361
-rect 3118 1378 3182 1390
-rect 3118 1338 3130 1378
-rect 3170 1338 3182 1378
+rect 3076 1460 3224 1472
+rect 3076 1336 3088 1460
+rect 3212 1336 3224 1460
 rect 3417 1361 3429 1571
 rect 3639 1361 3651 1571
 rect 3417 1349 3651 1361
 rect 4712 1571 4972 1596
 rect 4712 1361 4737 1571
 rect 4947 1361 4972 1571
-rect 3118 1326 3182 1338
+rect 3076 1324 3224 1336
 rect 788 995 813 1205
 rect 1023 995 1048 1205
 rect 788 970 1048 995
