@@ -109,7 +109,7 @@ $(B)/idx_div2/see/all_typ.ok: $(B)/idx_div2/pass.ok $(B)/idx_div2/ext.ok tcl/see
 	tclsh tcl/see.tcl all idx_div2 && touch $@
 
 # ATTR: where the divider's time goes (tcl/divider.tcl attr)
-ATTR := cells idx_div2 idx_latch idx_ef idx_bias
+ATTR := cells rshort idx_div2 idx_latch idx_ef idx_bias
 DIV := $(foreach c,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(c)_$(v).ok $(B)/idx_div2/div/figures_$(c)_$(v).ok)) \
        $(foreach g,$(ATTR),$(B)/idx_div2/div/attr_$(g).ok) \
        $(B)/sg13g2_dfrbp_1/typ.ok $(B)/sg13g2_dfrbp_1/slow.ok
@@ -118,8 +118,8 @@ DIV := $(foreach c,typ slow,$(foreach v,ext sch,$(B)/idx_div2/div/toggle_$(c)_$(
 # rate and mark twice its self-oscillation frequency
 SENSCELLS := idx_div2 idx_div2_row
 # the commit whose README figures the changes block compares with (the
-# library before the divider's electrical checks of issue 16)
-BASELINE := 7f41574
+# library on Magic's own RC netlist, before tcl/rcx.tcl: issue 17)
+BASELINE := b76fdba
 # (one target a divider: a change to one reruns its curves only)
 SENS := $(foreach c,$(SENSCELLS),$(B)/sens/$(c).ok)
 sens: $(SENS)
@@ -131,6 +131,7 @@ reports: views $(DIV) $(SEE) compare $(SENS)
 	tclsh tcl/liblef.tcl $(CELLS)
 	tclsh tcl/report.tcl $(CELLS)
 	tclsh tcl/divtable.tcl idx_div2
+	tclsh tcl/rcx.tcl report $(CELLS)
 	tclsh tests/sta.tcl --report
 	tclsh tcl/sens.tcl report $(SENSCELLS)
 	tclsh tcl/notyetmet.tcl write
@@ -197,7 +198,8 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/vce_damage.ok $(B)/tests/steady_damage.ok $(B)/tests/sens_lock.ok \
           $(B)/tests/sizechange_lvs.ok $(B)/tests/sizechange_rerun.ok $(B)/tests/sizechange_untracked.ok \
           $(B)/tests/sizechange_rerundamage.ok $(B)/tests/sizechange_readguard.ok $(B)/tests/tree_damage.ok \
-          $(foreach t,pins ctotal paths ckq,$(B)/tests/rcx_$(t).ok $(B)/tests/rcx_$(t)_damage.ok) $(B)/tests/rcx_cut.ok
+          $(foreach t,pins ctotal paths ckq,$(B)/tests/rcx_$(t).ok $(B)/tests/rcx_$(t)_damage.ok) $(B)/tests/rcx_cut.ok \
+          $(B)/tests/rcx_report.ok $(B)/tests/rcx_report_damage.ok
 # after every check: the not-yet-met file against the brief, the map
 # (tests/brief.tsv) and what passed in this run, then its damaged copies
 NYM := $(B)/tests/notyetmet.ok $(B)/tests/notyetmet_damage.ok
@@ -253,6 +255,11 @@ $(B)/tests/rcx_pins.ok $(B)/tests/rcx_ctotal.ok: $(foreach c,$(CELLS),$(B)/$(c)/
 $(B)/tests/rcx_paths.ok $(B)/tests/rcx_ckq.ok $(B)/tests/rcx_cut.ok: $(B)/idx_latch/ext.ok $(B)/idx_div2/ext.ok $(RCX_DEPS)
 	@mkdir -p $(@D)
 	tclsh tests/rcx.tcl $(patsubst rcx_%.ok,%,$(@F)) && touch $@
+# the committed reports/rcx.md and README block as this build gives them
+# (read as committed: never a prerequisite)
+$(B)/tests/rcx_report.ok $(B)/tests/rcx_report_damage.ok: $(foreach c,$(CELLS),$(B)/$(c)/ext.ok) $(RCX_DEPS)
+	@mkdir -p $(@D)
+	tclsh tcl/rcx.tcl $(if $(findstring damage,$(@F)),damage,check) $(CELLS) && touch $@
 $(B)/tests/rcx_%_damage.ok: $(B)/idx_latch/ext.ok $(B)/idx_div2/ext.ok $(RCX_DEPS)
 	@mkdir -p $(@D)
 	tclsh tests/rcx.tcl $* --damage && touch $@

@@ -476,7 +476,8 @@ proc idx::div::owner {cell of a b} {
 # attr CELL GROUP [SCALE] [CORNER]: where the time goes. The maximum toggle
 # rate (the RC-extracted netlist, CORNER typ unless named) with the
 # capacitors of one group of cells scaled by SCALE (0 unless named):
-# GROUP is a cell of the divider's hierarchy or "cells" (every capacitor).
+# GROUP is a cell of the divider's hierarchy or "cells" (every capacitor);
+# GROUP rshort: the resistors shorted instead, every capacitor kept.
 # The RC netlist is flat: a capacitor belongs to the cell whose instance
 # names its node (M/Q.n4: the latch M; a node of no instance: CELL itself,
 # the routing between its cells); one between two cells' nodes, or a node
@@ -494,27 +495,36 @@ proc idx::div::attr {cell group {scale ""} {corner ""}} {
     if {$corner ni {typ slow fast}} { idx::die "attr $cell: corner=$corner unknown (allowed: typ slow fast)" }
     set d [idx::bdir $cell div]
     set mine [concat $cell [idx::all_uses $cell]]
-    if {$group eq "cells"} {
+    if {$group in {cells rshort}} {
         set zero {}
     } elseif {$group in $mine} {
         set zero [list $group]
     } else {
-        idx::die "attr $cell: group '$group' unknown (allowed: cells [join $mine])"
-    }
-    set out {}
-    set n 0
-    set of [owners $cell]
-    foreach line [split [idx::slurp [file join [idx::bdir $cell] $cell.rc.spice]] \n] {
-        if {[regexp {^(C\S*\s+(\S+)\s+(\S+))\s+(\S+)$} $line -> head a b v] && ($group eq "cells" || [owner $cell $of $a $b] in $zero)} {
-            set line "$head [scaled $v $scale]"
-            incr n
-        }
-        lappend out $line
+        idx::die "attr $cell: group '$group' unknown (allowed: cells rshort [join $mine])"
     }
     set nl [file join $d attr_$tag.spice]
-    idx::spit $nl.tmp "[join $out \n]\n"
-    file rename -force $nl.tmp $nl
-    set f [bisect "attr $cell $group ($n capacitors x $scale, $corner)" 10 200 1 [list apply {{d cell nl tag corner f} {
+    set src [file join [idx::bdir $cell] $cell.rc.spice]
+    if {$group eq "rshort"} {
+        # the resistors shorted, every capacitor kept
+        set rc [idx::rcx::netlist $src $cell]
+        idx::rcx::emit [idx::rcx::shorted $rc] $cell $nl "$cell.rc.spice, resistors shorted"
+        set what "[llength [dict get $rc rs]] resistors shorted"
+    } else {
+        set out {}
+        set n 0
+        set of [owners $cell]
+        foreach line [split [idx::slurp $src] \n] {
+            if {[regexp {^(C\S*\s+(\S+)\s+(\S+))\s+(\S+)$} $line -> head a b v] && ($group eq "cells" || [owner $cell $of $a $b] in $zero)} {
+                set line "$head [scaled $v $scale]"
+                incr n
+            }
+            lappend out $line
+        }
+        idx::spit $nl.tmp "[join $out \n]\n"
+        file rename -force $nl.tmp $nl
+        set what "$n capacitors x $scale"
+    }
+    set f [bisect "attr $cell $group ($what, $corner)" 10 200 1 [list apply {{d cell nl tag corner f} {
         idx::div::divides [idx::div::tran $d at_$tag $corner $nl $cell $f] $f
     }} $d $cell $nl $tag $corner]]
     lassign [proofs $cell $corner $nl $f 1 10 attr_$tag] f pr

@@ -61,11 +61,12 @@ proc gain {a fx} { if {$a eq "-" || $fx eq "-"} { return "-" }; return [format %
 set t4 [list "| extracted capacitance removed | max toggle, typ (GHz) | gain (GHz) |" "|---|---|---|" "| none (the RC-extracted divider) | $fx | - |"]
 foreach {grp what} [list idx_latch "the two latches' own wiring (idx_latch)" $cell "the routing between the cells ($cell)" \
         idx_ef "the output followers' wiring (idx_ef)" idx_bias "the bias cell's wiring (idx_bias)" \
-        cells "every capacitor of the netlist (its resistors kept)"] {
+        cells "every capacitor of the netlist (its resistors kept)" \
+        rshort "none, the resistors shorted instead (the wires' resistance)"] {
     set v [g $r fmax_attr_$grp]
     lappend t4 "| $what | $v | [gain $v $fx] |"
 }
-lappend t4 "| all, and the device cells' too (the schematic) | [g $r fmax_typ_sch] | [gain [g $r fmax_typ_sch] $fx] |"
+lappend t4 "| every capacitor and resistor the layout adds (the schematic) | [g $r fmax_typ_sch] | [gain [g $r fmax_typ_sch] $fx] |"
 set lim [format %.2f [expr {[idx::p bvceo] - [idx::p vce_margin]}]]
 set stim "Clock: a sine on CK and its complement on CKN, common mode VCC - [idx::ck_off $cell] V, [idx::p ck_amp] V on each ([expr {round(2000 * [idx::p ck_amp])}] mV differential peak), started in a logic state; 20 fF on each output."
 set tg {}

@@ -66,6 +66,12 @@ proc idx::nym::map {{f ""}} {
     return $out
 }
 
+# fmax_limits CORNER: what holds idx_div2's maximum toggle rate under its
+# target (reports/divider.md measures it part by part: tcl/divider.tcl attr)
+proc idx::nym::fmax_limits {corner} {
+    return "open: the wiring the layout adds, its resistance and its capacitance (reports/divider.md, where the time goes: the rate with each part removed); no issue cuts it further yet"
+}
+
 # figures -> the figure rows this build measures: {id figure target
 # measured corner owner}; ids -> every figure id the list can hold.
 proc idx::nym::figure_ids {} {
@@ -95,7 +101,7 @@ proc idx::nym::figures {} {
         set v [dict get [string trim [idx::slurp $f]] fmax_${corner}_ext]
         if {$v < $t} {
             lappend rows [list fig.fmax.$corner "idx_div2 maximum toggle rate (steady state, sine of the nominal amplitude)" ">= $t GHz" "$v GHz" \
-                "$corner, RC-extracted (\`make build/idx_div2/div/toggle_${corner}_ext.ok\`)" "issue 17: the RC netlist is being redone; the layout's own wiring costs most (README: where the time goes)"]
+                "$corner, RC-extracted (\`make build/idx_div2/div/toggle_${corner}_ext.ok\`)" [fmax_limits $corner]]
         }
     }
     return $rows

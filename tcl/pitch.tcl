@@ -45,11 +45,11 @@ namespace eval idx {
         rc_ctol     0.02 \
         rc_ckq_min  3 \
         rc_paths    {
-            idx_latch Q PQ2/C 3 9 "Q pin to the pass pair's collector"
-            idx_latch BIAS TQ/B 15 35 "BIAS pin to the tail's base"
-            idx_latch QN RL2/R2 15 45 "QN pin to a load over the Metal3 bridge"
-            idx_div2 CK S/CQ2/B 30 90 "CK pin to the slave's clock base"
-            idx_div2 S/Q M/PQ2/B 30 90 "slave Q to the master's DN base"
+            idx_latch Q PQ2/C 4 8 "Q pin to the pass pair's collector"
+            idx_latch BIAS TQ/B 16 32 "BIAS pin to the tail's base"
+            idx_latch QN RL2/R2 7 14 "QN pin to a load over the Metal3 bridge"
+            idx_div2 CK S/CQ2/B 25 50 "CK pin to the slave's clock base"
+            idx_div2 S/Q M/PQ2/B 19 39 "slave Q to the master's DN base"
         } \
     ]
     # row_h = 44 x 0.42: the bias track and the npn13G2 guard ring (6.71 tall
@@ -138,8 +138,10 @@ namespace eval idx {
     #   same netlist with its resistors shorted; rc_paths: the resistance
     #   (ohm, lo..hi) between two nodes of a cell's netlist (a pin or a
     #   device terminal INST/PIN, the path to the node its network gives
-    #   it), a range wide enough for a layout change and narrow enough to
-    #   catch a missing network (0) or a lost via array (several times).
+    #   it), about 0.7 to 1.4 times the value drawn: a missing network (0)
+    #   fails, and so does a via array lost to a single cut (idx_latch Q
+    #   to PQ2/C with one of four via1 cuts: tests/rcx.tcl cut; the bridge
+    #   and the divider's paths read 2 to 2.5 times more on single cuts).
     namespace export pitch
 }
 

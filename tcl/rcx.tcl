@@ -129,6 +129,8 @@ proc idx::rcx::resext {file} {
     if {![file exists $file]} { return [dict create nodes $nodes edges $edges kills $kills at $at] }
     foreach l [split [idx::slurp $file] \n] {
         if {[regexp {^rnode "([^"]+)" \S+ (\S+) (-?\d+) (-?\d+)} $l -> n c x y]} {
+            # (to 0.1 aF: Magic's last digit moves between two runs)
+            set c [expr {round($c * 10) / 10.0}]
             dict set nodes $n [expr {([dict exists $nodes $n] ? [dict get $nodes $n] : 0.0) + $c}]
             dict set at "$x $y" $n
         } elseif {[regexp {^resist "([^"]+)" "([^"]+)" (\S+)} $l -> a b r]} {
@@ -202,7 +204,6 @@ proc idx::rcx::walk {subs cell path dir} {
     set s [dict get $subs $cell]
     set local [expr {$path eq "" ? "" : "$path/"}]
     set container [expr {![llength [dict get $s devs]]}]
-    set rnodes [dict create]
     if {$container} {
         set r [resext [file join $dir $cell.res.ext]]
         # the networks of this .res.ext, one a net (a local union-find)
@@ -241,7 +242,6 @@ proc idx::rcx::walk {subs cell path dir} {
             set f $local$n
             find $f
             set covered($f) 1
-            dict set rnodes $n 1
             set weight($f) [expr {([info exists weight($f)] ? $weight($f) : 0.0) + max($c, 0.0)}]
         }
         foreach e [dict get $r edges] {
@@ -587,4 +587,110 @@ proc idx::rcx::pin_nodes {d} {
     }
     dict for {k v} $out { dict set out $k [lsort -unique $v] }
     return $out
+}
+
+# ckq D DIR -> {rc shorted}: idx_latch's CK->Q delay (ps, typ) on the
+# netlist D and on D with its resistors shorted, as the latch bench drives
+# it (idx::latch_drive) at a 0.1 ps maximum step; decks in DIR.
+proc idx::rcx::ckq {d dir} {
+    set rc [file join $dir rc.spice]; set sh [file join $dir shorted.spice]
+    emit $d idx_latch $rc "idx_latch, RC"
+    emit [shorted $d] idx_latch $sh "idx_latch, resistors shorted"
+    set deck {
+.control
+tran 0.1p 300p 0 0.1p
+let dq = v(q) - v(qn)
+let dck = v(ck) - v(ckn)
+meas tran tck when dck=0 rise=1
+meas tran tq when dq=0 fall=1
+let tcq = (tq - tck) * 1e12
+echo tcq = $&tcq
+.endc
+}
+    set runs {}
+    foreach n {rc shorted} f [list $rc $sh] { lappend runs [list $n typ [string cat ".include $f\n" [idx::latch_drive idx_latch] $deck]] }
+    set out {}
+    foreach m [idx::spice_par $dir $runs] {
+        if {![dict exists $m tcq]} { idx::die "rcx ckq: no CK->Q figure (Q never switched?): $dir" }
+        lappend out [dict get $m tcq]
+    }
+    return $out
+}
+
+# report_text CELLS -> {md block}: reports/rcx.md and README's rcx block
+# from this build's RC netlists: per cell the counts and the capacitance
+# against the C-only run, the stated paths, the latch's CK->Q with and
+# without its resistors.
+proc idx::rcx::report_text {cells {dir ""}} {
+    if {$dir eq ""} { set dir [idx::bdir idx_latch rcx] }
+    set rows [list "| cell | devices | resistors | capacitors | nets | capacitance (fF) | C-only run (fF) |" "|---|---|---|---|---|---|---|"]
+    foreach c $cells {
+        set b [idx::bdir $c]
+        set d [netlist $b/$c.rc.spice $c]
+        set cs 0.0
+        foreach x [dict get $d cs] { set cs [expr {$cs + [lindex $x 2]}] }
+        set c0 0.0
+        foreach l [idx::spice_lines $b/$c.conly.spice] {
+            if {[regexp -nocase {^C\S*\s+\S+\s+\S+\s+(\S+)} $l -> v]} { set c0 [expr {$c0 + [farads $v]}] }
+        }
+        set nn [llength [lsort -unique [dict values [nets $d]]]]
+        lappend rows [format "| %s | %d | %d | %d | %d | %.2f | %.2f |" $c [llength [dict get $d devs]] [llength [dict get $d rs]] [llength [dict get $d cs]] $nn [expr {$cs * 1e15}] [expr {$c0 * 1e15}]]
+    }
+    set pr [list "| cell | path | from | to | resistance (ohm) | stated range (ohm) |" "|---|---|---|---|---|---|"]
+    set nl [dict create]
+    foreach {c a b lo hi what} [idx::p rc_paths] {
+        if {![dict exists $nl $c]} { dict set nl $c [netlist [file join [idx::bdir $c] $c.rc.spice] $c] }
+        lappend pr [format "| %s | %s | %s | %s | %.1f | %g..%g |" $c $what $a $b [rpath [dict get $nl $c] $a $b] $lo $hi]
+    }
+    lassign [ckq [netlist [file join [idx::bdir idx_latch] idx_latch.rc.spice] idx_latch] $dir] t1 t2
+    set ck [format "idx_latch CK->Q, typ, VCC %g V, 10 fF (the latch bench's circuit, 0.1 ps maximum step): %.2f ps on the RC netlist, %.2f ps with its resistors shorted (%+.1f %%; \`tclsh tests/rcx.tcl ckq\` requires at least +%g %%)." \
+        [idx::p vcc] $t1 $t2 [expr {100.0 * ($t1 - $t2) / $t2}] [idx::p rc_ckq_min]]
+    set blk "Written by \`make\` (\`tclsh tcl/rcx.tcl report\`) from this build's netlists, build/CELL/CELL.rc.spice (tcl/rcx.tcl says how each is made).\n\n[join $rows \n]\n\nResistance between two nodes (a pin, or a device terminal INST/PIN), every resistor of the net in the path (nodal analysis; tcl/pitch.tcl rc_paths states the ranges \`tclsh tests/rcx.tcl paths\` holds):\n\n[join $pr \n]\n\n$ck\n"
+    return [list "# RC-extracted netlists\n\n$blk" $blk]
+}
+
+# report CELLS: write them. same MD README BLK -> 1 when the committed
+# report MD and README text README hold what this build gives (BLK).
+proc idx::rcx::report {cells} {
+    lassign [report_text $cells] md blk
+    idx::spit [file join $idx::root reports rcx.md] $md
+    idx::readme_block rcx $blk
+}
+proc idx::rcx::same {md readme want} {
+    lassign $want wmd wblk
+    if {$md ne $wmd} { return 0 }
+    return [expr {[regexp {<!-- rcx:begin -->\n(.*?)<!-- rcx:end -->} $readme -> cur] && $cur eq $wblk}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]] && ![info exists ::idx_rcx_main]} {
+    set ::idx_rcx_main 1
+    set ::idx_library 1
+    source [file join [file dirname [info script]] flow.tcl]
+    set args [lassign $argv what]
+    set f [file join $idx::root reports rcx.md]
+    set rm [file join $idx::root README.md]
+    switch -- $what {
+        report { idx::rcx::report $args; idx::say "rcx report: reports/rcx.md and README's rcx block written" }
+        check {
+            # the committed report and README block as this build gives them
+            set want [idx::rcx::report_text $args [idx::bdir tests rcx check]]
+            if {![file exists $f] || ![idx::rcx::same [idx::slurp $f] [idx::slurp $rm] $want]} {
+                idx::die "rcx check: reports/rcx.md or README's rcx block is not what this build gives (run make)"
+            }
+            idx::say "rcx check: reports/rcx.md and README's rcx block equal this build's"
+        }
+        damage {
+            # a copy of the committed report with its first path
+            # resistance one unit off in its last digit must be refused
+            set want [idx::rcx::report_text $args [idx::bdir tests rcx damage]]
+            set md [idx::slurp $f]
+            if {![regexp -indices {\| (\d+\.\d) \| \d} $md -> ix]} { idx::die "rcx damage: no path resistance in reports/rcx.md" }
+            lassign $ix i j
+            set v [string range $md $i $j]
+            set md2 [string replace $md $i $j [format %.1f [expr {$v + 0.1}]]]
+            if {[idx::rcx::same $md2 [idx::slurp $rm] $want]} { idx::die "rcx damage: NOT caught: reports/rcx.md with $v ohm read as [format %.1f [expr {$v + 0.1}]] passed" }
+            idx::say "rcx damage: caught: reports/rcx.md with a path's $v ohm read as [format %.1f [expr {$v + 0.1}]] is refused"
+        }
+        default { idx::die "usage: tclsh tcl/rcx.tcl report|check|damage CELL..." }
+    }
 }

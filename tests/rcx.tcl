@@ -164,31 +164,11 @@ proc idx::rct::paths {{damage 0}} {
     if {$fail} { idx::die "rcx paths: $fail paths out of range" }
 }
 
-# ckq: the latch's clock-to-output delay on a netlist (typ), as its bench
-# drives it (idx::latch_drive), at a 0.1 ps maximum step
-proc idx::rct::ckq_deck {nl} {
-    return [string cat ".include $nl\n" [idx::latch_drive idx_latch] {
-.control
-tran 0.1p 300p 0 0.1p
-let dq = v(q) - v(qn)
-let dck = v(ck) - v(ckn)
-meas tran tck when dck=0 rise=1
-meas tran tq when dq=0 fall=1
-let tcq = (tq - tck) * 1e12
-echo tcq = $&tcq
-.endc
-}]
-}
 proc idx::rct::ckq {{damage 0}} {
     set dir [idx::bdir tests rcx [expr {$damage ? "ckq_damage" : "ckq"}]]
     set d [idx::rcx::netlist [netlist idx_latch] idx_latch]
     if {$damage} { set d [rooted $d] }
-    set rc [file join $dir rc.spice]; set sh [file join $dir shorted.spice]
-    idx::rcx::emit $d idx_latch $rc "idx_latch RC[expr {$damage ? ", terminals on the roots" : ""}]"
-    idx::rcx::emit [idx::rcx::shorted $d] idx_latch $sh "idx_latch, resistors shorted"
-    lassign [idx::spice_par $dir [list [list rc typ [ckq_deck $rc]] [list shorted typ [ckq_deck $sh]]]] m1 m2
-    foreach m [list $m1 $m2] { if {![dict exists $m tcq]} { idx::die "rcx ckq: no CK->Q figure (Q never switched?): $dir" } }
-    set t1 [dict get $m1 tcq]; set t2 [dict get $m2 tcq]
+    lassign [idx::rcx::ckq $d $dir] t1 t2
     set pct [expr {100.0 * ($t1 - $t2) / $t2}]
     set ok [expr {$pct >= [idx::p rc_ckq_min]}]
     set line [format "idx_latch CK->Q typ %.3f ps on the RC netlist, %.3f ps with its resistors shorted (%+.1f %%, at least +%g %%)" $t1 $t2 $pct [idx::p rc_ckq_min]]
@@ -210,24 +190,32 @@ proc idx::rct::cut {} {
     set name rcx_cut
     dict set idx::copy_of $name idx_latch
     set d [idx::bdir tests rcx cut]
-    set m [file join $d mag]
-    file delete -force $m
-    file mkdir $m
+    set m [idx::bdir $name mag]
+    foreach f [glob -nocomplain -directory $m *.mag] { file delete $f }
     foreach f [glob -directory [idx::bdir idx_latch mag] *.mag] { file copy -force $f $m }
-    set f [file join $m idx_latch.mag]
-    set txt [idx::slurp $f]
-    set sec ""; set best ""; set lines [split $txt \n]
-    for {set i 0} {$i < [llength $lines]} {incr i} {
-        set l [lindex $lines $i]
+    # the rightmost 2 x 2 via1 array (0.62 um square) of idx_latch.mag
+    set sec ""; set best ""
+    foreach l [split [idx::slurp [file join $m idx_latch.mag]] \n] {
         if {[regexp {^<< (\S+) >>} $l -> sec]} continue
         if {$sec eq "via1" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $l -> x0 y0 x1 y1]
-            && $x1 - $x0 == 124 && $y1 - $y0 == 124 && ($best eq "" || $x0 > [lindex $best 1])} { set best [list $i $x0 $y0] }
+            && $x1 - $x0 == 124 && $y1 - $y0 == 124 && ($best eq "" || $x0 > [lindex $best 0])} { set best [list $x0 $y0] }
     }
     if {$best eq ""} { idx::die "rcx cut: no 2 x 2 via1 array in idx_latch.mag (the layout changed: update tests/rcx.tcl cut)" }
-    lassign $best i x0 y0
-    # one cut (0.30 um of via1, as the layout's single vias) in the middle
-    lset lines $i "rect [expr {$x0 + 32}] [expr {$y0 + 32}] [expr {$x0 + 92}] [expr {$y0 + 92}]"
-    idx::spit $f [join $lines \n]
+    # .mag units of 5 nm: the array's square back to Metal1 and Metal2, one
+    # 0.30 um via1 (the layout's single via) in its middle
+    lassign [lmap v $best { expr {$v * 0.005} }] x0 y0
+    idx::magic $name [file join $d cut.log] [string cat [idx::magic_paths $name] [format {
+        if {[catch {
+            load idx_latch
+            box values %1$.3fum %2$.3fum %3$.3fum %4$.3fum
+            erase via1
+            paint metal1
+            paint metal2
+            box values %5$.3fum %6$.3fum %7$.3fum %8$.3fum
+            paint via1
+            save idx_latch
+        } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
+    } $x0 $y0 [expr {$x0 + 0.62}] [expr {$y0 + 0.62}] [expr {$x0 + 0.16}] [expr {$y0 + 0.16}] [expr {$x0 + 0.46}] [expr {$y0 + 0.46}]]]
     idx::extract $name $m idx_latch $d
     set cut [idx::rcx::rpath [idx::rcx::netlist [file join $d idx_latch.rc.spice] idx_latch] Q PQ2/C]
     set ok [idx::rcx::rpath [idx::rcx::netlist [netlist idx_latch] idx_latch] Q PQ2/C]

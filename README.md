@@ -51,6 +51,7 @@ the cells' measured supply current.
 | `tcl/schematic.tcl` | fills the hand-written schematics' sizes in from `tcl/sizes.tcl` (build/CELL/CELL.sch.spice) and lists the sizes each cell reads (build/CELL/sizes.txt) |
 | `tcl/flow.tcl` | the tool chain: Magic batch, GDS out and fix-up, Magic and KLayout DRC, extraction, netgen and KLayout LVS, LEF, ngspice at a corner |
 | `tcl/layout.tcl` | drawing procs for Magic: rails, bias track, pins, device placement |
+| `tcl/rcx.tcl` | the RC netlist (build/CELL/CELL.rc.spice) from Magic's C-only run and `extresist`'s networks, its readers (nets, shorted twin, path resistance) and reports/rcx.md |
 | `cells/CELL/` | `layout.tcl` (Magic), `CELL.spice` (hand-written schematic: topology by hand, each size a name in braces from `tcl/sizes.tcl`, the cells it places called as subcircuits), `bench.tcl` (DC test), `mag/` (the .mag the script makes) |
 | `tech/` | the project's fixes to the kit's Magic set-up (patches) and to Magic's GDS (`gdsfix/`), the device XOR against the kit's PCells; see `tech/DEVICES.md` |
 | `block/` | the routed block: `idx_block.v` (netlist), `block.tcl` (OpenROAD), `merge.py` (KLayout DEF + GDS), `netlist.tcl` (netlist for LVS), `flow.tcl` (driver, report), `vias.lef` (four-cut vias), `block.mk` (make rules) |
@@ -77,8 +78,9 @@ emitter widths of parallel devices, as Magic extracts an Nx-emitter npn13G2,
 so netgen's copy of the schematic gives such a device we = Nx x 0.07 um) and
 the GDS passes the kit's `run_lvs.py --run_mode=deep` (verdict read from its
 printed `Comparison mode`, never its exit code; it compares Nx itself), the
-LEF is written, the DC test runs in ngspice on the RC-extracted netlist at
-typ and slow, and the committed `cells/CELL/mag/*.mag` and `lef/CELL.lef`
+LEF is written, the RC netlist the benches simulate (tcl/rcx.tcl, below)
+with its resistors shorted matches the schematic in netgen too, the DC test
+runs in ngspice on the RC-extracted netlist at typ and slow, and the committed `cells/CELL/mag/*.mag` and `lef/CELL.lef`
 equal the regenerated ones, each tracked by git. Then:
 
 | check | what must hold |
@@ -88,7 +90,13 @@ equal the regenerated ones, each tracked by git. Then:
 | `tests/pitch.tcl` | the rail current at the strap pitch, with the measured cell currents, stays in the Metal1 limit; README shows the current table |
 | `tests/damage.tcl drc` | a copy with a 0.10 um Metal1 gap must be reported by `run_drc.py` (M1.b) |
 | `tests/damage.tcl lvs` | a copy of the load pair with its only output contact erased must fail netgen and KLayout LVS |
-| `tests/damage.tcl swap`, `cut` | a latch with D and CK swapped, and a latch with its SP node cut, must each fail netgen and KLayout LVS; `control`: an undamaged copy through the same steps passes |
+| `tests/damage.tcl swap`, `cut` | a latch with D and CK swapped, and a latch with its SP node cut, must each fail netgen and KLayout LVS and the RC netlist's (resistors shorted); `control`: an undamaged copy through the same steps passes |
+| `tests/rcx.tcl pins` | in every cell's RC netlist, every net with terminals of two or more devices has them on more than one node of its resistor network (VCC and VEE, ideal, aside); `--damage`: idx_latch's with every terminal put back on its net's root node (the resistors dead ends, as Magic's own RC netlist) must fail |
+| `tests/rcx.tcl ctotal` | every cell's RC netlist holds the capacitance of Magic's C-only run of the same layout within `rc_ctol` (tcl/pitch.tcl); `--damage`: idx_latch's with each capacitor counted again on its net's root (Magic's own RC netlist counts it twice) must fail, and totals 0.1 % past the limit either way fail, 0.1 % inside pass |
+| `tests/rcx.tcl paths` | each path of `rc_paths` (tcl/pitch.tcl: pin to device terminal, idx_latch and idx_div2) has a resistance in its stated range; `--damage`: the root-pins netlist (0 ohm) and values 1 % past either end must fail |
+| `tests/rcx.tcl ckq` | idx_latch's CK->Q (typ) on its RC netlist is at least `rc_ckq_min` % slower than on the same netlist with its resistors shorted (resistance that changes nothing is not in series); `--damage`: the root-pins netlist must fail |
+| `tests/rcx.tcl cut` | a copy of idx_latch with one via1 cut for the four on PQ2's collector leg, re-extracted: Q pin to PQ2's collector must read more than intact and fall out of its stated range |
+| `tclsh tcl/rcx.tcl check` | reports/rcx.md and README's RC block (below) equal what this build's netlists give; `damage`: a copy with a path's resistance 0.1 ohm off must be refused |
 | `tests/nokit.tcl` | no library cell equals any cell of the kit's standard-cell or IO library on Activ, GatPoly and Metal1 (XOR); `--selftest` plants a copy of sg13g2_inv_1 and must be caught |
 | `block/flow.tcl run` | the block (three rows, sharing VCC and VEE rails) is placed and routed by OpenROAD from source (0 detailed-route violations), merged with the cells' GDS, `run_drc.py --no_density` 0 items, `run_lvs.py` deep PASS, BIAS only a special net, taps at every row end and at most tap_max apart, VCC/VEE straps every strap_pitch with no rail end beyond half a pitch, the whole step under 5 minutes |
 | `block/flow.tcl swap` | the block netlist with CK/CKN swapped at the slave latch's input must fail KLayout LVS |
@@ -168,6 +176,29 @@ collector's leg.
 
 `reports/cells.md` (written by `make`) lists each cell's size, DRC items, LVS
 verdicts and DC test figures at typ and slow from the RC-extracted netlist.
+
+## RC extraction
+
+Every figure labelled RC-extracted is measured on build/CELL/CELL.rc.spice,
+written by `tcl/rcx.tcl` from Magic's own results (`tclsh tcl/flow.tcl ext
+CELL`): the devices and the capacitance of Magic's C-only extraction, the
+wire and via resistance of `extresist`, one flat netlist in which every
+device terminal is a node of its net's resistor network. The capacitance of
+each net (the flat C-only run folds Magic's hierarchical corrections into
+one positive value a net pair) is spread over the net's nodes in proportion
+to the capacitance `extresist` gives them; the supplies are ideal (one node
+each, as a cell is characterised). Magic's own RC netlist (`ext2spice
+extresist on`, Magic 8.3.629) is not used: it puts every subcell terminal on
+its net's root node, so no resistor lies in series between devices, and it
+keeps each net's lumped capacitance beside its subnodes', counting it twice;
+nets that join subcells only get no network at all, so the flow puts a
+drive label on each of them first (in memory, never saved). The device cells
+keep their C-only netlist: the kit's npn13G2, rppd and rsil models already
+hold their contact resistance, and the rppd/rsil bulk keeps its port
+(../shared/notes/sg13g2-facts.md, "RC extraction", has what was measured).
+
+<!-- rcx:begin -->
+<!-- rcx:end -->
 
 ## The divide-by-2 (idx_div2)
 
@@ -652,8 +683,8 @@ Same text every time: ngspice gives the same digits for the same deck and
 netlist, but Magic wrote the parasitic R and C of a cell in the order of its
 hash tables (two extractions of idx_div2 differed in 235 lines), and that
 order moved a measured time in its 7th digit (one table entry 8.776 against
-8.777 ps). The RC netlist is now written in one order (`idx::rc_canon` in
-tcl/flow.tcl; 71 extractions of idx_div2 since gave the same file), and
+8.777 ps). The RC netlist is written in one order (`tcl/rcx.tcl` sorts its
+devices, resistors and capacitors and reads Magic's lines sorted), and
 the committed files equal those of a clean build. Once, before that change,
 one extraction printed a capacitance one unit apart in its last digit
 (1.90663 against 1.90662 fF on idx_div2's CK); it was not seen again in those 71, and `tests/libeq.tcl` would name any entry it moved.
@@ -701,8 +732,9 @@ npn13G2 is mirrored against its PCell (B and C swapped), floats its emitter in
 extraction and misses layers the kit's DRC and LVS need; Magic's rppd had no
 EXTBlock; bar contacts of rppd/rsil are lost when Magic reloads a saved cell
 (its MASKHINTS property is saved empty; `tcl/flow.tcl` restores it); Magic's
-`extresist` adds the resistor heads that the kit's models already include
-(removed in the RC netlist). Magic 8.3.629 itself: when a parent reads two
+`extresist` adds the resistor heads that the kit's models already include,
+and its RC netlist strands the resistors and counts capacitance twice (the
+RC netlist is written by tcl/rcx.tcl instead: RC extraction, above). Magic 8.3.629 itself: when a parent reads two
 files of one cell name from two folders, it takes them for one cell only if a
 `git rev-parse HEAD` check of its own says so, and otherwise renames one copy
 `NAME__0`. Under parallel load that check failed at random (CI: idx_latch_rd's
