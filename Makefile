@@ -176,6 +176,39 @@ $(B)/sg13g2_dfrbp_1/%.ok: tcl/dfrbp.tcl tcl/divider.tcl
 
 include block/block.mk
 
+# make kpex: klayout-pex (2.5D, RC) extracts idx_latch and idx_div2 from
+# their GDS in its own venv (build/kpex/venv: tech/kpex/requirements.txt,
+# a Python 3.12 from KPEX_PYTHON or PATH), and tcl/kpex.tcl measures its
+# netlist and build/CELL/CELL.rc.spice side by side into reports/kpex.md
+# (issue 17 item 6). Not part of make test or CI. A new rc.spice (ext.ok)
+# reruns the comparison.
+KPEX_CELLS := idx_latch idx_div2
+KPEX_TECH := $(B)/kpex/ihp-sg13g2_tech.pb.json
+KPEX_TOG := $(foreach k,typ slow,$(B)/idx_div2/div/toggle_$(k)_kpex.ok)
+.PHONY: kpex
+kpex: $(B)/kpex/compare.ok
+$(B)/kpex/venv.ok: tech/kpex/mkvenv.sh tech/kpex/requirements.txt
+	@mkdir -p $(@D)
+	sh tech/kpex/mkvenv.sh $(B)/kpex/venv tech/kpex/requirements.txt && touch $@
+# the tech JSON fixed on a copy (tech/kpex/techfix.py says why per change)
+$(KPEX_TECH): $(B)/kpex/venv.ok tech/kpex/techfix.py
+	$(B)/kpex/venv/bin/python tech/kpex/techfix.py $@
+# (the pins come in build/CELL/CELL.rc.spice's order, so a new rc.spice
+# reruns the extraction; the netlist is rewritten only when its text
+# changes, and only then reruns the toggle rates on it)
+define KPEX_RULES
+$(B)/$(1)/kpex.ok: $(B)/$(1)/gds.ok $(B)/$(1)/ext.ok $(B)/$(1)/$(1).sch.spice $(KPEX_TECH) tech/kpex/run_kpex.py tcl/kpex.tcl tcl/spiceflat.tcl
+	tclsh tcl/kpex.tcl extract $(1) && touch $$@
+$(B)/$(1)/$(1).kpex.spice: $(B)/$(1)/kpex.ok ;
+endef
+$(foreach c,$(KPEX_CELLS),$(eval $(call KPEX_RULES,$(c))))
+$(KPEX_TOG): $(B)/idx_div2/div/toggle_%_kpex.ok: $(B)/idx_div2/idx_div2.kpex.spice tcl/divider.tcl $(B)/idx_div2/idx_div2.sch.spice
+	@mkdir -p $(@D)
+	tclsh tcl/divider.tcl toggle idx_div2 $* kpex && touch $@
+$(B)/kpex/compare.ok: $(foreach c,$(KPEX_CELLS),$(B)/$(c)/kpex.ok $(B)/$(c)/$(c).kpex.spice $(B)/$(c)/ext.ok $(B)/$(c)/sizes.txt) $(KPEX_TOG) \
+                      $(foreach k,typ slow,$(B)/idx_div2/div/toggle_$(k)_ext.ok) tcl/kpex.tcl tcl/liberty.tcl tcl/spiceflat.tcl
+	tclsh tcl/kpex.tcl compare && touch $@
+
 # make test: rebuild from source, check every step, the committed .mag and
 # LEF, the device XOR, the abutment array, the pitch and the damaged copies.
 CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \

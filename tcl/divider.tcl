@@ -2,7 +2,7 @@
 # its hardened rivals): division check, maximum toggle rate by bisection
 # with its steady-state and no-hole proofs, self-oscillation, delay, power,
 # and the VCE check of every npn13G2 (static logic states and transients).
-#   tclsh tcl/divider.tcl toggle CELL CORNER VIEW [LO HI]  (VIEW: ext or sch; GHz)
+#   tclsh tcl/divider.tcl toggle CELL CORNER VIEW [LO HI]  (VIEW: ext, sch or kpex; GHz)
 #   tclsh tcl/divider.tcl vcecheck CELL [CK_OFF]
 #   tclsh tcl/divider.tcl figures CELL CORNER VIEW
 #   tclsh tcl/divider.tcl attr CELL GROUP [SCALE] [CORNER]  (where the time goes)
@@ -63,15 +63,17 @@ proc idx::div::xline {cell} {
 }
 
 # source CELL VIEW -> the netlist file of VIEW: ext (RC-extracted), sch (the
-# hand-written schematic) or the path of a netlist (a damaged copy's).
+# hand-written schematic), kpex (klayout-pex's, make kpex) or the path of a
+# netlist (a damaged copy's).
 proc idx::div::source_of {cell view} {
     if {[file exists $view]} { return [file normalize $view] }
     switch -- $view {
         ext { set f [file join [idx::bdir $cell] $cell.rc.spice] }
         sch { set f [idx::schematic $cell] }
-        default { idx::die "divider: view=$view unknown (allowed: ext, sch or a netlist file)" }
+        kpex { set f [file join [idx::bdir $cell] $cell.kpex.spice] }
+        default { idx::die "divider: view=$view unknown (allowed: ext, sch, kpex or a netlist file)" }
     }
-    if {![file exists $f]} { idx::die "divider $cell: $f missing: run 'make build/$cell/ext.ok'" }
+    if {![file exists $f]} { idx::die "divider $cell: $f missing: run 'make [expr {$view eq "kpex" ? "kpex" : "build/$cell/ext.ok"}]'" }
     return $f
 }
 
@@ -85,7 +87,7 @@ proc idx::div::netlist {cell view} {
     set key "$cell $src [file mtime $src]"
     if {[dict exists $flats $key]} { return [dict get $flats $key] }
     # a copy's flat netlist lands beside it (its own run folder)
-    if {$view in {ext sch}} {
+    if {$view in {ext sch kpex}} {
         set flat [file join [idx::bdir $cell div] $cell.$view.flat.spice]
     } else {
         set flat [file rootname $src].flat.spice
@@ -142,8 +144,14 @@ proc idx::div::npns {els} {
 # state is set as a divider sets it: the holding master regenerates the
 # kick to full swing.
 proc idx::div::kick {cell els way dur} {
+    # a follower's emitter is OUTP/OUTN itself or, in an RC netlist whose
+    # device terminals sit on the net's resistor network, a node joined to
+    # it through R elements
+    set nets [idx::rnets $els]
     set b [dict create]
-    foreach x [npns $els] { if {[lindex $x 3] in {OUTP OUTN}} { dict set b [lindex $x 3] [lindex $x 2] } }
+    foreach x [npns $els] {
+        foreach o {OUTP OUTN} { if {[idx::rnet $nets [lindex $x 3]] eq [idx::rnet $nets $o]} { dict set b $o [lindex $x 2] } }
+    }
     if {[dict size $b] != 2} { idx::die "divider $cell: no follower found on OUTP and OUTN (the state is set on their bases)" }
     set n [vnode $cell [dict get $b [expr {$way ? "OUTN" : "OUTP"}]]]
     return "IKICK [string range $n 2 end-1] 0 PWL(0 0 0.5p 1m [expr {$dur - 0.5e-12}] 1m $dur 0)"

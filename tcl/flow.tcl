@@ -817,8 +817,9 @@ proc idx::cores {} {
     return $n
 }
 
-# The netlist a bench simulates: the RC-extracted layout ("ext") or the
-# hand-written schematic ("sch"), wrapped so both present the same subckt.
+# The netlist a bench simulates: the RC-extracted layout ("ext"), the
+# hand-written schematic ("sch") or klayout-pex's RC extraction of the GDS
+# ("kpex", make kpex: the independent check), each with the same subckt.
 proc idx::dut {cell view} {
     set b [bdir $cell]
     switch -- $view {
@@ -828,7 +829,12 @@ proc idx::dut {cell view} {
             if {![file exists $f]} { die "bench $cell: $f missing: run the ext step" }
             return ".include $f"
         }
-        default { die "flow: view=$view unknown (allowed: sch ext)" }
+        kpex {
+            set f $b/$cell.kpex.spice
+            if {![file exists $f]} { die "bench $cell: $f missing: run make kpex" }
+            return ".include $f"
+        }
+        default { die "flow: view=$view unknown (allowed: sch ext kpex)" }
     }
 }
 

@@ -185,8 +185,9 @@ proc idx::lib::run {dir label runs} {
 
 # CK->Q/QN deck at CK transition TR (ps) and load LD (fF): CK high (D=0), low
 # at 300 ps (D rises at 450), high at 600 (Q rises, QN falls), low at 900
-# (D falls at 1050), high at 1200 (Q falls, QN rises).
-proc idx::lib::latch_deck {cell corner tr ld} {
+# (D falls at 1050), high at 1200 (Q falls, QN rises). VIEW: the netlist
+# (idx::dut; tcl/kpex.tcl runs the same deck on kpex).
+proc idx::lib::latch_deck {cell corner tr ld {view ext}} {
     variable swing
     set v [idx::p vcc]
     lassign [idx::ck_levels $cell $v] ckh ckl
@@ -196,7 +197,7 @@ proc idx::lib::latch_deck {cell corner tr ld} {
     set ckn [pwl $ckl [list 300 $ckh $r 600 $ckl $r 900 $ckh $r 1200 $ckl $r]]
     set d   [pwl $dl [list 450 $dh $rd 1050 $dl $rd]]
     set dn  [pwl $dh [list 450 $dl $rd 1050 $dh $rd]]
-    set body [string cat [idx::dut $cell ext] "\n" [inst $cell {VEE 0 BIAS vb}] "
+    set body [string cat [idx::dut $cell $view] "\n" [inst $cell {VEE 0 BIAS vb}] "
 V1 vcc 0 $v
 [bias vb]
 VD d 0 $d

@@ -73,6 +73,32 @@ proc idx::_flat {subs cell prefix map outvar} {
     }
 }
 
+# rnets ELEMENTS -> dict node -> its net's root node, for every node of an
+# R element: the nodes an RC netlist joins through its wire resistors are
+# one net (rnet NETS NODE: the root; a node on no R element is its own).
+proc idx::rnets {els} {
+    set p [dict create]
+    foreach e $els {
+        lassign $e name type nodes
+        if {$type ne "R"} continue
+        set ra [rfind p [lindex $nodes 0]]; set rb [rfind p [lindex $nodes 1]]
+        if {$ra ne $rb} { dict set p $ra $rb }
+    }
+    set out [dict create]
+    foreach n [dict keys $p] { dict set out $n [rfind p $n] }
+    return $out
+}
+proc idx::rfind {pv n} {
+    upvar $pv p
+    if {![dict exists $p $n]} { dict set p $n $n; return $n }
+    set r $n
+    while {[dict get $p $r] ne $r} { set r [dict get $p $r] }
+    # path compression: the next look-up of any node on the way is direct
+    while {$n ne $r} { set nx [dict get $p $n]; dict set p $n $r; set n $nx }
+    return $r
+}
+proc idx::rnet {nets n} { expr {[dict exists $nets $n] ? [dict get $nets $n] : $n} }
+
 # node_caps ELEMENTS: dict node -> total capacitance (fF) from C elements.
 proc idx::node_caps {els} {
     set c [dict create]

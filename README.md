@@ -693,6 +693,34 @@ Metal4 straps are offset so that no strap's via stack meets BIAS (pdngen
 once left a VCC strap out for that). We rely on the shared kit notes for: the
 core origin on a whole row (IFP-0028) and BIAS kept as a pdngen special net.
 
+## An independent RC extraction (`make kpex`)
+
+    KPEX_PYTHON=/path/to/python3.12 make kpex    # writes reports/kpex.md
+
+klayout-pex 0.6.12 (2.5D, RC mode), a declared verification tool, extracts
+idx_latch and idx_div2 from their GDS as a check of the RC netlists made by
+Magic (build/CELL/CELL.rc.spice); it is not part of `make test` or CI.
+It installs into its own venv, build/kpex/venv, from the pins in
+`tech/kpex/requirements.txt` (`tech/kpex/mkvenv.sh`; Python 3.12 only:
+`KPEX_PYTHON`, else `python3.12` on PATH, else one line saying so).
+`tech/kpex/techfix.py` writes a copy of klayout-pex's tech JSON naming the
+npn13G2 emitter window (EmWind 33/0), without which RC mode stops;
+`tech/kpex/run_kpex.py` runs it (its own LVS against the flat schematic
+first) on a GDS copy without the subcells' labels, which would become extra
+pins; `tcl/kpex.tcl` makes its netlist build/CELL/CELL.kpex.spice: the
+rc.spice's subcircuit and pin order, no `$` in a name (a comment to
+ngspice), the rppd/rsil contact heads not counted twice (the kit's models
+include them), each resistor's bulk on its port. Every bench can run on it
+as the view `kpex` (`idx::dut`, `tclsh tcl/divider.tcl toggle idx_div2 typ
+kpex`). `make kpex` then measures both netlists in the same decks, typ and
+slow: idx_div2's maximum toggle rate, idx_latch's CK->Q (the Liberty deck at
+20 ps / 20 fF), capacitance in all and on the clock and output nets, and the
+series resistance of a few paths (pin to load end, collector, tail base, the
+divider's clock feeds and slave-to-master wires), and writes the table to
+reports/kpex.md. A changed rc.spice reruns the comparison. We rely on the
+shared kit notes for klayout-pex's needs here (Python 3.12, EmWind, the
+labels, `$`, the heads) and re-checked each.
+
 ## Kit defects we work around
 
 Found on this machine and listed in `tech/DEVICES.md` and
