@@ -100,8 +100,8 @@ lib/idivex_%_3p00V_27C.lib: $(foreach c,$(LIBCELLS),$(B)/$(c)/pass.ok $(B)/$(c)/
 verilog/idivex.v: $(LIBERTY) tcl/verilog.tcl
 	tclsh tcl/verilog.tcl
 
-# make see: critical charge per HBT of the divider core, the map of the
-# most sensitive one and the time-step check (tcl/see.tcl)
+# make see: critical charge per HBT of the divider core, each through the
+# time-step gate, and the map of the most sensitive one (tcl/see.tcl)
 SEE := $(B)/idx_div2/see/all_typ.ok
 see: $(SEE)
 $(B)/idx_div2/see/all_typ.ok: $(B)/idx_div2/pass.ok $(B)/idx_div2/ext.ok tcl/see.tcl tcl/divider.tcl
@@ -187,7 +187,7 @@ CHECKS := $(STAMPS) $(foreach c,$(CELLS),$(B)/$(c)/magcheck.ok) \
           $(B)/tests/verilog.ok $(B)/tests/sta.ok $(B)/tests/liblef.ok \
           $(B)/tests/libcheck.ok $(B)/tests/libcheck_damage.ok \
           $(B)/tests/libeq.ok $(B)/tests/libeq_damage.ok \
-          $(B)/tests/see_bad.ok $(B)/tests/see_proofs.ok \
+          $(B)/tests/see_bad.ok $(B)/tests/see_proofs.ok $(B)/tests/see_gate.ok $(B)/tests/see_gatereal.ok \
           $(B)/block/block.ok $(B)/tests/block_swap.ok $(B)/tests/block_gap.ok $(B)/tests/block_rules.ok \
           $(B)/tests/spacing.ok $(B)/tests/spacing_damage.ok $(B)/tests/damage_cspaths.ok \
           $(B)/tests/damage_rdcouple.ok $(B)/tests/damage_rdcut.ok $(B)/tests/damage_icmax.ok \
@@ -346,8 +346,10 @@ $(B)/tests/see_%.ok: $(B)/idx_div2/ext.ok tests/see.tcl tcl/see.tcl tcl/divider.
 	@mkdir -p $(@D)
 	tclsh tests/see.tcl $* && touch $@
 # the bad-input cases assert that no strike netlist appears in
-# build/idx_div2/see, where the proofs write theirs: not at the same time
-$(B)/tests/see_bad.ok: | $(B)/tests/see_proofs.ok
+# build/idx_div2/see, where the proofs and the time-step gate's ngspice
+# case write theirs (and share the strike-free run): one at a time
+$(B)/tests/see_gatereal.ok: | $(B)/tests/see_proofs.ok
+$(B)/tests/see_bad.ok: | $(B)/tests/see_gatereal.ok
 $(B)/tests/badinput.ok: $(foreach c,$(CELLS),$(B)/$(c)/layout.ok) tests/badinput.tcl $(LIBTCL) tcl/sizes.tcl
 	@mkdir -p $(@D)
 	tclsh tests/badinput.tcl && touch $@

@@ -58,7 +58,9 @@ proc idx::cmp::storage {cell} {
 }
 
 # qcrit CELL: every core HBT struck alone, and struck at its centre with
-# sharing at each reach; results in build/CELL/see/compare_typ.txt
+# sharing at each reach, each through the time-step gate (tcl/see.tcl
+# converge); results in build/CELL/see/compare_typ.txt: per HBT its charge
+# alone and at each reach, then the maximum time step (ps) of each
 proc idx::cmp::qcrit {cell} {
     variable reaches
     set o [idx::see::opts {}]
@@ -76,17 +78,19 @@ proc idx::cmp::qcrit {cell} {
         }
     }
     idx::say "compare $cell: [llength $devs] core HBTs, [expr {[llength $targets] / 2}] strikes"
-    lassign [idx::see::qcrit $cell $o $targets error] r n el
+    lassign [idx::see::converge $cell $o $targets error] r n el
     set lines {}
     foreach dv $devs {
         set t [string map {/ .} $dv]
         set l [list $dv [idx::see::fc [lindex [dict get $r $t error] 0]]]
+        set st [list [idx::see::ps [dict get $r $t step]]]
         foreach rr $reaches {
-            if {$dv ni $stor} { lappend l ""; continue }
+            if {$dv ni $stor} { lappend l ""; lappend st ""; continue }
             set k [expr {[dict exists $r $t@$rr] ? "$t@$rr" : $t}]
             lappend l [idx::see::fc [lindex [dict get $r $k error] 0]]
+            lappend st [idx::see::ps [dict get $r $k step]]
         }
-        lappend lines $l
+        lappend lines [concat $l $st]
     }
     idx::spit [file join [idx::bdir $cell see] compare_typ.txt] "[join $lines \n]\n"
     idx::spit [file join [idx::bdir $cell see] compare_typ.result] "runs $n\nseconds [format %.0f $el]\n"
@@ -134,7 +138,7 @@ proc idx::cmp::table {} {
         if {![file exists $f]} { idx::die "compare: $f missing (run make compare)" }
         set per {}
         foreach l [split [string trim [idx::slurp $f]] \n] { lappend per $l }
-        set worst [lindex [lsort -real -index 1 [lmap l $per { list [lindex $l 0] [num [lindex $l 1]] [lindex $l 1] }]] 0]
+        set worst [lindex [lsort -real -index 1 [lmap l $per { list [lindex $l 0] [num [lindex $l 1]] [lindex $l 1] [lindex $l 4] }]] 0]
         # the cell's worst with sharing at reach k: every HBT's shared
         # strike where there is one (the storage pairs), else its strike
         # alone
@@ -147,7 +151,7 @@ proc idx::cmp::table {} {
         lappend rows [list $cell $area $p \
             [expr {[dict exists $d fmax_typ_ext] ? [dict get $d fmax_typ_ext] : "-"}] \
             [expr {[dict exists $d fmax_slow_ext] ? [dict get $d fmax_slow_ext] : "-"}] \
-            [lindex $worst 0] [lindex $worst 2] [lindex $worst 1] $ws $sd $per]
+            [lindex $worst 0] [expr {[lindex $worst 3] in [list "" [idx::see::ps $::idx::see::tmax]] ? [lindex $worst 2] : "[lindex $worst 2] ([lindex $worst 3] ps step)"}] [lindex $worst 1] $ws $sd $per]
     }
     set md {}
     lappend md "| divider | topology | area (um2) | power typ (mW) | supply current (mA) | max toggle typ / slow (GHz) | storage pair spacing (um) | worst HBT | Qcrit worst HBT (fC) | area per fC (um2/fC) | Qcrit worst, sharing w = [join $reaches { / }] um (fC) | area per fC, sharing w = [join $reaches { / }] um |"
@@ -200,16 +204,25 @@ proc idx::cmp::table {} {
             lappend md [format "- %s: area x %.2f, power x %.2f, worst-HBT critical charge x %.2f, area per fC x %.2f" $cell [expr {$area / $ba}] [expr {$p / $bp}] [expr {$wqn / $bq}] [expr {($area / $wqn) / ($ba / $bq)}]]
         }
     }
+    # a figure taken at a finer step than the default says so
+    set s0 [idx::see::ps $::idx::see::tmax]
+    set at [list apply {{l k s0} {
+        set st [lindex $l [expr {$k + 4}]]
+        expr {$st eq "" || $st == $s0 ? [lindex $l [expr {$k + 1}]] : "[lindex $l [expr {$k + 1}]] ($st ps step)"}
+    }}]
     lappend md "" "Critical charge per HBT, struck alone (fC):" ""
     foreach r $rows {
         lassign $r cell - - - - - - - - - per
-        lappend md "- $cell: [join [lmap l $per { format "%s %s" [lindex $l 0] [lindex $l 1] }] {; }]"
+        lappend md "- $cell: [join [lmap l $per { format "%s %s" [lindex $l 0] [{*}$at $l 0 $s0] }] {; }]"
     }
     lappend md "" "With charge sharing, a strike at a storage-pair HBT (fC; w = [join $reaches { / }] um):" ""
     foreach r $rows {
         lassign $r cell - - - - - - - - - per
-        lappend md "- $cell: [join [lmap l $per { if {[lindex $l 2] eq ""} continue; format "%s %s / %s" [lindex $l 0] [lindex $l 2] [lindex $l 3] }] {; }]"
+        lappend md "- $cell: [join [lmap l $per { if {[lindex $l 2] eq ""} continue; format "%s %s / %s" [lindex $l 0] [{*}$at $l 1 $s0] [{*}$at $l 2 $s0] }] {; }]"
     }
+    set finer 0
+    foreach r $rows { foreach l [lindex $r 10] { foreach st [lrange $l 4 end] { if {$st ne "" && $st != $s0} { set finer 1 } } } }
+    lappend md "" "Time step: each critical charge above was found again at half its maximum time step and moved by under [format %g [expr {$::idx::see::dqmax * 100}]] % (tcl/see.tcl converge); [expr {$finer ? "the figures marked with a step needed a finer one than $s0 ps" : "all at $s0 ps"}]."
     return [join $md \n]
 }
 
@@ -219,7 +232,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         qcrit { idx::cdir [lindex $argv 1]; idx::cmp::qcrit [lindex $argv 1] }
         table {
             set t [idx::cmp::table]
-            set head "# The rivals compared\n\nWritten by `make compare` (tcl/compare.tcl) from the Magic RC-extracted layouts: typ corner (hbt_typ/res_typ/cap_typ), VCC 3.0 V, 20 fF on each output. Area from the LEF; power at a 20 GHz sine clock of the nominal amplitude about each divider's clock common mode (tcl/divider.tcl figures); maximum toggle by bisection in the steady state (tcl/divider.tcl toggle, typ and slow, sine). Critical charge: tcl/see.tcl at a 20 GHz sine clock, the four-terminal strike, smallest collector charge giving an error, worst over eight strike times, 2 % (reports/see_idx_div2.md states the classes). A redundant divider counts as in error only when both of its output pairs are. Storage pair spacing: emitter centre to emitter centre of the master's cross-coupled pair, measured in the layout by tcl/compare.tcl. Area per fC: area / worst-HBT critical charge.\n\n"
+            set head "# The rivals compared\n\nWritten by `make compare` (tcl/compare.tcl) from the Magic RC-extracted layouts: typ corner (hbt_typ/res_typ/cap_typ), VCC 3.0 V, 20 fF on each output. Area from the LEF; power at a 20 GHz sine clock of the nominal amplitude about each divider's clock common mode (tcl/divider.tcl figures); maximum toggle by bisection in the steady state (tcl/divider.tcl toggle, typ and slow, sine). Critical charge: tcl/see.tcl at a 20 GHz sine clock, the four-terminal strike, smallest collector charge giving an error, worst over eight strike times, [format %g [expr {$::idx::see::res * 100}]] %, each at a maximum time step whose halving moves it under [format %g [expr {$::idx::see::dqmax * 100}]] % (reports/see_idx_div2.md states the classes, the search and the step). A redundant divider counts as in error only when both of its output pairs are. Storage pair spacing: emitter centre to emitter centre of the master's cross-coupled pair, measured in the layout by tcl/compare.tcl. Area per fC: area / worst-HBT critical charge.\n\n"
             idx::spit [file join $idx::root reports compare.md] "$head$t\n"
             idx::readme_block compare "$t\n"
             idx::readme_block rivals [idx::cmp::checks]

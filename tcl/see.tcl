@@ -44,7 +44,13 @@ namespace eval idx::see {
     variable fclk 20e9
     variable qmin 1e-15
     variable qmax 10e-12
-    variable res 0.02
+    # bisection resolution: 0.5 %, so that two brackets compared by the
+    # time-step gate span at most about 1 % more than the charges' move
+    variable res 0.005
+    # scan charges a decade (qcrit): a ratio of 1.33, under the 1.5 of the
+    # flip band measured on a tail HBT (M/TQ, 3.7 to 5.6 pC at one strike
+    # time, ok above it)
+    variable perdec 8
     variable ntimes 8
     variable pre 3
     # periods observed after the strike: until the pulse has fallen below
@@ -55,6 +61,10 @@ namespace eval idx::see {
     variable tail 4
     variable vfrac 0.33
     variable tmax 2e-12
+    # the time-step gate (converge): halving the maximum step must move
+    # each critical charge by under `dqmax`, within `nhalf` halvings
+    variable dqmax 0.03
+    variable nhalf 3
     # bench nets of the divider ports; any other port (a second output pair
     # OUT2P/OUT2N of a redundant divider) gets a net of its own name
     variable nets {VCC vcc VEE 0 BIAS bias CK ck CKN ckn OUTP outp OUTN outn}
@@ -243,8 +253,8 @@ proc idx::see::is_flip {c} { expr {$c eq "flip"} }
 
 # opts ARGS -> dict of the options with defaults; bad values are one line.
 proc idx::see::opts {argl} {
-    variable fclk; variable tmax
-    set o [dict create corner typ mode four fclk $fclk tmax $tmax view ext q "" t 0]
+    variable fclk; variable tmax; variable nhalf
+    set o [dict create corner typ mode four fclk $fclk tmax $tmax view ext q "" t 0 halve $nhalf]
     set rest {}
     for {set i 0} {$i < [llength $argl]} {incr i} {
         set a [lindex $argl $i]
@@ -257,6 +267,10 @@ proc idx::see::opts {argl} {
     foreach {k lo hi} {fclk 10e9 50e9 tmax 0.05e-12 2e-12} {
         set v [dict get $o $k]
         if {![string is double -strict $v] || $v < $lo || $v > $hi} { idx::die "see: -$k $v out of range ($lo..$hi)" }
+    }
+    set h [dict get $o halve]
+    if {![string is integer -strict $h] || $h < 0 || $h > 6} {
+        idx::die "see: -halve $h out of range (time-step halvings the gate may take, 0..6; 0: no gate)"
     }
     set q [dict get $o q]
     if {$q ne "" && (![string is double -strict $q] || $q < 0 || $q > $::idx::see::qmax)} {
@@ -325,122 +339,238 @@ proc ::md5hex {s} {
 
 # qcrit CELL O TARGETS: for each target (TAG STRIKES), the smallest charge
 # that gives an error and the smallest that gives a flip, worst over the
-# strike times, by bisection on a log scale to `res`. All targets advance
+# strike times. The class need not grow with the charge (a tail HBT's
+# flips come in bands that move with the strike time, and a charge above
+# a band can be ok), so a bisection from mid-range can settle on the edge
+# of a higher band. The search: one charge a decade from qmin to qmax at
+# every strike time; from the last decade charge below the first error, a
+# scan upwards, `perdec` charges a decade, every strike time, until each
+# kind has failed; then bisection on a log scale to `res` between the last
+# clean and the first failing scan charge. A band that holds no scan
+# charge (narrower than one scan step, or below the decade of the first
+# error and between two decade charges) is not seen. All targets advance
 # together, one round of parallel runs at a time; a strike time whose lower
 # bound already exceeds the worst upper bound is dropped.
+# Returns {OUT RUNS SECONDS}; OUT: TAG -> KIND -> {Q J BRACKETS {LO Q}}, Q
+# the critical charge ("": none up to qmax, 0: below qmin), J its strike
+# time, BRACKETS every time's {lo hi}, {LO Q} the bracket of Q itself.
 proc idx::see::qcrit {cell o targets {kinds {error flip}}} {
-    variable qmin; variable qmax; variable res; variable done
+    variable qmin; variable qmax; variable res; variable done; variable perdec
     set t0 [clock milliseconds]
     set done 0
-    set seen0 [dict create]
     # the strike netlists first: an unknown HBT is an error before any run
     set nl [dict create]
     foreach {tag strikes} $targets { dict set nl $tag [netlist $cell $tag $strikes [dict get $o mode] [dict get $o view]] }
     set ref [reference $cell $o]
     set times [strike_times [dict get $o fclk]]
     set js [lsort -integer [lmap x $times {lsearch $times $x}]]
-    # brackets B(tag,kind,j) = {lo hi}: lo gave no such class, hi did ("":
-    # none up to qmax). qmin is assumed clean and checked at the end only
-    # where a bracket reaches down to it.
-    foreach tag [dict keys $nl] { foreach kind $kinds { foreach j $js { set B($tag,$kind,$j) [list $qmin ""] } } }
-    # every run narrows both kinds' brackets (a flip is an error; no error
-    # is no flip), assuming the class grows with the charge
-    set apply [list apply {{kinds Bname tag j q c} {
-        upvar 1 $Bname B
-        foreach kind $kinds {
-            lassign $B($tag,$kind,$j) lo hi
-            if {[idx::see::is_$kind $c]} {
-                if {$hi eq "" || $q < $hi} { set hi $q }
-            } elseif {$q > $lo && ($hi eq "" || $q < $hi)} { set lo $q }
-            set B($tag,$kind,$j) [list $lo $hi]
-        }
+    # H(tag,j): every run's {charge class}; brackets B(tag,kind,j) = {lo
+    # hi} from it (see bracket)
+    foreach tag [dict keys $nl] { foreach j $js { set H($tag,$j) {}; foreach kind $kinds { set B($tag,$kind,$j) [list 0 ""] } } }
+    set apply [list apply {{kinds Hname Bname tag j q c} {
+        upvar 1 $Hname H $Bname B
+        lappend H($tag,$j) [list $q $c]
+        foreach kind $kinds { set B($tag,$kind,$j) [idx::see::bracket $H($tag,$j) $kind] }
     }}]
-    # round 0: one charge a decade up to qmax at every strike time (the
-    # phase flip need not grow with the charge: a grid finds its band)
-    set grid {}
-    for {set q $qmax} {$q > $qmin * 1.5} {set q [expr {$q / 10.0}]} { lappend grid $q }
-    # errors alone grow with the charge: one charge in the middle of the
-    # range is enough to start the joint bisection
-    if {$kinds eq "error"} { set grid [list [expr {sqrt($qmin * $qmax)}]] }
-    # ascending: a bracket's hi is the smallest failing charge
-    set grid [lsort -real $grid]
+    # round 0: the decade charges, ascending (a bracket's hi is then the
+    # smallest failing one)
+    set dec {}
+    for {set q $qmin} {$q <= $qmax * (1 + 1e-9)} {set q [expr {$q * 10}]} { lappend dec $q }
     set jobs {}; set keys {}
     foreach tag [dict keys $nl] {
         foreach ts $times j $js {
-            foreach q $grid { lappend jobs [list [dict get $nl $tag] $q $ts]; lappend keys [list $tag $j $q] }
+            foreach q $dec { lappend jobs [list [dict get $nl $tag] $q $ts]; lappend keys [list $tag $j $q] }
         }
     }
-    idx::say "see $cell: round 0: [llength $jobs] runs ([dict size $nl] targets x [llength $grid] charges x [llength $times] strike times)"
-    foreach k $keys c [runs $cell $o $ref $jobs] { {*}$apply $kinds B {*}$k $c }
-    set round 0
+    idx::say [format "see %s: round 0: %d runs (%d targets x %d decade charges x %d strike times), max step %g ps" \
+        $cell [llength $jobs] [dict size $nl] [llength $dec] [llength $times] [expr {[dict get $o tmax] * 1e12}]]
+    foreach k $keys c [runs $cell $o $ref $jobs] { {*}$apply $kinds H B {*}$k $c }
+    # the scan of each target: from the last decade charge below its first
+    # error (none: nothing to scan; qmin itself failing: below the range)
+    foreach tag [dict keys $nl] {
+        set first [worst B $tag [lindex $kinds 0] $js]
+        foreach kind $kinds { set w [worst B $tag $kind $js]; if {$w ne "" && ($first eq "" || $w < $first)} { set first $w } }
+        set S($tag) {}
+        if {$first eq "" || $first <= $qmin} continue
+        set q0 [expr {$first / 10}]
+        for {set i 1} {1} {incr i} {
+            if {$i % $perdec == 0} continue
+            set q [expr {$q0 * pow(10, double($i) / $perdec)}]
+            if {$q > $qmax} break
+            lappend S($tag) $q
+        }
+    }
+    # a kind's scan is over once its next scan charge reaches its smallest
+    # failing charge (the scan ran everything below it)
+    set over [list apply {{Sname Bname tag kind js} {
+        upvar 1 $Sname S $Bname B
+        set best [idx::see::worst B $tag $kind $js]
+        expr {![llength $S($tag)] || ($best ne "" && [lindex $S($tag) 0] >= $best)}
+    }}]
+    set round 1
     while 1 {
-        incr round
-        set jobs {}; set keys {}; set seen {}
+        set jobs {}; set keys {}; set nscan 0
+        foreach tag [dict keys $nl] {
+            set all 1
+            foreach kind $kinds { if {![{*}$over S B $tag $kind $js]} { set all 0 } }
+            if {$all} continue
+            set q [lindex $S($tag) 0]
+            set S($tag) [lrange $S($tag) 1 end]
+            incr nscan
+            foreach ts $times j $js { lappend jobs [list [dict get $nl $tag] $q $ts]; lappend keys [list $tag $j $q] }
+        }
+        # bisection of the kinds whose scan is over
+        set seen {}
         foreach tag [dict keys $nl] {
             foreach kind $kinds {
-                set best ""
-                foreach j $js {
-                    set hi [lindex $B($tag,$kind,$j) 1]
-                    if {$hi ne "" && ($best eq "" || $hi < $best)} { set best $hi }
-                }
-                # no error yet: search up to qmax (a flip not met on the
-                # grid is not searched for: it need not grow with charge)
-                if {$best eq ""} {
-                    if {$kind ne "error"} continue
-                    set best $qmax
-                }
+                set best [worst B $tag $kind $js]
+                if {$best eq "" || ![{*}$over S B $tag $kind $js]} continue
                 foreach ts $times j $js {
                     lassign $B($tag,$kind,$j) lo hi
-                    if {$lo >= $best} continue
-                    # above the worst bracket's top a run tells nothing
+                    # below qmin nothing is searched; a time whose lower
+                    # end passed the worst top cannot be the worst
+                    if {$lo == 0 || $lo >= $best} continue
                     set hi [expr {$hi eq "" ? $best : min($hi, $best)}]
                     if {$hi / $lo <= 1 + $res} continue
-                    set q [expr {sqrt($lo * $hi)}]
                     if {[dict exists $seen $tag,$j]} continue
                     dict set seen $tag,$j 1
+                    set q [expr {sqrt($lo * $hi)}]
                     lappend jobs [list [dict get $nl $tag] $q $ts]; lappend keys [list $tag $j $q]
                 }
             }
         }
         if {![llength $jobs]} break
         set el [expr {([clock milliseconds] - $t0) / 1000.0}]
-        idx::say [format "see %s: round %d: %d runs (%d done, %.0f s, %.2f runs/s)" $cell $round [llength $jobs] $done $el [expr {$done / max($el, 1)}]]
-        foreach k $keys c [runs $cell $o $ref $jobs] { {*}$apply $kinds B {*}$k $c }
-    }
-    # where a worst bracket reaches qmin, qmin itself is run: an error there
-    # means the critical charge is below the range
-    set jobs {}; set keys {}
-    foreach tag [dict keys $nl] {
-        foreach kind $kinds {
-            foreach ts $times j $js {
-                lassign $B($tag,$kind,$j) lo hi
-                if {$hi ne "" && $lo == $qmin && ![dict exists $seen0 $tag,$j]} {
-                    dict set seen0 $tag,$j 1
-                    lappend jobs [list [dict get $nl $tag] $qmin $ts]; lappend keys [list $tag $j]
-                }
-            }
-        }
-    }
-    foreach k $keys c [runs $cell $o $ref $jobs] {
-        lassign $k tag j
-        foreach kind $kinds { if {[is_$kind $c]} { set B($tag,$kind,$j) [list 0 $qmin] } }
+        idx::say [format "see %s: round %d: %d runs (%d targets scanning, %d bisecting; %d done, %.0f s, %.2f runs/s)" \
+            $cell $round [llength $jobs] $nscan [dict size $seen] $done $el [expr {$done / max($el, 1)}]]
+        foreach k $keys c [runs $cell $o $ref $jobs] { {*}$apply $kinds H B {*}$k $c }
+        incr round
     }
     set el [expr {([clock milliseconds] - $t0) / 1000.0}]
     set out [dict create]
     foreach tag [dict keys $nl] {
         foreach kind $kinds {
-            set best ""; set bj ""
-            foreach j $js {
-                set hi [lindex $B($tag,$kind,$j) 1]
-                if {$hi ne "" && ($best eq "" || $hi < $best)} { set best $hi; set bj $j }
-            }
-            # the critical charge: the failing end of the worst bracket
-            if {$best ne "" && [lindex $B($tag,$kind,$bj) 0] == 0} { set best 0 }
-            dict set out $tag $kind [list $best $bj [lmap j $js { set B($tag,$kind,$j) }]]
+            set best [worst B $tag $kind $js]
+            set bj [expr {$best eq "" ? "" : [lsearch -exact [lmap j $js { lindex $B($tag,$kind,$j) 1 }] $best]}]
+            # the bracket of the worst: the lowest lower end of any time
+            set lo [tcl::mathfunc::min {*}[lmap j $js { lindex $B($tag,$kind,$j) 0 }]]
+            if {$best ne "" && $lo > $best} { set lo $best }
+            # the critical charge: the failing end of the worst bracket; an
+            # error at qmin itself: below the range
+            if {$best ne "" && $lo == 0} { set best 0 }
+            dict set out $tag $kind [list $best $bj [lmap j $js { set B($tag,$kind,$j) }] [list $lo $best]]
         }
     }
-    idx::say [format "see %s: %d runs in %.0f s (%.2f runs/s)" $cell $done $el [expr {$done / max($el, 1)}]]
+    idx::say [format "see %s: %d runs in %.0f s (%.2f runs/s), max step %g ps" $cell $done $el [expr {$done / max($el, 1)}] [expr {[dict get $o tmax] * 1e12}]]
     return [list $out $done $el]
+}
+
+# bracket RUNS KIND -> {lo hi}: hi the smallest charge of RUNS ({charge
+# class} ...) giving the class KIND ("": none), lo the largest below it not
+# giving it (0: none). A flip is an error; a run above hi tells nothing of
+# the edge (a transient above a flip, an ok above a band).
+proc idx::see::bracket {runs kind} {
+    set hi ""
+    foreach r $runs { lassign $r q c; if {[is_$kind $c] && ($hi eq "" || $q < $hi)} { set hi $q } }
+    set lo 0
+    foreach r $runs { lassign $r q c; if {![is_$kind $c] && $q > $lo && ($hi eq "" || $q < $hi)} { set lo $q } }
+    return [list $lo $hi]
+}
+
+# worst BRACKETS TAG KIND JS -> the smallest failing charge over the strike
+# times ("": none yet)
+proc idx::see::worst {Bname tag kind js} {
+    upvar 1 $Bname B
+    set best ""
+    foreach j $js {
+        set hi [lindex $B($tag,$kind,$j) 1]
+        if {$hi ne "" && ($best eq "" || $hi < $best)} { set best $hi }
+    }
+    return $best
+}
+
+# moved B1 B2 -> how far apart two critical charges can be, as a fraction,
+# from their brackets {lo hi} (each charge lies in (lo, hi]): the larger of
+# hi2/lo1 and hi1/lo2, less 1. None up to qmax at both steps, or below qmin
+# at both, is no move; one of them alone is an unbounded move (-1).
+proc idx::see::moved {b1 b2} {
+    lassign $b1 l1 h1
+    lassign $b2 l2 h2
+    if {$h1 eq "" && $h2 eq ""} { return 0.0 }
+    if {$h1 eq "" || $h2 eq ""} { return -1 }
+    if {$l1 == 0 && $l2 == 0} { return 0.0 }
+    if {$l1 == 0 || $l2 == 0} { return -1 }
+    return [expr {max($h2 / $l1, $h1 / $l2) - 1}]
+}
+
+# settled MOVES -> 1 when every move (from moved) is under `dqmax`
+proc idx::see::settled {moves} {
+    variable dqmax
+    foreach m $moves { if {$m < 0 || $m >= $dqmax} { return 0 } }
+    return 1
+}
+
+# pct MOVE -> the move as printed ("unbounded" for one figure out of range)
+proc idx::see::pct {m} { expr {$m < 0 ? "unbounded" : [format %.1f [expr {$m * 100}]]} }
+
+# converge CELL O TARGETS KINDS -> {OUT RUNS SECONDS}: the time-step gate.
+# qcrit at the maximum step tmax, then again at half the step: a target
+# whose every critical charge moves by under `dqmax` (brackets compared,
+# see moved) keeps its figures at the coarser step; the others are run
+# again at half the step, up to `-halve` halvings (default nhalf). A
+# target still moving after the last stops the run with one line: cell,
+# HBT and its charges at each step. OUT: as qcrit's, plus per target
+# "step" (the step its figures were taken at) and "half" KIND {Q MOVE}
+# (the charge at half that step and the move).
+proc idx::see::converge {cell o targets {kinds {error flip}}} {
+    variable dqmax
+    set t0 [clock milliseconds]
+    set s [dict get $o tmax]
+    set nh [dict get $o halve]
+    lassign [qcrit $cell $o $targets $kinds] prev n el
+    dict for {tag -} $prev { dict set prev $tag step $s; set seq($tag) [list $s [dict get $prev $tag]] }
+    if {$nh == 0} { return [list $prev $n $el] }
+    set out [dict create]
+    set open $targets
+    for {set k 1} {$k <= $nh && [llength $open]} {incr k} {
+        set s2 [expr {$s / 2}]
+        set o2 $o; dict set o2 tmax $s2
+        idx::say [format "see %s: time-step gate, halving %d of at most %d: %d targets at %g ps" $cell $k $nh [expr {[llength $open] / 2}] [expr {$s2 * 1e12}]]
+        lassign [qcrit $cell $o2 $open $kinds] cur n2
+        incr n $n2
+        set still {}
+        foreach {tag strikes} $open {
+            lappend seq($tag) $s2 [dict get $cur $tag]
+            set moves {}
+            foreach kind $kinds { lappend moves [moved [lindex [dict get $prev $tag $kind] 3] [lindex [dict get $cur $tag $kind] 3]] }
+            if {[settled $moves]} {
+                set r [dict get $prev $tag]
+                dict set r step $s
+                foreach kind $kinds m $moves { dict set r half $kind [list [lindex [dict get $cur $tag $kind] 0] $m] }
+                dict set out $tag $r
+            } else { lappend still $tag $strikes }
+        }
+        set prev $cur
+        dict for {tag -} $prev { dict set prev $tag step $s2 }
+        set open $still
+        set s $s2
+    }
+    if {[llength $open]} {
+        set bad {}
+        foreach {tag -} $open {
+            foreach kind $kinds {
+                set l {}
+                foreach {st r} $seq($tag) { lappend l "[fc [lindex [dict get $r $kind] 0]] fC at [format %g [expr {$st * 1e12}]] ps" }
+                lappend bad "[string map {. /} $tag] $kind [join $l {, }]"
+            }
+        }
+        idx::die "see $cell: critical charge not settled in the time step within $nh halving[expr {$nh == 1 ? "" : "s"}] (each must move it under [format %g [expr {$dqmax * 100}]] %): [join $bad {; }]"
+    }
+    set el [expr {([clock milliseconds] - $t0) / 1000.0}]
+    # in the order of the targets
+    set r [dict create]
+    foreach {tag -} $targets { dict set r $tag [dict get $out $tag] }
+    return [list $r $n $el]
 }
 
 # png FILE W H ROWS: an RGB PNG from ROWS (H lists of W {r g b} triples),
@@ -509,6 +639,9 @@ proc idx::see::map_png {file m} {
     }
     idx::png $file $w $h $img
 }
+
+# ps STEP -> a time step in ps, as printed
+proc idx::see::ps {s} { format %g [expr {$s * 1e12}] }
 
 proc idx::see::fc {q} {
     if {$q eq ""} { return ">[format %g [expr {$::idx::see::qmax * 1e15}]]" }
@@ -603,15 +736,16 @@ proc idx::see::peak {} {
     return [expr {$taur * $tauf / ($tauf - $taur) * log($tauf / $taur)}]
 }
 
-# all CELL O: the per-HBT table of the core, the map of the most sensitive
-# HBT, the time-step check on it; reports/see_CELL.md and the PNG.
+# all CELL O: the per-HBT table of the core, every figure through the
+# time-step gate (converge), and the map of the most sensitive HBT;
+# reports/see_CELL.md and the PNG.
 proc idx::see::all {cell o} {
-    variable tmax; variable split; variable taur; variable tauf; variable vfrac; variable tail; variable res
+    variable tmax; variable split; variable taur; variable tauf; variable vfrac; variable tail; variable res; variable dqmax; variable perdec
     set t0 [clock milliseconds]
     set devs [core $cell]
     set targets {}
     foreach dv $devs { lappend targets [string map {/ .} $dv] [list $dv 1.0] }
-    lassign [qcrit $cell $o $targets] r n el
+    lassign [converge $cell $o $targets] r n el
     # every run read back (nothing changed): the figures of the run that made them
     set rf [file join [idx::bdir $cell see] see_[dict get $o corner].result]
     if {$n == 0 && [file exists $rf]} {
@@ -626,21 +760,20 @@ proc idx::see::all {cell o} {
         lassign [dict get $r $t error] qe je
         lassign [dict get $r $t flip] qf jf
         if {$qe ne "" && ($wq eq "" || $qe < $wq)} { set wq $qe; set worst $dv }
-        lappend rows [list $dv $qe $je $qf $jf]
+        # (no "half" under -halve 0: no gate)
+        lappend rows [list $dv $qe $je $qf $jf [dict get $r $t step] [expr {[dict exists $r $t half] ? [dict get $r $t half] : {error {"" -1} flip {"" -1}}}]]
     }
     set res_lines [list "runs $n" "seconds [format %.0f $el]" "cores $ncores" "worst_hbt $worst" "qcrit_worst_fC [fc $wq]"]
-    # per HBT, for the comparison table: HBT error-fC flip-fC
+    # per HBT, for the comparison table: HBT error-fC flip-fC step-ps
     idx::spit [file join [idx::bdir $cell see] qcrit_[dict get $o corner].txt] \
-        "[join [lmap row $rows { lassign $row dv qe je qf jf; list $dv [fc $qe] [fc $qf] }] \n]\n"
-    # the time-step check: the worst HBT again at half the maximum step
-    set o2 $o; dict set o2 tmax [expr {[dict get $o tmax] / 2}]
-    set tag [string map {/ .} $worst]
-    lassign [qcrit $cell $o2 [list $tag [list $worst 1.0]]] r2
-    set q2 [lindex [dict get $r2 $tag error] 0]
-    set dq [expr {abs($q2 - $wq) / $wq * 100}]
-    lappend res_lines "qcrit_halfstep_fC [fc $q2]" "halfstep_change_pct [format %.1f $dq]"
-    # the map of the worst HBT
-    set m [map $cell $o $worst]
+        "[join [lmap row $rows { lassign $row dv qe je qf jf st; list $dv [fc $qe] [fc $qf] [ps $st] }] \n]\n"
+    set finer [lmap row $rows { if {[lindex $row 5] == [dict get $o tmax]} continue; format "%s %s ps" [lindex $row 0] [ps [lindex $row 5]] }]
+    if {$worst eq ""} { idx::die "see $cell: no core HBT has an error up to [fc ""] fC" }
+    set wmove [lindex [dict get [lindex $rows [lsearch -index 0 $rows $worst] 6] error] 1]
+    lappend res_lines "worst_hbt_step_ps [ps [dict get $r [string map {/ .} $worst] step]]" "worst_hbt_halfstep_move_pct [pct $wmove]"
+    # the map of the worst HBT, at its step
+    set om $o; dict set om tmax [dict get $r [string map {/ .} $worst] step]
+    set m [map $cell $om $worst]
     set png [file join $::idx::root reports see_${cell}_map.png]
     map_png $png $m
     lassign $m qs times mrows
@@ -656,18 +789,20 @@ proc idx::see::all {cell o} {
     lappend md ""
     lappend md "Classes, against a strike-free run, from the differential output read 3/4 of a clock period after every CK rising edge; a reading is wrong when it is not on the strike-free side by [expr {int($vfrac*100)}] % of the strike-free value: **ok** none wrong; **transient** wrong readings, then the last $tail right again; **flip** the last $tail inverted (the feedback loop keeps the phase error); **unsettled** neither by the end (the run lasts until the pulse is below 5 % of the tail current, at least [expr {$::idx::see::post}] periods, then 150 ps and $tail readings more). An error is any class but ok."
     lappend md ""
-    lappend md "Critical charge: the smallest collector charge Q giving an error (a flip), worst over [llength $times] strike times spread over one clock period, by bisection on a log scale from [fc $::idx::see::qmin] to [fc ""] fC to [expr {int($res*100)}] %. Strike time: the pulse onset after the CK rising edge, in ps (its peak follows 69.3 ps later)."
+    lappend md "Critical charge: the smallest collector charge Q giving an error (a flip), worst over [llength $times] strike times spread over one clock period, from [fc $::idx::see::qmin] to [fc ""] fC: one charge a decade, then from the decade below the first error a scan of $perdec charges a decade up to the first error at any strike time (the class need not grow with the charge: a tail HBT's flips come in bands, with ok charges above them), then bisection on a log scale to [format %g [expr {$res*100}]] %. Strike time: the pulse onset after the CK rising edge, in ps (its peak follows [format %.1f [expr {[peak] * 1e12}]] ps later)."
     lappend md ""
-    lappend md "| HBT | Qcrit error (fC) | worst strike onset (ps after CK rise) | Qcrit flip (fC) | worst strike onset for a flip (ps) |"
-    lappend md "|---|---|---|---|---|"
+    lappend md "Time step: every critical charge is found again with the maximum time step halved; halving must move it by under [format %g [expr {$dqmax*100}]] %, the move taken from the two bisection brackets (the farthest ends apart, so a figure passes only if the move is under the limit whatever the charges within the brackets). Where it moves more, the HBT is run again at half that step, up to [dict get $o halve] halvings, and its figures are taken at the step whose halving moved them under the limit (the last column); an HBT still moving after the last halving stops \`make see\` with its charges at each step."
+    lappend md ""
+    lappend md "| HBT | Qcrit error (fC) | worst strike onset (ps after CK rise) | Qcrit flip (fC) | worst strike onset for a flip (ps) | max time step (ps); at half of it: error / flip (fC), largest move (%) |"
+    lappend md "|---|---|---|---|---|---|"
     foreach row $rows {
-        lassign $row dv qe je qf jf
-        lappend md "| $dv | [fc $qe] | [when $je $fclk] | [fc $qf] | [when $jf $fclk] |"
+        lassign $row dv qe je qf jf st half
+        lappend md "| $dv | [fc $qe] | [when $je $fclk] | [fc $qf] | [when $jf $fclk] | [ps $st]; [fc [lindex [dict get $half error] 0]] / [fc [lindex [dict get $half flip] 0]], [pct [lindex [dict get $half error] 1]] / [pct [lindex [dict get $half flip] 1]] |"
     }
     lappend md ""
     lappend md "Most sensitive HBT: **$worst**, [fc $wq] fC."
     lappend md ""
-    lappend md "Time step: with the maximum step halved ([format %g [expr {[dict get $o tmax]*1e12}]] to [format %g [expr {[dict get $o tmax]*0.5e12}]] ps) the critical charge of $worst is [fc $q2] fC, a change of [format %.1f $dq] % (limit 3 %; both bisections to [expr {int($res*100)}] %, so a change below that shows as none)."
+    lappend md "Time step: [expr {[llength $finer] ? "every HBT at [ps [dict get $o tmax]] ps but [join $finer {, }]" : "every HBT at [ps [dict get $o tmax]] ps"}] (halving moved each figure under [format %g [expr {$dqmax*100}]] %)."
     lappend md ""
     lappend md "## Strike time against the clock edge" ""
     lappend md "The first paper finds a strike at the rising clock edge worst. Here, per HBT, the worst onset is listed above; over the core:"
@@ -705,7 +840,7 @@ proc idx::see::all {cell o} {
     idx::spit [file join $::idx::root reports see_$cell.md] "[join $md \n]\n"
     # README: the table and the headline figures between the see markers
     set tbl [lrange $md [lsearch $md "| HBT *"] [expr {[lsearch $md "Most sensitive*"] - 1}]]
-    set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz sine clock (common mode VCC - [idx::ck_off $cell] V, [idx::p ck_amp] V on each input), four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC; maximum time step halved: [format %.1f $dq] % change. Runs already made are read back, so a rerun after no change takes seconds. Details: reports/see_$cell.md.\n"
+    set txt "Measured by `make see` (RC-extracted, [dict get $o corner], [format %g [expr {$fclk/1e9}]] GHz sine clock (common mode VCC - [idx::ck_off $cell] V, [idx::p ck_amp] V on each input), four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, [format %g [expr {$res*100}]] %; each at a maximum time step whose halving moves it under [format %g [expr {$dqmax*100}]] %):\n\n[join $tbl \n]\nMost sensitive: $worst, [fc $wq] fC. Time step: [expr {[llength $finer] ? "[ps [dict get $o tmax]] ps but [join $finer {, }]" : "[ps [dict get $o tmax]] ps for all"}]. Runs already made are read back, so a rerun after no change takes seconds. Details: reports/see_$cell.md.\n"
     if {$cell eq "idx_div2"} { idx::readme_block see $txt }
     idx::say "see $cell: reports/see_$cell.md and reports/see_${cell}_map.png ([string trim [idx::slurp [file join [idx::bdir $cell see] time.txt]]])"
 }
@@ -754,12 +889,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             if {![llength $devs]} { set devs [idx::see::core $cell] }
             set targets {}
             foreach dv $devs { lappend targets [string map {/ .} $dv] [list $dv 1.0] }
-            lassign [idx::see::qcrit $cell $o $targets] r n el
+            lassign [idx::see::converge $cell $o $targets] r n el
             foreach dv $devs {
                 set t [string map {/ .} $dv]
-                puts [format "%-14s error %8s fC (time %s)  flip %8s fC (time %s)" $dv \
+                set half [expr {[dict exists $r $t half] ? "  at half the step: [join [lmap k {error flip} { format "%s %s fC (%s %%)" $k [idx::see::fc [lindex [dict get $r $t half $k] 0]] [idx::see::pct [lindex [dict get $r $t half $k] 1]] }] {, }]" : ""}]
+                puts [format "%-14s error %8s fC (time %s)  flip %8s fC (time %s)  max step %g ps%s" $dv \
                     [idx::see::fc [lindex [dict get $r $t error] 0]] [lindex [dict get $r $t error] 1] \
-                    [idx::see::fc [lindex [dict get $r $t flip] 0]] [lindex [dict get $r $t flip] 1]]
+                    [idx::see::fc [lindex [dict get $r $t flip] 0]] [lindex [dict get $r $t flip] 1] \
+                    [expr {[dict get $r $t step] * 1e12}] $half]
             }
         }
         map {
