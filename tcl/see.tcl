@@ -561,7 +561,9 @@ proc idx::see::converge {cell o targets {kinds {error flip}}} {
             foreach kind $kinds {
                 set l {}
                 foreach {st r} $seq($tag) { lappend l "[fc [lindex [dict get $r $kind] 0]] fC at [format %g [expr {$st * 1e12}]] ps" }
-                lappend bad "[string map {. /} $tag] $kind [join $l {, }]"
+                # TAG: HBT with / as ., and @REACH for a shared strike
+                lassign [split $tag @] h w
+                lappend bad "[string map {. /} $h][expr {$w eq "" ? "" : " (shared, w = $w um)"}] $kind [join $l {, }]"
             }
         }
         idx::die "see $cell: critical charge not settled in the time step within $nh halving[expr {$nh == 1 ? "" : "s"}] (each must move it under [format %g [expr {$dqmax * 100}]] %): [join $bad {; }]"
