@@ -58,7 +58,9 @@ proc idx::cmp::storage {cell} {
 }
 
 # qcrit CELL: every core HBT struck alone, and struck at its centre with
-# sharing at each reach; results in build/CELL/see/compare_typ.txt
+# sharing at each reach, each through the time-step gate (tcl/see.tcl
+# converge); results in build/CELL/see/compare_typ.txt: per HBT its charge
+# alone and at each reach, then the maximum time step (ps) of each
 proc idx::cmp::qcrit {cell} {
     variable reaches
     set o [idx::see::opts {}]
@@ -76,23 +78,49 @@ proc idx::cmp::qcrit {cell} {
         }
     }
     idx::say "compare $cell: [llength $devs] core HBTs, [expr {[llength $targets] / 2}] strikes"
-    lassign [idx::see::qcrit $cell $o $targets error] r n el
-    set lines {}
+    # a figure the gate could not settle is reported at its finest step,
+    # marked (its step followed by *), and listed with its charge at each
+    # step in compare_unsettled.txt (NOT_YET_MET.md holds it)
+    dict set o unsettled report
+    lassign [idx::see::converge $cell $o $targets error] r n el
+    set lines {}; set open {}
+    set stp [list apply {{r k} {
+        set s [idx::see::ps [dict get $r $k step]]
+        expr {[dict exists $r $k unsettled] ? "$s*" : $s}
+    }}]
     foreach dv $devs {
         set t [string map {/ .} $dv]
         set l [list $dv [idx::see::fc [lindex [dict get $r $t error] 0]]]
+        set st [list [{*}$stp $r $t]]
         foreach rr $reaches {
-            if {$dv ni $stor} { lappend l ""; continue }
+            if {$dv ni $stor} { lappend l ""; lappend st ""; continue }
             set k [expr {[dict exists $r $t@$rr] ? "$t@$rr" : $t}]
             lappend l [idx::see::fc [lindex [dict get $r $k error] 0]]
+            lappend st [{*}$stp $r $k]
         }
-        lappend lines $l
+        lappend lines [concat $l $st]
     }
+    dict for {k v} $r {
+        if {![dict exists $v unsettled]} continue
+        lassign [split $k @] h w
+        lappend open "[string map {. /} $h][expr {$w eq "" ? "" : " (shared, w = $w um)"}] ([join [lmap x [dict get $v unsettled] { format "%s fC at %s ps" [idx::see::fc [lindex $x 1]] [idx::see::ps [lindex $x 0]] }] {, }])"
+    }
+    idx::spit [file join [idx::bdir $cell see] compare_unsettled.txt] [expr {[llength $open] ? "[join $open \n]\n" : ""}]
     idx::spit [file join [idx::bdir $cell see] compare_typ.txt] "[join $lines \n]\n"
     idx::spit [file join [idx::bdir $cell see] compare_typ.result] "runs $n\nseconds [format %.0f $el]\n"
 }
 
 proc idx::cmp::res {dir} { idx::dir_results $dir }
+
+# stepped Q STEP: a critical charge as the table prints it: with the step
+# it was taken at where that is finer than the default, and "not settled"
+# where no halving settled it (STEP ends in *)
+proc idx::cmp::stepped {q st} {
+    set s0 [idx::see::ps $::idx::see::tmax]
+    if {[string index $st end] eq "*"} { return "$q (not settled at [string range $st 0 end-1] ps)" }
+    if {$st eq "" || $st eq $s0} { return $q }
+    return "$q ($st ps step)"
+}
 
 # num "<1" / ">10000" / "12.3" -> a number for the minimum (bounds as is)
 proc idx::cmp::num {v} { string trim $v "<>" }
@@ -134,7 +162,7 @@ proc idx::cmp::table {} {
         if {![file exists $f]} { idx::die "compare: $f missing (run make compare)" }
         set per {}
         foreach l [split [string trim [idx::slurp $f]] \n] { lappend per $l }
-        set worst [lindex [lsort -real -index 1 [lmap l $per { list [lindex $l 0] [num [lindex $l 1]] [lindex $l 1] }]] 0]
+        set worst [lindex [lsort -real -index 1 [lmap l $per { list [lindex $l 0] [num [lindex $l 1]] [lindex $l 1] [lindex $l 4] }]] 0]
         # the cell's worst with sharing at reach k: every HBT's shared
         # strike where there is one (the storage pairs), else its strike
         # alone
@@ -147,7 +175,7 @@ proc idx::cmp::table {} {
         lappend rows [list $cell $area $p \
             [expr {[dict exists $d fmax_typ_ext] ? [dict get $d fmax_typ_ext] : "-"}] \
             [expr {[dict exists $d fmax_slow_ext] ? [dict get $d fmax_slow_ext] : "-"}] \
-            [lindex $worst 0] [lindex $worst 2] [lindex $worst 1] $ws $sd $per]
+            [lindex $worst 0] [stepped [lindex $worst 2] [lindex $worst 3]] [lindex $worst 1] $ws $sd $per]
     }
     set md {}
     lappend md "| divider | topology | area (um2) | power typ (mW) | supply current (mA) | max toggle typ / slow (GHz) | storage pair spacing (um) | worst HBT | Qcrit worst HBT (fC) | area per fC (um2/fC) | Qcrit worst, sharing w = [join $reaches { / }] um (fC) | area per fC, sharing w = [join $reaches { / }] um |"
@@ -200,15 +228,30 @@ proc idx::cmp::table {} {
             lappend md [format "- %s: area x %.2f, power x %.2f, worst-HBT critical charge x %.2f, area per fC x %.2f" $cell [expr {$area / $ba}] [expr {$p / $bp}] [expr {$wqn / $bq}] [expr {($area / $wqn) / ($ba / $bq)}]]
         }
     }
+    # a figure taken at a finer step than the default says so
+    set s0 [idx::see::ps $::idx::see::tmax]
+    set at [list apply {{l k s0} { idx::cmp::stepped [lindex $l [expr {$k + 1}]] [lindex $l [expr {$k + 4}]] }}]
     lappend md "" "Critical charge per HBT, struck alone (fC):" ""
     foreach r $rows {
         lassign $r cell - - - - - - - - - per
-        lappend md "- $cell: [join [lmap l $per { format "%s %s" [lindex $l 0] [lindex $l 1] }] {; }]"
+        lappend md "- $cell: [join [lmap l $per { format "%s %s" [lindex $l 0] [{*}$at $l 0 $s0] }] {; }]"
     }
     lappend md "" "With charge sharing, a strike at a storage-pair HBT (fC; w = [join $reaches { / }] um):" ""
     foreach r $rows {
         lassign $r cell - - - - - - - - - per
-        lappend md "- $cell: [join [lmap l $per { if {[lindex $l 2] eq ""} continue; format "%s %s / %s" [lindex $l 0] [lindex $l 2] [lindex $l 3] }] {; }]"
+        lappend md "- $cell: [join [lmap l $per { if {[lindex $l 2] eq ""} continue; format "%s %s / %s" [lindex $l 0] [{*}$at $l 1 $s0] [{*}$at $l 2 $s0] }] {; }]"
+    }
+    set finer 0
+    foreach r $rows { foreach l [lindex $r 10] { foreach st [lrange $l 4 end] { if {$st ne "" && $st ne $s0} { set finer 1 } } } }
+    lappend md "" "Time step: each critical charge above was found again at half its maximum time step and moved by under [format %g [expr {$::idx::see::dqmax * 100}]] % (tcl/see.tcl converge, up to $::idx::see::nhalf halvings); [expr {$finer ? "the figures marked with a step needed a finer one than $s0 ps" : "all at $s0 ps"}]."
+    # the figures no halving settled: at their finest step, each listed
+    set open {}
+    foreach cell $cells {
+        set f [file join [idx::bdir $cell see] compare_unsettled.txt]
+        if {[file exists $f]} { foreach l [split [string trim [idx::slurp $f]] \n] { if {$l ne ""} { lappend open "$cell $l" } } }
+    }
+    if {[llength $open]} {
+        lappend md "" "Not settled in the time step (each halving still moves it by 3 % or more; NOT_YET_MET.md holds them): [join $open {; }]."
     }
     return [join $md \n]
 }
@@ -219,7 +262,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         qcrit { idx::cdir [lindex $argv 1]; idx::cmp::qcrit [lindex $argv 1] }
         table {
             set t [idx::cmp::table]
-            set head "# The rivals compared\n\nWritten by `make compare` (tcl/compare.tcl) from the Magic RC-extracted layouts: typ corner (hbt_typ/res_typ/cap_typ), VCC 3.0 V, 20 fF on each output. Area from the LEF; power at a 20 GHz sine clock of the nominal amplitude about each divider's clock common mode (tcl/divider.tcl figures); maximum toggle by bisection in the steady state (tcl/divider.tcl toggle, typ and slow, sine). Critical charge: tcl/see.tcl at a 20 GHz sine clock, the four-terminal strike, smallest collector charge giving an error, worst over eight strike times, 2 % (reports/see_idx_div2.md states the classes). A redundant divider counts as in error only when both of its output pairs are. Storage pair spacing: emitter centre to emitter centre of the master's cross-coupled pair, measured in the layout by tcl/compare.tcl. Area per fC: area / worst-HBT critical charge.\n\n"
+            set head "# The rivals compared\n\nWritten by `make compare` (tcl/compare.tcl) from the Magic RC-extracted layouts: typ corner (hbt_typ/res_typ/cap_typ), VCC 3.0 V, 20 fF on each output. Area from the LEF; power at a 20 GHz sine clock of the nominal amplitude about each divider's clock common mode (tcl/divider.tcl figures); maximum toggle by bisection in the steady state (tcl/divider.tcl toggle, typ and slow, sine). Critical charge: tcl/see.tcl at a 20 GHz sine clock, the four-terminal strike, smallest collector charge giving an error, worst over eight strike times, [format %g [expr {$::idx::see::res * 100}]] %, each at a maximum time step whose halving moves it under [format %g [expr {$::idx::see::dqmax * 100}]] % or marked as not settled (reports/see_idx_div2.md states the classes, the search and the step). A redundant divider counts as in error only when both of its output pairs are. Storage pair spacing: emitter centre to emitter centre of the master's cross-coupled pair, measured in the layout by tcl/compare.tcl. Area per fC: area / worst-HBT critical charge.\n\n"
             idx::spit [file join $idx::root reports compare.md] "$head$t\n"
             idx::readme_block compare "$t\n"
             idx::readme_block rivals [idx::cmp::checks]

@@ -440,11 +440,11 @@ proc idx::kpex::report {res} {
         set rc [file join [idx::bdir $cell] $cell.rc.spice]
         set head [string trim [lindex [split [idx::slurp $rc] \n] 0]]
         lappend L "- **ext**, $cell: build/$cell/$cell.rc.spice (what the benches, the Liberty files and" \
-            "  the reports use), sha1 [sha $rc], dated [clock format [file mtime $rc] -format {%Y-%m-%d %H:%M} -gmt 1] UTC;" \
+            "  the reports use), sha1 [sha $rc];" \
             "  its first line: \"$head\"."
         lappend L "- **kpex**, $cell: build/$cell/$cell.kpex.spice, sha1 [sha [file join [idx::bdir $cell] $cell.kpex.spice]]:" \
             "  klayout-pex 0.6.12 \`kpex extract --pdk ihp-sg13g2 --2.5D --mode RC\` of build/$cell/$cell.gds" \
-            "  in [dict get $info seconds] s (its LVS against the flat schematic matched first); [summary $info]."
+            "  (its LVS against the flat schematic matched first; its time in the build log); [summary $info]."
     }
     if {[catch {exec git -C $idx::root rev-parse --short HEAD} rev]} { set rev "(no git)" }
     lappend L "" "Run on the tree of commit $rev." "" "Both netlists run in the same decks (the same bench, corner and stimulus); the last" \

@@ -24,6 +24,7 @@
 #       does not run, a stale row, a mapped check that failed) must each be
 #       refused for its own reason; the undamaged copies pass
 source [file join [file dirname [info script]] sens.tcl]
+if {[info procs ::idx::see::converge] eq ""} { source [file join [file dirname [info script]] see.tcl] }
 namespace eval idx::nym {}
 
 proc idx::nym::path {} { return [::file join $idx::root NOT_YET_MET.md] }
@@ -78,6 +79,7 @@ proc idx::nym::figure_ids {} {
     set ids {}
     foreach c {typ slow} { lappend ids fig.fsine_lo.$c }
     foreach c [dict keys [idx::p target_fmax]] { lappend ids fig.fmax.$c }
+    lappend ids fig.qsettle.see fig.qsettle.compare
     return $ids
 }
 proc idx::nym::figures {} {
@@ -102,6 +104,18 @@ proc idx::nym::figures {} {
         if {$v < $t} {
             lappend rows [list fig.fmax.$corner "idx_div2 maximum toggle rate (steady state, sine of the nominal amplitude)" ">= $t GHz" "$v GHz" \
                 "$corner, RC-extracted (\`make build/idx_div2/div/toggle_${corner}_ext.ok\`)" [fmax_limits $corner]]
+        }
+    }
+    # critical charges the time-step gate could not settle: the committed
+    # tables list them (tcl/see.tcl converge under -unsettled report)
+    foreach {id rep how} {fig.qsettle.see see_idx_div2.md {make see} fig.qsettle.compare compare.md {make compare}} {
+        set f [::file join $idx::root reports $rep]
+        if {![::file exists $f]} continue
+        if {[regexp -line {^Not settled in the time step \([^)]*\): (.*)\.$} [idx::slurp $f] -> what]} {
+            lappend rows [list $id "critical charges of reports/$rep settled in the time step" \
+                "halving the step moves each under [format %g [expr {$::idx::see::dqmax * 100}]] %, within $::idx::see::nhalf halvings" \
+                "not settled: $what" "typ, RC-extracted (\`$how\`)" \
+                "open (no issue yet): each halving of the maximum step gives another charge; the figure is printed at the finest step"]
         }
     }
     return $rows

@@ -47,21 +47,32 @@ proc idx::sens::fig {cell corner key} {
 proc idx::sens::runs {jobs label {d ""}} {
     if {$d eq ""} { set d [dir] }
     set runs {}
+    set long [expr {$::idx::div::settle_proof + $::idx::div::cycles + 2}]
     foreach j $jobs {
         lassign $j tag cell corner fin amp
         # a 5 ps step cap below 20 GHz (tcl/divider.tcl keeps 2 ps): the
         # runs there are long, and the curves came out the same to the
         # last printed digit with either cap (typ and slow, both dividers)
         set tm [expr {$fin < 20 ? [list -tmax [expr {min(5e-12, 0.01 / ($fin * 1e9))}]] : {}}]
+        # at the maximum toggle rate itself the swing grows for longer
+        # than the usual settling window: it is judged as the maximum was
+        # found, in the steady state (tcl/divider.tcl proofs: settle_proof)
+        if {[top $cell $corner $fin]} { lappend tm -ncyc $long }
         lappend runs [idx::div::tran_run $d $tag $corner ext $cell [expr {$fin * 1e9}] -amp $amp {*}$tm]
     }
     idx::spice_par $d $runs $label
     set out [dict create]
     foreach j $jobs {
         lassign $j tag cell corner fin amp
-        dict set out $tag [idx::div::divides [idx::div::tran_data $d $tag] [expr {$fin * 1e9}]]
+        set st [expr {[top $cell $corner $fin] ? $::idx::div::settle_proof : ""}]
+        dict set out $tag [idx::div::divides [idx::div::tran_data $d $tag] [expr {$fin * 1e9}] "" $st]
     }
     return $out
+}
+
+# top CELL CORNER FIN: 1 when FIN (GHz) is the divider's maximum toggle rate
+proc idx::sens::top {cell corner fin} {
+    expr {abs($fin - [fig $cell $corner fmax]) < 1e-6}
 }
 
 # bisections BOUNDS LABEL MID JOB: side-by-side bisections for the least
@@ -262,7 +273,7 @@ proc idx::sens::report {cells} {
             lappend md "" "Twice the self-oscillation frequency: [dict get $r fsens] GHz." ""
         }
     }
-    set head "Measured by `make sens` (tcl/sens.tcl; RC-extracted, VCC 3.0 V, a sine on CK and its complement on CKN about each divider's clock common mode, started in a logic state, 20 fF per output; divides = $::idx::div::cycles output periods after $::idx::div::settle within 10 % of 2/fin, locked to the clock, OUTP swinging at least $::idx::div::minswing V; amplitude to [expr {round(100 * [idx::p sens_res])}] %). The nominal amplitude is $an mV differential peak ([idx::p ck_amp] V on each input), the largest the VCE check covers."
+    set head "Measured by `make sens` (tcl/sens.tcl; RC-extracted, VCC 3.0 V, a sine on CK and its complement on CKN about each divider's clock common mode, started in a logic state, 20 fF per output; divides = $::idx::div::cycles output periods after $::idx::div::settle (at the maximum toggle rate $::idx::div::settle_proof, as that maximum is found) within 10 % of 2/fin, locked to the clock, OUTP swinging at least $::idx::div::minswing V; amplitude to [expr {round(100 * [idx::p sens_res])}] %). The nominal amplitude is $an mV differential peak ([idx::p ck_amp] V on each input), the largest the VCE check covers."
     idx::spit [file join $idx::root reports sens.md] "# Input sensitivity\n\nWritten by `make` (tcl/sens.tcl). $head Reproduce: `tclsh tcl/sens.tcl run [join $cells]`, then `tclsh tcl/sens.tcl report [join $cells]`.\n\n!\[sensitivity\](sens.png)\n\n[join $rm \n]\n\n[join $md \n]"
     idx::readme_block sens "$head\n\n[join $rm \n]\n\nThe curves: reports/sens.png and reports/sens.md.\n"
     idx::say "reports/sens.md, reports/sens.png written"
