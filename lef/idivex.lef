@@ -413,7 +413,7 @@ MACRO idx_latch
         RECT 39.300 5.770 51.980 14.750 ;
         RECT 22.980 3.050 51.980 5.770 ;
       LAYER Metal3 ;
-        RECT 3.940 4.850 45.405 11.460 ;
+        RECT 3.940 4.850 45.405 11.470 ;
       LAYER Metal4 ;
         RECT 3.940 4.850 37.875 10.600 ;
       LAYER Metal5 ;
@@ -672,11 +672,11 @@ MACRO idx_div2
         RECT 0.390 -0.610 1.610 -0.600 ;
         RECT 83.830 -0.610 85.050 -0.600 ;
       LAYER Metal3 ;
-        RECT 11.235 22.470 78.450 35.950 ;
-        RECT 11.235 15.750 78.450 21.210 ;
-        RECT 11.235 1.010 78.450 14.490 ;
+        RECT 11.235 22.470 78.610 36.070 ;
+        RECT 11.235 15.750 78.610 21.210 ;
+        RECT 11.235 0.890 78.610 14.490 ;
       LAYER Metal4 ;
-        RECT 2.030 1.010 78.490 35.950 ;
+        RECT 2.030 0.890 78.610 36.070 ;
       LAYER Metal5 ;
         RECT 18.700 7.880 66.740 29.080 ;
   END

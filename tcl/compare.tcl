@@ -30,7 +30,16 @@ namespace eval idx::cmp {
 # pairs CELL -> the cross-coupled HBT pairs {a b ...} (each one's base on
 # the other's collector): the storage pairs of every latch.
 proc idx::cmp::pairs {cell} {
-    set h [idx::see::hbts $cell]
+    # collector and base nets (in the RC netlist a terminal is its own
+    # node on its net's network: the net decides)
+    set d [idx::rcx::netlist [file join [idx::bdir $cell] $cell.rc.spice] $cell]
+    set m [idx::rcx::nets $d]
+    set h [dict create]
+    foreach x [dict get $d devs] {
+        lassign $x name model nodes
+        if {$model ne "npn13G2"} continue
+        dict set h [idx::div::short $name] [lmap n [lrange $nodes 0 1] { dict get $m $n }]
+    }
     set out {}
     dict for {a na} $h {
         dict for {b nb} $h {
@@ -82,7 +91,22 @@ proc idx::cmp::qcrit {cell} {
     # marked (its step followed by *), and listed with its charge at each
     # step in compare_unsettled.txt (NOT_YET_MET.md holds it)
     dict set o unsettled report
-    lassign [idx::see::converge $cell $o $targets error] r n el
+    # a divider whose strike-free output does not clear the decision margin
+    # at every sample has no critical charge to find: it is reported as not
+    # compared, with the reason (compare_noref.txt; NOT_YET_MET.md)
+    set nr [file join [idx::bdir $cell see] compare_noref.txt]
+    set idx::see::norefstop 0
+    if {[catch {idx::see::converge $cell $o $targets error} res opt]} {
+        if {[dict get $opt -errorcode] ne {IDX NOREF}} { return -options $opt $res }
+        idx::say "compare $cell: not compared: $res"
+        idx::spit $nr "$res\n"
+        idx::spit [file join [idx::bdir $cell see] compare_unsettled.txt] ""
+        idx::spit [file join [idx::bdir $cell see] compare_typ.txt] ""
+        idx::spit [file join [idx::bdir $cell see] compare_typ.result] "runs 0\nseconds 0\n"
+        return
+    }
+    file delete $nr
+    lassign $res r n el
     set lines {}; set open {}
     set stp [list apply {{r k} {
         set s [idx::see::ps [dict get $r $k step]]
@@ -153,13 +177,22 @@ proc idx::cmp::checks {} {
 
 proc idx::cmp::table {} {
     variable cells; variable what; variable reaches
-    set rows {}
+    set rows {}; set norefs {}
     foreach cell $cells {
         set d [res [idx::bdir $cell div]]
         lassign [idx::size $cell] w h
         set area [expr {$w * $h}]
         set f [file join [idx::bdir $cell see] compare_typ.txt]
         if {![file exists $f]} { idx::die "compare: $f missing (run make compare)" }
+        set nr [file join [idx::bdir $cell see] compare_noref.txt]
+        if {[file exists $nr]} {
+            # not compared: its figures but the critical charges
+            lassign [storage $cell] sd
+            lappend norefs [list $cell $area [expr {[dict exists $d power_typ_ext] ? [dict get $d power_typ_ext] : "-"}] \
+                [expr {[dict exists $d fmax_typ_ext] ? [dict get $d fmax_typ_ext] : "-"}] \
+                [expr {[dict exists $d fmax_slow_ext] ? [dict get $d fmax_slow_ext] : "-"}] $sd [string trim [idx::slurp $nr]]]
+            continue
+        }
         set per {}
         foreach l [split [string trim [idx::slurp $f]] \n] { lappend per $l }
         set worst [lindex [lsort -real -index 1 [lmap l $per { list [lindex $l 0] [num [lindex $l 1]] [lindex $l 1] [lindex $l 4] }]] 0]
@@ -186,6 +219,14 @@ proc idx::cmp::table {} {
         set i [expr {$p ne "-" ? [format %.2f [expr {$p / [idx::p vcc]}]] : "-"}]
         lappend md "| $cell | [string map [list @IT@ [idx::s idx_latch itail] @IT0@ [idx::s idx_tail itail]] [dict get $what $cell]] | [format %.0f $area] | $p | $i | $ft / $fs | [format %.2f $sd] | $wd | $wq | $apf | [join [lmap x $ws {format %.1f $x}] { / }] | [join [lmap x $ws {format %.1f [expr {$area / $x}]}] { / }] |"
     }
+    foreach r $norefs {
+        lassign $r cell area p ft fs sd
+        set i [expr {$p ne "-" ? [format %.2f [expr {$p / [idx::p vcc]}]] : "-"}]
+        lappend md "| $cell | [string map [list @IT@ [idx::s idx_latch itail] @IT0@ [idx::s idx_tail itail]] [dict get $what $cell]] | [format %.0f $area] | $p | $i | $ft / $fs | [format %.2f $sd] | not compared | - | - | - | - |"
+    }
+    foreach r $norefs {
+        lappend md "" "Not compared ([lindex $r 0], below and in the rankings; NOT_YET_MET.md holds it): [string map {"see " ""} [lindex $r 6]]."
+    }
     # rankings by area per fC: struck alone, with each sharing reach, and
     # like for like (the cells built from leaf-cell rows only)
     set models [list "struck alone" {lindex $r 7}]
@@ -200,7 +241,7 @@ proc idx::cmp::table {} {
                 list [lindex $r 0] [expr {$q > 0 ? [lindex $r 1] / $q : 1e99}]
             }]]
             if {$subset eq "rows"} { lappend winners [lindex $rk 0 0] }
-            lappend lines [format "- %s, %s: %s" $label [expr {$subset eq "all" ? "all five" : "like for like (leaf-cell rows, [idx::s idx_tail itail] mA tails; idx_div2 left out)"}] \
+            lappend lines [format "- %s, %s: %s" $label [expr {$subset eq "all" ? "all [llength $rows] compared" : "like for like (leaf-cell rows, [idx::s idx_tail itail] mA tails; idx_div2 left out)"}] \
                 [join [lmap x $rk { format "%s %.1f" [lindex $x 0] [lindex $x 1] }] " < "]]
         }
     }

@@ -79,7 +79,7 @@ proc idx::nym::figure_ids {} {
     set ids {}
     foreach c {typ slow} { lappend ids fig.fsine_lo.$c }
     foreach c [dict keys [idx::p target_fmax]] { lappend ids fig.fmax.$c }
-    lappend ids fig.qsettle.see fig.qsettle.compare
+    lappend ids fig.qsettle.see fig.qsettle.compare fig.compared
     return $ids
 }
 proc idx::nym::figures {} {
@@ -116,6 +116,17 @@ proc idx::nym::figures {} {
                 "halving the step moves each under [format %g [expr {$::idx::see::dqmax * 100}]] %, within $::idx::see::nhalf halvings" \
                 "not settled: $what" "typ, RC-extracted (\`$how\`)" \
                 "open (no issue yet): each halving of the maximum step gives another charge; the figure is printed at the finest step"]
+        }
+    }
+    # a rival the comparison could not strike (reports/compare.md)
+    set f [::file join $idx::root reports compare.md]
+    if {[::file exists $f]} {
+        set not {}
+        foreach {- c why} [regexp -all -inline -line {^Not compared \((\S+), [^)]*\): (.*)\.$} [idx::slurp $f]] { lappend not "$c ($why)" }
+        if {[llength $not]} {
+            lappend rows [list fig.compared "every rival divider's critical charges in the comparison (reports/compare.md)" "every divider compared" \
+                "not compared: [join $not {; }]" "typ, RC-extracted (\`make compare\`)" \
+                "issue 25 (the rivals' open work): in the RC-extracted layout its strike-free output misses the 0.1 V decision margin at a sample (the measured column), so no strike can be classed"]
         }
     }
     return $rows

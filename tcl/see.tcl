@@ -65,6 +65,9 @@ namespace eval idx::see {
     # each critical charge by under `dqmax`, within `nhalf` halvings
     variable dqmax 0.03
     variable nhalf 2
+    # a strike-free run that does not settle at every sample stops the run
+    # (0: an error tcl/compare.tcl catches)
+    variable norefstop 1
     # bench nets of the divider ports; any other port (a second output pair
     # OUT2P/OUT2N of a redundant divider) gets a net of its own name
     variable nets {VCC vcc VEE 0 BIAS bias CK ck CKN ckn OUTP outp OUTN outn}
@@ -296,7 +299,12 @@ proc idx::see::reference {cell o} {
     set ref [vec $m]
     if {![llength $ref]} { idx::die "see $cell: the strike-free run gave no samples (build/$cell/see/$name.log)" }
     foreach r [lrange [join $ref] $::idx::see::pre end] {
-        if {abs($r) < 0.1} { idx::die "see $cell: the strike-free output is not settled at a sample ($r V): the divider does not divide at [expr {$fclk / 1e9}] GHz, $corner" }
+        if {abs($r) < 0.1} {
+            set msg "see $cell: the strike-free output is not settled at a sample ($r V): the divider does not divide at [expr {$fclk / 1e9}] GHz, $corner"
+            # (tcl/compare.tcl reports such a divider as not compared)
+            if {$::idx::see::norefstop} { idx::die $msg }
+            return -code error -errorcode {IDX NOREF} $msg
+        }
     }
     return $ref
 }

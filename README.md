@@ -37,7 +37,7 @@ the cells' measured supply current.
 | cell width | multiple of 0.48 um (site IdivexSite) | Metal2 vertical routing pitch |
 | VCC / VEE rails | metal1 (Metal1), 2.52 um wide, centred on the row edges, shared with the flipped row | see rail current below |
 | straps | vertical, every 15.36 um | sets the rail current |
-| rail current | 2 rows x 0.16 mA/um x 15.36/2 um = 2.46 mA at a strap, limit 2.52 um x 1.0 mA/um = 2.52 mA | design limit 0.16 mA per um of row; worst measured cell 0.158 mA/um (idx_tail, typ, RC-extracted) |
+| rail current | 2 rows x 0.16 mA/um x 15.36/2 um = 2.46 mA at a strap, limit 2.52 um x 1.0 mA/um = 2.52 mA | design limit 0.16 mA per um of row; worst measured cell 0.153 mA/um (idx_tail, typ, RC-extracted) |
 | bias track | metal3 (Metal3, thicker than Metal1), 0.84 um wide, centred at y = 3.36 um in every row cell | own track, never a rail |
 | taps | idx_tap (2.88 um) at each row end and at most 80.64 um apart (checked in the block); every cell with devices ties the substrate to VEE under its own VEE rail, 0.19 um inside the row edge so rows abut on VEE too | the substrate at VEE next to every device comes from the cell's own tie (the kit's LU.b holds in every cell); the taps tie fill; the widest cell the block places between taps, idx_latch (53.76 um), fits |
 <!-- pitch:end -->
@@ -198,6 +198,43 @@ hold their contact resistance, and the rppd/rsil bulk keeps its port
 (../shared/notes/sg13g2-facts.md, "RC extraction", has what was measured).
 
 <!-- rcx:begin -->
+Written by `make` (`tclsh tcl/rcx.tcl report`) from this build's netlists, build/CELL/CELL.rc.spice (tcl/rcx.tcl says how each is made).
+
+| cell | devices | resistors | capacitors | nets | capacitance (fF) | C-only run (fF) |
+|---|---|---|---|---|---|---|
+| idx_tap | 0 | 0 | 2 | 3 | 0.96 | 0.96 |
+| idx_fill_1 | 0 | 0 | 4 | 4 | 0.65 | 0.65 |
+| idx_fill_4 | 0 | 0 | 4 | 4 | 1.24 | 1.24 |
+| idx_rload | 2 | 2 | 24 | 7 | 6.01 | 6.01 |
+| idx_tail | 2 | 6 | 21 | 6 | 6.89 | 6.89 |
+| idx_pair | 2 | 11 | 59 | 8 | 12.76 | 12.76 |
+| idx_bleed | 1 | 2 | 15 | 6 | 3.09 | 3.09 |
+| idx_latch | 14 | 30 | 189 | 19 | 50.42 | 50.42 |
+| idx_efbuf | 4 | 16 | 80 | 9 | 19.64 | 19.64 |
+| idx_ef | 3 | 8 | 46 | 8 | 10.90 | 10.90 |
+| idx_bias | 3 | 7 | 28 | 6 | 12.99 | 12.99 |
+| idx_div2 | 37 | 200 | 1006 | 40 | 163.72 | 163.72 |
+| idx_latch_row | 11 | 96 | 469 | 17 | 68.25 | 68.25 |
+| idx_div2_row | 29 | 248 | 1393 | 32 | 201.25 | 201.25 |
+| idx_pair_sp | 2 | 11 | 56 | 8 | 13.62 | 13.62 |
+| idx_latch_sp | 11 | 96 | 470 | 17 | 70.02 | 70.02 |
+| idx_div2_sp | 29 | 179 | 1149 | 32 | 205.12 | 205.12 |
+| idx_latch_cs | 22 | 206 | 1192 | 25 | 202.17 | 202.17 |
+| idx_div2_cs | 51 | 461 | 3104 | 48 | 470.09 | 470.09 |
+| idx_latch_rd | 11 | 83 | 452 | 19 | 66.11 | 66.11 |
+| idx_div2_rd | 55 | 458 | 3093 | 56 | 499.34 | 499.34 |
+
+Resistance between two nodes (a pin, or a device terminal INST/PIN), every resistor of the net in the path (nodal analysis; tcl/pitch.tcl rc_paths states the ranges `tclsh tests/rcx.tcl paths` holds):
+
+| cell | path | from | to | resistance (ohm) | stated range (ohm) |
+|---|---|---|---|---|---|
+| idx_latch | Q pin to the pass pair's collector | Q | PQ2/C | 5.9 | 4..8 |
+| idx_latch | BIAS pin to the tail's base | BIAS | TQ/B | 23.4 | 16..32 |
+| idx_latch | QN pin to a load over the Metal3 bridge | QN | RL2/R2 | 10.0 | 7..14 |
+| idx_div2 | CK pin to the slave's clock base | CK | S/CQ2/B | 36.1 | 25..50 |
+| idx_div2 | slave Q to the master's DN base | S/Q | M/PQ2/B | 27.6 | 19..39 |
+
+idx_latch CK->Q, typ, VCC 3 V, 10 fF (the latch bench's circuit, 0.1 ps maximum step): 4.96 ps on the RC netlist, 4.75 ps with its resistors shorted (+4.4 %; `tclsh tests/rcx.tcl ckq` requires at least +3 %).
 <!-- rcx:end -->
 
 ## The divide-by-2 (idx_div2)
@@ -262,50 +299,51 @@ Clock: a sine on CK and its complement on CKN, common mode VCC - 1.21 V, 0.2 V o
 
 | idx_div2 | netlist | corner | OUTP swing (V) | tail current (mA) | CK to OUT delay (ps) | max toggle (GHz) | divides a sine of the nominal amplitude (GHz) | self-oscillation (GHz) | power (mW) | energy per output cycle at max toggle (fJ) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| | RC-extracted | typ | 0.368 | 2.164-2.953 | 7.4 | 100 | 2.9-100 | 32.4 | 31.01 | 620 | 3157.86 |
-| | RC-extracted | slow | 0.357 | 1.950-2.644 | 8.6 | 82 | 2.7-82 | 27.2 | 27.99 | 683 | 3157.86 |
+| | RC-extracted | typ | 0.372 | 2.160-2.947 | 8.1 | 92 | 2.8-92 | 30.0 | 30.82 | 670 | 3157.86 |
+| | RC-extracted | slow | 0.36 | 1.946-2.637 | 9.3 | 76 | 2.6-76 | 25.4 | 27.83 | 732 | 3157.86 |
 | | schematic | typ | 0.386 | - | 5.9 | 129 | - | 39.9 | 31.09 | 482 | 3157.86 |
 | | schematic | slow | 0.373 | - | 6.9 | 104 | - | 33.2 | 28.04 | 539 | 3157.86 |
 
-Maximum toggle rate (tcl/pitch.tcl target_fmax): typ 100 GHz RC-extracted against the target 100 GHz (met), 129 GHz on the schematic (the layout costs 22 %); slow 82 GHz RC-extracted against the target 80 GHz (met), 104 GHz on the schematic (the layout costs 21 %).
+Maximum toggle rate (tcl/pitch.tcl target_fmax): typ 92 GHz RC-extracted against the target 100 GHz (missed: NOT_YET_MET.md), 129 GHz on the schematic (the layout costs 29 %); slow 76 GHz RC-extracted against the target 80 GHz (missed: NOT_YET_MET.md), 104 GHz on the schematic (the layout costs 27 %).
 
 Against the kit's CMOS flip-flop (power at the maximum toggle rate; energy = power x 2/fin):
 
 | cell | corner | area (um2) | max toggle (GHz) | power (mW) | energy per output cycle (fJ) |
 |---|---|---|---|---|---|
-| idx_div2 (RC-extracted, 3.0 V) | typ | 3157.86 | 100 | 31.01 | 620 |
+| idx_div2 (RC-extracted, 3.0 V) | typ | 3157.86 | 92 | 30.82 | 670 |
 | sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | typ | 52.62 | 3.5 | 0.172 | 98.2 |
-| idx_div2 (RC-extracted, 3.0 V) | slow | 3157.86 | 82 | 27.99 | 683 |
+| idx_div2 (RC-extracted, 3.0 V) | slow | 3157.86 | 76 | 27.83 | 732 |
 | sg13g2_dfrbp_1 as toggle flop (kit netlist, 1.2 V) | slow | 52.62 | 2.7 | 0.131 | 97.0 |
 
-Where the time goes, by cell: the maximum toggle rate (typ) of the extracted netlist with the capacitors one group of cells draws set to zero (`tclsh tcl/divider.tcl attr idx_div2 GROUP`):
+Where the time goes, by cell: the maximum toggle rate (typ) of the extracted netlist with one group of cells' capacitors set to zero, its resistors kept (a capacitor belongs to the cell whose instance names its node; `tclsh tcl/divider.tcl attr idx_div2 GROUP`):
 
 | extracted capacitance removed | max toggle, typ (GHz) | gain (GHz) |
 |---|---|---|
-| none (the RC-extracted divider) | 100 | - |
-| the two latches' own wiring (idx_latch) | 115 | +15 |
-| the routing between the cells (idx_div2) | 102 | +2 |
-| the output followers' wiring (idx_ef) | 102 | +2 |
-| the bias cell's wiring (idx_bias) | 100 | +0 |
-| all of the above (the kit's device cells keep theirs) | 121 | +21 |
-| all, and the device cells' too (the schematic) | 129 | +29 |
+| none (the RC-extracted divider) | 92 | - |
+| the two latches' own wiring (idx_latch) | 96 | +4 |
+| the routing between the cells (idx_div2) | 111 | +19 |
+| the output followers' wiring (idx_ef) | 92 | +0 |
+| the bias cell's wiring (idx_bias) | 92 | +0 |
+| every capacitor of the netlist (its resistors kept) | 117 | +25 |
+| none, the resistors shorted instead (the wires' resistance) | 100 | +8 |
+| every capacitor and resistor the layout adds (the schematic) | 129 | +37 |
 
-And by node: total capacitance on the busiest nodes of the extracted divider (M/Q.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):
+And by net: total capacitance on the busiest nets of the divider, from Magic's C-only run (the capacitance the RC netlist spreads over each net's nodes; M/.. = master, S/.. = slave; S/Q and S/D are the nets SQ and MQ, M/D is SQN, S/DN is MQN):
 
-| node (RC-extracted) | capacitance (fF) |
+| net (Magic C-only, as in the RC netlist) | capacitance (fF) |
 |---|---|
-| BIAS | 33.3 |
-| CKN | 21.9 |
-| CK | 21.3 |
-| S/D | 8.7 |
-| S/DN | 8.7 |
-| M/D | 7.2 |
-| S/Q | 6.7 |
-| M/PQ2/E | 6.4 |
-| S/PQ2/E | 6.4 |
-| M/SQ2/E | 5.6 |
+| BIAS | 22.9 |
+| CK | 12.2 |
+| CKN | 12.0 |
+| S/D | 9.6 |
+| S/DN | 9.6 |
+| M/PQ2/E | 8.1 |
+| S/PQ2/E | 8.1 |
+| M/D | 7.9 |
+| S/Q | 7.5 |
+| M/SQ2/E | 7.2 |
 
-Terminal VCE (`tclsh tcl/divider.tcl vcecheck idx_div2`, RC-extracted, every static logic state and dividing a sine at 5 and 50 GHz, VCC 2.7/3.0/3.3 V x typ/slow/fast): worst 1.301 V (S/CQ1, slow VCC=3.30 sine 5 GHz) against the limit 1.35 V (BVCEO 1.4 V less 0.05 V); every device in build/idx_div2/div/vcecheck.txt.
+Terminal VCE (`tclsh tcl/divider.tcl vcecheck idx_div2`, RC-extracted, every static logic state and dividing a sine at 5 and 50 GHz, VCC 2.7/3.0/3.3 V x typ/slow/fast): worst 1.299 V (S/CQ1, slow VCC=3.30 sine 5 GHz) against the limit 1.35 V (BVCEO 1.4 V less 0.05 V); every device in build/idx_div2/div/vcecheck.txt.
 <!-- divider:end -->
 
 The "where the time goes" table says what the layout costs against the
@@ -358,14 +396,14 @@ amplitude that divides against input frequency, from the lowest frequency
 that divides at the nominal amplitude to the maximum toggle rate:
 
 <!-- sens:begin -->
-Measured by `make sens` (tcl/sens.tcl; RC-extracted, VCC 3.0 V, a sine on CK and its complement on CKN about each divider's clock common mode, started in a logic state, 20 fF per output; divides = 30 output periods after 4 within 10 % of 2/fin, locked to the clock, OUTP swinging at least 0.2 V; amplitude to 10 %). The nominal amplitude is 400 mV differential peak (0.2 V on each input), the largest the VCE check covers.
+Measured by `make sens` (tcl/sens.tcl; RC-extracted, VCC 3.0 V, a sine on CK and its complement on CKN about each divider's clock common mode, started in a logic state, 20 fF per output; divides = 30 output periods after 4 (at the maximum toggle rate 20, as that maximum is found) within 10 % of 2/fin, locked to the clock, OUTP swinging at least 0.2 V; amplitude to 10 %). The nominal amplitude is 400 mV differential peak (0.2 V on each input), the largest the VCE check covers.
 
 | divider | corner | divides a 400 mV sine from (GHz) | to (GHz) | least amplitude there (mV) | input frequency of least drive (GHz) |
 |---|---|---|---|---|---|
-| idx_div2 | typ | 2.9 | 100 | <10.0 | 64.800 |
-| idx_div2 | slow | 2.7 | 82 | <10.0 | 54.400 |
-| idx_div2_row | typ | 1.1 | 50 | 37.6 | 28.985 |
-| idx_div2_row | slow | <= 1.0 | 42 | 50.2 | 24.624 |
+| idx_div2 | typ | 2.8 | 92 | <10.0 | 60.000 |
+| idx_div2 | slow | 2.6 | 76 | <10.0 | 50.800 |
+| idx_div2_row | typ | 1.1 | 50 | 15.9 | 28.985 |
+| idx_div2_row | slow | 1.1 | 43 | 28.2 | 25.470 |
 
 The curves: reports/sens.png and reports/sens.md.
 <!-- sens:end -->
@@ -376,61 +414,56 @@ No clock input stage with gain or hysteresis is built yet, so the low
 limit stands (NOT_YET_MET.md holds it against `target_fsine_lo`).
 
 <!-- changes:begin -->
-What changed in the headline figures since commit 7f41574, read from this README's generated blocks then and now (`tclsh tcl/changes.tcl 7f41574`; rows that did not move are left out):
+What changed in the headline figures since commit b76fdba, read from this README's generated blocks then and now (`tclsh tcl/changes.tcl b76fdba`; rows that did not move are left out):
 
-| figure | row | at 7f41574 | now |
+| figure | row | at b76fdba | now |
 |---|---|---|---|
-| OUTP swing (divider table) | RC-extracted, typ | 0.369 | 0.368 |
-| CK to OUT delay (divider table) | RC-extracted, typ | 7.1 | 7.4 |
-| max toggle (divider table) | RC-extracted, typ | 101 | 100 |
-| self-oscillation (divider table) | RC-extracted, typ | 32.7 | 32.4 |
-| power (divider table) | RC-extracted, typ | 30.83 | 31.01 |
-| OUTP swing (divider table) | RC-extracted, slow | 0.359 | 0.357 |
-| CK to OUT delay (divider table) | RC-extracted, slow | 8.3 | 8.6 |
-| max toggle (divider table) | RC-extracted, slow | 83 | 82 |
-| self-oscillation (divider table) | RC-extracted, slow | 27.5 | 27.2 |
-| power (divider table) | RC-extracted, slow | 27.86 | 27.99 |
-| OUTP swing (divider table) | schematic, typ | 0.385 | 0.386 |
-| CK to OUT delay (divider table) | schematic, typ | 5.5 | 5.9 |
-| max toggle (divider table) | schematic, typ | 130 | 129 |
-| self-oscillation (divider table) | schematic, typ | 40.2 | 39.9 |
-| power (divider table) | schematic, typ | 30.89 | 31.09 |
-| OUTP swing (divider table) | schematic, slow | 0.375 | 0.373 |
-| CK to OUT delay (divider table) | schematic, slow | 6.6 | 6.9 |
-| max toggle (divider table) | schematic, slow | 99 | 104 |
-| self-oscillation (divider table) | schematic, slow | 33.4 | 33.2 |
-| power (divider table) | schematic, slow | 27.9 | 28.04 |
-| worst terminal VCE (rivals table) | idx_div2 | 1.297 (slow, 3.00 V) | 1.301 (S/CQ1, slow VCC=3.30 sine 5 GHz) |
-| max toggle typ (rivals table) | idx_div2 | 101 | 100 |
-| max toggle slow (rivals table) | idx_div2 | 83 | 82 |
-| area (rivals table) | idx_div2_row | 3353.01 (181.44 x 18.48) | 3423.97 (185.28 x 18.48) |
-| worst terminal VCE (rivals table) | idx_div2_row | 1.325 (slow, 3.00 V) | 1.313 (M/TAIL/Q1, fast VCC=3.30 CK high, OUTP low) |
-| area (rivals table) | idx_div2_sp | 3441.72 (186.24 x 18.48) | 3512.68 (190.08 x 18.48) |
-| worst terminal VCE (rivals table) | idx_div2_sp | 1.325 (slow, 3.00 V) | 1.313 (M/TAIL/Q1, fast VCC=3.30 CK high, OUTP low) |
-| area (rivals table) | idx_div2_cs | 5960.91 (322.56 x 18.48) | 6102.84 (330.24 x 18.48) |
-| worst terminal VCE (rivals table) | idx_div2_cs | 1.326 (slow, 3.00 V) | 1.313 (S/TAIL1/Q1, fast VCC=3.30 CK high, OUTP low) |
-| max toggle slow (rivals table) | idx_div2_cs | 25 | 24 |
-| area (rivals table) | idx_div2_rd | 6360.08 (344.16 x 18.48) | 6502.00 (351.84 x 18.48) |
-| worst terminal VCE (rivals table) | idx_div2_rd | 1.326 (slow, 3.00 V) | 1.313 (MB/TAIL/Q1, fast VCC=3.30 CK low, OUTP low) |
-| max toggle slow (rivals table) | idx_div2_rd | 28 | 27 |
-| power typ (compare table) | idx_div2 | 30.83 | 31.01 |
-| max toggle typ / slow (compare table) | idx_div2 | 101 / 83 | 100 / 82 |
-| worst HBT (compare table) | idx_div2 | M/SQ2 | S/SQ2 |
-| Qcrit worst HBT (compare table) | idx_div2 | 212.9 | 201.7 |
-| area per fC (um2/fC) (compare table) | idx_div2 | 14.8 | 15.7 |
-| power typ (compare table) | idx_div2_row | 19.39 | 19.54 |
-| Qcrit worst HBT (compare table) | idx_div2_row | 117.6 | 119.7 |
-| area per fC (um2/fC) (compare table) | idx_div2_row | 28.5 | 28.6 |
-| power typ (compare table) | idx_div2_sp | 19.39 | 19.54 |
-| Qcrit worst HBT (compare table) | idx_div2_sp | 115.5 | 119.7 |
-| area per fC (um2/fC) (compare table) | idx_div2_sp | 29.8 | 29.3 |
-| power typ (compare table) | idx_div2_cs | 28.22 | 28.53 |
-| max toggle typ / slow (compare table) | idx_div2_cs | 29 / 25 | 29 / 24 |
-| worst HBT (compare table) | idx_div2_cs | S/STORE1/Q1 | M/STORE1/Q2 |
-| area per fC (um2/fC) (compare table) | idx_div2_cs | 39.4 | 40.4 |
-| power typ (compare table) | idx_div2_rd | 34.21 | 34.52 |
-| max toggle typ / slow (compare table) | idx_div2_rd | 32 / 28 | 32 / 27 |
-| area per fC (um2/fC) (compare table) | idx_div2_rd | 45.2 | 46.2 |
+| OUTP swing (divider table) | RC-extracted, typ | 0.368 | 0.372 |
+| CK to OUT delay (divider table) | RC-extracted, typ | 7.4 | 8.1 |
+| max toggle (divider table) | RC-extracted, typ | 100 | 92 |
+| self-oscillation (divider table) | RC-extracted, typ | 32.4 | 30.0 |
+| power (divider table) | RC-extracted, typ | 31.01 | 30.82 |
+| OUTP swing (divider table) | RC-extracted, slow | 0.357 | 0.36 |
+| CK to OUT delay (divider table) | RC-extracted, slow | 8.6 | 9.3 |
+| max toggle (divider table) | RC-extracted, slow | 82 | 76 |
+| self-oscillation (divider table) | RC-extracted, slow | 27.2 | 25.4 |
+| power (divider table) | RC-extracted, slow | 27.99 | 27.83 |
+| worst terminal VCE (rivals table) | idx_div2 | 1.301 (S/CQ1, slow VCC=3.30 sine 5 GHz) | 1.299 (S/CQ1, slow VCC=3.30 sine 5 GHz) |
+| max toggle typ (rivals table) | idx_div2 | 100 | 92 |
+| max toggle slow (rivals table) | idx_div2 | 82 | 76 |
+| worst terminal VCE (rivals table) | idx_div2_row | 1.313 (M/TAIL/Q1, fast VCC=3.30 CK high, OUTP low) | 1.290 (M/TAIL/Q1, fast VCC=3.30 CK low, OUTP low) |
+| max toggle slow (rivals table) | idx_div2_row | 42 | 43 |
+| worst terminal VCE (rivals table) | idx_div2_sp | 1.313 (M/TAIL/Q1, fast VCC=3.30 CK high, OUTP low) | 1.302 (M/TAIL/Q1, fast VCC=3.30 CK low, OUTP low) |
+| max toggle typ (rivals table) | idx_div2_sp | 50 | 53 |
+| max toggle slow (rivals table) | idx_div2_sp | 42 | 45 |
+| worst terminal VCE (rivals table) | idx_div2_cs | 1.313 (S/TAIL1/Q1, fast VCC=3.30 CK high, OUTP low) | 1.293 (S/CLK2/Q1, slow VCC=3.30 sine 5 GHz) |
+| max toggle typ (rivals table) | idx_div2_cs | 29 | 31 |
+| max toggle slow (rivals table) | idx_div2_cs | 24 | 27 |
+| worst terminal VCE (rivals table) | idx_div2_rd | 1.313 (MB/TAIL/Q1, fast VCC=3.30 CK low, OUTP low) | 1.300 (SB/CLK/Q1, slow VCC=3.30 sine 5 GHz) |
+| max toggle typ (rivals table) | idx_div2_rd | 32 | 29 |
+| max toggle slow (rivals table) | idx_div2_rd | 27 | 25 |
+| power typ (compare table) | idx_div2 | 31.01 | 30.82 |
+| max toggle typ / slow (compare table) | idx_div2 | 100 / 82 | 92 / 76 |
+| Qcrit worst HBT (compare table) | idx_div2 | 201.7 | 179.4 |
+| area per fC (um2/fC) (compare table) | idx_div2 | 15.7 | 17.6 |
+| power typ (compare table) | idx_div2_row | 19.54 | 19.46 |
+| max toggle typ / slow (compare table) | idx_div2_row | 50 / 42 | 50 / 43 |
+| Qcrit worst HBT (compare table) | idx_div2_row | 119.7 | 115.5 |
+| area per fC (um2/fC) (compare table) | idx_div2_row | 28.6 | 29.6 |
+| power typ (compare table) | idx_div2_sp | 19.54 | 19.74 |
+| max toggle typ / slow (compare table) | idx_div2_sp | 50 / 42 | 53 / 45 |
+| Qcrit worst HBT (compare table) | idx_div2_sp | 119.7 | 118.1 |
+| area per fC (um2/fC) (compare table) | idx_div2_sp | 29.3 | 29.7 |
+| power typ (compare table) | idx_div2_cs | 28.53 | 28.37 |
+| max toggle typ / slow (compare table) | idx_div2_cs | 29 / 24 | 31 / 27 |
+| worst HBT (compare table) | idx_div2_cs | M/STORE1/Q2 | S/STORE1/Q1 |
+| Qcrit worst HBT (compare table) | idx_div2_cs | 151.2 | 168.5 |
+| area per fC (um2/fC) (compare table) | idx_div2_cs | 40.4 | 36.2 |
+| power typ (compare table) | idx_div2_rd | 34.52 | 34.34 |
+| max toggle typ / slow (compare table) | idx_div2_rd | 32 / 27 | 29 / 25 |
+| worst HBT (compare table) | idx_div2_rd | SA/STORE/Q1 | not compared |
+| Qcrit worst HBT (compare table) | idx_div2_rd | 140.7 | - |
+| area per fC (um2/fC) (compare table) | idx_div2_rd | 46.2 | - |
 <!-- changes:end -->
 
 ## Single-event bench (charge injection)
@@ -444,26 +477,28 @@ eight strike times across a clock period. It writes `reports/see_idx_div2.md`
 paper, the time-step check) and the map `reports/see_idx_div2_map.png`.
 
 <!-- see:begin -->
-Measured by `make see` (RC-extracted, typ, 20 GHz sine clock (common mode VCC - 1.21 V, 0.2 V on each input), four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 2 %):
+Measured by `make see` (RC-extracted, typ, 20 GHz sine clock (common mode VCC - 1.21 V, 0.2 V on each input), four-terminal strike; critical charge = smallest collector charge giving an error or a phase flip, worst over strike time, 0.5 %; each at a maximum time step whose halving moves it under 3 %):
 
-| HBT | Qcrit error (fC) | worst strike onset (ps after CK rise) | Qcrit flip (fC) | worst strike onset for a flip (ps) |
-|---|---|---|---|---|
-| M/CQ1 | 406.8 | 18.8 (peak -11.9 from a CK rise) | 406.8 | 18.8 (peak -11.9 from a CK rise) |
-| M/CQ2 | 850.5 | 25.0 (peak -5.7 from a CK rise) | 850.5 | 25.0 (peak -5.7 from a CK rise) |
-| M/PQ1 | 254.8 | 43.8 (peak +13.1 from a CK rise) | 254.8 | 43.8 (peak +13.1 from a CK rise) |
-| M/PQ2 | 245.8 | 6.2 (peak -24.4 from a CK rise) | 245.8 | 6.2 (peak -24.4 from a CK rise) |
-| M/SQ1 | 209.1 | 43.8 (peak +13.1 from a CK rise) | 209.1 | 43.8 (peak +13.1 from a CK rise) |
-| M/SQ2 | 205.4 | 6.2 (peak -24.4 from a CK rise) | 205.4 | 6.2 (peak -24.4 from a CK rise) |
-| M/TQ | 3651.7 | 12.5 (peak -18.2 from a CK rise) | 4141.8 | 0.0 (peak +19.3 from a CK rise) |
-| S/CQ1 | 371.8 | 0.0 (peak +19.3 from a CK rise) | 392.4 | 0.0 (peak +19.3 from a CK rise) |
-| S/CQ2 | 866.0 | 0.0 (peak +19.3 from a CK rise) | 866.0 | 0.0 (peak +19.3 from a CK rise) |
-| S/PQ1 | 245.8 | 0.0 (peak +19.3 from a CK rise) | 254.8 | 0.0 (peak +19.3 from a CK rise) |
-| S/PQ2 | 241.4 | 37.5 (peak +6.8 from a CK rise) | 245.8 | 31.3 (peak +0.6 from a CK rise) |
-| S/SQ1 | 205.4 | 0.0 (peak +19.3 from a CK rise) | 205.4 | 0.0 (peak +19.3 from a CK rise) |
-| S/SQ2 | 201.7 | 31.3 (peak +0.6 from a CK rise) | 201.7 | 37.5 (peak +6.8 from a CK rise) |
-| S/TQ | 4141.8 | 25.0 (peak -5.7 from a CK rise) | 4141.8 | 25.0 (peak -5.7 from a CK rise) |
+| HBT | Qcrit error (fC) | worst strike onset (ps after CK rise) | Qcrit flip (fC) | worst strike onset for a flip (ps) | max time step (ps); at half of it: error / flip (fC), largest move (%) |
+|---|---|---|---|---|---|
+| M/CQ1 | 405.0 | 31.3 (peak +0.6 from a CK rise) | 405.0 | 31.3 (peak +0.6 from a CK rise) | 2; 408.6 / 408.6, 1.4 / 1.4 |
+| M/CQ2 | 827.9 | 25.0 (peak -5.7 from a CK rise) | 827.9 | 25.0 (peak -5.7 from a CK rise) | 2; 831.6 / 835.4, 0.9 / 1.4 |
+| M/PQ1 | 246.9 | 43.8 (peak +13.1 from a CK rise) | 246.9 | 43.8 (peak +13.1 from a CK rise) | 2; 246.9 / 246.9, 0.5 / 0.5 |
+| M/PQ2 | 241.4 | 12.5 (peak -18.2 from a CK rise) | 241.4 | 12.5 (peak -18.2 from a CK rise) | 2; 241.4 / 241.4, 0.5 / 0.5 |
+| M/SQ1 | 193.7 | 43.8 (peak +13.1 from a CK rise) | 193.7 | 43.8 (peak +13.1 from a CK rise) | 2; 194.6 / 194.6, 0.9 / 0.9 |
+| M/SQ2 | 189.4 | 12.5 (peak -18.2 from a CK rise) | 190.2 | 18.8 (peak -11.9 from a CK rise) | 2; 190.2 / 190.2, 0.9 / 0.5 |
+| M/TQ | 4491.0 | 18.8 (peak -11.9 from a CK rise) | 4491.0 | 18.8 (peak -11.9 from a CK rise) | 0.5: not settled (3684.7 fC at 2 ps, 4104.7 fC at 1 ps, 4491.0 fC at 0.5 ps) |
+| S/CQ1 | 370.1 | 43.8 (peak +13.1 from a CK rise) | 387.2 | 43.8 (peak +13.1 from a CK rise) | 2; 373.5 / 394.2, 1.4 / 2.3 |
+| S/CQ2 | 816.8 | 0.0 (peak +19.3 from a CK rise) | 816.8 | 0.0 (peak +19.3 from a CK rise) | 2; 820.5 / 820.5, 0.9 / 0.9 |
+| S/PQ1 | 230.8 | 0.0 (peak +19.3 from a CK rise) | 235.0 | 0.0 (peak +19.3 from a CK rise) | 2; 230.8 / 235.0, 0.5 / 0.5 |
+| S/PQ2 | 225.7 | 37.5 (peak +6.8 from a CK rise) | 228.8 | 37.5 (peak +6.8 from a CK rise) | 2; 225.7 / 228.8, 0.5 / 0.5 |
+| S/SQ1 | 182.7 | 0.0 (peak +19.3 from a CK rise) | 185.0 | 0.0 (peak +19.3 from a CK rise) | 2; 183.5 / 185.0, 0.9 / 0.3 |
+| S/SQ2 | 179.4 | 37.5 (peak +6.8 from a CK rise) | 181.1 | 37.5 (peak +6.8 from a CK rise) | 2; 180.2 / 181.9, 0.9 / 0.9 |
+| S/TQ | 4067.9 | 43.8 (peak +13.1 from a CK rise) | 5233.0 | 6.2 (peak -24.4 from a CK rise) | 0.5: not settled (3995.4 fC at 2 ps, 4031.5 fC at 1 ps, 4067.9 fC at 0.5 ps) |
 
-Most sensitive: S/SQ2, 201.7 fC; maximum time step halved: 0.0 % change. Runs already made are read back, so a rerun after no change takes seconds. Details: reports/see_idx_div2.md.
+Not settled in the time step (each halving still moves it by 3 % or more; NOT_YET_MET.md holds them): idx_div2 M/TQ (3684.7 fC at 2 ps, 4104.7 fC at 1 ps, 4491.0 fC at 0.5 ps); idx_div2 S/TQ (3995.4 fC at 2 ps, 4031.5 fC at 1 ps, 4067.9 fC at 0.5 ps).
+
+Most sensitive: S/SQ2, 179.4 fC. Time step: 2 ps but M/TQ 0.5 ps, S/TQ 0.5 ps. Runs already made are read back, so a rerun after no change takes seconds. Details: reports/see_idx_div2.md.
 <!-- see:end -->
 
 Pointing the bench elsewhere: `tclsh tcl/see.tcl list CELL` names every HBT
@@ -472,11 +507,27 @@ first device); `tclsh tcl/see.tcl qcrit CELL HBT...` gives their critical
 charge, `... map CELL HBT` the strike-time x charge map, `... run CELL HBT -q
 50e-15 -t 10e-12` one strike's class. Options: `-corner slow`, `-mode c`
 (all charge at the collector, as the first paper), `-fclk`, `-tmax` (maximum
-time step), `-view sch` (the hand-written schematic; its names differ).
+time step), `-halve N` (the time-step gate's halvings, 0..6; 0: none),
+`-unsettled stop|report`, `-view sch` (the hand-written schematic; its names
+differ). Every critical charge of `make see` and `make compare` goes through
+the time-step gate (`idx::see::converge`): it is found again at half its
+maximum step, and halving must move it by under 3 % (the two bisection
+brackets' farthest ends compared), else it is run at half that step again,
+up to `nhalf` halvings; a figure still moving is printed at its finest step
+marked "not settled", with its charge at each step, and NOT_YET_MET.md lists
+it (run alone, the gate stops with that line). The search does not assume
+that the class grows with the charge (a tail HBT's flips come in bands with
+ok charges above them): one charge a decade, a scan of 8 a decade from the
+decade below the first error, then bisection to 0.5 %.
 `make test` runs the proofs (`tests/see.tcl`): zero charge on every core HBT
 at every strike time gives no error, ten times M/SQ1's critical charge
 is an error, and bad input (an unknown HBT, a negative charge, an onset or
-clock out of range) is refused with one line.
+clock out of range, a halving count or mode out of range) is refused with
+one line; `gate`: made-up readings 2.9 % apart pass, 3.1 % apart fail or
+are run at half the step, a charge that moves at every halving stops the
+run (and under `-unsettled report` is kept, marked); `gatereal`: M/TQ struck
+at the CK rising edge, one halving allowed, moves by far more than 3 % from
+2 to 1 ps and must stop the run.
 
 ## The rival dividers (issue 8)
 
@@ -506,11 +557,11 @@ above; each divider's bench, cells/idx_div2/bench.tcl, and its VCE check,
 <!-- rivals:begin -->
 | cell | area (um2) | clock common mode | divides a sine at 5 and 20 GHz and a square (20 ps edges) at 2 GHz, typ and slow | worst terminal VCE, V (static and dividing, VCC 2.7-3.3 V, typ/slow/fast; limit 1.35) | max toggle typ (GHz) | max toggle slow (GHz) |
 |---|---|---|---|---|---|---|
-| idx_div2 | 3157.86 (85.44 x 36.96) | VCC - 1.21 V | yes | 1.301 (S/CQ1, slow VCC=3.30 sine 5 GHz) | 100 | 82 |
-| idx_div2_row | 3423.97 (185.28 x 18.48) | VCC - 1.21 V | yes | 1.313 (M/TAIL/Q1, fast VCC=3.30 CK high, OUTP low) | 50 | 42 |
-| idx_div2_sp | 3512.68 (190.08 x 18.48) | VCC - 1.21 V | yes | 1.313 (M/TAIL/Q1, fast VCC=3.30 CK high, OUTP low) | 50 | 42 |
-| idx_div2_cs | 6102.84 (330.24 x 18.48) | VCC - 1.21 V | yes | 1.313 (S/TAIL1/Q1, fast VCC=3.30 CK high, OUTP low) | 29 | 24 |
-| idx_div2_rd | 6502.00 (351.84 x 18.48) | VCC - 1.21 V | yes | 1.313 (MB/TAIL/Q1, fast VCC=3.30 CK low, OUTP low) | 32 | 27 |
+| idx_div2 | 3157.86 (85.44 x 36.96) | VCC - 1.21 V | yes | 1.299 (S/CQ1, slow VCC=3.30 sine 5 GHz) | 92 | 76 |
+| idx_div2_row | 3423.97 (185.28 x 18.48) | VCC - 1.21 V | yes | 1.290 (M/TAIL/Q1, fast VCC=3.30 CK low, OUTP low) | 50 | 43 |
+| idx_div2_sp | 3512.68 (190.08 x 18.48) | VCC - 1.21 V | yes | 1.302 (M/TAIL/Q1, fast VCC=3.30 CK low, OUTP low) | 53 | 45 |
+| idx_div2_cs | 6102.84 (330.24 x 18.48) | VCC - 1.21 V | yes | 1.293 (S/CLK2/Q1, slow VCC=3.30 sine 5 GHz) | 31 | 27 |
+| idx_div2_rd | 6502.00 (351.84 x 18.48) | VCC - 1.21 V | yes | 1.300 (SB/CLK/Q1, slow VCC=3.30 sine 5 GHz) | 29 | 25 |
 <!-- rivals:end -->
 
 ### The comparison (`make compare`)
@@ -523,49 +574,52 @@ alone and, at the storage-pair HBTs, with charge shared by distance
 <!-- compare:begin -->
 | divider | topology | area (um2) | power typ (mW) | supply current (mA) | max toggle typ / slow (GHz) | storage pair spacing (um) | worst HBT | Qcrit worst HBT (fC) | area per fC (um2/fC) | Qcrit worst, sharing w = 1.97 / 10 um (fC) | area per fC, sharing w = 1.97 / 10 um |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| idx_div2 | plain (the first paper's unhardened master stage), its latch drawn compact for speed at 2.6 mA tails (the others: 1.5 mA) | 3158 | 31.01 | 10.34 | 100 / 82 | 6.54 | S/SQ2 | 201.7 | 15.7 | 201.7 / 237.1 | 15.7 / 13.3 |
-| idx_div2_row | plain, built from leaf-cell rows as the rivals are | 3424 | 19.54 | 6.51 | 50 / 42 | 7.74 | S/STORE/Q1 | 119.7 | 28.6 | 119.7 / 165.5 | 28.6 / 20.7 |
-| idx_div2_sp | plain from leaf-cell rows, storage pair spaced apart | 3513 | 19.54 | 6.51 | 50 / 42 | 10.24 | S/STORE/Q1 | 119.7 | 29.3 | 119.7 / 154.0 | 29.3 / 22.8 |
-| idx_div2_cs | current sharing (the second paper's Fig. 3/4) | 6103 | 28.53 | 9.51 | 29 / 24 | 7.74 | M/STORE1/Q2 | 151.2 | 40.4 | 151.2 / 212.9 | 40.4 / 28.7 |
-| idx_div2_rd | redundant, decoupled (the first paper's Fig. 10/12) | 6502 | 34.52 | 11.51 | 32 / 27 | 64.74 | SA/STORE/Q1 | 140.7 | 46.2 | 140.7 / 162.5 | 46.2 / 40.0 |
+| idx_div2 | plain (the first paper's unhardened master stage), its latch drawn compact for speed at 2.6 mA tails (the others: 1.5 mA) | 3158 | 30.82 | 10.27 | 92 / 76 | 6.54 | S/SQ2 | 179.4 | 17.6 | 179.4 / 214.8 | 17.6 / 14.7 |
+| idx_div2_row | plain, built from leaf-cell rows as the rivals are | 3424 | 19.46 | 6.49 | 50 / 43 | 7.74 | S/STORE/Q1 | 115.5 | 29.6 | 115.5 / 161.8 | 29.6 / 21.2 |
+| idx_div2_sp | plain from leaf-cell rows, storage pair spaced apart | 3513 | 19.74 | 6.58 | 53 / 45 | 10.24 | S/STORE/Q1 | 118.1 | 29.7 | 118.1 / 158.9 | 29.7 / 22.1 |
+| idx_div2_cs | current sharing (the second paper's Fig. 3/4) | 6103 | 28.37 | 9.46 | 31 / 27 | 7.74 | S/STORE1/Q1 | 168.5 | 36.2 | 168.5 / 214.8 | 36.2 / 28.4 |
+| idx_div2_rd | redundant, decoupled (the first paper's Fig. 10/12) | 6502 | 34.34 | 11.45 | 29 / 25 | 64.74 | not compared | - | - | - | - |
 
-Least area per femtocoulomb like for like (leaf-cell rows, 1.5 mA tails; struck alone): **idx_div2_row**, 28.6 um2/fC, 3 % less than the next, idx_div2_sp (29.3 um2/fC).
+Not compared (idx_div2_rd, below and in the rankings; NOT_YET_MET.md holds it): idx_div2_rd: the strike-free output is not settled at a sample (9.342191e-02 V): the divider does not divide at 20.0 GHz, typ.
 
-idx_div2 (the same circuit, its latch drawn compact for speed at 2.6 mA tails): 15.7 um2/fC; not ranked with the others, since the higher current raises every critical charge.
+Least area per femtocoulomb like for like (leaf-cell rows, 1.5 mA tails; struck alone): **idx_div2_row**, 29.6 um2/fC, 0 % less than the next, idx_div2_sp (29.7 um2/fC).
+
+idx_div2 (the same circuit, its latch drawn compact for speed at 2.6 mA tails): 17.6 um2/fC; not ranked with the others, since the higher current raises every critical charge.
 
 Area per fC (um2/fC) ranked, least first:
 
-- struck alone, all five: idx_div2 15.7 < idx_div2_row 28.6 < idx_div2_sp 29.3 < idx_div2_cs 40.4 < idx_div2_rd 46.2
-- struck alone, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 28.6 < idx_div2_sp 29.3 < idx_div2_cs 40.4 < idx_div2_rd 46.2
-- sharing w = 1.97 um, all five: idx_div2 15.7 < idx_div2_row 28.6 < idx_div2_sp 29.3 < idx_div2_cs 40.4 < idx_div2_rd 46.2
-- sharing w = 1.97 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 28.6 < idx_div2_sp 29.3 < idx_div2_cs 40.4 < idx_div2_rd 46.2
-- sharing w = 10 um, all five: idx_div2 13.3 < idx_div2_row 20.7 < idx_div2_sp 22.8 < idx_div2_cs 28.7 < idx_div2_rd 40.0
-- sharing w = 10 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 20.7 < idx_div2_sp 22.8 < idx_div2_cs 28.7 < idx_div2_rd 40.0
+- struck alone, all 4 compared: idx_div2 17.6 < idx_div2_row 29.6 < idx_div2_sp 29.7 < idx_div2_cs 36.2
+- struck alone, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 29.6 < idx_div2_sp 29.7 < idx_div2_cs 36.2
+- sharing w = 1.97 um, all 4 compared: idx_div2 17.6 < idx_div2_row 29.6 < idx_div2_sp 29.7 < idx_div2_cs 36.2
+- sharing w = 1.97 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 29.6 < idx_div2_sp 29.7 < idx_div2_cs 36.2
+- sharing w = 10 um, all 4 compared: idx_div2 14.7 < idx_div2_row 21.2 < idx_div2_sp 22.1 < idx_div2_cs 28.4
+- sharing w = 10 um, like for like (leaf-cell rows, 1.5 mA tails; idx_div2 left out): idx_div2_row 21.2 < idx_div2_sp 22.1 < idx_div2_cs 28.4
 
 The like-for-like winner is the same under all three strike models.
 
 Against idx_div2_row (the plain circuit, same leaf-cell construction), struck alone:
 
-- idx_div2: area x 0.92, power x 1.59, worst-HBT critical charge x 1.69, area per fC x 0.55
-- idx_div2_sp: area x 1.03, power x 1.00, worst-HBT critical charge x 1.00, area per fC x 1.03
-- idx_div2_cs: area x 1.78, power x 1.46, worst-HBT critical charge x 1.26, area per fC x 1.41
-- idx_div2_rd: area x 1.90, power x 1.77, worst-HBT critical charge x 1.18, area per fC x 1.62
+- idx_div2: area x 0.92, power x 1.58, worst-HBT critical charge x 1.55, area per fC x 0.59
+- idx_div2_sp: area x 1.03, power x 1.01, worst-HBT critical charge x 1.02, area per fC x 1.00
+- idx_div2_cs: area x 1.78, power x 1.46, worst-HBT critical charge x 1.46, area per fC x 1.22
 
 Critical charge per HBT, struck alone (fC):
 
-- idx_div2: M/CQ1 406.8; M/CQ2 850.5; M/PQ1 254.8; M/PQ2 245.8; M/SQ1 209.1; M/SQ2 205.4; M/TQ 3651.7; S/CQ1 371.8; S/CQ2 866.0; S/PQ1 245.8; S/PQ2 241.4; S/SQ1 205.4; S/SQ2 201.7; S/TQ 4141.8
-- idx_div2_row: M/CLK/Q1 1625.3; M/CLK/Q2 514.0; M/PASS/Q1 187.7; M/PASS/Q2 174.7; M/STORE/Q1 135.8; M/STORE/Q2 124.1; M/TAIL/Q1 2287.6; S/CLK/Q1 1036.6; S/CLK/Q2 523.3; S/PASS/Q1 165.5; S/PASS/Q2 212.9; S/STORE/Q1 119.7; S/STORE/Q2 151.2; S/TAIL/Q1 2371.4
-- idx_div2_sp: M/CLK/Q1 1625.3; M/CLK/Q2 504.8; M/PASS/Q1 184.3; M/PASS/Q2 174.7; M/STORE/Q1 133.4; M/STORE/Q2 124.1; M/TAIL/Q1 2287.6; S/CLK/Q1 1094.1; S/CLK/Q2 523.3; S/PASS/Q1 165.5; S/PASS/Q2 212.9; S/STORE/Q1 119.7; S/STORE/Q2 151.2; S/TAIL/Q1 2371.4
-- idx_div2_cs: M/CLK1/Q1 2738.4; M/CLK1/Q2 572.5; M/CLK2/Q1 2738.4; M/CLK2/Q2 572.5; M/PASS1/Q1 269.0; M/PASS1/Q2 212.9; M/PASS2/Q1 269.0; M/PASS2/Q2 212.9; M/STORE1/Q1 181.1; M/STORE1/Q2 151.2; M/STORE2/Q1 181.1; M/STORE2/Q2 151.2; M/TAIL1/Q1 4531.6; M/TAIL2/Q1 4531.6; S/CLK1/Q1 2996.1; S/CLK1/Q2 637.8; S/CLK2/Q1 2996.1; S/CLK2/Q2 637.8; S/PASS1/Q1 232.9; S/PASS1/Q2 322.0; S/PASS2/Q1 232.9; S/PASS2/Q2 322.0; S/STORE1/Q1 151.2; S/STORE1/Q2 216.7; S/STORE2/Q1 151.2; S/STORE2/Q2 216.7; S/TAIL1/Q1 5328.0; S/TAIL2/Q1 5328.0
-- idx_div2_rd: MA/CLK/Q1 791.5; MA/CLK/Q2 615.3; MA/PASS/Q1 327.8; MA/PASS/Q2 224.7; MA/STORE/Q1 228.8; MA/STORE/Q2 162.5; MA/TAIL/Q1 1055.4; MB/CLK/Q1 835.4; MB/CLK/Q2 697.8; MB/PASS/Q1 378.6; MB/PASS/Q2 224.7; MB/STORE/Q1 254.8; MB/STORE/Q2 154.0; MB/TAIL/Q1 1286.4; SA/CLK/Q1 723.4; SA/CLK/Q2 615.3; SA/PASS/Q1 232.9; SA/PASS/Q2 283.9; SA/STORE/Q1 140.7; SA/STORE/Q2 198.1; SA/TAIL/Q1 1263.5; SB/CLK/Q1 582.9; SB/CLK/Q2 736.5; SB/PASS/Q1 198.1; SB/PASS/Q2 250.3; SB/STORE/Q1 145.9; SB/STORE/Q2 201.7; SB/TAIL/Q1 1459.0
+- idx_div2: M/CQ1 405.0; M/CQ2 827.9; M/PQ1 246.9; M/PQ2 241.4; M/SQ1 193.7; M/SQ2 189.4; M/TQ 4491.0 (not settled at 0.5 ps); S/CQ1 370.1; S/CQ2 816.8; S/PQ1 230.8; S/PQ2 225.7; S/SQ1 182.7; S/SQ2 179.4; S/TQ 3995.4
+- idx_div2_row: M/CLK/Q1 1574.9; M/CLK/Q2 500.3; M/PASS/Q1 186.8; M/PASS/Q2 172.3; M/STORE/Q1 134.0; M/STORE/Q2 123.5; M/TAIL/Q1 3292.9 (not settled at 0.5 ps); S/CLK/Q1 1036.6; S/CLK/Q2 484.8; S/PASS/Q1 161.8; S/PASS/Q2 204.4; S/STORE/Q1 115.5; S/STORE/Q2 145.9; S/TAIL/Q1 2969.3 (not settled at 0.5 ps)
+- idx_div2_sp: M/CLK/Q1 1640.0 (not settled at 0.5 ps); M/CLK/Q2 504.8; M/PASS/Q1 192.8; M/PASS/Q2 181.1; M/STORE/Q1 137.0; M/STORE/Q2 127.5; M/TAIL/Q1 3367.8 (not settled at 0.5 ps); S/CLK/Q1 901.7; S/CLK/Q2 489.2; S/PASS/Q1 166.2; S/PASS/Q2 210.0; S/STORE/Q1 118.1; S/STORE/Q2 149.2; S/TAIL/Q1 2929.5 (not settled at 0.5 ps)
+- idx_div2_cs: M/CLK1/Q1 2436.2; M/CLK1/Q2 637.8; M/CLK2/Q1 2392.8; M/CLK2/Q2 649.4; M/PASS1/Q1 275.1; M/PASS1/Q2 214.8; M/PASS2/Q1 276.3; M/PASS2/Q2 214.8; M/STORE1/Q1 202.6; M/STORE1/Q2 175.4; M/STORE2/Q1 206.3; M/STORE2/Q2 177.8; M/TAIL1/Q1 3684.7 (not settled at 0.5 ps); M/TAIL2/Q1 3413.5 (not settled at 0.5 ps); S/CLK1/Q1 2559.8; S/CLK1/Q2 640.7; S/CLK2/Q1 2606.2; S/CLK2/Q2 649.4; S/PASS1/Q1 252.5; S/PASS1/Q2 346.0; S/PASS2/Q1 250.3; S/PASS2/Q2 341.4; S/STORE1/Q1 168.5; S/STORE1/Q2 242.5; S/STORE2/Q1 169.2; S/STORE2/Q2 243.6; S/TAIL1/Q1 4740.0 (not settled at 0.5 ps); S/TAIL2/Q1 4593.1 (not settled at 0.5 ps)
 
 With charge sharing, a strike at a storage-pair HBT (fC; w = 1.97 / 10 um):
 
-- idx_div2: M/SQ1 209.1 / 250.3; M/SQ2 205.4 / 241.4; S/SQ1 205.4 / 241.4; S/SQ2 201.7 / 237.1
-- idx_div2_row: M/STORE/Q1 135.8 / 269.0; M/STORE/Q2 124.1 / 205.4; S/STORE/Q1 119.7 / 232.9; S/STORE/Q2 151.2 / 245.8
-- idx_div2_sp: M/STORE/Q1 133.4 / 187.7; M/STORE/Q2 124.1 / 154.0; S/STORE/Q1 119.7 / 165.5; S/STORE/Q2 151.2 / 184.3
-- idx_div2_cs: M/STORE1/Q1 181.1 / 339.8; M/STORE1/Q2 151.2 / 237.1; M/STORE2/Q1 181.1 / 339.8; M/STORE2/Q2 151.2 / 237.1; S/STORE1/Q1 151.2 / 273.8; S/STORE1/Q2 216.7 / 327.8; S/STORE2/Q1 151.2 / 273.8; S/STORE2/Q2 216.7 / 333.8
-- idx_div2_rd: MA/STORE/Q1 228.8 / 209.1; MA/STORE/Q2 162.5 / 216.7; MB/STORE/Q1 254.8 / 254.8; MB/STORE/Q2 154.0 / 216.7; SA/STORE/Q1 140.7 / 162.5; SA/STORE/Q2 198.1 / 254.8; SB/STORE/Q1 145.9 / 181.1; SB/STORE/Q2 201.7 / 273.8
+- idx_div2: M/SQ1 193.7 / 238.2; M/SQ2 189.4 / 227.7; S/SQ1 182.7 / 220.7; S/SQ2 179.4 / 214.8
+- idx_div2_row: M/STORE/Q1 134.0 / 264.2; M/STORE/Q2 123.5 / 206.3; S/STORE/Q1 115.5 / 224.7; S/STORE/Q2 145.9 / 236.1
+- idx_div2_sp: M/STORE/Q1 137.0 / 192.0; M/STORE/Q2 127.5 / 158.9; S/STORE/Q1 118.1 / 163.3; S/STORE/Q2 149.2 / 181.9
+- idx_div2_cs: M/STORE1/Q1 202.6 / 378.6; M/STORE1/Q2 175.4 / 275.1; M/STORE2/Q1 206.3 / 387.2; M/STORE2/Q2 177.8 / 278.8; S/STORE1/Q1 168.5 / 310.6; S/STORE1/Q2 242.5 / 376.9; S/STORE2/Q1 169.2 / 313.4; S/STORE2/Q2 243.6 / 378.6
+
+Time step: each critical charge above was found again at half its maximum time step and moved by under 3 % (tcl/see.tcl converge, up to 2 halvings); the figures marked with a step needed a finer one than 2 ps.
+
+Not settled in the time step (each halving still moves it by 3 % or more; NOT_YET_MET.md holds them): idx_div2 M/TQ (3684.7 fC at 2 ps, 4104.7 fC at 1 ps, 4491.0 fC at 0.5 ps); idx_div2_row M/TAIL/Q1 (2267.1 fC at 2 ps, 2571.3 fC at 1 ps, 3292.9 fC at 0.5 ps); idx_div2_row S/TAIL/Q1 (2246.8 fC at 2 ps, 2491.6 fC at 1 ps, 2969.3 fC at 0.5 ps); idx_div2_sp M/CLK/Q1 (1553.8 fC at 2 ps, 1596.3 fC at 1 ps, 1640.0 fC at 0.5 ps); idx_div2_sp M/TAIL/Q1 (2267.1 fC at 2 ps, 2606.2 fC at 1 ps, 3367.8 fC at 0.5 ps); idx_div2_sp S/TAIL/Q1 (2226.7 fC at 2 ps, 2469.3 fC at 1 ps, 2929.5 fC at 0.5 ps); idx_div2_cs M/TAIL1/Q1 (2618.0 fC at 2 ps, 2956.0 fC at 1 ps, 3684.7 fC at 0.5 ps); idx_div2_cs M/TAIL2/Q1 (2502.9 fC at 2 ps, 2800.7 fC at 1 ps, 3413.5 fC at 0.5 ps); idx_div2_cs S/TAIL1/Q1 (3871.6 fC at 2 ps, 4179.2 fC at 1 ps, 4740.0 fC at 0.5 ps); idx_div2_cs S/TAIL2/Q1 (3718.0 fC at 2 ps, 4031.5 fC at 1 ps, 4593.1 fC at 0.5 ps).
 <!-- compare:end -->
 
 What the table says (typ, RC-extracted, a 20 GHz sine clock; `make compare`

@@ -8,60 +8,60 @@ netlists.
 Netlists (columns):
 
 - **ext**, idx_latch: build/idx_latch/idx_latch.rc.spice (what the benches, the Liberty files and
-  the reports use), sha1 ba67c3f97bd4, dated 2026-12-17 07:14 UTC;
+  the reports use), sha1 9274469dfdc7;
   its first line: "* RC netlist of idx_latch, written by tcl/rcx.tcl from Magic's extraction:".
-- **kpex**, idx_latch: build/idx_latch/idx_latch.kpex.spice, sha1 8b85332c0105:
+- **kpex**, idx_latch: build/idx_latch/idx_latch.kpex.spice, sha1 c39ac48dede9:
   klayout-pex 0.6.12 `kpex extract --pdk ihp-sg13g2 --2.5D --mode RC` of build/idx_latch/idx_latch.gds
-  in 10.8 s (its LVS against the flat schematic matched first); 0 extra pins made internal, 12 rppd/rsil head resistors (30.25 ohm in all) shorted, 1 rppd/rsil bulk terminals moved onto their port.
+  (its LVS against the flat schematic matched first; its time in the build log); 0 extra pins made internal, 12 rppd/rsil head resistors (30.25 ohm in all) shorted, 1 rppd/rsil bulk terminals moved onto their port.
 - **ext**, idx_div2: build/idx_div2/idx_div2.rc.spice (what the benches, the Liberty files and
-  the reports use), sha1 3b850450efc9, dated 2026-12-17 07:14 UTC;
+  the reports use), sha1 106f433bc6f1;
   its first line: "* RC netlist of idx_div2, written by tcl/rcx.tcl from Magic's extraction:".
-- **kpex**, idx_div2: build/idx_div2/idx_div2.kpex.spice, sha1 e9581b733c4c:
+- **kpex**, idx_div2: build/idx_div2/idx_div2.kpex.spice, sha1 ba17e70b7a8d:
   klayout-pex 0.6.12 `kpex extract --pdk ihp-sg13g2 --2.5D --mode RC` of build/idx_div2/idx_div2.gds
-  in 21.4 s (its LVS against the flat schematic matched first); 0 extra pins made internal, 36 rppd/rsil head resistors (78.77 ohm in all) shorted, 5 rppd/rsil bulk terminals moved onto their port.
+  (its LVS against the flat schematic matched first; its time in the build log); 0 extra pins made internal, 36 rppd/rsil head resistors (78.77 ohm in all) shorted, 5 rppd/rsil bulk terminals moved onto their port.
 
-Run on the tree of commit b9271b8.
+Run on the tree of commit ba16fcb.
 
 Both netlists run in the same decks (the same bench, corner and stimulus); the last
 column is kpex against ext.
 
 | figure | corner | ext | kpex | kpex vs ext |
 |---|---|---|---|---|
-| idx_div2 maximum toggle rate (GHz; `tclsh tcl/divider.tcl toggle idx_div2 typ VIEW`) | typ | 86 | 86 | +0.0% |
-| idx_div2 maximum toggle rate (GHz; `tclsh tcl/divider.tcl toggle idx_div2 slow VIEW`) | slow | 72 | 72 | +0.0% |
-| idx_latch CK->Q, Q rise (ps; the Liberty deck at 20 ps / 20 fF) | typ | 4.91 | 4.91 | +0.0% |
-| idx_latch CK->Q, Q fall (ps; the Liberty deck at 20 ps / 20 fF) | typ | 6.37 | 6.39 | +0.3% |
-| idx_latch CK->Q, QN rise (ps; the Liberty deck at 20 ps / 20 fF) | typ | 5.51 | 5.50 | -0.2% |
-| idx_latch CK->Q, QN fall (ps; the Liberty deck at 20 ps / 20 fF) | typ | 7.13 | 7.14 | +0.1% |
-| idx_latch CK->Q, mean of the four (ps; the Liberty deck at 20 ps / 20 fF) | typ | 5.98 | 5.99 | +0.1% |
-| idx_latch CK->Q, Q rise (ps; the Liberty deck at 20 ps / 20 fF) | slow | 5.76 | 5.75 | -0.1% |
-| idx_latch CK->Q, Q fall (ps; the Liberty deck at 20 ps / 20 fF) | slow | 7.48 | 7.49 | +0.2% |
-| idx_latch CK->Q, QN rise (ps; the Liberty deck at 20 ps / 20 fF) | slow | 6.37 | 6.36 | -0.3% |
-| idx_latch CK->Q, QN fall (ps; the Liberty deck at 20 ps / 20 fF) | slow | 8.27 | 8.27 | -0.0% |
-| idx_latch CK->Q, mean of the four (ps; the Liberty deck at 20 ps / 20 fF) | slow | 6.97 | 6.97 | -0.0% |
+| idx_div2 maximum toggle rate (GHz; `tclsh tcl/divider.tcl toggle idx_div2 typ VIEW`) | typ | 92 | 92 | +0.0% |
+| idx_div2 maximum toggle rate (GHz; `tclsh tcl/divider.tcl toggle idx_div2 slow VIEW`) | slow | 76 | 77 | +1.3% |
+| idx_latch CK->Q, Q rise (ps; the Liberty deck at 20 ps / 20 fF) | typ | 4.76 | 4.87 | +2.2% |
+| idx_latch CK->Q, Q fall (ps; the Liberty deck at 20 ps / 20 fF) | typ | 6.27 | 6.39 | +1.8% |
+| idx_latch CK->Q, QN rise (ps; the Liberty deck at 20 ps / 20 fF) | typ | 4.98 | 5.08 | +2.1% |
+| idx_latch CK->Q, QN fall (ps; the Liberty deck at 20 ps / 20 fF) | typ | 6.53 | 6.66 | +2.0% |
+| idx_latch CK->Q, mean of the four (ps; the Liberty deck at 20 ps / 20 fF) | typ | 5.64 | 5.75 | +2.0% |
+| idx_latch CK->Q, Q rise (ps; the Liberty deck at 20 ps / 20 fF) | slow | 5.61 | 5.71 | +1.6% |
+| idx_latch CK->Q, Q fall (ps; the Liberty deck at 20 ps / 20 fF) | slow | 7.39 | 7.49 | +1.4% |
+| idx_latch CK->Q, QN rise (ps; the Liberty deck at 20 ps / 20 fF) | slow | 5.83 | 5.92 | +1.6% |
+| idx_latch CK->Q, QN fall (ps; the Liberty deck at 20 ps / 20 fF) | slow | 7.66 | 7.78 | +1.6% |
+| idx_latch CK->Q, mean of the four (ps; the Liberty deck at 20 ps / 20 fF) | slow | 6.62 | 6.73 | +1.6% |
 
 Capacitance (fF; every capacitor of the netlist, device subcircuits included; a net's figure
 holds each capacitor with an end on the net, to ground and coupling alike; corner-free):
 
 | figure | corner | ext | kpex | kpex vs ext |
 |---|---|---|---|---|
-| idx_latch total | - | 50.2 | 51.2 | +2.0% |
-| idx_latch total less the capacitors between supplies (VCC, VEE, substrate) | - | 41.9 | 35.3 | -15.8% |
+| idx_latch total | - | 50.4 | 51.4 | +2.0% |
+| idx_latch total less the capacitors between supplies (VCC, VEE, substrate) | - | 42.1 | 35.5 | -15.8% |
 | idx_latch net CK | - | 1.74 | 1.55 | -11.4% |
 | idx_latch net CKN | - | 1.73 | 1.57 | -9.2% |
-| idx_latch net Q | - | 4.73 | 4.55 | -4.0% |
-| idx_latch net QN | - | 4.80 | 4.57 | -4.7% |
+| idx_latch net Q | - | 4.75 | 4.55 | -4.3% |
+| idx_latch net QN | - | 5.04 | 4.79 | -4.9% |
 | idx_latch net D | - | 1.19 | 1.18 | -0.9% |
 | idx_latch net DN | - | 1.21 | 1.21 | -0.4% |
-| idx_latch net BIAS | - | 6.51 | 6.26 | -3.9% |
-| idx_div2 total | - | 161.4 | 173.3 | +7.4% |
-| idx_div2 total less the capacitors between supplies (VCC, VEE, substrate) | - | 126.1 | 107.9 | -14.4% |
-| idx_div2 net CK | - | 11.96 | 11.09 | -7.2% |
-| idx_div2 net CKN | - | 11.76 | 12.05 | +2.5% |
-| idx_div2 net MQ | - | 9.02 | 8.50 | -5.8% |
-| idx_div2 net MQN | - | 8.89 | 8.53 | -4.1% |
-| idx_div2 net SQ | - | 7.04 | 6.89 | -2.1% |
-| idx_div2 net SQN | - | 7.22 | 6.74 | -6.7% |
+| idx_latch net BIAS | - | 6.51 | 6.26 | -3.8% |
+| idx_div2 total | - | 163.7 | 175.4 | +7.1% |
+| idx_div2 total less the capacitors between supplies (VCC, VEE, substrate) | - | 128.4 | 110.0 | -14.3% |
+| idx_div2 net CK | - | 12.24 | 11.36 | -7.1% |
+| idx_div2 net CKN | - | 11.96 | 12.28 | +2.6% |
+| idx_div2 net MQ | - | 9.60 | 8.96 | -6.7% |
+| idx_div2 net MQN | - | 9.58 | 9.14 | -4.6% |
+| idx_div2 net SQ | - | 7.54 | 7.28 | -3.4% |
+| idx_div2 net SQN | - | 7.95 | 7.34 | -7.7% |
 
 Series resistance (ohm; DC, between two device terminals or a pin and a terminal: the
 netlist's R elements only, 1 mA in at one end and out at the other; corner-free). Points
@@ -76,17 +76,17 @@ collectors are the emitters of that latch's output pairs.
 | idx_latch Q pin to the pass-pair collector | - | 5.93 | 5.98 | +0.8% |
 | idx_latch Q pin to the storage-pair collector | - | 5.11 | 5.16 | +0.9% |
 | idx_latch Q pin to the farthest device terminal on Q | - | 11.02 | 10.64 | -3.5% |
-| idx_latch QN pin to the farther load resistor end | - | 36.26 | 36.02 | -0.7% |
-| idx_latch QN pin to the pass-pair collector | - | 36.12 | 35.86 | -0.7% |
-| idx_latch QN pin to the storage-pair collector | - | 30.81 | 30.55 | -0.8% |
-| idx_latch QN pin to the farthest device terminal on QN | - | 36.26 | 36.02 | -0.7% |
+| idx_latch QN pin to the farther load resistor end | - | 15.62 | 15.54 | -0.5% |
+| idx_latch QN pin to the pass-pair collector | - | 15.49 | 15.38 | -0.7% |
+| idx_latch QN pin to the storage-pair collector | - | 10.17 | 10.07 | -1.0% |
+| idx_latch QN pin to the farthest device terminal on QN | - | 15.62 | 15.54 | -0.5% |
 | idx_latch BIAS pin to the tail HBT base | - | 23.42 | 20.46 | -12.6% |
-| idx_div2 CK pin to the slave clock pair's base | - | 64.90 | 65.50 | +0.9% |
-| idx_div2 CK pin to the master clock pair's base | - | 12.48 | 10.81 | -13.4% |
-| idx_div2 CKN pin to the slave clock pair's base | - | 67.40 | 68.36 | +1.4% |
-| idx_div2 CKN pin to the master clock pair's base | - | 11.64 | 10.87 | -6.7% |
-| idx_div2 slave Q (SQ), the farther load end, to the master pass base on SQ (master DN) | - | 74.14 | 74.10 | -0.0% |
-| idx_div2 slave QN (SQN), the farther load end, to the master pass base on SQN (master D) | - | 102.75 | 103.78 | +1.0% |
+| idx_div2 CK pin to the slave clock pair's base | - | 36.08 | 38.13 | +5.7% |
+| idx_div2 CK pin to the master clock pair's base | - | 12.37 | 10.81 | -12.6% |
+| idx_div2 CKN pin to the slave clock pair's base | - | 38.57 | 40.99 | +6.3% |
+| idx_div2 CKN pin to the master clock pair's base | - | 11.34 | 10.87 | -4.2% |
+| idx_div2 slave Q (SQ), the farther load end, to the master pass base on SQ (master DN) | - | 33.48 | 33.38 | -0.3% |
+| idx_div2 slave QN (SQN), the farther load end, to the master pass base on SQN (master D) | - | 40.89 | 42.58 | +4.1% |
 
 ## How the kpex netlist is made
 
