@@ -75,7 +75,9 @@ $(B)/$(1)/lvs.ok: $(B)/$(1)/ext.ok $(B)/$(1)/gds.ok $(B)/$(1)/$(1).sch.spice
 	$(FLOW) lvs $(1) && touch $$@
 $(B)/$(1)/lef.ok: $(B)/$(1)/layout.ok
 	$(FLOW) lef $(1) && touch $$@
-$(B)/$(1)/bench.ok: $(B)/$(1)/ext.ok $(wildcard cells/$(1)/bench.tcl) $(B)/$(1)/$(1).sch.spice $(B)/$(1)/sizes.txt
+# (the bench after LVS: a netlist that is not the schematic's is not
+# measured, and a size change that fails LVS fails there first)
+$(B)/$(1)/bench.ok: $(B)/$(1)/ext.ok $(B)/$(1)/lvs.ok $(wildcard cells/$(1)/bench.tcl) $(B)/$(1)/$(1).sch.spice $(B)/$(1)/sizes.txt
 	$(FLOW) bench $(1) && touch $$@
 # the cell and every cell it places passed DRC, both LVS and the bench:
 # only then are its committed views rewritten

@@ -438,7 +438,9 @@ proc idx::extract {cell magdir top outdir} {
     set e [file join $outdir ext]
     file delete -force $e
     file mkdir $e
-    magic $cell [file join $outdir ext.log] [string cat [magic_paths $cell] [format {
+    # (no file locks: a cell another Magic run holds opens read-only, and
+    # the drive labels below then never reach it; seen under a parallel make)
+    set out [magic $cell [file join $outdir ext.log] [string cat "locking disable\n" [magic_paths $cell] [format {
         if {[catch {
             addpath %1$s
             cd %2$s
@@ -463,7 +465,12 @@ proc idx::extract {cell magdir top outdir} {
             extresist tolerance 1
             extresist all
         } err]} { puts "IDX-ERR $err" } else { puts IDX-OK }
-    } $magdir $e $top [file join $root tcl rcx.tcl]]]]
+    } $magdir $e $top [file join $root tcl rcx.tcl]]]]]
+    # every drive label must be in the extraction it was placed for
+    regexp {IDX-LABELS (\d+)} $out -> nl
+    set na 0
+    foreach f [glob -nocomplain -directory $e *.ext] { incr na [regexp -all -line {^attr .*"res:drive"} [slurp $f]] }
+    if {$na != $nl} { die "ext $top: $nl drive labels placed, $na in the extraction (a cell opened read-only?): see [file join $outdir ext.log]" }
     foreach v {lvs conly hier} {
         if {![file exists $e/$top.$v.spice]} { die "ext $top: no $v netlist written" }
     }

@@ -84,6 +84,9 @@ proc idx::rcx::label_nets {top} {
     }
     load $top
     select top cell
+    # no .ext of the plain run is left for the labelled run to keep: each
+    # is written afresh, and tcl/flow.tcl counts the labels in them
+    foreach f [glob -nocomplain *.ext] { file delete $f }
     return $n
 }
 

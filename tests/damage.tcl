@@ -320,7 +320,7 @@ proc damage_rdcut {} {
 proc damage_icmax {} {
     set d [idx::bdir damage_icmax]
     set src [idx::slurp [file join [idx::bdir idx_latch] idx_latch.rc.spice]]
-    set n [regsub -all -line {^(X\S+ R1 R2 \S+ rsil) l=\S+ } $src {\1 l=7u } bad]
+    set n [regsub -all -line {^(X\S+ \S+ \S+ \S+ rsil) l=\S+ } $src {\1 l=7u } bad]
     if {$n != 1} { idx::die "damage icmax: expected one rsil in idx_latch.rc.spice, found $n" }
     set nl [file join $d idx_latch.rc.spice]
     idx::spit $nl $bad

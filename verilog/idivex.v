@@ -9,18 +9,18 @@
 // idx_div2 starts at OUTP = 0 (silicon starts in either state).
 `timescale 1ps/1fs
 `ifdef IDX_SLOW
-`define IDX_LAT_CK_Q_R 5.614
-`define IDX_LAT_CK_Q_F 7.389
-`define IDX_LAT_CK_QN_R 5.828
-`define IDX_LAT_CK_QN_F 7.659
-`define IDX_LAT_CKN_Q_R 5.614
-`define IDX_LAT_CKN_Q_F 7.389
-`define IDX_LAT_CKN_QN_R 5.828
-`define IDX_LAT_CKN_QN_F 7.659
-`define IDX_LAT_SETUP_R 3.223
-`define IDX_LAT_SETUP_F 3.223
-`define IDX_LAT_HOLD_R -2.930
-`define IDX_LAT_HOLD_F -2.930
+`define IDX_LAT_CK_Q_R 5.718
+`define IDX_LAT_CK_Q_F 7.487
+`define IDX_LAT_CK_QN_R 5.932
+`define IDX_LAT_CK_QN_F 7.780
+`define IDX_LAT_CKN_Q_R 5.718
+`define IDX_LAT_CKN_Q_F 7.487
+`define IDX_LAT_CKN_QN_R 5.932
+`define IDX_LAT_CKN_QN_F 7.780
+`define IDX_LAT_SETUP_R 2.930
+`define IDX_LAT_SETUP_F 2.930
+`define IDX_LAT_HOLD_R -2.637
+`define IDX_LAT_HOLD_F -2.637
 `define IDX_EF_P_R 1.739
 `define IDX_EF_P_F 1.883
 `define IDX_EF_N_R 1.736
@@ -36,18 +36,18 @@
 `define IDX_DIV_CKN_N_R 6.413
 `define IDX_DIV_CKN_N_F 9.928
 `else
-`define IDX_LAT_CK_Q_R 4.765
-`define IDX_LAT_CK_Q_F 6.275
-`define IDX_LAT_CK_QN_R 4.976
-`define IDX_LAT_CK_QN_F 6.529
-`define IDX_LAT_CKN_Q_R 4.765
-`define IDX_LAT_CKN_Q_F 6.275
-`define IDX_LAT_CKN_QN_R 4.976
-`define IDX_LAT_CKN_QN_F 6.529
+`define IDX_LAT_CK_Q_R 4.874
+`define IDX_LAT_CK_Q_F 6.375
+`define IDX_LAT_CK_QN_R 5.083
+`define IDX_LAT_CK_QN_F 6.651
+`define IDX_LAT_CKN_Q_R 4.874
+`define IDX_LAT_CKN_Q_F 6.375
+`define IDX_LAT_CKN_QN_R 5.083
+`define IDX_LAT_CKN_QN_F 6.651
 `define IDX_LAT_SETUP_R 2.930
-`define IDX_LAT_SETUP_F 2.930
+`define IDX_LAT_SETUP_F 2.637
 `define IDX_LAT_HOLD_R -2.637
-`define IDX_LAT_HOLD_F -2.637
+`define IDX_LAT_HOLD_F -2.344
 `define IDX_EF_P_R 1.491
 `define IDX_EF_P_F 1.609
 `define IDX_EF_N_R 1.488

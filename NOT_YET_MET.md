@@ -18,7 +18,7 @@ Figures missed (targets of tcl/pitch.tcl):
 | fig.fmax.typ | idx_div2 maximum toggle rate (steady state, sine of the nominal amplitude) | >= 100 GHz | 92 GHz | typ, RC-extracted (`make build/idx_div2/div/toggle_typ_ext.ok`) | open: the wiring the layout adds, its resistance and its capacitance (reports/divider.md, where the time goes: the rate with each part removed); no issue cuts it further yet |
 | fig.fmax.slow | idx_div2 maximum toggle rate (steady state, sine of the nominal amplitude) | >= 80 GHz | 76 GHz | slow, RC-extracted (`make build/idx_div2/div/toggle_slow_ext.ok`) | open: the wiring the layout adds, its resistance and its capacitance (reports/divider.md, where the time goes: the rate with each part removed); no issue cuts it further yet |
 | fig.qsettle.see | critical charges of reports/see_idx_div2.md settled in the time step | halving the step moves each under 3 %, within 2 halvings | not settled: idx_div2 M/TQ (3684.7 fC at 2 ps, 4104.7 fC at 1 ps, 4491.0 fC at 0.5 ps); idx_div2 S/TQ (3995.4 fC at 2 ps, 4031.5 fC at 1 ps, 4067.9 fC at 0.5 ps) | typ, RC-extracted (`make see`) | open (no issue yet): each halving of the maximum step gives another charge; the figure is printed at the finest step |
-| fig.qsettle.compare | critical charges of reports/compare.md settled in the time step | halving the step moves each under 3 %, within 2 halvings | not settled: idx_div2 M/TQ (3684.7 fC at 2 ps, 4104.7 fC at 1 ps, 4491.0 fC at 0.5 ps); idx_div2_row M/TAIL/Q1 (2267.1 fC at 2 ps, 2571.3 fC at 1 ps, 3292.9 fC at 0.5 ps); idx_div2_row S/TAIL/Q1 (2246.8 fC at 2 ps, 2491.6 fC at 1 ps, 2969.3 fC at 0.5 ps); idx_div2_sp M/CLK/Q1 (1553.8 fC at 2 ps, 1596.3 fC at 1 ps, 1640.0 fC at 0.5 ps); idx_div2_sp M/TAIL/Q1 (2267.1 fC at 2 ps, 2606.2 fC at 1 ps, 3367.8 fC at 0.5 ps); idx_div2_sp S/TAIL/Q1 (2226.7 fC at 2 ps, 2469.3 fC at 1 ps, 2929.5 fC at 0.5 ps); idx_div2_cs M/TAIL1/Q1 (2618.0 fC at 2 ps, 2956.0 fC at 1 ps, 3684.7 fC at 0.5 ps); idx_div2_cs M/TAIL2/Q1 (2502.9 fC at 2 ps, 2800.7 fC at 1 ps, 3413.5 fC at 0.5 ps); idx_div2_cs S/TAIL1/Q1 (3871.6 fC at 2 ps, 4179.2 fC at 1 ps, 4740.0 fC at 0.5 ps); idx_div2_cs S/TAIL2/Q1 (3718.0 fC at 2 ps, 4031.5 fC at 1 ps, 4593.1 fC at 0.5 ps) | typ, RC-extracted (`make compare`) | open (no issue yet): each halving of the maximum step gives another charge; the figure is printed at the finest step |
+| fig.qsettle.compare | critical charges of reports/compare.md settled in the time step | halving the step moves each under 3 %, within 2 halvings | not settled: idx_div2 M/TQ (3684.7 fC at 2 ps, 4104.7 fC at 1 ps, 4491.0 fC at 0.5 ps); idx_div2_row M/TAIL/Q1 (2267.1 fC at 2 ps, 2571.3 fC at 1 ps, 3292.9 fC at 0.5 ps); idx_div2_row S/TAIL/Q1 (2246.8 fC at 2 ps, 2491.6 fC at 1 ps, 2969.3 fC at 0.5 ps); idx_div2_sp M/TAIL/Q1 (2267.1 fC at 2 ps, 2571.3 fC at 1 ps, 3292.9 fC at 0.5 ps); idx_div2_sp S/TAIL/Q1 (2246.8 fC at 2 ps, 2491.6 fC at 1 ps, 2956.0 fC at 0.5 ps); idx_div2_cs M/TAIL1/Q1 (2618.0 fC at 2 ps, 2956.0 fC at 1 ps, 3684.7 fC at 0.5 ps); idx_div2_cs M/TAIL2/Q1 (2502.9 fC at 2 ps, 2800.7 fC at 1 ps, 3413.5 fC at 0.5 ps); idx_div2_cs S/TAIL1/Q1 (3871.6 fC at 2 ps, 4179.2 fC at 1 ps, 4740.0 fC at 0.5 ps); idx_div2_cs S/TAIL2/Q1 (3718.0 fC at 2 ps, 4031.5 fC at 1 ps, 4593.1 fC at 0.5 ps) | typ, RC-extracted (`make compare`) | open (no issue yet): each halving of the maximum step gives another charge; the figure is printed at the finest step |
 | fig.compared | every rival divider's critical charges in the comparison (reports/compare.md) | every divider compared | not compared: idx_div2_rd (idx_div2_rd: the strike-free output is not settled at a sample (9.342191e-02 V): the divider does not divide at 20.0 GHz, typ) | typ, RC-extracted (`make compare`) | issue 25 (the rivals' open work): in the RC-extracted layout its strike-free output misses the 0.1 V decision margin at a sample (the measured column), so no strike can be classed |
 
 Brief items not yet built and proven by a check of `make test` (../shared/brief/items.tsv; tests/brief.tsv maps every id to its checks):

@@ -17,8 +17,8 @@ Clock: a sine on CK and its complement on CKN, common mode VCC - 1.21 V, 0.2 V o
 
 | idx_div2 | netlist | corner | OUTP swing (V) | tail current (mA) | CK to OUT delay (ps) | max toggle (GHz) | divides a sine of the nominal amplitude (GHz) | self-oscillation (GHz) | power (mW) | energy per output cycle at max toggle (fJ) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| | RC-extracted | typ | 0.372 | 2.160-2.947 | 8.1 | 92 | 2.8-92 | 30.0 | 30.82 | 670 | 3157.86 |
-| | RC-extracted | slow | 0.36 | 1.946-2.637 | 9.3 | 76 | 2.6-76 | 25.4 | 27.83 | 732 | 3157.86 |
+| | RC-extracted | typ | 0.372 | 2.143-2.918 | 8.1 | 92 | 2.8-92 | 30.0 | 30.82 | 670 | 3157.86 |
+| | RC-extracted | slow | 0.36 | 1.933-2.616 | 9.3 | 76 | 2.6-76 | 25.4 | 27.83 | 732 | 3157.86 |
 | | schematic | typ | 0.386 | - | 5.9 | 129 | - | 39.9 | 31.09 | 482 | 3157.86 |
 | | schematic | slow | 0.373 | - | 6.9 | 104 | - | 33.2 | 28.04 | 539 | 3157.86 |
 

@@ -8,7 +8,7 @@ netlists.
 Netlists (columns):
 
 - **ext**, idx_latch: build/idx_latch/idx_latch.rc.spice (what the benches, the Liberty files and
-  the reports use), sha1 9274469dfdc7;
+  the reports use), sha1 180a34a2414e;
   its first line: "* RC netlist of idx_latch, written by tcl/rcx.tcl from Magic's extraction:".
 - **kpex**, idx_latch: build/idx_latch/idx_latch.kpex.spice, sha1 c39ac48dede9:
   klayout-pex 0.6.12 `kpex extract --pdk ihp-sg13g2 --2.5D --mode RC` of build/idx_latch/idx_latch.gds
@@ -16,11 +16,11 @@ Netlists (columns):
 - **ext**, idx_div2: build/idx_div2/idx_div2.rc.spice (what the benches, the Liberty files and
   the reports use), sha1 106f433bc6f1;
   its first line: "* RC netlist of idx_div2, written by tcl/rcx.tcl from Magic's extraction:".
-- **kpex**, idx_div2: build/idx_div2/idx_div2.kpex.spice, sha1 ba17e70b7a8d:
+- **kpex**, idx_div2: build/idx_div2/idx_div2.kpex.spice, sha1 3b51e3e90562:
   klayout-pex 0.6.12 `kpex extract --pdk ihp-sg13g2 --2.5D --mode RC` of build/idx_div2/idx_div2.gds
   (its LVS against the flat schematic matched first; its time in the build log); 0 extra pins made internal, 36 rppd/rsil head resistors (78.77 ohm in all) shorted, 5 rppd/rsil bulk terminals moved onto their port.
 
-Run on the tree of commit ba16fcb.
+Run on the tree of commit a32a6be.
 
 Both netlists run in the same decks (the same bench, corner and stimulus); the last
 column is kpex against ext.
@@ -29,16 +29,16 @@ column is kpex against ext.
 |---|---|---|---|---|
 | idx_div2 maximum toggle rate (GHz; `tclsh tcl/divider.tcl toggle idx_div2 typ VIEW`) | typ | 92 | 92 | +0.0% |
 | idx_div2 maximum toggle rate (GHz; `tclsh tcl/divider.tcl toggle idx_div2 slow VIEW`) | slow | 76 | 77 | +1.3% |
-| idx_latch CK->Q, Q rise (ps; the Liberty deck at 20 ps / 20 fF) | typ | 4.76 | 4.87 | +2.2% |
-| idx_latch CK->Q, Q fall (ps; the Liberty deck at 20 ps / 20 fF) | typ | 6.27 | 6.39 | +1.8% |
-| idx_latch CK->Q, QN rise (ps; the Liberty deck at 20 ps / 20 fF) | typ | 4.98 | 5.08 | +2.1% |
-| idx_latch CK->Q, QN fall (ps; the Liberty deck at 20 ps / 20 fF) | typ | 6.53 | 6.66 | +2.0% |
-| idx_latch CK->Q, mean of the four (ps; the Liberty deck at 20 ps / 20 fF) | typ | 5.64 | 5.75 | +2.0% |
-| idx_latch CK->Q, Q rise (ps; the Liberty deck at 20 ps / 20 fF) | slow | 5.61 | 5.71 | +1.6% |
-| idx_latch CK->Q, Q fall (ps; the Liberty deck at 20 ps / 20 fF) | slow | 7.39 | 7.49 | +1.4% |
-| idx_latch CK->Q, QN rise (ps; the Liberty deck at 20 ps / 20 fF) | slow | 5.83 | 5.92 | +1.6% |
-| idx_latch CK->Q, QN fall (ps; the Liberty deck at 20 ps / 20 fF) | slow | 7.66 | 7.78 | +1.6% |
-| idx_latch CK->Q, mean of the four (ps; the Liberty deck at 20 ps / 20 fF) | slow | 6.62 | 6.73 | +1.6% |
+| idx_latch CK->Q, Q rise (ps; the Liberty deck at 20 ps / 20 fF) | typ | 4.87 | 4.87 | -0.1% |
+| idx_latch CK->Q, Q fall (ps; the Liberty deck at 20 ps / 20 fF) | typ | 6.38 | 6.39 | +0.2% |
+| idx_latch CK->Q, QN rise (ps; the Liberty deck at 20 ps / 20 fF) | typ | 5.08 | 5.08 | -0.0% |
+| idx_latch CK->Q, QN fall (ps; the Liberty deck at 20 ps / 20 fF) | typ | 6.65 | 6.66 | +0.2% |
+| idx_latch CK->Q, mean of the four (ps; the Liberty deck at 20 ps / 20 fF) | typ | 5.75 | 5.75 | +0.1% |
+| idx_latch CK->Q, Q rise (ps; the Liberty deck at 20 ps / 20 fF) | slow | 5.72 | 5.71 | -0.2% |
+| idx_latch CK->Q, Q fall (ps; the Liberty deck at 20 ps / 20 fF) | slow | 7.49 | 7.49 | +0.1% |
+| idx_latch CK->Q, QN rise (ps; the Liberty deck at 20 ps / 20 fF) | slow | 5.93 | 5.92 | -0.2% |
+| idx_latch CK->Q, QN fall (ps; the Liberty deck at 20 ps / 20 fF) | slow | 7.78 | 7.78 | +0.0% |
+| idx_latch CK->Q, mean of the four (ps; the Liberty deck at 20 ps / 20 fF) | slow | 6.73 | 6.73 | -0.0% |
 
 Capacitance (fF; every capacitor of the netlist, device subcircuits included; a net's figure
 holds each capacitor with an end on the net, to ground and coupling alike; corner-free):
