@@ -70,9 +70,14 @@ proc idx::sens::runs {jobs label {d ""}} {
     return $out
 }
 
-# top CELL CORNER FIN: 1 when FIN (GHz) is the divider's maximum toggle rate
+# top CELL CORNER FIN: 1 when FIN (GHz) is the divider's maximum toggle
+# rate: this build's, else (make test's spot check, which does not rerun
+# every divider's toggle) the committed curve's top (reports/sens.md)
 proc idx::sens::top {cell corner fin} {
-    expr {abs($fin - [fig $cell $corner fmax]) < 1e-6}
+    set r [idx::dir_results [idx::bdir $cell div]]
+    set k fmax_${corner}_ext
+    set f [expr {[dict exists $r $k] ? [dict get $r $k] : [dict get [committed $cell $corner] fhi]}]
+    expr {abs($fin - $f) < 1e-6}
 }
 
 # bisections BOUNDS LABEL MID JOB: side-by-side bisections for the least
