@@ -180,7 +180,7 @@ $(B)/sg13g2_dfrbp_1/%.ok: tcl/dfrbp.tcl tcl/divider.tcl
 include block/block.mk
 
 # make kpex: klayout-pex (2.5D, RC) extracts idx_latch and idx_div2 from
-# their GDS in its own venv (build/kpex/venv: tech/kpex/requirements.txt,
+# their GDS in its own venv (KPEX_VENV, outside the tree: tech/kpex/requirements.txt,
 # a Python 3.12 from KPEX_PYTHON or PATH), and tcl/kpex.tcl measures its
 # netlist and build/CELL/CELL.rc.spice side by side into reports/kpex.md
 # (issue 17 item 6). Not part of make test or CI. A new rc.spice (ext.ok)
@@ -190,12 +190,15 @@ KPEX_TECH := $(B)/kpex/ihp-sg13g2_tech.pb.json
 KPEX_TOG := $(foreach k,typ slow,$(B)/idx_div2/div/toggle_$(k)_kpex.ok)
 .PHONY: kpex
 kpex: $(B)/kpex/compare.ok
+# the venv lives outside the tree (klayout-pex carries other kits' tech
+# data, which the project must not hold): KPEX_VENV, else the user's cache
+export KPEX_VENV ?= $(if $(XDG_CACHE_HOME),$(XDG_CACHE_HOME),$(HOME)/.cache)/idivex-kpex/venv
 $(B)/kpex/venv.ok: tech/kpex/mkvenv.sh tech/kpex/requirements.txt
 	@mkdir -p $(@D)
-	sh tech/kpex/mkvenv.sh $(B)/kpex/venv tech/kpex/requirements.txt && touch $@
+	sh tech/kpex/mkvenv.sh $(KPEX_VENV) tech/kpex/requirements.txt && touch $@
 # the tech JSON fixed on a copy (tech/kpex/techfix.py says why per change)
 $(KPEX_TECH): $(B)/kpex/venv.ok tech/kpex/techfix.py
-	$(B)/kpex/venv/bin/python tech/kpex/techfix.py $@
+	$(KPEX_VENV)/bin/python tech/kpex/techfix.py $@
 # (the pins come in build/CELL/CELL.rc.spice's order, so a new rc.spice
 # reruns the extraction; the netlist is rewritten only when its text
 # changes, and only then reruns the toggle rates on it)

@@ -4,7 +4,7 @@
 #                                    -> build/CELL/CELL.kpex.spice
 #   tclsh tcl/kpex.tcl compare       both netlists measured side by side
 #                                    -> build/kpex/compare.result, reports/kpex.md
-# extract runs tech/kpex/run_kpex.py in build/kpex/venv (tech/kpex/mkvenv.sh)
+# extract runs tech/kpex/run_kpex.py in the venv KPEX_VENV (outside the tree; tech/kpex/mkvenv.sh)
 # with the tech copy build/kpex/ihp-sg13g2_tech.pb.json (tech/kpex/techfix.py),
 # then makes klayout-pex's netlist one the benches run (idx::kpex::post):
 # build/CELL/CELL.rc.spice's .subckt name and port order, no `$` in a name
@@ -25,7 +25,8 @@ namespace eval idx::kpex {
 }
 
 proc idx::kpex::venv_python {} {
-    set py [file join $idx::root build kpex venv bin python]
+    if {![info exists ::env(KPEX_VENV)] || $::env(KPEX_VENV) eq ""} { idx::die "kpex: KPEX_VENV is not set (make kpex sets it: the venv lives outside the tree)" }
+    set py [file join $::env(KPEX_VENV) bin python]
     if {![file executable $py]} { idx::die "kpex: $py missing: run make kpex (tech/kpex/mkvenv.sh makes it)" }
     return $py
 }
@@ -479,7 +480,7 @@ proc idx::kpex::report {res} {
     }
     lappend L "" "## How the kpex netlist is made" "" \
         "- tech/kpex/requirements.txt pins klayout-pex and every package it installs;" \
-        "  tech/kpex/mkvenv.sh makes build/kpex/venv from a Python 3.12 (KPEX_PYTHON, else python3.12)." \
+        "  tech/kpex/mkvenv.sh makes the venv KPEX_VENV (outside the tree) from a Python 3.12 (KPEX_PYTHON, else python3.12)." \
         "- tech/kpex/techfix.py writes build/kpex/ihp-sg13g2_tech.pb.json, a copy of klayout-pex's" \
         "  installed tech JSON naming the emitter window EmWind 33/0 (klayout-pex's LVS joins the" \
         "  emitter to Metal1 through it; RC mode stops on a layer its tech does not name). The emitter" \

@@ -1,6 +1,6 @@
 """klayout-pex 2.5D RC extraction of one cell, with the project's tech copy.
 
-usage: build/kpex/venv/bin/python tech/kpex/run_kpex.py TECH.json CELL.gds CELL CELL.cdl RUNDIR
+usage: $KPEX_VENV/bin/python tech/kpex/run_kpex.py TECH.json CELL.gds CELL CELL.cdl RUNDIR
 
 Writes RUNDIR/CELL.gds (the layout without its subcells' labels) and runs
 `kpex extract --pdk ihp-sg13g2 --2.5D --mode RC` on it, LVS against

@@ -1,7 +1,7 @@
 """A copy of klayout-pex's installed ihp-sg13g2 tech JSON with the project's
 changes; the installed file in the venv is left as it is.
 
-usage: build/kpex/venv/bin/python tech/kpex/techfix.py OUT.json
+usage: $KPEX_VENV/bin/python tech/kpex/techfix.py OUT.json
 
 Each change says why; the log lists them. run_kpex.py points klayout-pex at
 OUT.json.

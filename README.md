@@ -782,7 +782,8 @@ core origin on a whole row (IFP-0028) and BIAS kept as a pdngen special net.
 klayout-pex 0.6.12 (2.5D, RC mode), a declared verification tool, extracts
 idx_latch and idx_div2 from their GDS as a check of the RC netlists made by
 Magic (build/CELL/CELL.rc.spice); it is not part of `make test` or CI.
-It installs into its own venv, build/kpex/venv, from the pins in
+It installs into its own venv outside the tree (`KPEX_VENV`, else
+the user's cache; klayout-pex carries other kits' tech data), from the pins in
 `tech/kpex/requirements.txt` (`tech/kpex/mkvenv.sh`; Python 3.12 only:
 `KPEX_PYTHON`, else `python3.12` on PATH, else one line saying so).
 `tech/kpex/techfix.py` writes a copy of klayout-pex's tech JSON naming the

@@ -20,7 +20,7 @@ Netlists (columns):
   klayout-pex 0.6.12 `kpex extract --pdk ihp-sg13g2 --2.5D --mode RC` of build/idx_div2/idx_div2.gds
   (its LVS against the flat schematic matched first; its time in the build log); 0 extra pins made internal, 36 rppd/rsil head resistors (78.77 ohm in all) shorted, 5 rppd/rsil bulk terminals moved onto their port.
 
-Run on the tree of commit a32a6be.
+Run on the tree of commit afc9f81.
 
 Both netlists run in the same decks (the same bench, corner and stimulus); the last
 column is kpex against ext.
@@ -91,7 +91,7 @@ collectors are the emitters of that latch's output pairs.
 ## How the kpex netlist is made
 
 - tech/kpex/requirements.txt pins klayout-pex and every package it installs;
-  tech/kpex/mkvenv.sh makes build/kpex/venv from a Python 3.12 (KPEX_PYTHON, else python3.12).
+  tech/kpex/mkvenv.sh makes the venv KPEX_VENV (outside the tree) from a Python 3.12 (KPEX_PYTHON, else python3.12).
 - tech/kpex/techfix.py writes build/kpex/ihp-sg13g2_tech.pb.json, a copy of klayout-pex's
   installed tech JSON naming the emitter window EmWind 33/0 (klayout-pex's LVS joins the
   emitter to Metal1 through it; RC mode stops on a layer its tech does not name). The emitter
